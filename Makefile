@@ -1,0 +1,40 @@
+# bulty: two commands on a fresh machine.
+#   make        set up .venv (Python 3.11 + the project's imports), then run the
+#               main job: characterise sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80
+#               on sky130A and write its Liberty to build/lib/.
+#   make test   run the whole test suite (what .ci/run calls).
+PYTHON   ?= python3.11
+VENV     := .venv
+BULTY    := $(VENV)/bin/bulty
+KIT      ?= sky130A
+CORNER   ?= tt_025C_1v80
+CELL     ?= sky130_fd_sc_hd__dlxtp_1
+CELLS    ?= $(CELL)
+JOBS     ?= $(shell nproc)
+BUILD    := build
+
+.PHONY: all setup main test merge clean
+all: main
+
+$(VENV)/.stamp: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e .
+	touch $@
+
+setup: $(VENV)/.stamp
+
+main: setup
+	$(BULTY) char --kit $(KIT) --cell $(CELL) --corner $(CORNER) --jobs $(JOBS) --out $(BUILD)/lib/$(CELL)__$(CORNER).lib
+
+test: setup
+	TMPDIR=/tmp $(VENV)/bin/python -m pytest -n $(JOBS) --dist loadgroup tests
+
+# merge per-cell, per-corner files into one library per corner:
+#   make merge CORNER=tt_025C_1v80 CELLS="a b" PERCELL=dir
+PERCELL ?= $(BUILD)/lib
+merge: setup
+	$(BULTY) merge --out $(BUILD)/merged/bulty__$(CORNER).lib $(foreach c,$(CELLS),$(PERCELL)/$(c)__$(CORNER).lib)
+
+clean:
+	rm -rf $(BUILD) runs

@@ -1,0 +1,4 @@
+# UNMET: acceptance figures not yet met
+
+| figure | bound | measured | why | test |
+|---|---|---|---|---|
