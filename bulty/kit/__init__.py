@@ -83,6 +83,19 @@ class Kit:
             raise MissingCell(f"{p}: no Magic view for cell {cell!r}")
         return p
 
+    def cell_size(self, cell: str) -> tuple[float, float]:
+        """Width and height (um) of the cell's LEF MACRO: its footprint, hence Liberty area."""
+        inside = False
+        for line in self.lef.read_text().splitlines():
+            words = line.split()
+            if words[:2] == ["MACRO", cell]:
+                inside = True
+            elif inside and words[:1] == ["SIZE"]:
+                return float(words[1]), float(words[3])
+            elif inside and words[:2] == ["END", cell]:
+                break
+        raise MissingCell(f"{self.lef}: no MACRO {cell} with a SIZE")
+
     @property
     def lef(self) -> Path:
         return self.ref / "lef" / f"{self.library}.lef"

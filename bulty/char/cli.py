@@ -1,0 +1,54 @@
+"""``bulty char``: characterise a cell at a corner from the kit's netlist and write its Liberty."""
+from __future__ import annotations
+
+import json
+import time
+from pathlib import Path
+
+from bulty.char.characterise import characterise
+from bulty.char.pool import default_jobs
+from bulty.char.reference import reference
+from bulty.char.write import write_liberty
+from bulty.fsutil import write_atomic
+from bulty.kit import DEFAULT_CELL, DEFAULT_CORNER, DEFAULT_KIT, load
+
+
+def register(sub) -> None:
+    p = sub.add_parser("char", help="characterise a cell with ngspice and write its Liberty")
+    p.add_argument("--kit", default=DEFAULT_KIT)
+    p.add_argument("--cell", default=DEFAULT_CELL)
+    p.add_argument("--corner", default=DEFAULT_CORNER)
+    p.add_argument("--netlist", help="a SPICE file holding the cell's subckt, instead of the kit's")
+    p.add_argument("--jobs", type=int, default=default_jobs(), help="ngspice processes at once")
+    p.add_argument("--runs", default="runs", help="folder for run folders (one per task)")
+    p.add_argument("--out", help="Liberty file to write (default build/lib/<cell>__<corner>.lib)")
+    p.add_argument("--report", help="JSON report of constraints (both criteria) and pin caps")
+    p.set_defaults(func=run)
+
+
+def run(args) -> int:
+    kit = load(args.kit)
+    subckt, netlist = None, "kit"
+    if args.netlist:
+        from bulty.char.netlist import subckt_from_file
+        subckt, netlist = subckt_from_file(args.netlist, args.cell), args.netlist
+    t0 = time.time()
+    ref = reference(kit, args.corner)
+    res = characterise(kit, args.cell, args.corner, Path(args.runs) / f"{args.cell}__{args.corner}",
+                       jobs=args.jobs, subckt=subckt, netlist=netlist, ref=ref)
+    w, h = kit.cell_size(args.cell)
+    out = Path(args.out or f"build/lib/{args.cell}__{args.corner}.lib")
+    write_liberty(res, ref, w * h, out)
+    if args.report:
+        write_atomic(args.report, json.dumps(report_dict(res), indent=1) + "\n")
+    print(f"bulty char: {args.cell} at {args.corner}: wrote {out} in {time.time() - t0:.0f} s")
+    return 0
+
+
+def report_dict(res) -> dict:
+    return {
+        "cell": res.spec.name, "corner": res.corner, "netlist": res.netlist,
+        "pin_capacitance": res.pin_caps,
+        "constraints": {arc: {f"{t}/{c}": v.tolist() for (t, c), v in rep.items()}
+                        for arc, rep in res.constraints.items()},
+    }

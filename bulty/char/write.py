@@ -1,0 +1,100 @@
+"""Writing a characterised cell as Liberty.
+
+The header (units, thresholds, derate, operating conditions, templates) is
+the shipped library's header, read as lctime reads its template Liberty; the
+library is renamed ``bulty_<cell>__<corner>`` so that OpenSTA can read several
+such files together. The cell group is built node by node from the project's
+cell description (bulty.char.cells) and the measured tables: nothing of the
+shipped cell group is copied. Area is the LEF footprint.
+"""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+from bulty.char.characterise import CellResult
+from bulty.char.procedures import Table
+from bulty.char.reference import Reference
+from bulty.fsutil import write_atomic
+from bulty.liberty.model import Attr, ComplexAttr, Group, Library, format_floats, quote, table_args
+
+FMT = "%.10f"
+
+
+def library_name(cell: str, corner: str) -> str:
+    return f"bulty_{cell}__{corner}"
+
+
+def _num(x: float) -> str:
+    return FMT % x
+
+
+def _table(t: Table) -> Group:
+    kids = [ComplexAttr("index_1", [format_floats(t.grid.index_1, FMT)])]
+    if t.grid.index_2:
+        kids.append(ComplexAttr("index_2", [format_floats(t.grid.index_2, FMT)]))
+    kids.append(ComplexAttr("values", table_args(t.values.tolist(), FMT)))
+    return Group(t.name, [quote(t.grid.template)], children=kids)
+
+
+_PG = {"primary_ground": ("VGND", "VNB"), "primary_power": ("VPWR", "VPB"),
+       "pwell": ("VNB", None), "nwell": ("VPB", None)}
+
+
+def cell_group(res: CellResult, area: float) -> Group:
+    spec = res.spec
+    cell = Group("cell", [quote(spec.name)])
+    cell.add(Attr("area", _num(area)))
+    if spec.latch:
+        names = spec.latch["names"]
+        cell.add(Group("latch", [quote(names[0]), quote(names[1])], children=[
+            Attr("data_in", quote(spec.latch["data_in"])),
+            Attr("enable", quote(spec.latch["enable"]))]))
+    for name, pg_type in spec.pg_pins:
+        g = Group("pg_pin", [quote(name)], children=[Attr("pg_type", quote(pg_type)),
+                                                      Attr("voltage_name", quote(name))])
+        if pg_type in ("pwell", "nwell"):
+            g.add(Attr("physical_connection", quote("device_layer")))
+        elif _PG[pg_type][1]:
+            g.add(Attr("related_bias_pin", quote(_PG[pg_type][1])))
+        cell.add(g)
+    # timing groups belong to the pin named by the arc
+    for p in spec.pins:
+        pin = Group("pin", [quote(p.name)], children=[Attr("direction", quote(p.direction))])
+        pin.add(Attr("related_power_pin", quote("VPWR")))
+        pin.add(Attr("related_ground_pin", quote("VGND")))
+        if p.direction == "input":
+            pin.add(Attr("clock", quote("true" if p.clock else "false")))
+            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                pin.add(Attr(k, _num(res.pin_caps[p.name][k])))
+        else:
+            pin.add(Attr("function", quote(p.function)))
+            grids = [t.grid for tabs in res.tables.values() for t in tabs if t.name == "cell_rise"]
+            # design limits: the range the tables were measured over
+            pin.add(Attr("max_capacitance", _num(max(max(g.index_2) for g in grids))))
+            pin.add(Attr("max_transition", _num(max(max(g.index_1) for g in grids))))
+        for arc in spec.arcs:
+            if arc.pin != p.name:
+                continue
+            t = Group("timing", [], children=[Attr("related_pin", quote(arc.related_pin)),
+                                              Attr("timing_type", quote(arc.timing_type))])
+            if arc.timing_sense:
+                t.add(Attr("timing_sense", quote(arc.timing_sense)))
+            for tab in res.tables[arc.name]:
+                t.add(_table(tab))
+            pin.add(t)
+        cell.add(pin)
+    return cell
+
+
+def library(res: CellResult, ref: Reference, area: float) -> Library:
+    """The shipped header (renamed) with the one characterised cell."""
+    lib = Library(library_name(res.spec.name, res.corner),
+                  children=[n.clone() for n in ref.lib if not (isinstance(n, Group) and n.type == "cell")])
+    lib.add(cell_group(res, area))
+    return lib
+
+
+def write_liberty(res: CellResult, ref: Reference, area: float, out: str | os.PathLike) -> Path:
+    text = library(res, ref, area).render()
+    return write_atomic(out, text)

@@ -1,0 +1,36 @@
+"""``bulty layout --cell CELL [--report FILE]``: a cell's transistors, borders and LVS."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from bulty.kit import DEFAULT_CELL, DEFAULT_KIT
+
+
+def register(subparsers) -> None:
+    p = subparsers.add_parser(
+        "layout", help="list a cell's transistors with gate x, border side and LVS",
+        description="Extract a cell's Magic view, map its transistors onto the shipped "
+                    "subckt, mark border devices and run netgen LVS.")
+    p.add_argument("--cell", default=DEFAULT_CELL, help=f"cell name (default {DEFAULT_CELL})")
+    p.add_argument("--kit", default=DEFAULT_KIT, help=f"process kit (default {DEFAULT_KIT})")
+    p.add_argument("--report", metavar="FILE", help="write the Markdown report to FILE too")
+    p.add_argument("--workdir", metavar="DIR",
+                   help="run folder for Magic and netgen (default: a temporary folder)")
+    p.add_argument("--no-lvs", action="store_true", help="skip the netgen LVS")
+    p.set_defaults(func=run)
+
+
+def run(args: argparse.Namespace) -> int:
+    from bulty import kit as kitmod
+    from bulty.fsutil import write_atomic
+    from bulty.layout import analyse
+    from bulty.layout.report import markdown
+
+    kit = kitmod.load(args.kit)
+    a = analyse(kit, args.cell, args.workdir, with_lvs=not args.no_lvs)
+    text = markdown(a, kit)
+    sys.stdout.write(text)
+    if args.report:
+        write_atomic(args.report, text)
+    return 0 if a.lvs is None or a.lvs.match else 1

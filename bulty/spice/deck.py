@@ -1,0 +1,15 @@
+"""Filling the deck templates in bulty/spice/templates/ (jinja2)."""
+from __future__ import annotations
+
+import jinja2
+
+_ENV = jinja2.Environment(
+    loader=jinja2.PackageLoader("bulty.spice", "templates"),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+    trim_blocks=True, lstrip_blocks=True,
+)
+
+
+def render(template: str, **values) -> str:
+    """Render ``templates/<template>`` with ``values``; a missing value is an error."""
+    return _ENV.get_template(template).render(**values)

@@ -1,0 +1,7 @@
+library ("broken") {
+    cell ("A") {
+        pin ("Y") {
+            function : "A&B;
+        }
+    }
+}

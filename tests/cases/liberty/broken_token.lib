@@ -1,0 +1,9 @@
+library ("broken") {
+    cell ("A") {
+        area : 1.5;
+        pin ("Y") {
+            direction : output;
+            capacitance : 0.1 }
+        }
+    }
+}

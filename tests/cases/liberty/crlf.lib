@@ -1,0 +1,5 @@
+library ("crlf") {
+    time_unit : "1ns";
+    values ("1, 2", \
+        "3, 4");
+}
