@@ -25,3 +25,66 @@ def kit() -> kitmod.Kit:
 def build_dir() -> Path:
     BUILD.mkdir(parents=True, exist_ok=True)
     return BUILD
+
+
+# -- heavy ngspice work, done once per test run and shared by xdist workers --------
+#
+# A fixture below runs ngspice with a pool as wide as the machine, so only one
+# such run goes at a time (a file lock); its result is stored under build/test
+# with the run's id, and every worker of the same run reuses it.
+
+import fcntl
+import pickle
+import uuid
+
+CELL = "sky130_fd_sc_hd__dlxtp_1"
+CORNER = "tt_025C_1v80"
+RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or uuid.uuid4().hex
+
+
+def _once(name: str, make):
+    """``make(folder)`` once per test run (under a lock shared by all workers); its pickled value."""
+    folder = BUILD / name
+    folder.mkdir(parents=True, exist_ok=True)
+    done = folder / "done.pickle"
+    with open(BUILD / "ngspice.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            if done.exists():
+                run_id, value = pickle.loads(done.read_bytes())
+                if run_id == RUN_ID:
+                    return value
+                done.unlink()
+            value = make(folder)
+            done.write_bytes(pickle.dumps((RUN_ID, value)))
+            return value
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
+def _jobs() -> int:
+    return len(os.sched_getaffinity(0))
+
+
+@pytest.fixture(scope="session")
+def char_lib(kit) -> Path:
+    """A fresh `bulty char` of dlxtp_1 at tt from the kit's netlist: the written Liberty."""
+    def make(folder: Path) -> Path:
+        from bulty.cli import main
+        out = folder / f"{CELL}__{CORNER}.lib"
+        rc = main(["char", "--cell", CELL, "--corner", CORNER, "--jobs", str(_jobs()),
+                   "--runs", str(folder / "runs"), "--out", str(out),
+                   "--report", str(folder / "report.json")])
+        assert rc == 0, "bulty char failed"
+        return out
+    return _once("char", make)
+
+
+@pytest.fixture(scope="session")
+def playback_direct(kit):
+    """ngspice at points off the written grid (the fit never saw them), on the kit's netlist."""
+    from bulty.char.playback import direct
+
+    def make(folder: Path):
+        return direct(kit, CELL, CORNER, folder / "runs", jobs=_jobs())
+    return _once("playback", make)

@@ -25,6 +25,30 @@ def register(sub) -> None:
     p.add_argument("--report", help="JSON report of constraints (both criteria) and pin caps")
     p.set_defaults(func=run)
 
+    q = sub.add_parser("playback", help="check a written Liberty against ngspice at off-grid points")
+    q.add_argument("--kit", default=DEFAULT_KIT)
+    q.add_argument("--cell", default=DEFAULT_CELL)
+    q.add_argument("--corner", default=DEFAULT_CORNER)
+    q.add_argument("--jobs", type=int, default=default_jobs())
+    q.add_argument("--runs", default="runs")
+    q.add_argument("--lib", required=True, help="the Liberty file under test")
+    q.set_defaults(func=run_playback)
+
+
+def run_playback(args) -> int:
+    """Direct ngspice at points off the grid; every table of every arc looked up there."""
+    from bulty.char.playback import check, direct
+    kit = load(args.kit)
+    measured = direct(kit, args.cell, args.corner, Path(args.runs) / f"playback_{args.cell}__{args.corner}",
+                      jobs=args.jobs)
+    checks = check(args.lib, measured)
+    for c in checks:
+        print(c)
+    bad = [c for c in checks if not c.ok]
+    print(f"bulty playback: {len(checks) - len(bad)}/{len(checks)} points within tolerance"
+          + (f"; failing arcs: {', '.join(sorted({c.arc for c in bad}))}" if bad else ""))
+    return 1 if bad else 0
+
 
 def run(args) -> int:
     kit = load(args.kit)

@@ -28,6 +28,7 @@ class Grid:
     template: str
     index_1: tuple[float, ...]
     index_2: tuple[float, ...] = ()
+    base: str | None = None      # the header template this one's variables come from
 
 
 @dataclass
@@ -48,7 +49,7 @@ class Context:
     pushout_pct: float = 0.10     # violation_delay_degrade_pct / 100, from the shipped header/arcs
     step: float = 20e-12          # s, maximum transient step (tight: trtol=1 reltol=1e-5)
     resolution: float = 1e-12     # s, bisection stops at this width
-    constraint_load: float | None = None   # library units; default: the smallest Q load
+    constraint_load: float | None = None   # library units: output load while constraints are measured
 
     def grid(self, arc: Arc, table: str) -> Grid:
         try:
@@ -273,8 +274,9 @@ def _constraint(ctx: Context, arc: Arc, kind: str) -> Planned:
     spec, h = ctx.spec, ctx.hdr
     data, gate, out = arc.pin, arc.related_pin, spec.output
     grid = ctx.grid(arc, "rise_constraint")
-    load = ctx.constraint_load if ctx.constraint_load is not None else min(
-        ctx.grid(next(a for a in spec.arcs if a.procedure == "enable_to_q"), "cell_rise").index_2)
+    if ctx.constraint_load is None:
+        raise SimulationError(f"{spec.name} {arc.name}: no output load set for constraints")
+    load = ctx.constraint_load
     tasks = []
     bis_by_task = {}
     for table, d_rises in (("rise_constraint", True), ("fall_constraint", False)):
@@ -285,13 +287,13 @@ def _constraint(ctx: Context, arc: Arc, kind: str) -> Planned:
                     gslew, dslew = ctx.t(gslew_l), ctx.t(dslew_l)
                     rg, rd = ctx.ramp(gslew, False), ctx.ramp(dslew, d_rises)
                     span = rg + rd + 1.0e-9          # beyond this, x is surely safe / surely unsafe
-                    t_g = 0.2e-9 + 2 * span          # GATE closing threshold crossing
+                    t_g = 0.1e-9 + span + rd + rg    # GATE closing threshold: D's earliest ramp starts >= 0.1 ns
                     g_edge = Edge(t_g, False, gslew)
                     frac_d = h.in_rise if d_rises else 1 - h.in_fall
                     # D's ramp starts at base - sign*x: setup, before GATE; hold, after it
                     sign = 1 if kind == "setup" else -1
                     base = t_g - frac_d * rd
-                    t_check = t_g + span + _settle(ctx.c(load)) + 1.0e-9
+                    t_check = t_g + span + rd + _settle(ctx.c(load)) + 0.5e-9   # D's latest ramp has ended, Q settled
                     v_new = h.vdd if d_rises else 0.0
                     v_old = h.vdd - v_new
                     held = v_new if kind == "setup" else v_old        # what Q must end at

@@ -16,7 +16,8 @@ from bulty.char.characterise import CellResult
 from bulty.char.procedures import Table
 from bulty.char.reference import Reference
 from bulty.fsutil import write_atomic
-from bulty.liberty.model import Attr, ComplexAttr, Group, Library, format_floats, quote, table_args
+from bulty.errors import BultyError
+from bulty.liberty.model import Attr, ComplexAttr, Group, Library, format_floats, quote, table_args, unquote
 
 FMT = "%.10f"
 
@@ -91,6 +92,26 @@ def library(res: CellResult, ref: Reference, area: float) -> Library:
     """The shipped header (renamed) with the one characterised cell."""
     lib = Library(library_name(res.spec.name, res.corner),
                   children=[n.clone() for n in ref.lib if not (isinstance(n, Group) and n.type == "cell")])
+    # templates of refined grids: the header template's variables, the new points
+    have = {unquote(g.args[0]) for g in lib.groups("lu_table_template")}
+    last = max(i for i, n in enumerate(lib.children)
+               if isinstance(n, Group) and n.type == "lu_table_template")
+    for tabs in res.tables.values():
+        for t in tabs:
+            g = t.grid
+            if g.template in have:
+                continue
+            base = lib.group("lu_table_template", g.base) if g.base else None
+            if base is None:
+                raise BultyError(f"{ref.path}: no lu_table_template {g.base!r} for {g.template}")
+            new = Group("lu_table_template", [quote(g.template)], children=[
+                n.clone() for n in base if getattr(n, "name", "").startswith("variable_")])
+            new.add(ComplexAttr("index_1", [format_floats(g.index_1, FMT)]))
+            if g.index_2:
+                new.add(ComplexAttr("index_2", [format_floats(g.index_2, FMT)]))
+            last += 1
+            lib.add(new, last)
+            have.add(g.template)
     lib.add(cell_group(res, area))
     return lib
 

@@ -97,6 +97,16 @@ def scale_widths(text: str, names, factor: float) -> str:
     Only the number of the ``w=`` value changes (its unit suffix and the rest of
     each line are kept byte for byte). Unknown names raise NetlistError.
     """
+    return scale_param(text, names, "w", factor)
+
+
+def scale_lengths(text: str, names, factor: float) -> str:
+    """``text`` with the channel length L of each device in ``names`` multiplied by ``factor``."""
+    return scale_param(text, names, "l", factor)
+
+
+def scale_param(text: str, names, param: str, factor: float) -> str:
+    """``text`` with parameter ``param`` ("w" or "l") of each device in ``names`` scaled."""
     names = set(names)
     lines = text.split("\n")
     found: set[str] = set()
@@ -112,16 +122,16 @@ def scale_widths(text: str, names, factor: float) -> str:
             continue
 
         def repl(m: re.Match) -> str:
-            if m.group(1) not in "wW":
+            if m.group(1).lower() != param:
                 return m.group(0)
             num = _NUM.match(m.group(2))
             if not num:
-                raise NetlistError(f"{current}: cannot scale w={m.group(2)}")
+                raise NetlistError(f"{current}: cannot scale {param}={m.group(2)}")
             found.add(current)
             return f"{m.group(1)}={_fmt(float(num.group(1)) * factor)}{num.group(2)}"
 
         lines[i] = _PARAM.sub(repl, line)
     missing = names - found
     if missing:
-        raise NetlistError(f"no device {', '.join(sorted(missing))} with a w= in the subckt")
+        raise NetlistError(f"no device {', '.join(sorted(missing))} with a {param}= in the subckt")
     return "\n".join(lines)

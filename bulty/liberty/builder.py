@@ -118,7 +118,7 @@ class Builder(Transformer):
         n._changed = False
         n._head_dirty = False
         if isinstance(n, Library):
-            n.path = None
+            n.filename = None
             n.prefix = ""
             n.suffix = ""
         return n

@@ -1,7 +1,6 @@
 """``bulty roundtrip | subset | merge | scale``: the Liberty layer's subcommands."""
 from __future__ import annotations
 
-import argparse
 from pathlib import Path
 
 from bulty.errors import BultyError

@@ -189,7 +189,7 @@ class Node:
         return c
 
     def path(self) -> str:
-        """Where the node is: ``library(x)/cell(y)/pin(D)/timing[2]/related_pin``."""
+        """Where the node is: ``library(x)/cell(y)/pin(D)/timing()/related_pin``."""
         parts = []
         n = self
         while n is not None:
@@ -577,16 +577,16 @@ class Library(Group):
     """The ``library`` group of a file, with the file's text around it.
 
     ``prefix``/``suffix`` are what stands before and after the library group
-    in its file (comments, white space); ``path`` the file it was read from.
+    in its file (comments, white space); ``filename`` the file it was read from.
     ``Library("name", children=[...])`` makes one from scratch.
     """
 
-    __slots__ = ("path", "prefix", "suffix")
+    __slots__ = ("filename", "prefix", "suffix")
     kind = "library"
 
     def __init__(self, name: str | None = None, args: Sequence[str] = (), children: Iterable[Node] = ()) -> None:
         super().__init__("library", [quote(name)] if name is not None else args, children)
-        self.path = None
+        self.filename = None
         self.prefix = ""
         self.suffix = "\n"
 
@@ -597,10 +597,6 @@ class Library(Group):
         out.append(self.suffix)
         return "".join(out)
 
-    def clone(self) -> "Library":
-        c = super().clone()
-        return c
-
     # cells ----------------------------------------------------------------------
     def cells(self) -> list[Group]:
         return self.groups("cell")
@@ -609,7 +605,7 @@ class Library(Group):
         """The cell group called ``name``; LibertyError naming the library if absent."""
         c = self.group("cell", name)
         if c is None:
-            where = f"{self.path}: " if self.path else ""
+            where = f"{self.filename}: " if self.filename else ""
             raise LibertyError(f"{where}library {self.name!r} has no cell {name!r}")
         return c
 

@@ -35,7 +35,7 @@ def corner_of(lib: Library, path: str | Path | None = None) -> str:
     c = lib.value("default_operating_conditions")
     if c:
         return c
-    name = Path(path or lib.path or lib.name or "library").name
+    name = Path(path or lib.filename or lib.name or "library").name
     for ext in (".gz", ".lib"):
         if name.endswith(ext):
             name = name[: -len(ext)]
@@ -112,7 +112,8 @@ def _content(n: Node):
     if isinstance(n, ComplexAttr):
         return tuple(_norm(v) for v in n.values)
     if isinstance(n, Group):
-        return tuple((c.name if not isinstance(c, Group) else c.type, _content(c)) for c in n.children)
+        return tuple((c.name if not isinstance(c, Group) else c.type, tuple(c.args) if isinstance(c, Group) else (),
+                      _content(c)) for c in n.children)
     return tuple(n.values)
 
 
@@ -145,26 +146,37 @@ def merge(libs: Sequence[Library], name: str | None = None) -> Library:
                         agreed[k] = (n, lib)
                         extra.append(n)
                         continue
-                    raise LibertyError(f"merge: {lib.path or lib.name} has {k} but "
-                                       f"{first.path or first.name} has not")
+                    raise LibertyError(f"merge: {lib.filename or lib.name} has {k} but "
+                                       f"{first.filename or first.name} has not")
                 ref, where = agreed[k]
                 if _content(ref) != _content(n):
+                    k, ref, n = _first_difference(k, ref, n)
                     raise LibertyError(
-                        f"merge: headers disagree on {k}: {where.path or where.name} has "
-                        f"{_show(ref)}, {lib.path or lib.name} has {_show(n)}")
+                        f"merge: headers disagree on {k}: {where.filename or where.name} has "
+                        f"{_show(ref)}, {lib.filename or lib.name} has {_show(n)}")
             for k, (ref, where) in agreed.items():
                 if where is first and isinstance(ref, (Attr, ComplexAttr)) and lib.attr(ref.name) is None:
-                    raise LibertyError(f"merge: {first.path or first.name} has {k} but "
-                                       f"{lib.path or lib.name} has not")
+                    raise LibertyError(f"merge: {first.filename or first.name} has {k} but "
+                                       f"{lib.filename or lib.name} has not")
         for c in lib.cells():
             if c.name in seen:
-                raise LibertyError(f"merge: cell {c.name!r} is in both {seen[c.name].path or seen[c.name].name} "
-                                   f"and {lib.path or lib.name}")
+                raise LibertyError(f"merge: cell {c.name!r} is in both {seen[c.name].filename or seen[c.name].name} "
+                                   f"and {lib.filename or lib.name}")
             seen[c.name] = lib
             cells.append(c)
     new = _derive(first, head + extra + cells)
     new.rename(name or f"bulty__{corner_of(first)}")
     return new
+
+
+def _first_difference(key: str, a: Node, b: Node):
+    """Down into two groups that differ, to the first statement that does."""
+    if isinstance(a, Group) and isinstance(b, Group):
+        for x, y in zip(a.children, b.children):
+            if _content(x) != _content(y) or type(x) is not type(y):
+                label = x.name if not isinstance(x, Group) else f"{x.type}({x.name or ''})"
+                return _first_difference(f"{key}/{label}", x, y)
+    return key, a, b
 
 
 def _show(n: Node) -> str:

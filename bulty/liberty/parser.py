@@ -50,7 +50,7 @@ def parse(text: str, filename: str = "<string>") -> Library:
         lib = _lark(builder).parse(text)
     except UnexpectedInput as e:
         raise LibertySyntaxError(_message(e, text, filename)) from None
-    lib.path = filename
+    lib.filename = filename
     return lib
 
 

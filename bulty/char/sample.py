@@ -1,0 +1,38 @@
+"""Comparing a freshly written Liberty with the committed sample: same structure,
+same text everywhere but table values, and table values within a tolerance."""
+from __future__ import annotations
+
+import os
+
+from bulty.liberty.model import ComplexAttr, Group
+from bulty.liberty.parser import read
+
+NUMERIC = ("values",)
+
+
+def differences(a_path: str | os.PathLike, b_path: str | os.PathLike, tol: float) -> list[str]:
+    """Where the two files differ: a node's path and what differs; tables compared within ``tol``
+    (in the files' time unit for times). An empty list means they agree."""
+    a, b = read(a_path), read(b_path)
+    out: list[str] = []
+    na, nb = list(a.walk()), list(b.walk())
+    if len(na) != len(nb):
+        out.append(f"node count {len(na)} != {len(nb)}")
+    for x, y in zip(na, nb):
+        if type(x) is not type(y) or getattr(x, "name", None) != getattr(y, "name", None):
+            out.append(f"{x.path()}: {x!r} != {y!r}")
+            break
+        if isinstance(x, Group):
+            if x.args != y.args:
+                out.append(f"{x.path()}: arguments {x.args} != {y.args}")
+        elif isinstance(x, ComplexAttr) and x.name in NUMERIC:
+            rx, ry = x.rows(), y.rows()
+            if [len(r) for r in rx] != [len(r) for r in ry]:
+                out.append(f"{x.path()}: table shape differs")
+                continue
+            worst = max((abs(p - q) for r, s in zip(rx, ry) for p, q in zip(r, s)), default=0.0)
+            if worst > tol:
+                out.append(f"{x.path()}: differs by {worst:g} > {tol:g}")
+        elif x.render() .strip() != y.render().strip():
+            out.append(f"{x.path()}: {x.render().strip()!r} != {y.render().strip()!r}")
+    return out

@@ -1,0 +1,91 @@
+"""Written tables against the kit's shipped tables, by arc class.
+
+The kit's tables were characterised on extracted netlists; bulty's on the
+plain netlists, which have no wiring parasitics, so plain delays run 15-30 %
+below the kit's. The acceptance bound is on the median relative error of
+each arc class (25 % for plain netlists); a histogram per class shows the
+spread. Relative errors are taken against the kit's value; constraint values
+near zero make relative errors meaningless, so constraint classes use the
+error relative to the largest magnitude of the kit's table.
+"""
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from bulty.char.cells import CellSpec
+from bulty.char.compare import lookup
+from bulty.char.reference import CONSTRAINT_TABLES, DELAY_TABLES, Reference, _read
+
+MEDIAN_BOUND_PLAIN = 0.25
+MEDIAN_BOUND_EXTRACTED = 0.10
+
+
+def arc_class(arc, table: str) -> str:
+    """'D->Q combinational delay', '... transition', 'GATE->D setup_falling', ..."""
+    if table in CONSTRAINT_TABLES:
+        return arc.name
+    return f"{arc.name} {'transition' if table.endswith('transition') else 'delay'}"
+
+
+@dataclass
+class ClassErrors:
+    name: str
+    errors: list[float]          # relative, signed
+    points: list[str]
+
+    @property
+    def median_abs(self) -> float:
+        return float(np.median(np.abs(self.errors)))
+
+
+def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec) -> dict[str, ClassErrors]:
+    ours = _read(str(written))
+    out: dict[str, ClassErrors] = {}
+    kt, ot = kit_ref.header.time_unit, ours.header.time_unit
+    kc, oc = kit_ref.header.cap_unit, ours.header.cap_unit
+    for arc in spec.arcs:
+        names = CONSTRAINT_TABLES if arc.procedure in ("latch_setup", "latch_hold") else DELAY_TABLES
+        for t in names:
+            kg, kv = kit_ref.table(spec, arc, t)
+            og, ov = ours.table(spec, arc, t)
+            kv = np.asarray(kv) * kt
+            scale = np.max(np.abs(kv)) if t in CONSTRAINT_TABLES else None
+            c = out.setdefault(arc_class(arc, t), ClassErrors(arc_class(arc, t), [], []))
+            for i, x1 in enumerate(kg.index_1):
+                for j, x2 in enumerate(kg.index_2):
+                    q2 = x2 * (kt / ot if t in CONSTRAINT_TABLES else kc / oc)
+                    mine = lookup(og.index_1, og.index_2, ov, x1 * kt / ot, q2) * ot
+                    ref = kv[i, j]
+                    c.errors.append((mine - ref) / (scale if scale else ref))
+                    c.points.append(f"{t}[{i},{j}]")
+    return out
+
+
+def histograms(classes: dict[str, ClassErrors], folder: str | os.PathLike, bound: float) -> list[Path]:
+    """One PNG per arc class: the distribution of relative errors against the kit."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for c in classes.values():
+        fig, ax = plt.subplots(figsize=(5, 3.2))
+        ax.hist(np.asarray(c.errors) * 100, bins=20, color="#4477aa")
+        for b in (-bound, bound):
+            ax.axvline(b * 100, color="#aa3377", ls="--")
+        ax.set_xlabel("error against the kit's table (%)")
+        ax.set_ylabel("table points")
+        ax.set_title(f"{c.name}\nmedian |error| {c.median_abs * 100:.1f} % (bound {bound * 100:.0f} %)",
+                     fontsize=9)
+        fig.tight_layout()
+        p = folder / (c.name.replace(">", "").replace(" ", "_") + ".png")
+        fig.savefig(p, dpi=90)
+        plt.close(fig)
+        paths.append(p)
+    return paths

@@ -1,0 +1,78 @@
+"""Planted faults, each caught by a value outside its tolerance on its own arc (by the
+playback against direct ngspice runs), never by a simulator error:
+(a) dlxtp_1's input-gate PMOS X3 with its channel length doubled, re-characterised:
+    caught on D->Q or setup; (b) time_unit off by 1000: caught by the playback;
+(c) cell_rise and cell_fall swapped on GATE->Q: caught on GATE->Q where they differ."""
+import pytest
+
+from bulty.char import faults
+from bulty.char.characterise import characterise
+from bulty.char.playback import check
+from bulty.char.reference import reference
+from bulty.char.write import write_liberty
+
+from conftest import BUILD, CELL, CORNER, _jobs, _once
+
+FAULT_ARCS = ["D->Q combinational", "GATE->D setup_falling"]
+
+
+@pytest.fixture(scope="module")
+def tg_fault_lib(kit):
+    """dlxtp_1 re-characterised (D->Q, setup) with X3's L doubled: no simulator error."""
+    def make(folder):
+        sub = faults.length_doubled(kit.subckt(CELL))
+        (folder / "netlist.sp").write_text(sub)
+        ref = reference(kit, CORNER)
+        res = characterise(kit, CELL, CORNER, folder / "runs", jobs=_jobs(), subckt=sub,
+                           netlist="X3 length doubled", ref=ref, arcs=FAULT_ARCS)
+        w, h = kit.cell_size(CELL)
+        return write_liberty(res, ref, w * h, folder / "fault_tg.lib")
+    return _once("fault_tg", make)
+
+
+def _failing_arcs(checks):
+    return {c.arc for c in checks if not c.ok}
+
+
+def test_fault_netlist_changes_only_x3_length(kit):
+    a = kit.subckt(CELL).splitlines()
+    b = faults.length_doubled(kit.subckt(CELL)).splitlines()
+    diff = [(x, y) for x, y in zip(a, b) if x != y]
+    assert len(a) == len(b) and len(diff) == 1
+    assert diff[0][0].startswith("X3 ") and "l=150000u" in diff[0][0] and "l=300000u" in diff[0][1]
+
+
+def test_doubled_gate_length_caught_on_d_to_q_or_setup(tg_fault_lib, playback_direct):
+    checks = check(tg_fault_lib, playback_direct, arcs=FAULT_ARCS)
+    assert len(checks) > 0
+    bad = [c for c in checks if not c.ok]
+    assert bad, "X3 with doubled L went unnoticed"
+    assert {c.arc for c in bad} <= set(FAULT_ARCS)
+    # the slower pull-up shows on D->Q rising delay
+    assert any(c.arc == "D->Q combinational" and c.table == "cell_rise" for c in bad)
+
+
+def test_time_unit_off_by_1000_caught_by_playback(char_lib, playback_direct):
+    bad_lib = faults.time_unit_off(char_lib, BUILD / "faults" / "time_unit_ps.lib")
+    checks = check(bad_lib, playback_direct)
+    failing = _failing_arcs(checks)
+    assert failing == {a.name for a in playback_direct.spec.arcs}, failing
+    # and the unchanged file passes the very same checks
+    assert all(c.ok for c in check(char_lib, playback_direct))
+
+
+def test_rise_fall_swap_on_gate_to_q_caught_on_that_arc(char_lib, playback_direct):
+    bad_lib = faults.swap_tables(char_lib, BUILD / "faults" / "swap_gate_q.lib", CELL, "Q", "GATE",
+                                 "rising_edge")
+    checks = check(bad_lib, playback_direct)
+    assert _failing_arcs(checks) == {"GATE->Q rising_edge"}
+    # wherever rise and fall differ by more than the tolerance, the point is flagged
+    by_point = {}
+    for c in checks:
+        if c.arc == "GATE->Q rising_edge" and c.table in ("cell_rise", "cell_fall"):
+            by_point.setdefault((c.x1, c.x2), {})[c.table] = c
+    assert len(by_point) >= 9
+    for pt, cs in by_point.items():
+        r, f = cs["cell_rise"], cs["cell_fall"]
+        if abs(r.direct - f.direct) > r.tolerance + f.tolerance:
+            assert not r.ok and not f.ok, (pt, str(r), str(f))
