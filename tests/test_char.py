@@ -47,15 +47,14 @@ def test_written_cell_uses_liberty_names(char_lib):
     lib = read(char_lib)
     assert lib.name == f"bulty_{CELL}__{CORNER}"
     cell = lib.group("cell", CELL)
-    assert cell.group("latch") is not None and cell.group("latch").value("enable") == '"GATE"'
+    assert cell.group("latch") is not None and cell.group("latch").value("enable") == "GATE"
     q = cell.group("pin", "Q")
     kinds = sorted((t.value("related_pin"), t.value("timing_type"), t.value("timing_sense"))
                    for t in q.groups("timing"))
-    assert kinds == [('"D"', '"combinational"', '"positive_unate"'),
-                     ('"GATE"', '"rising_edge"', '"non_unate"')]
+    assert kinds == [("D", "combinational", "positive_unate"), ("GATE", "rising_edge", "non_unate")]
     d = cell.group("pin", "D")
-    assert sorted(t.value("timing_type") for t in d.groups("timing")) == ['"hold_falling"', '"setup_falling"']
-    assert cell.group("pin", "GATE").value("clock") == '"true"'
+    assert sorted(t.value("timing_type") for t in d.groups("timing")) == ["hold_falling", "setup_falling"]
+    assert cell.group("pin", "GATE").value("clock") == "true"
     assert char_lib.stat().st_size < 50_000
 
 

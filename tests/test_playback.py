@@ -4,7 +4,7 @@ within 5 ps."""
 import pytest
 
 from bulty.char.playback import check
-from bulty.char.reference import _read
+from bulty.char.reference import read_reference
 
 from conftest import CELL
 
@@ -18,7 +18,7 @@ def checks(char_lib, playback_direct):
 
 
 def test_playback_points_are_off_the_written_grid(char_lib, playback_direct):
-    lib = _read(str(char_lib))
+    lib = read_reference(char_lib)
     spec = playback_direct.spec
     for arc in spec.arcs:
         for tab in playback_direct.tables[arc.name]:

@@ -15,7 +15,7 @@ from bulty.char.cells import CellSpec, spec as cell_spec
 from bulty.char.characterise import CellResult, char_grids, characterise
 from bulty.char.compare import CONSTRAINT_ABS, Check, delay_tolerance, lookup
 from bulty.char.procedures import Grid
-from bulty.char.reference import CONSTRAINT_TABLES, DELAY_TABLES, Reference, _read, reference
+from bulty.char.reference import CONSTRAINT_TABLES, DELAY_TABLES, Reference, read_reference, reference
 from bulty.errors import BultyError
 from bulty.kit import Kit
 from bulty.liberty.model import unquote
@@ -64,7 +64,7 @@ def _axes(model: Reference, template: str) -> tuple[str, str | None]:
 
 def check(lib_path: str | os.PathLike, measured: CellResult, arcs: list[str] | None = None) -> list[Check]:
     """Every off-grid point of every table of ``arcs`` (default: all the cell's arcs)."""
-    model = _read(str(lib_path))
+    model = read_reference(lib_path)
     spec, hd = measured.spec, measured.header
     mt, mc = model.header.time_unit, model.header.cap_unit
     checks = []

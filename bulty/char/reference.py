@@ -6,6 +6,7 @@ the grids of each arc of a cell, and the shipped tables to compare against.
 """
 from __future__ import annotations
 
+import os
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -90,11 +91,17 @@ def header_of(lib: Library, path: str) -> Header:
     return Header.from_attrs(attrs, path, lib.name)
 
 
-@lru_cache(maxsize=4)
-def _read(path: str) -> Reference:
+def read_reference(path: str | os.PathLike) -> Reference:
+    """Any Liberty file (a written one, a faulty one) read with its own header."""
     lib = read(path)
-    return Reference(Path(path), lib, header_of(lib, path))
+    return Reference(Path(path), lib, header_of(lib, str(path)))
+
+
+@lru_cache(maxsize=4)
+def _shipped(path: str) -> Reference:
+    return read_reference(path)
 
 
 def reference(kit: Kit, corner: str) -> Reference:
-    return _read(str(kit.liberty(corner)))
+    """The kit's shipped library of ``corner`` (parsed once per process)."""
+    return _shipped(str(kit.liberty(corner)))

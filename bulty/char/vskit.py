@@ -18,7 +18,7 @@ import numpy as np
 
 from bulty.char.cells import CellSpec
 from bulty.char.compare import lookup
-from bulty.char.reference import CONSTRAINT_TABLES, DELAY_TABLES, Reference, _read
+from bulty.char.reference import CONSTRAINT_TABLES, DELAY_TABLES, Reference, read_reference
 
 MEDIAN_BOUND_PLAIN = 0.25
 MEDIAN_BOUND_EXTRACTED = 0.10
@@ -43,7 +43,7 @@ class ClassErrors:
 
 
 def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec) -> dict[str, ClassErrors]:
-    ours = _read(str(written))
+    ours = read_reference(written)
     out: dict[str, ClassErrors] = {}
     kt, ot = kit_ref.header.time_unit, ours.header.time_unit
     kc, oc = kit_ref.header.cap_unit, ours.header.cap_unit

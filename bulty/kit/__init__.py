@@ -24,6 +24,19 @@ class MissingCell(LookupError):
     """A cell named on the command line is not in the kit."""
 
 
+def find_subckt(text: str, cell: str, source: str) -> str:
+    """The ``.subckt <cell> ... .ends`` lines of a SPICE text; MissingCell names ``source``."""
+    lines = text.splitlines()
+    start = None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if start is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
+            start = i
+        elif start is not None and words and words[0].lower() == ".ends":
+            return "\n".join(lines[start:i + 1]) + "\n"
+    raise MissingCell(f"{source}: no .subckt for cell {cell!r}")
+
+
 @dataclass(frozen=True)
 class Kit:
     root: Path          # $PDK_ROOT/<kit>
@@ -61,15 +74,7 @@ class Kit:
 
     def subckt(self, cell: str) -> str:
         """The text of ``.subckt <cell> ... .ends`` from the library's SPICE file."""
-        lines = self.spice_file.read_text().splitlines()
-        start = None
-        for i, line in enumerate(lines):
-            words = line.split()
-            if start is None and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-                start = i
-            elif start is not None and words and words[0].lower() == ".ends":
-                return "\n".join(lines[start:i + 1]) + "\n"
-        raise MissingCell(f"{self.spice_file}: no .subckt for cell {cell!r} in {self.name}/{self.library}")
+        return find_subckt(self.spice_file.read_text(), cell, f"{self.spice_file} ({self.name}/{self.library})")
 
     def gds(self, cell: str) -> Path:
         p = self.ref / "gds" / f"{self.library}.gds"

@@ -62,24 +62,25 @@ class Builder(Transformer):
         return [raw(v) for v in ch[0::2] if v is not None]
 
     # statements ----------------------------------------------------------------
-    def simple_attribute(self, ch):
-        name, _colon, value, semi = ch
-        n = _new(Attr)
+    def _named(self, cls, name, last):
+        """A node of ``cls`` named by token ``name``, spanning source text up to token ``last``."""
+        n = _new(cls)
         n.name = name.value
-        n._value = self._raw(value)
         n._text = self.text
         n._start = name.start_pos
-        n._end = (semi or value).end_pos
+        n._end = last.end_pos
+        return n
+
+    def simple_attribute(self, ch):
+        name, _colon, value, semi = ch
+        n = self._named(Attr, name, semi or value)
+        n._value = self._raw(value)
         return n
 
     def complex_attribute(self, ch):
         name, _lpar, args, rpar, semi = ch
-        n = _new(ComplexAttr)
-        n.name = name.value
+        n = self._named(ComplexAttr, name, semi or rpar)
         n._values = args or []
-        n._text = self.text
-        n._start = name.start_pos
-        n._end = (semi or rpar).end_pos
         return n
 
     def define(self, ch):
