@@ -72,3 +72,17 @@ def test_failed_measurement_names_cell_arc_and_point(kit, tmp_path):
     with pytest.raises(SimulationError, match=r"dlxtp_1 arc D->Q combinational.*point p0_0"):
         characterise(kit, CELL, CORNER, tmp_path, jobs=1, subckt=sub, arcs=["D->Q combinational"],
                      grids=grids)
+
+
+def test_no_table_of_the_kit_is_copied_into_the_written_file(kit, char_lib):
+    """Only grid points (index_1/index_2, read on purpose) may match the kit's text;
+    every values row comes from ngspice, and the kit's driver-waveform and wire-load
+    tables are left out of the header."""
+    shipped = kit.liberty(CORNER).read_text()
+    lines = [ln.strip() for ln in char_lib.read_text().splitlines()]
+    rows = [ln for ln in lines if ln.startswith(('values(', '"'))]
+    assert len(rows) > 100
+    copied = [ln for ln in rows if ln in shipped]
+    assert copied == [], copied[:5]
+    assert not any(ln.startswith(("normalized_driver_waveform", "wire_load", "default_wire_load"))
+                   for ln in lines)

@@ -56,20 +56,20 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
     arcs: only these arc names (``"D->Q combinational"``); grids: other table
     points than the shipped ones (playback measures off the grid this way).
     """
-    spec = cell_spec(cell)
+    spec = whole = cell_spec(cell)
     if arcs is not None:
         unknown = set(arcs) - {a.name for a in spec.arcs}
         if unknown:
             raise KeyError(f"{cell} has no arc {sorted(unknown)}")
         spec = replace(spec, arcs=tuple(a for a in spec.arcs if a.name in arcs))
-    kit.subckt(cell)          # a missing cell fails here, naming it
+    subckt = subckt or kit.subckt(cell)      # a missing cell fails here, naming it
     ref = ref or reference(kit, corner)
-    full = char_grids(ref, cell_spec(cell))
+    full = char_grids(ref, whole)
     # constraints are measured with the output at the smallest load of its delay tables
     load = min(min(g.index_2) for (arc, t), g in full.items() if t == "cell_rise")
-    ctx = Context(hdr=ref.header, spec=spec, subckt=subckt or kit.subckt(cell),
+    ctx = Context(hdr=ref.header, spec=spec, subckt=subckt,
                   model_lib=str(kit.model_lib), grids=grids or full,
-                  pushout_pct=ref.pushout_pct(cell_spec(cell)), constraint_load=load)
+                  pushout_pct=ref.pushout_pct(whole), constraint_load=load)
     planned: dict[str, Planned] = {arc.name: PROCEDURES[arc.procedure](ctx, arc) for arc in spec.arcs}
     caps = PROCEDURES["pin_capacitance"](ctx, None)
     tasks = [t for p in planned.values() for t in p.tasks] + caps.tasks

@@ -1,7 +1,8 @@
 """Writing a characterised cell as Liberty.
 
 The header (units, thresholds, derate, operating conditions, templates) is
-the shipped library's header, read as lctime reads its template Liberty; the
+the shipped library's header, read as lctime reads its template Liberty,
+less the kit's own data tables (driver waveforms, wire loads); the
 library is renamed ``bulty_<cell>__<corner>`` so that OpenSTA can read several
 such files together. The cell group is built node by node from the project's
 cell description (bulty.char.cells) and the measured tables: nothing of the
@@ -88,10 +89,22 @@ def cell_group(res: CellResult, area: float) -> Group:
     return cell
 
 
+# header statements that carry the kit's own data (tables), not units or
+# conventions: never copied into a written library
+KIT_DATA_GROUPS = ("cell", "normalized_driver_waveform", "wire_load", "wire_load_selection")
+KIT_DATA_ATTRS = ("default_wire_load", "default_wire_load_mode", "default_wire_load_selection")
+
+
+def _header_statement(n) -> bool:
+    if isinstance(n, Group):
+        return n.type not in KIT_DATA_GROUPS
+    return getattr(n, "name", None) not in KIT_DATA_ATTRS
+
+
 def library(res: CellResult, ref: Reference, area: float) -> Library:
-    """The shipped header (renamed) with the one characterised cell."""
+    """The shipped header (renamed, without the kit's data tables) with the one characterised cell."""
     lib = Library(library_name(res.spec.name, res.corner),
-                  children=[n.clone() for n in ref.lib if not (isinstance(n, Group) and n.type == "cell")])
+                  children=[n.clone() for n in ref.lib if _header_statement(n)])
     # templates of refined grids: the header template's variables, the new points
     have = {unquote(g.args[0]) for g in lib.groups("lu_table_template")}
     last = max(i for i, n in enumerate(lib.children)
