@@ -81,7 +81,7 @@ def test_no_table_of_the_kit_is_copied_into_the_written_file(kit, char_lib):
     shipped = kit.liberty(CORNER).read_text()
     lines = [ln.strip() for ln in char_lib.read_text().splitlines()]
     rows = [ln for ln in lines if ln.startswith(('values(', '"'))]
-    assert len(rows) > 100
+    assert len(rows) == 2 * 4 * 7 + 4 * 5      # 7x7 delay tables of two arcs, 5x5 constraint tables
     copied = [ln for ln in rows if ln in shipped]
     assert copied == [], copied[:5]
     assert not any(ln.startswith(("normalized_driver_waveform", "wire_load", "default_wire_load"))
