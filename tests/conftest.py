@@ -81,6 +81,19 @@ def char_lib(kit) -> Path:
 
 
 @pytest.fixture(scope="session")
+def char_extracted_lib(kit) -> Path:
+    """A fresh `bulty char --extracted` of dlxtp_1 at tt: Magic's extraction with parasitic C."""
+    def make(folder: Path) -> Path:
+        from bulty.cli import main
+        out = folder / f"{CELL}__{CORNER}.lib"
+        rc = main(["char", "--extracted", "--cell", CELL, "--corner", CORNER, "--jobs", str(_jobs()),
+                   "--runs", str(folder / "runs"), "--out", str(out)])
+        assert rc == 0, "bulty char --extracted failed"
+        return out
+    return _once("char_extracted", make)
+
+
+@pytest.fixture(scope="session")
 def playback_direct(kit):
     """ngspice at points off the written grid (the fit never saw them), on the kit's netlist."""
     from bulty.char.playback import direct

@@ -1,10 +1,12 @@
-"""Written dlxtp_1 tables against the kit's shipped tt tables (plain netlist): median
-relative error per arc class at most 25 %, with a histogram PNG per class in build/test/hist/."""
+"""Written dlxtp_1 tables against the kit's shipped tt tables, median relative error per arc
+class: at most 25 % on the plain netlist, at most 10 % on Magic's extraction with parasitic C
+(the kind of netlist the kit's tables were made on); a histogram PNG per class and netlist
+in build/test/hist/."""
 import pytest
 
 from bulty.char.cells import spec
 from bulty.char.reference import reference
-from bulty.char.vskit import MEDIAN_BOUND_PLAIN, compare, histograms
+from bulty.char.vskit import MEDIAN_BOUND_EXTRACTED, MEDIAN_BOUND_PLAIN, compare, histograms
 
 from conftest import BUILD, CELL, CORNER
 
@@ -22,10 +24,21 @@ UNMET = {
 }
 
 
+def _hist_png(netlist: str, name: str):
+    return BUILD / "hist" / netlist / (name.replace(">", "").replace(" ", "_") + ".png")
+
+
 @pytest.fixture(scope="module")
 def classes(kit, char_lib):
     got = compare(char_lib, reference(kit, CORNER), spec(CELL))
-    histograms(got, BUILD / "hist", MEDIAN_BOUND_PLAIN)
+    histograms(got, BUILD / "hist" / "plain", MEDIAN_BOUND_PLAIN)
+    return got
+
+
+@pytest.fixture(scope="module")
+def classes_extracted(kit, char_extracted_lib):
+    got = compare(char_extracted_lib, reference(kit, CORNER), spec(CELL))
+    histograms(got, BUILD / "hist" / "extracted", MEDIAN_BOUND_EXTRACTED)
     return got
 
 
@@ -39,8 +52,42 @@ def test_median_error_against_kit_tables(classes, name):
         f"{name}: median |error| against the kit's tables {c.median_abs:.1%} > {MEDIAN_BOUND_PLAIN:.0%}")
 
 
-def test_every_arc_class_is_compared_and_has_a_histogram(classes):
-    assert sorted(classes) == sorted(CLASSES)
+@pytest.mark.parametrize("name", CLASSES)
+def test_extracted_netlist_median_error_against_kit_tables_within_10pct(classes_extracted, name):
+    c = classes_extracted[name]
+    assert len(c.errors) >= 18, f"{name}: only {len(c.errors)} points compared"
+    assert c.median_abs <= MEDIAN_BOUND_EXTRACTED, (
+        f"{name} (extracted netlist): median |error| against the kit's tables "
+        f"{c.median_abs:.1%} > {MEDIAN_BOUND_EXTRACTED:.0%}")
+
+
+def test_parasitics_close_the_gap_to_the_kit_on_gate_to_q(classes, classes_extracted):
+    """The plain netlist's GATE->Q delays fall below the kit's (no junction or wiring C:
+    the gap shrinks only where the output load dominates); the extracted netlist's error
+    is less than half as large: the UNMET row's reason, measured."""
+    import numpy as np
+    name = "GATE->Q rising_edge delay"
+    plain, ext = classes[name], classes_extracted[name]
+    assert np.median(plain.errors) < -MEDIAN_BOUND_PLAIN / 2, np.median(plain.errors)
+    assert ext.median_abs < plain.median_abs / 2, (ext.median_abs, plain.median_abs)
+
+
+@pytest.mark.parametrize("netlist", ["plain", "extracted"])
+def test_every_arc_class_is_compared_and_has_a_histogram(classes, classes_extracted, netlist):
+    got = classes if netlist == "plain" else classes_extracted
+    assert sorted(got) == sorted(CLASSES)
     for name in CLASSES:
-        png = BUILD / "hist" / (name.replace(">", "").replace(" ", "_") + ".png")
+        png = _hist_png(netlist, name)
         assert png.exists() and png.stat().st_size > 1000, png
+
+
+def test_opensta_reads_the_extracted_liberty_without_warning(char_extracted_lib, tmp_path):
+    import subprocess
+    from bulty.signoff.borrow import problems
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {char_extracted_lib}\n"
+                      f"puts \"CELLS [llength [get_lib_cells */{CELL}]]\"\n")
+    r = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    assert r.returncode == 0 and "CELLS 1" in log, log
+    assert problems(log) == [], log

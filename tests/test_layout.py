@@ -164,3 +164,47 @@ def test_cli_report_matches_committed_report(build_dir, capsys):
     assert sum(1 for r in rows if r.split("|")[7].strip()) == 4
     assert "LVS (netgen, extracted vs shipped netlist): match: Final result: Circuits match uniquely." in text
     assert (ROOT / "reports" / "layout" / f"{CELL}.md").read_text() == text
+
+
+# -- parasitic extraction (the netlist the kit's tables were made on) -----------
+from bulty.layout.magic import ExtractionError
+from bulty.layout.pex import extracted_subckt, subckt_from_pex
+
+PORTS = ["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+def test_extracted_subckt_has_the_devices_junctions_and_wiring_caps(kit, build_dir):
+    (build_dir / "layout").mkdir(exist_ok=True)
+    text = extracted_subckt(kit, CELL, tempfile.mkdtemp(prefix="pex.", dir=build_dir / "layout"))
+    lines = text.splitlines()
+    assert lines[0] == f".subckt {CELL} {' '.join(PORTS)}" and lines[-1] == ".ends"
+    devs = [ln for ln in lines if ln.startswith("X")]
+    caps = [ln for ln in lines if ln.startswith("C")]
+    assert len(devs) == 18
+    # every device has its diffusion geometry, which the plain subckt lacks
+    assert all(re.search(r"\bad=\S+ pd=\S+ as=\S+ ps=\S+ w=\S+ l=\S+$", d) for d in devs), devs[:2]
+    assert "ad=" not in kit.subckt(CELL)
+    # W and L as in the shipped netlist (um; the models' scale=1.0u)
+    _, _, shipped = parse_subckt(kit.subckt(CELL))
+    wl = lambda d: (re.search(r"\bw=(\S+)", d).group(1), re.search(r"\bl=(\S+)", d).group(1))
+    assert sorted((float(w), float(l)) for w, l in map(wl, devs)) == \
+        sorted((d.w_um, d.l_um) for d in shipped)
+    assert len(caps) > 40 and "FLOATING" not in text
+    # the internal storage node carries wiring C to Q's driver input
+    total = sum(float(c.split()[3].rstrip("f")) for c in caps if "a_560_47#" in c.split()[1:3])
+    assert total > 0.5, total             # fF
+
+
+def test_pex_reader_names_file_and_line_of_what_it_cannot_read():
+    good = "* SPICE3 file\n\nX0 Q A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1\n+ as=0.1 ps=1 w=0.42 l=0.15\n" \
+           "C0 Q VGND 0.1f **FLOATING\n"
+    out = subckt_from_pex(good, "c", ["A", "Q", "VGND", "VNB"], "c.spice")
+    assert out.splitlines() == [".subckt c A Q VGND VNB",
+                                "X0 Q A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.15",
+                                "C0 Q VGND 0.1f", ".ends"]
+    with pytest.raises(ExtractionError, match=r"c.spice:3: .*R0 Q A 10"):
+        subckt_from_pex(good.replace("\n\n", "\n\nR0 Q A 10\n", 1), "c", ["A", "Q"], "c.spice")
+    with pytest.raises(ExtractionError, match=r"c.spice: port\(s\) VPB of c"):
+        subckt_from_pex(good, "c", ["A", "Q", "VPB"], "c.spice")
+    with pytest.raises(ExtractionError, match=r"c.spice:1: .*\.option scale"):
+        subckt_from_pex(".option scale=1e-6\n" + good, "c", ["A"], "c.spice")

@@ -18,7 +18,11 @@ def register(sub) -> None:
     p.add_argument("--kit", default=DEFAULT_KIT)
     p.add_argument("--cell", default=DEFAULT_CELL)
     p.add_argument("--corner", default=DEFAULT_CORNER)
-    p.add_argument("--netlist", help="a SPICE file holding the cell's subckt, instead of the kit's")
+    src = p.add_mutually_exclusive_group()
+    src.add_argument("--netlist", help="a SPICE file holding the cell's subckt, instead of the kit's")
+    src.add_argument("--extracted", action="store_true",
+                     help="the cell's Magic extraction with parasitic C (junction areas, wiring), "
+                          "instead of the kit's plain subckt")
     p.add_argument("--jobs", type=int, default=default_jobs(), help="ngspice processes at once")
     p.add_argument("--runs", default="runs", help="folder for run folders (one per task)")
     p.add_argument("--out", help="Liberty file to write (default build/lib/<cell>__<corner>.lib)")
@@ -56,10 +60,13 @@ def run(args) -> int:
     if args.netlist:
         from bulty.char.netlist import subckt_from_file
         subckt, netlist = subckt_from_file(args.netlist, args.cell), args.netlist
+    runs = Path(args.runs) / f"{args.cell}__{args.corner}"
+    if args.extracted:
+        from bulty.layout.pex import extracted_subckt
+        subckt, netlist = extracted_subckt(kit, args.cell, runs / "pex"), "Magic extraction with parasitic C"
     t0 = time.time()
     ref = reference(kit, args.corner)
-    res = characterise(kit, args.cell, args.corner, Path(args.runs) / f"{args.cell}__{args.corner}",
-                       jobs=args.jobs, subckt=subckt, netlist=netlist, ref=ref)
+    res = characterise(kit, args.cell, args.corner, runs, jobs=args.jobs, subckt=subckt, netlist=netlist, ref=ref)
     w, h = kit.cell_size(args.cell)
     out = Path(args.out or f"build/lib/{args.cell}__{args.corner}.lib")
     write_liberty(res, ref, w * h, out)

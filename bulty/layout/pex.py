@@ -1,0 +1,82 @@
+"""A cell's netlist with its layout parasitics, from Magic's extraction of the kit's layout.
+
+The kit's plain subckt holds transistors only (W, L): no source and drain
+areas and perimeters (AD, AS, PD, PS), hence no junction capacitance, and no
+wiring capacitance. The kit's shipped tables were characterised with both,
+so plain-netlist delays come out below them. Magic's extraction of the
+cell's layout gives each device its diffusion geometry and every net its
+capacitance to substrate and to its neighbours (coupling caps, down to
+``cthresh 0``); wire resistance is left out (a cell's wires are short).
+The result is a ``.subckt`` with the kit's port order, ready for ngspice.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from string import Template
+
+from bulty.layout.magic import ExtractionError
+
+TCL = Path(__file__).with_name("pex.tcl")
+_ELEMENT = re.compile(r"^[XC]\S*\s")
+
+
+def run_pex(kit, cell: str, workdir: str | Path) -> Path:
+    """Run Magic on ``cell``'s layout in ``workdir``; the SPICE file it wrote."""
+    mag = kit.mag(cell)                       # MissingCell names an unknown cell
+    if shutil.which("magic") is None:
+        raise ExtractionError("magic is not on PATH")
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    out = workdir / f"{cell}.pex.spice"
+    out.unlink(missing_ok=True)
+    script = workdir / "pex.tcl"
+    script.write_text(Template(TCL.read_text()).substitute(mag=mag, workdir=workdir, cell=cell))
+    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)],
+                          cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (workdir / "magic_pex.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not out.exists():
+        raise ExtractionError(f"{cell}: Magic parasitic extraction failed (exit {proc.returncode}); "
+                              "magic said:\n" + "\n".join((proc.stdout + proc.stderr).splitlines()[-8:]))
+    return out
+
+
+def subckt_from_pex(text: str, cell: str, ports: list[str], source: str) -> str:
+    """Magic's flat SPICE (devices ``X..``, capacitors ``C..``) as ``.subckt cell ports``.
+
+    Lines are joined at ``+`` continuations; Magic's ``**FLOATING`` notes on
+    substrate caps are dropped. Any other element, an ``.option`` (which would
+    fight the models' ``scale``), or a port that no element touches is an
+    ExtractionError naming ``source`` and its line.
+    """
+    logical: list[tuple[int, str]] = []
+    for lineno, raw in enumerate(text.splitlines(), 1):
+        line = raw.split("**", 1)[0].rstrip() if not raw.startswith("*") else ""
+        if line.startswith("+") and logical:
+            logical[-1] = (logical[-1][0], logical[-1][1] + " " + line[1:].strip())
+        elif line.strip():
+            logical.append((lineno, line.strip()))
+    body, nodes = [], set()
+    for lineno, line in logical:
+        words = line.split()
+        if words[0].lower() in (".subckt", ".ends", ".end"):
+            continue
+        if not _ELEMENT.match(line + " "):
+            raise ExtractionError(f"{source}:{lineno}: bulty reads transistors and capacitors only: {line}")
+        nodes.update(words[1:5] if line[0] == "X" else words[1:3])
+        body.append(line)
+    if not any(ln.startswith("X") for ln in body):
+        raise ExtractionError(f"{source}: no transistor extracted for {cell}")
+    missing = [p for p in ports if p not in nodes]
+    if missing:
+        raise ExtractionError(f"{source}: port(s) {', '.join(missing)} of {cell} touch no extracted element")
+    return "\n".join([f".subckt {cell} {' '.join(ports)}", *body, ".ends"]) + "\n"
+
+
+def extracted_subckt(kit, cell: str, workdir: str | Path) -> str:
+    """``cell``'s subckt from its layout, with parasitic C, in the port order of the kit's subckt."""
+    ports = kit.subckt(cell).split("\n", 1)[0].split()[2:]
+    path = run_pex(kit, cell, workdir)
+    return subckt_from_pex(path.read_text(), cell, ports, str(path))

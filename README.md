@@ -29,7 +29,7 @@ neither is committed.
 
 | command | what it does | output |
 |---|---|---|
-| `bulty char --cell C --corner K [--netlist F] [--jobs N]` | characterise C at K with ngspice | `build/lib/C__K.lib` (`--out`), `--report` JSON of setup/hold by both criteria and pin caps |
+| `bulty char --cell C --corner K [--netlist F \| --extracted] [--jobs N]` | characterise C at K with ngspice: on the kit's plain subckt, a SPICE file's, or (`--extracted`) Magic's extraction of the layout with parasitic C | `build/lib/C__K.lib` (`--out`), `--report` JSON of setup/hold by both criteria and pin caps |
 | `bulty playback --lib F` | direct ngspice at points off the grid of F; F's tables looked up there | a line per point, exit 1 on any miss |
 | `bulty roundtrip --out-dir D F...` | parse and write back, byte for byte | `D/<name>` |
 | `bulty subset --cells C... --out-dir D F...` | one file per cell and corner: header + one cell, library `bulty_<cell>__<corner>` | `D/<cell>__<corner>.lib` |
@@ -50,7 +50,10 @@ neither is committed.
 - `bulty/layout/` — Magic extraction of the cell's `.mag`, one-to-one
   mapping of layout devices onto the netlist's X0..X17 (by terminals, W, L),
   border devices (first or last gate column of an N or P diffusion row),
-  netgen LVS, and a width-scaling helper for derating.
+  netgen LVS, a width-scaling helper for derating, and (`pex.py`) the
+  cell's Magic extraction with parasitic C (source/drain areas and
+  perimeters, net-to-substrate and coupling caps) as a `.subckt` in the
+  kit's port order: the kind of netlist the kit's own tables were made on.
 - `bulty/spice/` — the jinja2 deck templates (`templates/*.sp.j2`), linear
   ramps measured as Liberty measures them (`pwl.py`), and the ngspice batch
   runner. One ngspice process (one thread) loops over all points of a task
@@ -97,8 +100,11 @@ neither is committed.
   is one-to-one, netgen LVS matches.
 - A fresh `bulty char` of dlxtp_1 at tt agrees with the committed sample
   `samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib` within 0.1 ps.
-- Against the kit's tt tables (plain netlist): median error per arc class at
-  most 25 %, histograms in `build/test/hist/*.png`.
+- Against the kit's tt tables: median error per arc class at most 25 % on
+  the plain netlist and at most 10 % on the extracted one (`bulty char
+  --extracted`), histograms in `build/test/hist/{plain,extracted}/*.png`.
+  The plain GATE->Q delay misses its bound (UNMET.md); the extracted run is
+  the measured reason.
 - Playback at 9 (slew, load) points per delay arc and 4 slew pairs per
   constraint table, off the written grid: delay and slew within 5 % or 2 ps,
   setup and hold within 5 ps.
