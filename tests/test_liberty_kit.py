@@ -134,7 +134,7 @@ def run_sta(tmp_path: Path, files, extra: str = "") -> str:
                       "  foreach c [get_lib_cells [get_name $lib]/*] { puts \"CELL [get_name $lib] [get_name $c]\" }\n"
                       "}\n")
     p = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
-                       timeout=300, env={**os.environ, "TMPDIR": "/tmp"})
+                       env={**os.environ, "TMPDIR": "/tmp"})
     return p.stdout + p.stderr + f"\nexit {p.returncode}\n"
 
 

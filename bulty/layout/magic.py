@@ -68,7 +68,7 @@ def run_magic(kit, cell: str, workdir: Path) -> tuple[Path, Path]:
     script = workdir / "extract.tcl"
     script.write_text(Template(TCL.read_text()).substitute(mag=mag, workdir=workdir, cell=cell))
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)]
-    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, timeout=120,
+    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     (workdir / "magic.log").write_text(proc.stdout + proc.stderr)
     ext, spice = workdir / f"{cell}.ext", workdir / f"{cell}.spice"

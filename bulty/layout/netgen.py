@@ -53,7 +53,7 @@ def run_lvs(kit, cell: str, layout_spice: Path, workdir: Path) -> LvsResult:
            f"{kit.spice_file} {cell}",
            str(kit.netgen_setup), str(out)]
     t0 = time.perf_counter()
-    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, timeout=120,
+    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     seconds = time.perf_counter() - t0
     (workdir / "netgen.log").write_text(proc.stdout + proc.stderr)

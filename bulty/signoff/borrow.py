@@ -84,7 +84,7 @@ def run_sta(lib: str | os.PathLike, out_dir: str | os.PathLike,
     for k, v in (overrides or {}).items():
         env[f"BULTY_{k.upper()}"] = repr(float(v))
     proc = subprocess.run([_need(STA), "-no_init", "-exit", str(LAB_TCL)], cwd=out_dir, env=env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, timeout=300)
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = proc.stdout
     log = write_atomic(out_dir / "borrow_sta.log", text)
     bad = problems(text)

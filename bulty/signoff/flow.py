@@ -50,7 +50,7 @@ def orfs_platform() -> Path:
 
 def _run(cmd: list[str], cwd: Path, env: dict, log_name: str, what: str) -> str:
     proc = subprocess.run(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                          text=True, timeout=600)
+                          text=True)
     log = write_atomic(cwd / log_name, proc.stdout)
     if proc.returncode != 0:
         tail = "; ".join(problems(proc.stdout)[:3]) or proc.stdout.strip().splitlines()[-1:]
