@@ -56,25 +56,31 @@ class Extraction:
     seconds: float
 
 
-def run_magic(kit, cell: str, workdir: Path) -> tuple[Path, Path]:
-    """Extract ``cell`` into ``workdir``; (ext file, spice file)."""
-    mag = kit.mag(cell)
+def run_script(kit, cell: str, workdir: Path, tcl: Path, outputs: list[str], log: str) -> list[Path]:
+    """Run the Magic batch script ``tcl`` (a string.Template of $mag, $workdir, $cell) on
+    ``cell``'s layout in ``workdir``; the ``outputs`` it must write, as paths."""
+    mag = kit.mag(cell)                       # MissingCell names an unknown cell
     if shutil.which("magic") is None:
         raise ExtractionError("magic is not on PATH")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    for stale in (workdir / f"{cell}.ext", workdir / f"{cell}.spice"):
+    paths = [workdir / o for o in outputs]
+    for stale in paths:
         stale.unlink(missing_ok=True)
-    script = workdir / "extract.tcl"
-    script.write_text(Template(TCL.read_text()).substitute(mag=mag, workdir=workdir, cell=cell))
+    script = workdir / tcl.name
+    script.write_text(Template(tcl.read_text()).substitute(mag=mag, workdir=workdir, cell=cell))
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)]
-    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    (workdir / "magic.log").write_text(proc.stdout + proc.stderr)
-    ext, spice = workdir / f"{cell}.ext", workdir / f"{cell}.spice"
-    if proc.returncode != 0 or not ext.exists() or not spice.exists():
-        raise ExtractionError(f"{cell}: Magic extraction failed (exit {proc.returncode}); "
+    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    (workdir / log).write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not all(p.exists() for p in paths):
+        raise ExtractionError(f"{cell}: Magic ({tcl.name}) failed (exit {proc.returncode}); "
                               f"magic said:\n" + "\n".join((proc.stdout + proc.stderr).splitlines()[-8:]))
+    return paths
+
+
+def run_magic(kit, cell: str, workdir: Path) -> tuple[Path, Path]:
+    """Extract ``cell`` into ``workdir``; (ext file, spice file)."""
+    ext, spice = run_script(kit, cell, workdir, TCL, [f"{cell}.ext", f"{cell}.spice"], "magic.log")
     return ext, spice
 
 

@@ -12,12 +12,9 @@ The result is a ``.subckt`` with the kit's port order, ready for ngspice.
 from __future__ import annotations
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
-from string import Template
 
-from bulty.layout.magic import ExtractionError
+from bulty.layout.magic import ExtractionError, run_script
 
 TCL = Path(__file__).with_name("pex.tcl")
 _ELEMENT = re.compile(r"^[XC]\S*\s")
@@ -25,22 +22,7 @@ _ELEMENT = re.compile(r"^[XC]\S*\s")
 
 def run_pex(kit, cell: str, workdir: str | Path) -> Path:
     """Run Magic on ``cell``'s layout in ``workdir``; the SPICE file it wrote."""
-    mag = kit.mag(cell)                       # MissingCell names an unknown cell
-    if shutil.which("magic") is None:
-        raise ExtractionError("magic is not on PATH")
-    workdir = Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    out = workdir / f"{cell}.pex.spice"
-    out.unlink(missing_ok=True)
-    script = workdir / "pex.tcl"
-    script.write_text(Template(TCL.read_text()).substitute(mag=mag, workdir=workdir, cell=cell))
-    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)],
-                          cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (workdir / "magic_pex.log").write_text(proc.stdout + proc.stderr)
-    if proc.returncode != 0 or not out.exists():
-        raise ExtractionError(f"{cell}: Magic parasitic extraction failed (exit {proc.returncode}); "
-                              "magic said:\n" + "\n".join((proc.stdout + proc.stderr).splitlines()[-8:]))
-    return out
+    return run_script(kit, cell, Path(workdir), TCL, [f"{cell}.pex.spice"], "magic_pex.log")[0]
 
 
 def subckt_from_pex(text: str, cell: str, ports: list[str], source: str) -> str:
