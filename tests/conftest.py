@@ -66,31 +66,26 @@ def _jobs() -> int:
     return len(os.sched_getaffinity(0))
 
 
+def _char(folder: Path, *extra: str) -> Path:
+    """`bulty char` of dlxtp_1 at tt into ``folder`` (``extra``: more options); the written Liberty."""
+    from bulty.cli import main
+    out = folder / f"{CELL}__{CORNER}.lib"
+    rc = main(["char", *extra, "--cell", CELL, "--corner", CORNER, "--jobs", str(_jobs()),
+               "--runs", str(folder / "runs"), "--out", str(out)])
+    assert rc == 0, f"bulty char {' '.join(extra)} failed"
+    return out
+
+
 @pytest.fixture(scope="session")
 def char_lib(kit) -> Path:
     """A fresh `bulty char` of dlxtp_1 at tt from the kit's netlist: the written Liberty."""
-    def make(folder: Path) -> Path:
-        from bulty.cli import main
-        out = folder / f"{CELL}__{CORNER}.lib"
-        rc = main(["char", "--cell", CELL, "--corner", CORNER, "--jobs", str(_jobs()),
-                   "--runs", str(folder / "runs"), "--out", str(out),
-                   "--report", str(folder / "report.json")])
-        assert rc == 0, "bulty char failed"
-        return out
-    return _once("char", make)
+    return _once("char", lambda folder: _char(folder, "--report", str(folder / "report.json")))
 
 
 @pytest.fixture(scope="session")
 def char_extracted_lib(kit) -> Path:
     """A fresh `bulty char --extracted` of dlxtp_1 at tt: Magic's extraction with parasitic C."""
-    def make(folder: Path) -> Path:
-        from bulty.cli import main
-        out = folder / f"{CELL}__{CORNER}.lib"
-        rc = main(["char", "--extracted", "--cell", CELL, "--corner", CORNER, "--jobs", str(_jobs()),
-                   "--runs", str(folder / "runs"), "--out", str(out)])
-        assert rc == 0, "bulty char --extracted failed"
-        return out
-    return _once("char_extracted", make)
+    return _once("char_extracted", lambda folder: _char(folder, "--extracted"))
 
 
 @pytest.fixture(scope="session")

@@ -6,7 +6,8 @@ import pytest
 
 from bulty.char.cells import spec
 from bulty.char.reference import reference
-from bulty.char.vskit import MEDIAN_BOUND_EXTRACTED, MEDIAN_BOUND_PLAIN, compare, histograms
+from bulty.char.vskit import (MEDIAN_BOUND_EXTRACTED, MEDIAN_BOUND_PLAIN, compare, histogram_png,
+                              histograms)
 
 from conftest import BUILD, CELL, CORNER
 
@@ -24,22 +25,21 @@ UNMET = {
 }
 
 
-def _hist_png(netlist: str, name: str):
-    return BUILD / "hist" / netlist / (name.replace(">", "").replace(" ", "_") + ".png")
+def _classes(kit, lib, netlist: str, bound: float):
+    """Errors per arc class of ``lib`` against the kit's tables, histograms in hist/<netlist>/."""
+    got = compare(lib, reference(kit, CORNER), spec(CELL))
+    histograms(got, BUILD / "hist" / netlist, bound)
+    return got
 
 
 @pytest.fixture(scope="module")
 def classes(kit, char_lib):
-    got = compare(char_lib, reference(kit, CORNER), spec(CELL))
-    histograms(got, BUILD / "hist" / "plain", MEDIAN_BOUND_PLAIN)
-    return got
+    return _classes(kit, char_lib, "plain", MEDIAN_BOUND_PLAIN)
 
 
 @pytest.fixture(scope="module")
 def classes_extracted(kit, char_extracted_lib):
-    got = compare(char_extracted_lib, reference(kit, CORNER), spec(CELL))
-    histograms(got, BUILD / "hist" / "extracted", MEDIAN_BOUND_EXTRACTED)
-    return got
+    return _classes(kit, char_extracted_lib, "extracted", MEDIAN_BOUND_EXTRACTED)
 
 
 @pytest.mark.parametrize("name", [
@@ -77,7 +77,7 @@ def test_every_arc_class_is_compared_and_has_a_histogram(classes, classes_extrac
     got = classes if netlist == "plain" else classes_extracted
     assert sorted(got) == sorted(CLASSES)
     for name in CLASSES:
-        png = _hist_png(netlist, name)
+        png = histogram_png(BUILD / "hist" / netlist, name)
         assert png.exists() and png.stat().st_size > 1000, png
 
 

@@ -65,6 +65,11 @@ def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec) -> d
     return out
 
 
+def histogram_png(folder: str | os.PathLike, name: str) -> Path:
+    """Where ``histograms`` puts the PNG of arc class ``name``."""
+    return Path(folder) / (name.replace(">", "").replace(" ", "_") + ".png")
+
+
 def histograms(classes: dict[str, ClassErrors], folder: str | os.PathLike, bound: float) -> list[Path]:
     """One PNG per arc class: the distribution of relative errors against the kit."""
     import matplotlib
@@ -84,7 +89,7 @@ def histograms(classes: dict[str, ClassErrors], folder: str | os.PathLike, bound
         ax.set_title(f"{c.name}\nmedian |error| {c.median_abs * 100:.1f} % (bound {bound * 100:.0f} %)",
                      fontsize=9)
         fig.tight_layout()
-        p = folder / (c.name.replace(">", "").replace(" ", "_") + ".png")
+        p = histogram_png(folder, c.name)
         fig.savefig(p, dpi=90)
         plt.close(fig)
         paths.append(p)

@@ -50,7 +50,7 @@ class NetDevice:
         return "p" if "pfet" in self.model else "n"
 
 
-def _logical_lines(text: str) -> list[tuple[int, str]]:
+def logical_lines(text: str) -> list[tuple[int, str]]:
     """(first physical line index, joined text) for each logical line (``+`` continuations)."""
     out: list[tuple[int, str]] = []
     for i, line in enumerate(text.splitlines()):
@@ -65,7 +65,7 @@ def _logical_lines(text: str) -> list[tuple[int, str]]:
 def parse_subckt(text: str) -> tuple[str, list[str], list[NetDevice]]:
     """(cell, pins, transistors) of one ``.subckt ... .ends`` text."""
     cell, pins, devs = None, [], []
-    for lineno, line in _logical_lines(text):
+    for lineno, line in logical_lines(text):
         words = line.split("$")[0].split()
         if not words or words[0].startswith("*"):
             continue

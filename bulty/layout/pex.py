@@ -15,6 +15,7 @@ import re
 from pathlib import Path
 
 from bulty.layout.magic import ExtractionError, run_script
+from bulty.layout.netlist import logical_lines, parse_subckt
 
 TCL = Path(__file__).with_name("pex.tcl")
 _ELEMENT = re.compile(r"^[XC]\S*\s")
@@ -33,18 +34,12 @@ def subckt_from_pex(text: str, cell: str, ports: list[str], source: str) -> str:
     fight the models' ``scale``), or a port that no element touches is an
     ExtractionError naming ``source`` and its line.
     """
-    logical: list[tuple[int, str]] = []
-    for lineno, raw in enumerate(text.splitlines(), 1):
-        line = raw.split("**", 1)[0].rstrip() if not raw.startswith("*") else ""
-        if line.startswith("+") and logical:
-            logical[-1] = (logical[-1][0], logical[-1][1] + " " + line[1:].strip())
-        elif line.strip():
-            logical.append((lineno, line.strip()))
     body, nodes = [], set()
-    for lineno, line in logical:
-        words = line.split()
-        if words[0].lower() in (".subckt", ".ends", ".end"):
+    for i, raw in logical_lines(text):
+        words = raw.split("**", 1)[0].split()
+        if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends", ".end"):
             continue
+        lineno, line = i + 1, " ".join(words)
         if not _ELEMENT.match(line + " "):
             raise ExtractionError(f"{source}:{lineno}: bulty reads transistors and capacitors only: {line}")
         nodes.update(words[1:5] if line[0] == "X" else words[1:3])
@@ -59,6 +54,6 @@ def subckt_from_pex(text: str, cell: str, ports: list[str], source: str) -> str:
 
 def extracted_subckt(kit, cell: str, workdir: str | Path) -> str:
     """``cell``'s subckt from its layout, with parasitic C, in the port order of the kit's subckt."""
-    ports = kit.subckt(cell).split("\n", 1)[0].split()[2:]
+    _, ports, _ = parse_subckt(kit.subckt(cell))
     path = run_pex(kit, cell, workdir)
     return subckt_from_pex(path.read_text(), cell, ports, str(path))
