@@ -10,6 +10,7 @@ error relative to the largest magnitude of the kit's table.
 """
 from __future__ import annotations
 
+import io
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,6 +20,7 @@ import numpy as np
 from bulty.char.cells import CellSpec
 from bulty.char.compare import lookup
 from bulty.char.reference import CONSTRAINT_TABLES, DELAY_TABLES, Reference, read_reference
+from bulty.fsutil import write_atomic
 
 MEDIAN_BOUND_PLAIN = 0.25
 MEDIAN_BOUND_EXTRACTED = 0.10
@@ -89,8 +91,9 @@ def histograms(classes: dict[str, ClassErrors], folder: str | os.PathLike, bound
         ax.set_title(f"{c.name}\nmedian |error| {c.median_abs * 100:.1f} % (bound {bound * 100:.0f} %)",
                      fontsize=9)
         fig.tight_layout()
-        p = histogram_png(folder, c.name)
-        fig.savefig(p, dpi=90)
+        buf = io.BytesIO()
+        fig.savefig(buf, format="png", dpi=90)
         plt.close(fig)
+        p = write_atomic(histogram_png(folder, c.name), buf.getvalue())
         paths.append(p)
     return paths
