@@ -68,11 +68,11 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
-    lu_table_template ("bulty_vio_5_5") {
+    lu_table_template ("bulty_vio_11_10") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("0.0100000000, 0.0707106781, 0.5000000000, 0.8660254038, 1.5000000000");
-        index_2("0.0100000000, 0.0707106781, 0.5000000000, 0.8660254038, 1.5000000000");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
     }
     library_features("report_delay_calculation");
     voltage_map("VSS", 0.0000000000);
@@ -137,45 +137,69 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
             timing () {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
-                rise_constraint ("bulty_vio_5_5") {
-                    index_1("0.0100000000, 0.0707106781, 0.5000000000, 0.8660254038, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.5000000000, 0.8660254038, 1.5000000000");
-                    values("0.1422850000, 0.1589880000, 0.1887940000, 0.1891880000, 0.1742880000", \
-                        "0.1196560000, 0.1363620000, 0.1657740000, 0.1663300000, 0.1519210000", \
-                        "0.0695557000, 0.0847927000, 0.1106770000, 0.1103970000, 0.0952148000", \
-                        "0.0540537000, 0.0681577000, 0.0919974000, 0.0910957000, 0.0748265000", \
-                        "0.0343425000, 0.0468130000, 0.0666504000, 0.0639646000, 0.0476074000");
+                rise_constraint ("bulty_vio_11_10") {
+                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    values("0.1422850000, 0.1590470000, 0.1668930000, 0.1744270000, 0.1826380000, 0.1887940000, 0.1899840000, 0.1892340000, 0.1842810000, 0.1742880000", \
+                        "0.1200240000, 0.1362040000, 0.1440410000, 0.1515600000, 0.1597480000, 0.1658650000, 0.1668210000, 0.1657620000, 0.1614920000, 0.1512410000", \
+                        "0.1078500000, 0.1246930000, 0.1315240000, 0.1400340000, 0.1483240000, 0.1539510000, 0.1550720000, 0.1540750000, 0.1496020000, 0.1398100000", \
+                        "0.0952316000, 0.1111830000, 0.1180050000, 0.1264990000, 0.1342990000, 0.1397830000, 0.1411730000, 0.1402780000, 0.1354750000, 0.1264300000", \
+                        "0.0819715000, 0.0976923000, 0.1048670000, 0.1126200000, 0.1199090000, 0.1252190000, 0.1267330000, 0.1252750000, 0.1206290000, 0.1110640000", \
+                        "0.0755188000, 0.0910745000, 0.0979237000, 0.1057240000, 0.1136070000, 0.1188330000, 0.1194350000, 0.1185740000, 0.1130400000, 0.1041030000", \
+                        "0.0695557000, 0.0849006000, 0.0913343000, 0.0991950000, 0.1055600000, 0.1106770000, 0.1123920000, 0.1100170000, 0.1056260000, 0.0952148000", \
+                        "0.0618034000, 0.0768677000, 0.0839958000, 0.0903581000, 0.0975457000, 0.1020320000, 0.1031110000, 0.1015570000, 0.0960575000, 0.0865037000", \
+                        "0.0539168000, 0.0686120000, 0.0744930000, 0.0814523000, 0.0881404000, 0.0918121000, 0.0932123000, 0.0904228000, 0.0857807000, 0.0750393000", \
+                        "0.0444653000, 0.0589981000, 0.0644641000, 0.0707467000, 0.0771845000, 0.0804482000, 0.0811002000, 0.0789842000, 0.0726671000, 0.0621952000", \
+                        "0.0343425000, 0.0463454000, 0.0516405000, 0.0576445000, 0.0630679000, 0.0666504000, 0.0664759000, 0.0639302000, 0.0578826000, 0.0476074000");
                 }
-                fall_constraint ("bulty_vio_5_5") {
-                    index_1("0.0100000000, 0.0707106781, 0.5000000000, 0.8660254038, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.5000000000, 0.8660254038, 1.5000000000");
-                    values("0.0363281000, 0.0625979000, 0.1842770000, 0.2528510000, 0.3520100000", \
-                        "0.0110793000, 0.0368056000, 0.1572000000, 0.2257330000, 0.3250410000", \
-                        "-0.1201420000, -0.0933672000, 0.0240885000, 0.0919974000, 0.1888430000", \
-                        "-0.1903890000, -0.1638280000, -0.0471987000, 0.0199272000, 0.1152570000", \
-                        "-0.2876180000, -0.2614460000, -0.1465250000, -0.0808609000, 0.0146484000");
+                fall_constraint ("bulty_vio_11_10") {
+                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    values("0.0363281000, 0.0626589000, 0.0811896000, 0.1061460000, 0.1393460000, 0.1842770000, 0.2159160000, 0.2529220000, 0.2977050000, 0.3520100000", \
+                        "0.0111916000, 0.0367152000, 0.0551259000, 0.0798867000, 0.1127680000, 0.1571800000, 0.1887600000, 0.2256890000, 0.2711210000, 0.3245440000", \
+                        "-0.0089184100, 0.0177191000, 0.0356713000, 0.0599996000, 0.0932269000, 0.1378880000, 0.1682340000, 0.2062970000, 0.2504650000, 0.3049800000", \
+                        "-0.0364502000, -0.0106270000, 0.0078927800, 0.0328314000, 0.0653073000, 0.1090580000, 0.1400250000, 0.1773060000, 0.2220430000, 0.2757090000", \
+                        "-0.0732638000, -0.0463877000, -0.0285221000, -0.0040848700, 0.0287454000, 0.0725087000, 0.1033620000, 0.1397430000, 0.1841870000, 0.2376890000", \
+                        "-0.0948516000, -0.0690880000, -0.0503328000, -0.0257462000, 0.0062602300, 0.0497437000, 0.0810154000, 0.1176190000, 0.1613530000, 0.2147370000", \
+                        "-0.1201420000, -0.0935219000, -0.0759077000, -0.0511304000, -0.0190375000, 0.0240885000, 0.0547561000, 0.0916428000, 0.1356100000, 0.1888430000", \
+                        "-0.1523880000, -0.1258290000, -0.1078550000, -0.0838060000, -0.0517381000, -0.0086527000, 0.0223140000, 0.0584362000, 0.1021710000, 0.1550960000", \
+                        "-0.1901930000, -0.1637150000, -0.1457050000, -0.1215980000, -0.0897831000, -0.0471104000, -0.0164082000, 0.0193661000, 0.0627935000, 0.1153150000", \
+                        "-0.2350080000, -0.2086360000, -0.1905140000, -0.1662250000, -0.1345230000, -0.0920342000, -0.0624253000, -0.0265240000, 0.0173769000, 0.0695345000", \
+                        "-0.2876180000, -0.2613870000, -0.2438440000, -0.2204970000, -0.1888780000, -0.1465250000, -0.1165390000, -0.0805495000, -0.0377626000, 0.0139160000");
                 }
             }
             timing () {
                 related_pin : "GATE";
                 timing_type : "hold_falling";
-                rise_constraint ("bulty_vio_5_5") {
-                    index_1("0.0100000000, 0.0707106781, 0.5000000000, 0.8660254038, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.5000000000, 0.8660254038, 1.5000000000");
-                    values("-0.1372400000, -0.1545560000, -0.1842770000, -0.1843830000, -0.1699950000", \
-                        "-0.1141170000, -0.1309310000, -0.1610110000, -0.1613270000, -0.1466220000", \
-                        "-0.0460693000, -0.0628800000, -0.0924479000, -0.0911975000, -0.0756429000", \
-                        "-0.0120119000, -0.0287638000, -0.0575984000, -0.0559859000, -0.0392236000", \
-                        "0.0455037000, 0.0291477000, 0.0000000000, 0.0012068800, 0.0183105000");
+                rise_constraint ("bulty_vio_11_10") {
+                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    values("-0.1372400000, -0.1540680000, -0.1617470000, -0.1703240000, -0.1783780000, -0.1842770000, -0.1855020000, -0.1847990000, -0.1794070000, -0.1699950000", \
+                        "-0.1141940000, -0.1307620000, -0.1389600000, -0.1470660000, -0.1551690000, -0.1611490000, -0.1621090000, -0.1610570000, -0.1567960000, -0.1465550000", \
+                        "-0.1015060000, -0.1181700000, -0.1262790000, -0.1342420000, -0.1416240000, -0.1484010000, -0.1495030000, -0.1489840000, -0.1439810000, -0.1338620000", \
+                        "-0.0860764000, -0.1028980000, -0.1108630000, -0.1185900000, -0.1267700000, -0.1328740000, -0.1342090000, -0.1332420000, -0.1283450000, -0.1184260000", \
+                        "-0.0681186000, -0.0851966000, -0.0928323000, -0.1006800000, -0.1087810000, -0.1147570000, -0.1159660000, -0.1145470000, -0.1097030000, -0.0994129000", \
+                        "-0.0579351000, -0.0746968000, -0.0821659000, -0.0905307000, -0.0985754000, -0.1039590000, -0.1050780000, -0.1033360000, -0.0985295000, -0.0884736000", \
+                        "-0.0460693000, -0.0635656000, -0.0708220000, -0.0787088000, -0.0866814000, -0.0924479000, -0.0934509000, -0.0912968000, -0.0865380000, -0.0756429000", \
+                        "-0.0311656000, -0.0479289000, -0.0548852000, -0.0635980000, -0.0712167000, -0.0764059000, -0.0777781000, -0.0759519000, -0.0700348000, -0.0589313000", \
+                        "-0.0115513000, -0.0285079000, -0.0355721000, -0.0444610000, -0.0522092000, -0.0576096000, -0.0578097000, -0.0557569000, -0.0506313000, -0.0392536000", \
+                        "0.0130831000, -0.0037359400, -0.0112896000, -0.0196612000, -0.0271912000, -0.0322358000, -0.0331037000, -0.0312719000, -0.0249870000, -0.0133994000", \
+                        "0.0455037000, 0.0288658000, 0.0218260000, 0.0129771000, 0.0052941300, 0.0000000000, -0.0010889100, 0.0009521080, 0.0069468600, 0.0183105000");
                 }
-                fall_constraint ("bulty_vio_5_5") {
-                    index_1("0.0100000000, 0.0707106781, 0.5000000000, 0.8660254038, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.5000000000, 0.8660254038, 1.5000000000");
-                    values("-0.0297689000, -0.0565043000, -0.1797610000, -0.2492470000, -0.3494340000", \
-                        "-0.0044317100, -0.0307719000, -0.1524360000, -0.2226070000, -0.3215080000", \
-                        "0.1255620000, 0.0990836000, -0.0208333000, -0.0887975000, -0.1861980000", \
-                        "0.1957940000, 0.1688310000, 0.0503986000, -0.0161315000, -0.1134470000", \
-                        "0.2944870000, 0.2676290000, 0.1496990000, 0.0838781000, -0.0117188000");
+                fall_constraint ("bulty_vio_11_10") {
+                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    values("-0.0297689000, -0.0563528000, -0.0753545000, -0.1010790000, -0.1344880000, -0.1797610000, -0.2117060000, -0.2491160000, -0.2944300000, -0.3494340000", \
+                        "-0.0040235000, -0.0310522000, -0.0495983000, -0.0745798000, -0.1078210000, -0.1528200000, -0.1846800000, -0.2219790000, -0.2671470000, -0.3219590000", \
+                        "0.0159049000, -0.0111092000, -0.0302031000, -0.0547627000, -0.0883669000, -0.1326420000, -0.1642500000, -0.2016580000, -0.2473130000, -0.3016040000", \
+                        "0.0431406000, 0.0161503000, -0.0025216800, -0.0277085000, -0.0605892000, -0.1050000000, -0.1361970000, -0.1737810000, -0.2189170000, -0.2723570000", \
+                        "0.0787213000, 0.0517698000, 0.0329849000, 0.0082717400, -0.0242586000, -0.0687558000, -0.0999783000, -0.1364060000, -0.1811610000, -0.2353560000", \
+                        "0.1002930000, 0.0733689000, 0.0552921000, 0.0301292000, -0.0027684700, -0.0457093000, -0.0769501000, -0.1144160000, -0.1588980000, -0.2117670000", \
+                        "0.1255620000, 0.0986737000, 0.0803625000, 0.0557639000, 0.0223971000, -0.0208333000, -0.0520974000, -0.0886110000, -0.1327460000, -0.1861980000", \
+                        "0.1577130000, 0.1307480000, 0.1123150000, 0.0875170000, 0.0552709000, 0.0118950000, -0.0181772000, -0.0554384000, -0.0993557000, -0.1525220000", \
+                        "0.1953930000, 0.1683280000, 0.1501740000, 0.1258320000, 0.0936337000, 0.0503358000, 0.0195160000, -0.0164130000, -0.0600442000, -0.1128340000", \
+                        "0.2401780000, 0.2137020000, 0.1953870000, 0.1707820000, 0.1388500000, 0.0959874000, 0.0656349000, 0.0289919000, -0.0145300000, -0.0671760000", \
+                        "0.2944870000, 0.2670480000, 0.2489610000, 0.2247280000, 0.1927070000, 0.1496990000, 0.1203820000, 0.0841160000, 0.0407379000, -0.0117188000");
                 }
             }
         }

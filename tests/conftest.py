@@ -84,15 +84,18 @@ def char_lib(kit) -> Path:
 
 @pytest.fixture(scope="session")
 def char_extracted_lib(kit) -> Path:
-    """A fresh `bulty char --extracted` of dlxtp_1 at tt: Magic's extraction with parasitic C."""
-    return _once("char_extracted", lambda folder: _char(folder, "--extracted"))
+    """A fresh `bulty char --extracted` of dlxtp_1 at tt: Magic's extraction with parasitic C,
+    on the shipped tables' own points (it is compared with them point by point)."""
+    return _once("char_extracted", lambda folder: _char(folder, "--extracted",
+                                                        "--grid-from", str(kit.liberty(CORNER))))
 
 
 @pytest.fixture(scope="session")
-def playback_direct(kit):
-    """ngspice at points off the written grid (the fit never saw them), on the kit's netlist."""
+def playback_direct(kit, char_lib):
+    """ngspice at the centre of every grid cell of the written tables (the fit never
+    saw them), on the kit's netlist."""
     from bulty.char.playback import direct
 
     def make(folder: Path):
-        return direct(kit, CELL, CORNER, folder / "runs", jobs=_jobs())
+        return direct(kit, CELL, CORNER, char_lib, folder / "runs", jobs=_jobs())
     return _once("playback", make)

@@ -1,10 +1,10 @@
 """Characterisation of dlxtp_1 at tt: header read from the kit, ramps shaped as Liberty
 measures them, the fresh run agreeing with the committed sample within 0.1 ps, errors
 that name cell, arc and point."""
-from pathlib import Path
 
 import pytest
 
+from bulty import gates
 from bulty.char.cells import spec
 from bulty.char.characterise import characterise
 from bulty.char.procedures import Grid
@@ -55,12 +55,12 @@ def test_written_cell_uses_liberty_names(char_lib):
     d = cell.group("pin", "D")
     assert sorted(t.value("timing_type") for t in d.groups("timing")) == ["hold_falling", "setup_falling"]
     assert cell.group("pin", "GATE").value("clock") == "true"
-    assert char_lib.stat().st_size < 50_000
+    assert gates.file_size_ok(char_lib), f"{char_lib}: {char_lib.stat().st_size} bytes"
 
 
 def test_fresh_run_matches_committed_sample_within_0p1ps(char_lib):
     assert SAMPLE.exists(), f"{SAMPLE} is not committed"
-    diffs = differences(char_lib, SAMPLE, tol=1e-4)     # ns: 0.1 ps
+    diffs = differences(char_lib, SAMPLE)     # gates.SAMPLE_ABS: 0.1 ps
     assert not diffs, "\n".join(diffs[:20])
 
 
@@ -81,8 +81,36 @@ def test_no_table_of_the_kit_is_copied_into_the_written_file(kit, char_lib):
     shipped = kit.liberty(CORNER).read_text()
     lines = [ln.strip() for ln in char_lib.read_text().splitlines()]
     rows = [ln for ln in lines if ln.startswith(('values(', '"'))]
-    assert len(rows) == 2 * 4 * 7 + 4 * 5      # 7x7 delay tables of two arcs, 5x5 constraint tables
+    lib = read(char_lib)
+    tables = [g for t in lib.cell(CELL).walk() if getattr(t, "type", "") == "timing" for g in t.groups()]
+    n_rows = sum(len(g.table("values")) for g in tables)
+    assert len(tables) == 2 * 4 + 2 * 2        # two delay arcs, four tables each; setup, hold: two each
+    assert len(rows) == n_rows >= 2 * 4 * 7 + 4 * 10   # 7x7 delay tables, grown constraint tables
     copied = [ln for ln in rows if ln in shipped]
     assert copied == [], copied[:5]
     assert not any(ln.startswith(("normalized_driver_waveform", "wire_load", "default_wire_load"))
                    for ln in lines)
+
+
+def test_constraint_grids_meet_the_grid_rule(kit, char_lib):
+    """setup_falling and hold_falling of D: each axis keeps the kit's points and every
+    interval's midpoint, simulated by the rule, interpolates within 2 ps (bulty.char.grid)."""
+    import json
+    from bulty.char.reference import read_reference
+    rep = json.loads((char_lib.parent / "report.json").read_text())["grid_rule"]
+    ref, ours = reference(kit, CORNER), read_reference(char_lib)
+    s = spec(CELL)
+    for arc in (a for a in s.arcs if a.procedure in ("latch_setup", "latch_hold")):
+        r = rep[arc.name]
+        assert r["converged"] and r["worst_last_round_ps"] <= gates.GRID_RULE_ABS * 1e12 + 1e-6, r["worst_last_round_ps"]
+        for table in ("rise_constraint", "fall_constraint"):
+            kg, _ = ref.table(s, arc, table)
+            og, _ = ours.table(s, arc, table)
+            assert set(kg.index_1) <= set(og.index_1) and set(kg.index_2) <= set(og.index_2)
+            assert list(og.index_1) == sorted(og.index_1) and len(og.index_1) > len(kg.index_1)
+            assert og.index_1 == tuple(round(x, 10) for x in r["index_1"])
+            assert og.index_2 == tuple(round(x, 10) for x in r["index_2"])
+        last = [m for m in r["midpoints"] if m[0] == r["rounds"]]
+        n1, n2 = len(r["index_1"]), len(r["index_2"])
+        # every interval of both axes, at every grid line of the other axis, both tables
+        assert len(last) == 2 * ((n1 - 1) * n2 + (n2 - 1) * n1)

@@ -6,8 +6,8 @@ import pytest
 
 from bulty.char.cells import spec
 from bulty.char.reference import reference
-from bulty.char.vskit import (MEDIAN_BOUND_EXTRACTED, MEDIAN_BOUND_PLAIN, compare, histogram_png,
-                              histograms)
+from bulty.char.vskit import compare, histogram_png, histograms
+from bulty.gates import MEDIAN_EXTRACTED, MEDIAN_PLAIN
 
 from conftest import BUILD, CELL, CORNER
 
@@ -34,12 +34,12 @@ def _classes(kit, lib, netlist: str, bound: float):
 
 @pytest.fixture(scope="module")
 def classes(kit, char_lib):
-    return _classes(kit, char_lib, "plain", MEDIAN_BOUND_PLAIN)
+    return _classes(kit, char_lib, "plain", MEDIAN_PLAIN)
 
 
 @pytest.fixture(scope="module")
 def classes_extracted(kit, char_extracted_lib):
-    return _classes(kit, char_extracted_lib, "extracted", MEDIAN_BOUND_EXTRACTED)
+    return _classes(kit, char_extracted_lib, "extracted", MEDIAN_EXTRACTED)
 
 
 @pytest.mark.parametrize("name", [
@@ -48,17 +48,17 @@ def classes_extracted(kit, char_extracted_lib):
 def test_median_error_against_kit_tables(classes, name):
     c = classes[name]
     assert len(c.errors) >= 18, f"{name}: only {len(c.errors)} points compared"
-    assert c.median_abs <= MEDIAN_BOUND_PLAIN, (
-        f"{name}: median |error| against the kit's tables {c.median_abs:.1%} > {MEDIAN_BOUND_PLAIN:.0%}")
+    assert c.ok(MEDIAN_PLAIN), (
+        f"{name}: median |error| against the kit's tables {c.median_abs:.1%} > {MEDIAN_PLAIN:.0%}")
 
 
 @pytest.mark.parametrize("name", CLASSES)
 def test_extracted_netlist_median_error_against_kit_tables_within_10pct(classes_extracted, name):
     c = classes_extracted[name]
     assert len(c.errors) >= 18, f"{name}: only {len(c.errors)} points compared"
-    assert c.median_abs <= MEDIAN_BOUND_EXTRACTED, (
+    assert c.ok(MEDIAN_EXTRACTED), (
         f"{name} (extracted netlist): median |error| against the kit's tables "
-        f"{c.median_abs:.1%} > {MEDIAN_BOUND_EXTRACTED:.0%}")
+        f"{c.median_abs:.1%} > {MEDIAN_EXTRACTED:.0%}")
 
 
 def test_parasitics_close_the_gap_to_the_kit_on_gate_to_q(classes, classes_extracted):
@@ -68,7 +68,7 @@ def test_parasitics_close_the_gap_to_the_kit_on_gate_to_q(classes, classes_extra
     import numpy as np
     name = "GATE->Q rising_edge delay"
     plain, ext = classes[name], classes_extracted[name]
-    assert np.median(plain.errors) < -MEDIAN_BOUND_PLAIN / 2, np.median(plain.errors)
+    assert np.median(plain.errors) < -MEDIAN_PLAIN / 2, np.median(plain.errors)
     assert ext.median_abs < plain.median_abs / 2, (ext.median_abs, plain.median_abs)
 
 

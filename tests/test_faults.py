@@ -8,7 +8,8 @@ import pytest
 from bulty.char import faults
 from bulty.char.characterise import characterise
 from bulty.char.playback import check
-from bulty.char.reference import reference
+from bulty.char.cells import spec
+from bulty.char.reference import read_reference, reference, table_grids
 from bulty.char.write import write_liberty
 
 from conftest import BUILD, CELL, CORNER, _jobs, _once
@@ -17,14 +18,18 @@ FAULT_ARCS = ["D->Q combinational", "GATE->D setup_falling"]
 
 
 @pytest.fixture(scope="module")
-def tg_fault_lib(kit):
-    """dlxtp_1 re-characterised (D->Q, setup) with X3's L doubled: no simulator error."""
+def tg_fault_lib(kit, char_lib):
+    """dlxtp_1 re-characterised (D->Q, setup) with X3's L doubled, on the good library's
+    points: no simulator error."""
     def make(folder):
         sub = faults.length_doubled(kit.subckt(CELL))
         (folder / "netlist.sp").write_text(sub)
         ref = reference(kit, CORNER)
+        grids = table_grids(read_reference(char_lib), spec(CELL), ref)
         res = characterise(kit, CELL, CORNER, folder / "runs", jobs=_jobs(), subckt=sub,
-                           netlist="X3 length doubled", ref=ref, arcs=FAULT_ARCS)
+                           netlist="X3 length doubled", ref=ref, arcs=FAULT_ARCS,
+                           grids={k: g for k, g in grids.items() if k[0] in FAULT_ARCS},
+                           criteria=("pushout",))
         w, h = kit.cell_size(CELL)
         return write_liberty(res, ref, w * h, folder / "fault_tg.lib")
     return _once("fault_tg", make)

@@ -20,6 +20,7 @@ from pathlib import Path
 
 import pytest
 
+from bulty import gates
 from bulty.cli import main
 from bulty.liberty import parse, peer, read
 from bulty.liberty.parser import read_text
@@ -114,8 +115,7 @@ def test_subset_files_are_small_whole_header_and_the_cell(kit, corner):
     orig = read(kit.liberty(corner))
     head = [c.render() for c in orig.children if not (getattr(c, "type", "") == "cell")]
     for cell, f in zip(SEQUENTIAL, files):
-        size = f.stat().st_size
-        assert size < 50_000, f"{f}: {size} bytes"
+        assert gates.file_size_ok(f), f"{f}: {f.stat().st_size} bytes, limit {gates.LIB_SIZE_LIMIT}"
         sub = read(f)
         assert sub.name == f"bulty_{cell}__{corner}"
         assert [c.name for c in sub.cells()] == [cell]

@@ -6,6 +6,7 @@ import subprocess
 
 import pytest
 
+from bulty import gates
 from bulty.cli import main
 from bulty.liberty.parser import read
 
@@ -30,9 +31,11 @@ def test_make_merge_written_and_subset_cells_read_by_opensta(kit, char_lib, tmp_
     merged = out_build / "merged" / f"bulty__{CORNER}.lib"
     lib = read(merged)
     assert sorted(c.name for c in lib.cells()) == sorted(cells)
-    assert lib.group("lu_table_template", "bulty_vio_5_5") is not None   # the written file's own template
+    # the written file's own template for its grown constraint grid
+    own = [g for g in read(char_lib).groups("lu_table_template") if g.args[0].startswith('"bulty_vio_')]
+    assert own and all(lib.group("lu_table_template", g.args[0].strip('"')) is not None for g in own)
     for f in [*percell.iterdir()]:
-        assert f.stat().st_size < 50_000, f
+        assert gates.file_size_ok(f), f"{f}: {f.stat().st_size} bytes, limit {gates.LIB_SIZE_LIMIT}"
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {char_lib}\nread_liberty {merged}\n"
                       "puts \"LIBS [llength [get_libs *]]\"\n")

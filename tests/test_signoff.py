@@ -11,14 +11,13 @@ from pathlib import Path
 
 import pytest
 
-from bulty import cli
+from bulty import cli, gates
 from bulty.signoff import borrow, flow
 
 pytestmark = pytest.mark.xdist_group("signoff")
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "signoff" / "pytest"
-TOLERANCE_PCT = 10.0
 _BAD_LINE = re.compile(r"^\s*\[?(warning|error)\b", re.IGNORECASE | re.MULTILINE)
 
 
@@ -104,10 +103,9 @@ def test_borrow_lab_latch_borrows_in_ngspice_too(signoff):
 def test_borrow_lab_arrival_matches_ngspice(signoff, edge):
     lab = signoff.borrow
     key = f"L2_Q_{edge}"
-    err = lab.error_pct(key)
-    assert abs(err) <= TOLERANCE_PCT, (
+    assert gates.path_ok(lab.spice.arrivals[key], lab.sta.arrivals[key]), (
         f"{key}: OpenSTA {lab.sta.arrivals[key]:.4f} ns, ngspice {lab.spice.arrivals[key]:.4f} ns, "
-        f"{err:+.2f} %\n{lab.summary()}")
+        f"{lab.error_pct(key):+.2f} % (bound {gates.PATH_REL:.0%})\n{lab.summary()}")
 
 
 def test_borrow_ramps_have_the_sta_transition():

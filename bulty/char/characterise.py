@@ -7,33 +7,27 @@ from pathlib import Path
 
 from bulty.char.cells import CellSpec, spec as cell_spec
 from bulty.char.header import Header
-from bulty.char.pool import run_tasks
-from bulty.char.procedures import PROCEDURES, Context, Grid, Planned, Table
+from bulty.char.pool import drive
+from bulty.char.procedures import Context, Grid, Table, steps
 from bulty.char.reference import CONSTRAINT_TABLES, Reference, reference
 from bulty.kit import Kit
 
 
-def refine(index: tuple[float, ...]) -> tuple[float, ...]:
-    """The grid with the geometric midpoint of each interval added (shipped points kept)."""
-    out = [index[0]]
-    for a, b in zip(index, index[1:]):
-        out += [(a * b) ** 0.5 if a > 0 else 0.5 * (a + b), b]
-    return tuple(out)
-
-
 def char_grids(ref: Reference, spec: CellSpec) -> dict[tuple[str, str], Grid]:
-    """The points bulty characterises: the shipped grids, with each 3-point
-    constraint axis refined to 5 points. Setup and hold bend with the data
-    slew (the input inverter's switching point is not at 50 %), and the
-    shipped 3x3 grid leaves up to 10 ps of interpolation error off its points;
+    """The points bulty starts from: the shipped grids of every arc. Constraint
+    grids then grow by the grid rule (bulty.char.grid) as they are measured;
     the shipped points stay, so tables compare with the kit's point by point."""
-    out = {}
-    for (arc, table), g in ref.grids(spec).items():
-        if table in CONSTRAINT_TABLES and len(g.index_1) <= 3:
-            i1, i2 = refine(g.index_1), refine(g.index_2)
-            g = Grid(f"bulty_vio_{len(i1)}_{len(i2)}", i1, i2, base=g.template)
-        out[(arc, table)] = g
-    return out
+    return dict(ref.grids(spec))
+
+
+def named_grid(g: Grid, shipped: Grid, table: str) -> Grid:
+    """``g`` under the shipped template where its points are the shipped ones, else under
+    a template of bulty's own (``bulty_vio_5_5``) with the shipped template's variables."""
+    if (g.index_1, g.index_2) == (shipped.index_1, shipped.index_2):
+        return shipped
+    kind = "vio" if table in CONSTRAINT_TABLES else "del"
+    return Grid(f"bulty_{kind}_{len(g.index_1)}_{len(g.index_2)}", g.index_1, g.index_2,
+                base=shipped.base or shipped.template)
 
 
 @dataclass
@@ -43,18 +37,22 @@ class CellResult:
     corner: str
     tables: dict[str, list[Table]]            # arc.name -> tables
     pin_caps: dict[str, dict[str, float]]     # pin -> rise/fall/capacitance (library units)
-    constraints: dict[str, dict] = field(default_factory=dict)   # arc.name -> {(table, criterion): values}
+    constraints: dict[str, dict] = field(default_factory=dict)   # arc.name -> {(table, criterion): values,
+                                                                 #   "grid_rule": Refined}
     netlist: str = "kit"                      # where the subckt came from
 
 
 def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
                  jobs: int | None = None, subckt: str | None = None, netlist: str = "kit",
                  ref: Reference | None = None, arcs: list[str] | None = None,
-                 grids: dict | None = None) -> CellResult:
+                 grids: dict | None = None,
+                 criteria: tuple[str, ...] = ("pushout", "pass_fail")) -> CellResult:
     """Every arc of ``cell`` from ngspice, on the kit's netlist or on ``subckt`` (a changed copy).
 
-    arcs: only these arc names (``"D->Q combinational"``); grids: other table
-    points than the shipped ones (playback measures off the grid this way).
+    arcs: only these arc names (``"D->Q combinational"``); grids: fixed table
+    points instead of the shipped ones refined by the grid rule (playback
+    measures off the grid this way); criteria: the constraint criteria to
+    measure (the tables carry ``pushout``; ``pass_fail`` goes to the report).
     """
     spec = whole = cell_spec(cell)
     if arcs is not None:
@@ -67,16 +65,18 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
     full = char_grids(ref, whole)
     # constraints are measured with the output at the smallest load of its delay tables
     load = min(min(g.index_2) for (arc, t), g in full.items() if t == "cell_rise")
+    if grids is not None:
+        grids = {k: named_grid(g, full[k], k[1]) for k, g in grids.items()}
     ctx = Context(hdr=ref.header, spec=spec, subckt=subckt,
                   model_lib=str(kit.model_lib), grids=grids or full,
-                  pushout_pct=ref.pushout_pct(whole), constraint_load=load)
-    planned: dict[str, Planned] = {arc.name: PROCEDURES[arc.procedure](ctx, arc) for arc in spec.arcs}
-    caps = PROCEDURES["pin_capacitance"](ctx, None)
-    tasks = [t for p in planned.values() for t in p.tasks] + caps.tasks
-    results = run_tasks(tasks, Path(run_root), jobs)
-    tables = {name: p.collect(results) for name, p in planned.items()}
-    caps.collect(results)
-    return CellResult(spec=spec, header=ref.header, corner=corner, tables=tables,
-                      pin_caps=caps.report["pin_capacitance"],
-                      constraints={n: p.report for n, p in planned.items() if p.report},
+                  pushout_pct=ref.pushout_pct(whole), constraint_load=load,
+                  refine=grids is None, criteria=criteria)
+    procs = {arc.name: steps(ctx, arc.procedure, arc) for arc in spec.arcs}
+    procs["pin_capacitance"] = steps(ctx, "pin_capacitance", None)
+    done = drive(procs, Path(run_root), jobs)
+    caps = done.pop("pin_capacitance")[1]["pin_capacitance"]
+    return CellResult(spec=spec, header=ref.header, corner=corner,
+                      tables={n: tabs for n, (tabs, _) in done.items()},
+                      pin_caps=caps,
+                      constraints={n: rep for n, (_, rep) in done.items() if rep},
                       netlist=netlist)

@@ -23,6 +23,10 @@ def register(sub) -> None:
     src.add_argument("--extracted", action="store_true",
                      help="the cell's Magic extraction with parasitic C (junction areas, wiring), "
                           "instead of the kit's plain subckt")
+    p.add_argument("--grid-from", metavar="LIB",
+                   help="every table's points from LIB (the shipped Liberty, or one bulty wrote) instead "
+                        "of the kit's grids with constraint axes grown by the grid rule: for comparing "
+                        "two netlists point by point")
     p.add_argument("--jobs", type=int, default=default_jobs(), help="ngspice processes at once")
     p.add_argument("--runs", default="runs", help="folder for run folders (one per task)")
     p.add_argument("--out", help="Liberty file to write (default build/lib/<cell>__<corner>.lib)")
@@ -43,8 +47,8 @@ def run_playback(args) -> int:
     """Direct ngspice at points off the grid; every table of every arc looked up there."""
     from bulty.char.playback import check, direct
     kit = load(args.kit)
-    measured = direct(kit, args.cell, args.corner, Path(args.runs) / f"playback_{args.cell}__{args.corner}",
-                      jobs=args.jobs)
+    measured = direct(kit, args.cell, args.corner, args.lib,
+                      Path(args.runs) / f"playback_{args.cell}__{args.corner}", jobs=args.jobs)
     checks = check(args.lib, measured)
     for c in checks:
         print(c)
@@ -66,7 +70,13 @@ def run(args) -> int:
         subckt, netlist = extracted_subckt(kit, args.cell, runs / "pex"), "Magic extraction with parasitic C"
     t0 = time.time()
     ref = reference(kit, args.corner)
-    res = characterise(kit, args.cell, args.corner, runs, jobs=args.jobs, subckt=subckt, netlist=netlist, ref=ref)
+    grids = None
+    if args.grid_from:
+        from bulty.char.cells import spec as cell_spec
+        from bulty.char.reference import read_reference, table_grids
+        grids = table_grids(read_reference(args.grid_from), cell_spec(args.cell), ref)
+    res = characterise(kit, args.cell, args.corner, runs, jobs=args.jobs, subckt=subckt, netlist=netlist,
+                       ref=ref, grids=grids)
     w, h = kit.cell_size(args.cell)
     out = Path(args.out or f"build/lib/{args.cell}__{args.corner}.lib")
     write_liberty(res, ref, w * h, out)
@@ -77,9 +87,27 @@ def run(args) -> int:
 
 
 def report_dict(res) -> dict:
+    """Both criteria of every constraint table, the grid rule's record, pin caps.
+
+    ``grid_rule`` per constraint arc: the refined axes (library units), the
+    rounds, and every midpoint the rule simulated (axis split, point, table,
+    direct and interpolated values in ps)."""
+    constraints, rule = {}, {}
+    for arc, rep in res.constraints.items():
+        constraints[arc] = {f"{k[0]}/{k[1]}": v.tolist() for k, v in rep.items() if isinstance(k, tuple)}
+        ref = rep.get("grid_rule")
+        if ref is not None:
+            rule[arc] = {
+                "index_1": list(ref.index_1), "index_2": list(ref.index_2), "rounds": ref.rounds,
+                "converged": ref.converged,
+                "worst_ps": max(abs(c.error) for c in ref.checks) * 1e12 if ref.checks else 0.0,
+                "worst_last_round_ps": max((abs(c.error) for c in ref.checks if c.round == ref.rounds),
+                                           default=0.0) * 1e12,
+                "midpoints": [[c.round, c.axis, c.point[0], c.point[1], c.table,
+                               round(c.direct * 1e12, 3), round(c.interpolated * 1e12, 3)]
+                              for c in ref.checks],
+            }
     return {
         "cell": res.spec.name, "corner": res.corner, "netlist": res.netlist,
-        "pin_capacitance": res.pin_caps,
-        "constraints": {arc: {f"{t}/{c}": v.tolist() for (t, c), v in rep.items()}
-                        for arc, rep in res.constraints.items()},
+        "pin_capacitance": res.pin_caps, "constraints": constraints, "grid_rule": rule,
     }

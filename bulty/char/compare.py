@@ -11,9 +11,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-DELAY_REL = 0.05          # of the direct value
-DELAY_ABS = 2e-12         # s
-CONSTRAINT_ABS = 5e-12    # s
+from bulty import gates
 
 
 def _axis(idx: np.ndarray, x: float) -> tuple[int, float]:
@@ -39,11 +37,6 @@ def lookup(index_1, index_2, values, x1: float, x2: float | None = None) -> floa
     return float((1 - f) * (1 - g) * a + (1 - f) * g * b + f * (1 - g) * c + f * g * d)
 
 
-def delay_tolerance(direct_s: float) -> float:
-    """5 % of the direct value or 2 ps, whichever is larger (s)."""
-    return max(DELAY_REL * abs(direct_s), DELAY_ABS)
-
-
 @dataclass(frozen=True)
 class Check:
     arc: str
@@ -60,7 +53,7 @@ class Check:
 
     @property
     def ok(self) -> bool:
-        return abs(self.error) <= self.tolerance
+        return gates.within(self.error, self.tolerance)      # the tolerance is a gate's
 
     def __str__(self) -> str:
         x2 = "" if self.x2 is None else f", {self.x2:.4g}"

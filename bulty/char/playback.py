@@ -1,65 +1,44 @@
 """Playback: a written Liberty against direct ngspice runs at points off its grid.
 
-The direct runs use the same procedures as characterisation, but at table
-points between the grid points (geometric midpoints of alternate grid
-intervals), so the fit never saw them. The model under test is read with its
-*own* header units and template axes: a time_unit off by 1000 or a swapped
+The direct runs use the same procedures as characterisation, at the centre
+of every cell of every table's grid: the midpoint of every slew interval
+and every load interval of a delay table (a 6x6 set for a 7x7 table), the
+midpoint of every interval of both slew axes of a constraint table. A
+centre lies on no grid line, so the fit never saw it, and the grid rule's own
+runs (which all lie on a grid line, bulty.char.grid) are never among them.
+The points come from the written library (the good one: a faulty copy is
+then checked at the same points); the model under test is read with its
+*own* header units and template axes, so a time_unit off by 1000 or a swapped
 table shows up as values outside tolerance on its arc, not as a crash.
 """
 from __future__ import annotations
 
-import math
 import os
 
 from bulty.char.cells import CellSpec, spec as cell_spec
-from bulty.char.characterise import CellResult, char_grids, characterise
-from bulty.char.compare import CONSTRAINT_ABS, Check, delay_tolerance, lookup
+from bulty.char.characterise import CellResult, characterise
+from bulty.char.compare import Check, lookup
+from bulty.gates import CONSTRAINT_ABS, delay_tolerance
+from bulty.char.grid import centres
 from bulty.char.procedures import Grid
-from bulty.char.reference import CONSTRAINT_TABLES, DELAY_TABLES, Reference, read_reference, reference
+from bulty.char.reference import (CONSTRAINT_TABLES, TIME_AXES, Reference, read_reference, reference,
+                                  table_grids)
 from bulty.errors import BultyError
 from bulty.kit import Kit
-from bulty.liberty.model import unquote
 
-TIME_AXES = {"input_net_transition", "related_pin_transition", "constrained_pin_transition"}
-CAP_AXES = {"total_output_net_capacitance"}
-
-
-def _mid(a: float, b: float) -> float:
-    return math.sqrt(a * b) if a > 0 and b > 0 else 0.5 * (a + b)
+def playback_grids(model: Reference, spec: CellSpec, units: Reference) -> dict[tuple[str, str], Grid]:
+    """The centre of every grid cell of every table of ``model``, in ``units``' library units."""
+    return table_grids(model, spec, units, centres)
 
 
-def offgrid(index: tuple[float, ...], n: int) -> tuple[float, ...]:
-    """``n`` points strictly between grid points: midpoints of spread-out intervals."""
-    k = len(index) - 1          # intervals; take the first, the last and evenly between
-    picks = sorted({int(round(i * (k - 1) / (n - 1))) for i in range(n)}) if n > 1 else [k // 2]
-    return tuple(_mid(index[i], index[i + 1]) for i in picks)
-
-
-def offgrid_grids(ref: Reference, spec: CellSpec, n_delay: int = 3, n_constraint: int = 2
-                  ) -> dict[tuple[str, str], Grid]:
-    """Off-grid points for every table: n_delay x n_delay (slew, load), n_constraint^2 slew pairs."""
-    out = {}
-    for (arc, table), g in char_grids(ref, spec).items():
-        n = n_constraint if table in CONSTRAINT_TABLES else n_delay
-        out[(arc, table)] = Grid(g.template, offgrid(g.index_1, n), offgrid(g.index_2, n))
-    return out
-
-
-def direct(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike, jobs: int | None = None
-           ) -> CellResult:
-    """ngspice at the off-grid points, on the kit's netlist."""
+def direct(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, run_root: str | os.PathLike,
+           jobs: int | None = None) -> CellResult:
+    """ngspice on the kit's netlist at the centre of every grid cell of ``lib``'s tables
+    (constraints by the pushout criterion, which the tables carry)."""
     ref = reference(kit, corner)
     spec = cell_spec(cell)
-    return characterise(kit, cell, corner, run_root, jobs=jobs, ref=ref, grids=offgrid_grids(ref, spec))
-
-
-def _axes(model: Reference, template: str) -> tuple[str, str | None]:
-    t = model.lib.group("lu_table_template", template)
-    if t is None:
-        raise BultyError(f"{model.path}: no lu_table_template {template!r}")
-    v1 = unquote(t.value("variable_1") or "")
-    v2 = t.value("variable_2")
-    return v1, (unquote(v2) if v2 is not None else None)
+    grids = playback_grids(read_reference(lib), spec, ref)
+    return characterise(kit, cell, corner, run_root, jobs=jobs, ref=ref, grids=grids, criteria=("pushout",))
 
 
 def check(lib_path: str | os.PathLike, measured: CellResult, arcs: list[str] | None = None) -> list[Check]:
@@ -73,7 +52,7 @@ def check(lib_path: str | os.PathLike, measured: CellResult, arcs: list[str] | N
             continue
         for tab in measured.tables[arc.name]:
             grid, values = model.table(spec, arc, tab.name)
-            v1, v2 = _axes(model, grid.template)
+            v1, v2 = model.axes(grid.template)
             constraint = tab.name in CONSTRAINT_TABLES
             for i, x1 in enumerate(tab.grid.index_1):
                 for j, x2 in enumerate(tab.grid.index_2):

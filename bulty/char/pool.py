@@ -9,7 +9,7 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bulty.char.procedures import Task
+from bulty.char.procedures import Steps, Table, Task
 from bulty.spice.run import parse_results, run_ngspice
 
 
@@ -36,3 +36,27 @@ def run_tasks(tasks: list[Task], run_root: str | os.PathLike, jobs: int | None =
     order = sorted(tasks, key=lambda t: -len(t.deck))
     with ThreadPoolExecutor(max_workers=jobs or default_jobs()) as ex:
         return dict(ex.map(one, order))
+
+
+def drive(procedures: dict[str, Steps], run_root: str | os.PathLike, jobs: int | None = None
+          ) -> dict[str, tuple[list[Table], dict]]:
+    """Run procedures in lock-step rounds: each round gathers every procedure's next
+    tasks into one pool (so arcs that refine their grids share the cores), then
+    sends each procedure its own results. Returns ``{name: (tables, report)}``."""
+    done: dict[str, tuple[list[Table], dict]] = {}
+    waiting: dict[str, list[Task]] = {}
+    for name, gen in procedures.items():
+        try:
+            waiting[name] = next(gen)
+        except StopIteration as stop:
+            done[name] = stop.value
+    while waiting:
+        results = run_tasks([t for ts in waiting.values() for t in ts], run_root, jobs)
+        for name in list(waiting):
+            mine = {t.key: results[t.key] for t in waiting[name]}
+            try:
+                waiting[name] = procedures[name].send(mine)
+            except StopIteration as stop:
+                done[name] = stop.value
+                del waiting[name]
+    return done

@@ -1,20 +1,25 @@
 """Characterisation procedures: each turns one arc into ngspice tasks and back into tables.
 
 A procedure (registered by name in PROCEDURES, as CharLib registers its
-procedures) takes the run context and an arc, and returns the tasks to
-simulate (each a whole deck: one ngspice process loops over many points) and
-a ``collect`` function that turns the tasks' printed measurements into
-Liberty tables in library units. The physics of each measurement is in the
-procedure's docstring.
+procedures) takes the run context and an arc and yields the simulation tasks
+(each a whole deck: one ngspice process loops over many points). A one-shot
+procedure returns a :class:`Planned`: its tasks and a ``collect`` function that
+turns their printed measurements into Liberty tables in library units. A
+procedure that needs several rounds (a grid that grows by the grid rule) is a
+generator: it yields a list of tasks, is sent their results, and at the end
+returns ``(tables, report)``; :func:`steps` gives every procedure that form.
+The physics of each measurement is in the procedure's docstring.
 """
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field
-from typing import Callable
+from typing import Callable, Generator
 
 import numpy as np
 
+from bulty import gates
+from bulty.char import grid as grid_rule
 from bulty.char.cells import Arc, CellSpec
 from bulty.char.header import Header
 from bulty.errors import SimulationError
@@ -46,10 +51,12 @@ class Context:
     subckt: str                   # the cell's netlist: the kit's, or a changed copy
     model_lib: str
     grids: dict[tuple[str, str], Grid]    # (arc.name, table name) -> grid
-    pushout_pct: float = 0.10     # violation_delay_degrade_pct / 100, from the shipped header/arcs
+    pushout_pct: float = gates.PUSHOUT     # violation_delay_degrade_pct / 100, read from the shipped arcs
     step: float = 20e-12          # s, maximum transient step (tight: trtol=1 reltol=1e-5)
-    resolution: float = 1e-12     # s, bisection stops at this width
+    resolution: float = gates.RESOLUTION   # s, bisection stops at this width
     constraint_load: float | None = None   # library units: output load while constraints are measured
+    refine: bool = True           # constraint grids grow by the grid rule (off: measure the given grids)
+    criteria: tuple[str, ...] = ("pushout", "pass_fail")   # constraint criteria to measure
 
     def grid(self, arc: Arc, table: str) -> Grid:
         try:
@@ -107,7 +114,22 @@ class Planned:
     report: dict = field(default_factory=dict)
 
 
-PROCEDURES: dict[str, Callable[[Context, Arc], Planned]] = {}
+Results = dict[str, dict[str, float]]            # task key -> its BULTY measurements
+Steps = Generator[list[Task], Results, tuple[list[Table], dict]]
+
+PROCEDURES: dict[str, Callable[[Context, Arc], "Planned | Steps"]] = {}
+
+
+def steps(ctx: Context, name: str, arc: Arc | None) -> Steps:
+    """Procedure ``name`` on ``arc`` as a generator of task rounds returning (tables, report)."""
+    out = PROCEDURES[name](ctx, arc)
+    if not isinstance(out, Planned):
+        return out
+
+    def one_round() -> Steps:
+        results = yield out.tasks
+        return out.collect(results), out.report
+    return one_round()
 
 
 def procedure(name: str):
@@ -257,7 +279,118 @@ def enable_to_q(ctx: Context, arc: Arc) -> Planned:
     return _delay_tables(ctx, arc, point)
 
 
-def _constraint(ctx: Context, arc: Arc, kind: str) -> Planned:
+# the two tables of a constraint arc: (Liberty table, the constrained pin rises)
+CONSTRAINT_PAIRS = (("rise_constraint", True), ("fall_constraint", False))
+# One ngspice process pays ~5 s to load the models, then ~0.08 s per transient. A
+# bisection from the wide bracket takes ~16 transients, one from a good guess ~6:
+# a task gets bisections worth about this many transients.
+TRANSIENTS_PER_TASK = 400
+
+
+# a predicted offset is tried as a bracket first: these steps (s) either side of it,
+# nearest first (an exponential search; each costs one run, and only while it narrows)
+GUESS_STEPS = (2e-12, 8e-12, 32e-12, 128e-12)
+
+
+def _guesses(centre: float | None) -> list[float]:
+    if centre is None:
+        return []
+    return [centre + sgn * d for d in GUESS_STEPS for sgn in (1, -1)]
+
+
+def _bisection(ctx: Context, arc: Arc, kind: str, d_rises: bool, crit: str, key: str,
+               gslew_l: float, dslew_l: float, guess: float | None = None) -> dict:
+    """The deck values of one bisection (bisect.sp.j2) at one (related, constrained) slew pair.
+
+    guess: a predicted offset (s), from interpolation or from the other criterion;
+    it only shortens the search: the result is still a simulated pass next to a
+    simulated fail 1 ps below it."""
+    h, data, gate, out = ctx.hdr, arc.pin, arc.related_pin, ctx.spec.output
+    load = ctx.constraint_load
+    gslew, dslew = ctx.t(gslew_l), ctx.t(dslew_l)
+    rg, rd = ctx.ramp(gslew, False), ctx.ramp(dslew, d_rises)
+    span = rg + rd + 1.0e-9          # beyond this, x is surely safe / surely unsafe
+    t_g = 0.1e-9 + span + rd + rg    # GATE closing threshold when D's ramp starts earliest
+    (_, _), (g_start, _), (g_end, _) = pwl_points(
+        [Edge(t_g, False, gslew)], h.vdd, h.vdd, h.in_rise, h.in_fall,
+        h.slew_lower_fall, h.slew_upper_fall, h.slew_derate)
+    frac_d = h.in_rise if d_rises else 1 - h.in_fall
+    # D's ramp starts at base - sign*x: setup, before GATE; hold, after it
+    sign = 1 if kind == "setup" else -1
+    base = t_g - frac_d * rd
+    # each run is shifted so that its first ramp starts at 0.1 ns, and Q is read
+    # this long after its last ramp has ended: 1 ns, then settling, then 0.5 ns
+    after = 1.0e-9 + _settle(ctx.c(load)) + 0.5e-9
+    v_new = h.vdd if d_rises else 0.0
+    v_old = h.vdd - v_new
+    held = v_new if kind == "setup" else v_old        # what Q must end at
+    lo, hi = -span, span
+    return dict(key=key, loads={out: ctx.c(load)}, fixed_pwl={},
+                gate=gate, g_start=g_start, g_end=g_end, g_v0=f"{h.vdd:g}", g_v1="0", lead=0.1e-9,
+                after=after,
+                pin=data, v0=f"{v_old:g}", v1=f"{v_new:g}", out=out,
+                lo=lo, hi=hi, base=base, sign=sign, ramp=rd, resolution=ctx.resolution,
+                guesses=[g for g in _guesses(guess) if lo < g < hi],
+                iterations=int(math.ceil(math.log2((hi - lo) / ctx.resolution))),
+                end_op=">" if held > 0 else "<", end_level=0.5 * h.vdd,
+                criterion=crit, kind=kind, pct=ctx.pushout_pct,
+                in_th=(h.in_rise if d_rises else h.in_fall) * h.vdd,
+                in_dir="rise" if d_rises else "fall",
+                out_th=(h.out_rise if d_rises else h.out_fall) * h.vdd,
+                out_dir="rise" if d_rises else "fall",
+                ext="max" if held == 0 else "min",
+                ext_bad_op=">" if held == 0 else "<",
+                ext_level=(ctx.pushout_pct * h.vdd if held == 0
+                           else (1 - ctx.pushout_pct) * h.vdd))
+
+
+def _bisect_points(ctx: Context, arc: Arc, kind: str, points: dict, crit: str, tag: str
+                   ) -> Generator[list[Task], dict, dict[tuple[float, float], tuple[float, ...]]]:
+    """Setup or hold by ``crit`` at each (related, constrained) slew pair (library units),
+    for both tables; ``points`` maps each pair to predicted values (s, one per
+    table) or None. Yields the tasks, is sent their results, returns
+    ``{point: (rise_constraint, fall_constraint)}`` in seconds."""
+    guesses = dict(points)
+    points = list(points)
+    spec = ctx.spec
+    tasks, where = [], {}
+    chunks, cost = [[]], 0
+    for n, p in enumerate(points):
+        w = 16 if guesses[p] is None else 6
+        if chunks[-1] and cost + w > TRANSIENTS_PER_TASK:
+            chunks.append([])
+            cost = 0
+        chunks[-1].append(n)
+        cost += w
+    for t, (table, d_rises) in enumerate(CONSTRAINT_PAIRS):
+        for c, chunk in enumerate(chunks):
+            bis = [_bisection(ctx, arc, kind, d_rises, crit, f"b{n}", *points[n],
+                              guess=None if guesses[points[n]] is None else guesses[points[n]][t])
+                   for n in chunk]
+            key = f"{_slug(arc)}_{tag}_{table}_{crit}_{c}"
+            vals = ctx.deck_values(f"{spec.name} {arc.name} {table} ({crit}) {tag}")
+            tasks.append(Task(key=key, what=f"{spec.name} arc {arc.name} {table} ({crit})",
+                              deck=render("bisect.sp.j2", bisections=bis, **vals)))
+            for n in chunk:
+                where[(table, n)] = key
+    results = yield tasks
+    out = {}
+    for n, (x1, x2) in enumerate(points):
+        v = []
+        for table, _ in CONSTRAINT_PAIRS:
+            res, bk = results[where[(table, n)]], f"b{n}"
+            what = (f"{spec.name} arc {arc.name} {table} ({crit}) at "
+                    f"(related {x1:.6g}, constrained {x2:.6g})")
+            if res.get(f"{bk}_bracket_hi_fails"):
+                raise SimulationError(f"{what}: fails even with the safe offset")
+            if res.get(f"{bk}_bracket_lo_passes"):
+                raise SimulationError(f"{what}: passes even with the unsafe offset")
+            v.append(_need(res, bk, what))
+        out[(x1, x2)] = tuple(v)
+    return out
+
+
+def _constraint(ctx: Context, arc: Arc, kind: str):
     """Setup or hold of a latch's data pin at the closing (falling) GATE edge.
 
     Rows: related (GATE) transition; columns: constrained (D) transition.
@@ -269,83 +402,45 @@ def _constraint(ctx: Context, arc: Arc, kind: str) -> Planned:
       the smallest x for which Q keeps the old value (pass_fail), and for which
       Q never strays more than pushout*VDD from its rail (pushout).
     Both are bisected inside ngspice to ctx.resolution; the Liberty tables get
-    the pushout result, the report gets both.
+    the pushout result, the report gets both. With ``ctx.refine`` the grid
+    starts from the kit's points and grows by the grid rule (bulty.char.grid)
+    on the pushout values; otherwise the given grid is measured as it is.
+
+    A generator: it yields ngspice tasks round by round and returns
+    ``(tables, report)``.
     """
     spec, h = ctx.spec, ctx.hdr
-    data, gate, out = arc.pin, arc.related_pin, spec.output
-    grid = ctx.grid(arc, "rise_constraint")
     if ctx.constraint_load is None:
         raise SimulationError(f"{spec.name} {arc.name}: no output load set for constraints")
-    load = ctx.constraint_load
-    tasks = []
-    bis_by_task = {}
-    for table, d_rises in (("rise_constraint", True), ("fall_constraint", False)):
-        for crit in ("pushout", "pass_fail"):
-            bis = []
-            for i, gslew_l in enumerate(grid.index_1):
-                for j, dslew_l in enumerate(grid.index_2):
-                    gslew, dslew = ctx.t(gslew_l), ctx.t(dslew_l)
-                    rg, rd = ctx.ramp(gslew, False), ctx.ramp(dslew, d_rises)
-                    span = rg + rd + 1.0e-9          # beyond this, x is surely safe / surely unsafe
-                    t_g = 0.1e-9 + span + rd + rg    # GATE closing threshold: D's earliest ramp starts >= 0.1 ns
-                    g_edge = Edge(t_g, False, gslew)
-                    frac_d = h.in_rise if d_rises else 1 - h.in_fall
-                    # D's ramp starts at base - sign*x: setup, before GATE; hold, after it
-                    sign = 1 if kind == "setup" else -1
-                    base = t_g - frac_d * rd
-                    t_check = t_g + span + rd + _settle(ctx.c(load)) + 0.5e-9   # D's latest ramp has ended, Q settled
-                    v_new = h.vdd if d_rises else 0.0
-                    v_old = h.vdd - v_new
-                    held = v_new if kind == "setup" else v_old        # what Q must end at
-                    lo, hi = -span, span
-                    b = dict(key=f"b{i}_{j}", loads={out: ctx.c(load)},
-                             fixed_pwl={gate: ctx.pwl([g_edge], h.vdd)},
-                             pin=data, v0=f"{v_old:g}", v1=f"{v_new:g}", out=out,
-                             lo=lo, hi=hi, base=base, sign=sign, ramp=rd,
-                             iterations=int(math.ceil(math.log2((hi - lo) / ctx.resolution))),
-                             tstop=t_check + 0.05e-9, t_check=t_check,
-                             end_op=">" if held > 0 else "<", end_level=0.5 * h.vdd,
-                             criterion=crit, kind=kind, pct=ctx.pushout_pct,
-                             in_th=(h.in_rise if d_rises else h.in_fall) * h.vdd,
-                             in_dir="rise" if d_rises else "fall",
-                             out_th=(h.out_rise if d_rises else h.out_fall) * h.vdd,
-                             out_dir="rise" if d_rises else "fall",
-                             ext="max" if held == 0 else "min",
-                             ext_bad_op=">" if held == 0 else "<",
-                             ext_level=(ctx.pushout_pct * h.vdd if held == 0
-                                        else (1 - ctx.pushout_pct) * h.vdd))
-                    bis.append(b)
-            vals = ctx.deck_values(f"{spec.name} {arc.name} {table} ({crit})")
-            key = f"{_slug(arc)}_{table}_{crit}"
-            tasks.append(Task(key=key, what=f"{spec.name} arc {arc.name} {table} ({crit})",
-                              deck=render("bisect.sp.j2", bisections=bis, **vals)))
-            bis_by_task[key] = bis
-
-    def collect(results: dict[str, dict[str, float]]) -> list[Table]:
-        tables, report = [], {}
-        for table in ("rise_constraint", "fall_constraint"):
-            for crit in ("pushout", "pass_fail"):
-                key = f"{_slug(arc)}_{table}_{crit}"
-                res = results[key]
-                vals = np.zeros((len(grid.index_1), len(grid.index_2)))
-                for i in range(len(grid.index_1)):
-                    for j in range(len(grid.index_2)):
-                        bk = f"b{i}_{j}"
-                        what = (f"{spec.name} arc {arc.name} {table} ({crit}) at "
-                                f"(related {grid.index_1[i]}, constrained {grid.index_2[j]})")
-                        if res.get(f"{bk}_bracket_hi_fails"):
-                            raise SimulationError(f"{what}: fails even with the safe offset")
-                        if res.get(f"{bk}_bracket_lo_passes"):
-                            raise SimulationError(f"{what}: passes even with the unsafe offset")
-                        vals[i, j] = _need(res, bk, what) / h.time_unit
-                report[(table, crit)] = vals
-                if crit == "pushout":
-                    tables.append(Table(table, grid, vals))
-        planned.report.update(report)
-        return tables
-
-    planned = Planned(tasks, collect)
-    return planned
+    start = ctx.grid(arc, "rise_constraint")
+    report: dict = {}
+    if ctx.refine:
+        ref = yield from grid_rule.grow(
+            start.index_1, start.index_2,
+            lambda points, tag: _bisect_points(ctx, arc, kind, points, "pushout", tag))
+        grid_rule.require(ref, f"{spec.name} arc {arc.name}", [t for t, _ in CONSTRAINT_PAIRS])
+        g = Grid(f"bulty_vio_{len(ref.index_1)}_{len(ref.index_2)}", ref.index_1, ref.index_2,
+                 base=start.base or start.template)     # the shipped template's variables
+        pushout = ref.values
+        report["grid_rule"] = ref
+    else:
+        g = start
+        pushout = yield from _bisect_points(ctx, arc, kind, {(a, b): None for a in g.index_1 for b in g.index_2},
+                                            "pushout", "grid")
+    crits = {"pushout": pushout}
+    if "pass_fail" in ctx.criteria:
+        # pass-fail is the looser criterion: its offset lies at or below the pushout one
+        crits["pass_fail"] = yield from _bisect_points(
+            ctx, arc, kind, {(a, b): tuple(v - 1e-12 for v in pushout[(a, b)])
+                             for a in g.index_1 for b in g.index_2}, "pass_fail", "grid")
+    tables = []
+    for t, (table, _) in enumerate(CONSTRAINT_PAIRS):
+        for crit, got in crits.items():
+            vals = np.array([[got[(a, b)][t] for b in g.index_2] for a in g.index_1]) / h.time_unit
+            report[(table, crit)] = vals
+            if crit == "pushout":
+                tables.append(Table(table, g, vals))
+    return tables, report
 
 
 @procedure("latch_setup")

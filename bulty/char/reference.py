@@ -21,6 +21,10 @@ from bulty.liberty.parser import read
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+TIME_AXES = {"input_net_transition", "related_pin_transition", "constrained_pin_transition"}
+CAP_AXES = {"total_output_net_capacitance"}
+# the procedures' axis order: index_1 is the related (input) slew, index_2 the load or constrained slew
+FIRST_AXES = ("input_net_transition", "related_pin_transition")
 
 
 @dataclass
@@ -56,12 +60,38 @@ class Reference:
         return Grid(unquote(g.args[0]), idx1, idx2), g.table("values")
 
     def grids(self, spec: CellSpec) -> dict[tuple[str, str], Grid]:
+        """The grid of every table of the cell's arcs, as written (this file's units)."""
         out = {}
         for arc in spec.arcs:
-            names = CONSTRAINT_TABLES if arc.procedure in ("latch_setup", "latch_hold") else DELAY_TABLES
-            for n in names:
+            for n in tables_of(arc):
                 out[(arc.name, n)] = self.table(spec, arc, n)[0]
         return out
+
+    def axes(self, template: str) -> tuple[str, str | None]:
+        """variable_1 and variable_2 of a lu_table_template (each a known axis)."""
+        t = self.lib.group("lu_table_template", template)
+        if t is None:
+            raise BultyError(f"{self.path}: no lu_table_template {template!r}")
+        v1 = unquote(t.value("variable_1") or "")
+        v2 = t.value("variable_2")
+        v2 = unquote(v2) if v2 is not None else None
+        for v in (v1, v2):
+            if v is not None and v not in TIME_AXES | CAP_AXES:
+                raise BultyError(f"{self.path}: template {template}: unknown axis {v!r}")
+        return v1, v2
+
+    def points(self, spec: CellSpec, arc: Arc, table: str) -> tuple[tuple[float, ...], tuple[float, ...]]:
+        """A table's points in the procedures' axis order (related or input slew first),
+        in physical units (s, F)."""
+        grid, _ = self.table(spec, arc, table)
+        v1, v2 = self.axes(grid.template)
+        if v2 is None:
+            raise BultyError(f"{self.path}: {spec.name} {arc.name} {table}: a one-axis table")
+        unit = {v: (self.header.time_unit if v in TIME_AXES else self.header.cap_unit) for v in (v1, v2)}
+        a = tuple(x * unit[v1] for x in grid.index_1)
+        b = tuple(x * unit[v2] for x in grid.index_2)
+        return (a, b) if v1 in FIRST_AXES else (b, a)
+
 
     def pushout_pct(self, spec: CellSpec) -> float:
         """violation_delay_degrade_pct of the shipped constraint arcs, as a fraction."""
@@ -73,6 +103,24 @@ class Reference:
         if len(vals) != 1:
             raise BultyError(f"{self.path}: {spec.name}: violation_delay_degrade_pct is {sorted(vals) or 'absent'}")
         return vals.pop() / 100.0
+
+
+def tables_of(arc: Arc) -> tuple[str, ...]:
+    return CONSTRAINT_TABLES if arc.procedure in ("latch_setup", "latch_hold") else DELAY_TABLES
+
+
+def table_grids(model: Reference, spec: CellSpec, units: Reference, along=tuple) -> dict[tuple[str, str], Grid]:
+    """Every table's points in ``model`` (``along`` each axis: as they are, or e.g. their
+    interval centres), in ``units``' library units and the procedures' axis order."""
+    t, c = units.header.time_unit, units.header.cap_unit
+    out = {}
+    for arc in spec.arcs:
+        for table in tables_of(arc):
+            a, b = model.points(spec, arc, table)
+            second = t if table in CONSTRAINT_TABLES else c
+            name = model.table(spec, arc, table)[0].template
+            out[(arc.name, table)] = Grid(name, tuple(x / t for x in along(a)), tuple(x / second for x in along(b)))
+    return out
 
 
 def header_of(lib: Library, path: str) -> Header:

@@ -21,9 +21,7 @@ from bulty.char.cells import CellSpec
 from bulty.char.compare import lookup
 from bulty.char.reference import CONSTRAINT_TABLES, DELAY_TABLES, Reference, read_reference
 from bulty.fsutil import write_atomic
-
-MEDIAN_BOUND_PLAIN = 0.25
-MEDIAN_BOUND_EXTRACTED = 0.10
+from bulty.gates import median_abs, median_ok
 
 
 def arc_class(arc, table: str) -> str:
@@ -41,7 +39,10 @@ class ClassErrors:
 
     @property
     def median_abs(self) -> float:
-        return float(np.median(np.abs(self.errors)))
+        return median_abs(self.errors)
+
+    def ok(self, bound: float) -> bool:
+        return median_ok(self.errors, bound)
 
 
 def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec) -> dict[str, ClassErrors]:

@@ -105,7 +105,8 @@ def library(res: CellResult, ref: Reference, area: float) -> Library:
     """The shipped header (renamed, without the kit's data tables) with the one characterised cell."""
     lib = Library(library_name(res.spec.name, res.corner),
                   children=[n.clone() for n in ref.lib if _header_statement(n)])
-    # templates of refined grids: the header template's variables, the new points
+    # templates of refined grids: the header template's variables; as in the kit's
+    # templates, the points are placeholders (1, 2, ...): every table names its own
     have = {unquote(g.args[0]) for g in lib.groups("lu_table_template")}
     last = max(i for i, n in enumerate(lib.children)
                if isinstance(n, Group) and n.type == "lu_table_template")
@@ -119,9 +120,9 @@ def library(res: CellResult, ref: Reference, area: float) -> Library:
                 raise BultyError(f"{ref.path}: no lu_table_template {g.base!r} for {g.template}")
             new = Group("lu_table_template", [quote(g.template)], children=[
                 n.clone() for n in base if getattr(n, "name", "").startswith("variable_")])
-            new.add(ComplexAttr("index_1", [format_floats(g.index_1, FMT)]))
+            new.add(ComplexAttr("index_1", [quote(", ".join(str(k + 1) for k in range(len(g.index_1))))]))
             if g.index_2:
-                new.add(ComplexAttr("index_2", [format_floats(g.index_2, FMT)]))
+                new.add(ComplexAttr("index_2", [quote(", ".join(str(k + 1) for k in range(len(g.index_2))))]))
             last += 1
             lib.add(new, last)
             have.add(g.template)

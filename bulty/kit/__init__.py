@@ -109,6 +109,14 @@ class Kit:
     def techlef(self) -> Path:
         return self.ref / "techlef" / f"{self.library}__nom.tlef"
 
+    def openrcx_rules(self, which: str) -> Path:
+        """The kit's OpenRCX extraction rules ``which`` (``nom``, ``min`` or ``max``):
+        libs.tech/openlane/rules.openrcx.<kit>.<which>.calibre, read in place."""
+        p = self.tech / "openlane" / f"rules.openrcx.{self.name}.{which}.calibre"
+        if not p.exists():
+            raise NoKit(f"nokit: no OpenRCX rules {which!r} at {p}")
+        return p
+
     @property
     def magicrc(self) -> Path:
         return self.tech / "magic" / f"{self.name}.magicrc"

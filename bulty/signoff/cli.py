@@ -4,12 +4,21 @@ from __future__ import annotations
 import argparse
 from pathlib import Path
 
+from bulty import gates
+from bulty.errors import BultyError
+
 DEFAULT_OUT = Path("build") / "signoff"
+
+
+def _check_tolerance(tolerance: float | None) -> None:
+    if tolerance is not None and not tolerance >= 0:
+        raise BultyError(f"--tolerance {tolerance:g}: a tolerance is a percentage of at least 0")
 
 
 def _signoff(args: argparse.Namespace) -> int:
     from bulty.signoff import flow
 
+    _check_tolerance(args.tolerance)
     res = flow.run(args.lib, args.out_dir, borrow_lab=not args.no_borrow)
     print(res.summary())
     return _verdict(res.borrow, args.tolerance)
@@ -18,17 +27,26 @@ def _signoff(args: argparse.Namespace) -> int:
 def _borrow(args: argparse.Namespace) -> int:
     from bulty.signoff import borrow
 
+    _check_tolerance(args.tolerance)
     lab = borrow.run(args.lib, Path(args.out_dir) / "borrow")
     print(lab.summary())
     return _verdict(lab, args.tolerance)
 
 
-def _verdict(lab, tolerance: float) -> int:
-    """1 when the borrowing latch's arrival in OpenSTA is off ngspice's by more than ``tolerance`` %."""
+ARRIVALS = ("L2_Q_rise", "L2_Q_fall")      # the borrowing latch's Q, both edges
+
+
+def _verdict(lab, tolerance: float | None = None) -> int:
+    """1 when the borrowing latch's arrival in OpenSTA is off ngspice's by more than the path
+    gate (:func:`bulty.gates.path_ok`, 10 %), or by more than ``tolerance`` % when one is given."""
     if lab is None:
         return 0
-    worst = max(abs(lab.error_pct(k)) for k in ("L2_Q_rise", "L2_Q_fall"))
-    ok = worst <= tolerance
+    worst = max(abs(lab.error_pct(k)) for k in ARRIVALS)
+    if tolerance is None:
+        tolerance = gates.PATH_REL * 100
+        ok = all(gates.path_ok(lab.spice.arrivals[k], lab.sta.arrivals[k]) for k in ARRIVALS)
+    else:
+        ok = worst <= tolerance
     print(f"L2/Q arrival: OpenSTA differs from ngspice by up to {worst:.2f} % "
           f"({'PASS' if ok else 'FAIL'}, tolerance {tolerance:g} %)")
     return 0 if ok else 1
@@ -38,8 +56,9 @@ def register(subparsers) -> None:
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--lib", required=True, help="the Liberty file to sign off (e.g. build/lib/...lib)")
     common.add_argument("--out-dir", default=str(DEFAULT_OUT), help=f"run folder (default {DEFAULT_OUT})")
-    common.add_argument("--tolerance", type=float, default=10.0,
-                        help="allowed |OpenSTA - ngspice| / ngspice arrival at the borrowing latch, %% (default 10)")
+    common.add_argument("--tolerance", type=float, default=None, metavar="PCT",
+                        help="allowed |OpenSTA - ngspice| / ngspice arrival at the borrowing latch, %% "
+                             f"(default: the path gate, {gates.PATH_REL * 100:g} %%)")
     p = subparsers.add_parser("signoff", parents=[common],
                               help="Yosys -> OpenROAD (SPEF, SDF) -> OpenSTA on designs/latch_pipe2.sv, then the borrow lab")
     p.add_argument("--no-borrow", action="store_true", help="skip the time-borrowing lab")

@@ -3,7 +3,9 @@
 :func:`synth` maps ``designs/latch_pipe2.sv`` onto the one latch cell with
 ``dfflibmap`` (``synth.tcl``); :func:`pnr` floorplans, places, routes and
 extracts it with OpenROAD (``pnr.tcl``) reading the kit's LEFs in place and
-ORFS sky130hd's RC rules, and writes SPEF and SDF; :func:`sta` times the
+the kit's OpenRCX rules paired with the Liberty's corner (:mod:`bulty.signoff.rc`;
+ORFS sky130hd's setRC.tcl gives the layer RC for placement estimates), and
+writes SPEF and SDF; :func:`sta` times the
 netlist with the Liberty, SPEF and SDF (``sta/signoff.tcl``) and fails on any
 Warning or Error line. Each step runs in its own folder under ``out_dir``.
 """
@@ -18,6 +20,7 @@ from pathlib import Path
 
 from bulty import kit as kitmod
 from bulty.fsutil import write_atomic
+from bulty.signoff import rc
 from bulty.signoff.borrow import REPO, SignoffError, _need, problems
 
 HERE = Path(__file__).resolve().parent
@@ -40,10 +43,10 @@ _RESULT = re.compile(r"^BULTY\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
 
 def orfs_platform() -> Path:
-    """ORFS' sky130hd platform folder ($FLOW_HOME/platforms/sky130hd), read in place."""
+    """ORFS' sky130hd platform folder ($FLOW_HOME/platforms/sky130hd), read in place (setRC.tcl)."""
     flow = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     p = Path(flow) / "platforms" / "sky130hd"
-    if not (p / "rcx_patterns.rules").exists():
+    if not (p / "setRC.tcl").exists():
         raise SignoffError(f"no OpenROAD-flow-scripts sky130hd platform at {p} (set FLOW_HOME)")
     return p
 
@@ -80,13 +83,17 @@ class PnrResult:
     log: str
 
 
-def pnr(lib: Path, netlist: Path, out_dir: Path, kit: kitmod.Kit, top: str = TOP) -> PnrResult:
-    """OpenROAD: floorplan, tapcells, rails, place, route, extract; SPEF and SDF."""
+def pnr(lib: Path, netlist: Path, out_dir: Path, kit: kitmod.Kit, top: str = TOP,
+        rcx: Path | None = None) -> PnrResult:
+    """OpenROAD: floorplan, tapcells, rails, place, route, extract; SPEF and SDF.
+
+    ``rcx``: the OpenRCX rules; by default the kit's rules paired with ``lib``'s corner."""
+    rcx = rcx or rc.rules_for(kit, lib)
     out_dir.mkdir(parents=True, exist_ok=True)
     plat = orfs_platform()
     env = dict(os.environ, TMPDIR="/tmp", BULTY_TECH_LEF=str(kit.techlef), BULTY_CELL_LEF=str(kit.lef),
                BULTY_LIB=str(lib), BULTY_NETLIST=str(netlist), BULTY_TOP=top,
-               BULTY_RCX=str(plat / "rcx_patterns.rules"), BULTY_SETRC=str(plat / "setRC.tcl"),
+               BULTY_RCX=str(rcx), BULTY_SETRC=str(plat / "setRC.tcl"),
                BULTY_OUT=str(out_dir))
     out = _run([_need(OPENROAD), "-no_init", "-no_splash", "-exit", str(HERE / "pnr.tcl")], out_dir, env,
                "openroad.log", f"openroad on {netlist.name}")
@@ -164,11 +171,12 @@ def run(lib: str | os.PathLike, out_dir: str | os.PathLike, kit: kitmod.Kit | No
         raise SignoffError(f"{lib}: no such Liberty file")
     out_dir = Path(out_dir).resolve()
     kit = kit or kitmod.load()
+    rcx = rc.rules_for(kit, lib)          # before any tool runs: a corner with no rules stops here
     secs: dict[str, float] = {}
     t = time.monotonic()
     netlist = synth(lib, out_dir / "synth")
     secs["yosys"], t = time.monotonic() - t, time.monotonic()
-    p = pnr(lib, netlist, out_dir / "pnr", kit)
+    p = pnr(lib, netlist, out_dir / "pnr", kit, rcx=rcx)
     secs["openroad"], t = time.monotonic() - t, time.monotonic()
     s = sta(lib, netlist, p.spef, p.sdf, out_dir / "sta")
     secs["sta"], t = time.monotonic() - t, time.monotonic()

@@ -4,7 +4,8 @@
 #   BULTY_TECH_LEF  BULTY_CELL_LEF  the kit's LEFs, read in place
 #   BULTY_LIB       the Liberty under test (one cell is enough)
 #   BULTY_NETLIST   Yosys' gate netlist      BULTY_TOP   its top module
-#   BULTY_RCX       OpenRCX rules (ORFS sky130hd rcx_patterns.rules, read in place)
+#   BULTY_RCX       OpenRCX rules: the kit's rules.openrcx.sky130A.<nom|min|max>.calibre
+#                   paired with the Liberty's corner (bulty.signoff.rc), read in place
 #   BULTY_SETRC     ORFS sky130hd setRC.tcl (layer RC for global-route estimates)
 #   BULTY_OUT       run folder: writes <top>.def, <top>.spef, <top>.sdf, <top>.odb
 # Steps follow ORFS' sky130hd platform, cut down to what six latches need:

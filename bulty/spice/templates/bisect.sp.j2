@@ -1,13 +1,69 @@
 {% extends "cell.sp.j2" %}
 {#
   Bisection, inside ngspice, of one time offset x (setup or hold) between the
-  constrained pin's edge and the related pin's edge: x = hi must pass, x = lo
-  must fail; halve [lo, hi] a fixed number of times (down to 1 ps). The
-  constrained pin's ramp starts at t0 = base - sign*x, so larger x is safer.
+  constrained pin's edge and the related pin's edge. The constrained pin's
+  ramp starts at t0 = base - sign*x, so larger x is safer. Each run is shifted
+  in time so that its first ramp starts at `lead`, and Q is read `after` its
+  last ramp ends: no idle nanoseconds are simulated.
+
+  1. x = hi (surely safe) must pass; for the setup pushout criterion this
+     run also gives the reference D->Q delay.
+  2. guesses (optional): offsets near a predicted value, tried in order, each
+     only while it lies strictly inside (lo, hi): a pass moves hi down to it,
+     a fail moves lo up to it. A poor guess costs one run and still narrows.
+  3. x = lo (surely unsafe) must fail, unless a guess already failed.
+  4. halve [lo, hi] while it is wider than the resolution, at most
+     `iterations` times (the count that takes the whole span to 1 ps).
+  The result is hi: the smallest offset seen to pass. `ok` lives in the
+  transient's plot, so each run's plot is destroyed only after `ok` is used.
   criterion "pass_fail": Q ends on the captured (setup) or held (hold) side.
   criterion "pushout":  setup: also D->Q delay <= (1 + pct) * delay at x = hi;
                         hold:  also Q never leaves its held rail by more than pct*VDD.
 #}
+{% macro run_at_x(b, first) %}
+let t0 = {{ '%.6e' % b.base }} - ({{ b.sign }}) * x
+let sh = t0 - {{ '%.6e' % b.lead }}
+if {{ '%.6e' % b.g_start }} - {{ '%.6e' % b.lead }} < sh
+let sh = {{ '%.6e' % b.g_start }} - {{ '%.6e' % b.lead }}
+end
+if sh < 0
+let sh = 0
+end
+let t0 = t0 - sh
+let t1 = t0 + {{ '%.6e' % b.ramp }}
+let tgs = {{ '%.6e' % b.g_start }} - sh
+let tge = {{ '%.6e' % b.g_end }} - sh
+let tc = t1
+if tge > tc
+let tc = tge
+end
+let tc = tc + {{ '%.6e' % b.after }}
+let ts = tc + 5e-11
+alter @V{{ b.pin }}[pwl] = [ 0 {{ b.v0 }} $&t0 {{ b.v0 }} $&t1 {{ b.v1 }} ]
+alter @V{{ b.gate }}[pwl] = [ 0 {{ b.g_v0 }} $&tgs {{ b.g_v0 }} $&tge {{ b.g_v1 }} ]
+tran {{ step }} $&ts 0 {{ step }}
+let ok = 0
+meas tran qend find v({{ b.out }}) at=$&tc
+if qend {{ b.end_op }} {{ '%.6e' % b.end_level }}
+let ok = 1
+end
+{% if b.criterion == 'pushout' and b.kind == 'setup' %}
+if ok eq 1
+meas tran dq trig v({{ b.pin }}) val={{ '%.6e' % b.in_th }} {{ b.in_dir }}=1 targ v({{ b.out }}) val={{ '%.6e' % b.out_th }} {{ b.out_dir }}=1
+{% if first %}
+let dref = dq
+{% endif %}
+if dq > {{ 1 + b.pct }} * dref
+let ok = 0
+end
+end
+{% elif b.criterion == 'pushout' and b.kind == 'hold' %}
+meas tran qext {{ b.ext }} v({{ b.out }}) from=0 to=$&tc
+if qext {{ b.ext_bad_op }} {{ '%.6e' % b.ext_level }}
+let ok = 0
+end
+{% endif %}
+{% endmacro %}
 {% block body %}
 {% for b in bisections %}
 echo "BULTY_POINT {{ b.key }}"
@@ -18,61 +74,57 @@ echo "BULTY_POINT {{ b.key }}"
 let lo = {{ '%.6e' % b.lo }}
 let hi = {{ '%.6e' % b.hi }}
 let dref = 0
-{% for stage in ['hi', 'lo', 'bisect'] %}
-{% if stage == 'bisect' %}
-let n = 0
-while n < {{ b.iterations }}
-let x = (lo + hi) / 2
-{% else %}
-let x = {{ stage }}
-{% endif %}
-let t0 = {{ '%.6e' % b.base }} - ({{ b.sign }}) * x
-let t1 = t0 + {{ '%.6e' % b.ramp }}
-alter @V{{ b.pin }}[pwl] = [ 0 {{ b.v0 }} $&t0 {{ b.v0 }} $&t1 {{ b.v1 }} ]
-tran {{ step }} {{ '%.6e' % b.tstop }} 0 {{ step }}
-let ok = 0
-meas tran qend find v({{ b.out }}) at={{ '%.6e' % b.t_check }}
-if qend {{ b.end_op }} {{ '%.6e' % b.end_level }}
-let ok = 1
-end
-{% if b.criterion == 'pushout' and b.kind == 'setup' %}
-if ok eq 1
-meas tran dq trig v({{ b.pin }}) val={{ '%.6e' % b.in_th }} {{ b.in_dir }}=1 targ v({{ b.out }}) val={{ '%.6e' % b.out_th }} {{ b.out_dir }}=1
-{% if stage == 'hi' %}
-let dref = dq
-{% endif %}
-if dq > {{ 1 + b.pct }} * dref
-let ok = 0
-end
-end
-{% elif b.criterion == 'pushout' and b.kind == 'hold' %}
-meas tran qext {{ b.ext }} v({{ b.out }}) from=0 to={{ '%.6e' % b.t_check }}
-if qext {{ b.ext_bad_op }} {{ '%.6e' % b.ext_level }}
-let ok = 0
-end
-{% endif %}
-{% if stage == 'hi' %}
+let lo_seen = 0
+let runs = 0
+let x = hi
+{{ run_at_x(b, True) }}
+let runs = runs + 1
 if ok eq 0
 echo "BULTY {{ b.key }}_bracket_hi_fails 1"
 end
-{% elif stage == 'lo' %}
+destroy all
+{% for g in b.guesses %}
+let x = {{ '%.6e' % g }}
+if x > lo
+if x < hi
+{{ run_at_x(b, False) }}
+let runs = runs + 1
+if ok eq 1
+let hi = x
+else
+let lo = x
+let lo_seen = 1
+end
+destroy all
+end
+end
+{% endfor %}
+if lo_seen eq 0
+let x = lo
+{{ run_at_x(b, False) }}
+let runs = runs + 1
 if ok eq 1
 echo "BULTY {{ b.key }}_bracket_lo_passes 1"
 end
-{% else %}
+destroy all
+end
+let n = 0
+while n < {{ b.iterations }}
+if hi - lo > {{ '%.6e' % b.resolution }}
+let x = (lo + hi) / 2
+{{ run_at_x(b, False) }}
+let runs = runs + 1
 if ok eq 1
 let hi = x
 else
 let lo = x
 end
-let n = n + 1
-{% endif %}
 destroy all
-{% if stage == 'bisect' %}
 end
-{% endif %}
-{% endfor %}
+let n = n + 1
+end
 echo "BULTY {{ b.key }} $&hi"
 echo "BULTY {{ b.key }}_dref $&dref"
+echo "BULTY {{ b.key }}_runs $&runs"
 {% endfor %}
 {% endblock %}

@@ -1,0 +1,100 @@
+"""The acceptance gates: every tolerance of the project, once, with the function that judges it.
+
+Each figure comes from the statement of work (or an issue) and is written here
+only; the code that checks a model calls the judging function below, and
+``tests/test_gates.py`` tries each one just inside and just past its limit,
+on both sides and of each kind. ``tests/test_statement.py`` holds the
+statement's own numbers and compares them with these.
+
+Times are in seconds, sizes in bytes, relative figures as fractions.
+"""
+from __future__ import annotations
+
+import os
+from typing import Iterable
+
+import numpy as np
+
+# -- direct transistor-level runs, at points the fit never saw ------------------------
+DELAY_REL = 0.05          # delay and slew: 5 % of the direct value ...
+DELAY_ABS = 2e-12         # ... or 2 ps, whichever is larger
+CONSTRAINT_ABS = 5e-12    # setup and hold: 5 ps
+PATH_REL = 0.10           # a whole timed path (the latch-borrowing path through dlxtp_1): 10 %
+
+# -- against the kit's shipped tables: median |error| per arc class ----------------
+MEDIAN_PLAIN = 0.25       # plain netlists
+MEDIAN_EXTRACTED = 0.10   # extracted netlists (parasitic C)
+
+# -- characterisation ---------------------------------------------------------------
+RESOLUTION = 1e-12        # setup/hold bisection stops at this width
+PUSHOUT = 0.10            # CLK-to-Q pushout criterion (the shipped violation_delay_degrade_pct / 100)
+GRID_RULE_ABS = 2e-12     # a constraint axis is refined until every interval's midpoint interpolates this well
+
+# -- files ----------------------------------------------------------------------------
+LIB_SIZE_LIMIT = 50_000   # bytes: one file per cell and corner is *under* this
+SAMPLE_ABS = 0.1e-12      # a fresh run agrees with the committed sample within this
+
+# -- context derating (the reference's relative Idsat spreads) -------------------------
+IDSAT_SPREAD = {"nmos": 0.057, "pmos": 0.083}
+
+
+# Times come out of bisections and measurements as sums of binary fractions: an
+# error of exactly 2 ps can read 2.0000000000004 ps. A bound is met when the error
+# is within it to an attosecond, far below any resolution of the project.
+_EPS = 1e-18
+
+
+def within(error: float, bound: float) -> bool:
+    return abs(error) <= bound + _EPS
+
+
+def delay_tolerance(direct_s: float) -> float:
+    """Delay and slew: 5 % of the direct value or 2 ps, whichever is larger (s)."""
+    return max(DELAY_REL * abs(direct_s), DELAY_ABS)
+
+
+def delay_ok(direct_s: float, model_s: float) -> bool:
+    """A delay or slew looked up in a model, against a direct ngspice value."""
+    return within(model_s - direct_s, delay_tolerance(direct_s))
+
+
+def constraint_ok(direct_s: float, model_s: float) -> bool:
+    """A setup or hold time looked up in a model, against a direct bisection: 5 ps."""
+    return within(model_s - direct_s, CONSTRAINT_ABS)
+
+
+def path_ok(direct_s: float, model_s: float) -> bool:
+    """An arrival over a whole timed path (OpenSTA against ngspice): 10 % of ngspice's."""
+    return within(model_s - direct_s, PATH_REL * abs(direct_s))
+
+
+def median_abs(errors: Iterable[float]) -> float:
+    """The median of |error| (relative errors, as fractions)."""
+    e = np.abs(np.asarray(list(errors), float))
+    if e.size == 0:
+        raise ValueError("no errors to take the median of")
+    return float(np.median(e))
+
+
+def median_ok(errors: Iterable[float], bound: float) -> bool:
+    """An arc class against the kit's tables: median |relative error| at most ``bound``."""
+    return median_abs(errors) <= bound
+
+
+def grid_rule_ok(direct_s: float, interpolated_s: float) -> bool:
+    """A refined axis keeps an interval when its midpoint interpolates within 2 ps."""
+    return within(interpolated_s - direct_s, GRID_RULE_ABS)
+
+
+def sample_ok(a_s: float, b_s: float) -> bool:
+    """A fresh value against the committed sample's: within 0.1 ps."""
+    return within(a_s - b_s, SAMPLE_ABS)
+
+
+def size_ok(n_bytes: int) -> bool:
+    """One file per cell and corner, under 50 KB."""
+    return n_bytes < LIB_SIZE_LIMIT
+
+
+def file_size_ok(path: str | os.PathLike) -> bool:
+    return size_ok(os.path.getsize(path))

@@ -1,0 +1,293 @@
+"""Every acceptance gate of bulty.gates, tried just inside its limit (must pass) and just past
+it (must fail), on both sides (the model above and below the reference) and of each kind
+(relative, absolute, one byte over).
+
+The first half calls the bare judging functions; the second half drives the real judges the
+same way: playback's Check (built by bulty.char.playback.check on the committed sample), the
+grid rule's RuleCheck, bulty.char.sample.differences on an edited copy of the sample, vskit's
+ClassErrors, and the sign-off command's verdict on the borrowing path. None runs ngspice.
+
+Units: times in seconds (PS = 1e-12 s), relative errors as fractions, sizes in bytes.
+"""
+from __future__ import annotations
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from bulty import gates
+from bulty.gates import (CONSTRAINT_ABS, DELAY_ABS, LIB_SIZE_LIMIT, MEDIAN_EXTRACTED, MEDIAN_PLAIN,
+                         PATH_REL, SAMPLE_ABS)
+
+from conftest import CELL, CORNER, ROOT
+
+PS = 1e-12
+SAMPLE = ROOT / "samples" / f"{CELL}__{CORNER}.lib"
+
+PASS, FAIL = True, False
+
+
+# ======================================================================================
+# The bare judging functions
+# ======================================================================================
+
+# -- delay and slew: 5 % of the direct value or 2 ps, whichever is larger ---------------
+@pytest.mark.parametrize("direct_ps, model_ps, ok", [
+    # relative regime: direct 100 ps, so 5 % (5 ps) is larger than 2 ps
+    (100.0, 104.99, PASS), (100.0, 95.01, PASS),
+    (100.0, 105.01, FAIL), (100.0, 94.99, FAIL),
+    # (5 % of the direct value, not of the model's: 105.01 is within 5 % of itself, yet fails)
+    # absolute regime: direct 10 ps, so 2 ps is larger than 5 % (0.5 ps)
+    (10.0, 11.99, PASS), (10.0, 8.01, PASS),
+    (10.0, 12.01, FAIL), (10.0, 7.99, FAIL),
+    # where the two regimes meet: 5 % of 40 ps is 2 ps
+    (40.0, 41.99, PASS), (40.0, 38.01, PASS),
+    (40.0, 42.01, FAIL), (40.0, 37.99, FAIL),
+])
+def test_delay_gate_5pct_or_2ps(direct_ps, model_ps, ok):
+    """delay_ok: |model - direct| <= max(5 % of direct, 2 ps)."""
+    assert gates.delay_ok(direct_ps * PS, model_ps * PS) == ok
+    assert gates.delay_tolerance(direct_ps * PS) == pytest.approx(max(0.05 * direct_ps, 2.0) * PS)
+
+
+# -- setup and hold: 5 ps absolute, whatever the value ---------------------------------
+@pytest.mark.parametrize("direct_ps, model_ps, ok", [
+    (50.0, 54.99, PASS), (50.0, 45.01, PASS),
+    (50.0, 55.01, FAIL), (50.0, 44.99, FAIL),
+    # a hold time is often negative: still 5 ps
+    (-30.0, -25.01, PASS), (-30.0, -34.99, PASS),
+    (-30.0, -24.99, FAIL), (-30.0, -35.01, FAIL),
+    # no relative regime: 5.01 ps off a 1 ns setup fails (it is only 0.5 %)
+    (1000.0, 1004.99, PASS), (1000.0, 1005.01, FAIL), (1000.0, 994.99, FAIL),
+])
+def test_constraint_gate_5ps(direct_ps, model_ps, ok):
+    """constraint_ok: |model - direct| <= 5 ps."""
+    assert gates.constraint_ok(direct_ps * PS, model_ps * PS) == ok
+
+
+# -- a whole timed path: 10 % of ngspice's arrival --------------------------------------
+@pytest.mark.parametrize("direct_ps, model_ps, ok", [
+    (700.0, 769.9, PASS), (700.0, 630.1, PASS),
+    (700.0, 770.1, FAIL), (700.0, 629.9, FAIL),
+    # purely relative, no 2 ps floor: a 10 ps path may be off by at most 1 ps
+    (10.0, 10.99, PASS), (10.0, 11.01, FAIL), (10.0, 8.99, FAIL),
+])
+def test_path_gate_10pct(direct_ps, model_ps, ok):
+    """path_ok: |OpenSTA - ngspice| <= 10 % of ngspice's arrival."""
+    assert gates.path_ok(direct_ps * PS, model_ps * PS) == ok
+
+
+# -- against the kit's tables: median |relative error| per arc class -------------------
+def _just(bound: float, side: str) -> float:
+    """A magnitude 0.01 % just inside or just past ``bound``."""
+    return bound - 1e-4 if side == "inside" else bound + 1e-4
+
+
+MEDIAN_CASES = []
+for bound, name in ((MEDIAN_PLAIN, "plain 25%"), (MEDIAN_EXTRACTED, "extracted 10%")):
+    for side, ok in (("inside", PASS), ("past", FAIL)):
+        m = _just(bound, side)
+        MEDIAN_CASES += [
+            # odd count: the middle |error| decides
+            pytest.param([0.01, m, 0.90], bound, ok, id=f"{name}-positive-{side}"),
+            pytest.param([-0.01, -m, -0.90], bound, ok, id=f"{name}-negative-{side}"),
+            pytest.param([0.01, -m, 0.90], bound, ok, id=f"{name}-mixed-{side}"),
+            # even count: the mean of the two middle |errors|
+            pytest.param([-0.01, m - 0.02, -(m + 0.02), 0.90], bound, ok, id=f"{name}-even-{side}"),
+        ]
+    # signs do not cancel: errors of +-(bound + 0.01 %) average to about zero, yet fail
+    MEDIAN_CASES.append(pytest.param([_just(bound, "past"), -_just(bound, "past"), _just(bound, "past")],
+                                     bound, FAIL, id=f"{name}-signs-do-not-cancel"))
+
+
+@pytest.mark.parametrize("errors, bound, ok", MEDIAN_CASES)
+def test_median_gate(errors, bound, ok):
+    """median_ok: median of |relative error| <= 25 % (plain netlist) or 10 % (extracted)."""
+    assert gates.median_ok(errors, bound) == ok
+
+
+def test_median_of_no_errors_is_an_error():
+    with pytest.raises(ValueError, match="no errors"):
+        gates.median_abs([])
+
+
+# -- the grid rule: a midpoint interpolates within 2 ps ----------------------------------
+@pytest.mark.parametrize("direct_ps, interpolated_ps, ok", [
+    (100.0, 101.99, PASS), (100.0, 98.01, PASS),
+    (100.0, 102.01, FAIL), (100.0, 97.99, FAIL),
+    # absolute at any size: 2.01 ps off 1 ns fails
+    (1000.0, 1002.01, FAIL), (-150.0, -152.01, FAIL), (-150.0, -148.01, PASS),
+])
+def test_grid_rule_gate_2ps(direct_ps, interpolated_ps, ok):
+    """grid_rule_ok: |interpolated - direct| <= 2 ps."""
+    assert gates.grid_rule_ok(direct_ps * PS, interpolated_ps * PS) == ok
+
+
+# -- a fresh run against the committed sample: 0.1 ps ----------------------------------
+@pytest.mark.parametrize("sample_ps, fresh_ps, ok", [
+    (142.285, 142.375, PASS), (142.285, 142.195, PASS),     # +-0.09 ps
+    (142.285, 142.395, FAIL), (142.285, 142.175, FAIL),     # +-0.11 ps
+    (-137.24, -137.15, PASS), (-137.24, -137.35, FAIL),
+])
+def test_sample_gate_0p1ps(sample_ps, fresh_ps, ok):
+    """sample_ok: |fresh - sample| <= 0.1 ps."""
+    assert gates.sample_ok(fresh_ps * PS, sample_ps * PS) == ok
+
+
+# -- one file per cell and corner: under 50 KB ----------------------------------------
+@pytest.mark.parametrize("n_bytes, ok", [
+    (LIB_SIZE_LIMIT - 1, PASS),        # under the limit
+    (LIB_SIZE_LIMIT, FAIL),            # "under" 50 KB: the limit itself is too big
+    (LIB_SIZE_LIMIT + 1, FAIL),        # one byte over
+])
+def test_size_gate_50kb(n_bytes, ok, tmp_path):
+    """size_ok and file_size_ok: a Liberty file is smaller than LIB_SIZE_LIMIT bytes."""
+    assert gates.size_ok(n_bytes) == ok
+    f = tmp_path / "cell__corner.lib"
+    f.write_bytes(b"x" * n_bytes)
+    assert gates.file_size_ok(f) == ok
+
+
+# ======================================================================================
+# The real judges
+# ======================================================================================
+
+def _sample_table(arc_name: str, table: str):
+    """The committed sample read as playback reads a model; the arc and its table's first point."""
+    from bulty.char.cells import spec
+    from bulty.char.reference import read_reference
+
+    model = read_reference(SAMPLE)
+    sp = spec(CELL)
+    arc = next(a for a in sp.arcs if a.name == arc_name)
+    grid, values = model.table(sp, arc, table)
+    return model, sp, arc, grid, values[0][0] * model.header.time_unit
+
+
+def _playback_check(arc_name: str, table: str, direct_of_model):
+    """bulty.char.playback.check on the sample, with the 'direct ngspice' value at the table's
+    first grid point set to ``direct_of_model(model value)``: the Check it builds."""
+    from bulty.char.characterise import CellResult
+    from bulty.char.playback import check
+    from bulty.char.procedures import Grid, Table
+
+    model, sp, arc, grid, m = _sample_table(arc_name, table)
+    t = model.header.time_unit
+    direct = direct_of_model(m)
+    point = Grid("playback", (grid.index_1[0],), (grid.index_2[0],))
+    measured = CellResult(sp, model.header, CORNER, {arc.name: [Table(table, point, np.array([[direct / t]]))]}, {})
+    [c] = check(SAMPLE, measured, arcs=[arc.name])
+    assert c.direct == pytest.approx(direct, abs=1e-18) and c.model == pytest.approx(m, abs=1e-18)
+    return c
+
+
+@pytest.mark.parametrize("rel, ok", [(+0.0499, PASS), (-0.0499, PASS), (+0.0501, FAIL), (-0.0501, FAIL)])
+def test_playback_check_D_to_Q_cell_rise_5pct_relative(rel, ok):
+    """D->Q cell_rise (about 211 ps at the first point: 5 % > 2 ps): the model is off the
+    direct value by ``rel`` of the direct value."""
+    c = _playback_check("D->Q combinational", "cell_rise", lambda m: m / (1 + rel))
+    assert c.tolerance == pytest.approx(gates.DELAY_REL * c.direct)
+    assert c.ok == ok, str(c)
+
+
+@pytest.mark.parametrize("err_ps, ok", [(+1.99, PASS), (-1.99, PASS), (+2.01, FAIL), (-2.01, FAIL)])
+def test_playback_check_D_to_Q_rise_transition_2ps_absolute(err_ps, ok):
+    """D->Q rise_transition (about 15 ps at the first point: 2 ps > 5 %)."""
+    c = _playback_check("D->Q combinational", "rise_transition", lambda m: m - err_ps * PS)
+    assert c.tolerance == DELAY_ABS
+    assert c.ok == ok, str(c)
+
+
+@pytest.mark.parametrize("arc", ["GATE->D setup_falling", "GATE->D hold_falling"])
+@pytest.mark.parametrize("err_ps, ok", [(+4.99, PASS), (-4.99, PASS), (+5.01, FAIL), (-5.01, FAIL)])
+def test_playback_check_setup_and_hold_rise_constraint_5ps(arc, err_ps, ok):
+    """GATE->D setup_falling (about +142 ps) and hold_falling (about -137 ps) rise_constraint."""
+    c = _playback_check(arc, "rise_constraint", lambda m: m - err_ps * PS)
+    assert c.tolerance == CONSTRAINT_ABS
+    assert c.ok == ok, str(c)
+
+
+@pytest.mark.parametrize("err_ps, ok", [(+1.99, PASS), (-1.99, PASS), (+2.01, FAIL), (-2.01, FAIL)])
+def test_grid_rule_check_of_a_midpoint_2ps(err_ps, ok):
+    """bulty.char.grid.RuleCheck: a setup midpoint of 150 ps, interpolated ``err_ps`` off."""
+    from bulty.char.grid import RuleCheck
+
+    c = RuleCheck(round=1, axis=1, point=(0.0707, 0.01), table=0, direct=150 * PS,
+                  interpolated=(150 + err_ps) * PS)
+    assert c.ok == ok
+
+
+# the first values row of three of the sample's tables (ns)
+SAMPLE_ROWS = {
+    "GATE->D setup_falling rise_constraint": "0.1422850000",
+    "GATE->D hold_falling rise_constraint": "-0.1372400000",
+    "D->Q combinational cell_rise": "0.2111070000",
+}
+
+
+@pytest.mark.parametrize("table", SAMPLE_ROWS)
+@pytest.mark.parametrize("shift_ps, ok", [(+0.09, PASS), (-0.09, PASS), (+0.11, FAIL), (-0.11, FAIL)])
+def test_sample_differences_0p1ps_on_an_edited_copy(tmp_path, table, shift_ps, ok):
+    """bulty.char.sample.differences with its default tolerance (0.1 ps, in the file's ns): a copy
+    of the committed sample with one value of ``table`` moved by ``shift_ps``."""
+    from bulty.char.sample import differences
+
+    text = SAMPLE.read_text()
+    old = SAMPLE_ROWS[table]
+    new = f"{float(old) + shift_ps * 1e-3:.10f}"          # ps -> ns
+    assert text.count(f'values("{old}, ') == 1
+    copy = tmp_path / SAMPLE.name
+    copy.write_text(text.replace(f'values("{old}, ', f'values("{new}, '))
+    diffs = differences(copy, SAMPLE)
+    if ok:
+        assert diffs == []
+    else:
+        assert len(diffs) == 1 and diffs[0].endswith("/values: differs by "
+                                                     f"{abs(shift_ps) * 1e-3:g} > {SAMPLE_ABS / 1e-9:g}"), diffs
+
+
+@pytest.mark.parametrize("bound, side, ok", [
+    (MEDIAN_PLAIN, "inside", PASS), (MEDIAN_PLAIN, "past", FAIL),
+    (MEDIAN_EXTRACTED, "inside", PASS), (MEDIAN_EXTRACTED, "past", FAIL),
+])
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_vskit_class_errors_median(bound, side, ok, sign):
+    """bulty.char.vskit.ClassErrors.ok: an arc class whose errors are all of one sign and
+    whose median |error| is just inside or just past the bound."""
+    from bulty.char.vskit import ClassErrors
+
+    m = _just(bound, side)
+    c = ClassErrors("GATE->Q rising_edge delay", [sign * e for e in (0.001, 0.002, m, 0.5, 0.6)],
+                    [f"cell_rise[0,{j}]" for j in range(5)])
+    assert c.median_abs == pytest.approx(m)
+    assert c.ok(bound) == ok
+
+
+def _lab(rel_rise: float, rel_fall: float = 0.0):
+    """A borrow lab whose OpenSTA arrivals at L2/Q are off ngspice's by the given fractions."""
+    from bulty.signoff.borrow import BorrowLab
+
+    spice = {"L2_Q_rise": 0.7025, "L2_Q_fall": 0.4862}      # ns after phi1's edge
+    sta = {"L2_Q_rise": spice["L2_Q_rise"] * (1 + rel_rise), "L2_Q_fall": spice["L2_Q_fall"] * (1 + rel_fall)}
+    return BorrowLab(sta=SimpleNamespace(arrivals=sta), spice=SimpleNamespace(arrivals=spice))
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("rel, ok", [(+0.0999, PASS), (-0.0999, PASS), (+0.1001, FAIL), (-0.1001, FAIL)])
+def test_signoff_verdict_on_the_borrowing_path_10pct(edge, rel, ok, capsys):
+    """bulty signoff's verdict (exit 0 or 1): L2/Q's arrival, OpenSTA against ngspice, 10 %."""
+    from bulty.signoff.cli import _verdict
+
+    lab = _lab(rel, 0.0) if edge == "rise" else _lab(0.0, rel)
+    assert _verdict(lab) == (0 if ok else 1)
+    out = capsys.readouterr().out
+    assert ("PASS" if ok else "FAIL") in out and f"tolerance {PATH_REL * 100:g} %" in out
+
+
+def test_signoff_verdict_with_a_tolerance_given_and_without_a_lab():
+    from bulty.signoff.cli import _verdict
+
+    assert _verdict(_lab(0.06), tolerance=5.0) == 1
+    assert _verdict(_lab(0.04), tolerance=5.0) == 0
+    assert _verdict(None) == 0          # --no-borrow: nothing to judge

@@ -29,8 +29,8 @@ neither is committed.
 
 | command | what it does | output |
 |---|---|---|
-| `bulty char --cell C --corner K [--netlist F \| --extracted] [--jobs N]` | characterise C at K with ngspice: on the kit's plain subckt, a SPICE file's, or (`--extracted`) Magic's extraction of the layout with parasitic C | `build/lib/C__K.lib` (`--out`), `--report` JSON of setup/hold by both criteria and pin caps |
-| `bulty playback --lib F` | direct ngspice at points off the grid of F; F's tables looked up there | a line per point, exit 1 on any miss |
+| `bulty char --cell C --corner K [--netlist F \| --extracted] [--grid-from L] [--jobs N]` | characterise C at K with ngspice: on the kit's plain subckt, a SPICE file's, or (`--extracted`) Magic's extraction of the layout with parasitic C; constraint grids grow by the grid rule, or every table takes the points of Liberty L (`--grid-from`, e.g. the shipped file: to compare two netlists point by point) | `build/lib/C__K.lib` (`--out`), `--report` JSON of setup/hold by both criteria, the grid rule's record, pin caps |
+| `bulty playback --lib F` | direct ngspice at the centre of every grid cell of every table of F; F's tables looked up there | a line per point, exit 1 on any miss |
 | `bulty roundtrip --out-dir D F...` | parse and write back, byte for byte | `D/<name>` |
 | `bulty subset --cells C... --out-dir D F...` | one file per cell and corner: header + one cell, library `bulty_<cell>__<corner>` | `D/<cell>__<corner>.lib` |
 | `bulty merge --out O F...` / `make merge CORNER=.. CELLS=".." PERCELL=dir` | per-cell files of one corner into one library (headers must agree) | `build/merged/bulty__<corner>.lib` |
@@ -38,6 +38,50 @@ neither is committed.
 | `bulty layout --cell C [--report F]` | Magic extraction, device table with border side, netgen LVS | `reports/layout/C.md` |
 | `bulty signoff --lib F` | Yosys maps a two-phase latch pipeline, OpenROAD places/routes it (SPEF, SDF), OpenSTA reads it all | `build/signoff/` |
 | `bulty borrow --lib F` | the time-borrowing lab: OpenSTA vs ngspice on a dlxtp_1 pipeline | `build/signoff/borrow/` |
+
+## Sign-off constraints
+
+`bulty signoff` times `designs/latch_pipe2.sv` with `sta/signoff.tcl`; `bulty
+borrow` times `designs/borrow_pipe.v` with `sta/borrow_lab.tcl` (its values
+are defaults, each overridable by `BULTY_<NAME>`, and the lab's ngspice deck
+is built from the values OpenSTA printed). Times are in ns and loads in pF:
+the Tcl's bare numbers are in the Liberty's units (`time_unit : "1ns"`,
+`capacitive_load_unit(1, "pf")`, as in the kit's header).
+`tests/test_statement.py` reads this table and both Tcl files and fails on
+any difference.
+
+| script | constraint | on | clock | value |
+|---|---|---|---|---|
+| `sta/signoff.tcl` | clock period | phi1 | | 4.0 ns |
+| `sta/signoff.tcl` | clock waveform | phi1 | | 0.0 1.8 ns |
+| `sta/signoff.tcl` | clock period | phi2 | | 4.0 ns |
+| `sta/signoff.tcl` | clock waveform | phi2 | | 2.0 3.8 ns |
+| `sta/signoff.tcl` | clock transition | all clocks | | 0.1 ns |
+| `sta/signoff.tcl` | input transition | all inputs | | 0.1 ns |
+| `sta/signoff.tcl` | input delay | in* | phi1 | 0.5 ns |
+| `sta/signoff.tcl` | output delay | out* | phi2 | 0.0 ns |
+| `sta/signoff.tcl` | load | all outputs | | 0.005 pF |
+| `sta/borrow_lab.tcl` | clock period | phi1 | | 2.0 ns |
+| `sta/borrow_lab.tcl` | clock waveform | phi1 | | 0.0 0.25 ns |
+| `sta/borrow_lab.tcl` | clock period | phi2 | | 2.0 ns |
+| `sta/borrow_lab.tcl` | clock waveform | phi2 | | 0.3 1.9 ns |
+| `sta/borrow_lab.tcl` | clock transition | all clocks | | 0.1 ns |
+| `sta/borrow_lab.tcl` | input transition | phi1 phi2 d | | 0.1 ns |
+| `sta/borrow_lab.tcl` | input delay | d | phi2 | 0.5 ns |
+| `sta/borrow_lab.tcl` | output delay | q | phi2 | 0.0 ns |
+| `sta/borrow_lab.tcl` | load | n1 | | 0.03 pF |
+| `sta/borrow_lab.tcl` | load | q | | 0.005 pF |
+
+OpenROAD extracts the routed wires (SPEF) with the kit's OpenRCX rules,
+read in place under `$PDK_ROOT/sky130A/libs.tech/openlane/`, paired with
+the process corner of the Liberty's `default_operating_conditions` in one
+place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
+(next release); until then `bulty signoff` on such a Liberty stops with a
+`bulty:` error naming its corner.
+
+| process corner | RC rules |
+|---|---|
+| tt | `rules.openrcx.sky130A.nom.calibre` |
 
 ## How it is built
 
@@ -61,9 +105,14 @@ neither is committed.
   failed run raises an error naming cell, arc and point.
 - `bulty/char/` — the cell descriptions (`cells.py`: pins, function, latch
   group, arcs), the procedure registry (`procedures.py`, in the manner of
-  CharLib: a procedure yields ngspice tasks and collects tables), the worker
-  pool (one run folder per task), the writer, playback, the comparison with
-  the kit, and the planted faults.
+  CharLib: a procedure yields ngspice tasks round by round and returns
+  tables), the grid rule (`grid.py`), the worker pool (one run folder per
+  task; `drive` runs every procedure's round in one pool), the writer,
+  playback, the comparison with the kit, and the planted faults.
+- `bulty/gates.py` — every acceptance figure once (5 % or 2 ps, 5 ps, 10 %
+  on paths, the 25 % and 10 % medians, 50 KB, 0.1 ps, the 2 ps grid rule,
+  1 ps, 10 % pushout, the Idsat spreads) with the one function that judges
+  it; every check in the code and the tests calls it.
 - `bulty/signoff/`, `sta/`, `designs/` — Yosys and OpenROAD scripts, the
   OpenSTA Tcl labs, the small designs.
 
@@ -81,11 +130,41 @@ neither is committed.
   inside ngspice to 1 ps with two criteria: *pass-fail* (Q ends on the
   captured / held value) and *pushout* (setup: the D->Q delay grows by at
   most 10 %; hold: Q strays from its held rail by at most 10 % of VDD). The
-  Liberty tables carry the pushout values; `--report` has both. The output
-  load is the smallest grid load. The kit's 3x3 constraint grid is refined
-  to 5x5 (the kit's points plus geometric midpoints, template
-  `bulty_vio_5_5`): setup and hold bend with the data slew, and 3x3 left up
-  to 10 ps of interpolation error between its points.
+  Liberty tables carry the pushout values; `--report` has both at every grid
+  point. The output load is the smallest grid load. Each bisection first
+  runs the surely-safe offset (and, for setup, takes the reference D->Q
+  delay there); where a value is predicted (by the grid's interpolation, or
+  for pass-fail by the pushout value) it tries offsets 2, 8, 32 and 128 ps
+  either side of it while they narrow the bracket, then halves it to 1 ps:
+  the result is still a simulated pass 1 ps above a simulated fail. Each run
+  is shifted in time so that its first ramp starts at 0.1 ns, and Q is read
+  1 ns + settling + 0.5 ns after its last ramp.
+- **The grid rule** (`bulty/char/grid.py`, used by every constraint and,
+  later, pulse-width table). Liberty tables are read by linear
+  interpolation, and setup and hold bend strongly with slew, so a
+  constraint axis is grown from the kit's points (always kept, so tables
+  compare with the kit's point by point): along each axis, at every grid
+  line of the other axis, the geometric midpoint of every interval is
+  simulated and compared with what interpolation gives there; an interval
+  whose midpoint misses by more than 2 ps (for either table of the arc) is
+  split there. Rounds repeat until every midpoint is within 2 ps, at most 6
+  rounds (a count); a rule still unmet is an error naming the arc, table
+  and point. The rule's points all lie on a grid line; playback simulates
+  the centre of every grid cell, which lies on none, so the two never share
+  a run. For dlxtp_1 at tt the rule is met after 5 rounds (last round's
+  worst midpoint: setup 1.5 ps, hold 1.0 ps), and both arcs get the same
+  11 x 10 grid (template `bulty_vio_11_10`, ns):
+
+  | axis | points |
+  |---|---|
+  | index_1, GATE (related) transition | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.3915, 0.5, 0.658, 0.866, 1.14, 1.5 |
+  | index_2, D (constrained) transition | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5 |
+
+  The kit's 3 x 3 grid (0.01, 0.5, 1.5) left up to 13 ps between its points
+  (the rule's first round); bulty's earlier 5 x 5, up to 11 ps.
+- Delay tables keep the kit's 7 x 7 grid: at the centre of each of its 36
+  cells the written tables are within 44 % of their tolerance (5 % or
+  2 ps) of direct ngspice, so no delay axis needs more points.
 - Pin capacitance: charge delivered by the ramp source over each edge / VDD.
 - `area` is the LEF footprint.
 
@@ -102,12 +181,26 @@ neither is committed.
   `samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib` within 0.1 ps.
 - Against the kit's tt tables: median error per arc class at most 25 % on
   the plain netlist and at most 10 % on the extracted one (`bulty char
-  --extracted`), histograms in `build/test/hist/{plain,extracted}/*.png`.
+  --extracted --grid-from` the shipped file), histograms in `build/test/hist/{plain,extracted}/*.png`.
   The plain GATE->Q delay misses its bound (UNMET.md); the extracted run is
   the measured reason.
-- Playback at 9 (slew, load) points per delay arc and 4 slew pairs per
-  constraint table, off the written grid: delay and slew within 5 % or 2 ps,
-  setup and hold within 5 ps.
+- Playback at the centre of every grid cell of every written table (36
+  (slew, load) points per 7 x 7 delay table, 90 slew pairs per 11 x 10
+  constraint table), simulated directly and never a run of the grid rule:
+  delay and slew within 5 % or 2 ps at each point (worst: 44 % of its
+  tolerance), setup and hold within 5 ps at each point (worst: 1.8 ps).
+- The grid rule: the written constraint axes hold the kit's points and the
+  report shows every last-round midpoint within 2 ps; on made-up tables a
+  midpoint 2.01 ps off splits its interval and 1.99 ps does not
+  (`tests/test_grid_rule.py`).
+- Every gate of `bulty/gates.py` just inside (passes) and just past (fails)
+  its limit, on each side and of each kind: relative and absolute, + and -
+  errors, one byte over (`tests/test_gates.py`). The statement's figures,
+  held once in `tests/test_statement.py`, against the gates, the context's
+  pushout and resolution, the written Liberty's thresholds, derate, units
+  and limits (max_transition and max_capacitance: the largest slew and load
+  the tables were measured at), the sign-off SDC against the table above,
+  and the corner-to-RC pairing.
 - Time borrowing: OpenSTA reports "time borrowed from endpoint" on a
   two-phase dlxtp_1 pipeline; ngspice of the same pipeline agrees with
   OpenSTA's arrival at the borrowing latch's Q within 10 %.
