@@ -30,6 +30,7 @@ import math
 from dataclasses import dataclass, field
 from typing import Generator, Sequence
 
+from bulty.char.compare import lookup
 from bulty.gates import GRID_RULE_ABS, grid_rule_ok
 
 MAX_ROUNDS = 6            # rounds of midpoints (a limit by count); dlxtp_1 at tt meets the rule in 5
@@ -114,7 +115,6 @@ def _checks(x: list[float], y: list[float], vals: dict[Point, Values], rnd: int
 
 def _predict(x: list[float], y: list[float], vals: dict[Point, Values], p: Point) -> Values:
     """What the current grid's tables give at ``p`` (bilinear): a starting guess only."""
-    from bulty.char.compare import lookup
     n = len(vals[(x[0], y[0])])
     return tuple(lookup(x, y, [[vals[(a, b)][t] for b in y] for a in x], *p) for t in range(n))
 

@@ -18,13 +18,14 @@ import os
 from bulty.char.cells import CellSpec, spec as cell_spec
 from bulty.char.characterise import CellResult, characterise
 from bulty.char.compare import Check, lookup
-from bulty.gates import CONSTRAINT_ABS, delay_tolerance
 from bulty.char.grid import centres
 from bulty.char.procedures import Grid
 from bulty.char.reference import (CONSTRAINT_TABLES, TIME_AXES, Reference, read_reference, reference,
                                   table_grids)
 from bulty.errors import BultyError
+from bulty.gates import CONSTRAINT_ABS, delay_tolerance
 from bulty.kit import Kit
+
 
 def playback_grids(model: Reference, spec: CellSpec, units: Reference) -> dict[tuple[str, str], Grid]:
     """The centre of every grid cell of every table of ``model``, in ``units``' library units."""
@@ -42,7 +43,8 @@ def direct(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, run_root: s
 
 
 def check(lib_path: str | os.PathLike, measured: CellResult, arcs: list[str] | None = None) -> list[Check]:
-    """Every off-grid point of every table of ``arcs`` (default: all the cell's arcs)."""
+    """Every measured point (the grid cells' centres) of every table of ``arcs``
+    (default: all the cell's arcs), looked up in ``lib_path``'s own tables."""
     model = read_reference(lib_path)
     spec, hd = measured.spec, measured.header
     mt, mc = model.header.time_unit, model.header.cap_unit

@@ -285,8 +285,6 @@ CONSTRAINT_PAIRS = (("rise_constraint", True), ("fall_constraint", False))
 # bisection from the wide bracket takes ~16 transients, one from a good guess ~6:
 # a task gets bisections worth about this many transients.
 TRANSIENTS_PER_TASK = 400
-
-
 # a predicted offset is tried as a bracket first: these steps (s) either side of it,
 # nearest first (an exponential search; each costs one run, and only while it narrows)
 GUESS_STEPS = (2e-12, 8e-12, 32e-12, 128e-12)
@@ -325,7 +323,7 @@ def _bisection(ctx: Context, arc: Arc, kind: str, d_rises: bool, crit: str, key:
     v_old = h.vdd - v_new
     held = v_new if kind == "setup" else v_old        # what Q must end at
     lo, hi = -span, span
-    return dict(key=key, loads={out: ctx.c(load)}, fixed_pwl={},
+    return dict(key=key, loads={out: ctx.c(load)},
                 gate=gate, g_start=g_start, g_end=g_end, g_v0=f"{h.vdd:g}", g_v1="0", lead=0.1e-9,
                 after=after,
                 pin=data, v0=f"{v_old:g}", v1=f"{v_new:g}", out=out,
@@ -344,14 +342,13 @@ def _bisection(ctx: Context, arc: Arc, kind: str, d_rises: bool, crit: str, key:
                            else (1 - ctx.pushout_pct) * h.vdd))
 
 
-def _bisect_points(ctx: Context, arc: Arc, kind: str, points: dict, crit: str, tag: str
+def _bisect_points(ctx: Context, arc: Arc, kind: str, guesses: dict, crit: str, tag: str
                    ) -> Generator[list[Task], dict, dict[tuple[float, float], tuple[float, ...]]]:
     """Setup or hold by ``crit`` at each (related, constrained) slew pair (library units),
-    for both tables; ``points`` maps each pair to predicted values (s, one per
+    for both tables; ``guesses`` maps each pair to its predicted values (s, one per
     table) or None. Yields the tasks, is sent their results, returns
     ``{point: (rise_constraint, fall_constraint)}`` in seconds."""
-    guesses = dict(points)
-    points = list(points)
+    points = list(guesses)
     spec = ctx.spec
     tasks, where = [], {}
     chunks, cost = [[]], 0

@@ -69,8 +69,6 @@ end
 echo "BULTY_POINT {{ b.key }}"
 {% for pin, c in b.loads.items() %}alter CLOAD_{{ pin }} {{ '%.6e' % c }}
 {% endfor %}
-{% for pin, vec in b.fixed_pwl.items() %}alter @V{{ pin }}[pwl] = [ {{ vec }} ]
-{% endfor %}
 let lo = {{ '%.6e' % b.lo }}
 let hi = {{ '%.6e' % b.hi }}
 let dref = 0
