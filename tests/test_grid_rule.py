@@ -121,3 +121,14 @@ def test_midpoint_is_geometric_on_slew_axes():
     assert midpoint(0.01, 1.0) == pytest.approx(0.1)
     assert midpoint(0.0, 1.0) == 0.5
     assert centres(KIT) == pytest.approx((math.sqrt(0.005), math.sqrt(0.75)))
+
+
+@pytest.mark.parametrize("height_ps, split", [(2.01, True), (1.99, False), (-2.01, True), (-1.99, False)])
+def test_one_axis_table_like_a_pulse_width(height_ps, split):
+    """min_pulse_width against the related pin's transition: one axis, the same rule."""
+    m = midpoint(KIT[1], KIT[2])
+    bump = tent(m, height_ps * PS, KIT[1], KIT[2])
+    res = run_rule(lambda x1, x2: (300 * PS + bump(x1),), KIT, ())
+    assert res.converged and res.index_2 == ()
+    assert (m in res.index_1) == split and set(KIT) <= set(res.index_1)
+    assert all(p[1] == 0.0 for p in res.values)

@@ -127,12 +127,15 @@ def refine(index_1: Sequence[float], index_2: Sequence[float], max_rounds: int =
 
     The kit's points are measured first; each round measures the midpoints
     it lacks, splits the intervals that miss 2 ps and measures the new grid
-    points that are not midpoints already simulated.
+    points that are not midpoints already simulated. A one-axis table (a
+    pulse width against its related pin's transition: no index_2) is asked
+    for at points (x, 0.0) and comes back with index_2 = ().
     """
-    x, y = sorted(index_1), sorted(index_2)
+    one_axis = len(index_2) == 0
+    x, y = sorted(index_1), ([0.0] if one_axis else sorted(index_2))
     vals: dict[Point, Values] = {}
     vals.update((yield {(a, b): None for a in x for b in y}))
-    res = Refined(tuple(x), tuple(y), vals)
+    res = Refined(tuple(x), () if one_axis else tuple(y), vals)
     for rnd in range(1, max_rounds + 1):
         mids = ([(midpoint(x[i], x[i + 1]), b) for i in range(len(x) - 1) for b in y]
                 + [(a, midpoint(y[j], y[j + 1])) for j in range(len(y) - 1) for a in x])
@@ -153,7 +156,7 @@ def refine(index_1: Sequence[float], index_2: Sequence[float], max_rounds: int =
         need = {(a, b): _predict(old_x, old_y, vals, (a, b)) for a in x for b in y if (a, b) not in vals}
         if need:
             vals.update((yield need))
-    res.index_1, res.index_2 = tuple(x), tuple(y)
+    res.index_1, res.index_2 = tuple(x), (() if one_axis else tuple(y))
     return res
 
 

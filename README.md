@@ -140,7 +140,7 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   is shifted in time so that its first ramp starts at 0.1 ns, and Q is read
   1 ns + settling + 0.5 ns after its last ramp.
 - **The grid rule** (`bulty/char/grid.py`, used by every constraint and,
-  later, pulse-width table). Liberty tables are read by linear
+  later, pulse-width table; a one-axis table grows the same way). Liberty tables are read by linear
   interpolation, and setup and hold bend strongly with slew, so a
   constraint axis is grown from the kit's points (always kept, so tables
   compare with the kit's point by point): along each axis, at every grid
