@@ -8,26 +8,9 @@ from pathlib import Path
 from bulty.char.cells import CellSpec, spec as cell_spec
 from bulty.char.header import Header
 from bulty.char.pool import drive
-from bulty.char.procedures import Context, Grid, Table, steps
-from bulty.char.reference import CONSTRAINT_TABLES, Reference, reference
+from bulty.char.procedures import Context, Table, named_grid, steps
+from bulty.char.reference import Reference, reference
 from bulty.kit import Kit
-
-
-def char_grids(ref: Reference, spec: CellSpec) -> dict[tuple[str, str], Grid]:
-    """The points bulty starts from: the shipped grids of every arc. Constraint
-    grids then grow by the grid rule (bulty.char.grid) as they are measured;
-    the shipped points stay, so tables compare with the kit's point by point."""
-    return dict(ref.grids(spec))
-
-
-def named_grid(g: Grid, shipped: Grid, table: str) -> Grid:
-    """``g`` under the shipped template where its points are the shipped ones, else under
-    a template of bulty's own (``bulty_vio_5_5``) with the shipped template's variables."""
-    if (g.index_1, g.index_2) == (shipped.index_1, shipped.index_2):
-        return shipped
-    kind = "vio" if table in CONSTRAINT_TABLES else "del"
-    return Grid(f"bulty_{kind}_{len(g.index_1)}_{len(g.index_2)}", g.index_1, g.index_2,
-                base=shipped.base or shipped.template)
 
 
 @dataclass
@@ -62,7 +45,9 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
         spec = replace(spec, arcs=tuple(a for a in spec.arcs if a.name in arcs))
     subckt = subckt or kit.subckt(cell)      # a missing cell fails here, naming it
     ref = ref or reference(kit, corner)
-    full = char_grids(ref, whole)
+    # the points bulty starts from: the shipped grids of every arc (constraint grids
+    # then grow by the grid rule; the shipped points stay, so tables compare point by point)
+    full = ref.grids(whole)
     # constraints are measured with the output at the smallest load of its delay tables
     load = min(min(g.index_2) for (arc, t), g in full.items() if t == "cell_rise")
     if grids is not None:

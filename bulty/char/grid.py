@@ -49,11 +49,6 @@ def centres(index: Sequence[float]) -> tuple[float, ...]:
     return tuple(midpoint(a, b) for a, b in zip(index, index[1:]))
 
 
-def interpolate(x0: float, v0: float, x1: float, v1: float, x: float) -> float:
-    """Linear interpolation, as a Liberty reader does between two table points."""
-    return v0 + (x - x0) / (x1 - x0) * (v1 - v0)
-
-
 @dataclass(frozen=True)
 class RuleCheck:
     """One midpoint of the rule: ``axis`` 1 or 2 is the axis whose interval it splits."""
@@ -97,7 +92,7 @@ def _checks(x: list[float], y: list[float], vals: dict[Point, Values], rnd: int
         for yj in y:
             a, b, d = vals[(x[i], yj)], vals[(x[i + 1], yj)], vals[(m, yj)]
             for t in range(len(d)):
-                c = RuleCheck(rnd, 1, (m, yj), t, d[t], interpolate(x[i], a[t], x[i + 1], b[t], m))
+                c = RuleCheck(rnd, 1, (m, yj), t, d[t], lookup((x[i], x[i + 1]), (), (a[t], b[t]), m))
                 out.append(c)
                 if not c.ok:
                     split_x.add(i)
@@ -106,7 +101,7 @@ def _checks(x: list[float], y: list[float], vals: dict[Point, Values], rnd: int
         for xi in x:
             a, b, d = vals[(xi, y[j])], vals[(xi, y[j + 1])], vals[(xi, m)]
             for t in range(len(d)):
-                c = RuleCheck(rnd, 2, (xi, m), t, d[t], interpolate(y[j], a[t], y[j + 1], b[t], m))
+                c = RuleCheck(rnd, 2, (xi, m), t, d[t], lookup((y[j], y[j + 1]), (), (a[t], b[t]), m))
                 out.append(c)
                 if not c.ok:
                     split_y.add(j)

@@ -36,6 +36,16 @@ class Grid:
     base: str | None = None      # the header template this one's variables come from
 
 
+def named_grid(g: Grid, shipped: Grid, table: str) -> Grid:
+    """``g`` under the shipped template where its points are the shipped ones, else under
+    a template of bulty's own (``bulty_vio_11_10``) with the shipped template's variables."""
+    if (g.index_1, g.index_2) == (shipped.index_1, shipped.index_2):
+        return shipped
+    kind = "vio" if table in dict(CONSTRAINT_PAIRS) else "del"
+    return Grid(f"bulty_{kind}_{len(g.index_1)}_{len(g.index_2)}", g.index_1, g.index_2,
+                base=shipped.base or shipped.template)
+
+
 @dataclass
 class Table:
     """A measured table, in library units, ready for Liberty."""
@@ -416,8 +426,7 @@ def _constraint(ctx: Context, arc: Arc, kind: str):
             start.index_1, start.index_2,
             lambda points, tag: _bisect_points(ctx, arc, kind, points, "pushout", tag))
         grid_rule.require(ref, f"{spec.name} arc {arc.name}", [t for t, _ in CONSTRAINT_PAIRS])
-        g = Grid(f"bulty_vio_{len(ref.index_1)}_{len(ref.index_2)}", ref.index_1, ref.index_2,
-                 base=start.base or start.template)     # the shipped template's variables
+        g = named_grid(Grid("", ref.index_1, ref.index_2), start, "rise_constraint")
         pushout = ref.values
         report["grid_rule"] = ref
     else:

@@ -92,7 +92,6 @@ class Reference:
         b = tuple(x * unit[v2] for x in grid.index_2)
         return (a, b) if v1 in FIRST_AXES else (b, a)
 
-
     def pushout_pct(self, spec: CellSpec) -> float:
         """violation_delay_degrade_pct of the shipped constraint arcs, as a fraction."""
         vals = set()

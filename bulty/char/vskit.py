@@ -19,7 +19,7 @@ import numpy as np
 
 from bulty.char.cells import CellSpec
 from bulty.char.compare import lookup
-from bulty.char.reference import CONSTRAINT_TABLES, DELAY_TABLES, Reference, read_reference
+from bulty.char.reference import CONSTRAINT_TABLES, Reference, read_reference, tables_of
 from bulty.fsutil import write_atomic
 from bulty.gates import median_abs, median_ok
 
@@ -51,8 +51,7 @@ def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec) -> d
     kt, ot = kit_ref.header.time_unit, ours.header.time_unit
     kc, oc = kit_ref.header.cap_unit, ours.header.cap_unit
     for arc in spec.arcs:
-        names = CONSTRAINT_TABLES if arc.procedure in ("latch_setup", "latch_hold") else DELAY_TABLES
-        for t in names:
+        for t in tables_of(arc):
             kg, kv = kit_ref.table(spec, arc, t)
             og, ov = ours.table(spec, arc, t)
             kv = np.asarray(kv) * kt
