@@ -20,6 +20,9 @@ DELAY_REL = 0.05          # delay and slew: 5 % of the direct value ...
 DELAY_ABS = 2e-12         # ... or 2 ps, whichever is larger
 CONSTRAINT_ABS = 5e-12    # setup and hold: 5 ps
 PATH_REL = 0.10           # a whole timed path (the latch-borrowing path through dlxtp_1): 10 %
+PULSE_ABS = 5e-12         # min_pulse_width: 5 ps, as setup and hold (issue 6)
+CAP_REL = 0.10            # pin capacitance: 10 % of the direct value (issue 6)
+LEAKAGE_REL = 0.10        # leakage power: 10 % of the direct value (issue 6)
 
 # -- against the kit's shipped tables: median |error| per arc class ----------------
 MEDIAN_PLAIN = 0.25       # plain netlists
@@ -61,6 +64,26 @@ def delay_ok(direct_s: float, model_s: float) -> bool:
 def constraint_ok(direct_s: float, model_s: float) -> bool:
     """A setup or hold time looked up in a model, against a direct bisection: 5 ps."""
     return within(model_s - direct_s, CONSTRAINT_ABS)
+
+
+def pulse_ok(direct_s: float, model_s: float) -> bool:
+    """A min_pulse_width looked up in a model, against a direct bisection: 5 ps."""
+    return within(model_s - direct_s, PULSE_ABS)
+
+
+def _rel_ok(direct: float, model: float, rel: float) -> bool:
+    # relative to the direct value; the same attosecond-scale slack as ``within``, in relative terms
+    return abs(model - direct) <= rel * abs(direct) * (1 + 1e-12)
+
+
+def cap_ok(direct_f: float, model_f: float) -> bool:
+    """A pin capacitance in a model, against a direct measurement: 10 %."""
+    return _rel_ok(direct_f, model_f, CAP_REL)
+
+
+def leakage_ok(direct_w: float, model_w: float) -> bool:
+    """A leakage power in a model, against a direct measurement: 10 %."""
+    return _rel_ok(direct_w, model_w, LEAKAGE_REL)
 
 
 def path_ok(direct_s: float, model_s: float) -> bool:

@@ -68,6 +68,10 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
+    lu_table_template ("bulty_constraint_9") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
     lu_table_template ("bulty_vio_11_10") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
@@ -102,6 +106,31 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
     switching_power_split_model : "true";
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144000000;
+        cell_leakage_power : 0.0091857312;
+        leakage_power () {
+            value : 0.0099773154;
+            when : "!D&!GATE&!Q";
+        }
+        leakage_power () {
+            value : 0.0059242968;
+            when : "!D&!GATE&Q";
+        }
+        leakage_power () {
+            value : 0.0099416664;
+            when : "!D&GATE&!Q";
+        }
+        leakage_power () {
+            value : 0.0125158392;
+            when : "D&!GATE&!Q";
+        }
+        leakage_power () {
+            value : 0.0083725326;
+            when : "D&!GATE&Q";
+        }
+        leakage_power () {
+            value : 0.0083827368;
+            when : "D&GATE&Q";
+        }
         latch ("IQ", "IQ_N") {
             data_in : "D";
             enable : "GATE";
@@ -211,6 +240,15 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
             capacitance : 0.0013311750;
             rise_capacitance : 0.0013311556;
             fall_capacitance : 0.0013311944;
+            timing () {
+                related_pin : "GATE";
+                related_output_pin : "Q";
+                timing_type : "min_pulse_width";
+                rise_constraint ("bulty_constraint_9") {
+                    index_1("0.0100000000, 0.0265914795, 0.0433624440, 0.0553731688, 0.0625737510, 0.0665179101, 0.0707106781, 0.5000000000, 1.5000000000");
+                    values("0.1153000000, 0.1139970000, 0.1134620000, 0.1126390000, 0.1123360000, 0.1119360000, 0.1178510000, 0.8333330000, 2.5000000000");
+                }
+            }
         }
         pin ("Q") {
             direction : "output";

@@ -54,7 +54,14 @@ def test_written_cell_uses_liberty_names(char_lib):
     assert kinds == [("D", "combinational", "positive_unate"), ("GATE", "rising_edge", "non_unate")]
     d = cell.group("pin", "D")
     assert sorted(t.value("timing_type") for t in d.groups("timing")) == ["hold_falling", "setup_falling"]
-    assert cell.group("pin", "GATE").value("clock") == "true"
+    gate = cell.group("pin", "GATE")
+    assert gate.value("clock") == "true"
+    # min_pulse_width of GATE high: a rise_constraint (the pulse starts rising) against GATE's slew
+    (mpw,) = gate.groups("timing")
+    assert (mpw.value("related_pin"), mpw.value("related_output_pin"), mpw.value("timing_type")) == (
+        "GATE", "Q", "min_pulse_width")
+    assert [g.type for g in mpw.groups()] == ["rise_constraint"]
+    assert mpw.group("rise_constraint").attr("index_2") is None
     assert gates.file_size_ok(char_lib), f"{char_lib}: {char_lib.stat().st_size} bytes"
 
 
@@ -84,8 +91,9 @@ def test_no_table_of_the_kit_is_copied_into_the_written_file(kit, char_lib):
     lib = read(char_lib)
     tables = [g for t in lib.cell(CELL).walk() if getattr(t, "type", "") == "timing" for g in t.groups()]
     n_rows = sum(len(g.table("values")) for g in tables)
-    assert len(tables) == 2 * 4 + 2 * 2        # two delay arcs, four tables each; setup, hold: two each
-    assert len(rows) == n_rows >= 2 * 4 * 7 + 4 * 10   # 7x7 delay tables, grown constraint tables
+    # two delay arcs, four tables each; setup, hold: two each; min_pulse_width: one
+    assert len(tables) == 2 * 4 + 2 * 2 + 1
+    assert len(rows) == n_rows >= 2 * 4 * 7 + 4 * 10 + 1   # 7x7 delay, grown constraint, one-row pulse width
     copied = [ln for ln in rows if ln in shipped]
     assert copied == [], copied[:5]
     assert not any(ln.startswith(("normalized_driver_waveform", "wire_load", "default_wire_load"))
@@ -114,3 +122,90 @@ def test_constraint_grids_meet_the_grid_rule(kit, char_lib):
         n1, n2 = len(r["index_1"]), len(r["index_2"])
         # every interval of both axes, at every grid line of the other axis, both tables
         assert len(last) == 2 * ((n1 - 1) * n2 + (n2 - 1) * n1)
+
+
+def _report(char_lib) -> dict:
+    import json
+    return json.loads((char_lib.parent / "report.json").read_text())
+
+
+MPW = "GATE->GATE min_pulse_width"
+
+
+def test_min_pulse_width_grid_holds_the_kit_points_and_the_kink(kit, char_lib):
+    """GATE high min_pulse_width: the kit's 0.01, 0.5, 1.5 ns kept; the rule met (every
+    midpoint within 2 ps) with points where the cell's own limit meets the ramp limit
+    (near 0.07 ns here): the kit's 3-point axis misses there by ~70 ps."""
+    r = _report(char_lib)["grid_rule"][MPW]
+    assert r["converged"] and r["worst_last_round_ps"] <= gates.GRID_RULE_ABS * 1e12 + 1e-6
+    assert r["index_2"] == []
+    assert {0.01, 0.5, 1.5} <= {round(x, 10) for x in r["index_1"]}
+    near_kink = [x for x in r["index_1"] if 0.04 <= x <= 0.1]
+    assert len(near_kink) >= 3, r["index_1"]
+    # the rule's first round saw the kit's axis miss by tens of ps
+    assert r["worst_ps"] > 20, r["worst_ps"]
+
+
+def test_min_pulse_width_is_the_wider_capture_and_never_below_one_full_ramp(char_lib):
+    """Each value is the wider of the two captures (a new 1, a new 0) in the report, and no
+    narrower than one full ramp (slew / 0.6 with 20-80 % thresholds, derate 1): at the
+    slow slews, where the cell's limit lies below the ramp's, it is exactly that."""
+    from bulty.char.reference import read_reference
+    lib = read_reference(char_lib)
+    s = spec(CELL)
+    arc = next(a for a in s.arcs if a.name == MPW)
+    g, values = lib.table(s, arc, "rise_constraint")
+    caps = {round(x, 10): (w1, w0) for x, w1, w0 in _report(char_lib)["pulse_width"][MPW]["rise_constraint"]}
+    for x, v in zip(g.index_1, values[0]):
+        w1, w0 = caps[round(x, 10)]
+        assert v * 1e3 == pytest.approx(max(w1, w0), abs=1e-6), x          # ns vs ps
+        # ngspice prints 6 significant digits: 10 fs at most
+        assert v >= x / 0.6 - 1e-5, (x, v)
+        if x >= 0.5:
+            assert v == pytest.approx(x / 0.6, abs=1e-5), (x, v)
+    # at the fastest slew the cell's own limit sets it, well above the ramp (16.7 ps)
+    assert values[0][0] > 3 * 0.01 / 0.6
+
+
+def test_leakage_per_state_and_cell_mean_in_the_header_unit(kit, char_lib):
+    """One leakage_power group per state of D, GATE and the stored value (Q = D while GATE
+    is high: 6 states, as the kit lists them), in leakage_power_unit (1nW); the
+    cell_leakage_power is their mean."""
+    from bulty.char.reference import read_reference, reference
+    ours = read_reference(char_lib)
+    states, total = ours.leakage(spec(CELL))
+    kit_states, _ = reference(kit, CORNER).leakage(spec(CELL))
+    assert sorted(states) == sorted(kit_states) and len(states) == 6
+    assert all(v > 0 for v in states.values())
+    assert total == pytest.approx(sum(states.values()) / 6, rel=1e-6)
+    assert ours.header.leakage_unit == 1e-9
+    # pW-scale: the values are in nW, not W or pW
+    assert 1e-3 < total < 1.0, total
+
+
+def test_leakage_counts_every_supply_and_is_settled(char_lib):
+    """VPB (the off PMOS drains' junctions to the n-well) carries most of it, so VPWR alone
+    would read a small part; each state's power changed by at most 1 % between half-time
+    and the end of its idle run (bulty.char.leakage.SETTLED)."""
+    from bulty.char.leakage import SETTLED
+    rec = _report(char_lib)["leakage"]["leakage_record"]
+    assert len(rec) == 6
+    for w, r in rec.items():
+        assert r["share"]["VPB"] > 0.85 and r["share"]["VPWR"] < 0.15, (w, r["share"])
+        assert abs(r["power_end_w"] - r["power_half_w"]) <= SETTLED * r["power_end_w"], (w, r)
+
+
+def test_leakage_gmin_is_far_below_the_leakage_conductances(kit, char_lib, tmp_path, monkeypatch):
+    """ngspice's gmin sits across every junction: at bulty's 1e-15 S the leakage of every
+    state moves by under 1 % when gmin is 100x smaller again; the default 1e-12 S would
+    inflate it by more than 2x."""
+    from bulty.char import leakage
+    from bulty.char.reference import read_reference
+    ours, _ = read_reference(char_lib).leakage(spec(CELL))
+    for gmin, check in ((leakage.GMIN / 100, lambda a, b: abs(a / b - 1) < 0.01),
+                        (1e-12, lambda a, b: a / b > 2.0)):
+        monkeypatch.setattr(leakage, "GMIN", gmin)
+        res = characterise(kit, CELL, CORNER, tmp_path / f"g{gmin:g}", jobs=2, arcs=[])
+        got = res.leakage["leakage"]
+        bad = {w: (got[w], ours[w]) for w in ours if not check(got[w], ours[w])}
+        assert not bad, (gmin, bad)

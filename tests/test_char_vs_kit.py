@@ -1,7 +1,8 @@
 """Written dlxtp_1 tables against the kit's shipped tt tables, median relative error per arc
-class: at most 25 % on the plain netlist, at most 10 % on Magic's extraction with parasitic C
-(the kind of netlist the kit's tables were made on); a histogram PNG per class and netlist
-in build/test/hist/."""
+class (delay, transition, setup, hold, min_pulse_width, and leakage per `when` state): at
+most 25 % on the plain netlist, at most 10 % on Magic's extraction with parasitic C (the
+kind of netlist the kit's tables were made on); a histogram PNG per class and netlist in
+build/test/hist/."""
 import pytest
 
 from bulty.char.cells import spec
@@ -18,10 +19,20 @@ CLASSES = [
     "GATE->Q rising_edge transition",
     "GATE->D setup_falling",
     "GATE->D hold_falling",
+    "GATE->GATE min_pulse_width",
+    "leakage",
 ]
+# points compared per class: 7x7 delay tables (two each), the kit's 3x3 constraint grids
+# (two tables), its 3-point pulse-width axis, its 6 leakage states
+POINTS = {c: 98 for c in CLASSES[:4]} | {c: 18 for c in CLASSES[4:6]} | {
+    "GATE->GATE min_pulse_width": 3, "leakage": 6}
 # rows of UNMET.md: the only tests allowed to xfail
 UNMET = {
     "GATE->Q rising_edge delay": "UNMET.md: GATE->Q delay median error vs kit (plain netlist)",
+    "leakage": "UNMET.md: leakage median error vs kit (plain netlist)",
+}
+UNMET_EXTRACTED = {
+    "leakage": "UNMET.md: leakage median error vs kit (extracted netlist)",
 }
 
 
@@ -47,15 +58,17 @@ def classes_extracted(kit, char_extracted_lib):
     for c in CLASSES])
 def test_median_error_against_kit_tables(classes, name):
     c = classes[name]
-    assert len(c.errors) >= 18, f"{name}: only {len(c.errors)} points compared"
+    assert len(c.errors) == POINTS[name], f"{name}: {len(c.errors)} points compared"
     assert c.ok(MEDIAN_PLAIN), (
         f"{name}: median |error| against the kit's tables {c.median_abs:.1%} > {MEDIAN_PLAIN:.0%}")
 
 
-@pytest.mark.parametrize("name", CLASSES)
+@pytest.mark.parametrize("name", [
+    pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=UNMET_EXTRACTED[c])) if c in UNMET_EXTRACTED else c
+    for c in CLASSES])
 def test_extracted_netlist_median_error_against_kit_tables_within_10pct(classes_extracted, name):
     c = classes_extracted[name]
-    assert len(c.errors) >= 18, f"{name}: only {len(c.errors)} points compared"
+    assert len(c.errors) == POINTS[name], f"{name}: {len(c.errors)} points compared"
     assert c.ok(MEDIAN_EXTRACTED), (
         f"{name} (extracted netlist): median |error| against the kit's tables "
         f"{c.median_abs:.1%} > {MEDIAN_EXTRACTED:.0%}")
@@ -91,3 +104,18 @@ def test_opensta_reads_the_extracted_liberty_without_warning(char_extracted_lib,
     log = r.stdout + r.stderr
     assert r.returncode == 0 and "CELLS 1" in log, log
     assert problems(log) == [], log
+
+
+def test_leakage_miss_is_not_a_parasitic_effect(classes, classes_extracted):
+    """The leakage row's measured reason: the extracted netlist (junction areas and
+    perimeters, wiring C) reads within 3 points of the plain one in every state, so the
+    gap to the kit is not the netlist's; the states storing 0 read high and those storing
+    1 low against the kit."""
+    import numpy as np
+    plain, ext = classes["leakage"], classes_extracted["leakage"]
+    assert plain.points == ext.points
+    assert np.max(np.abs(np.subtract(plain.errors, ext.errors))) < 0.03
+    by = dict(zip(plain.points, plain.errors))
+    zeros = [e for w, e in by.items() if w.endswith("!Q")]
+    ones = [e for w, e in by.items() if not w.endswith("!Q")]
+    assert min(zeros) > 0.25 and max(ones) < 0.0, by

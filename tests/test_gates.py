@@ -66,6 +66,44 @@ def test_constraint_gate_5ps(direct_ps, model_ps, ok):
     assert gates.constraint_ok(direct_ps * PS, model_ps * PS) == ok
 
 
+# -- min_pulse_width: 5 ps absolute --------------------------------------------------------
+@pytest.mark.parametrize("direct_ps, model_ps, ok", [
+    (115.0, 119.99, PASS), (115.0, 110.01, PASS),
+    (115.0, 120.01, FAIL), (115.0, 109.99, FAIL),
+    # no relative regime: 5.01 ps off a 2.5 ns ramp-limited width fails (0.2 %)
+    (2500.0, 2504.99, PASS), (2500.0, 2505.01, FAIL), (2500.0, 2494.99, FAIL),
+])
+def test_pulse_width_gate_5ps(direct_ps, model_ps, ok):
+    """pulse_ok: |model - direct| <= 5 ps."""
+    assert gates.pulse_ok(direct_ps * PS, model_ps * PS) == ok
+
+
+# -- pin capacitance and leakage: 10 % relative ------------------------------------------
+FF, PW = 1e-15, 1e-12
+
+
+@pytest.mark.parametrize("direct, model, ok", [
+    (1.331, 1.4641, PASS), (1.331, 1.1979, PASS),        # +-9.99..10 % exactly on the bound
+    (1.331, 1.4645, FAIL), (1.331, 1.1975, FAIL),
+    # no absolute floor: 0.011 fF off 0.1 fF fails
+    (0.1, 0.109, PASS), (0.1, 0.111, FAIL), (0.1, 0.089, FAIL),
+])
+def test_capacitance_gate_10pct(direct, model, ok):
+    """cap_ok: |model - direct| <= 10 % of direct."""
+    assert gates.cap_ok(direct * FF, model * FF) == ok
+
+
+@pytest.mark.parametrize("direct, model, ok", [
+    (12.5, 13.749, PASS), (12.5, 11.251, PASS),
+    (12.5, 13.751, FAIL), (12.5, 11.249, FAIL),
+    # no absolute floor: 0.6 pW off 5.9 pW fails
+    (5.9, 6.48, PASS), (5.9, 6.5, FAIL), (5.9, 5.3, FAIL),
+])
+def test_leakage_gate_10pct(direct, model, ok):
+    """leakage_ok: |model - direct| <= 10 % of direct."""
+    assert gates.leakage_ok(direct * PW, model * PW) == ok
+
+
 # -- a whole timed path: 10 % of ngspice's arrival --------------------------------------
 @pytest.mark.parametrize("direct_ps, model_ps, ok", [
     (700.0, 769.9, PASS), (700.0, 630.1, PASS),

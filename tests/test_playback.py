@@ -1,7 +1,8 @@
 """Playback of the written dlxtp_1 tt Liberty against direct ngspice runs at the centre
 of every grid cell of every table (points the fit and the grid rule never saw): delay
 and slew within 5 % or 2 ps (whichever is larger) at each of the 6x6 centres of a 7x7
-table, setup and hold within 5 ps at every centre of the grown constraint grid."""
+table, setup and hold within 5 ps at every centre of the grown constraint grid, GATE's
+min_pulse_width within 5 ps at two points inside every interval of its grown axis."""
 import pytest
 
 from bulty import gates
@@ -29,15 +30,19 @@ def test_playback_points_are_off_the_written_grid(char_lib, playback_direct):
                 assert all(abs(x - g) > 1e-6 for g in grid.index_1), (arc.name, tab.name, x)
             for x in tab.grid.index_2:
                 assert all(abs(x - g) > 1e-9 for g in grid.index_2), (arc.name, tab.name, x)
+            assert len(tab.grid.index_2) == max(0, len(grid.index_2) - 1)
+            if not grid.index_2:      # a one-axis table: two points inside each interval
+                assert len(tab.grid.index_1) == 2 * (len(grid.index_1) - 1)
 
 
 def _cells(char_lib, playback_direct, arc_name, table):
-    """(rows - 1) x (columns - 1) of the written table: its number of grid cells."""
+    """(rows - 1) x (columns - 1) of the written table: its number of grid cells (the
+    intervals of a one-axis table)."""
     lib = read_reference(char_lib)
     spec = playback_direct.spec
     arc = next(a for a in spec.arcs if a.name == arc_name)
     grid, _ = lib.table(spec, arc, table)
-    return (len(grid.index_1) - 1) * (len(grid.index_2) - 1)
+    return (len(grid.index_1) - 1) * max(1, len(grid.index_2) - 1)
 
 
 @pytest.mark.parametrize("arc", DELAY_ARCS)
@@ -61,12 +66,28 @@ def test_setup_and_hold_within_5ps(checks, char_lib, playback_direct, arc, table
     assert not bad, "\n".join(bad)
 
 
+def test_min_pulse_width_within_5ps(checks, char_lib, playback_direct):
+    """GATE high min_pulse_width at two points inside every interval of its grown axis (a
+    quarter and three quarters of the way: never the rule's midpoints)."""
+    import json
+    mine = [c for c in checks if c.arc == "GATE->GATE min_pulse_width"]
+    assert {c.table for c in mine} == {"rise_constraint"}
+    assert len(mine) == 2 * _cells(char_lib, playback_direct, "GATE->GATE min_pulse_width",
+                                   "rise_constraint") >= 10
+    rule = json.loads((char_lib.parent / "report.json").read_text())["grid_rule"]["GATE->GATE min_pulse_width"]
+    seen = [m[2] for m in rule["midpoints"]]
+    assert not [c for c in mine for x in seen if abs(c.x1 * 1e9 - x) <= 1e-9 * x]
+    assert all(c.tolerance == gates.PULSE_ABS and c.x2 is None for c in mine)
+    bad = [str(c) for c in mine if not c.ok]
+    assert not bad, "\n".join(bad)
+
+
 def test_grid_rule_runs_are_never_playback_points(char_lib, playback_direct):
     """The refinement's own midpoints (in `bulty char --report`) are not among the
     playback's centres: the playback is independent of the runs that shaped the grid."""
     import json
     rule = json.loads((char_lib.parent / "report.json").read_text())["grid_rule"]
-    assert sorted(rule) == CONSTRAINT_ARCS[::-1] or sorted(rule) == sorted(CONSTRAINT_ARCS)
+    assert sorted(rule) == sorted(CONSTRAINT_ARCS + ["GATE->GATE min_pulse_width"])
     for arc in CONSTRAINT_ARCS:
         mids = {(m[2], m[3]) for m in rule[arc]["midpoints"]}
         tab = next(t for t in playback_direct.tables[arc] if t.name == "rise_constraint")

@@ -33,6 +33,9 @@ IDSAT_SPREAD_PCT = {"nmos": 5.7, "pmos": 8.3}   # 3: the reference's relative Id
 RC_RULES_OF_CORNER = {"tt": "nom"}   # issue 5: tt with the nominal extraction rules
 GRID_RULE_PS = 2.0           # issue 5: every interval's midpoint interpolates within 2 ps
 SAMPLE_PS = 0.1              # issue 2: a fresh run agrees with the committed sample within 0.1 ps
+PULSE_PS = 5.0               # issue 6: min_pulse_width, as constraints, 5 ps
+CAP_PCT = 10.0               # issue 6: pin capacitance, 10 %
+LEAKAGE_PCT = 10.0           # issue 6: leakage, 10 %
 # ==========================================================================================
 
 PS = 1e-12
@@ -71,6 +74,9 @@ def test_gates_hold_the_statements_tolerances():
          "the statement"),
         ("grid rule", f"{g} GRID_RULE_ABS", gates.GRID_RULE_ABS, GRID_RULE_PS * PS, "issue 5"),
         ("fresh run against the sample", f"{g} SAMPLE_ABS", gates.SAMPLE_ABS, SAMPLE_PS * PS, "issue 2"),
+        ("min_pulse_width tolerance", f"{g} PULSE_ABS", gates.PULSE_ABS, PULSE_PS * PS, "issue 6"),
+        ("pin capacitance tolerance", f"{g} CAP_REL", gates.CAP_REL, CAP_PCT / 100, "issue 6"),
+        ("leakage tolerance", f"{g} LEAKAGE_REL", gates.LEAKAGE_REL, LEAKAGE_PCT / 100, "issue 6"),
         ("Idsat spreads", f"{g} IDSAT_SPREAD", gates.IDSAT_SPREAD,
          {k: v / 100 for k, v in IDSAT_SPREAD_PCT.items()}, "the statement"),
     ])

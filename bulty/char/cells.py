@@ -25,6 +25,9 @@ class Arc:
 
     procedure: the registered characterisation procedure (bulty.char.procedures)
     sensitize: other inputs held at a logic level while the arc is measured
+    tables: the Liberty tables the arc carries, where its family leaves a choice
+      (a min_pulse_width arc: rise_constraint for a high pulse, fall_constraint
+      for a low one); empty: the family's tables
     """
     pin: str
     related_pin: str
@@ -32,6 +35,7 @@ class Arc:
     procedure: str
     timing_sense: str | None = None
     sensitize: tuple[tuple[str, int], ...] = ()
+    tables: tuple[str, ...] = ()
 
     @property
     def name(self) -> str:
@@ -75,6 +79,8 @@ DLXTP_1 = CellSpec(
         # the closing (falling) edge of GATE captures D
         Arc("D", "GATE", "setup_falling", "latch_setup"),
         Arc("D", "GATE", "hold_falling", "latch_hold"),
+        # the shortest high pulse of GATE after which the latch holds a new value
+        Arc("GATE", "GATE", "min_pulse_width", "min_pulse_width", tables=("rise_constraint",)),
     ),
 )
 

@@ -22,6 +22,8 @@ class CellResult:
     pin_caps: dict[str, dict[str, float]]     # pin -> rise/fall/capacitance (library units)
     constraints: dict[str, dict] = field(default_factory=dict)   # arc.name -> {(table, criterion): values,
                                                                  #   "grid_rule": Refined}
+    leakage: dict = field(default_factory=dict)   # {"leakage": {when: value}, "cell_leakage_power": mean,
+                                                  #  "leakage_record": per state} (library units)
     netlist: str = "kit"                      # where the subckt came from
 
 
@@ -49,19 +51,24 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
     # then grow by the grid rule; the shipped points stay, so tables compare point by point)
     full = ref.grids(whole)
     # constraints are measured with the output at the smallest load of its delay tables
-    load = min(min(g.index_2) for (arc, t), g in full.items() if t == "cell_rise")
+    delay_grids = [g for (arc, t), g in full.items() if t == "cell_rise"]
+    load = min(min(g.index_2) for g in delay_grids)
+    # pin capacitance: ramps of the first delay grid's middle slew
+    cap_slew = sorted(delay_grids[0].index_1)[len(delay_grids[0].index_1) // 2]
     if grids is not None:
         grids = {k: named_grid(g, full[k], k[1]) for k, g in grids.items()}
     ctx = Context(hdr=ref.header, spec=spec, subckt=subckt,
                   model_lib=str(kit.model_lib), grids=grids or full,
-                  pushout_pct=ref.pushout_pct(whole), constraint_load=load,
+                  pushout_pct=ref.pushout_pct(whole), constraint_load=load, cap_slew=cap_slew,
                   refine=grids is None, criteria=criteria)
     procs = {arc.name: steps(ctx, arc.procedure, arc) for arc in spec.arcs}
     procs["pin_capacitance"] = steps(ctx, "pin_capacitance", None)
+    procs["leakage"] = steps(ctx, "leakage", None)
     done = drive(procs, Path(run_root), jobs)
     caps = done.pop("pin_capacitance")[1]["pin_capacitance"]
+    leak = done.pop("leakage")[1]
     return CellResult(spec=spec, header=ref.header, corner=corner,
                       tables={n: tabs for n, (tabs, _) in done.items()},
-                      pin_caps=caps,
+                      pin_caps=caps, leakage=leak,
                       constraints={n: rep for n, (_, rep) in done.items() if rep},
                       netlist=netlist)

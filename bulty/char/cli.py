@@ -87,14 +87,18 @@ def run(args) -> int:
 
 
 def report_dict(res) -> dict:
-    """Both criteria of every constraint table, the grid rule's record, pin caps.
+    """Both criteria of every constraint table, the grid rule's record, pin caps, both
+    captures of every pulse width, leakage per state with each supply's share.
 
     ``grid_rule`` per constraint arc: the refined axes (library units), the
     rounds, and every midpoint the rule simulated (axis split, point, table,
     direct and interpolated values in ps)."""
-    constraints, rule = {}, {}
+    constraints, rule, pulses = {}, {}, {}
     for arc, rep in res.constraints.items():
         constraints[arc] = {f"{k[0]}/{k[1]}": v.tolist() for k, v in rep.items() if isinstance(k, tuple)}
+        for (table, slew), (w1, w0) in rep.get("captures", {}).items():
+            # min_pulse_width: the width (ps) that captures a new 1 and a new 0 at each related slew
+            pulses.setdefault(arc, {}).setdefault(table, []).append([slew, w1 * 1e12, w0 * 1e12])
         ref = rep.get("grid_rule")
         if ref is not None:
             rule[arc] = {
@@ -110,4 +114,6 @@ def report_dict(res) -> dict:
     return {
         "cell": res.spec.name, "corner": res.corner, "netlist": res.netlist,
         "pin_capacitance": res.pin_caps, "constraints": constraints, "grid_rule": rule,
+        "pulse_width": {a: {t: sorted(v) for t, v in tabs.items()} for a, tabs in pulses.items()},
+        "leakage": res.leakage,
     }

@@ -27,8 +27,9 @@ def lookup(index_1, index_2, values, x1: float, x2: float | None = None) -> floa
     v = np.asarray(values, float)
     i1 = np.asarray(index_1, float)
     i, f = _axis(i1, x1)
-    if v.ndim == 1 or v.shape[1] == 1 or x2 is None:
-        col = v if v.ndim == 1 else v[:, 0]
+    if v.ndim == 1 or x2 is None or v.shape[1] == 1:
+        # one axis: the values are one row or one column (a pulse width's table is one row)
+        col = v.ravel() if (v.ndim == 1 or x2 is None) else v[:, 0]
         return float(col[i] + f * (col[min(i + 1, len(col) - 1)] - col[i]))
     i2 = np.asarray(index_2, float)
     j, g = _axis(i2, x2)

@@ -17,8 +17,9 @@ The rule (one place, used by every constraint and pulse-width procedure):
   gives there. Where any table of the arc misses by more than
   ``GRID_RULE_ABS`` (2 ps), the midpoint becomes a grid point.
 * Repeat on the new intervals until every midpoint is within 2 ps, at most
-  ``MAX_ROUNDS`` rounds (a limit by count); a rule still unmet after them is
-  an error naming the arc and the interval.
+  ``MAX_ROUNDS`` rounds (``MAX_ROUNDS_ONE_AXIS`` for a one-axis table; a limit
+  by count); a rule still unmet after them is an error naming the arc and
+  the interval.
 
 The rule's own points all lie on a grid line of the other axis. Playback
 (bulty.char.playback) simulates the centre of every grid *cell* instead,
@@ -34,6 +35,11 @@ from bulty.char.compare import lookup
 from bulty.gates import GRID_RULE_ABS, grid_rule_ok
 
 MAX_ROUNDS = 6            # rounds of midpoints (a limit by count); dlxtp_1 at tt meets the rule in 5
+# A one-axis table (a pulse width) bends sharply where the cell's own limit meets
+# the ramp limit (slopes ~0 and 1/0.6): the interval holding the kink must shrink
+# to ~5 ps of slew, about ten halvings of the kit's [0.01, 0.5]. A round there is
+# one short ngspice run of a few points, so the count is larger.
+MAX_ROUNDS_ONE_AXIS = 12
 
 Point = tuple[float, float]
 Values = tuple[float, ...]          # one value (s) per table of the arc at a point
@@ -47,6 +53,16 @@ def midpoint(a: float, b: float) -> float:
 def centres(index: Sequence[float]) -> tuple[float, ...]:
     """The midpoint of every interval of an axis."""
     return tuple(midpoint(a, b) for a, b in zip(index, index[1:]))
+
+
+def quarters(index: Sequence[float]) -> tuple[float, ...]:
+    """Two points inside every interval of an axis, a quarter and three quarters of the
+    way along (geometrically): never an interval's midpoint, which the rule simulated."""
+    out = []
+    for a, b in zip(index, index[1:]):
+        m = midpoint(a, b)
+        out += [midpoint(a, m), midpoint(m, b)]
+    return tuple(out)
 
 
 @dataclass(frozen=True)
@@ -114,7 +130,7 @@ def _predict(x: list[float], y: list[float], vals: dict[Point, Values], p: Point
     return tuple(lookup(x, y, [[vals[(a, b)][t] for b in y] for a in x], *p) for t in range(n))
 
 
-def refine(index_1: Sequence[float], index_2: Sequence[float], max_rounds: int = MAX_ROUNDS
+def refine(index_1: Sequence[float], index_2: Sequence[float], max_rounds: int | None = None
            ) -> Generator[dict[Point, Values | None], dict[Point, Values], Refined]:
     """The rule as a generator: it yields the points it needs simulated (each with
     the values the current grid predicts there, or None for the kit's points) and
@@ -127,6 +143,8 @@ def refine(index_1: Sequence[float], index_2: Sequence[float], max_rounds: int =
     for at points (x, 0.0) and comes back with index_2 = ().
     """
     one_axis = len(index_2) == 0
+    if max_rounds is None:
+        max_rounds = MAX_ROUNDS_ONE_AXIS if one_axis else MAX_ROUNDS
     x, y = sorted(index_1), ([0.0] if one_axis else sorted(index_2))
     vals: dict[Point, Values] = {}
     vals.update((yield {(a, b): None for a in x for b in y}))
@@ -155,7 +173,7 @@ def refine(index_1: Sequence[float], index_2: Sequence[float], max_rounds: int =
     return res
 
 
-def grow(index_1: Sequence[float], index_2: Sequence[float], measure, max_rounds: int = MAX_ROUNDS):
+def grow(index_1: Sequence[float], index_2: Sequence[float], measure, max_rounds: int | None = None):
     """The rule driven by a procedure's measurement: ``measure(points, tag)`` is a
     generator that yields ngspice tasks and returns ``{point: values}`` for the
     points asked (each with its predicted values, a starting guess); ``tag``
@@ -186,7 +204,7 @@ def require(res: Refined, what: str, tables: Sequence[str]) -> None:
         f"off its direct value (rule: {GRID_RULE_ABS * 1e12:g} ps)")
 
 
-def run_rule(fn, index_1: Sequence[float], index_2: Sequence[float], max_rounds: int = MAX_ROUNDS
+def run_rule(fn, index_1: Sequence[float], index_2: Sequence[float], max_rounds: int | None = None
              ) -> Refined:
     """The rule on a plain function ``fn(x1, x2) -> values`` (for tests and lectures)."""
     gen = refine(index_1, index_2, max_rounds)

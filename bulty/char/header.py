@@ -33,6 +33,7 @@ class Header:
     time_unit: float             # s
     cap_unit: float              # F
     voltage_unit: float          # V
+    leakage_unit: float          # W, leakage_power_unit
     vdd: float                   # V, operating_conditions voltage
     temperature: float           # degC
     process: str                 # model section of sky130.lib.spice: tt, ss, ff, ...
@@ -50,7 +51,7 @@ class Header:
     def from_attrs(cls, attrs: dict[str, str], source: str, library: str) -> "Header":
         """Build from the library group's attributes, as raw Liberty value strings.
 
-        Needed: time_unit, voltage_unit, capacitive_load_unit (as "1.0,pf"),
+        Needed: time_unit, voltage_unit, leakage_power_unit, capacitive_load_unit (as "1.0,pf"),
         default_operating_conditions, and the operating_conditions voltage and
         temperature (as "oc_voltage", "oc_temperature"), thresholds and derate.
         """
@@ -72,6 +73,7 @@ class Header:
             time_unit=parse_unit(need("time_unit"), "s"),
             cap_unit=float(cap_num) * parse_unit("1" + cap_u, "f"),
             voltage_unit=parse_unit(need("voltage_unit"), "V"),
+            leakage_unit=parse_unit(need("leakage_power_unit"), "W"),
             vdd=float(need("oc_voltage")), temperature=float(need("oc_temperature")),
             process=m.group(1),
             in_rise=pct("input_threshold_pct_rise"), in_fall=pct("input_threshold_pct_fall"),

@@ -3,7 +3,10 @@
 The direct runs use the same procedures as characterisation, at the centre
 of every cell of every table's grid: the midpoint of every slew interval
 and every load interval of a delay table (a 6x6 set for a 7x7 table), the
-midpoint of every interval of both slew axes of a constraint table. A
+midpoint of every interval of both slew axes of a constraint table; on a
+pulse-width table's one axis (whose interval midpoints the grid rule has
+simulated) two points inside every interval, a quarter and three quarters
+of the way (within 5 ps, as setup and hold). A
 centre lies on no grid line, so the fit never saw it, and the grid rule's own
 runs (which all lie on a grid line, bulty.char.grid) are never among them.
 The points come from the written library (the good one: a faulty copy is
@@ -18,18 +21,24 @@ import os
 from bulty.char.cells import CellSpec, spec as cell_spec
 from bulty.char.characterise import CellResult, characterise
 from bulty.char.compare import Check, lookup
-from bulty.char.grid import centres
+from bulty.char.grid import centres, quarters
 from bulty.char.procedures import Grid
 from bulty.char.reference import (CONSTRAINT_TABLES, TIME_AXES, Reference, read_reference, reference,
                                   table_grids)
 from bulty.errors import BultyError
-from bulty.gates import CONSTRAINT_ABS, delay_tolerance
+from bulty.gates import CONSTRAINT_ABS, PULSE_ABS, delay_tolerance
 from bulty.kit import Kit
 
 
 def playback_grids(model: Reference, spec: CellSpec, units: Reference) -> dict[tuple[str, str], Grid]:
-    """The centre of every grid cell of every table of ``model``, in ``units``' library units."""
-    return table_grids(model, spec, units, centres)
+    """The centre of every grid cell of every table of ``model``, in ``units``' library units;
+    on a one-axis table, whose interval midpoints the grid rule simulated, two points inside
+    every interval instead (a quarter and three quarters of the way)."""
+    out = table_grids(model, spec, units, centres)
+    for key, g in table_grids(model, spec, units).items():
+        if not g.index_2:
+            out[key] = Grid(g.template, quarters(g.index_1), ())
+    return out
 
 
 def direct(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, run_root: str | os.PathLike,
@@ -56,11 +65,12 @@ def check(lib_path: str | os.PathLike, measured: CellResult, arcs: list[str] | N
             grid, values = model.table(spec, arc, tab.name)
             v1, v2 = model.axes(grid.template)
             constraint = tab.name in CONSTRAINT_TABLES
+            one_axis = not tab.grid.index_2          # a pulse width against its related slew
             for i, x1 in enumerate(tab.grid.index_1):
-                for j, x2 in enumerate(tab.grid.index_2):
-                    # physical point: (slew s, load F) or (related s, constrained s)
+                for j, x2 in enumerate((None,) if one_axis else tab.grid.index_2):
+                    # physical point: (slew s, load F) or (related s, constrained s) or (related s,)
                     p1 = x1 * hd.time_unit
-                    p2 = x2 * (hd.time_unit if constraint else hd.cap_unit)
+                    p2 = None if one_axis else x2 * (hd.time_unit if constraint else hd.cap_unit)
                     phys = {"input_net_transition": p1, "related_pin_transition": p1,
                             "total_output_net_capacitance": p2, "constrained_pin_transition": p2}
                     try:
@@ -68,8 +78,12 @@ def check(lib_path: str | os.PathLike, measured: CellResult, arcs: list[str] | N
                         q2 = None if v2 is None else phys[v2] / (mt if v2 in TIME_AXES else mc)
                     except KeyError as e:
                         raise BultyError(f"{lib_path}: template {grid.template}: unknown axis {e}") from None
+                    if (q1 is None) or (v2 is not None and q2 is None):
+                        raise BultyError(f"{lib_path}: {arc.name} {tab.name}: template {grid.template} "
+                                         f"has axes ({v1}, {v2}), the measured table "
+                                         f"{'one' if one_axis else 'two'}")
                     got = lookup(grid.index_1, grid.index_2, values, q1, q2) * mt
-                    want = tab.values[i, j] * hd.time_unit
-                    tol = CONSTRAINT_ABS if constraint else delay_tolerance(want)
+                    want = (tab.values[i] if one_axis else tab.values[i, j]) * hd.time_unit
+                    tol = (PULSE_ABS if one_axis else CONSTRAINT_ABS) if constraint else delay_tolerance(want)
                     checks.append(Check(arc.name, tab.name, p1, p2, want, got, tol))
     return checks

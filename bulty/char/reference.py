@@ -85,10 +85,10 @@ class Reference:
         in physical units (s, F)."""
         grid, _ = self.table(spec, arc, table)
         v1, v2 = self.axes(grid.template)
-        if v2 is None:
-            raise BultyError(f"{self.path}: {spec.name} {arc.name} {table}: a one-axis table")
         unit = {v: (self.header.time_unit if v in TIME_AXES else self.header.cap_unit) for v in (v1, v2)}
         a = tuple(x * unit[v1] for x in grid.index_1)
+        if v2 is None:                # a one-axis table (a pulse width against its related slew)
+            return a, ()
         b = tuple(x * unit[v2] for x in grid.index_2)
         return (a, b) if v1 in FIRST_AXES else (b, a)
 
@@ -103,9 +103,24 @@ class Reference:
             raise BultyError(f"{self.path}: {spec.name}: violation_delay_degrade_pct is {sorted(vals) or 'absent'}")
         return vals.pop() / 100.0
 
+    def leakage(self, spec: CellSpec) -> tuple[dict[str, float], float]:
+        """The cell's ``leakage_power`` values by ``when`` and its ``cell_leakage_power``
+        (this file's leakage_power_unit)."""
+        cell = self.cell(spec.name)
+        states = {unquote(g.value("when") or ""): float(g.value("value")) for g in cell.groups("leakage_power")}
+        total = cell.value("cell_leakage_power")
+        if not states or total is None:
+            raise BultyError(f"{self.path}: {spec.name} has no leakage_power states or no cell_leakage_power")
+        return states, float(total)
+
 
 def tables_of(arc: Arc) -> tuple[str, ...]:
-    return CONSTRAINT_TABLES if arc.procedure in ("latch_setup", "latch_hold") else DELAY_TABLES
+    """The Liberty tables an arc carries."""
+    if arc.tables:
+        return arc.tables
+    if arc.procedure in ("latch_setup", "latch_hold", "min_pulse_width"):
+        return CONSTRAINT_TABLES
+    return DELAY_TABLES
 
 
 def table_grids(model: Reference, spec: CellSpec, units: Reference, along=tuple) -> dict[tuple[str, str], Grid]:
@@ -118,7 +133,8 @@ def table_grids(model: Reference, spec: CellSpec, units: Reference, along=tuple)
             a, b = model.points(spec, arc, table)
             second = t if table in CONSTRAINT_TABLES else c
             name = model.table(spec, arc, table)[0].template
-            out[(arc.name, table)] = Grid(name, tuple(x / t for x in along(a)), tuple(x / second for x in along(b)))
+            out[(arc.name, table)] = Grid(name, tuple(x / t for x in along(a)),
+                                          tuple(x / second for x in along(b)) if b else ())
     return out
 
 

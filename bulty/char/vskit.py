@@ -5,8 +5,10 @@ plain netlists, which have no wiring parasitics, so plain delays run 15-30 %
 below the kit's. The acceptance bound is on the median relative error of
 each arc class (25 % for plain netlists); a histogram per class shows the
 spread. Relative errors are taken against the kit's value; constraint values
-near zero make relative errors meaningless, so constraint classes use the
-error relative to the largest magnitude of the kit's table.
+near zero make relative errors meaningless, so setup and hold classes use the
+error relative to the largest magnitude of the kit's table. Pulse widths
+(one axis, never near zero) and leakage (one value per ``when`` state, the
+class ``leakage``) are relative to the kit's value at each point.
 """
 from __future__ import annotations
 
@@ -20,6 +22,7 @@ import numpy as np
 from bulty.char.cells import CellSpec
 from bulty.char.compare import lookup
 from bulty.char.reference import CONSTRAINT_TABLES, Reference, read_reference, tables_of
+from bulty.errors import BultyError
 from bulty.fsutil import write_atomic
 from bulty.gates import median_abs, median_ok
 
@@ -54,9 +57,17 @@ def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec) -> d
         for t in tables_of(arc):
             kg, kv = kit_ref.table(spec, arc, t)
             og, ov = ours.table(spec, arc, t)
-            kv = np.asarray(kv) * kt
-            scale = np.max(np.abs(kv)) if t in CONSTRAINT_TABLES else None
+            kv = np.asarray(kv, float) * kt
             c = out.setdefault(arc_class(arc, t), ClassErrors(arc_class(arc, t), [], []))
+            if not kg.index_2:
+                # one axis (a pulse width): relative to the kit's value at each point
+                for i, x1 in enumerate(kg.index_1):
+                    mine = lookup(og.index_1, (), ov, x1 * kt / ot) * ot
+                    ref = kv.ravel()[i]
+                    c.errors.append((mine - ref) / ref)
+                    c.points.append(f"{t}[{i}]")
+                continue
+            scale = np.max(np.abs(kv)) if t in CONSTRAINT_TABLES else None
             for i, x1 in enumerate(kg.index_1):
                 for j, x2 in enumerate(kg.index_2):
                     q2 = x2 * (kt / ot if t in CONSTRAINT_TABLES else kc / oc)
@@ -64,6 +75,16 @@ def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec) -> d
                     ref = kv[i, j]
                     c.errors.append((mine - ref) / (scale if scale else ref))
                     c.points.append(f"{t}[{i},{j}]")
+    # leakage: one value per `when` state, relative to the kit's, in watts
+    kl, _ = kit_ref.leakage(spec)
+    ol, _ = ours.leakage(spec)
+    if set(kl) != set(ol):
+        raise BultyError(f"{written}: {spec.name} leakage states {sorted(ol)} are not the kit's {sorted(kl)}")
+    c = out.setdefault("leakage", ClassErrors("leakage", [], []))
+    for w, ref in kl.items():
+        c.errors.append((ol[w] * ours.header.leakage_unit - ref * kit_ref.header.leakage_unit)
+                        / (ref * kit_ref.header.leakage_unit))
+        c.points.append(w)
     return out
 
 

@@ -47,6 +47,10 @@ def cell_group(res: CellResult, area: float) -> Group:
     spec = res.spec
     cell = Group("cell", [quote(spec.name)])
     cell.add(Attr("area", _num(area)))
+    if res.leakage:
+        cell.add(Attr("cell_leakage_power", _num(res.leakage["cell_leakage_power"])))
+        for w, v in res.leakage["leakage"].items():
+            cell.add(Group("leakage_power", [], children=[Attr("value", _num(v)), Attr("when", quote(w))]))
     if spec.latch:
         names = spec.latch["names"]
         cell.add(Group("latch", [quote(names[0]), quote(names[1])], children=[
@@ -78,8 +82,10 @@ def cell_group(res: CellResult, area: float) -> Group:
         for arc in spec.arcs:
             if arc.pin != p.name:
                 continue
-            t = Group("timing", [], children=[Attr("related_pin", quote(arc.related_pin)),
-                                              Attr("timing_type", quote(arc.timing_type))])
+            t = Group("timing", [], children=[Attr("related_pin", quote(arc.related_pin))])
+            if arc.timing_type == "min_pulse_width":
+                t.add(Attr("related_output_pin", quote(spec.output)))
+            t.add(Attr("timing_type", quote(arc.timing_type)))
             if arc.timing_sense:
                 t.add(Attr("timing_sense", quote(arc.timing_sense)))
             for tab in res.tables[arc.name]:

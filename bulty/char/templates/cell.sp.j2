@@ -3,7 +3,7 @@
 .lib "{{ model_lib }}" {{ process }}
 .temp {{ temperature }}
 {{ subckt }}
-.options trtol=1 reltol=1e-5
+.options trtol=1 reltol=1e-5{{ options }}
 VVPWR VPWR 0 {{ vdd }}
 VVPB VPB 0 {{ vdd }}
 VVGND VGND 0 0

@@ -1,4 +1,5 @@
 {% extends "cell.sp.j2" %}
+{% from "search.sp.j2" import search %}
 {#
   Bisection, inside ngspice, of one time offset x (setup or hold) between the
   constrained pin's edge and the related pin's edge. The constrained pin's
@@ -6,16 +7,9 @@
   in time so that its first ramp starts at `lead`, and Q is read `after` its
   last ramp ends: no idle nanoseconds are simulated.
 
-  1. x = hi (surely safe) must pass; for the setup pushout criterion this
-     run also gives the reference D->Q delay.
-  2. guesses (optional): offsets near a predicted value, tried in order, each
-     only while it lies strictly inside (lo, hi): a pass moves hi down to it,
-     a fail moves lo up to it. A poor guess costs one run and still narrows.
-  3. x = lo (surely unsafe) must fail, unless a guess already failed.
-  4. halve [lo, hi] while it is wider than the resolution, at most
-     `iterations` times (the count that takes the whole span to 1 ps).
-  The result is hi: the smallest offset seen to pass. `ok` lives in the
-  transient's plot, so each run's plot is destroyed only after `ok` is used.
+  The search (reference run at the safe offset, guesses, halving to 1 ps) is
+  search.sp.j2's; the run at the safe offset gives the setup's reference
+  D->Q delay.
   criterion "pass_fail": Q ends on the captured (setup) or held (hold) side.
   criterion "pushout":  setup: also D->Q delay <= (1 + pct) * delay at x = hi;
                         hold:  also Q never leaves its held rail by more than pct*VDD.
@@ -66,63 +60,6 @@ end
 {% endmacro %}
 {% block body %}
 {% for b in bisections %}
-echo "BULTY_POINT {{ b.key }}"
-{% for pin, c in b.loads.items() %}alter CLOAD_{{ pin }} {{ '%.6e' % c }}
-{% endfor %}
-let lo = {{ '%.6e' % b.lo }}
-let hi = {{ '%.6e' % b.hi }}
-let dref = 0
-let lo_seen = 0
-let runs = 0
-let x = hi
-{{ run_at_x(b, True) }}
-let runs = runs + 1
-if ok eq 0
-echo "BULTY {{ b.key }}_bracket_hi_fails 1"
-end
-destroy all
-{% for g in b.guesses %}
-let x = {{ '%.6e' % g }}
-if x > lo
-if x < hi
-{{ run_at_x(b, False) }}
-let runs = runs + 1
-if ok eq 1
-let hi = x
-else
-let lo = x
-let lo_seen = 1
-end
-destroy all
-end
-end
-{% endfor %}
-if lo_seen eq 0
-let x = lo
-{{ run_at_x(b, False) }}
-let runs = runs + 1
-if ok eq 1
-echo "BULTY {{ b.key }}_bracket_lo_passes 1"
-end
-destroy all
-end
-let n = 0
-while n < {{ b.iterations }}
-if hi - lo > {{ '%.6e' % b.resolution }}
-let x = (lo + hi) / 2
-{{ run_at_x(b, False) }}
-let runs = runs + 1
-if ok eq 1
-let hi = x
-else
-let lo = x
-end
-destroy all
-end
-let n = n + 1
-end
-echo "BULTY {{ b.key }} $&hi"
-echo "BULTY {{ b.key }}_dref $&dref"
-echo "BULTY {{ b.key }}_runs $&runs"
+{% call(first) search(b) %}{{ run_at_x(b, first) }}{% endcall %}
 {% endfor %}
 {% endblock %}

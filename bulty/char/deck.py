@@ -1,10 +1,10 @@
-"""Filling the deck templates in bulty/spice/templates/ (jinja2)."""
+"""Filling the deck templates in bulty/char/templates/ (jinja2)."""
 from __future__ import annotations
 
 import jinja2
 
 _ENV = jinja2.Environment(
-    loader=jinja2.PackageLoader("bulty.spice", "templates"),
+    loader=jinja2.PackageLoader("bulty.char", "templates"),
     undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
     trim_blocks=True, lstrip_blocks=True,
 )

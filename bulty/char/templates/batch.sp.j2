@@ -7,7 +7,7 @@ echo "BULTY_POINT {{ p.key }}"
 {% endfor %}
 {% for pin, vec in p.pwl.items() %}alter @V{{ pin }}[pwl] = [ {{ vec }} ]
 {% endfor %}
-tran {{ step }} {{ '%.6e' % p.tstop }} 0 {{ step }}
+tran {{ p.get('step', step) }} {{ '%.6e' % p.tstop }} 0 {{ p.get('step', step) }}
 {% for m in p.meas %}meas tran {{ m.name }} {{ m.spec }}
 echo "BULTY {{ m.name }} $&{{ m.name }}"
 {% endfor %}

@@ -98,15 +98,19 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   cell's Magic extraction with parasitic C (source/drain areas and
   perimeters, net-to-substrate and coupling caps) as a `.subckt` in the
   kit's port order: the kind of netlist the kit's own tables were made on.
-- `bulty/spice/` — the jinja2 deck templates (`templates/*.sp.j2`), linear
-  ramps measured as Liberty measures them (`pwl.py`), and the ngspice batch
-  runner. One ngspice process (one thread) loops over all points of a task
+- `bulty/spice/` — linear ramps measured as Liberty measures them
+  (`pwl.py`), and the ngspice batch runner. One ngspice process (one thread) loops over all points of a task
   in its `.control` block (`alter` sources and load, `tran`, `meas`); a
   failed run raises an error naming cell, arc and point.
 - `bulty/char/` — the cell descriptions (`cells.py`: pins, function, latch
   group, arcs), the procedure registry (`procedures.py`, in the manner of
   CharLib: a procedure yields ngspice tasks round by round and returns
-  tables), the grid rule (`grid.py`), the worker pool (one run folder per
+  tables), one module per arc family, each registering its procedures
+  (`delay.py`, `constraint.py`, `pulse.py`, `capacitance.py`,
+  `leakage.py`; `search.py` holds what the bisections share), the deck
+  templates they fill (`templates/*.sp.j2`: `cell` (the netlist), `batch`
+  (a loop of transients), `search` (the bisection driver), `constraint`,
+  `pulse`), the grid rule (`grid.py`), the worker pool (one run folder per
   task; `drive` runs every procedure's round in one pool), the writer,
   playback, the comparison with the kit, and the planted faults.
 - `bulty/gates.py` — every acceptance figure once (5 % or 2 ps, 5 ps, 10 %
@@ -165,7 +169,39 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
 - Delay tables keep the kit's 7 x 7 grid: at the centre of each of its 36
   cells the written tables are within 44 % of their tolerance (5 % or
   2 ps) of direct ngspice, so no delay axis needs more points.
-- Pin capacitance: charge delivered by the ramp source over each edge / VDD.
+- Pin capacitance: charge delivered by the ramp source over each edge / VDD
+  (other inputs low, the middle slew of the delay grid, the smallest load).
+- `min_pulse_width` of GATE high (`rise_constraint` on GATE, `related_output_pin`
+  Q): the latch starts open with D at the old value, shuts, D moves, then one
+  full-swing pulse of GATE whose width is measured between its 50 %
+  crossings; it passes when Q, read 1 ns + settling + 0.5 ns after the pulse,
+  holds the new value. Bisected inside ngspice to 1 ps for a new 1 and a new
+  0; the table carries the wider (a new 1: 115 ps at 0.01 ns on the plain
+  netlist, 172 ps on the extracted one, the kit's 177 ps), the report both.
+  The pulse can never be narrower than one full ramp (a triangle just
+  touching the rail, slew / 0.6): where the cell's own limit lies below that
+  (GATE slews above ~0.07 ns) the table holds exactly slew / 0.6, as the
+  kit's does at 0.5 and 1.5 ns. The axis grows by the grid rule from the
+  kit's 0.01, 0.5, 1.5 ns: the first round's midpoint (0.0707 ns) missed by
+  86 ps, and after 7 rounds the kink holds points at 0.0266, 0.0434, 0.0554,
+  0.0626, 0.0665 and 0.0707 ns (template `bulty_constraint_9`). A one-axis
+  table's round is one short ngspice run, so its count is 12 rounds.
+- Leakage (`bulty/char/leakage.py`): one `leakage_power` group per state of
+  D, GATE and the stored value (Q = D while GATE is high: 6 states, written
+  `when : "D&!GATE&Q"`, as the kit lists them) and `cell_leakage_power`, their
+  mean, in the header's `leakage_power_unit` (1nW). How it is taken:
+  - every supply pin counts, its voltage times the current it delivers: VPB
+    (the off PMOS drains' junctions to the n-well) carries 89-97 % of it, so
+    VPWR alone would read 3-11 %;
+  - `gmin` (across every junction in ngspice) is 1e-15 S: 100x smaller again
+    moves no state by 1 %, while the default 1e-12 S inflates it over 2x
+    (a test repeats both);
+  - each state is set by a short transient (the latch opened with D at the
+    stored value, shut if the state has it shut, then D moved), then the cell
+    idles 1 ms; the mean power over the last tenth is compared with the mean
+    over the tenth before half-time, and a state that moved more than 1 % is
+    re-run twice as long (at most 3 times, a count). At tt every state
+    settles in the first 1 ms (10 us would read up to ~2 % high here).
 - `area` is the LEF footprint.
 
 ## What CI checks (`make test`)

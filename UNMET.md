@@ -3,3 +3,5 @@
 | figure | bound | measured | why | test |
 |---|---|---|---|---|
 | GATE->Q (rising_edge) delay, median error against the kit's tt tables, plain netlist | ≤ 25 % | 29.4 % (92 of 98 plain delays below the kit's; only at the largest loads, where the output load dominates, at or above) | The kit's tables were made on extracted netlists; the kit's plain subckt has only W and L: no source/drain areas (AD, AS, PD, PS), so no junction C, and no wiring C. Measured, not tuned: the same procedures on Magic's extraction of the cell's layout with parasitic C (`bulty char --extracted`) give 4.2 % on this class and at most 8.9 % on every class (bound 10 %, tests/test_char_vs_kit.py::test_extracted_netlist_median_error_against_kit_tables_within_10pct). | tests/test_char_vs_kit.py::test_median_error_against_kit_tables[GATE->Q rising_edge delay] |
+| leakage, median error per `when` state against the kit's tt values, plain netlist | ≤ 25 % | 29.4 % (6 states: the three storing 0 read 37-45 % above the kit's, the three storing 1 between -22 % and -0.4 %; cell_leakage_power 9.19 vs 7.93 pW, +16 %) | Not the netlist's parasitics: Magic's extraction (junction areas and perimeters, wiring C) reads within 3 points of the plain netlist in every state (29.3 %). Settled (< 1 % change from half-time to 1 ms) and converged in gmin (1e-15 S vs 1e-17 S: < 1 %), counting every supply pin. The kit's Liberty does not say how its leakage was taken (its header defines `leakage_sim_opt` but gives no value); its states spread 7.2-8.6 pW where ngspice on sky130A's models spreads 5.9-12.5 pW. Measured, not tuned. | tests/test_char_vs_kit.py::test_median_error_against_kit_tables[leakage] |
+| leakage, median error per `when` state against the kit's tt values, extracted netlist | ≤ 10 % | 29.3 % | As the row above: the extraction changes leakage by under 3 points in every state (tests/test_char_vs_kit.py::test_leakage_miss_is_not_a_parasitic_effect). | tests/test_char_vs_kit.py::test_extracted_netlist_median_error_against_kit_tables_within_10pct[leakage] |
