@@ -1,0 +1,119 @@
+* mpw.sp -- witness deck: min_pulse_width of the related pin (gate).
+* rise_constraint: a HIGH pulse (starts with a rising edge); fall_constraint: a LOW
+* pulse (p_base, p_top in mpw.params).
+*
+* Stimulus: gate starts at the pulse level with D old (Q = old), goes to the base
+* level, D changes to the new value well before the pulse; then one full-swing pulse,
+* both ramps of the table's related_pin_transition (slew), width w between its
+* input-threshold crossings (w = wmin + wx: wx is how long the pulse stays at its
+* top); Q is read well after the pulse (at tend).
+* Pass at w: Q ends within 10 % of vdd of the new value. The value is the smallest
+* passing w, by bisection to wres between wmin (the narrowest full-swing pulse: one
+* full ramp) and wmin + wwin, for the worse of the two data values (D new = 1 and
+* D new = 0). If wmin passes, the value is wmin (the ramp limit). Printed "above"
+* if wmin + wwin still fails.
+*
+* By hand:  cd tests/witness && ngspice -b mpw.sp
+.include kit.inc
+.include mpw.params
+
+* D only has to be set well before the pulse: a fixed 0.1 ns full ramp
+.param dramp=0.1n
+
+* full ramps of the pulse's leading (1) and trailing (2) edges
+.param t1r={(p_top > p_base ? 1/(sup_r-slo_r) : 1/(sup_f-slo_f)) * slew/derate}
+.param t2r={(p_top > p_base ? 1/(sup_f-slo_f) : 1/(sup_r-slo_r)) * slew/derate}
+* where along its ramp each edge crosses its input threshold
+.param p1={p_top > p_base ? in_r : 1-in_f}
+.param p2={p_top > p_base ? 1-in_f : in_r}
+.param wmin={t1r*(1-p1)+p2*t2r}
+* the data: dnew (0 or vdd), Q's old and new levels by the cell's function (qinv)
+.param dold={vdd-dnew}
+.param qnew={qinv > 0 ? vdd-dnew : dnew}
+* wx = 0 would give the pulse two equal time points: keep 1 fs (far below wres)
+.param wxe={max(wx,1f)}
+.param ta=0.5n
+.param tb={ta+t2r+1n}
+.param tp={tb+dramp+1n}
+.param tstop={tp+t1r+wxe+t2r+3n}
+
+vpwr vpwr 0 {vdd}
+vpb  vpb  0 {vdd}
+vgnd vgnd 0 0
+vnb  vnb  0 0
+vg   gate 0 pwl(0 {p_top} {ta} {p_top} {ta+t2r} {p_base} {tp} {p_base} {tp+t1r} {p_top}
++                {tp+t1r+wxe} {p_top} {tp+t1r+wxe+t2r} {p_base})
+vd   d    0 pwl(0 {dold} {tb} {dold} {tb+dramp} {dnew})
+xdut d gate q vpwr vpb vgnd vnb dut
+cq   q 0 {cload}
+
+.csparam tstop={tstop} tend={tstop-0.1n} wmin={wmin} wwin={wwin} wres={wres}
+.csparam qnew={qnew} vdd={vdd}
+
+.options trtol=1 reltol=1e-5
+
+.control
+set num_threads=1
+set dnews = ( $&vdd 0 )
+let n = $#slews
+let i = 1
+while i <= n
+  alterparam slew = $slews[$&i]
+  let k = 1
+  while k <= 2
+    alterparam dnew = $dnews[$&k]
+    * step 1: wx = 0 (w = wmin); 2: wx = wwin; then bisection on wx
+    let wl = 0
+    let wh = wwin
+    let step = 1
+    let done = 0
+    set result = none
+    while done = 0
+      if step = 1
+        let wv = wl
+      end
+      if step = 2
+        let wv = wh
+      end
+      if step > 2
+        let wv = (wl + wh) / 2
+      end
+      alterparam wx = $&wv
+      reset
+      tran 1p $&tstop 0 20p
+      let qend = -vdd
+      meas tran qend find v(q) at=$&tend
+      let ok = 0
+      if abs(qend - qnew) < 0.1 * vdd
+        let ok = 1
+      end
+      if step = 1 & ok = 1
+        let wv = wmin
+        set result = "$&wv"
+        let done = 1
+      end
+      if step = 2 & ok = 0
+        set result = above
+        let done = 1
+      end
+      if step > 2
+        if ok = 1
+          let wh = wv
+        else
+          let wl = wv
+        end
+      end
+      if done = 0 & step >= 2 & wh - wl < 1.5 * wres
+        let wv = wmin + wh
+        set result = "$&wv"
+        let done = 1
+      end
+      let step = step + 1
+    end
+    echo "WITNESS point=$&i slew=$slews[$&i] dnew=$dnews[$&k] steps=$&step width=$result"
+    let k = k + 1
+  end
+  let i = i + 1
+end
+.endc
+.end

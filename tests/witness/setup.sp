@@ -1,0 +1,130 @@
+* setup.sp -- witness deck: setup time of D against the related pin's claimed edge
+* (timing_type setup_falling: gate falls; setup_rising: gate rises).
+*
+* Stimulus: gate starts at its level before the claimed edge with D old (Q = old),
+* makes the claimed edge (the latch takes old), returns; then D changes to the new
+* value x BEFORE the claimed edge comes (x: D's input-threshold crossing to gate's).
+* rise_constraint: D rises; fall_constraint: D falls (d_old, d_new in setup.params).
+*
+* Pass at x: Q ends on the new value AND the D -> Q delay (D's input threshold to Q's
+* last output-threshold crossing) is at most (1 + pushout) times its value with D
+* very early (x = xearly). The value is the smallest passing x, by bisection to xres
+* between xlo (must fail) and xhi (must pass). Printed "below" if xlo passes already,
+* "above" if xhi fails, "none" if the early reference gives no Q edge.
+*
+* By hand:  cd tests/witness && ngspice -b setup.sp
+.include kit.inc
+.include setup.params
+
+* gate (related pin, transition rslew) and D (constrained pin, transition cslew) ramps
+.param tclaim={(g_post > g_pre ? 1/(sup_r-slo_r) : 1/(sup_f-slo_f)) * rslew/derate}
+.param tback={(g_post > g_pre ? 1/(sup_f-slo_f) : 1/(sup_r-slo_r)) * rslew/derate}
+.param tcon={(d_new > d_old ? 1/(sup_r-slo_r) : 1/(sup_f-slo_f)) * cslew/derate}
+* where along its ramp each edge crosses its input threshold (fraction of the ramp)
+.param pclaim={g_post > g_pre ? in_r : 1-in_f}
+.param pcon={d_new > d_old ? in_r : 1-in_f}
+* precondition: the claimed edge at ta, back at tb
+.param ta=0.5n
+.param tb={ta+tclaim+1n}
+* the claimed edge crosses its threshold at tedge; D crosses at tedge - x
+.param tedge={tb+tback+1n+max(xearly,xhi)+tcon+pclaim*tclaim}
+.param tgc={tedge-pclaim*tclaim}
+.param tdc={tedge-x-pcon*tcon}
+.param tstop={tedge+max(0,-xlo)+tcon+tclaim+3n}
+
+vpwr vpwr 0 {vdd}
+vpb  vpb  0 {vdd}
+vgnd vgnd 0 0
+vnb  vnb  0 0
+vg   gate 0 pwl(0 {g_pre} {ta} {g_pre} {ta+tclaim} {g_post} {tb} {g_post} {tb+tback} {g_pre}
++                {tgc} {g_pre} {tgc+tclaim} {g_post})
+vd   d    0 pwl(0 {d_old} {tdc} {d_old} {tdc+tcon} {d_new})
+xdut d gate q vpwr vpb vgnd vnb dut
+cq   q 0 {cload}
+
+.csparam tstop={tstop} xearly={xearly} xlo={xlo} xhi={xhi} xres={xres} pushout={pushout}
+.csparam vdth={d_new > d_old ? in_r*vdd : in_f*vdd}
+.csparam vqth={q_new > q_old ? out_r*vdd : out_f*vdd}
+.csparam qnew={q_new} vdd={vdd} tend={tstop-0.1n}
+
+.options trtol=1 reltol=1e-5
+
+.control
+set num_threads=1
+let n = $#rslews
+let i = 1
+while i <= n
+  alterparam rslew = $rslews[$&i]
+  alterparam cslew = $cslews[$&i]
+  * step 0: reference (x = xearly); 1: x = xhi; 2: x = xlo; then bisection
+  let xl = xlo
+  let xh = xhi
+  let ref = -1
+  let step = 0
+  let done = 0
+  set result = none
+  while done = 0
+    if step = 0
+      let xv = xearly
+    end
+    if step = 1
+      let xv = xh
+    end
+    if step = 2
+      let xv = xl
+    end
+    if step > 2
+      let xv = (xl + xh) / 2
+    end
+    alterparam x = $&xv
+    reset
+    tran 1p $&tstop 0 20p
+    let tdx = -1
+    let tqx = -1
+    let qend = -1
+    meas tran tdx when v(d)=$&vdth cross=1
+    meas tran tqx when v(q)=$&vqth cross=last
+    meas tran qend find v(q) at=$&tend
+    let ok = 0
+    let dly = -1
+    if tdx > 0 & tqx > 0 & abs(qend - qnew) < 0.1 * vdd
+      let dly = tqx - tdx
+      let ok = 1
+    end
+    if step = 0
+      if ok = 1
+        let ref = dly
+      else
+        let done = 1
+      end
+    else
+      if ok = 1 & dly > (1 + pushout) * ref
+        let ok = 0
+      end
+      if step = 1 & ok = 0
+        set result = above
+        let done = 1
+      end
+      if step = 2 & ok = 1
+        set result = below
+        let done = 1
+      end
+      if step > 2
+        if ok = 1
+          let xh = xv
+        else
+          let xl = xv
+        end
+      end
+      if done = 0 & step >= 2 & xh - xl < 1.5 * xres
+        set result = "$&xh"
+        let done = 1
+      end
+    end
+    let step = step + 1
+  end
+  echo "WITNESS point=$&i rslew=$rslews[$&i] cslew=$cslews[$&i] ref=$&ref steps=$&step setup=$result"
+  let i = i + 1
+end
+.endc
+.end

@@ -1,0 +1,779 @@
+"""Witness decks: an independent check of a latch's Liberty file with hand-written SPICE.
+
+bulty's playback reuses bulty's own procedures, so a definitional error (a swapped
+edge, a wrong criterion, rise for fall) would pass it. This runner shares no code
+with bulty's characterisation: it reads the file under test with the peer parser
+(liberty-parser), derives every stimulus from what the FILE claims (the edge its
+timing_type names, the sense its timing_sense names, the pulse level its
+rise/fall_constraint names, its own units, thresholds and derate), runs the
+hand-written decks beside this file (``*.sp``, parametrised by a small params file
+written per run), interpolates the file's tables itself (bilinear, linear beyond
+the ends) at off-grid points and judges with bulty.gates' tolerances.
+
+    from witness.witness import run        # with tests/ on sys.path
+    checks = run("samples/x.lib", Path("build/test/witness"), jobs=2)
+    print("\\n".join(map(str, checks)))
+
+or by hand:  python tests/witness/witness.py FILE.lib [--folder DIR] [--jobs N]
+
+A measurement the cell does not produce (no Q edge in the claimed direction, no
+passing offset in the whole window) is a value of +-inf: outside any tolerance.
+ngspice runs are cached by their text (deck + params + kit.inc) under
+``folder/runs/<hash>``: a sabotaged copy whose claims stimulate the same way reuses
+the good file's runs.
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from bulty import gates
+
+HERE = Path(__file__).resolve().parent
+
+# -- fixed choices of the method (not claims of the file) ---------------------------
+RES = gates.RESOLUTION            # bisections stop at 1 ps
+XWIN = 2048 * RES                 # setup/hold: x in [-2.048, +2.048] ns, halved to 1 ps
+XEARLY = 3e-9                     # setup's reference: D 3 ns before the edge
+WWIN = 2048 * RES                 # min_pulse_width: w in [wmin, wmin + 2.048 ns]
+PUSHOUT = gates.PUSHOUT           # when a constraint group names no violation_delay_degrade_pct
+
+INF = math.inf
+
+
+# -- the file ------------------------------------------------------------------------
+
+def _s(x) -> str:
+    """A liberty-parser value as text (strings lose their quotes)."""
+    if hasattr(x, "value"):
+        return str(x.value)
+    return str(x).strip('"')
+
+
+_PREFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _unit(text: str, base: str) -> float:
+    """'1ns' with base 's' -> 1e-9; '1nW' with 'W' -> 1e-9; 'pf' with 'f' -> 1e-12."""
+    m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([a-zA-Z]*)\s*", text)
+    if not m or not m.group(2).lower().endswith(base.lower()):
+        raise ValueError(f"unit {text!r} is not in {base}")
+    num = float(m.group(1)) if m.group(1) else 1.0
+    prefix = m.group(2)[: -len(base)]
+    if prefix not in _PREFIX:
+        prefix = prefix.lower()
+    return num * _PREFIX[prefix]
+
+
+@dataclass
+class Header:
+    vdd: float
+    temp: float
+    section: str          # the model section, from default_operating_conditions
+    time: float           # s per time_unit
+    cap: float            # F per capacitive_load_unit
+    power: float          # W per leakage_power_unit
+    in_r: float
+    in_f: float
+    out_r: float
+    out_f: float
+    slo_r: float
+    sup_r: float
+    slo_f: float
+    sup_f: float
+    derate: float
+
+    def spice(self) -> str:
+        """The header as .param lines of a params file."""
+        return ("* the file's header: supply (V), temperature (C), input and output thresholds,\n"
+                "* slew thresholds (fractions of vdd) and slew_derate_from_library\n"
+                f".param vdd={self.vdd:.12g}\n.temp {self.temp:.12g}\n"
+                f".param in_r={self.in_r:.12g} in_f={self.in_f:.12g} "
+                f"out_r={self.out_r:.12g} out_f={self.out_f:.12g}\n"
+                f".param slo_r={self.slo_r:.12g} sup_r={self.sup_r:.12g} "
+                f"slo_f={self.slo_f:.12g} sup_f={self.sup_f:.12g} derate={self.derate:.12g}\n")
+
+
+def _header(lib) -> Header:
+    cond_name = _s(lib["default_operating_conditions"])
+    conds = {_s(g.args[0]): g for g in lib.get_groups("operating_conditions")}
+    cond = conds.get(cond_name)
+    vdd = float(cond["voltage"]) if cond is not None else float(lib["nom_voltage"])
+    temp = float(cond["temperature"]) if cond is not None else float(lib["nom_temperature"])
+    cap = lib["capacitive_load_unit"]
+    pct = lambda k: float(lib[k]) / 100.0   # noqa: E731
+    return Header(
+        vdd=vdd, temp=temp, section=cond_name.split("_")[0].lower(),
+        time=_unit(_s(lib["time_unit"]), "s"),
+        cap=float(cap[0]) * _unit(_s(cap[1]), "f"),
+        power=_unit(_s(lib["leakage_power_unit"]), "W"),
+        in_r=pct("input_threshold_pct_rise"), in_f=pct("input_threshold_pct_fall"),
+        out_r=pct("output_threshold_pct_rise"), out_f=pct("output_threshold_pct_fall"),
+        slo_r=pct("slew_lower_threshold_pct_rise"), sup_r=pct("slew_upper_threshold_pct_rise"),
+        slo_f=pct("slew_lower_threshold_pct_fall"), sup_f=pct("slew_upper_threshold_pct_fall"),
+        derate=float(lib.get("slew_derate_from_library", 1.0)))
+
+
+@dataclass
+class Cell:
+    name: str
+    group: object
+    data: str             # the latch's data_in pin  -> deck node d
+    enable: str           # the latch's enable pin   -> deck node gate
+    enable_high: bool     # enable "GATE": transparent while high; "!GATE": while low
+    out: str              # the output pin           -> deck node q
+    qinv: bool            # Q is the latch's inverted variable
+    inputs: list
+    pg: dict              # deck node -> pg_pin name
+    min_load: float       # F: the smallest load of the cell's delay tables
+
+
+def _cell(lib, hdr: Header, name: str | None) -> Cell:
+    cells = lib.get_groups("cell")
+    if name:
+        g = next((c for c in cells if _s(c.args[0]) == name), None)
+    else:
+        g = cells[0] if len(cells) == 1 else None
+    if g is None:
+        raise ValueError(f"no single cell {name or ''} in the file")
+    latch = g.get_groups("latch")
+    if len(latch) != 1:
+        raise ValueError(f"{_s(g.args[0])}: the witness decks are for a latch (one latch group)")
+    latch = latch[0]
+    iq, iqn = (_s(a) for a in latch.args[:2])
+    data = _s(latch["data_in"])
+    en = _s(latch["enable"]).replace(" ", "")
+    enable_high = not en.startswith("!")
+    enable = en.lstrip("!")
+    out, qinv, inputs = None, False, []
+    for p in g.get_groups("pin"):
+        pname, direction = _s(p.args[0]), _s(p.get("direction", ""))
+        if direction == "input":
+            inputs.append(pname)
+        elif direction == "output":
+            fn = _s(p.get("function", "")).replace(" ", "")
+            if fn in (iq, f"!{iqn}"):
+                out, qinv = pname, False
+            elif fn in (iqn, f"!{iq}"):
+                out, qinv = pname, True
+    if out is None:
+        raise ValueError(f"{_s(g.args[0])}: no output pin follows the latch")
+    roles = {"primary_power": "vpwr", "primary_ground": "vgnd", "nwell": "vpb", "pwell": "vnb"}
+    pg = {}
+    for p in g.get_groups("pg_pin"):
+        role = roles.get(_s(p.get("pg_type", "")))
+        if role:
+            pg[role] = _s(p.args[0])
+    loads = []
+    for p in g.get_groups("pin"):
+        for t in p.get_groups("timing"):
+            for tab in t.groups:
+                if tab.group_name in ("cell_rise", "cell_fall"):
+                    for var, axis in _axes(lib, tab):
+                        if var == "total_output_net_capacitance":
+                            loads.extend(axis)
+    if not loads:
+        raise ValueError(f"{_s(g.args[0])}: no delay table gives a load axis")
+    return Cell(_s(g.args[0]), g, data, enable, enable_high, out, qinv, inputs, pg,
+                min(loads) * hdr.cap)
+
+
+def _axes(lib, tab) -> list:
+    """[(variable, axis values in the file's units), ...] of a table, variables from
+    the lu_table_template the table names, axes from the table (else the template)."""
+    tname = _s(tab.args[0]) if tab.args else None
+    tmpl = None
+    for kind in ("lu_table_template", "power_lut_template"):
+        for t in lib.get_groups(kind):
+            if _s(t.args[0]) == tname:
+                tmpl = t
+    out = []
+    for k in (1, 2, 3):
+        var = tmpl.get(f"variable_{k}") if tmpl is not None else None
+        if var is None:
+            break
+        src = tab if f"index_{k}" in tab else tmpl
+        out.append((_s(var), [float(x) for x in np.asarray(src.get_array(f"index_{k}")).ravel()]))
+    return out
+
+
+def _values(tab, shape) -> np.ndarray:
+    return np.asarray(tab.get_array("values"), float).reshape(shape)
+
+
+# -- interpolation (as OpenSTA: bilinear, linear extrapolation beyond the ends) ---------
+
+def _weights(axis, x):
+    a = np.asarray(axis, float)
+    if a.size == 1:
+        return 0, 0.0
+    i = int(np.clip(np.searchsorted(a, x) - 1, 0, a.size - 2))
+    return i, (x - a[i]) / (a[i + 1] - a[i])
+
+
+def lookup(axes: list, values: np.ndarray, point: dict) -> float:
+    """The table's value at ``point`` ({variable: value}, file units)."""
+    if len(axes) == 0:
+        return float(values)
+    if len(axes) == 1:
+        (v1, a1), = axes
+        i, t = _weights(a1, point[v1])
+        y = values.ravel()
+        return float(y[i] if len(a1) == 1 else y[i] + t * (y[i + 1] - y[i]))
+    (v1, a1), (v2, a2) = axes
+    i, t = _weights(a1, point[v1])
+    j, u = _weights(a2, point[v2])
+    z = values.reshape(len(a1), len(a2))
+    i1 = i + 1 if len(a1) > 1 else i
+    j1 = j + 1 if len(a2) > 1 else j
+    return float((1 - t) * (1 - u) * z[i, j] + t * (1 - u) * z[i1, j]
+                 + (1 - t) * u * z[i, j1] + t * u * z[i1, j1])
+
+
+def _mids(axis) -> list:
+    a = list(axis)
+    geo = all(x > 0 for x in a)
+    return [math.sqrt(a[k] * a[k + 1]) if geo else 0.5 * (a[k] + a[k + 1]) for k in range(len(a) - 1)]
+
+
+def offgrid_points(axes: list) -> list:
+    """Points off the table's grid: geometric midpoints of interior intervals (all
+    intervals of an axis with fewer than three): for two axes (first, middle),
+    (middle, first), (last, last) of the interior midpoints; for one axis up to three."""
+    mids = []
+    for _, a in axes:
+        m = _mids(a)
+        mids.append(m[1:-1] if len(m) >= 3 else m)
+    if len(axes) == 1:
+        m = mids[0]
+        pick = m if len(m) <= 3 else [m[0], m[len(m) // 2], m[-1]]
+        return [{axes[0][0]: x} for x in pick]
+    if len(axes) == 2:
+        a, b = mids
+        pts = [(a[0], b[len(b) // 2]), (a[len(a) // 2], b[0]), (a[-1], b[-1])]
+        out = []
+        for x, y in pts:
+            p = {axes[0][0]: x, axes[1][0]: y}
+            if p not in out:
+                out.append(p)
+        return out
+    raise ValueError("tables of more than two axes are not witnessed")
+
+
+# -- checks ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Check:
+    entry: str            # "D->Q combinational", "GATE->D setup_falling", "pin D", "leakage"
+    table: str            # "cell_rise", "rise_constraint", "rise_capacitance", "leakage_power[D&!GATE&Q]"
+    point: tuple          # ((variable, value), ...) in the file's units
+    witness: float        # the decks' value, file units (+-inf: the cell does not produce it)
+    file: float           # the file's value there, file units
+    tol: float            # the tolerance, file units
+    ok: bool
+    unit: str = ""
+
+    def __str__(self) -> str:
+        at = ", ".join(f"{k}={v:.6g}" for k, v in self.point)
+        if math.isfinite(self.witness):
+            w = f"{self.witness:.6g}"
+        elif self.witness > 0:
+            w = "inf (not produced: no such edge, or no passing value in the window)"
+        else:
+            w = "-inf (every value in the window passes)"
+        return (f"{'ok  ' if self.ok else 'FAIL'} {self.entry} {self.table}"
+                f"{' at ' + at if at else ''}: witness {w} file {self.file:.6g} "
+                f"(|diff| {abs(self.file - self.witness):.3g}, tolerance {self.tol:.3g} {self.unit})")
+
+
+def _judge(kind: str, w_si: float, f_si: float) -> tuple[bool, float]:
+    """(ok, tolerance in SI) by the project's gates; a non-finite witness never passes."""
+    fin = math.isfinite(w_si)
+    if kind == "delay":
+        return fin and gates.delay_ok(w_si, f_si), (gates.delay_tolerance(w_si) if fin else gates.DELAY_ABS)
+    if kind == "constraint":
+        return fin and gates.constraint_ok(w_si, f_si), gates.CONSTRAINT_ABS
+    if kind == "pulse":
+        return fin and gates.pulse_ok(w_si, f_si), gates.PULSE_ABS
+    if kind == "cap":
+        return fin and gates.cap_ok(w_si, f_si), (gates.CAP_REL * abs(w_si) if fin else 0.0)
+    if kind == "leak":
+        return fin and gates.leakage_ok(w_si, f_si), (gates.LEAKAGE_REL * abs(w_si) if fin else 0.0)
+    raise ValueError(kind)
+
+
+def _check(entry, table, point, kind, w_si, f_file, scale, unit) -> Check:
+    ok, tol = _judge(kind, w_si, f_file * scale)
+    return Check(entry, table, tuple((k, float(v)) for k, v in point.items()),
+                 w_si / scale, f_file, tol / scale, ok, unit)
+
+
+# -- runs --------------------------------------------------------------------------------
+
+@dataclass
+class Task:
+    deck: str                               # "comb", ...
+    params: str                             # the params file's text
+    collect: Callable[[list], list]         # WITNESS records -> checks
+    kit: str = ""
+    records: list = field(default_factory=list)
+
+    def text(self) -> str:
+        return (HERE / f"{self.deck}.sp").read_text()
+
+    def key(self) -> str:
+        h = hashlib.sha256()
+        for part in (self.deck, self.text(), self.params, self.kit):
+            h.update(part.encode())
+            h.update(b"\0")
+        return h.hexdigest()[:20]
+
+
+def _parse(log: str) -> list:
+    out = []
+    for line in re.split(r"[\r\n]+", log):
+        k = line.find("WITNESS ")
+        if k < 0:
+            continue
+        rec = {}
+        for kv in line[k + len("WITNESS "):].split():
+            if "=" in kv:
+                a, b = kv.split("=", 1)
+                rec[a] = b.strip('"')
+        out.append(rec)
+    return out
+
+
+def _num(s: str | None) -> float:
+    """A printed value; 'none' (not produced, or no record) and 'above' (even the latest
+    offset of the window fails) are +inf, 'below' (even the earliest passes) -inf."""
+    if s in (None, "", "none", "above"):
+        return INF
+    if s == "below":
+        return -INF
+    return float(s)
+
+
+def _execute(tasks: list, folder: Path, jobs: int) -> None:
+    runs = folder / "runs"
+    runs.mkdir(parents=True, exist_ok=True)
+
+    def one(task: Task) -> None:
+        d = runs / task.key()
+        log = d / "ngspice.log"
+        if not (d / "done").exists():
+            d.mkdir(parents=True, exist_ok=True)
+            (d / f"{task.deck}.sp").write_text(task.text())
+            (d / f"{task.deck}.params").write_text(task.params)
+            (d / "kit.inc").write_text(task.kit)
+            env = dict(os.environ, OMP_NUM_THREADS="1")
+            with open(log, "w") as f:
+                rc = subprocess.run(["ngspice", "-b", f"{task.deck}.sp"], cwd=d, stdout=f,
+                                    stderr=subprocess.STDOUT, env=env).returncode
+            text = log.read_text(errors="replace")
+            if rc != 0 or "WITNESS" not in text:
+                raise RuntimeError(f"ngspice failed on {d / (task.deck + '.sp')} (rc {rc}): see {log}")
+            (d / "done").write_text("")
+        task.records = _parse(log.read_text(errors="replace"))
+
+    uniq = {}
+    for t in tasks:
+        uniq.setdefault(t.key(), []).append(t)
+    firsts = [v[0] for v in uniq.values()]
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(firsts)))) as pool:
+        list(pool.map(one, firsts))
+    for v in uniq.values():
+        for t in v[1:]:
+            t.records = v[0].records
+
+
+# -- the kit --------------------------------------------------------------------------
+
+def kit_inc(cell: Cell, hdr: Header) -> str:
+    """kit.inc: the models (the file's process corner), the kit's netlist and a wrapper
+    ``dut`` with the decks' node names, mapped by name onto the kit's port order."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("nokit: $PDK_ROOT is not set")
+    kit = Path(root) / "sky130A"
+    family = cell.name.split("__")[0]
+    netlist = kit / "libs.ref" / family / "spice" / f"{family}.spice"
+    models = kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    for f in (netlist, models):
+        if not f.exists():
+            raise RuntimeError(f"nokit: {f} is missing")
+    ports = None
+    lines = netlist.read_text(errors="replace").splitlines()
+    for k, line in enumerate(lines):
+        w = line.split()
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell.name:
+            ports = w[2:]
+            j = k + 1
+            while j < len(lines) and lines[j].startswith("+"):
+                ports += lines[j][1:].split()
+                j += 1
+            break
+    if ports is None:
+        raise RuntimeError(f"nokit: no .subckt {cell.name} in {netlist}")
+    node = {cell.data: "d", cell.enable: "gate", cell.out: "q"}
+    node.update({pin: role for role, pin in cell.pg.items()})
+    missing = [p for p in ports if p not in node]
+    if missing:
+        raise ValueError(f"{cell.name}: ports {missing} have no role in the decks")
+    return (f"* kit.inc -- written by witness.py: the models, the kit's netlist, the cell as dut\n"
+            f".lib \"{models}\" {hdr.section}\n"
+            f".include \"{netlist}\"\n"
+            f"* the kit's port order: {' '.join(ports)}\n"
+            f".subckt dut d gate q vpwr vpb vgnd vnb\n"
+            f"x0 {' '.join(node[p] for p in ports)} {cell.name}\n"
+            f".ends dut\n")
+
+
+# -- planning: one task per deck and claim ----------------------------------------------
+
+def _list(name: str, xs) -> str:
+    return f"set {name} = ( " + " ".join(f"{x:.9g}" for x in xs) + " )\n"
+
+
+def _params(deck: str, what: str, hdr: Header, body: str, lists: str) -> str:
+    # what the file claims, not the file's name: a copy claiming the same shares the run
+    return (f"* {deck}.params -- written by witness.py: {what}\n" + hdr.spice() + body
+            + ".control\n" + lists + ".endc\n")
+
+
+@dataclass
+class Entry:
+    """A timing group (or cell-level entry) of the file with its tables."""
+    name: str
+    group: object
+    tables: list          # [(table name, axes, values)]
+
+
+def _timing_entries(lib, cell: Cell) -> list:
+    out = []
+    for p in cell.group.get_groups("pin"):
+        pname = _s(p.args[0])
+        for t in p.get_groups("timing"):
+            rel = _s(t.get("related_pin", ""))
+            ttype = _s(t.get("timing_type", "combinational"))
+            tabs = []
+            for tab in t.groups:
+                axes = _axes(lib, tab)
+                shape = tuple(len(a) for _, a in axes) or (1,)
+                tabs.append((tab.group_name, axes, _values(tab, shape)))
+            out.append((pname, rel, ttype, t, Entry(f"{rel}->{pname} {ttype}", t, tabs)))
+    return out
+
+
+def _points(tables) -> list:
+    pts = []
+    for _, axes, _ in tables:
+        for p in offgrid_points(axes):
+            if p not in pts:
+                pts.append(p)
+    return pts
+
+
+def plan(path: str | os.PathLike, cell_name: str | None = None, entries=None) -> list:
+    """The tasks that witness the file: each with its deck, params and how its records
+    become checks. ``entries``: a subset of {"combinational", "edge", "setup", "hold",
+    "min_pulse_width", "capacitance", "leakage"} (default all the file has)."""
+    path = Path(path)
+    lib = parse_liberty(path.read_text())
+    hdr = _header(lib)
+    cell = _cell(lib, hdr, cell_name)
+    kit = kit_inc(cell, hdr)
+    want = set(entries) if entries else None
+    T, C = hdr.time, hdr.cap
+    tu = _s(lib["time_unit"]).lstrip("0123456789.")
+    cu = _s(lib["capacitive_load_unit"][1])
+    pu = _s(lib["leakage_power_unit"]).lstrip("0123456789.")
+    vdd = hdr.vdd
+    tasks = []
+
+    def lvl(high: bool) -> float:
+        return vdd if high else 0.0
+
+    for pname, rel, ttype, tg, entry in _timing_entries(lib, cell):
+        tabs = entry.tables
+        # -- combinational: the data pin -> the output, latch transparent ------------
+        if ttype == "combinational" and (want is None or "combinational" in want):
+            sense = _s(tg.get("timing_sense", ""))
+            if pname != cell.out or rel != cell.data or sense not in ("positive_unate", "negative_unate"):
+                raise ValueError(f"{entry.name} ({sense}): not a data->output arc the comb deck knows")
+            s = 1 if sense == "positive_unate" else -1
+            pts = _points(tabs)
+            slews = [p["input_net_transition"] * T for p in pts]
+            loads = [p["total_output_net_capacitance"] * C for p in pts]
+            body = (f"* the enable held at its active level; the claimed sense (1: D rises to make Q rise)\n"
+                    f".param en_on={lvl(cell.enable_high):.12g} sense={s}\n"
+                    f"* points: input_net_transition (s) and load (F), one pair per point\n"
+                    f".param slew={slews[0]:.9g} cload={loads[0]:.9g}\n")
+            params = _params("comb", f"{entry.name}, {sense}", hdr, body,
+                             _list("slews", slews) + _list("loads", loads))
+            tasks.append(Task("comb", params, _delay_collect(entry, pts, T, tu), kit))
+        # -- edge: the enable pin's claimed edge -> the output -------------------------
+        elif ttype in ("rising_edge", "falling_edge") and (want is None or "edge" in want):
+            if pname != cell.out or rel != cell.enable:
+                raise ValueError(f"{entry.name}: not an enable->output arc the edge deck knows")
+            post = ttype == "rising_edge"
+            pts = _points(tabs)
+            slews = [p["input_net_transition"] * T for p in pts]
+            loads = [p["total_output_net_capacitance"] * C for p in pts]
+            body = (f"* gate's level before and after the claimed edge ({ttype})\n"
+                    f".param g_pre={lvl(not post):.12g} g_post={lvl(post):.12g}\n"
+                    f"* points: input_net_transition (s) and load (F), one pair per point\n"
+                    f".param slew={slews[0]:.9g} cload={loads[0]:.9g}\n")
+            params = _params("edge", entry.name, hdr, body,
+                             _list("slews", slews) + _list("loads", loads))
+            tasks.append(Task("edge", params, _delay_collect(entry, pts, T, tu), kit))
+        # -- setup / hold of the data pin against the enable pin's claimed edge --------
+        elif ttype.split("_")[0] in ("setup", "hold") and len(ttype.split("_")) == 2 \
+                and (want is None or ttype.split("_")[0] in want):
+            kind, edge = ttype.split("_")
+            if pname != cell.data or rel != cell.enable or edge not in ("rising", "falling"):
+                raise ValueError(f"{entry.name}: not a data-against-enable constraint the decks know")
+            post = edge == "rising"
+            pushout = float(tg.get("violation_delay_degrade_pct", 100 * PUSHOUT)) / 100
+            for tname, axes, values in tabs:
+                if tname not in ("rise_constraint", "fall_constraint"):
+                    continue
+                d_new = tname == "rise_constraint"
+                q_new = d_new != cell.qinv
+                pts = offgrid_points(axes)
+                rs = [p["related_pin_transition"] * T for p in pts]
+                cs = [p.get("constrained_pin_transition", p["related_pin_transition"]) * T for p in pts]
+                body = (f"* gate's level before and after the claimed edge ({edge}); D's old and new\n"
+                        f"* levels ({tname}) and Q's (Q follows D through the latch)\n"
+                        f".param g_pre={lvl(not post):.12g} g_post={lvl(post):.12g}\n"
+                        f".param d_old={lvl(not d_new):.12g} d_new={lvl(d_new):.12g} "
+                        f"q_old={lvl(not q_new):.12g} q_new={lvl(q_new):.12g}\n"
+                        f"* the smallest load of the delay tables (F); the window of x and its resolution\n"
+                        f".param cload={cell.min_load:.9g}\n"
+                        f".param xlo={-XWIN:.9g} xhi={XWIN:.9g} xres={RES:.9g}"
+                        + (f" xearly={XEARLY:.9g} pushout={pushout:.9g}\n" if kind == "setup" else "\n")
+                        + "* points: related_pin_transition, constrained_pin_transition (s)\n"
+                        + f".param rslew={rs[0]:.9g} cslew={cs[0]:.9g} x=0\n")
+                params = _params(kind, f"{entry.name} {tname}", hdr, body,
+                                 _list("rslews", rs) + _list("cslews", cs))
+                tasks.append(Task(kind, params, _constraint_collect(entry, tname, axes, values, pts,
+                                                                    kind, T, tu), kit))
+        # -- min_pulse_width of the enable pin ------------------------------------------
+        elif ttype == "min_pulse_width" and (want is None or "min_pulse_width" in want):
+            if pname != cell.enable:
+                raise ValueError(f"{entry.name}: the mpw deck pulses the latch's enable pin only")
+            for tname, axes, values in tabs:
+                if tname not in ("rise_constraint", "fall_constraint"):
+                    continue
+                high = tname == "rise_constraint"
+                pts = offgrid_points(axes)
+                slews = [p["related_pin_transition"] * T for p in pts]
+                body = (f"* gate's level outside and inside the pulse ({tname}); Q inverted or not\n"
+                        f".param p_base={lvl(not high):.12g} p_top={lvl(high):.12g} "
+                        f"qinv={int(cell.qinv)}\n"
+                        f"* the smallest load of the delay tables (F); the window of w and its resolution\n"
+                        f".param cload={cell.min_load:.9g}\n"
+                        f".param wwin={WWIN:.9g} wres={RES:.9g}\n"
+                        f"* points: related_pin_transition (s)\n"
+                        f".param slew={slews[0]:.9g} dnew={vdd:.12g} wx=0\n")
+                params = _params("mpw", f"{entry.name} {tname}", hdr, body, _list("slews", slews))
+                tasks.append(Task("mpw", params, _mpw_collect(entry, tname, axes, values, pts, T, tu), kit))
+
+    # -- pin capacitance -----------------------------------------------------------------
+    if want is None or "capacitance" in want:
+        pins = [p for p in cell.group.get_groups("pin") if _s(p.args[0]) in cell.inputs
+                and any(k in p for k in ("capacitance", "rise_capacitance", "fall_capacitance"))]
+        if pins:
+            if set(cell.inputs) - {cell.data, cell.enable}:
+                raise ValueError(f"{cell.name}: inputs beyond data and enable: the pincap deck has two")
+            body = f"* the smallest load of the delay tables (F)\n.param cload={cell.min_load:.9g}\n"
+            params = (f"* pincap.params -- written by witness.py: pins {cell.data}, {cell.enable}\n"
+                      + hdr.spice() + body)
+            tasks.append(Task("pincap", params, _cap_collect(cell, pins, C, cu), kit))
+
+    # -- leakage ---------------------------------------------------------------------------
+    if want is None or "leakage" in want:
+        groups = cell.group.get_groups("leakage_power")
+        states = [(_s(g["when"]), float(g["value"])) for g in groups if "when" in g]
+        total = cell.group.get("cell_leakage_power")
+        if states or total is not None:
+            whens = [w for w, _ in states] or _all_states(cell)
+            st = [_state(w, cell) for w in whens]
+            g_on = lvl(cell.enable_high)
+            dsets = [lvl(q != cell.qinv) for _, _, q in st]
+            gfins = [lvl(g) for _, g, _ in st]
+            dfins = [lvl(d) for d, _, _ in st]
+            body = (f"* the enable's transparent level; per state: D while gate is at g_on (sets Q),\n"
+                    f"* then gate's and D's levels in the state\n"
+                    f".param g_on={g_on:.12g} cload={cell.min_load:.9g}\n"
+                    f".param d_set={dsets[0]:.12g} g_fin={gfins[0]:.12g} d_fin={dfins[0]:.12g}\n")
+            lists = _list("dsets", dsets) + _list("gfins", gfins) + _list("dfins", dfins)
+            params = _params("leak", "leakage states " + "  ".join(whens), hdr, body, lists)
+            tasks.append(Task("leak", params,
+                              _leak_collect(cell, whens, st, states, total, hdr.power, pu, vdd), kit))
+    return tasks
+
+
+# -- collectors: WITNESS records -> checks -------------------------------------------------
+
+def _delay_collect(entry: Entry, pts: list, T: float, tu: str):
+    def collect(records: list) -> list:
+        by = {int(r["point"]): r for r in records}
+        out = []
+        for tname, axes, values in entry.tables:
+            if tname not in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                continue
+            for p in offgrid_points(axes):
+                rec = by.get(pts.index(p) + 1, {})
+                out.append(_check(entry.name, tname, p, "delay", _num(rec.get(tname)),
+                                  lookup(axes, values, p), T, tu))
+        return out
+    return collect
+
+
+def _constraint_collect(entry: Entry, tname, axes, values, pts, kind, T, tu):
+    def collect(records: list) -> list:
+        by = {int(r["point"]): r for r in records}
+        out = []
+        for k, p in enumerate(pts):
+            w = _num(by.get(k + 1, {}).get(kind))
+            out.append(_check(entry.name, tname, p, "constraint", w, lookup(axes, values, p), T, tu))
+        return out
+    return collect
+
+
+def _mpw_collect(entry: Entry, tname, axes, values, pts, T, tu):
+    def collect(records: list) -> list:
+        out = []
+        for k, p in enumerate(pts):
+            ws = [_num(r.get("width")) for r in records if int(r["point"]) == k + 1]
+            w = max(ws) if len(ws) == 2 else INF      # the worse of the two data values
+            out.append(_check(entry.name, tname, p, "pulse", w, lookup(axes, values, p), T, tu))
+        return out
+    return collect
+
+
+def _cap_collect(cell: Cell, pins, C, cu):
+    node = {cell.data: "d", cell.enable: "gate"}
+
+    def collect(records: list) -> list:
+        by = {r["pin"]: r for r in records}
+        out = []
+        for p in pins:
+            name = _s(p.args[0])
+            rec = by.get(node[name], {})
+            w = {"rise_capacitance": _num(rec.get("rise_capacitance")),
+                 "fall_capacitance": _num(rec.get("fall_capacitance"))}
+            w["capacitance"] = 0.5 * (w["rise_capacitance"] + w["fall_capacitance"])
+            for attr in ("rise_capacitance", "fall_capacitance", "capacitance"):
+                if attr in p:
+                    out.append(_check(f"pin {name}", attr, {}, "cap", w[attr], float(p[attr]), C, cu))
+        return out
+    return collect
+
+
+def _all_states(cell: Cell) -> list:
+    """Every state of data, enable and output the latch can hold (output = data when open)."""
+    out = []
+    for d in (1, 0):
+        for g in (1, 0):
+            for q in (1, 0):
+                opened = g == int(cell.enable_high)
+                if opened and q != (d ^ int(cell.qinv)):
+                    continue
+                lit = lambda n, v: n if v else "!" + n    # noqa: E731
+                out.append("&".join((lit(cell.data, d), lit(cell.enable, g), lit(cell.out, q))))
+    return out
+
+
+def _state(when: str, cell: Cell) -> tuple:
+    """(D, GATE, Q) levels (0/1) of a ``when`` conjunction such as "D&!GATE&Q"."""
+    lits = [x for x in re.split(r"[&*\s]+", when.strip()) if x]
+    val = {}
+    for x in lits:
+        neg = x.startswith("!") or x.endswith("'")
+        n = x.strip("!'()")
+        val[n] = 0 if neg else 1
+    if set(val) - {cell.data, cell.enable, cell.out} or cell.data not in val or cell.enable not in val:
+        raise ValueError(f"leakage when {when!r}: the leak deck sets {cell.data}, {cell.enable}, {cell.out}")
+    d, g = val[cell.data], val[cell.enable]
+    q = val.get(cell.out, d ^ int(cell.qinv))
+    return d, g, q
+
+
+def _leak_collect(cell, whens, st, states, total, P, pu, vdd):
+    def collect(records: list) -> list:
+        by = {int(r["state"]): r for r in records}
+        w = []
+        for k, (d, g, q) in enumerate(st):
+            rec = by.get(k + 1, {})
+            v = _num(rec.get("leakage"))
+            qend = _num(rec.get("q"))
+            if not (math.isfinite(qend) and abs(qend - vdd * q) < 0.1 * vdd):
+                v = INF          # the state was not reached
+            w.append(v)
+        out = []
+        for (when, fv), v in zip(states, w):
+            out.append(_check("leakage", f"leakage_power[{when}]", {}, "leak", v, fv, P, pu))
+        if total is not None:
+            out.append(_check("leakage", "cell_leakage_power", {}, "leak",
+                              float(np.mean(w)), float(total), P, pu))
+        return out
+    return collect
+
+
+# -- the whole run -----------------------------------------------------------------------------
+
+def run(path: str | os.PathLike, folder: str | os.PathLike, jobs: int | None = None,
+        cell: str | None = None, entries=None) -> list:
+    """Witness the Liberty file ``path``: ngspice runs under ``folder/runs`` (cached by
+    their text), at most ``jobs`` at once (default: this process's CPUs). The checks."""
+    tasks = plan(path, cell, entries)
+    jobs = jobs or len(os.sched_getaffinity(0))
+    _execute(tasks, Path(folder), jobs)
+    return [c for t in tasks for c in t.collect(t.records)]
+
+
+def write_examples(path: str | os.PathLike, where: str | os.PathLike = HERE) -> None:
+    """The checked-in example params files (one per deck) from the file ``path``."""
+    where = Path(where)
+    seen = set()
+    for t in plan(path):
+        if t.deck in seen:
+            continue
+        seen.add(t.deck)
+        (where / f"{t.deck}.params").write_text(t.params.replace(
+            "-- written by witness.py:", f"-- an example (witness.py writes its own per run) from\n"
+            f"* {Path(path).name}:"))
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("lib")
+    ap.add_argument("--folder", default="build/test/witness")
+    ap.add_argument("--jobs", type=int, default=None)
+    ap.add_argument("--cell", default=None)
+    ap.add_argument("--only", nargs="*", default=None)
+    a = ap.parse_args(argv)
+    checks = run(a.lib, a.folder, a.jobs, a.cell, a.only)
+    for c in checks:
+        print(c)
+    bad = sum(not c.ok for c in checks)
+    print(f"{len(checks) - bad} of {len(checks)} checks pass")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -201,7 +201,10 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
     idles 1 ms; the mean power over the last tenth is compared with the mean
     over the tenth before half-time, and a state that moved more than 1 % is
     re-run twice as long (at most 3 times, a count). At tt every state
-    settles in the first 1 ms (10 us would read up to ~2 % high here).
+    settles in the first 1 ms (in one state measured, 10 us read 1.8 % high).
+  The witness deck `tests/witness/leak.sp`, with gmin 1e-18 S, abstol 1e-16 A
+  and the gear method, reads every state 0.3-0.6 % lower: bulty's settings
+  are converged to well inside the 10 % tolerance.
 - `area` is the LEF footprint.
 
 ## What CI checks (`make test`)
@@ -218,13 +221,27 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
 - Against the kit's tt tables: median error per arc class at most 25 % on
   the plain netlist and at most 10 % on the extracted one (`bulty char
   --extracted --grid-from` the shipped file), histograms in `build/test/hist/{plain,extracted}/*.png`.
-  The plain GATE->Q delay misses its bound (UNMET.md); the extracted run is
-  the measured reason.
+  Classes: delay and transition of each delay arc, setup, hold,
+  min_pulse_width, and leakage (one point per `when` state). The plain
+  GATE->Q delay misses its bound (UNMET.md); the extracted run is the
+  measured reason. Leakage misses on both netlists alike (UNMET.md: the
+  states storing 0 read 35-45 % above the kit's, those storing 1 up to 24 %
+  below; the extraction moves no state by 3 points). min_pulse_width: 0 %
+  (at 0.5 and 1.5 ns both are the ramp limit; at 0.01 ns the plain netlist
+  reads 35 % below the kit, the extracted one 3 %).
 - Playback at the centre of every grid cell of every written table (36
   (slew, load) points per 7 x 7 delay table, 90 slew pairs per 11 x 10
-  constraint table), simulated directly and never a run of the grid rule:
+  constraint table; on the 9-point pulse-width axis two points inside each
+  interval, 16 in all), simulated directly and never a run of the grid rule:
   delay and slew within 5 % or 2 ps at each point (worst: 44 % of its
-  tolerance), setup and hold within 5 ps at each point (worst: 1.8 ps).
+  tolerance), setup and hold within 5 ps at each point (worst: 1.8 ps),
+  min_pulse_width within 5 ps (worst: 0.9 ps).
+- dlxtp_1's min_pulse_width: the kit's points kept, the rule met with points
+  at the kink, every value the wider of the two captures and never below one
+  full ramp (exactly slew / 0.6 at 0.5 and 1.5 ns). Leakage: 6 `when`
+  states and their mean in 1nW, VPB carrying most of it, every state settled
+  within 1 %, and gmin converged (100x smaller: under 1 %; the default: over
+  2x), both re-measured by the test.
 - The grid rule: the written constraint axes hold the kit's points and the
   report shows every last-round midpoint within 2 ps; on made-up tables a
   midpoint 2.01 ps off splits its interval and 1.99 ps does not
@@ -245,6 +262,34 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   models its NMOS partner X16, a special_nfet, only for L = 0.15-0.18 um),
   caught on D->Q and setup; `time_unit` off by 1000, caught by playback;
   `cell_rise`/`cell_fall` swapped on GATE->Q, caught on GATE->Q only.
+
+- **Witness decks** (`tests/witness/`, described deck by deck in
+  `tests/witness/README.md`): one hand-written SPICE deck per Liberty entry
+  type bulty writes — `comb.sp` (combinational delay and transition),
+  `edge.sp` (rising_edge / falling_edge delay and transition), `setup.sp`,
+  `hold.sp`, `mpw.sp` (min_pulse_width), `pincap.sp`, `leak.sp` — written as
+  a SPICE user writes them (PWL sources with `.param` expressions, `.meas`,
+  a `.control` loop with `alterparam` over the points and the bisections),
+  sharing no code with `bulty.char` or `bulty.spice`. Their runner reads the
+  file under test with the peer parser liberty-parser, takes every stimulus
+  from what the *file* claims (the edge its `timing_type` names, the sense
+  its `timing_sense` names, the pulse level of its `rise_constraint` /
+  `fall_constraint`, the enable level of its `latch` group, its own units
+  and thresholds), measures at off-grid points (3 per 2-D table, up to 3
+  per pulse-width axis, every pin, every leakage state), interpolates the
+  file's tables itself, and judges with `bulty.gates`: delay and slew 5 % or
+  2 ps, setup, hold and min_pulse_width 5 ps, capacitance and leakage 10 %.
+  The fresh dlxtp_1 file passes every check. Each sabotaged copy fails on
+  the arc it touched, and every table it left alone still passes:
+
+  | sabotage | caught by |
+  |---|---|
+  | values x2 (every entry type) | each deck, on its own entry |
+  | rise and fall swapped (`cell_rise`/`cell_fall` and transitions, `rise_constraint`/`fall_constraint`, leakage states of the two held values) | comb, edge, setup, hold, leak; mpw (a `fall_constraint` claims a low pulse: the witness gives the ramp limit); pin capacitance is exempt: rise and fall differ by 0.3 %, under its 10 % tolerance, and the test asserts that |
+  | `cell_rise` given `rise_transition`'s values | comb, edge |
+  | setup given hold's values (min for max) | setup |
+  | a `timing_type` naming the wrong edge (`falling_edge`, `setup_rising`, `hold_rising`) | edge (no Q edge), setup (passes everywhere: below the window), hold (never passes) |
+  | a wrong `timing_sense` (`negative_unate` on D->Q) | comb (no Q edge in the claimed direction) |
 
 Figures not yet met are listed in `UNMET.md` (CI prints it at its end).
 
