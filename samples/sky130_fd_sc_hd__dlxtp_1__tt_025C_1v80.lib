@@ -68,9 +68,9 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
-    lu_table_template ("bulty_constraint_9") {
+    lu_table_template ("bulty_constraint_8") {
         variable_1 : "related_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
     }
     lu_table_template ("bulty_vio_11_10") {
         variable_1 : "related_pin_transition";
@@ -244,9 +244,9 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                 related_pin : "GATE";
                 related_output_pin : "Q";
                 timing_type : "min_pulse_width";
-                rise_constraint ("bulty_constraint_9") {
-                    index_1("0.0100000000, 0.0265914795, 0.0433624440, 0.0553731688, 0.0625737510, 0.0665179101, 0.0707106781, 0.5000000000, 1.5000000000");
-                    values("0.1153000000, 0.1139970000, 0.1134620000, 0.1126390000, 0.1123360000, 0.1119360000, 0.1178510000, 0.8333330000, 2.5000000000");
+                rise_constraint ("bulty_constraint_8") {
+                    index_1("0.0100000000, 0.0403553391, 0.0534186614, 0.0620646698, 0.0663876740, 0.0707106781, 0.5000000000, 1.5000000000");
+                    values("0.1153000000, 0.1130750000, 0.1123800000, 0.1123650000, 0.1118770000, 0.1178510000, 0.8333330000, 2.5000000000");
                 }
             }
         }

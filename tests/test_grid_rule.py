@@ -7,7 +7,7 @@ import math
 
 import pytest
 
-from bulty.char.grid import (GRID_RULE_ABS, MAX_ROUNDS, Refined, centres, midpoint, refine, require,
+from bulty.char.grid import (GRID_RULE_ABS, MAX_ROUNDS, MAX_ROUNDS_ONE_AXIS, Refined, centres, midpoint, refine, require,
                              run_rule)
 from bulty.errors import SimulationError
 
@@ -114,6 +114,7 @@ def test_unmet_rule_after_the_last_round_names_arc_table_and_point():
 
 def test_max_rounds_is_a_count():
     assert isinstance(MAX_ROUNDS, int) and 1 <= MAX_ROUNDS <= 8
+    assert isinstance(MAX_ROUNDS_ONE_AXIS, int) and MAX_ROUNDS <= MAX_ROUNDS_ONE_AXIS <= 16
     assert isinstance(Refined((1.0,), (1.0,), {}).rounds, int)
 
 
@@ -132,3 +133,41 @@ def test_one_axis_table_like_a_pulse_width(height_ps, split):
     assert res.converged and res.index_2 == ()
     assert (m in res.index_1) == split and set(KIT) <= set(res.index_1)
     assert all(p[1] == 0.0 for p in res.values)
+
+
+def _ramp_limited(x1, x2):
+    """A pulse width as dlxtp_1's: the cell's own limit (113 ps, slowly falling) until the
+    ramp limit (slew / 0.6) takes over near 0.067 ns (library units: ns)."""
+    return (max(113 * PS - 20 * PS * x1, x1 * 1e-9 / 0.6),)
+
+
+def _worst_between_points(res, fn) -> float:
+    """The largest interpolation error of the grown axis anywhere on [0.01, 1.5] (s)."""
+    import numpy as np
+    from bulty.char.compare import lookup
+    vals = [res.values[(x, 0.0)][0] for x in res.index_1]
+    return max(abs(lookup(res.index_1, (), vals, x) - fn(x, 0.0)[0]) for x in np.linspace(0.01, 1.5, 5001))
+
+
+def test_one_axis_kink_where_the_ramp_limit_takes_over_gets_points(monkeypatch):
+    """The kink between a flat cell limit and the ramp limit (slopes ~0 and 1/0.6): the
+    rule puts points around it (the kit's kept) and the grown axis interpolates within
+    2 ps everywhere, not only at the probes. With the geometric midpoint alone the kink,
+    near the right end of [0.01, 0.0707], hides: that probe misses by 1.7 ps while the
+    table is 5.8 ps off at the kink; the arithmetic probe of one-axis tables finds it."""
+    from bulty.char import grid
+    res = run_rule(_ramp_limited, KIT, ())
+    assert res.converged and res.rounds <= MAX_ROUNDS_ONE_AXIS and set(KIT) <= set(res.index_1)
+    kink = 113 / (1e3 / 0.6 + 20)
+    assert len([x for x in res.index_1 if abs(x - kink) < 0.01]) >= 2, res.index_1
+    assert _worst_between_points(res, _ramp_limited) <= GRID_RULE_ABS
+    monkeypatch.setattr(grid, "probes", lambda a, b, one_axis=False: [midpoint(a, b)])
+    blind = run_rule(_ramp_limited, KIT, ())
+    assert blind.converged and _worst_between_points(blind, _ramp_limited) > 2.5 * GRID_RULE_ABS
+
+
+def test_one_axis_probes_are_both_midpoints_two_axis_the_geometric_one():
+    from bulty.char.grid import probes
+    assert probes(0.01, 0.5) == [pytest.approx(math.sqrt(0.005))]
+    assert probes(0.01, 0.5, one_axis=True) == [pytest.approx(math.sqrt(0.005)), pytest.approx(0.255)]
+    assert probes(1.0, 1.0, one_axis=True) == [1.0]

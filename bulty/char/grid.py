@@ -13,9 +13,10 @@ The rule (one place, used by every constraint and pulse-width procedure):
   compares with the kit's point by point.
 * Along each axis, at every grid value of the other axis, simulate the
   midpoint of every interval (geometric midpoint: the slew axes are spread
-  over two decades) and compare it with the value linear interpolation
-  gives there. Where any table of the arc misses by more than
-  ``GRID_RULE_ABS`` (2 ps), the midpoint becomes a grid point.
+  over two decades; on a one-axis table the arithmetic midpoint too, see
+  ``probes``) and compare it with the value linear interpolation gives
+  there. Where any table of the arc misses by more than ``GRID_RULE_ABS``
+  (2 ps), the midpoint becomes a grid point.
 * Repeat on the new intervals until every midpoint is within 2 ps, at most
   ``MAX_ROUNDS`` rounds (``MAX_ROUNDS_ONE_AXIS`` for a one-axis table; a limit
   by count); a rule still unmet after them is an error naming the arc and
@@ -35,10 +36,9 @@ from bulty.char.compare import lookup
 from bulty.gates import GRID_RULE_ABS, grid_rule_ok
 
 MAX_ROUNDS = 6            # rounds of midpoints (a limit by count); dlxtp_1 at tt meets the rule in 5
-# A one-axis table (a pulse width) bends sharply where the cell's own limit meets
-# the ramp limit (slopes ~0 and 1/0.6): the interval holding the kink must shrink
-# to ~5 ps of slew, about ten halvings of the kit's [0.01, 0.5]. A round there is
-# one short ngspice run of a few points, so the count is larger.
+# A one-axis table (a pulse width) bends in a kink where the cell's own limit meets
+# the ramp limit; finding it takes a few more halvings than a smooth surface, and a
+# round there is one short ngspice run of a few points, so its count is larger.
 MAX_ROUNDS_ONE_AXIS = 12
 
 Point = tuple[float, float]
@@ -99,19 +99,37 @@ class Refined:
         return [c for c in last if not c.ok]
 
 
-def _checks(x: list[float], y: list[float], vals: dict[Point, Values], rnd: int
-            ) -> tuple[list[RuleCheck], set[int], set[int]]:
-    """Every interval midpoint of both axes against interpolation; the intervals to split."""
+def probes(a: float, b: float, one_axis: bool = False) -> list[float]:
+    """The points of interval [a, b] the rule simulates: its geometric midpoint; on a
+    one-axis table also its arithmetic one. A one-axis table (a pulse width) bends in a
+    kink where the cell's own limit meets the ramp limit; linear interpolation errs
+    most at the kink, and the arithmetic midpoint's error is at least half of that
+    wherever in the interval the kink lies (the geometric one, on an interval spanning
+    a decade, can read under a third of it)."""
+    g = midpoint(a, b)
+    if not one_axis:
+        return [g]
+    m = 0.5 * (a + b)
+    return [g] if abs(m - g) <= 1e-9 * abs(m) else [g, m]
+
+
+def _checks(x: list[float], y: list[float], vals: dict[Point, Values], rnd: int, one_axis: bool
+            ) -> tuple[list[RuleCheck], set[float], set[float]]:
+    """Every interval probe of both axes against interpolation; the probes that become
+    grid points (in an interval missing the rule, its worse probe)."""
     out, split_x, split_y = [], set(), set()
     for i in range(len(x) - 1):
-        m = midpoint(x[i], x[i + 1])
-        for yj in y:
-            a, b, d = vals[(x[i], yj)], vals[(x[i + 1], yj)], vals[(m, yj)]
-            for t in range(len(d)):
-                c = RuleCheck(rnd, 1, (m, yj), t, d[t], lookup((x[i], x[i + 1]), (), (a[t], b[t]), m))
-                out.append(c)
-                if not c.ok:
-                    split_x.add(i)
+        worst: dict[float, float] = {}           # failing probe -> its largest miss
+        for m in probes(x[i], x[i + 1], one_axis):
+            for yj in y:
+                a, b, d = vals[(x[i], yj)], vals[(x[i + 1], yj)], vals[(m, yj)]
+                for t in range(len(d)):
+                    c = RuleCheck(rnd, 1, (m, yj), t, d[t], lookup((x[i], x[i + 1]), (), (a[t], b[t]), m))
+                    out.append(c)
+                    if not c.ok:
+                        worst[m] = max(worst.get(m, 0.0), abs(c.error))
+        if worst:                                 # one new point per interval: the worse probe
+            split_x.add(max(worst, key=worst.get))
     for j in range(len(y) - 1):
         m = midpoint(y[j], y[j + 1])
         for xi in x:
@@ -120,7 +138,7 @@ def _checks(x: list[float], y: list[float], vals: dict[Point, Values], rnd: int
                 c = RuleCheck(rnd, 2, (xi, m), t, d[t], lookup((y[j], y[j + 1]), (), (a[t], b[t]), m))
                 out.append(c)
                 if not c.ok:
-                    split_y.add(j)
+                    split_y.add(m)
     return out, split_x, split_y
 
 
@@ -150,12 +168,12 @@ def refine(index_1: Sequence[float], index_2: Sequence[float], max_rounds: int |
     vals.update((yield {(a, b): None for a in x for b in y}))
     res = Refined(tuple(x), () if one_axis else tuple(y), vals)
     for rnd in range(1, max_rounds + 1):
-        mids = ([(midpoint(x[i], x[i + 1]), b) for i in range(len(x) - 1) for b in y]
+        mids = ([(m, b) for i in range(len(x) - 1) for m in probes(x[i], x[i + 1], one_axis) for b in y]
                 + [(a, midpoint(y[j], y[j + 1])) for j in range(len(y) - 1) for a in x])
         need = {p: _predict(x, y, vals, p) for p in mids if p not in vals}
         if need:
             vals.update((yield need))
-        checks, split_x, split_y = _checks(x, y, vals, rnd)
+        checks, split_x, split_y = _checks(x, y, vals, rnd, one_axis)
         res.checks += checks
         res.rounds = rnd
         if not split_x and not split_y:
@@ -164,8 +182,8 @@ def refine(index_1: Sequence[float], index_2: Sequence[float], max_rounds: int |
         if rnd == max_rounds:
             break                    # unmet after the last round: the caller names it
         old_x, old_y = x, y
-        x = sorted(x + [midpoint(x[i], x[i + 1]) for i in split_x])
-        y = sorted(y + [midpoint(y[j], y[j + 1]) for j in split_y])
+        x = sorted(x + list(split_x))
+        y = sorted(y + list(split_y))
         need = {(a, b): _predict(old_x, old_y, vals, (a, b)) for a in x for b in y if (a, b) not in vals}
         if need:
             vals.update((yield need))

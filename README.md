@@ -151,7 +151,8 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   line of the other axis, the geometric midpoint of every interval is
   simulated and compared with what interpolation gives there; an interval
   whose midpoint misses by more than 2 ps (for either table of the arc) is
-  split there. Rounds repeat until every midpoint is within 2 ps, at most 6
+  split there (a one-axis table is probed at both its geometric and its
+  arithmetic midpoints, and split at the worse). Rounds repeat until every midpoint is within 2 ps, at most 6
   rounds (a count); a rule still unmet is an error naming the arc, table
   and point. The rule's points all lie on a grid line; playback simulates
   the centre of every grid cell, which lies on none, so the two never share
@@ -183,9 +184,15 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   (GATE slews above ~0.07 ns) the table holds exactly slew / 0.6, as the
   kit's does at 0.5 and 1.5 ns. The axis grows by the grid rule from the
   kit's 0.01, 0.5, 1.5 ns: the first round's midpoint (0.0707 ns) missed by
-  86 ps, and after 7 rounds the kink holds points at 0.0266, 0.0434, 0.0554,
-  0.0626, 0.0665 and 0.0707 ns (template `bulty_constraint_9`). A one-axis
-  table's round is one short ngspice run, so its count is 12 rounds.
+  86 ps, and after 6 rounds (last round's worst probe 0.6 ps) the kink holds
+  points at 0.0404, 0.0534, 0.0621, 0.0664 and 0.0707 ns (template
+  `bulty_constraint_8`). On a one-axis table the rule probes each interval
+  at its arithmetic midpoint as well as its geometric one: a kink near an
+  interval's end hides from the geometric probe of a wide interval (on a
+  made-up kink like this one, that probe misses by 1.7 ps while the table is
+  5.8 ps off at the kink; `tests/test_grid_rule.py`), while the arithmetic
+  probe's miss is at least half the worst. A one-axis table's round is one
+  short ngspice run, so its count is 12 rounds.
 - Leakage (`bulty/char/leakage.py`): one `leakage_power` group per state of
   D, GATE and the stored value (Q = D while GATE is high: 6 states, written
   `when : "D&!GATE&Q"`, as the kit lists them) and `cell_leakage_power`, their
@@ -231,8 +238,8 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   reads 35 % below the kit, the extracted one 3 %).
 - Playback at the centre of every grid cell of every written table (36
   (slew, load) points per 7 x 7 delay table, 90 slew pairs per 11 x 10
-  constraint table; on the 9-point pulse-width axis two points inside each
-  interval, 16 in all), simulated directly and never a run of the grid rule:
+  constraint table; on the 8-point pulse-width axis two points inside each
+  interval, 14 in all), simulated directly and never a run of the grid rule:
   delay and slew within 5 % or 2 ps at each point (worst: 44 % of its
   tolerance), setup and hold within 5 ps at each point (worst: 1.8 ps),
   min_pulse_width within 5 ps (worst: 0.9 ps).
