@@ -14,7 +14,7 @@ from bulty.char import grid as grid_rule
 from bulty.char import search
 from bulty.char.cells import Arc
 from bulty.char.deck import render
-from bulty.char.procedures import (Context, Grid, Table, Task, settle_time, slug, named_grid,
+from bulty.char.procedures import (CONSTRAINT_TABLES, Context, Grid, Table, Task, settle_time, slug, named_grid,
                                    procedure)
 from bulty.errors import SimulationError
 from bulty.spice.pwl import Edge, pwl_points
@@ -153,12 +153,12 @@ def _constraint(ctx: Context, arc: Arc, kind: str):
     return tables, report
 
 
-@procedure("latch_setup")
+@procedure("latch_setup", CONSTRAINT_TABLES)
 def latch_setup(ctx: Context, arc: Arc) -> Planned:
     return _constraint(ctx, arc, "setup")
 
 
-@procedure("latch_hold")
+@procedure("latch_hold", CONSTRAINT_TABLES)
 def latch_hold(ctx: Context, arc: Arc) -> Planned:
     return _constraint(ctx, arc, "hold")
 

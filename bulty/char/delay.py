@@ -12,7 +12,8 @@ import numpy as np
 
 from bulty.char.cells import Arc
 from bulty.char.deck import render
-from bulty.char.procedures import Context, Planned, Table, Task, need, settle_time, slug, procedure
+from bulty.char.procedures import (DELAY_TABLES, Context, Planned, Table, Task, need, procedure, settle_time,
+                                   slug)
 from bulty.errors import SimulationError
 from bulty.spice.pwl import Edge
 
@@ -80,7 +81,7 @@ def _delay_tables(ctx: Context, arc: Arc, make_point) -> Planned:
     return Planned(tasks, collect)
 
 
-@procedure("transparent_delay")
+@procedure("transparent_delay", DELAY_TABLES)
 def transparent_delay(ctx: Context, arc: Arc) -> Planned:
     """Combinational arc through an open latch (GATE held at its enabling level).
 
@@ -105,7 +106,7 @@ def transparent_delay(ctx: Context, arc: Arc) -> Planned:
     return _delay_tables(ctx, arc, point)
 
 
-@procedure("enable_to_q")
+@procedure("enable_to_q", DELAY_TABLES)
 def enable_to_q(ctx: Context, arc: Arc) -> Planned:
     """Opening edge of a latch (rising_edge, non_unate): GATE opens, Q takes D.
 

@@ -29,6 +29,7 @@ from bulty.errors import SimulationError
 from bulty.spice.pwl import Edge, full_ramp, pwl_points, spice_vector
 
 
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 
 
@@ -152,9 +153,15 @@ def steps(ctx: Context, name: str, arc: Arc | None) -> Steps:
     return one_round()
 
 
-def procedure(name: str):
+# procedure name -> the Liberty tables its arcs carry (none: a cell-level measurement)
+TABLES: dict[str, tuple[str, ...]] = {}
+
+
+def procedure(name: str, tables: tuple[str, ...] = ()):
+    """Register a procedure under ``name``, with the tables its arcs carry."""
     def deco(fn):
         PROCEDURES[name] = fn
+        TABLES[name] = tables
         return fn
     return deco
 

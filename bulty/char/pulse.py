@@ -25,7 +25,8 @@ from bulty.char import grid as grid_rule
 from bulty.char import search
 from bulty.char.cells import Arc
 from bulty.char.deck import render
-from bulty.char.procedures import Context, Grid, Table, Task, named_grid, procedure, settle_time, slug
+from bulty.char.procedures import (CONSTRAINT_TABLES, Context, Grid, Table, Task, named_grid, procedure,
+                                   settle_time, slug)
 from bulty.errors import SimulationError
 
 # the pulse a min_pulse_width table names: rise_constraint a high pulse, fall_constraint a low one
@@ -113,7 +114,7 @@ def _widths(ctx: Context, arc: Arc, tables: tuple[str, ...], guesses: dict, tag:
     return out
 
 
-@procedure("min_pulse_width")
+@procedure("min_pulse_width", CONSTRAINT_TABLES)
 def min_pulse_width(ctx: Context, arc: Arc):
     """The shortest pulse of the related pin after which the latch holds a new value.
 
@@ -126,7 +127,7 @@ def min_pulse_width(ctx: Context, arc: Arc):
     new 1 and a new 0; the table carries the wider. With ``ctx.refine`` the
     axis starts from the kit's points and grows by the grid rule.
     """
-    tables = arc.tables or tuple(PULSE_HIGH)
+    tables = arc.tables or CONSTRAINT_TABLES
     start = ctx.grid(arc, tables[0])
     report: dict = {}
     if ctx.refine:

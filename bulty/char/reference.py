@@ -13,14 +13,12 @@ from pathlib import Path
 
 from bulty.char.cells import Arc, CellSpec
 from bulty.char.header import Header
-from bulty.char.procedures import Grid
+from bulty.char.procedures import CONSTRAINT_TABLES, DELAY_TABLES, TABLES, Grid
 from bulty.errors import BultyError
 from bulty.kit import Kit
 from bulty.liberty.model import Attr, ComplexAttr, Group, Library, unquote
 from bulty.liberty.parser import read
 
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 TIME_AXES = {"input_net_transition", "related_pin_transition", "constrained_pin_transition"}
 CAP_AXES = {"total_output_net_capacitance"}
 # the procedures' axis order: index_1 is the related (input) slew, index_2 the load or constrained slew
@@ -115,12 +113,8 @@ class Reference:
 
 
 def tables_of(arc: Arc) -> tuple[str, ...]:
-    """The Liberty tables an arc carries."""
-    if arc.tables:
-        return arc.tables
-    if arc.procedure in ("latch_setup", "latch_hold", "min_pulse_width"):
-        return CONSTRAINT_TABLES
-    return DELAY_TABLES
+    """The Liberty tables an arc carries: its own choice, else its procedure's."""
+    return arc.tables or TABLES[arc.procedure]
 
 
 def table_grids(model: Reference, spec: CellSpec, units: Reference, along=tuple) -> dict[tuple[str, str], Grid]:

@@ -248,14 +248,18 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   full ramp (exactly slew / 0.6 at 0.5 and 1.5 ns). Leakage: 6 `when`
   states and their mean in 1nW, VPB carrying most of it, every state settled
   within 1 %, and gmin converged (100x smaller: under 1 %; the default: over
-  2x), both re-measured by the test.
+  2x), both re-measured by the test. The settling rule on made-up currents
+  (`tests/test_leakage.py`): 0.99 % taken, 1.01 % run again twice as long,
+  still moving after the last doubling an error naming the state.
 - The grid rule: the written constraint axes hold the kit's points and the
   report shows every last-round midpoint within 2 ps; on made-up tables a
-  midpoint 2.01 ps off splits its interval and 1.99 ps does not
-  (`tests/test_grid_rule.py`).
+  midpoint 2.01 ps off splits its interval and 1.99 ps does not, and a
+  made-up pulse-width kink gets points until the axis interpolates within
+  2 ps everywhere (`tests/test_grid_rule.py`).
 - Every gate of `bulty/gates.py` just inside (passes) and just past (fails)
   its limit, on each side and of each kind: relative and absolute, + and -
-  errors, one byte over (`tests/test_gates.py`). The statement's figures,
+  errors, one byte over (`tests/test_gates.py`; issue 6 added
+  min_pulse_width 5 ps, capacitance 10 %, leakage 10 %). The statement's figures,
   held once in `tests/test_statement.py`, against the gates, the context's
   pushout and resolution, the written Liberty's thresholds, derate, units
   and limits (max_transition and max_capacitance: the largest slew and load
