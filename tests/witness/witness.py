@@ -506,6 +506,16 @@ def plan(path: str | os.PathLike, cell_name: str | None = None, entries=None) ->
     def lvl(high: bool) -> float:
         return vdd if high else 0.0
 
+    def delay_task(deck: str, label: str, entry, claim: str) -> Task:
+        """A delay deck's task: the claim's .param lines, then the off-grid (slew, load) points."""
+        pts = _points(entry.tables)
+        slews = [p["input_net_transition"] * T for p in pts]
+        loads = [p["total_output_net_capacitance"] * C for p in pts]
+        body = (claim + "* points: input_net_transition (s) and load (F), one pair per point\n"
+                f".param slew={slews[0]:.9g} cload={loads[0]:.9g}\n")
+        params = _params(deck, label, hdr, body, _list("slews", slews) + _list("loads", loads))
+        return Task(deck, params, _delay_collect(entry, pts, T, tu), kit)
+
     for pname, rel, ttype, tg, entry in _timing_entries(lib, cell):
         tabs = entry.tables
         # -- combinational: the data pin -> the output, latch transparent ------------
@@ -514,31 +524,18 @@ def plan(path: str | os.PathLike, cell_name: str | None = None, entries=None) ->
             if pname != cell.out or rel != cell.data or sense not in ("positive_unate", "negative_unate"):
                 raise ValueError(f"{entry.name} ({sense}): not a data->output arc the comb deck knows")
             s = 1 if sense == "positive_unate" else -1
-            pts = _points(tabs)
-            slews = [p["input_net_transition"] * T for p in pts]
-            loads = [p["total_output_net_capacitance"] * C for p in pts]
-            body = (f"* the enable held at its active level; the claimed sense (1: D rises to make Q rise)\n"
-                    f".param en_on={lvl(cell.enable_high):.12g} sense={s}\n"
-                    f"* points: input_net_transition (s) and load (F), one pair per point\n"
-                    f".param slew={slews[0]:.9g} cload={loads[0]:.9g}\n")
-            params = _params("comb", f"{entry.name}, {sense}", hdr, body,
-                             _list("slews", slews) + _list("loads", loads))
-            tasks.append(Task("comb", params, _delay_collect(entry, pts, T, tu), kit))
+            tasks.append(delay_task("comb", f"{entry.name}, {sense}", entry,
+                                    f"* the enable held at its active level; the claimed sense "
+                                    f"(1: D rises to make Q rise)\n"
+                                    f".param en_on={lvl(cell.enable_high):.12g} sense={s}\n"))
         # -- edge: the enable pin's claimed edge -> the output -------------------------
         elif ttype in ("rising_edge", "falling_edge") and (want is None or "edge" in want):
             if pname != cell.out or rel != cell.enable:
                 raise ValueError(f"{entry.name}: not an enable->output arc the edge deck knows")
             post = ttype == "rising_edge"
-            pts = _points(tabs)
-            slews = [p["input_net_transition"] * T for p in pts]
-            loads = [p["total_output_net_capacitance"] * C for p in pts]
-            body = (f"* gate's level before and after the claimed edge ({ttype})\n"
-                    f".param g_pre={lvl(not post):.12g} g_post={lvl(post):.12g}\n"
-                    f"* points: input_net_transition (s) and load (F), one pair per point\n"
-                    f".param slew={slews[0]:.9g} cload={loads[0]:.9g}\n")
-            params = _params("edge", entry.name, hdr, body,
-                             _list("slews", slews) + _list("loads", loads))
-            tasks.append(Task("edge", params, _delay_collect(entry, pts, T, tu), kit))
+            tasks.append(delay_task("edge", entry.name, entry,
+                                    f"* gate's level before and after the claimed edge ({ttype})\n"
+                                    f".param g_pre={lvl(not post):.12g} g_post={lvl(post):.12g}\n"))
         # -- setup / hold of the data pin against the enable pin's claimed edge --------
         elif ttype.split("_")[0] in ("setup", "hold") and len(ttype.split("_")) == 2 \
                 and (want is None or ttype.split("_")[0] in want):
