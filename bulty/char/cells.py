@@ -60,6 +60,14 @@ class CellSpec:
                 return p
         raise KeyError(f"{self.name}: no pin {name!r}")
 
+    def latch_enable(self) -> tuple[str, int]:
+        """The latch's enable pin and the level (1 or 0) at which the latch is open:
+        ``enable : "GATE"`` is open high, ``"!GATE_N"`` open low."""
+        if not self.latch:
+            raise KeyError(f"{self.name}: no latch group")
+        e = self.latch["enable"]
+        return e.lstrip("!"), 0 if e.startswith("!") else 1
+
     @property
     def output(self) -> str:
         outs = [p.name for p in self.pins if p.direction == "output"]

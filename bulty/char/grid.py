@@ -24,7 +24,9 @@ The rule (one place, used by every constraint and pulse-width procedure):
 
 The rule's own points all lie on a grid line of the other axis. Playback
 (bulty.char.playback) simulates the centre of every grid *cell* instead,
-which is on no grid line: the refinement's runs are never the playback's.
+which is on no grid line (on a one-axis table, two points inside each
+interval, never its midpoints): the refinement's runs are never the
+playback's.
 """
 from __future__ import annotations
 

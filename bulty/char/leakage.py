@@ -10,8 +10,8 @@ supply pin of its voltage times the current it delivers.
 Two numerical effects would swamp these pA currents:
 * ngspice puts ``gmin`` (default 1e-12 S) across every junction, and 1e-12 S
   at 1.8 V is already ~2 pA: it inflates the total about 3x. The decks set
-  ``gmin`` to GMIN, 1e-15 S, where the total no longer moves (1e-18 S reads
-  0.2 % lower on dlxtp_1; bulty's test repeats that check).
+  ``gmin`` to GMIN, 1e-15 S, where the total no longer moves (100x smaller
+  moves no state of dlxtp_1 by 1 %: bulty's test repeats that check).
 * Floating internal nodes (between stacked off devices) charge through the
   leakage currents themselves, with time constants far beyond a delay
   transient: after 10 us the total still reads high. Each state is set by a
@@ -47,8 +47,7 @@ def states(spec: CellSpec) -> list[dict[str, int]]:
     latch = spec.latch
     if not latch:
         raise SimulationError(f"{spec.name}: leakage states are defined here for latches only")
-    en = latch["enable"].lstrip("!")
-    open_level = 0 if latch["enable"].startswith("!") else 1
+    en, open_level = spec.latch_enable()
     inputs = [p.name for p in spec.pins if p.direction == "input"]
     out = []
     for levels in itertools.product((0, 1), repeat=len(inputs) + 1):
@@ -73,8 +72,8 @@ def _point(ctx: Context, s: dict[str, int], key: str, idle: float) -> dict:
     """One state: set by a short transient, then ``idle`` seconds with nothing moving."""
     spec, h = ctx.spec, ctx.hdr
     latch = spec.latch
-    en, data = latch["enable"].lstrip("!"), latch["data_in"]
-    open_v = 0.0 if latch["enable"].startswith("!") else h.vdd
+    en, open_level = spec.latch_enable()
+    data, open_v = latch["data_in"], open_level * h.vdd
     q = s[spec.output]
     ramp = 50e-12
     pwl = {}

@@ -66,6 +66,9 @@ def check(lib_path: str | os.PathLike, measured: CellResult, arcs: list[str] | N
             v1, v2 = model.axes(grid.template)
             constraint = tab.name in CONSTRAINT_TABLES
             one_axis = not tab.grid.index_2          # a pulse width against its related slew
+            if (v2 is None) != one_axis:
+                raise BultyError(f"{lib_path}: {arc.name} {tab.name}: template {grid.template} has axes "
+                                 f"({v1}, {v2}), the measured table {'one' if one_axis else 'two'}")
             for i, x1 in enumerate(tab.grid.index_1):
                 for j, x2 in enumerate((None,) if one_axis else tab.grid.index_2):
                     # physical point: (slew s, load F) or (related s, constrained s) or (related s,)
@@ -78,10 +81,6 @@ def check(lib_path: str | os.PathLike, measured: CellResult, arcs: list[str] | N
                         q2 = None if v2 is None else phys[v2] / (mt if v2 in TIME_AXES else mc)
                     except KeyError as e:
                         raise BultyError(f"{lib_path}: template {grid.template}: unknown axis {e}") from None
-                    if (q1 is None) or (v2 is not None and q2 is None):
-                        raise BultyError(f"{lib_path}: {arc.name} {tab.name}: template {grid.template} "
-                                         f"has axes ({v1}, {v2}), the measured table "
-                                         f"{'one' if one_axis else 'two'}")
                     got = lookup(grid.index_1, grid.index_2, values, q1, q2) * mt
                     want = (tab.values[i] if one_axis else tab.values[i, j]) * hd.time_unit
                     tol = (PULSE_ABS if one_axis else CONSTRAINT_ABS) if constraint else delay_tolerance(want)

@@ -52,7 +52,7 @@ def _bisection(ctx: Context, arc: Arc, table: str, new: int, key: str, slew_l: f
     latch = spec.latch
     if not latch:
         raise SimulationError(f"{spec.name} arc {arc.name}: min_pulse_width is defined here for latches only")
-    open_high = not latch["enable"].startswith("!")
+    open_high = spec.latch_enable()[1] == 1
     high = PULSE_HIGH[table]
     if high != open_high:
         raise SimulationError(f"{spec.name} arc {arc.name}: a {'high' if high else 'low'} pulse does not "
