@@ -72,11 +72,23 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
         variable_1 : "related_pin_transition";
         index_1("1, 2, 3, 4, 5, 6, 7, 8");
     }
+    lu_table_template ("bulty_vio_8_9") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
     lu_table_template ("bulty_vio_11_10") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    }
+    lu_table_template ("bulty_vio_7_9") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
     library_features("report_delay_calculation");
     voltage_map("VSS", 0.0000000000);
@@ -166,69 +178,62 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
             timing () {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
-                rise_constraint ("bulty_vio_11_10") {
-                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("0.1422850000, 0.1590470000, 0.1668930000, 0.1744270000, 0.1826380000, 0.1887940000, 0.1899840000, 0.1892340000, 0.1842810000, 0.1742880000", \
-                        "0.1200240000, 0.1362040000, 0.1440410000, 0.1515600000, 0.1597480000, 0.1658650000, 0.1668210000, 0.1657620000, 0.1614920000, 0.1512410000", \
-                        "0.1078500000, 0.1246930000, 0.1315240000, 0.1400340000, 0.1483240000, 0.1539510000, 0.1550720000, 0.1540750000, 0.1496020000, 0.1398100000", \
-                        "0.0952316000, 0.1111830000, 0.1180050000, 0.1264990000, 0.1342990000, 0.1397830000, 0.1411730000, 0.1402780000, 0.1354750000, 0.1264300000", \
-                        "0.0819715000, 0.0976923000, 0.1048670000, 0.1126200000, 0.1199090000, 0.1252190000, 0.1267330000, 0.1252750000, 0.1206290000, 0.1110640000", \
-                        "0.0755188000, 0.0910745000, 0.0979237000, 0.1057240000, 0.1136070000, 0.1188330000, 0.1194350000, 0.1185740000, 0.1130400000, 0.1041030000", \
-                        "0.0695557000, 0.0849006000, 0.0913343000, 0.0991950000, 0.1055600000, 0.1106770000, 0.1123920000, 0.1100170000, 0.1056260000, 0.0952148000", \
-                        "0.0618034000, 0.0768677000, 0.0839958000, 0.0903581000, 0.0975457000, 0.1020320000, 0.1031110000, 0.1015570000, 0.0960575000, 0.0865037000", \
-                        "0.0539168000, 0.0686120000, 0.0744930000, 0.0814523000, 0.0881404000, 0.0918121000, 0.0932123000, 0.0904228000, 0.0857807000, 0.0750393000", \
-                        "0.0444653000, 0.0589981000, 0.0644641000, 0.0707467000, 0.0771845000, 0.0804482000, 0.0811002000, 0.0789842000, 0.0726671000, 0.0621952000", \
-                        "0.0343425000, 0.0463454000, 0.0516405000, 0.0576445000, 0.0630679000, 0.0666504000, 0.0664759000, 0.0639302000, 0.0578826000, 0.0476074000");
+                rise_constraint ("bulty_vio_8_9") {
+                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.5000000000");
+                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    values("0.1423, 0.1590, 0.1744, 0.1826, 0.1888, 0.1900, 0.1892, 0.1843, 0.1743", \
+                        "0.1200, 0.1362, 0.1516, 0.1597, 0.1659, 0.1668, 0.1658, 0.1615, 0.1512", \
+                        "0.1078, 0.1247, 0.1400, 0.1483, 0.1540, 0.1551, 0.1541, 0.1496, 0.1398", \
+                        "0.0952, 0.1112, 0.1265, 0.1343, 0.1398, 0.1412, 0.1403, 0.1355, 0.1264", \
+                        "0.0820, 0.0977, 0.1126, 0.1199, 0.1252, 0.1267, 0.1253, 0.1206, 0.1111", \
+                        "0.0696, 0.0849, 0.0992, 0.1056, 0.1107, 0.1124, 0.1100, 0.1056, 0.0952", \
+                        "0.0539, 0.0686, 0.0815, 0.0881, 0.0918, 0.0932, 0.0904, 0.0858, 0.0750", \
+                        "0.0343, 0.0463, 0.0576, 0.0631, 0.0667, 0.0665, 0.0639, 0.0579, 0.0476");
                 }
                 fall_constraint ("bulty_vio_11_10") {
                     index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
                     index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("0.0363281000, 0.0626589000, 0.0811896000, 0.1061460000, 0.1393460000, 0.1842770000, 0.2159160000, 0.2529220000, 0.2977050000, 0.3520100000", \
-                        "0.0111916000, 0.0367152000, 0.0551259000, 0.0798867000, 0.1127680000, 0.1571800000, 0.1887600000, 0.2256890000, 0.2711210000, 0.3245440000", \
-                        "-0.0089184100, 0.0177191000, 0.0356713000, 0.0599996000, 0.0932269000, 0.1378880000, 0.1682340000, 0.2062970000, 0.2504650000, 0.3049800000", \
-                        "-0.0364502000, -0.0106270000, 0.0078927800, 0.0328314000, 0.0653073000, 0.1090580000, 0.1400250000, 0.1773060000, 0.2220430000, 0.2757090000", \
-                        "-0.0732638000, -0.0463877000, -0.0285221000, -0.0040848700, 0.0287454000, 0.0725087000, 0.1033620000, 0.1397430000, 0.1841870000, 0.2376890000", \
-                        "-0.0948516000, -0.0690880000, -0.0503328000, -0.0257462000, 0.0062602300, 0.0497437000, 0.0810154000, 0.1176190000, 0.1613530000, 0.2147370000", \
-                        "-0.1201420000, -0.0935219000, -0.0759077000, -0.0511304000, -0.0190375000, 0.0240885000, 0.0547561000, 0.0916428000, 0.1356100000, 0.1888430000", \
-                        "-0.1523880000, -0.1258290000, -0.1078550000, -0.0838060000, -0.0517381000, -0.0086527000, 0.0223140000, 0.0584362000, 0.1021710000, 0.1550960000", \
-                        "-0.1901930000, -0.1637150000, -0.1457050000, -0.1215980000, -0.0897831000, -0.0471104000, -0.0164082000, 0.0193661000, 0.0627935000, 0.1153150000", \
-                        "-0.2350080000, -0.2086360000, -0.1905140000, -0.1662250000, -0.1345230000, -0.0920342000, -0.0624253000, -0.0265240000, 0.0173769000, 0.0695345000", \
-                        "-0.2876180000, -0.2613870000, -0.2438440000, -0.2204970000, -0.1888780000, -0.1465250000, -0.1165390000, -0.0805495000, -0.0377626000, 0.0139160000");
+                    values("0.0363, 0.0627, 0.0812, 0.1061, 0.1393, 0.1843, 0.2159, 0.2529, 0.2977, 0.3520", \
+                        "0.0112, 0.0367, 0.0551, 0.0799, 0.1128, 0.1572, 0.1888, 0.2257, 0.2711, 0.3245", \
+                        "-0.0089, 0.0177, 0.0357, 0.0600, 0.0932, 0.1379, 0.1682, 0.2063, 0.2505, 0.3050", \
+                        "-0.0365, -0.0106, 0.0079, 0.0328, 0.0653, 0.1091, 0.1400, 0.1773, 0.2220, 0.2757", \
+                        "-0.0733, -0.0464, -0.0285, -0.0041, 0.0287, 0.0725, 0.1034, 0.1397, 0.1842, 0.2377", \
+                        "-0.0949, -0.0691, -0.0503, -0.0257, 0.0063, 0.0497, 0.0810, 0.1176, 0.1614, 0.2147", \
+                        "-0.1201, -0.0935, -0.0759, -0.0511, -0.0190, 0.0241, 0.0548, 0.0916, 0.1356, 0.1888", \
+                        "-0.1524, -0.1258, -0.1079, -0.0838, -0.0517, -0.0087, 0.0223, 0.0584, 0.1022, 0.1551", \
+                        "-0.1902, -0.1637, -0.1457, -0.1216, -0.0898, -0.0471, -0.0164, 0.0194, 0.0628, 0.1153", \
+                        "-0.2350, -0.2086, -0.1905, -0.1662, -0.1345, -0.0920, -0.0624, -0.0265, 0.0174, 0.0695", \
+                        "-0.2876, -0.2614, -0.2438, -0.2205, -0.1889, -0.1465, -0.1165, -0.0805, -0.0378, 0.0139");
                 }
             }
             timing () {
                 related_pin : "GATE";
                 timing_type : "hold_falling";
-                rise_constraint ("bulty_vio_11_10") {
-                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("-0.1372400000, -0.1540680000, -0.1617470000, -0.1703240000, -0.1783780000, -0.1842770000, -0.1855020000, -0.1847990000, -0.1794070000, -0.1699950000", \
-                        "-0.1141940000, -0.1307620000, -0.1389600000, -0.1470660000, -0.1551690000, -0.1611490000, -0.1621090000, -0.1610570000, -0.1567960000, -0.1465550000", \
-                        "-0.1015060000, -0.1181700000, -0.1262790000, -0.1342420000, -0.1416240000, -0.1484010000, -0.1495030000, -0.1489840000, -0.1439810000, -0.1338620000", \
-                        "-0.0860764000, -0.1028980000, -0.1108630000, -0.1185900000, -0.1267700000, -0.1328740000, -0.1342090000, -0.1332420000, -0.1283450000, -0.1184260000", \
-                        "-0.0681186000, -0.0851966000, -0.0928323000, -0.1006800000, -0.1087810000, -0.1147570000, -0.1159660000, -0.1145470000, -0.1097030000, -0.0994129000", \
-                        "-0.0579351000, -0.0746968000, -0.0821659000, -0.0905307000, -0.0985754000, -0.1039590000, -0.1050780000, -0.1033360000, -0.0985295000, -0.0884736000", \
-                        "-0.0460693000, -0.0635656000, -0.0708220000, -0.0787088000, -0.0866814000, -0.0924479000, -0.0934509000, -0.0912968000, -0.0865380000, -0.0756429000", \
-                        "-0.0311656000, -0.0479289000, -0.0548852000, -0.0635980000, -0.0712167000, -0.0764059000, -0.0777781000, -0.0759519000, -0.0700348000, -0.0589313000", \
-                        "-0.0115513000, -0.0285079000, -0.0355721000, -0.0444610000, -0.0522092000, -0.0576096000, -0.0578097000, -0.0557569000, -0.0506313000, -0.0392536000", \
-                        "0.0130831000, -0.0037359400, -0.0112896000, -0.0196612000, -0.0271912000, -0.0322358000, -0.0331037000, -0.0312719000, -0.0249870000, -0.0133994000", \
-                        "0.0455037000, 0.0288658000, 0.0218260000, 0.0129771000, 0.0052941300, 0.0000000000, -0.0010889100, 0.0009521080, 0.0069468600, 0.0183105000");
+                rise_constraint ("bulty_vio_7_9") {
+                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 1.5000000000");
+                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.1397535285, 1.5000000000");
+                    values("-0.1372, -0.1541, -0.1617, -0.1703, -0.1784, -0.1843, -0.1848, -0.1794, -0.1700", \
+                        "-0.1142, -0.1308, -0.1390, -0.1471, -0.1552, -0.1611, -0.1611, -0.1568, -0.1466", \
+                        "-0.1015, -0.1182, -0.1263, -0.1342, -0.1416, -0.1484, -0.1490, -0.1440, -0.1339", \
+                        "-0.0861, -0.1029, -0.1109, -0.1186, -0.1268, -0.1329, -0.1332, -0.1283, -0.1184", \
+                        "-0.0681, -0.0852, -0.0928, -0.1007, -0.1088, -0.1148, -0.1145, -0.1097, -0.0994", \
+                        "-0.0461, -0.0636, -0.0708, -0.0787, -0.0867, -0.0924, -0.0913, -0.0865, -0.0756", \
+                        "0.0455, 0.0289, 0.0218, 0.0130, 0.0053, 0.0000, 0.0010, 0.0069, 0.0183");
                 }
                 fall_constraint ("bulty_vio_11_10") {
                     index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
                     index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("-0.0297689000, -0.0563528000, -0.0753545000, -0.1010790000, -0.1344880000, -0.1797610000, -0.2117060000, -0.2491160000, -0.2944300000, -0.3494340000", \
-                        "-0.0040235000, -0.0310522000, -0.0495983000, -0.0745798000, -0.1078210000, -0.1528200000, -0.1846800000, -0.2219790000, -0.2671470000, -0.3219590000", \
-                        "0.0159049000, -0.0111092000, -0.0302031000, -0.0547627000, -0.0883669000, -0.1326420000, -0.1642500000, -0.2016580000, -0.2473130000, -0.3016040000", \
-                        "0.0431406000, 0.0161503000, -0.0025216800, -0.0277085000, -0.0605892000, -0.1050000000, -0.1361970000, -0.1737810000, -0.2189170000, -0.2723570000", \
-                        "0.0787213000, 0.0517698000, 0.0329849000, 0.0082717400, -0.0242586000, -0.0687558000, -0.0999783000, -0.1364060000, -0.1811610000, -0.2353560000", \
-                        "0.1002930000, 0.0733689000, 0.0552921000, 0.0301292000, -0.0027684700, -0.0457093000, -0.0769501000, -0.1144160000, -0.1588980000, -0.2117670000", \
-                        "0.1255620000, 0.0986737000, 0.0803625000, 0.0557639000, 0.0223971000, -0.0208333000, -0.0520974000, -0.0886110000, -0.1327460000, -0.1861980000", \
-                        "0.1577130000, 0.1307480000, 0.1123150000, 0.0875170000, 0.0552709000, 0.0118950000, -0.0181772000, -0.0554384000, -0.0993557000, -0.1525220000", \
-                        "0.1953930000, 0.1683280000, 0.1501740000, 0.1258320000, 0.0936337000, 0.0503358000, 0.0195160000, -0.0164130000, -0.0600442000, -0.1128340000", \
-                        "0.2401780000, 0.2137020000, 0.1953870000, 0.1707820000, 0.1388500000, 0.0959874000, 0.0656349000, 0.0289919000, -0.0145300000, -0.0671760000", \
-                        "0.2944870000, 0.2670480000, 0.2489610000, 0.2247280000, 0.1927070000, 0.1496990000, 0.1203820000, 0.0841160000, 0.0407379000, -0.0117188000");
+                    values("-0.0298, -0.0564, -0.0754, -0.1011, -0.1345, -0.1798, -0.2117, -0.2491, -0.2944, -0.3494", \
+                        "-0.0040, -0.0311, -0.0496, -0.0746, -0.1078, -0.1528, -0.1847, -0.2220, -0.2671, -0.3220", \
+                        "0.0159, -0.0111, -0.0302, -0.0548, -0.0884, -0.1326, -0.1642, -0.2017, -0.2473, -0.3016", \
+                        "0.0431, 0.0162, -0.0025, -0.0277, -0.0606, -0.1050, -0.1362, -0.1738, -0.2189, -0.2724", \
+                        "0.0787, 0.0518, 0.0330, 0.0083, -0.0243, -0.0688, -0.1000, -0.1364, -0.1812, -0.2354", \
+                        "0.1003, 0.0734, 0.0553, 0.0301, -0.0028, -0.0457, -0.0770, -0.1144, -0.1589, -0.2118", \
+                        "0.1256, 0.0987, 0.0804, 0.0558, 0.0224, -0.0208, -0.0521, -0.0886, -0.1327, -0.1862", \
+                        "0.1577, 0.1307, 0.1123, 0.0875, 0.0553, 0.0119, -0.0182, -0.0554, -0.0994, -0.1525", \
+                        "0.1954, 0.1683, 0.1502, 0.1258, 0.0936, 0.0503, 0.0195, -0.0164, -0.0600, -0.1128", \
+                        "0.2402, 0.2137, 0.1954, 0.1708, 0.1388, 0.0960, 0.0656, 0.0290, -0.0145, -0.0672", \
+                        "0.2945, 0.2670, 0.2490, 0.2247, 0.1927, 0.1497, 0.1204, 0.0841, 0.0407, -0.0117");
                 }
             }
         }
@@ -246,7 +251,7 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                 timing_type : "min_pulse_width";
                 rise_constraint ("bulty_constraint_8") {
                     index_1("0.0100000000, 0.0403553391, 0.0534186614, 0.0620646698, 0.0663876740, 0.0707106781, 0.5000000000, 1.5000000000");
-                    values("0.1153000000, 0.1130750000, 0.1123800000, 0.1123650000, 0.1118770000, 0.1178510000, 0.8333330000, 2.5000000000");
+                    values("0.1153, 0.1131, 0.1124, 0.1124, 0.1119, 0.1179, 0.8333, 2.5000");
                 }
             }
         }
@@ -264,46 +269,46 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.2111070000, 0.2184940000, 0.2354240000, 0.2774400000, 0.3849060000, 0.6638790000, 1.3924400000", \
-                        "0.2153490000, 0.2227310000, 0.2396680000, 0.2816390000, 0.3891560000, 0.6681280000, 1.3966900000", \
-                        "0.2241460000, 0.2315330000, 0.2484600000, 0.2904790000, 0.3980030000, 0.6769260000, 1.4054800000", \
-                        "0.2364540000, 0.2438470000, 0.2607780000, 0.3027930000, 0.4102880000, 0.6892280000, 1.4177900000", \
-                        "0.2505050000, 0.2579100000, 0.2748660000, 0.3168610000, 0.4243660000, 0.7033180000, 1.4318600000", \
-                        "0.2593150000, 0.2667040000, 0.2836330000, 0.3256570000, 0.4331320000, 0.7121080000, 1.4406500000", \
-                        "0.2435170000, 0.2509080000, 0.2678370000, 0.3098590000, 0.4173540000, 0.6963010000, 1.4248600000");
+                    values("0.2111, 0.2185, 0.2354, 0.2774, 0.3849, 0.6639, 1.3924", \
+                        "0.2153, 0.2227, 0.2397, 0.2816, 0.3892, 0.6681, 1.3967", \
+                        "0.2241, 0.2315, 0.2485, 0.2905, 0.3980, 0.6769, 1.4055", \
+                        "0.2365, 0.2438, 0.2608, 0.3028, 0.4103, 0.6892, 1.4178", \
+                        "0.2505, 0.2579, 0.2749, 0.3169, 0.4244, 0.7033, 1.4319", \
+                        "0.2593, 0.2667, 0.2836, 0.3257, 0.4331, 0.7121, 1.4406", \
+                        "0.2435, 0.2509, 0.2678, 0.3099, 0.4174, 0.6963, 1.4249");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.0150494000, 0.0226643000, 0.0436640000, 0.1011480000, 0.2525820000, 0.6491250000, 1.6871500000", \
-                        "0.0150049000, 0.0226633000, 0.0436269000, 0.1011200000, 0.2524390000, 0.6491260000, 1.6871400000", \
-                        "0.0150333000, 0.0226599000, 0.0437204000, 0.1009800000, 0.2526850000, 0.6491570000, 1.6871500000", \
-                        "0.0150290000, 0.0226541000, 0.0437172000, 0.1011490000, 0.2526470000, 0.6491590000, 1.6871300000", \
-                        "0.0150521000, 0.0226526000, 0.0436765000, 0.1011430000, 0.2526700000, 0.6491710000, 1.6871500000", \
-                        "0.0150528000, 0.0226781000, 0.0437217000, 0.1011390000, 0.2525770000, 0.6491760000, 1.6871400000", \
-                        "0.0150547000, 0.0226826000, 0.0437250000, 0.1011380000, 0.2526590000, 0.6491750000, 1.6871500000");
+                    values("0.0150, 0.0227, 0.0437, 0.1011, 0.2526, 0.6491, 1.6871", \
+                        "0.0150, 0.0227, 0.0436, 0.1011, 0.2524, 0.6491, 1.6871", \
+                        "0.0150, 0.0227, 0.0437, 0.1010, 0.2527, 0.6492, 1.6871", \
+                        "0.0150, 0.0227, 0.0437, 0.1011, 0.2526, 0.6492, 1.6871", \
+                        "0.0151, 0.0227, 0.0437, 0.1011, 0.2527, 0.6492, 1.6871", \
+                        "0.0151, 0.0227, 0.0437, 0.1011, 0.2526, 0.6492, 1.6871", \
+                        "0.0151, 0.0227, 0.0437, 0.1011, 0.2527, 0.6492, 1.6871");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.1382440000, 0.1435540000, 0.1539280000, 0.1747970000, 0.2225560000, 0.3435270000, 0.6553170000", \
-                        "0.1435430000, 0.1488530000, 0.1592400000, 0.1800760000, 0.2278550000, 0.3488980000, 0.6610420000", \
-                        "0.1570800000, 0.1624140000, 0.1727720000, 0.1936300000, 0.2414000000, 0.3626730000, 0.6755190000", \
-                        "0.1865170000, 0.1918410000, 0.2022110000, 0.2230480000, 0.2708100000, 0.3924020000, 0.7066560000", \
-                        "0.2360570000, 0.2413650000, 0.2517130000, 0.2725660000, 0.3203300000, 0.4420520000, 0.7583600000", \
-                        "0.3170390000, 0.3223660000, 0.3327420000, 0.3535850000, 0.4013560000, 0.5230800000, 0.8408040000", \
-                        "0.4550590000, 0.4603830000, 0.4707520000, 0.4916200000, 0.5393830000, 0.6611210000, 0.9790770000");
+                    values("0.1382, 0.1436, 0.1539, 0.1748, 0.2226, 0.3435, 0.6553", \
+                        "0.1435, 0.1489, 0.1592, 0.1801, 0.2279, 0.3489, 0.6610", \
+                        "0.1571, 0.1624, 0.1728, 0.1936, 0.2414, 0.3627, 0.6755", \
+                        "0.1865, 0.1918, 0.2022, 0.2230, 0.2708, 0.3924, 0.7067", \
+                        "0.2361, 0.2414, 0.2517, 0.2726, 0.3203, 0.4421, 0.7584", \
+                        "0.3170, 0.3224, 0.3327, 0.3536, 0.4014, 0.5231, 0.8408", \
+                        "0.4551, 0.4604, 0.4708, 0.4916, 0.5394, 0.6611, 0.9791");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.0104432000, 0.0141934000, 0.0229611000, 0.0448231000, 0.1036420000, 0.2625760000, 0.6805460000", \
-                        "0.0104409000, 0.0141783000, 0.0229614000, 0.0448317000, 0.1036220000, 0.2625490000, 0.6805950000", \
-                        "0.0104571000, 0.0141656000, 0.0229612000, 0.0448178000, 0.1036180000, 0.2625390000, 0.6805630000", \
-                        "0.0104496000, 0.0141820000, 0.0229628000, 0.0448240000, 0.1036250000, 0.2625740000, 0.6806210000", \
-                        "0.0104371000, 0.0141772000, 0.0229494000, 0.0448328000, 0.1036440000, 0.2625430000, 0.6806220000", \
-                        "0.0104781000, 0.0142275000, 0.0229739000, 0.0448396000, 0.1036180000, 0.2625090000, 0.6805970000", \
-                        "0.0105369000, 0.0142417000, 0.0230133000, 0.0448707000, 0.1036520000, 0.2625730000, 0.6805530000");
+                    values("0.0104, 0.0142, 0.0230, 0.0448, 0.1036, 0.2626, 0.6805", \
+                        "0.0104, 0.0142, 0.0230, 0.0448, 0.1036, 0.2625, 0.6806", \
+                        "0.0105, 0.0142, 0.0230, 0.0448, 0.1036, 0.2625, 0.6806", \
+                        "0.0104, 0.0142, 0.0230, 0.0448, 0.1036, 0.2626, 0.6806", \
+                        "0.0104, 0.0142, 0.0229, 0.0448, 0.1036, 0.2625, 0.6806", \
+                        "0.0105, 0.0142, 0.0230, 0.0448, 0.1036, 0.2625, 0.6806", \
+                        "0.0105, 0.0142, 0.0230, 0.0449, 0.1037, 0.2626, 0.6806");
                 }
             }
             timing () {
@@ -313,46 +318,46 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.1873930000, 0.1948180000, 0.2118260000, 0.2538380000, 0.3613590000, 0.6402940000, 1.3688200000", \
-                        "0.1917100000, 0.1991440000, 0.2161230000, 0.2581360000, 0.3656550000, 0.6446110000, 1.3731400000", \
-                        "0.2010980000, 0.2085260000, 0.2255220000, 0.2675370000, 0.3750300000, 0.6539730000, 1.3825300000", \
-                        "0.2176360000, 0.2250580000, 0.2420290000, 0.2840670000, 0.3915820000, 0.6705150000, 1.3990400000", \
-                        "0.2399180000, 0.2473510000, 0.2643330000, 0.3063450000, 0.4138710000, 0.6928100000, 1.4213500000", \
-                        "0.2640100000, 0.2714330000, 0.2884280000, 0.3304140000, 0.4379000000, 0.7169010000, 1.4454400000", \
-                        "0.2760960000, 0.2835330000, 0.3005320000, 0.3425080000, 0.4499760000, 0.7289710000, 1.4575300000");
+                    values("0.1874, 0.1948, 0.2118, 0.2538, 0.3614, 0.6403, 1.3688", \
+                        "0.1917, 0.1991, 0.2161, 0.2581, 0.3657, 0.6446, 1.3731", \
+                        "0.2011, 0.2085, 0.2255, 0.2675, 0.3750, 0.6540, 1.3825", \
+                        "0.2176, 0.2251, 0.2420, 0.2841, 0.3916, 0.6705, 1.3990", \
+                        "0.2399, 0.2474, 0.2643, 0.3063, 0.4139, 0.6928, 1.4213", \
+                        "0.2640, 0.2714, 0.2884, 0.3304, 0.4379, 0.7169, 1.4454", \
+                        "0.2761, 0.2835, 0.3005, 0.3425, 0.4500, 0.7290, 1.4575");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.0150813000, 0.0227378000, 0.0436929000, 0.1010600000, 0.2526750000, 0.6491260000, 1.6871700000", \
-                        "0.0150946000, 0.0227330000, 0.0436477000, 0.1011830000, 0.2525200000, 0.6491120000, 1.6871600000", \
-                        "0.0150774000, 0.0227390000, 0.0436668000, 0.1009610000, 0.2525090000, 0.6491690000, 1.6871300000", \
-                        "0.0150587000, 0.0227385000, 0.0437691000, 0.1011460000, 0.2527020000, 0.6491670000, 1.6871700000", \
-                        "0.0150411000, 0.0227062000, 0.0437775000, 0.1010250000, 0.2526930000, 0.6491760000, 1.6871500000", \
-                        "0.0150619000, 0.0227474000, 0.0436872000, 0.1011990000, 0.2526090000, 0.6491420000, 1.6871600000", \
-                        "0.0150861000, 0.0227496000, 0.0437357000, 0.1012000000, 0.2525080000, 0.6491360000, 1.6871600000");
+                    values("0.0151, 0.0227, 0.0437, 0.1011, 0.2527, 0.6491, 1.6872", \
+                        "0.0151, 0.0227, 0.0436, 0.1012, 0.2525, 0.6491, 1.6872", \
+                        "0.0151, 0.0227, 0.0437, 0.1010, 0.2525, 0.6492, 1.6871", \
+                        "0.0151, 0.0227, 0.0438, 0.1011, 0.2527, 0.6492, 1.6872", \
+                        "0.0150, 0.0227, 0.0438, 0.1010, 0.2527, 0.6492, 1.6871", \
+                        "0.0151, 0.0227, 0.0437, 0.1012, 0.2526, 0.6491, 1.6872", \
+                        "0.0151, 0.0227, 0.0437, 0.1012, 0.2525, 0.6491, 1.6872");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.1470060000, 0.1523890000, 0.1627800000, 0.1836230000, 0.2313360000, 0.3529510000, 0.6685650000", \
-                        "0.1515770000, 0.1569530000, 0.1673470000, 0.1882030000, 0.2359100000, 0.3575450000, 0.6732900000", \
-                        "0.1619970000, 0.1673910000, 0.1777890000, 0.1986370000, 0.2463690000, 0.3679850000, 0.6840200000", \
-                        "0.1787470000, 0.1841620000, 0.1945530000, 0.2153960000, 0.2631060000, 0.3847580000, 0.7013030000", \
-                        "0.1998980000, 0.2053010000, 0.2156800000, 0.2365370000, 0.2842330000, 0.4059290000, 0.7231770000", \
-                        "0.2198610000, 0.2252410000, 0.2356520000, 0.2564960000, 0.3042170000, 0.4258790000, 0.7436500000", \
-                        "0.2183630000, 0.2238000000, 0.2341980000, 0.2550120000, 0.3027850000, 0.4244460000, 0.7422990000");
+                    values("0.1470, 0.1524, 0.1628, 0.1836, 0.2313, 0.3530, 0.6686", \
+                        "0.1516, 0.1570, 0.1673, 0.1882, 0.2359, 0.3575, 0.6733", \
+                        "0.1620, 0.1674, 0.1778, 0.1986, 0.2464, 0.3680, 0.6840", \
+                        "0.1787, 0.1842, 0.1946, 0.2154, 0.2631, 0.3848, 0.7013", \
+                        "0.1999, 0.2053, 0.2157, 0.2365, 0.2842, 0.4059, 0.7232", \
+                        "0.2199, 0.2252, 0.2357, 0.2565, 0.3042, 0.4259, 0.7436", \
+                        "0.2184, 0.2238, 0.2342, 0.2550, 0.3028, 0.4244, 0.7423");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.0107338000, 0.0143750000, 0.0230365000, 0.0448724000, 0.1036310000, 0.2625590000, 0.6805340000", \
-                        "0.0107386000, 0.0143690000, 0.0230471000, 0.0448797000, 0.1036310000, 0.2625530000, 0.6806000000", \
-                        "0.0107291000, 0.0143744000, 0.0230521000, 0.0448798000, 0.1036480000, 0.2625490000, 0.6805300000", \
-                        "0.0107357000, 0.0143755000, 0.0230418000, 0.0448800000, 0.1036190000, 0.2625590000, 0.6805460000", \
-                        "0.0107264000, 0.0143677000, 0.0230348000, 0.0448898000, 0.1036450000, 0.2625080000, 0.6805760000", \
-                        "0.0107161000, 0.0143765000, 0.0230631000, 0.0448858000, 0.1036400000, 0.2625050000, 0.6806040000", \
-                        "0.0107386000, 0.0143840000, 0.0230868000, 0.0448912000, 0.1036580000, 0.2625060000, 0.6805410000");
+                    values("0.0107, 0.0144, 0.0230, 0.0449, 0.1036, 0.2626, 0.6805", \
+                        "0.0107, 0.0144, 0.0230, 0.0449, 0.1036, 0.2626, 0.6806", \
+                        "0.0107, 0.0144, 0.0231, 0.0449, 0.1036, 0.2625, 0.6805", \
+                        "0.0107, 0.0144, 0.0230, 0.0449, 0.1036, 0.2626, 0.6805", \
+                        "0.0107, 0.0144, 0.0230, 0.0449, 0.1036, 0.2625, 0.6806", \
+                        "0.0107, 0.0144, 0.0231, 0.0449, 0.1036, 0.2625, 0.6806", \
+                        "0.0107, 0.0144, 0.0231, 0.0449, 0.1037, 0.2625, 0.6805");
                 }
             }
         }

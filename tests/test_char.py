@@ -93,7 +93,7 @@ def test_no_table_of_the_kit_is_copied_into_the_written_file(kit, char_lib):
     n_rows = sum(len(g.table("values")) for g in tables)
     # two delay arcs, four tables each; setup, hold: two each; min_pulse_width: one
     assert len(tables) == 2 * 4 + 2 * 2 + 1
-    assert len(rows) == n_rows >= 2 * 4 * 7 + 4 * 10 + 1   # 7x7 delay, grown constraint, one-row pulse width
+    assert len(rows) == n_rows >= 2 * 4 * 7 + 4 * 4 + 1    # 7x7 delay, grown constraint, one-row pulse width
     copied = [ln for ln in rows if ln in shipped]
     assert copied == [], copied[:5]
     assert not any(ln.startswith(("normalized_driver_waveform", "wire_load", "default_wire_load"))
@@ -101,27 +101,29 @@ def test_no_table_of_the_kit_is_copied_into_the_written_file(kit, char_lib):
 
 
 def test_constraint_grids_meet_the_grid_rule(kit, char_lib):
-    """setup_falling and hold_falling of D: each axis keeps the kit's points and every
-    interval's midpoint, simulated by the rule, interpolates within 2 ps (bulty.char.grid)."""
+    """setup_falling and hold_falling of D: each table's axes keep the kit's points and every
+    interval's midpoint, simulated by the rule, interpolates within 2 ps (bulty.char.grid);
+    each table grows its own grid."""
     import json
     from bulty.char.reference import read_reference
     rep = json.loads((char_lib.parent / "report.json").read_text())["grid_rule"]
     ref, ours = reference(kit, CORNER), read_reference(char_lib)
     s = spec(CELL)
     for arc in (a for a in s.arcs if a.procedure in ("latch_setup", "latch_hold")):
-        r = rep[arc.name]
-        assert r["converged"] and r["worst_last_round_ps"] <= gates.GRID_RULE_ABS * 1e12 + 1e-6, r["worst_last_round_ps"]
         for table in ("rise_constraint", "fall_constraint"):
+            r = rep[arc.name][table]
+            assert r["converged"] and r["worst_last_round_ps"] <= gates.GRID_RULE_ABS * 1e12 + 1e-6, (
+                arc.name, table, r["worst_last_round_ps"])
             kg, _ = ref.table(s, arc, table)
             og, _ = ours.table(s, arc, table)
             assert set(kg.index_1) <= set(og.index_1) and set(kg.index_2) <= set(og.index_2)
             assert list(og.index_1) == sorted(og.index_1) and len(og.index_1) > len(kg.index_1)
             assert og.index_1 == tuple(round(x, 10) for x in r["index_1"])
             assert og.index_2 == tuple(round(x, 10) for x in r["index_2"])
-        last = [m for m in r["midpoints"] if m[0] == r["rounds"]]
-        n1, n2 = len(r["index_1"]), len(r["index_2"])
-        # every interval of both axes, at every grid line of the other axis, both tables
-        assert len(last) == 2 * ((n1 - 1) * n2 + (n2 - 1) * n1)
+            last = [m for m in r["midpoints"] if m[0] == r["rounds"]]
+            n1, n2 = len(r["index_1"]), len(r["index_2"])
+            # every interval of both axes, at every grid line of the other axis
+            assert len(last) == (n1 - 1) * n2 + (n2 - 1) * n1
 
 
 def _report(char_lib) -> dict:
@@ -136,7 +138,7 @@ def test_min_pulse_width_grid_holds_the_kit_points_and_the_kink(kit, char_lib):
     """GATE high min_pulse_width: the kit's 0.01, 0.5, 1.5 ns kept; the rule met (every
     midpoint within 2 ps) with points where the cell's own limit meets the ramp limit
     (near 0.07 ns here): the kit's 3-point axis misses there by ~70 ps."""
-    r = _report(char_lib)["grid_rule"][MPW]
+    r = _report(char_lib)["grid_rule"][MPW]["rise_constraint"]
     assert r["converged"] and r["worst_last_round_ps"] <= gates.GRID_RULE_ABS * 1e12 + 1e-6
     assert r["index_2"] == []
     assert {0.01, 0.5, 1.5} <= {round(x, 10) for x in r["index_1"]}
@@ -158,11 +160,11 @@ def test_min_pulse_width_is_the_wider_capture_and_never_below_one_full_ramp(char
     caps = {round(x, 10): (w1, w0) for x, w1, w0 in _report(char_lib)["pulse_width"][MPW]["rise_constraint"]}
     for x, v in zip(g.index_1, values[0]):
         w1, w0 = caps[round(x, 10)]
-        assert v * 1e3 == pytest.approx(max(w1, w0), abs=1e-6), x          # ns vs ps
-        # ngspice prints 6 significant digits: 10 fs at most
-        assert v >= x / 0.6 - 1e-5, (x, v)
+        assert v * 1e3 == pytest.approx(max(w1, w0), abs=0.05 + 1e-9), x   # ns vs ps; the file keeps 0.1 ps
+        # the file keeps 0.1 ps: at most 0.05 ps below
+        assert v >= x / 0.6 - 0.5e-4, (x, v)
         if x >= 0.5:
-            assert v == pytest.approx(x / 0.6, abs=1e-5), (x, v)
+            assert v == pytest.approx(x / 0.6, abs=1e-4), (x, v)     # the file keeps 0.1 ps
     # at the fastest slew the cell's own limit sets it, well above the ramp (16.7 ps)
     assert values[0][0] > 3 * 0.01 / 0.6
 
@@ -209,3 +211,20 @@ def test_leakage_gmin_is_far_below_the_leakage_conductances(kit, char_lib, tmp_p
         got = res.leakage["leakage"]
         bad = {w: (got[w], ours[w]) for w in ours if not check(got[w], ours[w])}
         assert not bad, (gmin, bad)
+
+
+def test_resume_reuses_only_a_byte_identical_deck_with_a_complete_log(tmp_path):
+    """`bulty char --resume`: a run folder whose deck.sp is the task's deck, byte for byte,
+    and whose log was written (ngspice finished) gives its results without ngspice; a
+    changed deck, or a run cut short (no log), is run again."""
+    from bulty.char.pool import reused
+    from bulty.char.procedures import Task
+    t = Task("k", "cell arc", "* deck\n.end\n")
+    folder = tmp_path / "k"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(t.deck)
+    assert reused(t, folder) is None                      # cut short: no log
+    (folder / "deck.out.log").write_text("BULTY x 1.0\n")
+    assert reused(t, folder) == "BULTY x 1.0\n"
+    (folder / "deck.sp").write_text(t.deck + " ")
+    assert reused(t, folder) is None                      # another deck

@@ -256,28 +256,32 @@ def test_grid_rule_check_of_a_midpoint_2ps(err_ps, ok):
     assert c.ok == ok
 
 
-# the first values row of three of the sample's tables (ns)
-SAMPLE_ROWS = {
-    "GATE->D setup_falling rise_constraint": "0.1422850000",
-    "GATE->D hold_falling rise_constraint": "-0.1372400000",
-    "D->Q combinational cell_rise": "0.2111070000",
-}
+# three of the dlxtp_1 sample's tables: (pin, timing_type, table)
+SAMPLE_TABLES = [("D", "setup_falling", "rise_constraint"), ("D", "hold_falling", "rise_constraint"),
+                 ("Q", "combinational", "cell_rise")]
 
 
-@pytest.mark.parametrize("table", SAMPLE_ROWS)
+def _shifted_copy(sample, tmp_path, where, shift_ps):
+    """A copy of ``sample`` with the first value of one table moved by ``shift_ps``."""
+    from bulty.liberty.parser import read
+    lib = read(sample)
+    pin, ttype, table = where
+    t = next(t for t in lib.cells()[0].group("pin", pin).groups("timing") if t.value("timing_type") == ttype)
+    rows = t.group(table).table("values")
+    rows[0][0] += shift_ps * 1e-3                     # ps -> ns
+    t.group(table).set_table("values", rows)
+    copy = tmp_path / sample.name
+    copy.write_text(lib.render())
+    return copy
+
+
+@pytest.mark.parametrize("where", SAMPLE_TABLES, ids=["/".join(w) for w in SAMPLE_TABLES])
 @pytest.mark.parametrize("shift_ps, ok", [(+0.09, PASS), (-0.09, PASS), (+0.11, FAIL), (-0.11, FAIL)])
-def test_sample_differences_0p1ps_on_an_edited_copy(tmp_path, table, shift_ps, ok):
+def test_sample_differences_0p1ps_on_an_edited_copy(tmp_path, where, shift_ps, ok):
     """bulty.char.sample.differences with its default tolerance (0.1 ps, in the file's ns): a copy
-    of the committed sample with one value of ``table`` moved by ``shift_ps``."""
+    of the committed sample with one value of one table moved by ``shift_ps``."""
     from bulty.char.sample import differences
-
-    text = SAMPLE.read_text()
-    old = SAMPLE_ROWS[table]
-    new = f"{float(old) + shift_ps * 1e-3:.10f}"          # ps -> ns
-    assert text.count(f'values("{old}, ') == 1
-    copy = tmp_path / SAMPLE.name
-    copy.write_text(text.replace(f'values("{old}, ', f'values("{new}, '))
-    diffs = differences(copy, SAMPLE)
+    diffs = differences(_shifted_copy(SAMPLE, tmp_path, where, shift_ps), SAMPLE)
     if ok:
         assert diffs == []
     else:
@@ -329,3 +333,37 @@ def test_signoff_verdict_with_a_tolerance_given_and_without_a_lab():
     assert _verdict(_lab(0.06), tolerance=5.0) == 1
     assert _verdict(_lab(0.04), tolerance=5.0) == 0
     assert _verdict(None) == 0          # --no-borrow: nothing to judge
+
+
+# -- the fixed sample of points against the committed sdfxtp_1 sample: 0.1 ps -----------
+FF_TABLES = [("Q", "rising_edge", "cell_fall"), ("SCE", "setup_rising", "rise_constraint"),
+             ("D", "hold_rising", "fall_constraint"), ("CLK", "min_pulse_width", "fall_constraint")]
+
+
+@pytest.mark.parametrize("where", FF_TABLES, ids=["/".join(w) for w in FF_TABLES])
+@pytest.mark.parametrize("shift_ps, ok", [(+0.09, PASS), (-0.09, PASS), (+0.11, FAIL), (-0.11, FAIL)])
+def test_point_differences_0p1ps_on_an_edited_copy(tmp_path, where, shift_ps, ok):
+    """bulty.char.sample.point_differences (the fresh sdfxtp_1 run at the kit's points against
+    the committed sample) with its default tolerance: a copy of the sample with the first
+    value of one table moved by ``shift_ps``; and one leakage value's last digit changed."""
+    from bulty.char.sample import point_differences
+    from conftest import FF_SAMPLE
+    pin, ttype, table = where
+    diffs = point_differences(_shifted_copy(FF_SAMPLE, tmp_path, where, shift_ps), FF_SAMPLE)
+    assert (diffs == []) == ok, diffs
+    if not ok:
+        assert len(diffs) == 1 and diffs[0].startswith(f"{pin}/CLK/{ttype}/{table} at "), diffs
+
+
+def test_point_differences_other_statements_exactly(tmp_path):
+    from bulty.char.sample import point_differences
+    from conftest import FF_SAMPLE
+    import re
+    text = FF_SAMPLE.read_text()
+    i = re.search(r"^\s*cell_leakage_power : ", text, re.M).end()     # the cell's, not the header's default
+    j = text.index(";", i)
+    v = text[i:j]
+    copy = tmp_path / FF_SAMPLE.name
+    copy.write_text(text[:i] + v[:-1] + str((int(v[-1]) + 1) % 10) + text[j:])
+    diffs = point_differences(copy, FF_SAMPLE)
+    assert len(diffs) == 1 and "cell_leakage_power" in diffs[0], diffs

@@ -17,7 +17,7 @@ import pytest
 from bulty.liberty.model import Group, unquote
 from bulty.liberty.parser import read
 
-from conftest import CELL, CORNER, ROOT
+from conftest import CELL, CORNER, FF_SAMPLE, ROOT
 
 # == the statement's figures (shared/reference/statement-of-work.txt) ====================
 DELAY_PCT = 5.0              # C: delay and slew, worst error at most 5 % ...
@@ -95,22 +95,25 @@ def test_characterisation_defaults_are_the_statements_pushout_and_resolution():
     assert bad == [], "\n".join(bad)
 
 
-def test_shipped_header_pushout_is_the_statements(kit):
-    """The kit's dlxtp_1 constraint arcs carry violation_delay_degrade_pct: the 10 % pushout."""
+@pytest.mark.parametrize("cell", [CELL, "sky130_fd_sc_hd__sdfxtp_1"])
+def test_shipped_header_pushout_is_the_statements(kit, cell):
+    """The kit's constraint arcs of each characterised cell carry violation_delay_degrade_pct:
+    the 10 % pushout."""
     from bulty.char.cells import spec
     from bulty.char.reference import reference
     ref = reference(kit, CORNER)
-    got = ref.pushout_pct(spec(CELL))
-    bad = _mismatches([("CLK-to-Q pushout", f"{ref.path} violation_delay_degrade_pct of {CELL}",
+    got = ref.pushout_pct(spec(cell))
+    bad = _mismatches([("CLK-to-Q pushout", f"{ref.path} violation_delay_degrade_pct of {cell}",
                         got * 100, PUSHOUT_PCT, "the statement")])
     assert bad == [], "\n".join(bad)
 
 
 # -- the written Liberty: the committed sample and a fresh `bulty char` ------------------
-@pytest.fixture(params=["sample", "char_lib"])
+@pytest.fixture(params=["sample", "char_lib", "ff_sample", "ff_fresh"])
 def written(request) -> Path:
-    """The committed sample, or (in CI) a fresh characterisation."""
-    return SAMPLE if request.param == "sample" else request.getfixturevalue("char_lib")
+    """The committed samples (dlxtp_1, sdfxtp_1), or (in CI) a fresh characterisation
+    (dlxtp_1 whole; sdfxtp_1 at its fixed sample of points)."""
+    return {"sample": SAMPLE, "ff_sample": FF_SAMPLE}.get(request.param) or request.getfixturevalue(request.param)
 
 
 HEADER_NUMBERS = (
@@ -174,12 +177,11 @@ def test_written_limits_are_the_ranges_the_tables_were_measured_over(written):
     cell's delay tables; every pin's max_capacitance is the largest load of its delay tables:
     no limit sends a reader outside the measured grid, and none throws measured range away."""
     lib = read(written)
-    cell = lib.group("cell", CELL)
-    assert cell is not None, f"{written}: no cell {CELL}"
+    (cell,) = lib.cells()
     pins = cell.groups("pin")
     slews = [x for p in pins for t in p.groups("timing") for name in DELAY_TABLES if t.group(name)
              for x in _axis(lib, t.group(name), "input_net_transition")]
-    assert slews, f"{written}: {CELL} has no delay table over input_net_transition"
+    assert slews, f"{written}: {cell.name} has no delay table over input_net_transition"
     rows = [("default_max_transition", str(written), float(lib.value("default_max_transition")), max(slews),
              "the largest input_net_transition of the delay tables")]
     seen_cap = 0
@@ -205,8 +207,8 @@ def test_written_file_is_under_50kb(written):
 
 
 # -- the sign-off constraints: sta/*.tcl against the README's table -----------------------
-SDC_SCRIPTS = ("sta/signoff.tcl", "sta/borrow_lab.tcl")
-UNIT = {"load": "pF"}          # every other constraint is a time, in ns
+SDC_SCRIPTS = ("sta/signoff.tcl", "sta/borrow_lab.tcl", "sta/ffpath_lab.tcl")
+UNIT = {"load": "pF", "case analysis": "logic"}   # every other constraint is a time, in ns
 _OBJECT = {"[all_clocks]": "all clocks", "[all_inputs]": "all inputs", "[all_outputs]": "all outputs"}
 
 
@@ -287,6 +289,8 @@ def tcl_constraints(script: str) -> dict[tuple[str, str, str, str], tuple[float,
         elif cmd in ("set_input_delay", "set_output_delay"):
             opts = dict(zip(args[1:-1:2], args[2:-1:2]))
             put(cmd[4:].replace("_", " "), _object(args[-1]), opts["-clock"], [args[0]])
+        elif cmd == "set_case_analysis":
+            put("case analysis", _object(args[-1]), "", [args[0]])
         elif cmd.startswith("set_"):
             raise AssertionError(f"{script}: an SDC command the README's table has no column for: {line}")
     return out

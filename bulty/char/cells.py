@@ -8,6 +8,7 @@ the same arc, so that the two can be compared point by point.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 
 
@@ -17,6 +18,8 @@ class Pin:
     direction: str                 # "input" | "output"
     clock: bool = False
     function: str | None = None    # Liberty boolean function of an output pin
+    nextstate_type: str | None = None   # a flop's data pin: "data", "scan_in", "scan_enable"
+    signal_type: str | None = None      # in the test_cell: test_scan_in, test_scan_enable, test_scan_out
 
 
 @dataclass(frozen=True)
@@ -28,6 +31,12 @@ class Arc:
     tables: the Liberty tables the arc carries, where its family leaves a choice
       (a min_pulse_width arc: rise_constraint for a high pulse, fall_constraint
       for a low one); empty: the family's tables
+    cases: several sensitizations (each added to ``sensitize``) under which the
+      arc is measured; the table carries the worse (larger) value at each point
+      (a scan enable's setup and hold differ with which of D and SCD is high)
+    guided: bisections may start around a predicted value (bulty.char.search);
+      off where the criterion is not monotonic in the offset, so that every
+      point takes the same path from the full bracket
     """
     pin: str
     related_pin: str
@@ -36,6 +45,8 @@ class Arc:
     timing_sense: str | None = None
     sensitize: tuple[tuple[str, int], ...] = ()
     tables: tuple[str, ...] = ()
+    cases: tuple[tuple[tuple[str, int], ...], ...] = ()
+    guided: bool = True
 
     @property
     def name(self) -> str:
@@ -49,7 +60,8 @@ class CellSpec:
     pins: tuple[Pin, ...]
     arcs: tuple[Arc, ...]
     latch: dict | None = None       # {"names": ("IQ","IQ_N"), "data_in": "D", "enable": "GATE"}
-    ff: dict | None = None
+    ff: dict | None = None          # {"names": ("IQ","IQ_N"), "clocked_on": "CLK", "next_state": "..."}
+    test_cell: dict | None = None   # a scan cell's non-scan view: {"ff": {... "next_state": "D"}}
     pg_pins: tuple[tuple[str, str], ...] = (("VGND", "primary_ground"), ("VNB", "pwell"),
                                             ("VPB", "nwell"), ("VPWR", "primary_power"))
     extra: dict = field(default_factory=dict)
@@ -68,10 +80,104 @@ class CellSpec:
         e = self.latch["enable"]
         return e.lstrip("!"), 0 if e.startswith("!") else 1
 
+    def clock_edge(self) -> tuple[str, int]:
+        """A flop's clock pin and the level its capturing edge goes to: ``clocked_on :
+        "CLK"`` captures on the rising edge (1), ``"!CLK"`` on the falling one (0)."""
+        if not self.ff:
+            raise KeyError(f"{self.name}: no ff group")
+        c = self.ff["clocked_on"].replace(" ", "")
+        return c.lstrip("!"), 0 if c.startswith("!") else 1
+
+    def next_state(self, levels: dict[str, int]) -> int:
+        """The value a flop's clock edge captures with its inputs at ``levels``."""
+        if not self.ff:
+            raise KeyError(f"{self.name}: no ff group")
+        return evaluate(self.ff["next_state"], levels)
+
+    @property
+    def inputs(self) -> list[str]:
+        return [p.name for p in self.pins if p.direction == "input"]
+
     @property
     def output(self) -> str:
         outs = [p.name for p in self.pins if p.direction == "output"]
         return outs[0]
+
+
+_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|*+^()'])|([01]))")
+
+
+def evaluate(expr: str, levels: dict[str, int]) -> int:
+    """A Liberty boolean function (``!`` or a trailing ``'``: not; ``&``, ``*`` or a
+    blank: and; ``|``, ``+``: or; ``^``: xor; parentheses) at logic ``levels``."""
+    toks, pos = [], 0
+    while pos < len(expr):
+        if expr[pos:].strip() == "":
+            break
+        m = _TOKEN.match(expr, pos)
+        if not m:
+            raise ValueError(f"cannot read Liberty function {expr!r} at {expr[pos:]!r}")
+        toks.append(m.group(1) or m.group(2) or m.group(3))
+        pos = m.end()
+    k = 0
+
+    def peek():
+        return toks[k] if k < len(toks) else None
+
+    def take():
+        nonlocal k
+        if k >= len(toks):
+            raise ValueError(f"cannot read Liberty function {expr!r}: it ends too soon")
+        k += 1
+        return toks[k - 1]
+
+    def primary() -> int:
+        t = take()
+        if t == "!":
+            v = 1 - primary()
+        elif t == "(":
+            v = orx()
+            if take() != ")":
+                raise ValueError(f"unbalanced parentheses in {expr!r}")
+        elif t in ("0", "1"):
+            v = int(t)
+        elif t and t[0].isalpha() or t == "_":
+            if t not in levels:
+                raise ValueError(f"{expr!r}: no level for {t!r}")
+            v = int(levels[t])
+        else:
+            raise ValueError(f"cannot read Liberty function {expr!r} at {t!r}")
+        while peek() == "'":
+            take()
+            v = 1 - v
+        return v
+
+    def andx() -> int:
+        v = primary()
+        while peek() in ("&", "*") or (peek() not in (None, "|", "+", "^", ")")):
+            if peek() in ("&", "*"):
+                take()
+            v &= primary()
+        return v
+
+    def xorx() -> int:
+        v = andx()
+        while peek() == "^":
+            take()
+            v ^= andx()
+        return v
+
+    def orx() -> int:
+        v = xorx()
+        while peek() in ("|", "+"):
+            take()
+            v |= xorx()
+        return v
+
+    v = orx()
+    if k != len(toks):
+        raise ValueError(f"cannot read Liberty function {expr!r}: {toks[k]!r} left over")
+    return v
 
 
 DLXTP_1 = CellSpec(
@@ -92,7 +198,41 @@ DLXTP_1 = CellSpec(
     ),
 )
 
-CELLS: dict[str, CellSpec] = {c.name: c for c in (DLXTP_1,)}
+# scan (SCE=0 off) held levels of each constrained pin of a scan flop: D decides with
+# SCE low, SCD with SCE high; SCE with D and SCD at opposite levels, both ways
+_D_PATH = (("SCE", 0), ("SCD", 0))
+_SCD_PATH = (("SCE", 1), ("D", 0))
+_SCE_CASES = ((("D", 1), ("SCD", 0)), (("D", 0), ("SCD", 1)))
+
+SDFXTP_1 = CellSpec(
+    name="sky130_fd_sc_hd__sdfxtp_1",
+    ports=("CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"),
+    pins=(Pin("CLK", "input", clock=True), Pin("D", "input", nextstate_type="data"),
+          Pin("SCD", "input", nextstate_type="scan_in", signal_type="test_scan_in"),
+          Pin("SCE", "input", nextstate_type="scan_enable", signal_type="test_scan_enable"),
+          Pin("Q", "output", function="IQ", signal_type="test_scan_out")),
+    ff={"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "(D&!SCE) | (SCD&SCE)"},
+    test_cell={"ff": {"names": ("IQ", "IQ_N"), "clocked_on": "CLK", "next_state": "D"}},
+    arcs=(
+        # the rising clock edge copies the master's value to Q (D path, data set well before)
+        Arc("Q", "CLK", "rising_edge", "clock_to_q", "non_unate", _D_PATH),
+        # setup: while a slow data ramp overlaps a slow clock ramp, CLK->Q runs up to ~25 %
+        # above its early-data value, so the pushout criterion passes, fails and passes again
+        # as the offset grows; a bisection started from a guess can land in another window
+        # than its neighbour's: a flop's setup bisections all start from the full bracket
+        Arc("D", "CLK", "setup_rising", "ff_setup", sensitize=_D_PATH, guided=False),
+        Arc("D", "CLK", "hold_rising", "ff_hold", sensitize=_D_PATH),
+        Arc("SCD", "CLK", "setup_rising", "ff_setup", sensitize=_SCD_PATH, guided=False),
+        Arc("SCD", "CLK", "hold_rising", "ff_hold", sensitize=_SCD_PATH),
+        Arc("SCE", "CLK", "setup_rising", "ff_setup", cases=_SCE_CASES, guided=False),
+        Arc("SCE", "CLK", "hold_rising", "ff_hold", cases=_SCE_CASES),
+        # the shortest high and low pulses of CLK after which Q holds a new value of D
+        Arc("CLK", "CLK", "min_pulse_width", "min_pulse_width", sensitize=_D_PATH,
+            tables=("rise_constraint", "fall_constraint")),
+    ),
+)
+
+CELLS: dict[str, CellSpec] = {c.name: c for c in (DLXTP_1, SDFXTP_1)}
 
 
 def spec(cell: str) -> CellSpec:

@@ -31,13 +31,18 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
                  jobs: int | None = None, subckt: str | None = None, netlist: str = "kit",
                  ref: Reference | None = None, arcs: list[str] | None = None,
                  grids: dict | None = None,
-                 criteria: tuple[str, ...] = ("pushout", "pass_fail")) -> CellResult:
+                 criteria: tuple[str, ...] = ("pushout", "pass_fail"), resume: bool = False,
+                 predict=None) -> CellResult:
     """Every arc of ``cell`` from ngspice, on the kit's netlist or on ``subckt`` (a changed copy).
 
     arcs: only these arc names (``"D->Q combinational"``); grids: fixed table
     points instead of the shipped ones refined by the grid rule (playback
     measures off the grid this way); criteria: the constraint criteria to
-    measure (the tables carry ``pushout``; ``pass_fail`` goes to the report).
+    measure (the tables carry ``pushout``; ``pass_fail`` goes to the report);
+    resume: reuse the results of identical decks already run under ``run_root``;
+    predict: on given grids, ``predict(arc, table, point)`` gives each bisection a
+    first guess (s) (it narrows the search only: the result is still a simulated
+    pass 1 ps above a simulated fail).
     """
     spec = whole = cell_spec(cell)
     if arcs is not None:
@@ -60,11 +65,11 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
     ctx = Context(hdr=ref.header, spec=spec, subckt=subckt,
                   model_lib=str(kit.model_lib), grids=grids or full,
                   pushout_pct=ref.pushout_pct(whole), constraint_load=load, cap_slew=cap_slew,
-                  refine=grids is None, criteria=criteria)
+                  refine=grids is None, criteria=criteria, predict=predict)
     procs = {arc.name: steps(ctx, arc.procedure, arc) for arc in spec.arcs}
     procs["pin_capacitance"] = steps(ctx, "pin_capacitance", None)
     procs["leakage"] = steps(ctx, "leakage", None)
-    done = drive(procs, Path(run_root), jobs)
+    done = drive(procs, Path(run_root), jobs, resume)
     caps = done.pop("pin_capacitance")[1]["pin_capacitance"]
     leak = done.pop("leakage")[1]
     return CellResult(spec=spec, header=ref.header, corner=corner,

@@ -31,6 +31,13 @@ def register(sub) -> None:
     p.add_argument("--runs", default="runs", help="folder for run folders (one per task)")
     p.add_argument("--out", help="Liberty file to write (default build/lib/<cell>__<corner>.lib)")
     p.add_argument("--report", help="JSON report of constraints (both criteria) and pin caps")
+    p.add_argument("--short-report", help="JSON report without the tables and the rule's midpoints "
+                                          "(small enough to commit beside a sample)")
+    p.add_argument("--criteria", nargs="+", choices=("pushout", "pass_fail"), default=["pushout", "pass_fail"],
+                   help="constraint criteria to measure (the tables carry pushout; pass_fail goes to the report)")
+    p.add_argument("--resume", action="store_true",
+                   help="reuse the results of decks already run, byte for byte, in the run folders "
+                        "(a characterisation cut short goes on where it stopped)")
     p.set_defaults(func=run)
 
     q = sub.add_parser("playback", help="check a written Liberty against ngspice at off-grid points")
@@ -40,6 +47,9 @@ def register(sub) -> None:
     q.add_argument("--jobs", type=int, default=default_jobs())
     q.add_argument("--runs", default="runs")
     q.add_argument("--lib", required=True, help="the Liberty file under test")
+    q.add_argument("--most", type=int, default=None,
+                   help="on each constraint table, the centres of at most N intervals per axis, evenly "
+                        "spread (default: every grid cell)")
     q.set_defaults(func=run_playback)
 
 
@@ -48,14 +58,46 @@ def run_playback(args) -> int:
     from bulty.char.playback import check, direct
     kit = load(args.kit)
     measured = direct(kit, args.cell, args.corner, args.lib,
-                      Path(args.runs) / f"playback_{args.cell}__{args.corner}", jobs=args.jobs)
+                      Path(args.runs) / f"playback_{args.cell}__{args.corner}", jobs=args.jobs, most=args.most)
     checks = check(args.lib, measured)
     for c in checks:
         print(c)
+    print("bulty playback: per table")
+    for line in summary(checks):
+        print(f"  {line}")
     bad = [c for c in checks if not c.ok]
     print(f"bulty playback: {len(checks) - len(bad)}/{len(checks)} points within tolerance"
           + (f"; failing arcs: {', '.join(sorted({c.arc for c in bad}))}" if bad else ""))
     return 1 if bad else 0
+
+
+def short_report(full: dict) -> dict:
+    """The report without what makes it long: the constraint tables by both criteria and
+    each case's values (they are in the Liberty, or a rerun away), and the rule's midpoints
+    (kept: how many the last round probed, and their worst miss). The spread between an
+    arc's cases is kept as one number per table: the largest difference (ps)."""
+    rule = {arc: {t: {k: v for k, v in r.items() if k != "midpoints"}
+                  | {"last_round_probes": sum(1 for m in r["midpoints"] if m[0] == r["rounds"])}
+                  for t, r in tabs.items()} for arc, tabs in full["grid_rule"].items()}
+    spread = {arc: {t: max(abs(row[2] - row[3]) for row in rows) for t, rows in tabs.items()}
+              for arc, tabs in full["cases"].items()}
+    return {k: v for k, v in full.items() if k not in ("constraints", "grid_rule", "cases")} | {
+        "grid_rule": rule, "cases_spread_ps": spread}
+
+
+def summary(checks) -> list[str]:
+    """One line per (arc, table): its points, how many lie outside tolerance, and the worst
+    error, in ps and as a share of its tolerance there."""
+    by: dict[tuple[str, str], list] = {}
+    for c in checks:
+        by.setdefault((c.arc, c.table), []).append(c)
+    out = []
+    for (arc, table), cs in by.items():
+        w = max(cs, key=lambda c: abs(c.error) / c.tolerance)
+        out.append(f"{arc} {table}: {len(cs)} points, {sum(not c.ok for c in cs)} outside; worst "
+                   f"{w.error * 1e12:+.2f} ps ({abs(w.error) / w.tolerance:.0%} of its "
+                   f"{w.tolerance * 1e12:.2f} ps) at ({w.x1:.4g}{'' if w.x2 is None else f', {w.x2:.4g}'})")
+    return out
 
 
 def run(args) -> int:
@@ -76,38 +118,46 @@ def run(args) -> int:
         from bulty.char.reference import read_reference, table_grids
         grids = table_grids(read_reference(args.grid_from), cell_spec(args.cell), ref)
     res = characterise(kit, args.cell, args.corner, runs, jobs=args.jobs, subckt=subckt, netlist=netlist,
-                       ref=ref, grids=grids)
+                       ref=ref, grids=grids, resume=args.resume, criteria=tuple(args.criteria))
     w, h = kit.cell_size(args.cell)
     out = Path(args.out or f"build/lib/{args.cell}__{args.corner}.lib")
     write_liberty(res, ref, w * h, out)
-    if args.report:
-        write_atomic(args.report, json.dumps(report_dict(res), indent=1) + "\n")
+    if args.report or args.short_report:
+        full = report_dict(res)
+        if args.report:
+            write_atomic(args.report, json.dumps(full, indent=1) + "\n")
+        if args.short_report:
+            write_atomic(args.short_report, json.dumps(short_report(full), indent=1) + "\n")
     print(f"bulty char: {args.cell} at {args.corner}: wrote {out} in {time.time() - t0:.0f} s")
     return 0
 
 
 def report_dict(res) -> dict:
     """Both criteria of every constraint table, the grid rule's record, pin caps, both
-    captures of every pulse width, leakage per state with each supply's share.
+    captures of every pulse width, every case of an arc measured in several
+    sensitizations, leakage per state with each supply's share.
 
-    ``grid_rule`` per constraint arc: the refined axes (library units), the
-    rounds, and every midpoint the rule simulated (axis split, point, table,
-    direct and interpolated values in ps)."""
-    constraints, rule, pulses = {}, {}, {}
+    ``grid_rule`` per constraint (or pulse-width) arc and table: the refined
+    axes (library units), the rounds, and every midpoint the rule simulated
+    (round, axis split, point, direct and interpolated values in ps)."""
+    constraints, rule, pulses, cases = {}, {}, {}, {}
     for arc, rep in res.constraints.items():
         constraints[arc] = {f"{k[0]}/{k[1]}": v.tolist() for k, v in rep.items() if isinstance(k, tuple)}
+        for (table, crit, x1, x2), per_case in rep.get("cases", {}).items():
+            # an arc measured in several sensitizations: each case's value (ps) at every point
+            cases.setdefault(arc, {}).setdefault(f"{table}/{crit}", []).append(
+                [x1, x2] + [v * 1e12 for v in per_case])
         for (table, slew), (w1, w0) in rep.get("captures", {}).items():
             # min_pulse_width: the width (ps) that captures a new 1 and a new 0 at each related slew
             pulses.setdefault(arc, {}).setdefault(table, []).append([slew, w1 * 1e12, w0 * 1e12])
-        ref = rep.get("grid_rule")
-        if ref is not None:
-            rule[arc] = {
+        for table, ref in rep.get("grid_rule", {}).items():
+            rule.setdefault(arc, {})[table] = {
                 "index_1": list(ref.index_1), "index_2": list(ref.index_2), "rounds": ref.rounds,
                 "converged": ref.converged,
                 "worst_ps": max(abs(c.error) for c in ref.checks) * 1e12 if ref.checks else 0.0,
                 "worst_last_round_ps": max((abs(c.error) for c in ref.checks if c.round == ref.rounds),
                                            default=0.0) * 1e12,
-                "midpoints": [[c.round, c.axis, c.point[0], c.point[1], c.table,
+                "midpoints": [[c.round, c.axis, c.point[0], c.point[1],
                                round(c.direct * 1e12, 3), round(c.interpolated * 1e12, 3)]
                               for c in ref.checks],
             }
@@ -115,5 +165,6 @@ def report_dict(res) -> dict:
         "cell": res.spec.name, "corner": res.corner, "netlist": res.netlist,
         "pin_capacitance": res.pin_caps, "constraints": constraints, "grid_rule": rule,
         "pulse_width": {a: {t: sorted(v) for t, v in tabs.items()} for a, tabs in pulses.items()},
+        "cases": {a: {t: sorted(v) for t, v in tabs.items()} for a, tabs in cases.items()},
         "leakage": res.leakage,
     }

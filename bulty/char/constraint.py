@@ -14,8 +14,8 @@ from bulty.char import grid as grid_rule
 from bulty.char import search
 from bulty.char.cells import Arc
 from bulty.char.deck import render
-from bulty.char.procedures import (CONSTRAINT_TABLES, Context, Grid, Table, Task, settle_time, slug, named_grid,
-                                   procedure)
+from bulty.char.procedures import (CONSTRAINT_TABLES, Context, Grid, Table, Task, flop_sensitization, named_grid,
+                                   procedure, settle_time, slug, together)
 from bulty.errors import SimulationError
 from bulty.spice.pwl import Edge, pwl_points
 
@@ -70,35 +70,147 @@ def _bisection(ctx: Context, arc: Arc, kind: str, d_rises: bool, crit: str, key:
                            else (1 - ctx.pushout_pct) * h.vdd))
 
 
-def _bisect_points(ctx: Context, arc: Arc, kind: str, guesses: dict, crit: str, tag: str
-                   ) -> Generator[list[Task], dict, dict[tuple[float, float], tuple[float, ...]]]:
-    """Setup or hold by ``crit`` at each (related, constrained) slew pair (library units),
-    for both tables; ``guesses`` maps each pair to its predicted values (s, one per
-    table) or None. Yields the tasks, is sent their results, returns
-    ``{point: (rise_constraint, fall_constraint)}`` in seconds."""
+def _ff_bisection(ctx: Context, arc: Arc, kind: str, p_rises: bool, crit: str, key: str,
+                  gslew_l: float, pslew_l: float, case: tuple[tuple[str, int], ...] = (),
+                  guess: float | None = None) -> dict:
+    """The deck values (ff_constraint.sp.j2) of one bisection of a flop's data pin against
+    its capturing clock edge, at one (related, constrained) slew pair; ``case``: levels
+    held on top of the arc's ``sensitize``. Times are laid out relative to the measured
+    clock edge, then shifted so that the first ramp starts at 0.1 ns."""
+    h, spec, out = ctx.hdr, ctx.spec, ctx.spec.output
+    clk, cap, pin, held, q = flop_sensitization(ctx, arc, arc.pin, case)
+    old, new = (0, 1) if p_rises else (1, 0)
+    q_old, q_new = q[old], q[new]
+    load = ctx.constraint_load
+    gslew, pslew = ctx.t(gslew_l), ctx.t(pslew_l)
+    r_cap, r_back = ctx.ramp(gslew, bool(cap)), ctx.ramp(gslew, not cap)
+    rd, rp = ctx.ramp(pslew, p_rises), ctx.ramp(pslew, not p_rises)
+    span = r_cap + rd + 1.0e-9          # beyond this, x is surely safe / surely unsafe
+    frac_c = h.in_rise if cap else 1 - h.in_fall
+    frac_d = h.in_rise if p_rises else 1 - h.in_fall
+    settle = settle_time(ctx.c(load))
+    # relative to the measured edge's threshold crossing (0): the constrained ramp starts at
+    # -frac_d*rd - sign*x, earliest at x = span (setup) or x = -span (hold)
+    first = -frac_d * rd - span
+    g_start = -frac_c * r_cap
+    if kind == "setup":
+        # the capture pulse (the pin at its old level: Q takes the old value) is back 0.5 ns
+        # before the measured ramp starts, held for Q to settle, and has risen 0.5 ns before
+        # the pin may first move
+        prep = None
+        pf_end = g_start - 0.5e-9
+        pf_start = pf_end - r_back
+        pr_end = min(pf_start - 1.0e-9 - settle, first - 0.5e-9)
+    else:
+        # the capture pulse (the pin at its new level: Q takes the other value) is back before
+        # the pin moves to its old level, with the clock low: the master follows the pin to
+        # the held value and has 1 ns to settle on it before the pin may first move again
+        prep = (first - 1.0e-9 - rp, first - 1.0e-9)
+        pf_end = min(g_start - 0.5e-9, prep[0] - 0.3e-9)
+        pf_start = pf_end - r_back
+        pr_end = pf_start - 1.0e-9 - settle
+    pr_start = pr_end - r_cap
+    lead = 0.1e-9
+    t_edge = lead - pr_start            # the measured edge, after the shift
+    v0, v1 = (0.0, h.vdd) if cap else (h.vdd, 0.0)
+    clock = [(0.0, v0), (pr_start, v0), (pr_end, v1), (pf_start, v1), (pf_end, v0),
+             (g_start, v0), (g_start + r_cap, v1)]
+    clock_pwl = " ".join(f"{(t + t_edge) if i else 0.0:.6e} {v:g}" for i, (t, v) in enumerate(clock))
+    lv = {0: 0.0, 1: h.vdd}
+    if prep:
+        prefix = (f"0 {lv[new]:g} {prep[0] + t_edge:.6e} {lv[new]:g} "
+                  f"{prep[1] + t_edge:.6e} {lv[old]:g}")
+    else:
+        prefix = f"0 {lv[old]:g}"
+    captured = q_new if kind == "setup" else q_old
+    sign = 1 if kind == "setup" else -1
+    lo, hi = -span, span
+    sources = {p: lv[v] for p, v in held.items()}
+    return dict(key=key, loads={out: ctx.c(load)}, sources=sources,
+                clock=clk, clock_pwl=clock_pwl, t_edge=t_edge, g_end=t_edge + g_start + r_cap,
+                pin=pin, prefix=prefix, v0=f"{lv[old]:g}", v1=f"{lv[new]:g}", out=out,
+                base=t_edge - frac_d * rd, sign=sign, ramp=rd,
+                after=1.0e-9 + settle + 0.5e-9,
+                lo=lo, hi=hi, resolution=ctx.resolution, guesses=search.guesses(guess, lo, hi),
+                iterations=int(math.ceil(math.log2((hi - lo) / ctx.resolution))),
+                end_op=">" if captured else "<", end_level=0.5 * h.vdd,
+                criterion=crit, pct=ctx.pushout_pct,
+                out_th=(h.out_rise if captured else h.out_fall) * h.vdd,
+                out_dir="rise" if captured else "fall")
+
+
+def _bisect_points(ctx: Context, arc: Arc, kind: str, table: str, guesses: dict, crit: str, tag: str,
+                   report: dict | None = None
+                   ) -> Generator[list[Task], dict, dict[tuple[float, float], tuple[float]]]:
+    """Setup or hold by ``crit`` for one ``table`` at each (related, constrained) slew pair
+    (library units); ``guesses`` maps each pair to its predicted value (s, a 1-tuple) or
+    None. Yields the tasks, is sent their results, returns ``{point: (value,)}`` in
+    seconds. An arc with several ``cases`` is bisected in each; the worse (larger) value
+    is the point's, and ``report["cases"]`` keeps every case's."""
     points = list(guesses)
+    if not arc.guided:              # every bisection from the full bracket (Arc.guided)
+        guesses = {p: None for p in points}
     spec = ctx.spec
+    flop = spec.ff is not None
+    cases = arc.cases or ((),)
+    d_rises = dict(CONSTRAINT_PAIRS)[table]
     tasks, where = [], {}
-    for t, (table, d_rises) in enumerate(CONSTRAINT_PAIRS):
+    for k, case in enumerate(cases):
         for c, chunk in enumerate(search.chunks([guesses[p] is not None for p in points])):
-            bis = [_bisection(ctx, arc, kind, d_rises, crit, f"b{n}", *points[n],
-                              guess=None if guesses[points[n]] is None else guesses[points[n]][t])
-                   for n in chunk]
-            key = f"{slug(arc)}_{tag}_{table}_{crit}_{c}"
+            g = {n: None if guesses[points[n]] is None else guesses[points[n]][0] for n in chunk}
+            if flop:
+                bis = [_ff_bisection(ctx, arc, kind, d_rises, crit, f"b{n}", *points[n], case, g[n])
+                       for n in chunk]
+            else:
+                bis = [_bisection(ctx, arc, kind, d_rises, crit, f"b{n}", *points[n], guess=g[n])
+                       for n in chunk]
+            key = f"{slug(arc)}_{tag}_{table}_{crit}_{c}" + (f"_case{k}" if arc.cases else "")
             vals = ctx.deck_values(f"{spec.name} {arc.name} {table} ({crit}) {tag}")
+            if flop:
+                vals["sources"].update(bis[0]["sources"])
             tasks.append(Task(key=key, what=f"{spec.name} arc {arc.name} {table} ({crit})",
-                              deck=render("constraint.sp.j2", bisections=bis, **vals)))
+                              deck=render("ff_constraint.sp.j2" if flop else "constraint.sp.j2",
+                                          bisections=bis, **vals)))
             for n in chunk:
-                where[(table, n)] = key
+                where[(k, n)] = key
     results = yield tasks
     out = {}
     for n, (x1, x2) in enumerate(points):
-        out[(x1, x2)] = tuple(
-            search.result(results[where[(table, n)]], f"b{n}",
-                          f"{spec.name} arc {arc.name} {table} ({crit}) at "
-                          f"(related {x1:.6g}, constrained {x2:.6g})")
-            for table, _ in CONSTRAINT_PAIRS)
+        per_case = [search.result(results[where[(k, n)]], f"b{n}",
+                                  f"{spec.name} arc {arc.name} {table} ({crit}) at "
+                                  f"(related {x1:.6g}, constrained {x2:.6g})"
+                                  + (f" with {dict(case)}" if case else ""))
+                    for k, case in enumerate(cases)]
+        if arc.cases and report is not None:
+            report.setdefault("cases", {})[(table, crit, x1, x2)] = per_case
+        out[(x1, x2)] = (max(per_case),)
     return out
+
+
+def _one_table(ctx: Context, arc: Arc, kind: str, table: str, report: dict):
+    """One table of a constraint arc: its grid (grown by the rule from the given points, or
+    the given points as they are) and its values by every criterion asked for."""
+    start = ctx.grid(arc, table)
+    if ctx.refine:
+        ref = yield from grid_rule.grow(
+            start.index_1, start.index_2,
+            lambda points, tag: _bisect_points(ctx, arc, kind, table, points, "pushout", tag, report))
+        grid_rule.require(ref, f"{ctx.spec.name} arc {arc.name}", [table])
+        g = named_grid(Grid("", ref.index_1, ref.index_2), start, table)
+        pushout = ref.values
+        report.setdefault("grid_rule", {})[table] = ref
+    else:
+        g = start
+        pushout = yield from _bisect_points(
+            ctx, arc, kind, table, ctx.predicted(arc, (table,), [(a, b) for a in g.index_1 for b in g.index_2]),
+            "pushout", "grid", report)
+    got = {"pushout": pushout}
+    if "pass_fail" in ctx.criteria:
+        # pass-fail is the looser criterion: its offset lies at or below the pushout one
+        got["pass_fail"] = yield from _bisect_points(
+            ctx, arc, kind, table, {(a, b): (pushout[(a, b)][0] - 1e-12,) for a in g.index_1 for b in g.index_2},
+            "pass_fail", "grid", report)
+    return g, got
 
 
 def _constraint(ctx: Context, arc: Arc, kind: str):
@@ -113,9 +225,11 @@ def _constraint(ctx: Context, arc: Arc, kind: str):
       the smallest x for which Q keeps the old value (pass_fail), and for which
       Q never strays more than pushout*VDD from its rail (pushout).
     Both are bisected inside ngspice to ctx.resolution; the Liberty tables get
-    the pushout result, the report gets both. With ``ctx.refine`` the grid
-    starts from the kit's points and grows by the grid rule (bulty.char.grid)
-    on the pushout values; otherwise the given grid is measured as it is.
+    the pushout result, the report gets both. With ``ctx.refine`` each table's
+    grid starts from the kit's points and grows by the grid rule
+    (bulty.char.grid) on its own pushout values (the two tables bend in
+    different places, and each names its own points); otherwise the given
+    grids are measured as they are.
 
     A generator: it yields ngspice tasks round by round and returns
     ``(tables, report)``.
@@ -123,33 +237,16 @@ def _constraint(ctx: Context, arc: Arc, kind: str):
     spec, h = ctx.spec, ctx.hdr
     if ctx.constraint_load is None:
         raise SimulationError(f"{spec.name} {arc.name}: no output load set for constraints")
-    start = ctx.grid(arc, "rise_constraint")
     report: dict = {}
-    if ctx.refine:
-        ref = yield from grid_rule.grow(
-            start.index_1, start.index_2,
-            lambda points, tag: _bisect_points(ctx, arc, kind, points, "pushout", tag))
-        grid_rule.require(ref, f"{spec.name} arc {arc.name}", [t for t, _ in CONSTRAINT_PAIRS])
-        g = named_grid(Grid("", ref.index_1, ref.index_2), start, "rise_constraint")
-        pushout = ref.values
-        report["grid_rule"] = ref
-    else:
-        g = start
-        pushout = yield from _bisect_points(ctx, arc, kind, {(a, b): None for a in g.index_1 for b in g.index_2},
-                                            "pushout", "grid")
-    crits = {"pushout": pushout}
-    if "pass_fail" in ctx.criteria:
-        # pass-fail is the looser criterion: its offset lies at or below the pushout one
-        crits["pass_fail"] = yield from _bisect_points(
-            ctx, arc, kind, {(a, b): tuple(v - 1e-12 for v in pushout[(a, b)])
-                             for a in g.index_1 for b in g.index_2}, "pass_fail", "grid")
+    done = yield from together({table: _one_table(ctx, arc, kind, table, report) for table, _ in CONSTRAINT_PAIRS})
     tables = []
-    for t, (table, _) in enumerate(CONSTRAINT_PAIRS):
-        for crit, got in crits.items():
-            vals = np.array([[got[(a, b)][t] for b in g.index_2] for a in g.index_1]) / h.time_unit
-            report[(table, crit)] = vals
+    for table, _ in CONSTRAINT_PAIRS:
+        g, got = done[table]
+        for crit, vals in got.items():
+            arr = np.array([[vals[(a, b)][0] for b in g.index_2] for a in g.index_1]) / h.time_unit
+            report[(table, crit)] = arr
             if crit == "pushout":
-                tables.append(Table(table, g, vals))
+                tables.append(Table(table, g, arr))
     return tables, report
 
 
@@ -164,3 +261,43 @@ def latch_hold(ctx: Context, arc: Arc) -> Planned:
 
 
 latch_setup.__doc__ = latch_hold.__doc__ = _constraint.__doc__
+
+
+@procedure("ff_setup", CONSTRAINT_TABLES)
+def ff_setup(ctx: Context, arc: Arc):
+    """Setup of a flop's data pin (D, SCD, SCE) before the capturing clock edge.
+
+    The capturing edge shuts the master latch: the data must have passed its
+    input mux and switch and set the master's loop before then, or Q comes
+    late or not at all. Rows: related (CLK) transition; columns: constrained
+    transition; rise_constraint: the pin rises, fall_constraint: it falls.
+    The other inputs are held so that the pin decides next_state (the arc's
+    ``sensitize``; SCE, whose effect depends on which of D and SCD is high,
+    is measured in both ``cases`` and the table takes the worse). A capture
+    pulse first sets Q to the old value; the pin then changes x before the
+    measured edge (threshold to threshold). pass_fail: Q ends on the new
+    value; pushout: also CLK->Q (to Q's last output-threshold crossing) is at
+    most (1 + pushout) times its value with the pin early (x = the safe end).
+    Bisected inside ngspice to 1 ps; the tables carry pushout, the report both;
+    the grid grows by the grid rule from the kit's points.
+    """
+    return _constraint(ctx, arc, "setup")
+
+
+@procedure("ff_hold", CONSTRAINT_TABLES)
+def ff_hold(ctx: Context, arc: Arc):
+    """Hold of a flop's data pin after the capturing clock edge: the mirror of setup.
+
+    The master shuts at the edge, but its switch takes a while to open fully:
+    a data change too soon after the edge leaks into the master and disturbs
+    the value being copied to Q. rise_constraint: the pin rises x after the
+    edge (threshold to threshold), so the held value is the one its old (low)
+    level gives. A capture pulse with the pin at its new level first sets Q
+    to the other value; the pin moves to its old level well before the edge,
+    and the measured edge makes Q move to the held value. pass_fail: Q ends
+    on the held value; pushout: also CLK->Q (to Q's last output-threshold
+    crossing: a glitch back and forth counts) is at most (1 + pushout) times
+    its value with the pin changing late (x = the safe end). Cases, tables,
+    bisection and grid as for setup.
+    """
+    return _constraint(ctx, arc, "hold")

@@ -12,27 +12,35 @@ import numpy as np
 
 from bulty.char.cells import Arc
 from bulty.char.deck import render
-from bulty.char.procedures import (DELAY_TABLES, Context, Planned, Table, Task, need, procedure, settle_time,
-                                   slug)
+from bulty.char.procedures import (DELAY_TABLES, Context, Planned, Table, Task, flop_sensitization, need,
+                                   procedure, settle_time, slug)
 from bulty.errors import SimulationError
 from bulty.spice.pwl import Edge
 
 
+def _td(td: float | None) -> str:
+    """ngspice's ``td=``: a crossing is counted only after this time."""
+    return "" if td is None else f" td={td:.6e}"
+
+
 def _meas_delay(name: str, pin_in: str, th_in: float, dir_in: str, out: str, th_out: float,
-                dir_out: str, n_in: int = 1, n_out: int = 1) -> dict:
-    return dict(name=name, spec=f"trig v({pin_in}) val={th_in:.6e} {dir_in}={n_in} "
-                               f"targ v({out}) val={th_out:.6e} {dir_out}={n_out}")
+                dir_out: str, n_in: int = 1, n_out: int = 1, td: float | None = None) -> dict:
+    return dict(name=name, spec=f"trig v({pin_in}) val={th_in:.6e}{_td(td)} {dir_in}={n_in} "
+                               f"targ v({out}) val={th_out:.6e}{_td(td)} {dir_out}={n_out}")
 
 
-def _meas_slew(name: str, out: str, lo: float, up: float, rising: bool, n: int = 1) -> dict:
+def _meas_slew(name: str, out: str, lo: float, up: float, rising: bool, n: int = 1,
+               td: float | None = None) -> dict:
     d = "rise" if rising else "fall"
     a, b = (lo, up) if rising else (up, lo)
-    return dict(name=name, spec=f"trig v({out}) val={a:.6e} {d}={n} targ v({out}) val={b:.6e} {d}={n}")
+    return dict(name=name, spec=f"trig v({out}) val={a:.6e}{_td(td)} {d}={n} "
+                               f"targ v({out}) val={b:.6e}{_td(td)} {d}={n}")
 
 
 def _output_meas(ctx: Context, prefix: str, pin_in: str, in_rises: bool, out_rises: bool,
-                 n_in: int = 1, n_out: int = 1) -> list[dict]:
-    """Delay (input threshold to output threshold) and output transition (slew thresholds)."""
+                 n_in: int = 1, n_out: int = 1, td: float | None = None) -> list[dict]:
+    """Delay (input threshold to output threshold) and output transition (slew thresholds);
+    ``td``: count crossings only after this time (s)."""
     h, out = ctx.hdr, ctx.spec.output
     th_in = (h.in_rise if in_rises else h.in_fall) * h.vdd
     th_out = (h.out_rise if out_rises else h.out_fall) * h.vdd
@@ -41,8 +49,8 @@ def _output_meas(ctx: Context, prefix: str, pin_in: str, in_rises: bool, out_ris
     kind = "rise" if out_rises else "fall"
     return [
         _meas_delay(f"{prefix}_cell_{kind}", pin_in, th_in, "rise" if in_rises else "fall",
-                    out, th_out, kind, n_in, n_out),
-        _meas_slew(f"{prefix}_{kind}_transition", out, lo * h.vdd, up * h.vdd, out_rises, n_out),
+                    out, th_out, kind, n_in, n_out, td),
+        _meas_slew(f"{prefix}_{kind}_transition", out, lo * h.vdd, up * h.vdd, out_rises, n_out, td),
     ]
 
 
@@ -138,5 +146,53 @@ def enable_to_q(ctx: Context, arc: Arc) -> Planned:
                 + _output_meas(ctx, key, gate, True, False, 2, 1))
         return dict(key=key, loads={spec.output: load},
                     pwl={gate: ctx.pwl(g, h.vdd), data: ctx.pwl(d, 0.0)}, tstop=t, meas=meas)
+
+    return _delay_tables(ctx, arc, point)
+
+
+@procedure("clock_to_q", DELAY_TABLES)
+def clock_to_q(ctx: Context, arc: Arc) -> Planned:
+    """CLK->Q of an edge-triggered flip-flop (rising_edge, non_unate).
+
+    A master-slave flop: while the clock is low the master latch follows the
+    data and the slave holds Q; the capturing edge shuts the master and opens
+    the slave, which copies the master's value to Q. The delay is that copy:
+    the clock's input threshold on the capturing edge to Q's output threshold.
+
+    One transient per point, every output edge from a settled state: the data
+    pin starts low and a first capturing edge sets Q low (the DC state of the
+    storage loops is arbitrary); the clock returns, the data rises (the
+    grid's fastest slew, well clear of both clock edges), the next capturing
+    edge makes Q rise (cell_rise, rise_transition); the clock returns, the
+    data falls, a third edge makes Q fall (cell_fall, fall_transition). Each
+    crossing is counted only after its measured clock ramp begins. The other
+    inputs sit at the arc's ``sensitize`` levels (a scan flop: SCE low).
+    """
+    spec, h = ctx.spec, ctx.hdr
+    clk, cap, data, _, rise_q = flop_sensitization(ctx, arc)
+    grid = ctx.grid(arc, "cell_rise")
+    d_slew = ctx.t(min(grid.index_1))
+    th_c = h.in_rise if cap else 1 - h.in_fall      # where along its ramp the capturing edge crosses
+
+    def point(key: str, slew: float, load: float) -> dict:
+        r_cap, r_back = ctx.ramp(slew, bool(cap)), ctx.ramp(slew, not cap)
+        s = settle_time(load)
+        c, d, starts = [], [], []
+        t = 0.1e-9
+        for n, level in enumerate((0, 1, 0)):          # the data before each capturing edge
+            if n:
+                c.append(Edge(t + ((1 - h.in_fall) if cap else h.in_rise) * r_back, not cap, slew))
+                t += r_back + 0.3e-9                      # the clock back: the master follows the data
+                rd = ctx.ramp(d_slew, bool(level))
+                d.append(Edge(t + (h.in_rise if level else 1 - h.in_fall) * rd, bool(level), d_slew))
+                t += rd + 0.4e-9                          # the data settled in the master
+            starts.append(t)
+            c.append(Edge(t + th_c * r_cap, bool(cap), slew))
+            t += r_cap + s
+        q_rises = bool(rise_q[1])                        # the data's rise makes Q rise (or fall)
+        meas = (_output_meas(ctx, key, clk, bool(cap), q_rises, td=starts[1])
+                + _output_meas(ctx, key, clk, bool(cap), not q_rises, td=starts[2]))
+        return dict(key=key, loads={spec.output: load},
+                    pwl={clk: ctx.pwl(c, 0.0 if cap else h.vdd), data: ctx.pwl(d, 0.0)}, tstop=t, meas=meas)
 
     return _delay_tables(ctx, arc, point)

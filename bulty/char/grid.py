@@ -37,7 +37,8 @@ from typing import Generator, Sequence
 from bulty.char.compare import lookup
 from bulty.gates import GRID_RULE_ABS, grid_rule_ok
 
-MAX_ROUNDS = 6            # rounds of midpoints (a limit by count); dlxtp_1 at tt meets the rule in 5
+MAX_ROUNDS = 6            # rounds of midpoints (a limit by count); at tt dlxtp_1's tables meet the
+                          # rule in 4-5, sdfxtp_1's in 4-6
 # A one-axis table (a pulse width) bends in a kink where the cell's own limit meets
 # the ramp limit; finding it takes a few more halvings than a smooth surface, and a
 # round there is one short ngspice run of a few points, so its count is larger.

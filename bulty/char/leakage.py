@@ -43,17 +43,19 @@ POWER_TYPES = ("primary_power", "nwell")    # pg_types held at VDD; the others a
 
 def states(spec: CellSpec) -> list[dict[str, int]]:
     """Every logic state of the inputs and the stored value (as the output Q shows it)
-    that the cell can hold: a transparent latch has Q = D."""
+    that the cell can hold: a transparent latch has Q = D; a flop holds either value
+    at any level of its inputs and clock."""
     latch = spec.latch
-    if not latch:
-        raise SimulationError(f"{spec.name}: leakage states are defined here for latches only")
-    en, open_level = spec.latch_enable()
-    inputs = [p.name for p in spec.pins if p.direction == "input"]
+    if not latch and not spec.ff:
+        raise SimulationError(f"{spec.name}: leakage states are defined here for latches and flops only")
+    inputs = spec.inputs
     out = []
     for levels in itertools.product((0, 1), repeat=len(inputs) + 1):
         s = dict(zip(inputs + [spec.output], levels))
-        if s[en] == open_level and s[spec.output] != s[latch["data_in"]]:
-            continue
+        if latch:
+            en, open_level = spec.latch_enable()
+            if s[en] == open_level and s[spec.output] != s[latch["data_in"]]:
+                continue
         out.append(s)
     return out
 
@@ -68,23 +70,51 @@ def supplies(spec: CellSpec, vdd: float) -> dict[str, float]:
     return {name: (vdd if t in POWER_TYPES else 0.0) for name, t in spec.pg_pins}
 
 
+def _flop_setting(spec: CellSpec, s: dict[str, int]) -> dict[str, int]:
+    """Input levels (other than the clock's) under which a flop's clock edge captures
+    the state's stored value: the state's own levels where they give it, else the
+    first data pin (in pin order) flipped that does."""
+    clk, _ = spec.clock_edge()
+    q = s[spec.output]
+    base = {p: s[p] for p in spec.inputs if p != clk}
+    if spec.next_state(base) == q:
+        return base
+    for p in base:
+        if spec.next_state({**base, p: 1 - base[p]}) == q:
+            return {**base, p: 1 - base[p]}
+    raise SimulationError(f"{spec.name}: no single input sets the stored value {q} from {base}")
+
+
 def _point(ctx: Context, s: dict[str, int], key: str, idle: float) -> dict:
-    """One state: set by a short transient, then ``idle`` seconds with nothing moving."""
+    """One state: set by a short transient, then ``idle`` seconds with nothing moving.
+
+    latch: opened with D at the stored value, shut if the state has it shut, then
+    D moved. flop: the inputs set so that the clock's capturing edge (at 1 ns)
+    stores the state's value, the clock brought to the state's level (2 ns), then
+    the inputs (3 ns)."""
     spec, h = ctx.spec, ctx.hdr
-    latch = spec.latch
-    en, open_level = spec.latch_enable()
-    data, open_v = latch["data_in"], open_level * h.vdd
     q = s[spec.output]
     ramp = 50e-12
     pwl = {}
-    for p in (p.name for p in spec.pins if p.direction == "input"):
-        v = s[p] * h.vdd
-        if p == en:      # open (Q takes D = the stored value), then shut if the state has it shut
-            pwl[p] = f"0 {open_v:g} 1e-9 {open_v:g} {1e-9 + ramp:.6e} {v:g}"
-        elif p == data:  # the stored value first, then the state's level while the latch is shut
-            pwl[p] = f"0 {q * h.vdd:g} 2e-9 {q * h.vdd:g} {2e-9 + ramp:.6e} {v:g}"
-        else:
-            pwl[p] = f"0 {v:g} 1 {v:g}"
+    if spec.latch:
+        en, open_level = spec.latch_enable()
+        data, open_v = spec.latch["data_in"], open_level * h.vdd
+        for p in spec.inputs:
+            v = s[p] * h.vdd
+            if p == en:      # open (Q takes D = the stored value), then shut if the state has it shut
+                pwl[p] = f"0 {open_v:g} 1e-9 {open_v:g} {1e-9 + ramp:.6e} {v:g}"
+            elif p == data:  # the stored value first, then the state's level while the latch is shut
+                pwl[p] = f"0 {q * h.vdd:g} 2e-9 {q * h.vdd:g} {2e-9 + ramp:.6e} {v:g}"
+            else:
+                pwl[p] = f"0 {v:g} 1 {v:g}"
+    else:
+        clk, cap = spec.clock_edge()
+        setting = _flop_setting(spec, s)
+        c0, c1, v = (1 - cap) * h.vdd, cap * h.vdd, s[clk] * h.vdd
+        pwl[clk] = f"0 {c0:g} 1e-9 {c0:g} {1e-9 + ramp:.6e} {c1:g} 2e-9 {c1:g} {2e-9 + ramp:.6e} {v:g}"
+        for p, lvl in setting.items():
+            a, b = lvl * h.vdd, s[p] * h.vdd
+            pwl[p] = f"0 {a:g} 3e-9 {a:g} {3e-9 + ramp:.6e} {b:g}"
     meas = [dict(name=f"{key}_q", spec=f"find v({spec.output}) at={idle:.6e}")]
     for name in supplies(spec, h.vdd):
         meas.append(dict(name=f"{key}_{name}_half",

@@ -30,25 +30,64 @@ from bulty.gates import CONSTRAINT_ABS, PULSE_ABS, delay_tolerance
 from bulty.kit import Kit
 
 
-def playback_grids(model: Reference, spec: CellSpec, units: Reference) -> dict[tuple[str, str], Grid]:
+def spread(xs: tuple[float, ...], most: int | None) -> tuple[float, ...]:
+    """At most ``most`` of ``xs``, evenly spaced by position, the first and last kept."""
+    if most is None or len(xs) <= most:
+        return tuple(xs)
+    if most < 2:
+        raise ValueError("a spread keeps at least the first and the last point")
+    return tuple(xs[round(k * (len(xs) - 1) / (most - 1))] for k in range(most))
+
+
+def playback_grids(model: Reference, spec: CellSpec, units: Reference,
+                   most: int | None = None) -> dict[tuple[str, str], Grid]:
     """The centre of every grid cell of every table of ``model``, in ``units``' library units;
     on a one-axis table, whose interval midpoints the grid rule simulated, two points inside
-    every interval instead (a quarter and three quarters of the way)."""
+    every interval instead (a quarter and three quarters of the way). ``most``: on a
+    constraint table, only the centres of at most ``most`` intervals of each axis, evenly
+    spread (a fixed sample of its cells, for a run that must stay short)."""
     out = table_grids(model, spec, units, centres)
     for key, g in table_grids(model, spec, units).items():
         if not g.index_2:
             out[key] = Grid(g.template, quarters(g.index_1), ())
+        elif key[1] in CONSTRAINT_TABLES and most is not None:
+            c = out[key]
+            out[key] = Grid(c.template, spread(c.index_1, most), spread(c.index_2, most))
     return out
 
 
+def predictor(model: Reference, spec: CellSpec, units: Reference):
+    """``predict(arc, table, point)``: a constraint or pulse-width table of ``model`` at a
+    point given in ``units``' library units (related transition first), in seconds. It
+    seeds each direct bisection's first bracket and nothing else: the direct value is
+    still a simulated pass 1 ps above a simulated fail, wherever the seed lies."""
+    t, mt = units.header.time_unit, model.header.time_unit
+
+    def predict(arc, table: str, point: tuple[float, float]) -> float:
+        grid, values = model.table(spec, arc, table)
+        v1, v2 = model.axes(grid.template)
+        phys = {"related_pin_transition": point[0] * t, "constrained_pin_transition": point[1] * t}
+        try:
+            q1 = phys[v1] / mt
+            q2 = None if v2 is None else phys[v2] / mt
+        except KeyError as e:
+            raise BultyError(f"{model.path}: template {grid.template}: axis {e} is not a transition") from None
+        return lookup(grid.index_1, grid.index_2, values, q1, q2) * mt
+    return predict
+
+
 def direct(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, run_root: str | os.PathLike,
-           jobs: int | None = None) -> CellResult:
+           jobs: int | None = None, seed: bool = True, most: int | None = None) -> CellResult:
     """ngspice on the kit's netlist at the centre of every grid cell of ``lib``'s tables
-    (constraints by the pushout criterion, which the tables carry)."""
+    (constraints by the pushout criterion, which the tables carry); ``seed``: each
+    bisection starts around ``lib``'s own value there (:func:`predictor`); ``most``: see
+    :func:`playback_grids`."""
     ref = reference(kit, corner)
     spec = cell_spec(cell)
-    grids = playback_grids(read_reference(lib), spec, ref)
-    return characterise(kit, cell, corner, run_root, jobs=jobs, ref=ref, grids=grids, criteria=("pushout",))
+    model = read_reference(lib)
+    grids = playback_grids(model, spec, ref, most)
+    return characterise(kit, cell, corner, run_root, jobs=jobs, ref=ref, grids=grids, criteria=("pushout",),
+                        predict=predictor(model, spec, ref) if seed else None)
 
 
 def check(lib_path: str | os.PathLike, measured: CellResult, arcs: list[str] | None = None) -> list[Check]:

@@ -78,6 +78,15 @@ class Context:
     cap_slew: float | None = None          # library units: input ramp of the pin-capacitance runs
     refine: bool = True           # constraint grids grow by the grid rule (off: measure the given grids)
     criteria: tuple[str, ...] = ("pushout", "pass_fail")   # constraint criteria to measure
+    # on given grids (refine off): a predicted value (s) of a bisected table at a point, e.g. a
+    # model's own table (playback); it only narrows the first bracket (bulty.char.search)
+    predict: Callable[[Arc, str, tuple[float, float]], float] | None = None
+
+    def predicted(self, arc: Arc, tables: tuple[str, ...], points) -> dict:
+        """``{point: (value per table) or None}`` for a bisection on given points."""
+        if self.predict is None or not arc.guided:
+            return {p: None for p in points}
+        return {p: tuple(self.predict(arc, t, p) for t in tables) for p in points}
 
     def grid(self, arc: Arc, table: str) -> Grid:
         try:
@@ -153,6 +162,30 @@ def steps(ctx: Context, name: str, arc: Arc | None) -> Steps:
     return one_round()
 
 
+def together(gens: dict) -> Generator[list[Task], Results, dict]:
+    """Several generators of task rounds driven in lock-step as one: each round yields the
+    union of their tasks and sends each its own results; returns ``{name: its return
+    value}``. ``pool.drive`` runs a cell's procedures this way, and a procedure whose
+    tables grow their grids apart (each table of an arc its own grid) runs its tables so."""
+    done: dict = {}
+    waiting: dict[str, list[Task]] = {}
+    for name, gen in gens.items():
+        try:
+            waiting[name] = next(gen)
+        except StopIteration as stop:
+            done[name] = stop.value
+    while waiting:
+        results = yield [t for ts in waiting.values() for t in ts]
+        for name in list(waiting):
+            mine = {t.key: results[t.key] for t in waiting[name]}
+            try:
+                waiting[name] = gens[name].send(mine)
+            except StopIteration as stop:
+                done[name] = stop.value
+                del waiting[name]
+    return done
+
+
 # procedure name -> the Liberty tables its arcs carry (none: a cell-level measurement)
 TABLES: dict[str, tuple[str, ...]] = {}
 
@@ -164,6 +197,29 @@ def procedure(name: str, tables: tuple[str, ...] = ()):
         TABLES[name] = tables
         return fn
     return deco
+
+
+def flop_sensitization(ctx: Context, arc: Arc, pin: str | None = None,
+                       case: tuple[tuple[str, int], ...] = ()) -> tuple[str, int, str, dict, dict]:
+    """A flop arc's clock pin, the level its capturing edge goes to, the data pin that
+    moves (``pin``, or the one input the arc's ``sensitize`` and ``case`` leave free
+    beside the clock), the levels held on the others, and ``{pin level: the value the
+    capturing edge stores}``. A SimulationError names the arc where the related pin is
+    not the clock, no single pin is left free, or the pin does not decide Q."""
+    spec = ctx.spec
+    clk, cap = spec.clock_edge()
+    if arc.related_pin != clk:
+        raise SimulationError(f"{spec.name} arc {arc.name}: the related pin is not the clock {clk}")
+    held = {**dict(arc.sensitize), **dict(case)}
+    if pin is None:
+        free = [p for p in spec.inputs if p != clk and p not in held]
+        if len(free) != 1:
+            raise SimulationError(f"{spec.name} arc {arc.name}: sensitize leaves {free}, not one data pin")
+        pin = free[0]
+    q = {v: spec.next_state({**held, pin: v}) for v in (0, 1)}
+    if q[0] == q[1]:
+        raise SimulationError(f"{spec.name} arc {arc.name}: {pin} does not decide Q with {held}")
+    return clk, cap, pin, held, q
 
 
 def settle_time(load_f: float) -> float:

@@ -25,8 +25,8 @@ from bulty.char import grid as grid_rule
 from bulty.char import search
 from bulty.char.cells import Arc
 from bulty.char.deck import render
-from bulty.char.procedures import (CONSTRAINT_TABLES, Context, Grid, Table, Task, named_grid, procedure,
-                                   settle_time, slug)
+from bulty.char.procedures import (CONSTRAINT_TABLES, Context, Grid, Table, Task, flop_sensitization, named_grid,
+                                   procedure, settle_time, slug, together)
 from bulty.errors import SimulationError
 
 # the pulse a min_pulse_width table names: rise_constraint a high pulse, fall_constraint a low one
@@ -46,40 +46,62 @@ def ramp_limit(ctx: Context, slew_s: float, high: bool) -> float:
 
 def _bisection(ctx: Context, arc: Arc, table: str, new: int, key: str, slew_l: float,
                guess: float | None) -> dict:
-    """Deck values (pulse.sp.j2) of one bisection: a pulse of the related (enable) pin of
-    transition ``slew_l`` (library units) capturing D = ``new``."""
+    """Deck values (pulse.sp.j2) of one bisection: a pulse of the related (enable or clock)
+    pin of transition ``slew_l`` (library units) after which Q must hold the value that
+    data = ``new`` gives. The pulsed pin's waveform before the pulse (``pre``) sets Q to
+    the old value first:
+      latch: open with the data old (Q = old), then shut;
+      flop:  a capturing edge with the data old (Q = old), then back to the pulse's base
+             level if that is the other one (a rising-edge flop's high pulse starts low).
+    The data moves to ``new`` while the storage holds, 0.4 ns before the pulse."""
     h, spec = ctx.hdr, ctx.spec
-    latch = spec.latch
-    if not latch:
-        raise SimulationError(f"{spec.name} arc {arc.name}: min_pulse_width is defined here for latches only")
-    open_high = spec.latch_enable()[1] == 1
     high = PULSE_HIGH[table]
-    if high != open_high:
-        raise SimulationError(f"{spec.name} arc {arc.name}: a {'high' if high else 'low'} pulse does not "
-                              f"open the latch (enable {latch['enable']!r})")
     slew = ctx.t(slew_l)
-    r_shut, r_open = ctx.ramp(slew, not open_high), ctx.ramp(slew, open_high)
+    load = ctx.constraint_load
     d_slew = ctx.t(min(ctx.grid(arc, table).index_1))
     rd = ctx.ramp(d_slew, bool(new))
-    load = ctx.constraint_load
-    c0 = 0.1e-9                       # the latch shuts: Q holds the old value
-    c1 = c0 + r_shut
-    d0 = c1 + 0.3e-9                  # D moves while the latch is shut
+    lv = {0: f"{0.0:g}", 1: f"{h.vdd:g}"}
+    if spec.latch:
+        latch = spec.latch
+        data, q_new = latch["data_in"], new
+        open_high = spec.latch_enable()[1] == 1
+        if high != open_high:
+            raise SimulationError(f"{spec.name} arc {arc.name}: a {'high' if high else 'low'} pulse does not "
+                                  f"open the latch (enable {latch['enable']!r})")
+        r_shut = ctx.ramp(slew, not open_high)
+        c0 = 0.1e-9                   # the latch shuts: Q holds the old value
+        c1 = c0 + r_shut
+        pre = [(0.0, int(open_high)), (c0, int(open_high)), (c1, int(not open_high))]
+        t = c1 + 0.3e-9               # D moves while the latch is shut
+    elif spec.ff:
+        clk, cap, data, _, q = flop_sensitization(ctx, arc)
+        q_new = q[new]
+        a0 = 0.1e-9                   # a capturing edge: Q takes the old value
+        a1 = a0 + ctx.ramp(slew, bool(cap))
+        pre = [(0.0, 1 - cap), (a0, 1 - cap), (a1, cap)]
+        t = a1 + 1.0e-9 + settle_time(ctx.c(load))
+        if int(high) == cap:          # the pulse starts at the other level: go back there
+            pre += [(t, cap), (t + ctx.ramp(slew, not cap), 1 - cap)]
+            t = pre[-1][0] + 0.3e-9
+    else:
+        raise SimulationError(f"{spec.name} arc {arc.name}: min_pulse_width needs a latch or ff group")
+    d0 = t
     d1 = d0 + rd
     p0 = d1 + 0.4e-9                  # the pulse
-    p1 = p0 + r_open
+    r_up, r_down = ctx.ramp(slew, high), ctx.ramp(slew, not high)
+    p1 = p0 + r_up
     wmin = ramp_limit(ctx, slew, high)
     lo, hi = wmin, wmin + SAFE_EXTRA
-    vdd = f"{h.vdd:g}"
-    return dict(key=key, loads={spec.output: ctx.c(load)}, gate=arc.related_pin, data=latch["data_in"],
-                out=spec.output, v_open=vdd if open_high else "0", v_shut="0" if open_high else vdd,
-                d_old=f"{h.vdd * (1 - new):g}", d_new=f"{h.vdd * new:g}",
-                c0=c0, c1=c1, d0=d0, d1=d1, p0=p0, p1=p1, r2=r_shut, wmin=wmin,
+    pre_pwl = " ".join(f"{tt:.6e} {lv[v]}" if tt else f"0 {lv[v]}" for tt, v in pre)
+    return dict(key=key, loads={spec.output: ctx.c(load)}, gate=arc.related_pin, data=data,
+                out=spec.output, pre=pre_pwl, v_top=lv[int(high)], v_base=lv[1 - int(high)],
+                d_old=lv[1 - new], d_new=lv[new],
+                d0=d0, d1=d1, p0=p0, p1=p1, r2=r_down, wmin=wmin,
                 after=1.0e-9 + settle_time(ctx.c(load)) + 0.5e-9,
                 lo=lo, hi=hi, lo_may_pass=True, resolution=ctx.resolution,
                 guesses=search.guesses(guess, lo, hi),
                 iterations=int(math.ceil(math.log2((hi - lo) / ctx.resolution))),
-                end_op=">" if new else "<", end_level=0.5 * h.vdd)
+                end_op=">" if q_new else "<", end_level=0.5 * h.vdd)
 
 
 def _widths(ctx: Context, arc: Arc, tables: tuple[str, ...], guesses: dict, tag: str, report: dict
@@ -96,9 +118,11 @@ def _widths(ctx: Context, arc: Arc, tables: tuple[str, ...], guesses: dict, tag:
             t, n, new = jobs[k]
             g = guesses[points[n]]
             bis.append(_bisection(ctx, arc, tables[t], new, f"b{k}", points[n][0], None if g is None else g[t]))
-            where[k] = f"{slug(arc)}_{tag}_{c}"
+            where[k] = f"{slug(arc)}_{'_'.join(tables)}_{tag}_{c}"
         vals = ctx.deck_values(f"{spec.name} {arc.name} pulse widths {tag}")
-        tasks.append(Task(key=f"{slug(arc)}_{tag}_{c}", what=f"{spec.name} arc {arc.name} pulse widths",
+        for pin, level in arc.sensitize:
+            vals["sources"][pin] = level * ctx.hdr.vdd
+        tasks.append(Task(key=f"{slug(arc)}_{'_'.join(tables)}_{tag}_{c}", what=f"{spec.name} arc {arc.name} pulse widths",
                           deck=render("pulse.sp.j2", bisections=bis, **vals)))
     results = yield tasks
     got = {}
@@ -124,22 +148,28 @@ def min_pulse_width(ctx: Context, arc: Arc):
     (between its threshold crossings); pass: Q, read 1 ns + settling + 0.5 ns
     after the pulse, holds the new value. Bisected inside ngspice to 1 ps
     from the ramp limit (a pass there is the value) to 1 ns above it, for a
-    new 1 and a new 0; the table carries the wider. With ``ctx.refine`` the
-    axis starts from the kit's points and grows by the grid rule.
+    new 1 and a new 0; the table carries the wider. With ``ctx.refine`` each
+    table's axis starts from the kit's points and grows by the grid rule.
     """
     tables = arc.tables or CONSTRAINT_TABLES
-    start = ctx.grid(arc, tables[0])
     report: dict = {}
-    if ctx.refine:
-        ref = yield from grid_rule.grow(start.index_1, (),
-                                        lambda pts, tag: _widths(ctx, arc, tables, pts, tag, report))
-        grid_rule.require(ref, f"{ctx.spec.name} arc {arc.name}", tables)
-        g = named_grid(Grid("", ref.index_1, ()), start, tables[0])
-        widths = ref.values
-        report["grid_rule"] = ref
-    else:
-        g = start
-        widths = yield from _widths(ctx, arc, tables, {(x, 0.0): None for x in g.index_1}, "grid", report)
-    tabs = [Table(table, g, np.array([widths[(x, 0.0)][t] for x in g.index_1]) / ctx.hdr.time_unit)
-            for t, table in enumerate(tables)]
+
+    def one(table: str):
+        """One table's axis (grown by the rule, or as given) and its widths."""
+        start = ctx.grid(arc, table)
+        if ctx.refine:
+            ref = yield from grid_rule.grow(start.index_1, (),
+                                            lambda pts, tag: _widths(ctx, arc, (table,), pts, tag, report))
+            grid_rule.require(ref, f"{ctx.spec.name} arc {arc.name}", (table,))
+            report.setdefault("grid_rule", {})[table] = ref
+            return named_grid(Grid("", ref.index_1, ()), start, table), ref.values
+        widths = yield from _widths(ctx, arc, (table,),
+                                    ctx.predicted(arc, (table,), [(x, 0.0) for x in start.index_1]), "grid", report)
+        return start, widths
+
+    done = yield from together({table: one(table) for table in tables})
+    tabs = []
+    for table in tables:
+        g, widths = done[table]
+        tabs.append(Table(table, g, np.array([widths[(x, 0.0)][0] for x in g.index_1]) / ctx.hdr.time_unit))
     return tabs, report

@@ -8,7 +8,7 @@ import os
 from bulty.char.header import parse_unit
 from bulty.errors import BultyError
 from bulty.gates import SAMPLE_ABS
-from bulty.liberty.model import ComplexAttr, Group
+from bulty.liberty.model import ComplexAttr, Group, unquote
 from bulty.liberty.parser import read
 
 NUMERIC = ("values",)
@@ -49,5 +49,74 @@ def differences(a_path: str | os.PathLike, b_path: str | os.PathLike, tol: float
             if worst > tol:
                 out.append(f"{x.path()}: differs by {worst:g} > {tol:g}")
         elif x.render() .strip() != y.render().strip():
+            out.append(f"{x.path()}: {x.render().strip()!r} != {y.render().strip()!r}")
+    return out
+
+
+def _tables(cell: Group) -> dict[tuple[str, str, str, str], Group]:
+    """Every table of a cell by (pin, related_pin, timing_type, table name)."""
+    out = {}
+    for pin in cell.groups("pin"):
+        for t in pin.groups("timing"):
+            key = (pin.name, unquote(t.value("related_pin") or ""), unquote(t.value("timing_type") or ""))
+            for tab in t.groups():
+                out[key + (tab.type,)] = tab
+    return out
+
+
+def _one_axis(rows: list[list[float]], i: int) -> float:
+    return rows[0][i] if len(rows) == 1 else rows[i][0]
+
+
+def point_differences(fresh_path: str | os.PathLike, sample_path: str | os.PathLike,
+                      tol: float | None = None) -> list[str]:
+    """A fresh file measured at a fixed sample of points (every table's points among the
+    sample's own grid points) against the committed sample: every value of every fresh
+    table within ``tol`` (default 0.1 ps, in the fresh file's time unit) of the sample's
+    value at the same point; every other statement of the cell (pins, caps, leakage,
+    functions, ff and test_cell groups) the same text. An empty list means they agree."""
+    a, b = read(fresh_path), read(sample_path)
+    if tol is None:
+        tol = SAMPLE_ABS / time_unit(a, fresh_path)
+    out: list[str] = []
+    if len(a.cells()) != 1 or len(b.cells()) != 1:
+        return [f"{fresh_path} and {sample_path} must hold one cell each"]
+    ca, cb = a.cells()[0], b.cells()[0]
+    ta, tb = _tables(ca), _tables(cb)
+    if set(ta) != set(tb):
+        out.append(f"tables differ: {sorted(set(ta) ^ set(tb))}")
+    for key in sorted(set(ta) & set(tb)):
+        x, y = ta[key], tb[key]
+        where = "/".join(key)
+        xi = [x.floats(n) if x.attr(n) is not None else [None] for n in ("index_1", "index_2")]
+        yi = [y.floats(n) if y.attr(n) is not None else [None] for n in ("index_1", "index_2")]
+        xv, yv = x.table("values"), y.table("values")
+        for i, p in enumerate(xi[0]):
+            for j, q in enumerate(xi[1]):
+                try:
+                    ii = next(k for k, v in enumerate(yi[0]) if abs(v - p) <= 1e-9 * max(1.0, abs(p)))
+                    jj = (0 if q is None else
+                          next(k for k, v in enumerate(yi[1]) if abs(v - q) <= 1e-9 * max(1.0, abs(q))))
+                except StopIteration:
+                    out.append(f"{where}: point ({p}, {q}) is not a grid point of {sample_path}")
+                    continue
+                if q is None:         # one axis: the values are one row
+                    got, want = _one_axis(xv, i), _one_axis(yv, ii)
+                else:
+                    got, want = xv[i][j], yv[ii][jj]
+                if abs(got - want) > tol:
+                    out.append(f"{where} at ({p}, {q}): {got:g} != {want:g} (tolerance {tol:g})")
+    # everything outside the timing tables: the same statements, the same text
+    skip = {id(n) for tab in ta.values() for n in tab.walk()} | {id(tab) for tab in ta.values()}
+    sa = [n for n in ca.walk() if id(n) not in skip]
+    skip = {id(n) for tab in tb.values() for n in tab.walk()} | {id(tab) for tab in tb.values()}
+    sb = [n for n in cb.walk() if id(n) not in skip]
+    if len(sa) != len(sb):
+        out.append(f"cell statements: {len(sa)} != {len(sb)}")
+    for x, y in zip(sa, sb):
+        if isinstance(x, Group) or isinstance(y, Group):
+            if type(x) is not type(y) or x.type != y.type or x.args != y.args:
+                out.append(f"{x.path()}: {x!r} != {y!r}")
+        elif x.render().strip() != y.render().strip():
             out.append(f"{x.path()}: {x.render().strip()!r} != {y.render().strip()!r}")
     return out

@@ -10,6 +10,7 @@ shipped cell group is copied. Area is the LEF footprint.
 """
 from __future__ import annotations
 
+import math
 import os
 from pathlib import Path
 
@@ -21,6 +22,15 @@ from bulty.errors import BultyError
 from bulty.liberty.model import Attr, ComplexAttr, Group, Library, format_floats, quote, table_args, unquote
 
 FMT = "%.10f"
+# table values (times) to 0.1 ps, a tenth of the bisections' 1 ps and a twentieth of the 2 ps
+# floor of the delay tolerance (4 decimals of ns): the kit's 10 decimals would make a
+# flip-flop's grown constraint tables overflow the 50 KB a file may have
+VALUE_RESOLUTION = 1e-13      # s
+
+
+def values_format(time_unit: float) -> str:
+    """``%.Nf`` with N decimals of the library's time unit down to VALUE_RESOLUTION."""
+    return f"%.{max(0, round(math.log10(time_unit / VALUE_RESOLUTION)))}f"
 
 
 def library_name(cell: str, corner: str) -> str:
@@ -31,11 +41,11 @@ def _num(x: float) -> str:
     return FMT % x
 
 
-def _table(t: Table) -> Group:
+def _table(t: Table, fmt: str) -> Group:
     kids = [ComplexAttr("index_1", [format_floats(t.grid.index_1, FMT)])]
     if t.grid.index_2:
         kids.append(ComplexAttr("index_2", [format_floats(t.grid.index_2, FMT)]))
-    kids.append(ComplexAttr("values", table_args(t.values.tolist(), FMT)))
+    kids.append(ComplexAttr("values", table_args(t.values.tolist(), fmt)))
     return Group(t.name, [quote(t.grid.template)], children=kids)
 
 
@@ -56,6 +66,8 @@ def cell_group(res: CellResult, area: float) -> Group:
         cell.add(Group("latch", [quote(names[0]), quote(names[1])], children=[
             Attr("data_in", quote(spec.latch["data_in"])),
             Attr("enable", quote(spec.latch["enable"]))]))
+    if spec.ff:
+        cell.add(_ff(spec.ff))
     for name, pg_type in spec.pg_pins:
         g = Group("pg_pin", [quote(name)], children=[Attr("pg_type", quote(pg_type)),
                                                       Attr("voltage_name", quote(name))])
@@ -73,6 +85,8 @@ def cell_group(res: CellResult, area: float) -> Group:
             pin.add(Attr("clock", quote("true" if p.clock else "false")))
             for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 pin.add(Attr(k, _num(res.pin_caps[p.name][k])))
+            if p.nextstate_type:
+                pin.add(Attr("nextstate_type", quote(p.nextstate_type)))
         else:
             pin.add(Attr("function", quote(p.function)))
             grids = [t.grid for tabs in res.tables.values() for t in tabs if t.name == "cell_rise"]
@@ -89,10 +103,32 @@ def cell_group(res: CellResult, area: float) -> Group:
             if arc.timing_sense:
                 t.add(Attr("timing_sense", quote(arc.timing_sense)))
             for tab in res.tables[arc.name]:
-                t.add(_table(tab))
+                t.add(_table(tab, values_format(res.header.time_unit)))
             pin.add(t)
         cell.add(pin)
+    if spec.test_cell:
+        cell.add(_test_cell(spec))
     return cell
+
+
+def _ff(ff: dict) -> Group:
+    names = ff["names"]
+    return Group("ff", [quote(names[0]), quote(names[1])], children=[
+        Attr("clocked_on", quote(ff["clocked_on"])), Attr("next_state", quote(ff["next_state"]))])
+
+
+def _test_cell(spec) -> Group:
+    """A scan cell's non-scan view, as DFT tools read it: its own ff group (the data
+    path alone) and every pin, the scan pins named by ``signal_type``."""
+    g = Group("test_cell", [], children=[_ff(spec.test_cell["ff"])])
+    for p in spec.pins:
+        pin = Group("pin", [quote(p.name)], children=[Attr("direction", quote(p.direction))])
+        if p.function:
+            pin.add(Attr("function", quote(p.function)))
+        if p.signal_type:
+            pin.add(Attr("signal_type", quote(p.signal_type)))
+        g.add(pin)
+    return g
 
 
 # header statements that carry the kit's own data (tables), not units or

@@ -1,4 +1,4 @@
-"""``bulty signoff`` and ``bulty borrow``."""
+"""``bulty signoff``, ``bulty borrow`` and ``bulty ffpath``."""
 from __future__ import annotations
 
 import argparse
@@ -52,6 +52,25 @@ def _verdict(lab, tolerance: float | None = None) -> int:
     return 0 if ok else 1
 
 
+def _ffpath(args: argparse.Namespace) -> int:
+    """Both scan modes of the flip-flop lab; 1 when OpenSTA prints a value that is not the
+    written table's, or its arrival at ff2 is off ngspice's by more than the path gate."""
+    from bulty.signoff import ffpath
+
+    bad = []
+    for sce in ffpath.MODES:
+        lab = ffpath.run(args.lib, Path(args.out_dir) / "ffpath", sce)
+        print(lab.summary())
+        bad += [f"se = {sce}: {m}" for m in lab.table_misses()]
+        bad += [f"se = {sce}: arrival {e} off ngspice by {lab.error_pct(e):+.2f} %"
+                for e in ffpath.EDGES if not lab.path_ok(e)]
+    for m in bad:
+        print(f"FAIL {m}")
+    print(f"ffpath: {'FAIL' if bad else 'PASS'} (tables within {ffpath.TABLE_ABS:g} ns, "
+          f"arrivals within {gates.PATH_REL * 100:g} % of ngspice)")
+    return 1 if bad else 0
+
+
 def register(subparsers) -> None:
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--lib", required=True, help="the Liberty file to sign off (e.g. build/lib/...lib)")
@@ -66,3 +85,7 @@ def register(subparsers) -> None:
     b = subparsers.add_parser("borrow", parents=[common],
                               help="time-borrowing lab: OpenSTA's latch arrival against ngspice's")
     b.set_defaults(func=_borrow)
+    f = subparsers.add_parser("ffpath", help="flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice")
+    f.add_argument("--lib", required=True, help="the sky130_fd_sc_hd__sdfxtp_1 Liberty file")
+    f.add_argument("--out-dir", default=str(DEFAULT_OUT), help=f"run folder (default {DEFAULT_OUT}; logs in ffpath/)")
+    f.set_defaults(func=_ffpath)

@@ -1,4 +1,6 @@
-"""Witness decks: an independent check of a latch's Liberty file with hand-written SPICE.
+"""Witness decks: an independent check of a latch's or a flip-flop's Liberty file with
+hand-written SPICE (a cell with a latch group: the decks comb, edge, setup, hold, mpw,
+pincap, leak; with an ff group: the ff_* decks, see plan_ff).
 
 bulty's playback reuses bulty's own procedures, so a definitional error (a swapped
 edge, a wrong criterion, rise for fall) would pass it. This runner shares no code
@@ -26,6 +28,7 @@ from __future__ import annotations
 
 import argparse
 import hashlib
+import itertools
 import math
 import os
 import re
@@ -140,7 +143,8 @@ class Cell:
     min_load: float       # F: the smallest load of the cell's delay tables
 
 
-def _cell(lib, hdr: Header, name: str | None) -> Cell:
+def _cell_group(lib, name: str | None):
+    """The cell group ``name`` (default: the file's only cell)."""
     cells = lib.get_groups("cell")
     if name:
         g = next((c for c in cells if _s(c.args[0]) == name), None)
@@ -148,15 +152,27 @@ def _cell(lib, hdr: Header, name: str | None) -> Cell:
         g = cells[0] if len(cells) == 1 else None
     if g is None:
         raise ValueError(f"no single cell {name or ''} in the file")
-    latch = g.get_groups("latch")
-    if len(latch) != 1:
-        raise ValueError(f"{_s(g.args[0])}: the witness decks are for a latch (one latch group)")
-    latch = latch[0]
-    iq, iqn = (_s(a) for a in latch.args[:2])
-    data = _s(latch["data_in"])
-    en = _s(latch["enable"]).replace(" ", "")
-    enable_high = not en.startswith("!")
-    enable = en.lstrip("!")
+    return g
+
+
+def _min_load(lib, hdr: Header, g) -> float:
+    """F: the smallest load of the cell's delay tables."""
+    loads = []
+    for p in g.get_groups("pin"):
+        for t in p.get_groups("timing"):
+            for tab in t.groups:
+                if tab.group_name in ("cell_rise", "cell_fall"):
+                    for var, axis in _axes(lib, tab):
+                        if var == "total_output_net_capacitance":
+                            loads.extend(axis)
+    if not loads:
+        raise ValueError(f"{_s(g.args[0])}: no delay table gives a load axis")
+    return min(loads) * hdr.cap
+
+
+def _pins(g, iq: str, iqn: str, kind: str) -> tuple[str, bool, list]:
+    """The output pin that shows the storage (``iq`` or ``!iqn``: Q; ``iqn`` or ``!iq``: Q
+    inverted), whether it is inverted, and the input pins, of cell group ``g``."""
     out, qinv, inputs = None, False, []
     for p in g.get_groups("pin"):
         pname, direction = _s(p.args[0]), _s(p.get("direction", ""))
@@ -169,25 +185,30 @@ def _cell(lib, hdr: Header, name: str | None) -> Cell:
             elif fn in (iqn, f"!{iq}"):
                 out, qinv = pname, True
     if out is None:
-        raise ValueError(f"{_s(g.args[0])}: no output pin follows the latch")
+        raise ValueError(f"{_s(g.args[0])}: no output pin follows the {kind}")
+    return out, qinv, inputs
+
+
+def _cell(lib, hdr: Header, name: str | None) -> Cell:
+    g = _cell_group(lib, name)
+    latch = g.get_groups("latch")
+    if len(latch) != 1:
+        raise ValueError(f"{_s(g.args[0])}: the witness decks are for a latch (one latch group)")
+    latch = latch[0]
+    iq, iqn = (_s(a) for a in latch.args[:2])
+    data = _s(latch["data_in"])
+    en = _s(latch["enable"]).replace(" ", "")
+    enable_high = not en.startswith("!")
+    enable = en.lstrip("!")
+    out, qinv, inputs = _pins(g, iq, iqn, "latch")
     roles = {"primary_power": "vpwr", "primary_ground": "vgnd", "nwell": "vpb", "pwell": "vnb"}
     pg = {}
     for p in g.get_groups("pg_pin"):
         role = roles.get(_s(p.get("pg_type", "")))
         if role:
             pg[role] = _s(p.args[0])
-    loads = []
-    for p in g.get_groups("pin"):
-        for t in p.get_groups("timing"):
-            for tab in t.groups:
-                if tab.group_name in ("cell_rise", "cell_fall"):
-                    for var, axis in _axes(lib, tab):
-                        if var == "total_output_net_capacitance":
-                            loads.extend(axis)
-    if not loads:
-        raise ValueError(f"{_s(g.args[0])}: no delay table gives a load axis")
     return Cell(_s(g.args[0]), g, data, enable, enable_high, out, qinv, inputs, pg,
-                min(loads) * hdr.cap)
+                _min_load(lib, hdr, g))
 
 
 def _axes(lib, tab) -> list:
@@ -329,6 +350,7 @@ class Task:
     collect: Callable[[list], list]         # WITNESS records -> checks
     kit: str = ""
     records: list = field(default_factory=list)
+    kit_name: str = "kit.inc"              # the file name the deck .includes the kit as
 
     def text(self) -> str:
         return (HERE / f"{self.deck}.sp").read_text()
@@ -377,7 +399,7 @@ def _execute(tasks: list, folder: Path, jobs: int) -> None:
             d.mkdir(parents=True, exist_ok=True)
             (d / f"{task.deck}.sp").write_text(task.text())
             (d / f"{task.deck}.params").write_text(task.params)
-            (d / "kit.inc").write_text(task.kit)
+            (d / task.kit_name).write_text(task.kit)
             env = dict(os.environ, OMP_NUM_THREADS="1")
             with open(log, "w") as f:
                 rc = subprocess.run(["ngspice", "-b", f"{task.deck}.sp"], cwd=d, stdout=f,
@@ -404,11 +426,20 @@ def _execute(tasks: list, folder: Path, jobs: int) -> None:
 def kit_inc(cell: Cell, hdr: Header) -> str:
     """kit.inc: the models (the file's process corner), the kit's netlist and a wrapper
     ``dut`` with the decks' node names, mapped by name onto the kit's port order."""
+    node = {cell.data: "d", cell.enable: "gate", cell.out: "q"}
+    node.update({pin: role for role, pin in cell.pg.items()})
+    return _kit_text("kit.inc", cell.name, hdr, node, "d gate q vpwr vpb vgnd vnb")
+
+
+def _kit_text(fname: str, name: str, hdr: Header, node: dict, wrapper: str) -> str:
+    """The text of ``fname``: the models, the kit's netlist and the subckt ``dut`` with
+    the ports ``wrapper`` (the decks' node names); ``node``: the cell's port -> deck node.
+    A deck node no port maps to stays unconnected inside ``dut``."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuntimeError("nokit: $PDK_ROOT is not set")
     kit = Path(root) / "sky130A"
-    family = cell.name.split("__")[0]
+    family = name.split("__")[0]
     netlist = kit / "libs.ref" / family / "spice" / f"{family}.spice"
     models = kit / "libs.tech" / "combined" / "sky130.lib.spice"
     for f in (netlist, models):
@@ -418,7 +449,7 @@ def kit_inc(cell: Cell, hdr: Header) -> str:
     lines = netlist.read_text(errors="replace").splitlines()
     for k, line in enumerate(lines):
         w = line.split()
-        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == cell.name:
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == name:
             ports = w[2:]
             j = k + 1
             while j < len(lines) and lines[j].startswith("+"):
@@ -426,18 +457,16 @@ def kit_inc(cell: Cell, hdr: Header) -> str:
                 j += 1
             break
     if ports is None:
-        raise RuntimeError(f"nokit: no .subckt {cell.name} in {netlist}")
-    node = {cell.data: "d", cell.enable: "gate", cell.out: "q"}
-    node.update({pin: role for role, pin in cell.pg.items()})
+        raise RuntimeError(f"nokit: no .subckt {name} in {netlist}")
     missing = [p for p in ports if p not in node]
     if missing:
-        raise ValueError(f"{cell.name}: ports {missing} have no role in the decks")
-    return (f"* kit.inc -- written by witness.py: the models, the kit's netlist, the cell as dut\n"
+        raise ValueError(f"{name}: ports {missing} have no role in the decks")
+    return (f"* {fname} -- written by witness.py: the models, the kit's netlist, the cell as dut\n"
             f".lib \"{models}\" {hdr.section}\n"
             f".include \"{netlist}\"\n"
             f"* the kit's port order: {' '.join(ports)}\n"
-            f".subckt dut d gate q vpwr vpb vgnd vnb\n"
-            f"x0 {' '.join(node[p] for p in ports)} {cell.name}\n"
+            f".subckt dut {wrapper}\n"
+            f"x0 {' '.join(node[p] for p in ports)} {name}\n"
             f".ends dut\n")
 
 
@@ -486,6 +515,19 @@ def _points(tables) -> list:
     return pts
 
 
+def _delay_task(deck: str, label: str, entry, claim: str, hdr: Header, kit: str, tu: str,
+                kit_name: str = "kit.inc") -> Task:
+    """A delay deck's task: the claim's .param lines, then the off-grid (slew, load) points."""
+    T, C = hdr.time, hdr.cap
+    pts = _points(entry.tables)
+    slews = [p["input_net_transition"] * T for p in pts]
+    loads = [p["total_output_net_capacitance"] * C for p in pts]
+    body = (claim + "* points: input_net_transition (s) and load (F), one pair per point\n"
+            f".param slew={slews[0]:.9g} cload={loads[0]:.9g}\n")
+    params = _params(deck, label, hdr, body, _list("slews", slews) + _list("loads", loads))
+    return Task(deck, params, _delay_collect(entry, pts, T, tu), kit, kit_name=kit_name)
+
+
 def plan(path: str | os.PathLike, cell_name: str | None = None, entries=None) -> list:
     """The tasks that witness the file: each with its deck, params and how its records
     become checks. ``entries``: a subset of {"combinational", "edge", "setup", "hold",
@@ -493,6 +535,8 @@ def plan(path: str | os.PathLike, cell_name: str | None = None, entries=None) ->
     path = Path(path)
     lib = parse_liberty(path.read_text())
     hdr = _header(lib)
+    if _cell_group(lib, cell_name).get_groups("ff"):
+        return plan_ff(lib, hdr, _cell_group(lib, cell_name), entries)
     cell = _cell(lib, hdr, cell_name)
     kit = kit_inc(cell, hdr)
     want = set(entries) if entries else None
@@ -507,14 +551,7 @@ def plan(path: str | os.PathLike, cell_name: str | None = None, entries=None) ->
         return vdd if high else 0.0
 
     def delay_task(deck: str, label: str, entry, claim: str) -> Task:
-        """A delay deck's task: the claim's .param lines, then the off-grid (slew, load) points."""
-        pts = _points(entry.tables)
-        slews = [p["input_net_transition"] * T for p in pts]
-        loads = [p["total_output_net_capacitance"] * C for p in pts]
-        body = (claim + "* points: input_net_transition (s) and load (F), one pair per point\n"
-                f".param slew={slews[0]:.9g} cload={loads[0]:.9g}\n")
-        params = _params(deck, label, hdr, body, _list("slews", slews) + _list("loads", loads))
-        return Task(deck, params, _delay_collect(entry, pts, T, tu), kit)
+        return _delay_task(deck, label, entry, claim, hdr, kit, tu)
 
     for pname, rel, ttype, tg, entry in _timing_entries(lib, cell):
         tabs = entry.tables
@@ -715,6 +752,429 @@ def _leak_collect(cell, whens, st, states, total, P, pu, vdd):
         by = {int(r["state"]): r for r in records}
         w = []
         for k, (d, g, q) in enumerate(st):
+            rec = by.get(k + 1, {})
+            v = _num(rec.get("leakage"))
+            qend = _num(rec.get("q"))
+            if not (math.isfinite(qend) and abs(qend - vdd * q) < 0.1 * vdd):
+                v = INF          # the state was not reached
+            w.append(v)
+        out = []
+        for (when, fv), v in zip(states, w):
+            out.append(_check("leakage", f"leakage_power[{when}]", {}, "leak", v, fv, P, pu))
+        if total is not None:
+            out.append(_check("leakage", "cell_leakage_power", {}, "leak",
+                              float(np.mean(w)), float(total), P, pu))
+        return out
+    return collect
+
+
+# == flip-flops: a cell with an ff group =====================================================
+#
+# The ff decks (ff_*.sp) drive the nodes clk, d, scd, sce and read q: the clock pin is
+# the ff group's clocked_on, the data pins are the other pins of its next_state (each
+# on the node of its lower-case name; a node no pin takes is left unconnected). Every
+# data level comes from next_state: which levels let a pin decide the next state, which
+# give Q high or low.
+
+XLATE = 3e-9                      # hold's reference: P 3 ns after the edge
+LEAK_CHUNK = 8                    # leakage states per ngspice run (each state: a 1 ms transient)
+FF_NODES = ("d", "scd", "sce")    # the ff decks' data nodes
+
+
+def _bool_expr(text: str):
+    """A Liberty boolean function ("(D&!SCE) | (SCD&SCE)", "A' B + C", "!(A^B)") as
+    (f, names): f(levels: {name: 0/1}) -> 0/1, names in order of first appearance."""
+    toks = re.findall(r"[A-Za-z_][A-Za-z0-9_.\[\]]*|[01]|[!'&*|+^()]", text)
+    if "".join(toks) != re.sub(r"\s+", "", text):
+        raise ValueError(f"function {text!r}: not a boolean expression the witness reads")
+    names = []
+    pos = [0]
+
+    def peek():
+        return toks[pos[0]] if pos[0] < len(toks) else None
+
+    def take():
+        pos[0] += 1
+        return toks[pos[0] - 1]
+
+    def primary():
+        t = take()
+        if t == "(":
+            f = alt()
+            if take() != ")":
+                raise ValueError(f"function {text!r}: unbalanced parentheses")
+        elif t == "!":
+            g = primary()
+            f = lambda e, g=g: 1 - g(e)          # noqa: E731
+        elif t in ("0", "1"):
+            f = lambda e, v=int(t): v            # noqa: E731
+        elif re.match(r"[A-Za-z_]", t):
+            if t not in names:
+                names.append(t)
+            f = lambda e, n=t: int(e[n])         # noqa: E731
+        else:
+            raise ValueError(f"function {text!r}: unexpected {t!r}")
+        while peek() == "'":
+            take()
+            f = lambda e, g=f: 1 - g(e)          # noqa: E731
+        return f
+
+    def conj():
+        fs = [primary()]
+        while peek() is not None and peek() not in ("|", "+", "^", ")"):
+            if peek() in ("&", "*"):
+                take()
+            fs.append(primary())               # a space between operands is an AND too
+        return fs[0] if len(fs) == 1 else (lambda e, fs=fs: int(all(f(e) for f in fs)))
+
+    def xor():
+        fs = [conj()]
+        while peek() == "^":
+            take()
+            fs.append(conj())
+        return fs[0] if len(fs) == 1 else (lambda e, fs=fs: sum(f(e) for f in fs) % 2)
+
+    def alt():
+        fs = [xor()]
+        while peek() in ("|", "+"):
+            take()
+            fs.append(xor())
+        return fs[0] if len(fs) == 1 else (lambda e, fs=fs: int(any(f(e) for f in fs)))
+
+    f = alt()
+    if pos[0] != len(toks):
+        raise ValueError(f"function {text!r}: trailing {toks[pos[0]:]}")
+    return f, names
+
+
+@dataclass
+class Flop:
+    name: str
+    group: object
+    clock: str            # clocked_on's pin                 -> deck node clk
+    rising: bool          # clocked_on "CLK": the rising edge captures; "!CLK": the falling
+    data: list            # next_state's other pins, in order of appearance -> their nodes
+    node: dict            # every signal pin -> deck node
+    next_state: Callable  # {data pin: 0/1} -> 0/1
+    out: str              # the output pin                    -> deck node q
+    qinv: bool            # Q is the ff's inverted variable
+    inputs: list
+    pg: dict              # deck node -> pg_pin name
+    min_load: float       # F: the smallest load of the cell's delay tables
+
+    def q(self, levels: dict) -> int:
+        """Q after a capture with the data pins at ``levels`` (0/1)."""
+        return self.next_state(levels) ^ int(self.qinv)
+
+
+def _flop(lib, hdr: Header, g) -> Flop:
+    name = _s(g.args[0])
+    ffs = g.get_groups("ff")
+    if len(ffs) != 1:
+        raise ValueError(f"{name}: the ff decks are for one ff group")
+    ff = ffs[0]
+    iq, iqn = (_s(a) for a in ff.args[:2])
+    for k in ("clear", "preset"):
+        if k in ff:
+            raise ValueError(f"{name}: the ff decks know no {k}")
+    clk = _s(ff["clocked_on"]).replace(" ", "")
+    rising = not clk.startswith("!")
+    clock = clk.lstrip("!")
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", clock):
+        raise ValueError(f"{name}: clocked_on {clk!r} is not one pin")
+    ns, names = _bool_expr(_s(ff["next_state"]))
+    data = [n for n in names if n != clock]
+    if clock in names:
+        raise ValueError(f"{name}: the clock in next_state")
+    out, qinv, inputs = _pins(g, iq, iqn, "ff")
+    if set(inputs) != {clock, *data}:
+        raise ValueError(f"{name}: inputs {inputs}: the ff decks drive the clock and "
+                         f"next_state's pins {data} only")
+    node = {clock: "clk", out: "q"}
+    for d in data:
+        if d.lower() not in FF_NODES or d.lower() in node.values():
+            raise ValueError(f"{name}: data pin {d}: the ff decks drive {FF_NODES}")
+        node[d] = d.lower()
+    roles = {"primary_power": "vpwr", "primary_ground": "vgnd", "nwell": "vpb", "pwell": "vnb"}
+    pg = {}
+    for p in g.get_groups("pg_pin"):
+        role = roles.get(_s(p.get("pg_type", "")))
+        if role:
+            pg[role] = _s(p.args[0])
+    return Flop(name, g, clock, rising, data, node, ns, out, qinv, inputs, pg,
+                _min_load(lib, hdr, g))
+
+
+def ff_kit_inc(cell: Flop, hdr: Header) -> str:
+    """ff_kit.inc: as kit.inc, the wrapper ``dut`` with the ff decks' node names."""
+    node = dict(cell.node)
+    node.update({pin: role for role, pin in cell.pg.items()})
+    return _kit_text("ff_kit.inc", cell.name, hdr, node, "clk d scd sce q vpwr vpb vgnd vnb")
+
+
+def _sensitizations(cell: Flop, pin: str) -> list:
+    """The levels of the other data pins that let ``pin`` decide the next state, one
+    dict per case: every assignment under which the next state differs with ``pin``,
+    but a pin whose level does not change what ``pin`` does there (a don't-care) is
+    held low. (D&!SCE)|(SCD&SCE): D -> [SCE=0, SCD=0]; SCD -> [SCE=1, D=0];
+    SCE -> [D=0, SCD=1] and [D=1, SCD=0]."""
+    others = [p for p in cell.data if p != pin]
+
+    def fn(env):
+        return cell.next_state({**env, pin: 0}), cell.next_state({**env, pin: 1})
+
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(others)):
+        env = dict(zip(others, bits))
+        f = fn(env)
+        if f[0] == f[1]:
+            continue
+        if any(env[y] and fn({**env, y: 0}) == f for y in others):
+            continue                   # a don't-care held high: its low case stands for it
+        out.append(env)
+    if not out:
+        raise ValueError(f"{cell.name}: {pin} never decides next_state")
+    return out
+
+
+def _q_levels(cell: Flop) -> tuple:
+    """The pin the edge, pulse and leakage decks move (the first of next_state's pins,
+    the first case of its sensitizations) and the data levels (0/1) giving Q low and Q
+    high: ({pin: level} for Q = 0, {pin: level} for Q = 1, the moving pin)."""
+    pin = cell.data[0]
+    env = _sensitizations(cell, pin)[0]
+    by_q = {}
+    for v in (0, 1):
+        lv = {**env, pin: v}
+        by_q[cell.q(lv)] = lv
+    return by_q[0], by_q[1], pin
+
+
+def _node_levels(cell: Flop, levels: dict, vdd: float) -> dict:
+    """{deck data node: volts}: the pins' levels, 0 V on a node no pin takes."""
+    out = {n: 0.0 for n in FF_NODES}
+    for pin, v in levels.items():
+        out[cell.node[pin]] = vdd * v
+    return out
+
+
+def plan_ff(lib, hdr: Header, g, entries=None) -> list:
+    """The tasks that witness a flip-flop's file (the cell group ``g`` with an ff group)."""
+    cell = _flop(lib, hdr, g)
+    kit = ff_kit_inc(cell, hdr)
+    want = set(entries) if entries else None
+    T, C = hdr.time, hdr.cap
+    tu = _s(lib["time_unit"]).lstrip("0123456789.")
+    cu = _s(lib["capacitive_load_unit"][1])
+    pu = _s(lib["leakage_power_unit"]).lstrip("0123456789.")
+    vdd = hdr.vdd
+    tasks = []
+
+    def lvl(high: bool) -> float:
+        return vdd if high else 0.0
+
+    def task(deck, params, collect) -> Task:
+        return Task(deck, params, collect, kit, kit_name="ff_kit.inc")
+
+    lq0, lq1, mover = _q_levels(cell)
+    n0, n1 = _node_levels(cell, lq0, vdd), _node_levels(cell, lq1, vdd)
+    q_levels = (f"* the data levels that make the next state give Q low (_q0) and Q high (_q1):\n"
+                f"* {mover} moves, " + (", ".join(f"{k}={v}" for k, v in lq0.items() if k != mover)
+                                       or "no other data pin") + "\n"
+                + ".param " + " ".join(f"{n}_q0={n0[n]:.12g}" for n in FF_NODES) + "\n"
+                + ".param " + " ".join(f"{n}_q1={n1[n]:.12g}" for n in FF_NODES) + "\n")
+
+    for pname, rel, ttype, tg, entry in _timing_entries(lib, cell):
+        tabs = entry.tables
+        parts = ttype.split("_")
+        # -- edge: the clock's claimed edge -> Q -----------------------------------------
+        if ttype in ("rising_edge", "falling_edge"):
+            if want is not None and "edge" not in want:
+                continue
+            if pname != cell.out or rel != cell.clock:
+                raise ValueError(f"{entry.name}: not a clock->output arc the ff_edge deck knows")
+            post = ttype == "rising_edge"
+            claim = (f"* the clock's level before and after the claimed edge ({ttype})\n"
+                     f".param c_pre={lvl(not post):.12g} c_post={lvl(post):.12g}\n" + q_levels)
+            tasks.append(_delay_task("ff_edge", entry.name, entry, claim, hdr, kit, tu,
+                                     kit_name="ff_kit.inc"))
+        # -- setup / hold of a data pin against the clock's claimed edge -----------------
+        elif len(parts) == 2 and parts[0] in ("setup", "hold"):
+            kind, edge = parts
+            if want is not None and kind not in want:
+                continue
+            if pname not in cell.data or rel != cell.clock or edge not in ("rising", "falling"):
+                raise ValueError(f"{entry.name}: not a data-against-clock constraint the ff decks know")
+            post = edge == "rising"
+            pushout = float(tg.get("violation_delay_degrade_pct", 100 * PUSHOUT)) / 100
+            cases = _sensitizations(cell, pname)
+            for tname, axes, values in tabs:
+                if tname not in ("rise_constraint", "fall_constraint"):
+                    continue
+                p_new = int(tname == "rise_constraint")
+                pts = offgrid_points(axes)
+                items = [(k, env) for k in range(len(pts)) for env in cases]
+                rs = [pts[k]["related_pin_transition"] * T for k, _ in items]
+                cs = [pts[k].get("constrained_pin_transition", pts[k]["related_pin_transition"]) * T
+                      for k, _ in items]
+                old = [_node_levels(cell, {**env, pname: 1 - p_new}, vdd) for _, env in items]
+                new = [_node_levels(cell, {**env, pname: p_new}, vdd) for _, env in items]
+                # setup: Q old -> new; hold: Q (set with P new) -> held (P old)
+                qa = [lvl(cell.q({**env, pname: 1 - p_new})) for _, env in items]
+                qb = [lvl(cell.q({**env, pname: p_new})) for _, env in items]
+                qnames = ("q_old", "q_new") if kind == "setup" else ("q_held", "q_pre")
+                lists = "".join(_list(f"{n}olds", [o[n] for o in old]) + _list(f"{n}news", [o[n] for o in new])
+                                for n in FF_NODES)
+                lists = _list("rslews", rs) + _list("cslews", cs) + lists \
+                    + _list(qnames[0].replace("_", "") + "s", qa) + _list(qnames[1].replace("_", "") + "s", qb)
+                what = "; ".join(" ".join(f"{k}={v}" for k, v in env.items()) or "-" for env in cases)
+                ref = f"xearly={XEARLY:.9g}" if kind == "setup" else f"xlate={XLATE:.9g}"
+                body = (f"* the clock's level before and after the claimed edge ({edge}); {pname} "
+                        f"({tname}: p_rise={p_new})\n"
+                        f"* the other data pins per case (from next_state): {what}\n"
+                        f".param c_pre={lvl(not post):.12g} c_post={lvl(post):.12g} p_rise={p_new}\n"
+                        f"* the smallest load of the delay tables (F); the window of x and its resolution\n"
+                        f".param cload={cell.min_load:.9g}\n"
+                        f".param xlo={-XWIN:.9g} xhi={XWIN:.9g} xres={RES:.9g} {ref} "
+                        f"pushout={pushout:.9g}\n"
+                        f"* items (point x case): related_pin_transition, constrained_pin_transition (s),\n"
+                        f"* the data's old and new levels (V), Q's ({qnames[0]}: with {pname} old, "
+                        f"{qnames[1]}: new)\n"
+                        f".param rslew={rs[0]:.9g} cslew={cs[0]:.9g} x=0\n"
+                        + ".param " + " ".join(f"{n}_old=0 {n}_new=0" for n in FF_NODES)
+                        + f" {qnames[0]}=0 {qnames[1]}=0\n")
+                params = _params(f"ff_{kind}", f"{entry.name} {tname}", hdr, body, lists)
+                tasks.append(task(f"ff_{kind}", params,
+                                  _ff_constraint_collect(entry, tname, axes, values, pts, items,
+                                                         kind, T, tu)))
+        # -- min_pulse_width of the clock ----------------------------------------------------
+        elif ttype == "min_pulse_width":
+            if want is not None and "min_pulse_width" not in want:
+                continue
+            if pname != cell.clock:
+                raise ValueError(f"{entry.name}: the ff_mpw deck pulses the clock only")
+            for tname, axes, values in tabs:
+                if tname not in ("rise_constraint", "fall_constraint"):
+                    continue
+                high = tname == "rise_constraint"
+                pts = offgrid_points(axes)
+                slews = [p["related_pin_transition"] * T for p in pts]
+                body = (f"* the clock's level outside and inside the pulse ({tname})\n"
+                        f".param p_base={lvl(not high):.12g} p_top={lvl(high):.12g}\n" + q_levels
+                        + f"* the smallest load of the delay tables (F); the window of w and its resolution\n"
+                        f".param cload={cell.min_load:.9g}\n"
+                        f".param wwin={WWIN:.9g} wres={RES:.9g}\n"
+                        f"* points: related_pin_transition (s)\n"
+                        f".param slew={slews[0]:.9g} qn=1 wx=0\n")
+                params = _params("ff_mpw", f"{entry.name} {tname}", hdr, body, _list("slews", slews))
+                tasks.append(task("ff_mpw", params, _mpw_collect(entry, tname, axes, values, pts, T, tu)))
+        else:
+            raise ValueError(f"{entry.name}: a timing_type the ff decks do not know")
+
+    # -- pin capacitance -------------------------------------------------------------------
+    if want is None or "capacitance" in want:
+        pins = [p for p in cell.group.get_groups("pin") if _s(p.args[0]) in cell.inputs
+                and any(k in p for k in ("capacitance", "rise_capacitance", "fall_capacitance"))]
+        if pins:
+            body = f"* the smallest load of the delay tables (F)\n.param cload={cell.min_load:.9g}\n"
+            params = (f"* ff_pincap.params -- written by witness.py: pins "
+                      + ", ".join(f"{p} ({cell.node[p]})" for p in cell.inputs) + "\n" + hdr.spice() + body)
+            tasks.append(task("ff_pincap", params, _ff_cap_collect(cell, pins, C, cu)))
+
+    # -- leakage ---------------------------------------------------------------------------------
+    if want is None or "leakage" in want:
+        groups = cell.group.get_groups("leakage_power")
+        states = [(_s(g["when"]), float(g["value"])) for g in groups if "when" in g]
+        total = cell.group.get("cell_leakage_power")
+        if states or total is not None:
+            whens = [w for w, _ in states] or _ff_all_states(cell)
+            st = [_ff_state(w, cell) for w in whens]
+            body = (f"* the clock's capturing edge (clocked_on {'' if cell.rising else '!'}{cell.clock}); "
+                    f"per state: the data\n"
+                    f"* levels that give the wanted Q ({mover} moves), then the clock's and the data's "
+                    f"levels in the state\n"
+                    f".param c_pre={lvl(not cell.rising):.12g} c_post={lvl(cell.rising):.12g} "
+                    f"cload={cell.min_load:.9g}\n"
+                    + ".param " + " ".join(f"{n}_set=0" for n in FF_NODES) + " c_fin=0 "
+                    + " ".join(f"{n}_fin=0" for n in FF_NODES) + "\n")
+            # LEAK_CHUNK states per ngspice run: the runs go side by side
+            chunks = []
+            for c0 in range(0, len(st), LEAK_CHUNK):
+                part = st[c0:c0 + LEAK_CHUNK]
+                sets = [_node_levels(cell, lq1 if lv[cell.out] else lq0, vdd) for lv in part]
+                fins = [_node_levels(cell, {p: lv[p] for p in cell.data}, vdd) for lv in part]
+                lists = ("".join(_list(f"{n}sets", [x[n] for x in sets]) for n in FF_NODES)
+                         + _list("cfins", [lvl(lv[cell.clock]) for lv in part])
+                         + "".join(_list(f"{n}fins", [x[n] for x in fins]) for n in FF_NODES))
+                params = _params("ff_leak", "leakage states " + "  ".join(whens[c0:c0 + LEAK_CHUNK]),
+                                 hdr, body, lists)
+                chunks.append(task("ff_leak", params, lambda records: []))
+            every = _ff_leak_collect([lv[cell.out] for lv in st], states, total, hdr.power, pu, vdd)
+
+            def collect(_records, chunks=chunks):
+                """All the chunks' records, states numbered over the whole list."""
+                recs = [{**r, "state": str(int(r["state"]) + c * LEAK_CHUNK)}
+                        for c, t in enumerate(chunks) for r in t.records]
+                return every(recs)
+            chunks[-1].collect = collect
+            tasks.extend(chunks)
+    return tasks
+
+
+def _ff_constraint_collect(entry: Entry, tname, axes, values, pts, items, kind, T, tu):
+    """Per point the worse (larger) value over its cases; a missing case is +inf."""
+    def collect(records: list) -> list:
+        by = {int(r["item"]): r for r in records}
+        out = []
+        for k, p in enumerate(pts):
+            ws = [_num(by.get(i + 1, {}).get(kind)) for i, (kk, _) in enumerate(items) if kk == k]
+            out.append(_check(entry.name, tname, p, "constraint", max(ws), lookup(axes, values, p), T, tu))
+        return out
+    return collect
+
+
+def _ff_cap_collect(cell: Flop, pins, C, cu):
+    def collect(records: list) -> list:
+        by = {r["pin"]: r for r in records}
+        out = []
+        for p in pins:
+            name = _s(p.args[0])
+            rec = by.get(cell.node[name], {})
+            w = {"rise_capacitance": _num(rec.get("rise_capacitance")),
+                 "fall_capacitance": _num(rec.get("fall_capacitance"))}
+            w["capacitance"] = 0.5 * (w["rise_capacitance"] + w["fall_capacitance"])
+            for attr in ("rise_capacitance", "fall_capacitance", "capacitance"):
+                if attr in p:
+                    out.append(_check(f"pin {name}", attr, {}, "cap", w[attr], float(p[attr]), C, cu))
+        return out
+    return collect
+
+
+def _ff_all_states(cell: Flop) -> list:
+    """Every state of the inputs and Q (Q is free: the flop holds either)."""
+    pins = [cell.clock, *cell.data, cell.out]
+    lit = lambda n, v: n if v else "!" + n    # noqa: E731
+    return ["&".join(lit(n, v) for n, v in zip(pins, bits))
+            for bits in itertools.product((1, 0), repeat=len(pins))]
+
+
+def _ff_state(when: str, cell: Flop) -> dict:
+    """{pin: 0/1} of a ``when`` conjunction such as "!CLK&D&!SCD&SCE&Q": every input and Q."""
+    val = {}
+    for x in [x for x in re.split(r"[&*\s]+", when.strip()) if x]:
+        neg = x.startswith("!") or x.endswith("'")
+        val[x.strip("!'()")] = 0 if neg else 1
+    need = {cell.clock, *cell.data, cell.out}
+    if set(val) != need:
+        raise ValueError(f"leakage when {when!r}: the ff_leak deck sets exactly {sorted(need)}")
+    return val
+
+
+def _ff_leak_collect(qs, states, total, P, pu, vdd):
+    def collect(records: list) -> list:
+        by = {int(r["state"]): r for r in records}
+        w = []
+        for k, q in enumerate(qs):
             rec = by.get(k + 1, {})
             v = _num(rec.get("leakage"))
             qend = _num(rec.get("q"))

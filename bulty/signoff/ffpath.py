@@ -1,0 +1,319 @@
+"""The flip-flop lab: OpenSTA's timing of a two-flop path against the written tables and ngspice.
+
+``sta/ffpath_lab.tcl`` times ``designs/scan_pipe.v`` (ff1 -> ff2, two
+sky130_fd_sc_hd__sdfxtp_1 on one clock; n1 = ff1.Q feeds ff2's D and SCD) with
+a given Liberty file, in one scan mode: se held at 0 (the functional path, the
+checks on ff2/D) or 1 (the scan shift, the checks on ff2/SCD). It prints its
+settings and values as ``BULTY key value`` lines; :func:`run_sta` runs it and
+parses them.
+
+The physics the lab checks. With an ideal clock and no wires, the arrival at
+ff2's data pin is ff1's CLK->Q delay: the ``rising_edge`` arc's cell_rise or
+cell_fall at (the clock's transition, the load on n1), the load being ff2's D
+and SCD pin capacitances for that edge plus the set_load. ff2's setup and hold
+times are its ``setup_rising`` / ``hold_rising`` tables at (the clock's
+transition at ff2/CLK, the data's transition at the pin), the latter ff1's
+rise/fall_transition at the same point. :func:`expected` interpolates the
+written tables there (bilinear, as OpenSTA does): OpenSTA must time exactly
+what was written.
+
+:func:`run_spice` builds the same path from the kit's transistor netlist
+(``scan_pipe.sp.j2``) with the same clock and input ramps and loads, se held
+at the mode's level, and measures ff1.Q's crossing of the output threshold after
+the launching clock edge's input-threshold crossing: the arrival OpenSTA
+reports at ff2's data pin. ff1 first captures the old value, then the new one,
+so each edge launches from a settled state.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from bulty import gates
+from bulty import kit as kitmod
+from bulty.char.compare import lookup
+from bulty.char.reference import Reference, read_reference
+from bulty.errors import BultyError
+from bulty.fsutil import write_atomic
+from bulty.layout.netlist import parse_subckt
+from bulty.liberty.model import unquote
+from bulty.signoff.borrow import STA, SignoffError, _need, problems
+from bulty.spice import pwl
+from bulty.spice.run import parse_results, run_ngspice
+
+HERE = Path(__file__).resolve().parent
+REPO = HERE.parents[1]
+LAB_TCL = REPO / "sta" / "ffpath_lab.tcl"
+NETLIST = REPO / "designs" / "scan_pipe.v"
+TEMPLATE = "scan_pipe.sp.j2"
+CELL = "sky130_fd_sc_hd__sdfxtp_1"
+MODES = {0: "D", 1: "SCD"}         # se level -> the data pin of ff2 that captures n1
+EDGES = ("rise", "fall")
+
+# OpenSTA prints the arcs' values with 6 decimals (ns); the tables are stored as
+# 32-bit floats. Equal to the table interpolation means within this (ns).
+TABLE_ABS = 1e-5
+
+T0 = 1.0            # ns of quiet before the first clock edge in the simulation
+CYCLES = 4          # edges 0..3: ff1 captures old (0), new (1: n1 rises), new (2: n1 falls); ff2 follows
+
+_RESULT = re.compile(r"^BULTY\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+
+
+@dataclass
+class StaResult:
+    sce: int
+    params: dict[str, float]
+    values: dict[str, float]        # clk_to_q_rise, setup_fall, slew_ff1_Q_rise, arrival_ff2_D_rise, ...
+    report: str
+    log: Path
+
+    @property
+    def pin(self) -> str:
+        return MODES[self.sce]
+
+    def arrival(self, edge: str) -> float:
+        """ns after the launching clock edge at ff2's data pin (``edge``: rise or fall)."""
+        return self.values[f"arrival_ff2_{self.pin}_{edge}"]
+
+
+def run_sta(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0,
+            overrides: dict[str, float] | None = None) -> StaResult:
+    """Run ``sta/ffpath_lab.tcl`` on ``lib`` with se held at ``sce``; fail on any Warning/Error line."""
+    if sce not in MODES:
+        raise SignoffError(f"ffpath lab: se is held at 0 or 1, not {sce!r}")
+    out_dir = Path(out_dir)
+    if not Path(lib).is_file():
+        raise SignoffError(f"{lib}: no such Liberty file")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, BULTY_LIB=str(Path(lib).resolve()), BULTY_NETLIST=str(NETLIST), BULTY_SCE=str(sce))
+    for k, v in (overrides or {}).items():
+        env[f"BULTY_{k.upper()}"] = repr(float(v))
+    proc = subprocess.run([_need(STA), "-no_init", "-exit", str(LAB_TCL)], cwd=out_dir, env=env,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    text = proc.stdout
+    log = write_atomic(out_dir / f"ffpath_sta_se{sce}.log", text)
+    bad = problems(text)
+    if proc.returncode != 0 or bad:
+        raise SignoffError(f"OpenSTA on {lib}: {'; '.join(bad[:5]) or f'exit code {proc.returncode}'} (log {log})")
+    try:
+        vals = {k: float(v) for k, v in _RESULT.findall(text)}
+    except ValueError as e:
+        raise SignoffError(f"OpenSTA on {lib}: unreadable value in {log}: {e}") from None
+    params = {k[len("param_"):]: v for k, v in vals.items() if k.startswith("param_")}
+    values = {k: v for k, v in vals.items() if not k.startswith("param_")}
+    pin = MODES[sce]
+    need = [f"{k}_{e}" for k in ("clk_to_q", "setup", "hold", "slew_ff1_Q", f"arrival_ff2_{pin}") for e in EDGES]
+    missing = [k for k in need if k not in values]
+    if missing or params.get("sce") != sce or "Startpoint:" not in text:
+        raise SignoffError(f"OpenSTA on {lib}: no {', '.join(missing) or 'report'} in {log}")
+    return StaResult(sce, params, values, text, log)
+
+
+# -- the written tables ---------------------------------------------------------------
+def _timing(ref: Reference, pin: str, timing_type: str, related: str = "CLK"):
+    p = ref.cell(CELL).group("pin", pin)
+    if p is None:
+        raise BultyError(f"{ref.path}: {CELL} has no pin {pin}")
+    found = [t for t in p.groups("timing") if unquote(t.value("related_pin") or "") == related
+             and unquote(t.value("timing_type") or "combinational") == timing_type]
+    if len(found) != 1:
+        raise BultyError(f"{ref.path}: {CELL} pin {pin}: {len(found)} {timing_type} arcs from {related} "
+                         f"(the lab reads exactly one)")
+    return found[0]
+
+
+def table_at(ref: Reference, pin: str, timing_type: str, table: str, at: dict[str, float]) -> float:
+    """The written ``table`` of ``pin``'s ``timing_type`` arc from CLK, interpolated at ``at``
+    (template variable -> value, library units), as OpenSTA interpolates it."""
+    g = _timing(ref, pin, timing_type).group(table)
+    if g is None:
+        raise BultyError(f"{ref.path}: {CELL} pin {pin} {timing_type} has no {table}")
+    template = unquote(g.args[0])
+    v1, v2 = ref.axes(template)
+    tpl = ref.lib.group("lu_table_template", template)
+    idx = [(g if g.attr(f"index_{k}") is not None else tpl).floats(f"index_{k}") if v else []
+           for k, v in ((1, v1), (2, v2))]
+    try:
+        x1, x2 = at[v1], (at[v2] if v2 else None)
+    except KeyError as e:
+        raise BultyError(f"{ref.path}: {CELL} pin {pin} {table}: an axis the lab does not know: {e}") from None
+    return lookup(idx[0], idx[1], g.table("values"), x1, x2)
+
+
+def pin_cap(ref: Reference, pin: str, edge: str) -> float:
+    """``pin``'s rise_ or fall_capacitance (else its capacitance), library units."""
+    p = ref.cell(CELL).group("pin", pin)
+    v = p.value(f"{edge}_capacitance") if p is not None else None
+    v = v if v is not None else (p.value("capacitance") if p is not None else None)
+    if v is None:
+        raise BultyError(f"{ref.path}: {CELL} pin {pin} has no capacitance")
+    return float(v)
+
+
+def n1_load(ref: Reference, params: dict[str, float], edge: str) -> float:
+    """What ff1.Q drives on an ``edge``: ff2's D and SCD pins plus the set_load on n1 (pF)."""
+    return pin_cap(ref, "D", edge) + pin_cap(ref, "SCD", edge) + params["load_n1"]
+
+
+def expected(ref: Reference, params: dict[str, float], sce: int) -> dict[str, float]:
+    """The written tables at the design's slews and loads: the values OpenSTA should print
+    (same keys as :attr:`StaResult.values`)."""
+    pin, clk = MODES[sce], params["clock_tran"]
+    out = {}
+    for e in EDGES:
+        at = {"input_net_transition": clk, "total_output_net_capacitance": n1_load(ref, params, e)}
+        out[f"clk_to_q_{e}"] = table_at(ref, "Q", "rising_edge", f"cell_{e}", at)
+        out[f"slew_ff1_Q_{e}"] = slew = table_at(ref, "Q", "rising_edge", f"{e}_transition", at)
+        out[f"arrival_ff2_{pin}_{e}"] = out[f"clk_to_q_{e}"]
+        at = {"related_pin_transition": clk, "constrained_pin_transition": slew}
+        for kind in ("setup", "hold"):
+            out[f"{kind}_{e}"] = table_at(ref, pin, f"{kind}_rising", f"{e}_constraint", at)
+    return out
+
+
+# -- ngspice ----------------------------------------------------------------------------
+@dataclass
+class SpiceResult:
+    sce: int
+    arrivals: dict[str, float]      # "rise"/"fall" -> ns after the launching clock edge, ff1.Q (n1)
+    deck: Path
+    raw: dict[str, float] = field(default_factory=dict)
+
+
+def _wave(edges: list[tuple[float, bool]], tran: float, h, start: float) -> str:
+    """PWL text of rail-to-rail linear ramps crossing the input threshold at the given
+    times (ns), 20-80 % time ``tran`` (ns) measured as the library measures it."""
+    unit = h.time_unit
+    try:
+        pts = pwl.pwl_points([pwl.Edge(t * unit, rising, tran * unit) for t, rising in edges], h.vdd, start,
+                             h.in_rise, h.in_fall, h.slew_lower_rise, h.slew_upper_rise, h.slew_derate)
+    except ValueError as e:
+        raise BultyError(f"ffpath lab: {e} (a transition too slow for the period or input delay?)") from None
+    return pwl.spice_vector(pts)
+
+
+def build_deck(params: dict[str, float], sce: int, ref: Reference, kit: kitmod.Kit) -> tuple[str, dict]:
+    """The ngspice deck for the lab's settings (library units) with se held at ``sce``, and
+    what it measures: ``arrivals`` edge -> (measure of n1's crossing, launching clock edge in
+    library units) and ``settled`` edge -> n1's level (V) just before that edge."""
+    p, h = params, ref.header
+    P = p["period"]
+    clock = []
+    for k in range(CYCLES):
+        clock += [(T0 + k * P, True), (T0 + k * P + p["clock_fall"], False)]
+    # the selected input: 0 at edge 0 (ff1 captures the old value), 1 at edge 1 (n1 rises),
+    # 0 at edge 2 (n1 falls); the other data input moves the opposite way, so a wrong
+    # selection shows as a missing or wrong-way edge on n1
+    data = [(T0 + p["in_delay"], True), (T0 + P + p["in_delay"], False)]
+    other = [(t, not r) for t, r in data]
+    sel, unsel = ("d", "si") if sce == 0 else ("si", "d")
+    waves = {sel: _wave(data, p["input_tran"], h, 0.0), unsel: _wave(other, p["input_tran"], h, h.vdd)}
+    launch = {"rise": T0 + P, "fall": T0 + 2 * P}
+    th = {"rise": h.out_rise * h.vdd, "fall": h.out_fall * h.vdd}
+    settled = {"rise": 0.0, "fall": h.vdd}        # n1 just before its launching edge
+    measures = []
+    for e in EDGES:
+        measures.append(dict(name=f"t_n1_{e}", node="n1", kind="when", level=th[e], edge=e,
+                             at=launch[e] * h.time_unit))
+        # just before the clock starts to move: the launch starts from a settled n1
+        ramp = pwl.full_ramp(p["clock_tran"], h.slew_lower_rise, h.slew_upper_rise, h.slew_derate)
+        before = launch[e] - h.in_rise * ramp - 0.01      # 10 ps before, in ns
+        measures.append(dict(name=f"v_n1_before_{e}", node="n1", kind="at", at=before * h.time_unit))
+        # ff2 captures n1's new value at the next edge
+        measures.append(dict(name=f"t_q_{e}", node="q", kind="when", level=th[e], edge=e,
+                             at=(launch[e] + P) * h.time_unit))
+    subckt = kit.subckt(CELL).strip()
+    _, ports, _ = parse_subckt(subckt)
+    nets = {"ff1": dict(CLK="clk", D="d", SCD="si", SCE="se", Q="n1"),       # designs/scan_pipe.v
+            "ff2": dict(CLK="clk", D="n1", SCD="n1", SCE="se", Q="q")}
+    rails = dict(VGND="vgnd", VNB="vgnd", VPB="vpwr", VPWR="vpwr")
+    try:
+        inst = {name: " ".join({**rails, **n}[port] for port in ports) for name, n in nets.items()}
+    except KeyError as e:
+        raise BultyError(f"{kit.spice_file}: {CELL} has a port {e} the lab does not connect") from None
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
+                             keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    deck = env.get_template(TEMPLATE).render(
+        corner=h.corner, model_lib=kit.model_lib, model_corner=h.process, temp=h.temperature, vdd=h.vdd,
+        subckt=subckt, cell=CELL, sce=sce, se=sce * h.vdd, inst=inst,
+        clk=_wave(clock, p["clock_tran"], h, 0.0), d=waves["d"], si=waves["si"],
+        load_n1=p["load_n1"] * h.cap_unit, load_q=p["load_q"] * h.cap_unit,
+        tstep=2e-12, tstop=(T0 + CYCLES * P) * h.time_unit, tmax=20e-12, measures=measures)
+    refs = {e: (f"t_n1_{e}", launch[e]) for e in EDGES}
+    return deck, {"arrivals": refs, "settled": settled}
+
+
+def run_spice(params: dict[str, float], sce: int, ref: Reference, out_dir: str | os.PathLike,
+              kit: kitmod.Kit | None = None) -> SpiceResult:
+    kit = kit or kitmod.load()
+    deck, what = build_deck(params, sce, ref, kit)
+    name = f"scan_pipe_se{sce}.sp"
+    out = run_ngspice(deck, out_dir, what=f"{CELL} scan_pipe (ff1 -> ff2, se = {sce})", name=name)
+    raw = parse_results(out)
+    h = ref.header
+    path = Path(out_dir) / name
+    arrivals = {}
+    for e, (meas, launch) in what["arrivals"].items():
+        v = raw.get(f"v_n1_before_{e}")
+        if v is None or v != v or abs(v - what["settled"][e]) > 0.1 * h.vdd:
+            raise BultyError(f"ngspice ffpath lab: n1 at {v} V before the launching edge, not settled at "
+                             f"{what['settled'][e]} V (deck {path})")
+        for m in (meas, f"t_q_{e}"):
+            t = raw.get(m)
+            if t is None or t != t:
+                raise BultyError(f"ngspice ffpath lab: no {e} crossing of {m} (deck {path})")
+        arrivals[e] = raw[meas] / h.time_unit - launch
+    return SpiceResult(sce, arrivals, path, raw)
+
+
+# -- the lab --------------------------------------------------------------------------------
+@dataclass
+class FfLab:
+    sta: StaResult
+    table: dict[str, float]         # the written tables at the design's point (keys as sta.values)
+    spice: SpiceResult
+
+    def error_pct(self, edge: str) -> float:
+        """(OpenSTA - ngspice) / ngspice arrival at ff2's data pin, in %."""
+        s = self.spice.arrivals[edge]
+        return 100.0 * (self.sta.arrival(edge) - s) / s
+
+    def table_misses(self) -> list[str]:
+        """The values OpenSTA printed that are not the written tables' (beyond TABLE_ABS ns)."""
+        return [f"{k}: OpenSTA {self.sta.values[k]:.6f}, table {v:.6f}" for k, v in self.table.items()
+                if abs(self.sta.values[k] - v) > TABLE_ABS]
+
+    def path_ok(self, edge: str) -> bool:
+        return gates.path_ok(self.spice.arrivals[edge], self.sta.arrival(edge))
+
+    def summary(self) -> str:
+        pin = self.sta.pin
+        lines = [f"ffpath lab, se = {self.sta.sce} (checks on ff2/{pin}):",
+                 f"  {'value (ns)':<22}{'OpenSTA':>10}{'table':>10}"]
+        for k, v in self.table.items():
+            lines.append(f"  {k:<22}{self.sta.values[k]:>10.6f}{v:>10.6f}")
+        lines.append(f"  {'arrival at ff2/' + pin:<22}{'OpenSTA':>10}{'ngspice':>10}{'error %':>10}")
+        for e in EDGES:
+            lines.append(f"  {e:<22}{self.sta.arrival(e):>10.4f}{self.spice.arrivals[e]:>10.4f}"
+                         f"{self.error_pct(e):>+10.2f}")
+        return "\n".join(lines)
+
+
+def run(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0, kit: kitmod.Kit | None = None,
+        overrides: dict[str, float] | None = None) -> FfLab:
+    """OpenSTA, the written tables, then ngspice on the lab in one scan mode; logs in ``out_dir``."""
+    if not Path(lib).is_file():
+        raise SignoffError(f"{lib}: no such Liberty file")
+    ref = read_reference(lib)
+    ref.cell(CELL)                                   # a file without the cell stops here, named
+    out_dir = Path(out_dir)
+    sta = run_sta(lib, out_dir, sce, overrides)
+    lab = FfLab(sta, expected(ref, sta.params, sce), run_spice(sta.params, sce, ref, out_dir, kit))
+    write_atomic(out_dir / f"ffpath_summary_se{sce}.txt", lab.summary() + "\n")
+    return lab

@@ -1,0 +1,194 @@
+"""Sign-off of the first flip-flop, sky130_fd_sc_hd__sdfxtp_1: OpenSTA reads the written
+Liberty (alone and merged with dlxtp_1) cleanly, times designs/scan_pipe.v (ff1 -> ff2)
+with exactly the written tables, and its arrival at ff2 agrees with ngspice.
+
+The Liberty under test is $BULTY_FF_LIB if set, else the session fixture ``ff_lib``
+(bulty's own sdfxtp_1 at tt). One lab run per scan mode (OpenSTA, then one ngspice
+deck) serves the tests of that mode."""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from bulty import cli, gates
+from bulty.char.reference import read_reference
+from bulty.signoff import ffpath
+
+pytestmark = pytest.mark.xdist_group("signoff_ff")
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "signoff" / "pytest_ff"
+DLXTP_SAMPLE = ROOT / "samples" / "sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib"
+_BAD_LINE = re.compile(r"^\s*\[?(warning|error)\b", re.IGNORECASE | re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def lib(request) -> Path:
+    env = os.environ.get("BULTY_FF_LIB")
+    return Path(env).resolve() if env else Path(request.getfixturevalue("ff_lib"))
+
+
+@pytest.fixture(scope="module")
+def ref(lib):
+    return read_reference(lib)
+
+
+@pytest.fixture(scope="module")
+def labs(lib, kit) -> dict[int, ffpath.FfLab]:
+    """The lab in both scan modes: se = 0 (checks on ff2/D), se = 1 (on ff2/SCD)."""
+    shutil.rmtree(OUT / "lab", ignore_errors=True)
+    return {sce: ffpath.run(lib, OUT / "lab", sce, kit) for sce in ffpath.MODES}
+
+
+def _read_in_sta(tmp_path: Path, *libs: Path) -> str:
+    script = tmp_path / "read.tcl"
+    script.write_text("".join(f"read_liberty {p}\n" for p in libs) + 'puts "LIBS [llength [get_libs *]]"\n')
+    r = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    log = r.stdout + r.stderr
+    assert r.returncode == 0 and f"LIBS {len(libs)}" in log, log
+    return log
+
+
+# -- 1. OpenSTA reads the written file, and its merge with dlxtp_1 ---------------------------
+def test_opensta_reads_the_written_flop_without_warning(lib, tmp_path):
+    log = _read_in_sta(tmp_path, lib)
+    assert ffpath.problems(log) == [] and _BAD_LINE.findall(log) == [], log
+
+
+def test_merge_with_dlxtp_1_is_read_without_warning(lib, tmp_path):
+    merged = tmp_path / "bulty__tt_025C_1v80.lib"
+    assert cli.main(["merge", "--out", str(merged), str(DLXTP_SAMPLE), str(lib)]) == 0
+    log = _read_in_sta(tmp_path, merged)
+    assert ffpath.problems(log) == [] and _BAD_LINE.findall(log) == [], log
+    cells = {c.name for c in read_reference(merged).lib.groups("cell")}
+    assert {"sky130_fd_sc_hd__dlxtp_1", ffpath.CELL} <= cells
+
+
+# -- 2. the lab's report ------------------------------------------------------------------------
+@pytest.mark.parametrize("sce", [0, 1])
+def test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin(labs, ref, sce):
+    sta = labs[sce].sta
+    text, pin, p = sta.report, sta.pin, sta.params
+    assert _BAD_LINE.findall(text) == []
+    assert p["sce"] == sce and p["clock_tran"] > 0
+    for e, arrow in (("rise", "^"), ("fall", "v")):
+        # ff1's launch: the clock's transition on CLK; on Q the load, the slew and CLK->Q
+        clk = re.findall(r"^\s+(\d+\.\d+)\s+0\.0000\s+0\.0000 \^ ff1/CLK", text, re.MULTILINE)
+        assert clk and all(float(c) == pytest.approx(p["clock_tran"], abs=5e-5) for c in clk)
+        q = re.findall(rf"^\s+(\d+\.\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)\s+\S+ {re.escape(arrow)} ff1/Q ", text, re.MULTILINE)
+        assert q, f"no {e} of ff1/Q in the report"
+        cap, slew, delay = (float(x) for x in q[0])
+        assert cap == pytest.approx(ffpath.n1_load(ref, p, e), abs=5e-5)
+        assert slew == pytest.approx(sta.values[f"slew_ff1_Q_{e}"], abs=5e-5)
+        assert delay == pytest.approx(sta.values[f"clk_to_q_{e}"], abs=5e-5)
+        assert re.search(rf"{re.escape(arrow)} ff2/{pin} ", text)
+    # the report's library setup and hold times are the values printed (setup is subtracted)
+    setups = [-float(x) for x in re.findall(r"^\s+(-?\d+\.\d+)\s+\S+\s+library setup time", text, re.MULTILINE)]
+    holds = [float(x) for x in re.findall(r"^\s+(-?\d+\.\d+)\s+\S+\s+library hold time", text, re.MULTILINE)]
+    assert setups == pytest.approx([sta.values["setup_rise"], sta.values["setup_fall"]], abs=5e-5)
+    assert holds == pytest.approx([sta.values["hold_rise"], sta.values["hold_fall"]], abs=5e-5)
+    other = ffpath.MODES[1 - sce]
+    assert f"ff2/{other} " not in text          # only the mode's pin is reported
+    # and the slacks are built from them: setup at the next edge, hold at the launching one
+    for e in ("rise", "fall"):
+        arr = sta.arrival(e)
+        assert sta.values[f"slack_setup_{e}"] == pytest.approx(p["period"] - sta.values[f"setup_{e}"] - arr, abs=2e-6)
+        assert sta.values[f"slack_hold_{e}"] == pytest.approx(arr - sta.values[f"hold_{e}"], abs=2e-6)
+
+
+# -- 3. OpenSTA times exactly what was written --------------------------------------------------
+@pytest.mark.parametrize("sce", [0, 1])
+@pytest.mark.parametrize("value", ["clk_to_q", "slew_ff1_Q", "setup", "hold"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_opensta_value_is_the_written_table(labs, sce, value, edge):
+    lab = labs[sce]
+    key = f"{value}_{edge}"
+    got, want = lab.sta.values[key], lab.table[key]
+    assert abs(got - want) <= ffpath.TABLE_ABS, (
+        f"{key} (se = {sce}): OpenSTA {got:.6f} ns, the written table {want:.6f} ns at the design's point\n"
+        f"{lab.summary()}")
+
+
+def test_table_lookup_is_bilinear_at_the_design_point(ref):
+    """The lookup the lab compares with is the tables' own: at a grid point it is the
+    written value, between points the straight line (a check on the comparison itself)."""
+    t = ffpath._timing(ref, "Q", "rising_edge").group("cell_rise")
+    tpl = ref.lib.group("lu_table_template", t.args[0].strip('"'))
+    i1 = (t if t.attr("index_1") is not None else tpl).floats("index_1")
+    i2 = (t if t.attr("index_2") is not None else tpl).floats("index_2")
+    v = t.table("values")
+    v1, _ = ref.axes(t.args[0].strip('"'))
+    at = (lambda a, b: {"input_net_transition": a, "total_output_net_capacitance": b}) \
+        if v1 == "input_net_transition" else (lambda a, b: {"input_net_transition": b, "total_output_net_capacitance": a})
+    assert ffpath.table_at(ref, "Q", "rising_edge", "cell_rise", at(i1[1], i2[2])) == pytest.approx(v[1][2], abs=1e-12)
+    mid = ffpath.table_at(ref, "Q", "rising_edge", "cell_rise", at((i1[1] + i1[2]) / 2, i2[2]))
+    assert mid == pytest.approx((v[1][2] + v[2][2]) / 2, abs=1e-12)
+
+
+# -- 4. OpenSTA against ngspice on the same path ---------------------------------------------------
+@pytest.mark.parametrize("sce", [0, 1])
+def test_ngspice_launches_from_a_settled_state_and_ff2_captures(labs, ref, sce):
+    raw, vdd = labs[sce].spice.raw, ref.header.vdd
+    assert raw["v_n1_before_rise"] < 0.1 * vdd and raw["v_n1_before_fall"] > 0.9 * vdd
+    P = labs[sce].sta.params["period"]
+    # ff2 takes n1's new value one period after ff1 launched it
+    for e in ("rise", "fall"):
+        assert raw[f"t_q_{e}"] - raw[f"t_n1_{e}"] == pytest.approx(P * ref.header.time_unit, rel=0.2)
+
+
+@pytest.mark.parametrize("sce", [0, 1])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_arrival_at_ff2_matches_ngspice(labs, sce, edge):
+    lab = labs[sce]
+    assert gates.path_ok(lab.spice.arrivals[edge], lab.sta.arrival(edge)), (
+        f"ff2/{lab.sta.pin} {edge} (se = {sce}): OpenSTA {lab.sta.arrival(edge):.4f} ns, ngspice "
+        f"{lab.spice.arrivals[edge]:.4f} ns, {lab.error_pct(edge):+.2f} % (bound {gates.PATH_REL:.0%})\n{lab.summary()}")
+
+
+def test_deck_has_the_sta_ramps_loads_and_se_level(ref, kit):
+    p = {"period": 2.0, "clock_fall": 1.0, "clock_tran": 0.1, "input_tran": 0.2, "in_delay": 0.5,
+         "load_n1": 0.01, "load_q": 0.005, "sce": 1}
+    deck, _ = ffpath.build_deck(p, 1, ref, kit)
+    h = ref.header
+
+    def pts(src):
+        body = re.search(rf"^{src}\s+\S+\s+0\s+PWL\(([^)]*)\)", deck, re.MULTILINE).group(1).split()
+        return [(float(t), float(v)) for t, v in zip(body[::2], body[1::2])]
+
+    clk, si, d = pts("Vclk"), pts("Vsi"), pts("Vd")
+    full = 0.1 / 0.6 * h.time_unit                         # 20-80 % = the STA transition
+    assert clk[2][0] - clk[1][0] == pytest.approx(full) and (clk[1][0] + clk[2][0]) / 2 == pytest.approx(ffpath.T0 * h.time_unit)
+    assert si[2][0] - si[1][0] == pytest.approx(0.2 / 0.6 * h.time_unit)
+    assert (si[1][0] + si[2][0]) / 2 == pytest.approx((ffpath.T0 + 0.5) * h.time_unit)
+    assert si[0][1] == 0 and si[2][1] == h.vdd and d[0][1] == h.vdd and d[2][1] == 0   # se = 1: si selected
+    assert re.search(rf"^Vse\s+se\s+0\s+{h.vdd:g}\s*$", deck, re.MULTILINE)
+    assert re.search(r"^Cn1 n1 0 1\.000000e-14$", deck, re.MULTILINE)
+    assert re.search(r"^Xff2 clk n1 n1 se vgnd vgnd vpwr vpwr q sky130_fd_sc_hd__sdfxtp_1$", deck, re.MULTILINE)
+    with pytest.raises(Exception, match="ffpath lab: .*overlaps"):
+        ffpath.build_deck({**p, "input_tran": 1.5}, 1, ref, kit)
+
+
+# -- 5. command line -----------------------------------------------------------------------------
+def test_cli_ffpath_names_a_missing_liberty(tmp_path, capsys):
+    missing = tmp_path / "none.lib"
+    assert cli.main(["ffpath", "--lib", str(missing), "--out-dir", str(tmp_path)]) == 2
+    assert f"bulty: {missing}: no such Liberty file" in capsys.readouterr().err
+
+
+def test_cli_ffpath_names_a_liberty_without_the_flop(tmp_path, capsys):
+    assert cli.main(["ffpath", "--lib", str(DLXTP_SAMPLE), "--out-dir", str(tmp_path)]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith(f"bulty: {DLXTP_SAMPLE}: no cell 'sky130_fd_sc_hd__sdfxtp_1'") and "Traceback" not in err
+
+
+def test_cli_ffpath_names_a_broken_liberty(tmp_path, capsys):
+    bad = tmp_path / "broken.lib"
+    bad.write_text('library (x) {\n  cell ("sky130_fd_sc_hd__sdfxtp_1") {\n')
+    assert cli.main(["ffpath", "--lib", str(bad), "--out-dir", str(tmp_path)]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith(f"bulty: {bad}") and "Traceback" not in err

@@ -1,0 +1,219 @@
+"""Witness decks for a flip-flop (tests/witness/ff_*.sp): hand-written SPICE that shares
+no code with bulty's characterisation checks the Liberty file of the scan flop
+sky130_fd_sc_hd__sdfxtp_1, and catches sabotaged copies of it.
+
+First every witness check of the file under test passes (CLK->Q rising_edge; setup_rising
+and hold_rising of D, SCD and SCE against CLK; CLK's min_pulse_width, high and low; the
+four input pins' capacitances; every leakage state and cell_leakage_power). Then each
+sabotaged copy (made by editing the file with bulty.liberty) FAILS on the arc and table it
+touched, while every untouched table still passes. Sabotages: (a) values x2, (b) rise and
+fall swapped, (c) cell_rise given rise_transition's values, (d) setup given hold's values,
+(e) a timing_type naming the wrong edge.
+
+The file under test is the session fixture ``ff_lib`` (conftest), or $BULTY_WITNESS_FF_LIB
+when set. The witness runs once per test run (conftest._once), ngspice runs cached by their
+text under build/test/witness_ff/runs: a copy whose claims stimulate the same way as the
+good file reuses its runs (values x2, swaps and copies of the same axes cost no ngspice).
+$BULTY_WITNESS_JOBS caps the ngspice processes (default: this process's CPUs).
+"""
+from __future__ import annotations
+
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bulty.liberty.parser import read
+from conftest import _jobs, _once
+from witness.sabotage import (CAP_BOUND, CONS_BOUND, DELAY_BOUND, LEAK_BOUND, PULSE_BOUND, wjobs,
+                              CAPS, CONS, DELAY, caught, claim_caught, copy_timing, file_values,
+                              retype, swap_caught, swap_caps, swap_leakage, swap_timing, x2_caps,
+                              x2_leakage, x2_timing)
+from witness.witness import run as witness_run
+
+DATA = ("D", "SCD", "SCE")
+EDGE = "CLK->Q rising_edge"
+SETUP = {p: f"CLK->{p} setup_rising" for p in DATA}
+HOLD = {p: f"CLK->{p} hold_rising" for p in DATA}
+MPW = "CLK->CLK min_pulse_width"
+INPUTS = ("CLK", "D", "SCD", "SCE")
+PINS = tuple(f"pin {p}" for p in INPUTS)
+LEAK = "leakage"
+
+
+def _wjobs() -> int:
+    return wjobs(_jobs())
+
+
+@pytest.fixture(scope="session")
+def witness_ff_lib(request) -> Path:
+    """The file under test: ff_lib, or $BULTY_WITNESS_FF_LIB when set."""
+    p = os.environ.get("BULTY_WITNESS_FF_LIB")
+    return Path(p).resolve() if p else request.getfixturevalue("ff_lib")
+
+
+@pytest.fixture(scope="session")
+def good(witness_ff_lib):
+    """The witness checks of the file under test (a fresh cache of ngspice runs per test run)."""
+    def make(folder: Path):
+        shutil.rmtree(folder / "runs", ignore_errors=True)
+        return witness_run(witness_ff_lib, folder, jobs=_wjobs())
+    return _once("witness_ff", make)
+
+
+def _sabotaged(good, witness_ff_lib, name: str, edit):
+    """The witness checks of a copy of the file with ``edit`` applied to its cell."""
+    def make(folder: Path):
+        lib = read(witness_ff_lib)
+        edit(lib.cells()[0])
+        copy = folder / f"{name}.lib"
+        copy.write_text(lib.render())
+        return witness_run(copy, folder.parent, jobs=_wjobs())
+    assert good          # the good file's runs (and the cache) come first
+    return _once(f"witness_ff/{name}", make)
+
+
+# -- the good file ---------------------------------------------------------------------
+
+ENTRIES = ([(EDGE, DELAY, DELAY_BOUND)]
+           + [(SETUP[p], CONS, CONS_BOUND) for p in DATA]
+           + [(HOLD[p], CONS, CONS_BOUND) for p in DATA]
+           + [(MPW, CONS, PULSE_BOUND)]
+           + [(p, CAPS, CAP_BOUND) for p in PINS]
+           + [(LEAK, ("leakage_power", "cell_leakage_power"), LEAK_BOUND)])
+
+
+@pytest.mark.parametrize("entry, tables, bound", ENTRIES,
+                         ids=[f"{e} within {b}" for e, _, b in ENTRIES])
+def test_good_file_agrees_with_witness(good, entry, tables, bound):
+    """Every table of the entry is checked at off-grid points and agrees within the bound."""
+    mine = [c for c in good if c.entry == entry]
+    for t in tables:
+        assert any(c.table.split("[")[0] == t for c in mine), f"{entry}: no {t} checked"
+    bad = [str(c) for c in mine if not c.ok]
+    assert not bad, f"{entry}: the file disagrees with the witness beyond {bound}:\n" + "\n".join(bad)
+
+
+def test_every_witness_check_passes(good):
+    """The whole file: nothing the witness checks is off (and it checks every entry above,
+    every leakage state of the 32)."""
+    assert {c.entry for c in good} == {e for e, _, _ in ENTRIES}
+    assert len([c for c in good if c.table.startswith("leakage_power[")]) == 2 ** len(INPUTS + ("Q",))
+    bad = [str(c) for c in good if not c.ok]
+    assert not bad, "\n".join(bad)
+
+
+# -- sabotage ------------------------------------------------------------------------------
+
+def _leak_pairs(path) -> list:
+    """Each state with Q paired with the same inputs' state with !Q (the two values the
+    flop can hold: the leakage analogue of rise for fall), as the file spells them."""
+    whens = [g.value("when") for g in read(path).cells()[0].groups("leakage_power")]
+    pairs = []
+    for w in whens:
+        lits = w.split("&")
+        if "Q" in lits:
+            other = "&".join("!Q" if x == "Q" else x for x in lits)
+            if other in whens:
+                pairs.append((w, other))
+    return pairs
+
+
+def _ids(rows, what):
+    return [f"{r[0]}: {what(r)}" for r in rows]
+
+
+# (a) values x2 -------------------------------------------------------------------------------
+
+X2 = ([("x2_edge", x2_timing("Q", "rising_edge", DELAY), [(EDGE, t) for t in DELAY], DELAY_BOUND)]
+      + [(f"x2_setup_{p}", x2_timing(p, "setup_rising", CONS), [(SETUP[p], t) for t in CONS], CONS_BOUND)
+         for p in DATA]
+      + [(f"x2_hold_{p}", x2_timing(p, "hold_rising", CONS), [(HOLD[p], t) for t in CONS], CONS_BOUND)
+         for p in DATA]
+      + [("x2_mpw", x2_timing("CLK", "min_pulse_width", CONS), [(MPW, t) for t in CONS], PULSE_BOUND),
+         ("x2_caps", x2_caps(INPUTS), [(p, a) for p in PINS for a in CAPS], CAP_BOUND),
+         ("x2_leakage", x2_leakage, [(LEAK, "leakage_power"), (LEAK, "cell_leakage_power")], LEAK_BOUND)])
+
+
+@pytest.mark.parametrize("name, edit, touched, bound", X2, ids=_ids(
+    X2, lambda r: f"{' and '.join(sorted({e for e, _ in r[2]}))} tables x2 outside {r[3]}"))
+def test_values_times_two_are_caught(good, witness_ff_lib, name, edit, touched, bound):
+    """Every doubled table fails wherever doubling moves it by more than the tolerance
+    (plus the good file's own error there), and at one point at least."""
+    caught(good, _sabotaged(good, witness_ff_lib, name, edit), touched, bound, "x2")
+
+
+# (b) rise and fall swapped -----------------------------------------------------------------
+
+EDGE_PAIRS = [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")]
+SWAP = ([("swap_edge", swap_timing("Q", "rising_edge", EDGE_PAIRS), EDGE, EDGE_PAIRS, DELAY_BOUND, True)]
+        + [(f"swap_setup_{p}", swap_timing(p, "setup_rising", [CONS]), SETUP[p], [CONS], CONS_BOUND, True)
+           for p in DATA]
+        + [(f"swap_hold_{p}", swap_timing(p, "hold_rising", [CONS]), HOLD[p], [CONS], CONS_BOUND, True)
+           for p in DATA]
+        + [("swap_mpw", swap_timing("CLK", "min_pulse_width", [CONS]), MPW, [CONS], PULSE_BOUND, True),
+           ("swap_caps", swap_caps(INPUTS), None, [("rise_capacitance", "fall_capacitance")], CAP_BOUND,
+            False)])
+
+
+@pytest.mark.parametrize("name, edit, entry, pairs, bound, differ", SWAP, ids=_ids(
+    SWAP, lambda r: f"{r[2] or 'pins ' + ', '.join(INPUTS)} rise and fall swapped outside {r[4]}"))
+def test_rise_fall_swap_is_caught(good, witness_ff_lib, name, edit, entry, pairs, bound, differ):
+    """First, from the witness values, where the two tables differ by more than the
+    tolerance; there the swapped copy must fail (elsewhere the swap need not be caught).
+    ``differ``: the witness does see such a point (pin capacitance: it does not, rise
+    and fall of each pin are within 10 % of each other, so a swap is harmless: asserted)."""
+    sab = _sabotaged(good, witness_ff_lib, name, edit)
+    swap_caught(good, sab, [entry] if entry else list(PINS), pairs, bound, differ, entry or "pins")
+
+
+def test_leakage_q_swap_is_caught(good, witness_ff_lib):
+    """Each state with Q trades values with the same inputs' state with !Q (16 pairs): the
+    copy fails wherever the witness's two values differ by more than 10 % (it sees such a
+    pair); cell_leakage_power, their mean, is untouched and still passes."""
+    pairs = _leak_pairs(witness_ff_lib)
+    assert len(pairs) == 2 ** len(INPUTS), f"{len(pairs)} Q/!Q pairs of leakage states"
+    sab = _sabotaged(good, witness_ff_lib, "swap_leakage", swap_leakage(pairs))
+    swap_caught(good, sab, [LEAK], [(f"leakage_power[{a}]", f"leakage_power[{b}]") for a, b in pairs],
+                LEAK_BOUND, True, LEAK)
+
+
+# (c) cell_rise given rise_transition's values; (d) setup given hold's values -----------------
+
+COPY = [
+    ("rise_as_transition_edge", copy_timing("Q", "rising_edge", ["cell_rise"], "rising_edge",
+                                            ["rise_transition"]), [(EDGE, "cell_rise")], DELAY_BOUND),
+    ("setup_as_hold_D", copy_timing("D", "setup_rising", CONS, "hold_rising", CONS),
+     [(SETUP["D"], t) for t in CONS], CONS_BOUND),
+]
+
+
+@pytest.mark.parametrize("name, edit, touched, bound", COPY, ids=_ids(
+    COPY, lambda r: f"{r[2][0][0]} {' and '.join(t for _, t in r[2])} given another table outside {r[3]}"))
+def test_wrong_table_values_are_caught(good, witness_ff_lib, name, edit, touched, bound):
+    """A table given another table's values fails wherever the witness of the two
+    differs by more than the tolerance (the good file's error added), at one point at least."""
+    caught(good, _sabotaged(good, witness_ff_lib, name, edit), touched, bound, "another table's values",
+           good_file=file_values(witness_ff_lib))
+
+
+# (e) a timing_type naming the wrong edge -------------------------------------------------------
+
+CLAIM = [
+    ("falling_edge", retype("Q", "rising_edge", "timing_type", "falling_edge"),
+     "CLK->Q falling_edge", DELAY, EDGE),
+    ("setup_falling", retype("D", "setup_rising", "timing_type", "setup_falling"),
+     "CLK->D setup_falling", CONS, SETUP["D"]),
+    ("hold_falling", retype("D", "hold_rising", "timing_type", "hold_falling"),
+     "CLK->D hold_falling", CONS, HOLD["D"]),
+]
+
+
+@pytest.mark.parametrize("name, edit, entry, tables, was", CLAIM,
+                         ids=[f"{was} claimed as {n}: every table fails" for n, _, _, _, was in CLAIM])
+def test_wrong_claim_is_caught(good, witness_ff_lib, name, edit, entry, tables, was):
+    """The witness stimulates what the copy claims: the flop captures on CLK's rising edge,
+    not its falling one, so every table of the arc fails at every point (no Q edge after
+    the falling edge; no offset in the window passes); the other arcs still pass."""
+    claim_caught(_sabotaged(good, witness_ff_lib, name, edit), entry, tables, was)

@@ -6,9 +6,12 @@ project's own ngspice runs on the process kit's transistor netlists; the
 kit's shipped Liberty is read only as a header (units, thresholds, derate,
 templates, grid points) and as the reference to compare against.
 
-This release is the *spine*: one central cell, `sky130_fd_sc_hd__dlxtp_1`
-(the positive latch used for time borrowing), at `tt_025C_1v80` on sky130A,
-from layout and netlist to a signed-off Liberty.
+This release holds two cells at `tt_025C_1v80` on sky130A, each from its
+netlist to a signed-off Liberty: the *spine*, `sky130_fd_sc_hd__dlxtp_1`
+(the positive latch used for time borrowing, also from its layout), and the
+first flip-flop, the scan flop `sky130_fd_sc_hd__sdfxtp_1` (committed as
+`samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib`; see "The scan
+flip-flop" below).
 
 ## Two commands
 
@@ -16,6 +19,7 @@ from layout and netlist to a signed-off Liberty.
 make          # set up .venv (Python 3.11 + lark, liberty-parser, numpy, scipy, jinja2,
               # matplotlib, pytest), pip install -e ., then the main job:
               # characterise dlxtp_1 at tt on sky130A  ->  build/lib/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib
+              # (make CELL=sky130_fd_sc_hd__sdfxtp_1: the scan flop, about 1.5 h on 6 cores)
 make test     # every test (pytest -n $(nproc)); .ci/run calls this, then prints UNMET.md
 ```
 
@@ -29,8 +33,8 @@ neither is committed.
 
 | command | what it does | output |
 |---|---|---|
-| `bulty char --cell C --corner K [--netlist F \| --extracted] [--grid-from L] [--jobs N]` | characterise C at K with ngspice: on the kit's plain subckt, a SPICE file's, or (`--extracted`) Magic's extraction of the layout with parasitic C; constraint grids grow by the grid rule, or every table takes the points of Liberty L (`--grid-from`, e.g. the shipped file: to compare two netlists point by point) | `build/lib/C__K.lib` (`--out`), `--report` JSON of setup/hold by both criteria, the grid rule's record, pin caps |
-| `bulty playback --lib F` | direct ngspice at the centre of every grid cell of every table of F; F's tables looked up there | a line per point, exit 1 on any miss |
+| `bulty char --cell C --corner K [--netlist F \| --extracted] [--grid-from L] [--criteria ...] [--resume] [--report F] [--short-report F] [--jobs N]` | characterise C at K with ngspice: on the kit's plain subckt, a SPICE file's, or (`--extracted`) Magic's extraction of the layout with parasitic C; constraint grids grow by the grid rule, or every table takes the points of Liberty L (`--grid-from`, e.g. the shipped file: to compare two netlists point by point); `--criteria pushout` skips the pass-fail bisections (report only); `--resume` reuses every run folder whose deck is byte-identical and whose log is complete (a long run cut short goes on where it stopped) | `build/lib/C__K.lib` (`--out`), `--report` JSON of setup/hold by both criteria (and per case, where an arc has several), the grid rule's record, pin caps, pulse-width captures, leakage per state; `--short-report` the same without the tables and the rule's midpoints (small enough to commit beside a sample) |
+| `bulty playback --lib F [--most N]` | direct ngspice at the centre of every grid cell of every table of F (`--most`: of each constraint table, the centres of N intervals per axis, evenly spread); F's tables looked up there; each bisection starts around F's own value (it only narrows the bracket) | a line per point, exit 1 on any miss |
 | `bulty roundtrip --out-dir D F...` | parse and write back, byte for byte | `D/<name>` |
 | `bulty subset --cells C... --out-dir D F...` | one file per cell and corner: header + one cell, library `bulty_<cell>__<corner>` | `D/<cell>__<corner>.lib` |
 | `bulty merge --out O F...` / `make merge CORNER=.. CELLS=".." PERCELL=dir` | per-cell files of one corner into one library (headers must agree) | `build/merged/bulty__<corner>.lib` |
@@ -38,6 +42,7 @@ neither is committed.
 | `bulty layout --cell C [--report F]` | Magic extraction, device table with border side, netgen LVS | `reports/layout/C.md` |
 | `bulty signoff --lib F` | Yosys maps a two-phase latch pipeline, OpenROAD places/routes it (SPEF, SDF), OpenSTA reads it all | `build/signoff/` |
 | `bulty borrow --lib F` | the time-borrowing lab: OpenSTA vs ngspice on a dlxtp_1 pipeline | `build/signoff/borrow/` |
+| `bulty ffpath --lib F` | the flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice | `build/signoff/ffpath/` |
 
 ## Sign-off constraints
 
@@ -46,9 +51,32 @@ borrow` times `designs/borrow_pipe.v` with `sta/borrow_lab.tcl` (its values
 are defaults, each overridable by `BULTY_<NAME>`, and the lab's ngspice deck
 is built from the values OpenSTA printed). Times are in ns and loads in pF:
 the Tcl's bare numbers are in the Liberty's units (`time_unit : "1ns"`,
-`capacitive_load_unit(1, "pf")`, as in the kit's header).
-`tests/test_statement.py` reads this table and both Tcl files and fails on
-any difference.
+`capacitive_load_unit(1, "pf")`, as in the kit's header); a case analysis
+value is a logic level (`logic`).
+`tests/test_statement.py` reads this table and every Tcl file it names and
+fails on any difference.
+
+`bulty ffpath --lib F` (the flip-flop lab, `bulty/signoff/ffpath.py`) times
+`designs/scan_pipe.v` with `sta/ffpath_lab.tcl`: two
+`sky130_fd_sc_hd__sdfxtp_1` on one clock `clk`, `d` into ff1.D, the scan-in
+`si` into ff1.SCD, n1 = ff1.Q into both ff2.D and ff2.SCD (the functional path
+and the scan chain), `se` on both SCE, ff2.Q to `q`. It runs the script twice:
+`se` held at 0 by `set_case_analysis` (the row below: the checks on ff2/D),
+then at 1 (`BULTY_SCE=1`: the checks on ff2/SCD); the other settings are
+defaults overridable as the borrow lab's. Each run prints (`BULTY` lines, at
+OpenSTA's 6 decimals) ff1's CLK->Q, the slew on n1, the arrival at ff2's pin
+and ff2's setup and hold; `tests/test_signoff_ff.py` (on `$BULTY_FF_LIB`, else
+the fresh sdfxtp_1 file) requires each to be the written table interpolated
+at the design's point within 1e-5 ns (CLK->Q and slew at the clock transition
+and n1's load: ff2's D and SCD pin capacitances for that edge plus the
+`set_load`; setup and hold at the clock transition and that slew), and the
+arrival to agree with ngspice's 50 % crossing of ff1.Q within 10 % (the same
+netlist on the kit's subckt, the same ramps and loads, `se` at the same level;
+ff1 captures the old value one edge before it launches the new one). Logs and
+decks in `build/signoff/ffpath/`. The written file and its merge with dlxtp_1
+(`make merge PERCELL=samples CELLS="sky130_fd_sc_hd__dlxtp_1
+sky130_fd_sc_hd__sdfxtp_1"`, or `bulty merge`) are read by OpenSTA with no
+warning.
 
 | script | constraint | on | clock | value |
 |---|---|---|---|---|
@@ -71,6 +99,15 @@ any difference.
 | `sta/borrow_lab.tcl` | output delay | q | phi2 | 0.0 ns |
 | `sta/borrow_lab.tcl` | load | n1 | | 0.03 pF |
 | `sta/borrow_lab.tcl` | load | q | | 0.005 pF |
+| `sta/ffpath_lab.tcl` | clock period | clk | | 2.0 ns |
+| `sta/ffpath_lab.tcl` | clock waveform | clk | | 0.0 1.0 ns |
+| `sta/ffpath_lab.tcl` | clock transition | all clocks | | 0.1 ns |
+| `sta/ffpath_lab.tcl` | input transition | d si | | 0.1 ns |
+| `sta/ffpath_lab.tcl` | input delay | d si | clk | 0.5 ns |
+| `sta/ffpath_lab.tcl` | output delay | q | clk | 0.0 ns |
+| `sta/ffpath_lab.tcl` | load | n1 | | 0.01 pF |
+| `sta/ffpath_lab.tcl` | load | q | | 0.005 pF |
+| `sta/ffpath_lab.tcl` | case analysis | se | | 0 logic |
 
 OpenROAD extracts the routed wires (SPEF) with the kit's OpenRCX rules,
 read in place under `$PDK_ROOT/sky130A/libs.tech/openlane/`, paired with
@@ -150,20 +187,25 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   compare with the kit's point by point): along each axis, at every grid
   line of the other axis, the geometric midpoint of every interval is
   simulated and compared with what interpolation gives there; an interval
-  whose midpoint misses by more than 2 ps (for either table of the arc) is
-  split there (a one-axis table is probed at both its geometric and its
-  arithmetic midpoints, and split at the worse). Rounds repeat until every midpoint is within 2 ps, at most 6
-  rounds (a count); a rule still unmet is an error naming the arc, table
-  and point. The rule's points all lie on a grid line; playback simulates
+  whose midpoint misses by more than 2 ps is split there (a one-axis table
+  is probed at both its geometric and its arithmetic midpoints, and split
+  at the worse). Each table grows its own grid: rise_constraint and
+  fall_constraint bend in different places, and a split made for one would
+  only cost the other file space (sdfxtp_1's twelve tables hold 38 % fewer
+  points than with a grid shared per arc). Rounds repeat until every midpoint is
+  within 2 ps, at most 6 rounds (a count; the bisections' 1 ps steps feed
+  up to about 1 ps of noise into each probe; dlxtp_1's tables need 4-5,
+  sdfxtp_1's 4-6); a rule still unmet is an error naming the arc, table and
+  point. The rule's points all lie on a grid line; playback simulates
   the centre of every grid cell, which lies on none, so the two never share
-  a run. For dlxtp_1 at tt the rule is met after 5 rounds (last round's
-  worst midpoint: setup 1.5 ps, hold 1.0 ps), and both arcs get the same
-  11 x 10 grid (template `bulty_vio_11_10`, ns):
+  a run. For dlxtp_1 at tt (ns; last round's worst midpoint in brackets):
 
-  | axis | points |
-  |---|---|
-  | index_1, GATE (related) transition | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.3915, 0.5, 0.658, 0.866, 1.14, 1.5 |
-  | index_2, D (constrained) transition | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5 |
+  | table | rounds | index_1, GATE (related) transition | index_2, D (constrained) transition |
+  |---|---|---|---|
+  | setup rise_constraint (2.0 ps) | 4 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.866, 1.5 | 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5 |
+  | setup fall_constraint (1.5 ps) | 5 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.3915, 0.5, 0.658, 0.866, 1.14, 1.5 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5 |
+  | hold rise_constraint (2.0 ps) | 4 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 1.5 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5 |
+  | hold fall_constraint (1.0 ps) | 5 | as setup fall_constraint | as setup fall_constraint |
 
   The kit's 3 x 3 grid (0.01, 0.5, 1.5) left up to 13 ps between its points
   (the rule's first round); bulty's earlier 5 x 5, up to 11 ps.
@@ -214,7 +256,118 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   are converged to well inside the 10 % tolerance.
 - `area` is the LEF footprint.
 
+### The scan flip-flop sdfxtp_1
+
+`sky130_fd_sc_hd__sdfxtp_1` is a master-slave D flip-flop with a scan mux in
+front: `ff ("IQ","IQ_N") { clocked_on : "CLK"; next_state : "(D&!SCE) |
+(SCD&SCE)"; }`, Q = `IQ`, and a `test_cell` (its own ff group with
+`next_state : "D"`, `signal_type` test_scan_in / test_scan_enable /
+test_scan_out on SCD / SCE / Q) so that DFT tools see the non-scan view;
+`nextstate_type` data / scan_in / scan_enable on D / SCD / SCE; pg_pins as
+dlxtp_1's; ports in the kit netlist's order (CLK D SCD SCE VGND VNB VPB VPWR
+Q). All from `bulty/char/cells.py` (its next_state is evaluated there, with
+a small reader of Liberty's boolean functions, to sensitise each arc).
+
+| arc (Liberty) | procedure | sensitisation | tables |
+|---|---|---|---|
+| CLK->Q `rising_edge`, `non_unate` | `clock_to_q` (`delay.py`) | SCE = 0, SCD = 0, D moves | cell_rise, cell_fall, rise_transition, fall_transition on the kit's 7 x 7 grid |
+| D `setup_rising`, `hold_rising` | `ff_setup`, `ff_hold` (`constraint.py`) | SCE = 0, SCD = 0 | rise_constraint, fall_constraint, grid grown by the rule |
+| SCD `setup_rising`, `hold_rising` | `ff_setup`, `ff_hold` | SCE = 1, D = 0 | as D |
+| SCE `setup_rising`, `hold_rising` | `ff_setup`, `ff_hold` | D = 1, SCD = 0 *and* D = 0, SCD = 1: the worse (larger) of the two at every point | as D |
+| CLK `min_pulse_width` (`related_output_pin` Q) | `min_pulse_width` (`pulse.py`) | SCE = 0, SCD = 0, D moves | rise_constraint (high pulse), fall_constraint (low pulse) |
+| pin capacitance of CLK, D, SCD, SCE | `pin_capacitance` | the other inputs low | `capacitance`, `rise_capacitance`, `fall_capacitance` |
+| leakage | `leakage` | every level of CLK, D, SCD, SCE and Q: 32 states | `leakage_power` with `when`, `cell_leakage_power` |
+
+- CLK->Q: one transient per (slew, load) point: D low and a first capturing
+  edge sets Q low (the DC state of the storage loops is arbitrary); the
+  clock returns, D rises (the grid's fastest slew, clear of both clock
+  edges), the next edge makes Q rise; the clock returns, D falls, a third
+  edge makes Q fall. Crossings are counted only after the measured clock
+  ramp begins (`td=`).
+- Setup and hold (`ff_constraint.sp.j2`): the clock makes a capture pulse
+  that sets Q first (high for Q to settle, back low 0.5 ns before the
+  measured ramp starts), then the measured rising edge. *Setup*: the pin
+  holds its old level through the capture pulse and changes x before the
+  measured edge (threshold to threshold). *Hold*: the pin holds its new
+  level through the capture pulse (so Q starts on the other value), moves
+  to its old level well before the measured edge, and changes back x
+  after it. rise_constraint: the pin's measured change rises. Criteria:
+  *pass-fail*, Q ends on the captured value; *pushout*, also CLK->Q (the
+  clock's threshold crossing to Q's **last** output-threshold crossing, so
+  a glitch back and forth counts) is at most 10 % longer than at the safe
+  offset (setup: the pin early; hold: the pin late) -- the statement's
+  CLK-to-Q pushout, mirrored for hold. Bisected in ngspice to 1 ps; the
+  tables carry pushout, `--report` both (and each SCE case).
+- SCE's setup and hold depend on which of D and SCD is high (its two cases
+  differ by up to 127 ps here: hold rise_constraint; 112 ps on setup): bulty writes the worse of the two,
+  one unconditional group per check, as the kit does. A `when`/`sdf_cond`
+  group per case would let OpenSTA tell the cases apart under case
+  analysis, but a scan enable is rarely timed per data value; the report
+  keeps both cases at every grid point.
+- A flop's setup bisections all start from the full bracket (`Arc.guided`
+  off; elsewhere a bisection first tries 2, 8, 32, 128 ps around the value
+  the grid predicts): while a slow data ramp overlaps a slow clock ramp,
+  CLK->Q runs up to about 25 % above its early-data value (SCE rising with
+  D low and SCD high at 1.5 / 0.79 ns: 235 ps with SCE 4.8 ns early,
+  278-295 ps with it 0.2-1 ns early), so the pushout criterion passes, fails
+  and passes again as x grows. Started from guesses, neighbouring points
+  landed in different windows (jumps of 60-130 ps on SCE and SCD setup, and
+  the rule could not converge in 8 rounds); from the full bracket every
+  point takes the same path and the surfaces are smooth. The criterion's
+  definition at such points (the smallest x past which *every* x passes)
+  is a finding for the next issue, not settled here.
+- min_pulse_width of CLK: *high pulse* (rise_constraint): D low, a capturing
+  edge (Q low), the clock back low, D rises, then one high pulse of width w
+  (50 % to 50 %): the slave must latch the new value before the clock falls
+  again. *Low pulse* (fall_constraint): a capturing edge with D low (Q low),
+  D rises while the clock is high, then a low pulse of width w ending with
+  the capturing edge: the master must take the new value while the clock is
+  low. Both for a new 1 and a new 0, the table takes the wider; never below
+  one full ramp. The axis grows by the rule (12 rounds at most).
+- Leakage: each state stored by a capturing edge with the inputs set so that
+  next_state gives it (the state's own levels, or one data pin flipped),
+  the clock brought to the state's level, then the inputs; 1 ms idle;
+  settling and gmin as dlxtp_1's.
+- The grid rule on the twelve constraint tables (points per axis, rounds,
+  last round's worst midpoint), from the kit's 3 x 3:
+
+  | arc | rise_constraint | fall_constraint |
+  |---|---|---|
+  | D setup_rising | 9 x 9, 4, 2.00 ps | 10 x 10, 6, 1.99 ps |
+  | D hold_rising | 8 x 10, 4, 2.00 ps | 10 x 10, 5, 1.50 ps |
+  | SCD setup_rising | 9 x 9, 4, 1.87 ps | 10 x 9, 4, 1.96 ps |
+  | SCD hold_rising | 8 x 9, 4, 2.00 ps | 8 x 9, 4, 2.00 ps |
+  | SCE setup_rising | 12 x 11, 5, 1.99 ps | 11 x 11, 5, 1.74 ps |
+  | SCE hold_rising | 10 x 15, 6, 1.50 ps | 11 x 15, 6, 1.50 ps |
+
+  The first round's midpoints missed by up to 21 ps (setup) and 20 ps
+  (hold). CLK's pulse-width axes: 6 points (high, 4 rounds) and 8 (low, 5).
+- Table values are written to 0.1 ps (4 decimals of ns: a tenth of the
+  bisections' 1 ps, a twentieth of the delay tolerance's 2 ps floor), not
+  with the kit's 10 decimals, for both cells: the flop's grown tables then
+  keep its file well under 50 KB (37,023 bytes; with 10 decimals and a grid
+  shared per arc it was over 80 KB).
+
 ## What CI checks (`make test`)
+
+sdfxtp_1's full characterisation (the grid rule on twelve constraint tables)
+takes about an hour on 8 cores, far more than CI may on two, so CI checks the
+committed sample instead and re-characterises a **fixed sample of points**:
+the kit's grid points (7 x 7 delay, 3 x 3 per constraint table, 3 per pulse
+width, every pin and leakage state), which the grid rule always keeps and
+measures first, each bisection from the same wide bracket. That fresh run
+agrees with `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib` within
+0.1 ps at every one of them (`bulty.char.sample.point_differences`; every
+other statement of the cell the same text). Playback in CI takes every
+centre of the delay tables, the two quarter points of every pulse-width
+interval, and of each constraint table the centres of 5 intervals per axis,
+evenly spread (`bulty playback --most 5`); `bulty playback` without `--most`
+on the sample, run once here, covers every centre (summary in
+`samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.playback.txt`). The
+witness, the kit comparison and sign-off read the committed file;
+`samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.report.json` is the
+sample's short report (`bulty char --short-report`). dlxtp_1 is still
+characterised whole in CI.
 
 - All 18 shipped sky130_fd_sc_hd corners parse, write back byte-identical,
   re-parse, and liberty-parser reads them to the same tree as bulty.
@@ -227,7 +380,7 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   `samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib` within 0.1 ps.
 - Against the kit's tt tables: median error per arc class at most 25 % on
   the plain netlist and at most 10 % on the extracted one (`bulty char
-  --extracted --grid-from` the shipped file), histograms in `build/test/hist/{plain,extracted}/*.png`.
+  --extracted --grid-from` the shipped file), histograms in `build/test/hist/<cell>/{plain,extracted}/*.png`.
   Classes: delay and transition of each delay arc, setup, hold,
   min_pulse_width, and leakage (one point per `when` state). The plain
   GATE->Q delay misses its bound (UNMET.md); the extracted run is the
@@ -236,13 +389,16 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   below; the extraction moves no state by 3 points). min_pulse_width: 0 %
   (at 0.5 and 1.5 ns both are the ramp limit; at 0.01 ns the plain netlist
   reads 35 % below the kit, the extracted one 3 %).
-- Playback at the centre of every grid cell of every written table (36
-  (slew, load) points per 7 x 7 delay table, 90 slew pairs per 11 x 10
-  constraint table; on the 8-point pulse-width axis two points inside each
-  interval, 14 in all), simulated directly and never a run of the grid rule:
+- Playback of dlxtp_1 at the centre of every grid cell of every written
+  table (36 (slew, load) points per 7 x 7 delay table, 48 to 90 slew pairs
+  per constraint table; on the 8-point pulse-width axis two points inside
+  each interval, 14 in all), simulated directly and never a run of the grid rule:
   delay and slew within 5 % or 2 ps at each point (worst: 44 % of its
-  tolerance), setup and hold within 5 ps at each point (worst: 1.8 ps),
-  min_pulse_width within 5 ps (worst: 0.9 ps).
+  tolerance), setup and hold within 5 ps at each point (worst: 2.0 ps),
+  min_pulse_width within 5 ps (worst: 1.0 ps). Each direct bisection starts
+  around the written table's own value there (it only narrows the bracket:
+  the result is still a simulated pass 1 ps above a simulated fail), except
+  where an arc's bisections all start wide (`Arc.guided`).
 - dlxtp_1's min_pulse_width: the kit's points kept, the rule met with points
   at the kink, every value the wider of the two captures and never below one
   full ramp (exactly slew / 0.6 at 0.5 and 1.5 ns). Leakage: 6 `when`
@@ -301,6 +457,34 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   | setup given hold's values (min for max) | setup |
   | a `timing_type` naming the wrong edge (`falling_edge`, `setup_rising`, `hold_rising`) | edge (no Q edge), setup (passes everywhere: below the window), hold (never passes) |
   | a wrong `timing_sense` (`negative_unate` on D->Q) | comb (no Q edge in the claimed direction) |
+
+- sdfxtp_1 (`tests/test_char_ff.py`, and its rows of the files above): the
+  description (ports in the kit netlist's order, next_state the scan mux,
+  a function reader that names what it cannot read); the written cell's
+  Liberty names (ff, test_cell with signal_type, nextstate_type, the timing
+  groups, one-axis high and low min_pulse_width, area, under 50 KB); no kit
+  table copied; every constraint table's axes hold the kit's points and met
+  the 2 ps rule; SCE's tables the worse of its two cases (at the kit points
+  of the fresh run, whose report keeps both; they differ by up to
+  127 ps); pulse widths the wider capture and never below one
+  ramp; 32 leakage states, VPB carrying most, each settled; the fixed-sample
+  run within 0.1 ps of the sample. A sensitisation that leaves Q undecided
+  is a `bulty:` error naming the arc before ngspice runs. Against the kit,
+  plain netlist (the sample): CLK->Q delay 33.8 % and leakage 71.5 % miss
+  (UNMET.md), CLK->Q transition 13.9 %, setup and hold 7.9-12.8 %,
+  min_pulse_width 0 %; Magic's extraction at the kit's points: CLK->Q delay
+  2.8 %, transition 5.7 %, setup and hold 2.9-9.3 %, min_pulse_width 0 %,
+  leakage 68.3 % (UNMET.md). Playback (fixed sample, 468 points): delay and
+  slew within 44 % of their tolerance, setup and hold within 3.1 ps, pulse
+  widths within 1.0 ps. The
+  witness decks `ff_edge.sp`, `ff_setup.sp`, `ff_hold.sp`, `ff_mpw.sp`,
+  `ff_pincap.sp`, `ff_leak.sp` (`tests/test_witness_ff.py`; described in
+  `tests/witness/README.md`) pass on every entry and catch every sabotaged
+  copy on its own arc. The flip-flop lab (`tests/test_signoff_ff.py`):
+  OpenSTA reads the file and its merge with dlxtp_1 without warning, times
+  CLK->Q, setup and hold exactly as the tables interpolate, and its arrival
+  at ff2 agrees with ngspice within 10 % (rise -0.20 %, fall +0.03 % on
+  D; +0.39 %, +0.14 % on SCD).
 
 Figures not yet met are listed in `UNMET.md` (CI prints it at its end).
 

@@ -1,7 +1,9 @@
 # Witness decks
 
-bulty writes a Liberty file for `sky130_fd_sc_hd__dlxtp_1` (a positive latch: Q follows
-D while GATE is high and holds when GATE falls). bulty's own playback re-runs bulty's own
+bulty writes Liberty files for `sky130_fd_sc_hd__dlxtp_1` (a positive latch: Q follows
+D while GATE is high and holds when GATE falls) and `sky130_fd_sc_hd__sdfxtp_1` (a scan
+flip-flop: Q takes `(D&!SCE) | (SCD&SCE)` at CLK's rising edge; its decks are the `ff_*`
+ones, described in [Flip-flops](#flip-flops-the-ff_-decks) below). bulty's own playback re-runs bulty's own
 procedures, so a *definitional* error (a swapped edge, a wrong criterion, rise for fall)
 would pass it. The decks here are the independent witness: hand-written SPICE, as a SPICE
 user would write it (PWL sources, `.param` brace expressions, `.meas`, a `.control` loop
@@ -114,3 +116,91 @@ still passes:
 | (e) `setup_falling` -> `setup_rising` | `setup.sp` | the latch opens at a rising edge: every offset in the window passes (-inf) |
 | (e) `hold_falling` -> `hold_rising` | `hold.sp` | after a rising edge the latch is open: Q always follows D (inf) |
 | (f) `positive_unate` -> `negative_unate` | `comb.sp` | D falling does not make Q rise (inf) |
+
+## Flip-flops: the `ff_*` decks
+
+A cell whose file has an `ff` group (`sky130_fd_sc_hd__sdfxtp_1`: `ff ("IQ","IQ_N") {
+clocked_on : "CLK"; next_state : "(D&!SCE) | (SCD&SCE)"; }`, Q's function `IQ`) is witnessed
+by the `ff_*` decks; the latch decks above stay as they are. The runner takes from the
+file: the capturing edge from `clocked_on` (a leading `!`: the falling edge), the data pins
+and every data level from `next_state`, Q's polarity from Q's `function` (`IQ` or `IQ_N`),
+and, as for the latch, the edge each `timing_type` names, the pulse level of each
+`rise_constraint` / `fall_constraint`, the units, thresholds and derate, and
+`violation_delay_degrade_pct`. The decks `.include ff_kit.inc`: the wrapper `dut` with the
+nodes `clk d scd sce q vpwr vpb vgnd vnb` (the clock pin on `clk`, each other pin of
+`next_state` on the node of its lower-case name; a node no pin takes is left unconnected,
+so a plain D flop would run the same decks).
+
+**Data levels from `next_state`.** A pin P *decides* the next state under the other data
+pins' levels where next_state changes with P. Every such assignment is a case, except that
+a don't-care pin (one whose level does not change what P does there) is held low. For
+`(D&!SCE) | (SCD&SCE)`: D: SCE = 0, SCD = 0; SCD: SCE = 1, D = 0; SCE: two cases, D = 0,
+SCD = 1 and D = 1, SCD = 0 (their worse, larger value is the witness). The edge, pulse and
+leakage decks set Q through the first pin of next_state in its first case (D moving,
+SCE = 0, SCD = 0). Q after a capture = next state (inverted for `IQ_N`).
+
+| deck | Liberty entry | what it measures |
+|---|---|---|
+| `ff_edge.sp` | `rising_edge` / `falling_edge` (CLK->Q) | the clock starts at its level *before* the claimed edge with the data at the Q-low levels; a claimed edge (Q low: the settled start), back; the data to the Q-high levels (0.1 ns ramp) 2 ns before the next claimed edge (Q rises), back; the data to the Q-low levels 2 ns before the third (Q falls). Every data change comes after the clock's back edge. `cell_rise`/`cell_fall`: clk's input threshold on the claimed edge to Q's output threshold (Q's first crossing before the clock's next edge); `rise_transition`/`fall_transition`: Q's slew_lower->slew_upper time x derate |
+| `ff_setup.sp` | `setup_rising` / `setup_falling` (D, SCD, SCE against CLK) | the data old (P at its old level, the others at P's deciding levels); a claimed edge captures (Q = old), back; P changes x *before* the measured claimed edge (P's input threshold to clk's). Pass: Q ends on the new value and the CLK->Q delay (clk's threshold on the measured edge to Q's *last* output-threshold crossing) is at most (1 + pushout) x its value with P 3 ns early; pushout = `violation_delay_degrade_pct` / 100 (0.10 when absent). Value: the smallest passing x, bisected to 1 ps in [-2.048, 2.048] ns; SCE: the worse of its two cases. `rise_constraint`: P rises; `fall_constraint`: P falls |
+| `ff_hold.sp` | `hold_rising` / `hold_falling` | the data start with P at its *new* level: a claimed edge captures Q = the next state with P new (the opposite of the held value), back; P moves to its old level (0.1 ns ramp, at least 3 ns before the measured edge); P changes back to new x *after* the measured claimed edge (P's threshold crossing minus clk's). Pass: Q ends on the held value (the next state with P old) and the CLK->Q delay (to Q's last output-threshold crossing) is at most (1 + pushout) x its value with P 3 ns late. Value: the smallest passing x (may be negative), 1 ps, in [-2.048, 2.048] ns; SCE: the worse of its two cases. `rise_constraint`: P rises after the edge |
+| `ff_mpw.sp` | `min_pulse_width` (CLK, `related_output_pin` Q) | the clock starts at the base level and makes one wide pulse (2 ns at the top) with the data old: whichever of its edges captures, Q = old; the data change to the new levels 1 ns after it and 2 ns before the measured pulse: one full-swing pulse, both ramps of the table's slew, width w between its 50 % crossings. For a rising-edge flop a HIGH pulse (`rise_constraint`) captures at its start; a LOW pulse (`fall_constraint`) at its end (the data moved while the clock was high). Pass: Q read 3 ns after the pulse is within 10 % of VDD of the new value. Value: the smallest passing w to 1 ps, the worse of Q new = 1 and Q new = 0; if the narrowest full-swing pulse (one full ramp, slew/0.6) passes, that ramp limit |
+| `ff_pincap.sp` | `rise_capacitance`, `fall_capacitance`, `capacitance` of CLK, D, SCD, SCE | one clock pulse with every data input low (a known Q), then each input in turn ramps up, then down (0.1 ns slew), the other inputs low, Q at the smallest delay-table load: the charge its source delivers over the ramp and the 2 ns after it, / VDD. `capacitance`: the mean of the two |
+| `ff_leak.sp` | `leakage_power () { when : ...; value : ...; }` over CLK, D, SCD, SCE, Q (32 states), `cell_leakage_power` | each state set by a transient: the data at the levels giving the wanted Q, the capturing edge (`clocked_on`), the clock to its level in the state, then the data to theirs (no capturing edge comes after the data move: Q keeps the captured value); then 1 ms still: the power drawn from VPWR, VPB, VGND, VNB (pin voltage x current) at the end. `cell_leakage_power`: the mean over the states. 8 states per ngspice run (the runs go side by side) |
+
+Common definitions as above (the kit's plain netlist, the models' section from
+`default_operating_conditions`, linear ramps, `trtol=1 reltol=1e-5`, 20 ps maximum step, one
+thread, constraint and pulse runs loaded with the smallest delay-table load). The
+constraint decks print one `WITNESS item=k ...` line per point and case (`ff_setup.params`
+lists them); the runner takes the larger of a point's cases.
+
+By hand: `cd tests/witness && ngspice -b ff_setup.sp | grep WITNESS` (`ff_kit.inc` and the
+`ff_*.params` examples are made from the committed sample
+`samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib`).
+
+### Flip-flop leakage: converged
+
+`ff_leak.sp` keeps `leak.sp`'s gmin (1e-18 S), abstol (1e-16 A), gear integration and 1 ms,
+with one change: chgtol 1e-16 C instead of 1e-20. chgtol is the charge floor of the
+truncation-error control; at 1e-20 the flop's capture edge drives the time step down until
+Newton stalls on rounding in the input sources' branch currents ("timestep too small", in a
+few of the 32 states, by chance: other first steps or tolerances ran them). Where both run,
+1e-16 and 1e-20 agree within 0.004 % over all 32 states (and 1e-16 runs them 4x faster). On
+this machine, with the deck as it is: gmin 1e-21 changes nothing beyond 0.002 % and 3 ms
+nothing beyond 0.06 % (8 of the states, both edges of the clock, both values of Q), and the
+value at 0.5 ms is within 0.21 % of the value at 1 ms (all 32). A
+state whose run still stops is tried again with another first step (10, 1, 0.5 ps; `tries=`
+in the output).
+
+### The runner on a flip-flop
+
+`run(path, folder, jobs)` (and `witness.py FILE.lib`) takes the `ff` path when the cell has
+an `ff` group: `plan_ff` writes `ff_kit.inc` and one params file per task (the edge arc;
+each setup/hold table, its points times its cases; each pulse table; the pin caps; the
+leakage states in runs of 8). Points off the grid as for the latch (3 per 2-D table, up to 3
+per 1-D). A timing group the ff decks do not know (another `timing_type`, a constraint on a
+pin that is not in `next_state`, a `clear`/`preset`) is an error, not skipped. The whole
+sdfxtp_1 witness (99 checks: 12 delay/slew, 36 setup/hold, 6 pulse width, 12 pin caps, 33
+leakage) takes about 3.5 minutes with `--jobs 2` on this machine (setup and hold: 48
+bisections, one per point and case, of about 15 transients each, most of the time).
+
+## What it catches: `tests/test_witness_ff.py`
+
+The flop's test runs the witness on the session fixture `ff_lib` (conftest: the committed
+sdfxtp_1 sample; `$BULTY_WITNESS_FF_LIB` points it at another file, `$BULTY_WITNESS_JOBS` caps
+the processes), requires every check to pass (per entry: CLK->Q `rising_edge`; CLK->D,
+CLK->SCD, CLK->SCE `setup_rising` and `hold_rising`; CLK->CLK `min_pulse_width`; the four pin
+caps; the 32 leakage states and `cell_leakage_power`), then requires each sabotaged copy to
+FAIL on the arc and table it touched while every untouched table still passes. The sabotage
+edits and judges are shared with the latch's test (`sabotage.py`, test-side: it edits copies
+with `bulty.liberty` and is no part of the witness). Runs are cached by their text under
+`build/test/witness_ff/runs`: the copies whose points are the good file's cost no ngspice.
+
+| sabotage | caught by | how |
+|---|---|---|
+| (a) values x2: CLK->Q, setup and hold of D, SCD, SCE (one copy each), min_pulse_width (both levels), pin caps, leakage | every deck | the value moves away from the witness's (fails wherever it moves by more than the tolerance plus the good file's own error there, at one point at least) |
+| (b) rise and fall swapped: CLK->Q (`cell_rise`<->`cell_fall`, transitions), setup and hold of each pin (`rise_constraint`<->`fall_constraint`), min_pulse_width (HIGH<->LOW pulse), leakage (each state with Q trades values with the same inputs' state with !Q: 16 pairs) | `ff_edge`, `ff_setup`, `ff_hold`, `ff_mpw`, `ff_leak` | where the witness's two values differ by more than the tolerance (checked first: such a point exists); min_pulse_width: at small slews (HIGH and LOW differ), at large slews both are the ramp limit. Pin capacitance is exempt: the witness's rise and fall differ by at most 2.0 % (SCE; D 0.1 %, CLK 0.07 %, SCD 1.5 %), under the 10 % tolerance; the test asserts that |
+| (c) `cell_rise` given `rise_transition`'s values | `ff_edge` | delay and slew differ everywhere |
+| (d) setup of D given hold's tables (min for max; bulty's hold grids differ from its setup grids, so the copied axes move the checked points: the good file's value there is interpolated from the file) | `ff_setup` | |
+| (e) `rising_edge` -> `falling_edge` (CLK->Q) | `ff_edge` | the flop takes nothing at CLK's falling edge: no Q edge after it (inf) |
+| (e) `setup_rising` -> `setup_falling`, `hold_rising` -> `hold_falling` (D) | `ff_setup`, `ff_hold` | the falling edge captures nothing: Q never takes the new value (setup) / never leaves the opposite value for the held one (hold): no passing offset (inf) |
