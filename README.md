@@ -362,7 +362,9 @@ other statement of the cell the same text). Playback in CI takes every
 centre of the delay tables, the two quarter points of every pulse-width
 interval, and of each constraint table the centres of 5 intervals per axis,
 evenly spread (`bulty playback --most 5`); `bulty playback` without `--most`
-on the sample, run once here, covers every centre (summary in
+on the sample, run once here, covers every centre: 1181 points, all
+within tolerance (delay within 44 % of its tolerance, setup and hold within
+3.1 ps, pulse widths within 1.0 ps; summary in
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.playback.txt`). The
 witness, the kit comparison and sign-off read the committed file;
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.report.json` is the
