@@ -12,7 +12,7 @@ import importlib
 import sys
 
 # packages whose cli.py registers subcommands, in the order --help lists them
-COMMAND_PACKAGES = ("liberty", "layout", "char", "signoff")
+COMMAND_PACKAGES = ("liberty", "layout", "char", "signoff", "bench")
 
 
 def build_parser() -> argparse.ArgumentParser:
@@ -34,6 +34,8 @@ def main(argv: list[str] | None = None) -> int:
     from bulty.kit import MissingCell, NoKit
 
     args = build_parser().parse_args(argv)
+    from bulty import progress
+    progress.QUIET = bool(getattr(args, "quiet", False))
     try:
         return int(args.func(args) or 0)
     except (BultyError, NoKit, MissingCell) as e:

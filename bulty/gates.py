@@ -37,6 +37,10 @@ GRID_RULE_ABS = 2e-12     # a constraint axis is refined until every interval's 
 LIB_SIZE_LIMIT = 50_000   # bytes: one file per cell and corner is *under* this
 SAMPLE_ABS = 0.1e-12      # a fresh run agrees with the committed sample within this
 
+# -- the accuracy budget: ngspice's adopted transient settings against tight ones (issue) --
+BUDGET_CONSTRAINT_ABS = 0.3e-12   # setup, hold, min_pulse_width: 0.3 ps
+BUDGET_DELAY_REL = 0.002          # delay and slew: 0.2 % of the tight setting's value
+
 # -- context derating (the reference's relative Idsat spreads) -------------------------
 IDSAT_SPREAD = {"nmos": 0.057, "pmos": 0.083}
 
@@ -112,6 +116,21 @@ def grid_rule_ok(direct_s: float, interpolated_s: float) -> bool:
 def sample_ok(a_s: float, b_s: float) -> bool:
     """A fresh value against the committed sample's: within 0.1 ps."""
     return within(a_s - b_s, SAMPLE_ABS)
+
+
+def budget_constraint_ok(reference_s: float, value_s: float) -> bool:
+    """A setup, hold or pulse width under the adopted ngspice settings, against the tight
+    reference settings: 0.3 ps. A boundary found by bisection moves with the time step
+    as a whole, not in proportion to its value (a hold time near 0 ps moves as much as a
+    setup of 500 ps), so its bound is absolute, well under the 1 ps bisection step."""
+    return within(value_s - reference_s, BUDGET_CONSTRAINT_ABS)
+
+
+def budget_delay_ok(reference_s: float, value_s: float) -> bool:
+    """A delay or slew under the adopted ngspice settings, against the tight reference
+    settings: 0.2 %. The time-step error of a crossing scales with the edge it times
+    (reltol is a relative tolerance), so the bound is relative."""
+    return _rel_ok(reference_s, value_s, BUDGET_DELAY_REL)
 
 
 def size_ok(n_bytes: int) -> bool:

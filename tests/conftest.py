@@ -70,7 +70,7 @@ def _char(folder: Path, *extra: str) -> Path:
     """`bulty char` of dlxtp_1 at tt into ``folder`` (``extra``: more options); the written Liberty."""
     from bulty.cli import main
     out = folder / f"{CELL}__{CORNER}.lib"
-    rc = main(["char", *extra, "--cell", CELL, "--corner", CORNER, "--jobs", str(_jobs()),
+    rc = main(["char", "--quiet", *extra, "--cell", CELL, "--corner", CORNER, "--jobs", str(_jobs()),
                "--runs", str(folder / "runs"), "--out", str(out)])
     assert rc == 0, f"bulty char {' '.join(extra)} failed"
     return out

@@ -34,9 +34,11 @@ class Arc:
     cases: several sensitizations (each added to ``sensitize``) under which the
       arc is measured; the table carries the worse (larger) value at each point
       (a scan enable's setup and hold differ with which of D and SCD is high)
-    guided: bisections may start around a predicted value (bulty.char.search);
-      off where the criterion is not monotonic in the offset, so that every
-      point takes the same path from the full bracket
+    monotonic: the constraint's criterion passes at every offset above its
+      boundary; off where it may pass, fail and pass again as the offset
+      grows: each search is then verified by runs above its result, and a
+      failure there re-opens it (bulty.char.constraint), so the value is the
+      smallest offset past which every offset tried passes
     """
     pin: str
     related_pin: str
@@ -46,7 +48,7 @@ class Arc:
     sensitize: tuple[tuple[str, int], ...] = ()
     tables: tuple[str, ...] = ()
     cases: tuple[tuple[tuple[str, int], ...], ...] = ()
-    guided: bool = True
+    monotonic: bool = True
 
     @property
     def name(self) -> str:
@@ -218,13 +220,12 @@ SDFXTP_1 = CellSpec(
         Arc("Q", "CLK", "rising_edge", "clock_to_q", "non_unate", _D_PATH),
         # setup: while a slow data ramp overlaps a slow clock ramp, CLK->Q runs up to ~25 %
         # above its early-data value, so the pushout criterion passes, fails and passes again
-        # as the offset grows; a bisection started from a guess can land in another window
-        # than its neighbour's: a flop's setup bisections all start from the full bracket
-        Arc("D", "CLK", "setup_rising", "ff_setup", sensitize=_D_PATH, guided=False),
+        # as the offset grows: each setup search is verified above its result
+        Arc("D", "CLK", "setup_rising", "ff_setup", sensitize=_D_PATH, monotonic=False),
         Arc("D", "CLK", "hold_rising", "ff_hold", sensitize=_D_PATH),
-        Arc("SCD", "CLK", "setup_rising", "ff_setup", sensitize=_SCD_PATH, guided=False),
+        Arc("SCD", "CLK", "setup_rising", "ff_setup", sensitize=_SCD_PATH, monotonic=False),
         Arc("SCD", "CLK", "hold_rising", "ff_hold", sensitize=_SCD_PATH),
-        Arc("SCE", "CLK", "setup_rising", "ff_setup", cases=_SCE_CASES, guided=False),
+        Arc("SCE", "CLK", "setup_rising", "ff_setup", cases=_SCE_CASES, monotonic=False),
         Arc("SCE", "CLK", "hold_rising", "ff_hold", cases=_SCE_CASES),
         # the shortest high and low pulses of CLK after which Q holds a new value of D
         Arc("CLK", "CLK", "min_pulse_width", "min_pulse_width", sensitize=_D_PATH,

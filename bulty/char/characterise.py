@@ -7,10 +7,12 @@ from pathlib import Path
 
 from bulty.char.cells import CellSpec, spec as cell_spec
 from bulty.char.header import Header
-from bulty.char.pool import drive
+from bulty.char.pool import Progress, Stats, drive
 from bulty.char.procedures import Context, Table, named_grid, steps
 from bulty.char.reference import Reference, reference
 from bulty.kit import Kit
+from bulty.spice.accuracy import PRODUCT, Accuracy
+from bulty.spice.models import model_include
 
 
 @dataclass
@@ -25,6 +27,7 @@ class CellResult:
     leakage: dict = field(default_factory=dict)   # {"leakage": {when: value}, "cell_leakage_power": mean,
                                                   #  "leakage_record": per state} (library units)
     netlist: str = "kit"                      # where the subckt came from
+    stats: Stats | None = None                # what the ngspice runs cost (bulty.char.pool.Stats)
 
 
 def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
@@ -32,7 +35,9 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
                  ref: Reference | None = None, arcs: list[str] | None = None,
                  grids: dict | None = None,
                  criteria: tuple[str, ...] = ("pushout", "pass_fail"), resume: bool = False,
-                 predict=None) -> CellResult:
+                 predict=None, sim: Accuracy = PRODUCT, resolution: float | None = None,
+                 progress: Progress | None = None, cell_level: bool = True,
+                 trimmed: bool = True) -> CellResult:
     """Every arc of ``cell`` from ngspice, on the kit's netlist or on ``subckt`` (a changed copy).
 
     arcs: only these arc names (``"D->Q combinational"``); grids: fixed table
@@ -42,7 +47,12 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
     resume: reuse the results of identical decks already run under ``run_root``;
     predict: on given grids, ``predict(arc, table, point)`` gives each bisection a
     first guess (s) (it narrows the search only: the result is still a simulated
-    pass 1 ps above a simulated fail).
+    pass 1 ps above a simulated fail); sim: ngspice's accuracy settings (bulty.spice.accuracy);
+    resolution: the bisections' final width (s; default the specification's 1 ps);
+    progress: where progress lines go (bulty.char.pool.Progress; None: nowhere);
+    cell_level: also the cell's pin capacitances and leakage (off: only the arcs);
+    trimmed: the decks read a model include trimmed to the devices the subckt uses
+    (bulty.spice.models; off: the kit's whole model library, as a baseline).
     """
     spec = whole = cell_spec(cell)
     if arcs is not None:
@@ -65,15 +75,20 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
     ctx = Context(hdr=ref.header, spec=spec, subckt=subckt,
                   model_lib=str(kit.model_lib), grids=grids or full,
                   pushout_pct=ref.pushout_pct(whole), constraint_load=load, cap_slew=cap_slew,
-                  refine=grids is None, criteria=criteria, predict=predict)
+                  refine=grids is None, criteria=criteria, predict=predict, sim=sim)
+    if resolution is not None:
+        ctx.resolution = resolution
+    if trimmed:
+        ctx.models = str(model_include(kit.model_lib, ref.header.process, [subckt], Path(run_root) / "models"))
     procs = {arc.name: steps(ctx, arc.procedure, arc) for arc in spec.arcs}
-    procs["pin_capacitance"] = steps(ctx, "pin_capacitance", None)
-    procs["leakage"] = steps(ctx, "leakage", None)
-    done = drive(procs, Path(run_root), jobs, resume)
-    caps = done.pop("pin_capacitance")[1]["pin_capacitance"]
-    leak = done.pop("leakage")[1]
+    if cell_level:
+        procs["pin_capacitance"] = steps(ctx, "pin_capacitance", None)
+        procs["leakage"] = steps(ctx, "leakage", None)
+    done, stats = drive(procs, Path(run_root), jobs, resume, progress)
+    caps = done.pop("pin_capacitance")[1]["pin_capacitance"] if cell_level else {}
+    leak = done.pop("leakage")[1] if cell_level else {}
     return CellResult(spec=spec, header=ref.header, corner=corner,
                       tables={n: tabs for n, (tabs, _) in done.items()},
                       pin_caps=caps, leakage=leak,
                       constraints={n: rep for n, (_, rep) in done.items() if rep},
-                      netlist=netlist)
+                      netlist=netlist, stats=stats)

@@ -2,11 +2,12 @@
 from __future__ import annotations
 
 import json
+import sys
 import time
 from pathlib import Path
 
 from bulty.char.characterise import characterise
-from bulty.char.pool import default_jobs
+from bulty.char.pool import Progress, default_jobs
 from bulty.char.reference import reference
 from bulty.char.write import write_liberty
 from bulty.fsutil import write_atomic
@@ -38,6 +39,7 @@ def register(sub) -> None:
     p.add_argument("--resume", action="store_true",
                    help="reuse the results of decks already run, byte for byte, in the run folders "
                         "(a characterisation cut short goes on where it stopped)")
+    p.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     p.set_defaults(func=run)
 
     q = sub.add_parser("playback", help="check a written Liberty against ngspice at off-grid points")
@@ -50,6 +52,7 @@ def register(sub) -> None:
     q.add_argument("--most", type=int, default=None,
                    help="on each constraint table, the centres of at most N intervals per axis, evenly "
                         "spread (default: every grid cell)")
+    q.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     q.set_defaults(func=run_playback)
 
 
@@ -58,7 +61,8 @@ def run_playback(args) -> int:
     from bulty.char.playback import check, direct
     kit = load(args.kit)
     measured = direct(kit, args.cell, args.corner, args.lib,
-                      Path(args.runs) / f"playback_{args.cell}__{args.corner}", jobs=args.jobs, most=args.most)
+                      Path(args.runs) / f"playback_{args.cell}__{args.corner}", jobs=args.jobs, most=args.most,
+                      progress=progress(args, "bulty playback"))
     checks = check(args.lib, measured)
     for c in checks:
         print(c)
@@ -69,6 +73,11 @@ def run_playback(args) -> int:
     print(f"bulty playback: {len(checks) - len(bad)}/{len(checks)} points within tolerance"
           + (f"; failing arcs: {', '.join(sorted({c.arc for c in bad}))}" if bad else ""))
     return 1 if bad else 0
+
+
+def progress(args, label: str) -> Progress | None:
+    """Progress lines on stderr, one every 4 x jobs ngspice tasks done; none with --quiet."""
+    return None if args.quiet else Progress(label, 4 * args.jobs)
 
 
 def short_report(full: dict) -> dict:
@@ -118,7 +127,8 @@ def run(args) -> int:
         from bulty.char.reference import read_reference, table_grids
         grids = table_grids(read_reference(args.grid_from), cell_spec(args.cell), ref)
     res = characterise(kit, args.cell, args.corner, runs, jobs=args.jobs, subckt=subckt, netlist=netlist,
-                       ref=ref, grids=grids, resume=args.resume, criteria=tuple(args.criteria))
+                       ref=ref, grids=grids, resume=args.resume, criteria=tuple(args.criteria),
+                       progress=progress(args, "bulty char"))
     w, h = kit.cell_size(args.cell)
     out = Path(args.out or f"build/lib/{args.cell}__{args.corner}.lib")
     write_liberty(res, ref, w * h, out)
@@ -129,19 +139,27 @@ def run(args) -> int:
         if args.short_report:
             write_atomic(args.short_report, json.dumps(short_report(full), indent=1) + "\n")
     print(f"bulty char: {args.cell} at {args.corner}: wrote {out} in {time.time() - t0:.0f} s")
+    if not args.quiet:
+        print(f"bulty char: {res.stats.line()}", file=sys.stderr)
     return 0
 
 
 def report_dict(res) -> dict:
     """Both criteria of every constraint table, the grid rule's record, pin caps, both
     captures of every pulse width, every case of an arc measured in several
-    sensitizations, leakage per state with each supply's share.
+    sensitizations, the verification of criteria that may pass, fail and pass again
+    (``verified``: searches and the failures found above their results), leakage per
+    state with each supply's share.
 
     ``grid_rule`` per constraint (or pulse-width) arc and table: the refined
     axes (library units), the rounds, and every midpoint the rule simulated
     (round, axis split, point, direct and interpolated values in ps)."""
-    constraints, rule, pulses, cases = {}, {}, {}, {}
+    constraints, rule, pulses, cases, verify = {}, {}, {}, {}, {}
     for arc, rep in res.constraints.items():
+        for table, (failures, searches) in rep.get("verify", {}).items():
+            # a criterion that may pass, fail and pass again: searches verified by runs above
+            # their result, and the failures those runs found (each re-opened its search)
+            verify.setdefault(arc, {})[table] = {"searches": searches, "failures": failures}
         constraints[arc] = {f"{k[0]}/{k[1]}": v.tolist() for k, v in rep.items() if isinstance(k, tuple)}
         for (table, crit, x1, x2), per_case in rep.get("cases", {}).items():
             # an arc measured in several sensitizations: each case's value (ps) at every point
@@ -166,5 +184,6 @@ def report_dict(res) -> dict:
         "pin_capacitance": res.pin_caps, "constraints": constraints, "grid_rule": rule,
         "pulse_width": {a: {t: sorted(v) for t, v in tabs.items()} for a, tabs in pulses.items()},
         "cases": {a: {t: sorted(v) for t, v in tabs.items()} for a, tabs in cases.items()},
+        "verified": verify,
         "leakage": res.leakage,
     }

@@ -51,12 +51,15 @@ def _bisection(ctx: Context, arc: Arc, kind: str, d_rises: bool, crit: str, key:
     v_old = h.vdd - v_new
     held = v_new if kind == "setup" else v_old        # what Q must end at
     lo, hi = -span, span
+    # the offset beyond which D's ramp and GATE's closing ramp no longer overlap
+    frac_g = 1 - h.in_fall
+    overlap = (frac_g * rg + (1 - frac_d) * rd) if kind == "setup" else ((1 - frac_g) * rg + frac_d * rd)
     return dict(key=key, loads={out: ctx.c(load)},
                 gate=gate, g_start=g_start, g_end=g_end, g_v0=f"{h.vdd:g}", g_v1="0", lead=0.1e-9,
                 after=after,
                 pin=data, v0=f"{v_old:g}", v1=f"{v_new:g}", out=out,
                 lo=lo, hi=hi, base=base, sign=sign, ramp=rd, resolution=ctx.resolution,
-                guesses=search.guesses(guess, lo, hi),
+                **search.guesses(guess, lo, hi), overlap=overlap,
                 iterations=int(math.ceil(math.log2((hi - lo) / ctx.resolution))),
                 end_op=">" if held > 0 else "<", end_level=0.5 * h.vdd,
                 criterion=crit, kind=kind, pct=ctx.pushout_pct,
@@ -124,6 +127,8 @@ def _ff_bisection(ctx: Context, arc: Arc, kind: str, p_rises: bool, crit: str, k
         prefix = f"0 {lv[old]:g}"
     captured = q_new if kind == "setup" else q_old
     sign = 1 if kind == "setup" else -1
+    # the offset beyond which the pin's ramp and the clock's capturing ramp no longer overlap
+    overlap = (frac_c * r_cap + (1 - frac_d) * rd) if kind == "setup" else ((1 - frac_c) * r_cap + frac_d * rd)
     lo, hi = -span, span
     sources = {p: lv[v] for p, v in held.items()}
     return dict(key=key, loads={out: ctx.c(load)}, sources=sources,
@@ -131,7 +136,8 @@ def _ff_bisection(ctx: Context, arc: Arc, kind: str, p_rises: bool, crit: str, k
                 pin=pin, prefix=prefix, v0=f"{lv[old]:g}", v1=f"{lv[new]:g}", out=out,
                 base=t_edge - frac_d * rd, sign=sign, ramp=rd,
                 after=1.0e-9 + settle + 0.5e-9,
-                lo=lo, hi=hi, resolution=ctx.resolution, guesses=search.guesses(guess, lo, hi),
+                lo=lo, hi=hi, resolution=ctx.resolution, **search.guesses(guess, lo, hi),
+                overlap=overlap,
                 iterations=int(math.ceil(math.log2((hi - lo) / ctx.resolution))),
                 end_op=">" if captured else "<", end_level=0.5 * h.vdd,
                 criterion=crit, pct=ctx.pushout_pct,
@@ -139,33 +145,86 @@ def _ff_bisection(ctx: Context, arc: Arc, kind: str, p_rises: bool, crit: str, k
                 out_dir="rise" if captured else "fall")
 
 
+# Where a criterion may pass, fail and pass again (Arc.monotonic off), runs above the
+# result verify it up to this far past the offset where the two ramps stop overlapping
+# (beyond it the pin is settled before the clock moves, and more time only helps) ...
+VERIFY_MARGIN = 100e-12
+# ... spaced at this share of the two ramps' summed length (a window of failures comes
+# from the ramps' overlap and is about as wide as they are), never closer than VERIFY_MIN
+VERIFY_SHARE = 0.25
+VERIFY_MIN = 25e-12
+# failures found above a result, and searches re-opened from them, at most (a count)
+VERIFY_ROUNDS = 3
+
+
+def _verify(b: dict) -> dict:
+    """The search fields that verify a non-monotonic criterion above its result."""
+    span = b["hi"]
+    step = max(VERIFY_MIN, VERIFY_SHARE * (span - 1.0e-9))     # span = the two ramps + 1 ns
+    return dict(verify_step=step, verify_top=min(b["overlap"] + VERIFY_MARGIN, b["hi"]),
+                verify_rounds=VERIFY_ROUNDS)
+
+
+def _case_offset(report: dict | None, table: str, crit: str, point: tuple[float, float], k: int) -> float:
+    """How far case ``k`` of an arc measured in several cases lay below the worse case
+    (the table's value) at the nearest point measured so far (nearest on the slew axes'
+    logarithms): a point's prediction is the worse case's, and each case's search starts
+    that far below it. 0 where nothing is measured yet."""
+    cases = dict((report or {}).get("cases") or {})      # a copy: the arc's other table adds to it meanwhile
+    seen = [(key[2:], v) for key, v in cases.items() if key[:2] == (table, crit)]
+    if not seen:
+        return 0.0
+    d = lambda q: sum((math.log(max(a, 1e-6)) - math.log(max(b, 1e-6))) ** 2 for a, b in zip(q, point))
+    _, per_case = min(seen, key=lambda item: d(item[0]))
+    return max(per_case) - per_case[k]
+
+
 def _bisect_points(ctx: Context, arc: Arc, kind: str, table: str, guesses: dict, crit: str, tag: str,
-                   report: dict | None = None
+                   report: dict | None = None, pf: dict | None = None
                    ) -> Generator[list[Task], dict, dict[tuple[float, float], tuple[float]]]:
     """Setup or hold by ``crit`` for one ``table`` at each (related, constrained) slew pair
     (library units); ``guesses`` maps each pair to its predicted value (s, a 1-tuple) or
     None. Yields the tasks, is sent their results, returns ``{point: (value,)}`` in
     seconds. An arc with several ``cases`` is bisected in each; the worse (larger) value
-    is the point's, and ``report["cases"]`` keeps every case's."""
+    is the point's, and ``report["cases"]`` keeps every case's.
+
+    ``pf``: for a pushout search, filled with ``{point: [(lo, hi) per case]}``: the largest
+    offset its runs saw fail the pass-fail criterion and the smallest they saw pass it
+    (the pushout result passes it: Q ends on its value); for a pass-fail search, read: the
+    search starts inside that bracket (hi known to pass, lo known to fail where a run saw
+    it), its guesses centred as far below hi as the task's previous point's result lay."""
     points = list(guesses)
-    if not arc.guided:              # every bisection from the full bracket (Arc.guided)
-        guesses = {p: None for p in points}
     spec = ctx.spec
     flop = spec.ff is not None
     cases = arc.cases or ((),)
     d_rises = dict(CONSTRAINT_PAIRS)[table]
+    bracketed = crit == "pass_fail" and pf is not None
+    track = crit == "pushout" and pf is not None
+    cost = [search.COST_BRACKETED if bracketed else
+            search.COST_WIDE if guesses[p] is None else search.COST_GUESSED for p in points]
     tasks, where = [], {}
     for k, case in enumerate(cases):
-        for c, chunk in enumerate(search.chunks([guesses[p] is not None for p in points])):
-            g = {n: None if guesses[points[n]] is None else guesses[points[n]][0] for n in chunk}
-            if flop:
-                bis = [_ff_bisection(ctx, arc, kind, d_rises, crit, f"b{n}", *points[n], case, g[n])
-                       for n in chunk]
-            else:
-                bis = [_bisection(ctx, arc, kind, d_rises, crit, f"b{n}", *points[n], guess=g[n])
-                       for n in chunk]
+        for c, chunk in enumerate(search.chunks(cost)):
+            bis = []
+            for n in chunk:
+                g = None if guesses[points[n]] is None else guesses[points[n]][0]
+                if g is not None and arc.cases:
+                    g -= _case_offset(report, table, crit, points[n], k)
+                if flop:
+                    b = _ff_bisection(ctx, arc, kind, d_rises, crit, f"b{n}", *points[n], case, g)
+                else:
+                    b = _bisection(ctx, arc, kind, d_rises, crit, f"b{n}", *points[n], guess=g)
+                if bracketed:
+                    lo, hi = pf[points[n]][k]
+                    b.update(search.carried(hi), known_pass=True, hi=hi,
+                             known_fail=lo > b["lo"], lo=max(lo, b["lo"]))
+                if track:
+                    b["track_pf"] = True
+                if crit == "pushout" and not arc.monotonic:
+                    b.update(_verify(b))
+                bis.append(b)
             key = f"{slug(arc)}_{tag}_{table}_{crit}_{c}" + (f"_case{k}" if arc.cases else "")
-            vals = ctx.deck_values(f"{spec.name} {arc.name} {table} ({crit}) {tag}")
+            vals = ctx.deck_values(f"{spec.name} {arc.name} {table} ({crit}) {tag}", search=True)
             if flop:
                 vals["sources"].update(bis[0]["sources"])
             tasks.append(Task(key=key, what=f"{spec.name} arc {arc.name} {table} ({crit})",
@@ -176,11 +235,19 @@ def _bisect_points(ctx: Context, arc: Arc, kind: str, table: str, guesses: dict,
     results = yield tasks
     out = {}
     for n, (x1, x2) in enumerate(points):
-        per_case = [search.result(results[where[(k, n)]], f"b{n}",
-                                  f"{spec.name} arc {arc.name} {table} ({crit}) at "
-                                  f"(related {x1:.6g}, constrained {x2:.6g})"
-                                  + (f" with {dict(case)}" if case else ""))
-                    for k, case in enumerate(cases)]
+        per_case = []
+        for k, case in enumerate(cases):
+            res = results[where[(k, n)]]
+            per_case.append(search.result(res, f"b{n}", f"{spec.name} arc {arc.name} {table} ({crit}) at "
+                                          f"(related {x1:.6g}, constrained {x2:.6g})"
+                                          + (f" with {dict(case)}" if case else "")))
+            if track:
+                pf.setdefault((x1, x2), []).append((res[f"b{n}_pf_lo"], min(res[f"b{n}_pf_hi"], per_case[-1])))
+            if f"b{n}_verify_failures" in res and report is not None:
+                # failures the runs above a result found (each re-opened its search), and searches verified
+                v = report.setdefault("verify", {}).setdefault(table, [0, 0])
+                v[0] += int(res[f"b{n}_verify_failures"])
+                v[1] += 1
         if arc.cases and report is not None:
             report.setdefault("cases", {})[(table, crit, x1, x2)] = per_case
         out[(x1, x2)] = (max(per_case),)
@@ -189,12 +256,15 @@ def _bisect_points(ctx: Context, arc: Arc, kind: str, table: str, guesses: dict,
 
 def _one_table(ctx: Context, arc: Arc, kind: str, table: str, report: dict):
     """One table of a constraint arc: its grid (grown by the rule from the given points, or
-    the given points as they are) and its values by every criterion asked for."""
+    the given points as they are) and its values by every criterion asked for. The
+    pushout searches note the pass-fail verdicts of their runs; each pass-fail search
+    starts inside the bracket they left."""
     start = ctx.grid(arc, table)
+    pf: dict | None = {} if "pass_fail" in ctx.criteria else None
     if ctx.refine:
         ref = yield from grid_rule.grow(
             start.index_1, start.index_2,
-            lambda points, tag: _bisect_points(ctx, arc, kind, table, points, "pushout", tag, report))
+            lambda points, tag: _bisect_points(ctx, arc, kind, table, points, "pushout", tag, report, pf))
         grid_rule.require(ref, f"{ctx.spec.name} arc {arc.name}", [table])
         g = named_grid(Grid("", ref.index_1, ref.index_2), start, table)
         pushout = ref.values
@@ -203,13 +273,12 @@ def _one_table(ctx: Context, arc: Arc, kind: str, table: str, report: dict):
         g = start
         pushout = yield from _bisect_points(
             ctx, arc, kind, table, ctx.predicted(arc, (table,), [(a, b) for a in g.index_1 for b in g.index_2]),
-            "pushout", "grid", report)
+            "pushout", "grid", report, pf)
     got = {"pushout": pushout}
-    if "pass_fail" in ctx.criteria:
-        # pass-fail is the looser criterion: its offset lies at or below the pushout one
+    if pf is not None:
         got["pass_fail"] = yield from _bisect_points(
-            ctx, arc, kind, table, {(a, b): (pushout[(a, b)][0] - 1e-12,) for a in g.index_1 for b in g.index_2},
-            "pass_fail", "grid", report)
+            ctx, arc, kind, table, {(a, b): None for a in g.index_1 for b in g.index_2},
+            "pass_fail", "grid", report, pf)
     return g, got
 
 

@@ -77,7 +77,8 @@ def predictor(model: Reference, spec: CellSpec, units: Reference):
 
 
 def direct(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, run_root: str | os.PathLike,
-           jobs: int | None = None, seed: bool = True, most: int | None = None) -> CellResult:
+           jobs: int | None = None, seed: bool = True, most: int | None = None,
+           progress=None) -> CellResult:
     """ngspice on the kit's netlist at the centre of every grid cell of ``lib``'s tables
     (constraints by the pushout criterion, which the tables carry); ``seed``: each
     bisection starts around ``lib``'s own value there (:func:`predictor`); ``most``: see
@@ -87,7 +88,7 @@ def direct(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, run_root: s
     model = read_reference(lib)
     grids = playback_grids(model, spec, ref, most)
     return characterise(kit, cell, corner, run_root, jobs=jobs, ref=ref, grids=grids, criteria=("pushout",),
-                        predict=predictor(model, spec, ref) if seed else None)
+                        predict=predictor(model, spec, ref) if seed else None, progress=progress)
 
 
 def check(lib_path: str | os.PathLike, measured: CellResult, arcs: list[str] | None = None) -> list[Check]:

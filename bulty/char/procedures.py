@@ -26,6 +26,7 @@ from bulty import gates
 from bulty.char.cells import Arc, CellSpec
 from bulty.char.header import Header
 from bulty.errors import SimulationError
+from bulty.spice.accuracy import PRODUCT, Accuracy
 from bulty.spice.pwl import Edge, full_ramp, pwl_points, spice_vector
 
 
@@ -68,10 +69,12 @@ class Context:
     hdr: Header
     spec: CellSpec
     subckt: str                   # the cell's netlist: the kit's, or a changed copy
-    model_lib: str
+    model_lib: str                # the kit's combined model library (``.lib <file> <process>``)
     grids: dict[tuple[str, str], Grid]    # (arc.name, table name) -> grid
     pushout_pct: float = gates.PUSHOUT     # violation_delay_degrade_pct / 100, read from the shipped arcs
-    step: float = 20e-12          # s, maximum transient step (tight: trtol=1 reltol=1e-5)
+    sim: Accuracy = PRODUCT       # ngspice's transient accuracy per kind of deck (bulty.spice.accuracy)
+    models: str | None = None     # a trimmed include of just the devices the subckt uses
+                                  #   (bulty.spice.models), read instead of the whole library
     resolution: float = gates.RESOLUTION   # s, bisection stops at this width
     constraint_load: float | None = None   # library units: output load while constraints, pulse widths,
                                            #   pin caps and leakage are measured (the smallest delay load)
@@ -84,7 +87,7 @@ class Context:
 
     def predicted(self, arc: Arc, tables: tuple[str, ...], points) -> dict:
         """``{point: (value per table) or None}`` for a bisection on given points."""
-        if self.predict is None or not arc.guided:
+        if self.predict is None:
             return {p: None for p in points}
         return {p: tuple(self.predict(arc, t, p) for t in tables) for p in points}
 
@@ -121,13 +124,18 @@ class Context:
             pts.extend(seg[1:])
         return spice_vector(pts)
 
-    def deck_values(self, title: str) -> dict:
+    def deck_values(self, title: str, search: bool = False) -> dict:
+        """What every deck template needs; ``search``: a bisection deck (its own accuracy)."""
         spec, h = self.spec, self.hdr
+        sim = self.sim.search if search else self.sim.tables
         inputs = [p.name for p in spec.pins if p.direction == "input"]
-        return dict(title=title, model_lib=self.model_lib, process=h.process,
+        models = (f'.include "{self.models}"' if self.models
+                  else f'.lib "{self.model_lib}" {h.process}')
+        return dict(title=title, models=models,
                     temperature=h.temperature, subckt=self.subckt.rstrip(), vdd=h.vdd,
                     sources={p: 0 for p in inputs}, ports=spec.ports, cell=spec.name,
-                    outputs=[spec.output], step=f"{self.step:.3e}", options="")
+                    outputs=[spec.output], step=sim.step(), sim_options=sim.options(),
+                    options="")
 
 
 @dataclass
@@ -162,11 +170,20 @@ def steps(ctx: Context, name: str, arc: Arc | None) -> Steps:
     return one_round()
 
 
+# the pool of the drive under way (bulty.char.pool sets it): with one, ``together``
+# runs each part in a thread of its own that advances as its own tasks finish
+RUNNER = None
+
+
 def together(gens: dict) -> Generator[list[Task], Results, dict]:
-    """Several generators of task rounds driven in lock-step as one: each round yields the
-    union of their tasks and sends each its own results; returns ``{name: its return
-    value}``. ``pool.drive`` runs a cell's procedures this way, and a procedure whose
-    tables grow their grids apart (each table of an arc its own grid) runs its tables so."""
+    """Several generators of task rounds run side by side; returns ``{name: its return
+    value}``. Inside a drive (``pool.drive``), each runs in a thread of its own and
+    advances as soon as its own tasks are done; without one (a test driving a
+    procedure by hand) they go in lock-step: each round yields the union of their
+    tasks and sends each its own results. A procedure whose tables grow their
+    grids apart (each table of an arc its own grid) runs its tables so."""
+    if RUNNER is not None:
+        return RUNNER.parallel(gens)
     done: dict = {}
     waiting: dict[str, list[Task]] = {}
     for name, gen in gens.items():

@@ -99,7 +99,7 @@ def _bisection(ctx: Context, arc: Arc, table: str, new: int, key: str, slew_l: f
                 d0=d0, d1=d1, p0=p0, p1=p1, r2=r_down, wmin=wmin,
                 after=1.0e-9 + settle_time(ctx.c(load)) + 0.5e-9,
                 lo=lo, hi=hi, lo_may_pass=True, resolution=ctx.resolution,
-                guesses=search.guesses(guess, lo, hi),
+                **search.guesses(guess, lo, hi),
                 iterations=int(math.ceil(math.log2((hi - lo) / ctx.resolution))),
                 end_op=">" if q_new else "<", end_level=0.5 * h.vdd)
 
@@ -112,14 +112,15 @@ def _widths(ctx: Context, arc: Arc, tables: tuple[str, ...], guesses: dict, tag:
     points = list(guesses)
     jobs = [(t, n, new) for t in range(len(tables)) for n in range(len(points)) for new in (1, 0)]
     tasks, where = [], {}
-    for c, chunk in enumerate(search.chunks([guesses[points[n]] is not None for _, n, _ in jobs])):
+    cost = [search.COST_WIDE if guesses[points[n]] is None else search.COST_GUESSED for _, n, _ in jobs]
+    for c, chunk in enumerate(search.chunks(cost)):
         bis = []
         for k in chunk:
             t, n, new = jobs[k]
             g = guesses[points[n]]
             bis.append(_bisection(ctx, arc, tables[t], new, f"b{k}", points[n][0], None if g is None else g[t]))
             where[k] = f"{slug(arc)}_{'_'.join(tables)}_{tag}_{c}"
-        vals = ctx.deck_values(f"{spec.name} {arc.name} pulse widths {tag}")
+        vals = ctx.deck_values(f"{spec.name} {arc.name} pulse widths {tag}", search=True)
         for pin, level in arc.sensitize:
             vals["sources"][pin] = level * ctx.hdr.vdd
         tasks.append(Task(key=f"{slug(arc)}_{'_'.join(tables)}_{tag}_{c}", what=f"{spec.name} arc {arc.name} pulse widths",

@@ -23,6 +23,7 @@ import jinja2
 from bulty import kit as kitmod
 from bulty.errors import BultyError
 from bulty.fsutil import write_atomic
+from bulty.progress import say
 from bulty.spice.run import parse_results, run_ngspice
 
 HERE = Path(__file__).resolve().parent
@@ -164,6 +165,7 @@ def run_spice(params: dict[str, float], out_dir: str | os.PathLike, kit: kitmod.
               corner: str = kitmod.DEFAULT_CORNER) -> SpiceResult:
     kit = kit or kitmod.load()
     deck, refs = build_deck(params, kit, corner)
+    say("bulty borrow", "running ngspice on the lab's deck")
     out = run_ngspice(deck, out_dir, what="sky130_fd_sc_hd__dlxtp_1 borrow_pipe (L1 -> L2 -> L3)",
                       name="borrow_pipe.sp")
     raw = parse_results(out)

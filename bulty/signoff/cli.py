@@ -74,6 +74,7 @@ def _ffpath(args: argparse.Namespace) -> int:
 def register(subparsers) -> None:
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--lib", required=True, help="the Liberty file to sign off (e.g. build/lib/...lib)")
+    common.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     common.add_argument("--out-dir", default=str(DEFAULT_OUT), help=f"run folder (default {DEFAULT_OUT})")
     common.add_argument("--tolerance", type=float, default=None, metavar="PCT",
                         help="allowed |OpenSTA - ngspice| / ngspice arrival at the borrowing latch, %% "
@@ -87,5 +88,6 @@ def register(subparsers) -> None:
     b.set_defaults(func=_borrow)
     f = subparsers.add_parser("ffpath", help="flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice")
     f.add_argument("--lib", required=True, help="the sky130_fd_sc_hd__sdfxtp_1 Liberty file")
+    f.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     f.add_argument("--out-dir", default=str(DEFAULT_OUT), help=f"run folder (default {DEFAULT_OUT}; logs in ffpath/)")
     f.set_defaults(func=_ffpath)

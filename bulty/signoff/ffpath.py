@@ -44,6 +44,7 @@ from bulty.layout.netlist import parse_subckt
 from bulty.liberty.model import unquote
 from bulty.signoff.borrow import STA, SignoffError, _need, problems
 from bulty.spice import pwl
+from bulty.progress import say
 from bulty.spice.run import parse_results, run_ngspice
 
 HERE = Path(__file__).resolve().parent
@@ -254,6 +255,7 @@ def run_spice(params: dict[str, float], sce: int, ref: Reference, out_dir: str |
     kit = kit or kitmod.load()
     deck, what = build_deck(params, sce, ref, kit)
     name = f"scan_pipe_se{sce}.sp"
+    say("bulty ffpath", "running ngspice on the lab's deck")
     out = run_ngspice(deck, out_dir, what=f"{CELL} scan_pipe (ff1 -> ff2, se = {sce})", name=name)
     raw = parse_results(out)
     h = ref.header

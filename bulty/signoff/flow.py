@@ -20,6 +20,7 @@ from pathlib import Path
 
 from bulty import kit as kitmod
 from bulty.fsutil import write_atomic
+from bulty.progress import say
 from bulty.signoff import rc
 from bulty.signoff.borrow import REPO, SignoffError, _need, problems
 
@@ -52,6 +53,7 @@ def orfs_platform() -> Path:
 
 
 def _run(cmd: list[str], cwd: Path, env: dict, log_name: str, what: str) -> str:
+    say("bulty signoff", f"running {what}")
     proc = subprocess.run(cmd, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True)
     log = write_atomic(cwd / log_name, proc.stdout)

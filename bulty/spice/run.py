@@ -12,6 +12,8 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from bulty.errors import SimulationError
@@ -29,9 +31,40 @@ _FATAL = re.compile(
 _RESULT = re.compile(r"^BULTY\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
 
+@dataclass
+class Usage:
+    """What one ngspice process cost: its CPU seconds (user + system, from the kernel)
+    and its wall seconds."""
+    cpu: float = 0.0
+    wall: float = 0.0
+
+    def __iadd__(self, other: "Usage") -> "Usage":
+        self.cpu += other.cpu
+        self.wall += other.wall
+        return self
+
+
+def _wait(args: list[str], cwd: Path, env: dict) -> tuple[int, str, Usage]:
+    """Run ``args``; its exit code, its output (stdout and stderr together) and its usage."""
+    t0 = time.perf_counter()
+    with subprocess.Popen(args, cwd=cwd, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True) as proc:
+        out = proc.stdout.read()
+        _, status, ru = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    return proc.returncode, out, Usage(ru.ru_utime + ru.ru_stime, time.perf_counter() - t0)
+
+
 def run_ngspice(deck: str, workdir: str | os.PathLike, what: str, name: str = "deck.sp",
                 allow: tuple[str, ...] = ()) -> str:
-    """Write ``deck`` into ``workdir`` and run ``ngspice -b`` on it; return its stdout.
+    """Write ``deck`` into ``workdir`` and run ``ngspice -b`` on it; return its stdout."""
+    return run_ngspice_usage(deck, workdir, what, name, allow)[0]
+
+
+def run_ngspice_usage(deck: str, workdir: str | os.PathLike, what: str, name: str = "deck.sp",
+                      allow: tuple[str, ...] = ()) -> tuple[str, Usage]:
+    """Write ``deck`` into ``workdir`` and run ``ngspice -b`` on it; return its stdout and
+    what the process cost (:class:`Usage`).
 
     ``allow`` lists regular expressions of output lines that are expected and
     harmless for this deck (for example a ``meas`` that is allowed to miss
@@ -41,9 +74,10 @@ def run_ngspice(deck: str, workdir: str | os.PathLike, what: str, name: str = "d
     workdir.mkdir(parents=True, exist_ok=True)
     path = write_atomic(workdir / name, deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    proc = subprocess.run([NGSPICE, "-b", path.name], cwd=workdir, env=env,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    out = proc.stdout
+    try:
+        code, out, usage = _wait([NGSPICE, "-b", path.name], workdir, env)
+    except FileNotFoundError:
+        raise SimulationError(f"ngspice ({NGSPICE}) is not on PATH: cannot run {what} (deck {path})") from None
     write_atomic(workdir / (path.stem + ".out.log"), out)
     point, bad = None, []
     for ln in out.splitlines():
@@ -51,11 +85,11 @@ def run_ngspice(deck: str, workdir: str | os.PathLike, what: str, name: str = "d
             point = point if bad else ln.split(None, 1)[1].strip()
         elif _FATAL.search(ln) and not any(re.search(a, ln) for a in allow):
             bad.append(ln.strip())
-    if proc.returncode != 0 or bad:
-        detail = "; ".join(bad[:5]) or f"exit code {proc.returncode}"
+    if code != 0 or bad:
+        detail = "; ".join(bad[:5]) or f"exit code {code}"
         at = f", point {point}" if point else ""
         raise SimulationError(f"ngspice failed on {what}{at}: {detail} (deck {path})")
-    return out
+    return out, usage
 
 
 def parse_results(out: str) -> dict[str, float]:

@@ -1,9 +1,9 @@
 * {{ title }}
 * written by bulty; one ngspice thread, every point of this task inside one process
-.lib "{{ model_lib }}" {{ process }}
+{{ models }}
 .temp {{ temperature }}
 {{ subckt }}
-.options trtol=1 reltol=1e-5{{ options }}
+.options {{ sim_options }}{{ options }}
 VVPWR VPWR 0 {{ vdd }}
 VVPB VPB 0 {{ vdd }}
 VVGND VGND 0 0

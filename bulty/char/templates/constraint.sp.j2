@@ -41,6 +41,7 @@ meas tran qend find v({{ b.out }}) at=$&tc
 if qend {{ b.end_op }} {{ '%.6e' % b.end_level }}
 let ok = 1
 end
+let okpf = ok
 {% if b.criterion == 'pushout' and b.kind == 'setup' %}
 if ok eq 1
 meas tran dq trig v({{ b.pin }}) val={{ '%.6e' % b.in_th }} {{ b.in_dir }}=1 targ v({{ b.out }}) val={{ '%.6e' % b.out_th }} {{ b.out_dir }}=1
@@ -59,6 +60,7 @@ end
 {% endif %}
 {% endmacro %}
 {% block body %}
+let coff = 0
 {% for b in bisections %}
 {% call(first) search(b) %}{{ run_at_x(b, first) }}{% endcall %}
 {% endfor %}

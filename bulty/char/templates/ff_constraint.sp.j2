@@ -33,6 +33,7 @@ meas tran qend find v({{ b.out }}) at=$&tc
 if qend {{ b.end_op }} {{ '%.6e' % b.end_level }}
 let ok = 1
 end
+let okpf = ok
 {% if b.criterion == 'pushout' %}
 if ok eq 1
 meas tran tq when v({{ b.out }})={{ '%.6e' % b.out_th }} {{ b.out_dir }}=last
@@ -47,6 +48,7 @@ end
 {% endif %}
 {% endmacro %}
 {% block body %}
+let coff = 0
 {% for b in bisections %}
 {% call(first) search(b) %}{{ run_at_x(b, first) }}{% endcall %}
 {% endfor %}

@@ -29,6 +29,7 @@ let ok = 1
 end
 {% endmacro %}
 {% block body %}
+let coff = 0
 {% for b in bisections %}
 {% call(first) search(b) %}{{ run_at_x(b, first) }}{% endcall %}
 {% endfor %}

@@ -1,0 +1,1 @@
+"""Benchmarks of bulty against its peers."""

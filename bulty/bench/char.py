@@ -1,0 +1,149 @@
+"""What characterisation costs, measured in one run (``bulty bench``); never a timed test.
+
+Figures, each from the :class:`bulty.char.pool.Stats` of real runs:
+
+* a whole cell at a corner (every arc, the grid rule, pin capacitance and
+  leakage) with ``--jobs`` N: wall time, transients, transients per second,
+  CPU per transient, the share of ngspice CPU spent in analyses (the rest is
+  start-up: reading the deck and loading the models, measured as the CPU
+  of one process on the cell's deck with nothing to simulate, times the
+  processes run), transients per bisection, and core utilisation (ngspice
+  CPU over wall time x jobs);
+* the baseline: one delay table (a cell's first delay arc, the kit's 7 x 7
+  points) run as lctime and libretto run theirs, one ngspice process per
+  point reading the kit's whole model library, against bulty's way (one
+  process per slew row, a model include trimmed to the cell's devices), both
+  with the same jobs; the ratio of their wall times and of their CPU.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+from bulty.char.cells import spec as cell_spec
+from bulty.char.characterise import characterise
+from bulty.char.pool import Progress, Stats, drive
+from bulty.char.deck import _ENV
+from bulty.char.procedures import Context, Grid, steps
+from bulty.char.reference import reference
+from bulty.kit import Kit
+from bulty.spice.models import model_include
+from bulty.spice.run import run_ngspice_usage
+
+
+@dataclass
+class CellRun:
+    cell: str
+    corner: str
+    jobs: int
+    wall: float
+    stats: Stats
+    startup: float             # s, CPU of one ngspice process that loads the cell and runs nothing
+
+    @property
+    def analysis_share(self) -> float:
+        """ngspice CPU in analyses: all of it but each process's start-up (reading the deck,
+        loading the trimmed models, expanding the subckt), measured on an empty deck."""
+        s = self.stats
+        return 1 - (s.tasks - s.reused) * self.startup / s.usage.cpu
+
+    def lines(self) -> list[str]:
+        s = self.stats
+        u = s.usage
+        per_b = s.bisection_transients / s.bisections if s.bisections else 0.0
+        return [
+            f"{self.cell} at {self.corner}, every arc, --jobs {self.jobs}: {self.wall:.1f} s wall",
+            f"  {s.transients} transients in {s.tasks} ngspice processes: {s.transients / self.wall:.1f} "
+            f"transients/s, {u.cpu / s.transients * 1e3:.1f} ms CPU per transient",
+            f"  ngspice CPU {u.cpu:.1f} s: analysis {self.analysis_share:.1%}, start-up and model loading "
+            f"{1 - self.analysis_share:.1%} ({self.startup * 1e3:.0f} ms CPU per process, on an empty deck)",
+            f"  {s.bisections} bisections, {per_b:.2f} transients per bisection",
+            f"  cores {s.utilisation:.1%} busy (ngspice CPU / (wall x jobs))",
+        ]
+
+
+def cell_run(kit: Kit, cell: str, corner: str, jobs: int, run_root: Path, quiet: bool = True) -> CellRun:
+    """A fresh characterisation of ``cell`` (every arc, the grid rule) and what it cost."""
+    t0 = time.perf_counter()
+    res = characterise(kit, cell, corner, run_root, jobs=jobs,
+                       progress=None if quiet else Progress(f"bulty bench {cell} --jobs {jobs}", 4 * jobs))
+    wall = time.perf_counter() - t0
+    ctx, _ = _context(kit, cell, corner)
+    ctx.models = str(model_include(kit.model_lib, ctx.hdr.process, [ctx.subckt], run_root / "models"))
+    return CellRun(cell, corner, jobs, wall, res.stats, startup_cpu(ctx, run_root / "startup"))
+
+
+def startup_cpu(ctx: Context, folder: Path, repeat: int = 3) -> float:
+    """CPU seconds of one ngspice process on the cell's deck with nothing to simulate but
+    its operating point (the least of ``repeat`` runs): what every task pays before its
+    first transient."""
+    deck = _STARTUP.render(**ctx.deck_values(f"{ctx.spec.name}: start-up only"))
+    return min(run_ngspice_usage(deck, folder, f"{ctx.spec.name} start-up")[1].cpu for _ in range(repeat))
+
+
+_STARTUP = _ENV.from_string('{% extends "cell.sp.j2" %}{% block body %}op\n{% endblock %}')
+
+
+@dataclass
+class Baseline:
+    cell: str
+    arc: str
+    points: int
+    jobs: int
+    per_point: Stats           # one process per point, the whole model library
+    bulty: Stats               # one process per slew row, the trimmed include
+
+    def lines(self) -> list[str]:
+        a, b = self.per_point, self.bulty
+        return [
+            f"baseline: {self.cell} {self.arc}, {self.points} points, --jobs {self.jobs}",
+            f"  one ngspice per point, whole model library: {a.wall:.1f} s wall, {a.usage.cpu:.1f} s CPU "
+            f"({a.tasks} processes)",
+            f"  bulty (a process per slew row, trimmed include): {b.wall:.1f} s wall, {b.usage.cpu:.1f} s CPU "
+            f"({b.tasks} processes)",
+            f"  ratio: {a.wall / b.wall:.1f}x wall, {a.usage.cpu / b.usage.cpu:.1f}x CPU",
+        ]
+
+
+def _context(kit: Kit, cell: str, corner: str) -> tuple[Context, object]:
+    ref = reference(kit, corner)
+    spec = cell_spec(cell)
+    arc = next(a for a in spec.arcs if a.procedure in ("clock_to_q", "transparent_delay", "enable_to_q"))
+    grids = ref.grids(spec)
+    delay = [g for (name, t), g in grids.items() if t == "cell_rise"]
+    ctx = Context(hdr=ref.header, spec=replace(spec, arcs=(arc,)), subckt=kit.subckt(cell),
+                  model_lib=str(kit.model_lib), grids=grids, pushout_pct=ref.pushout_pct(spec),
+                  constraint_load=min(min(g.index_2) for g in delay), refine=False)
+    return ctx, arc
+
+
+def baseline(kit: Kit, cell: str, corner: str, jobs: int, run_root: Path) -> Baseline:
+    """The cell's first delay table both ways (see the module's docstring)."""
+    ctx, arc = _context(kit, cell, corner)
+    g = ctx.grid(arc, "cell_rise")
+    per_point = {}
+    for i, slew in enumerate(g.index_1):
+        for j, load in enumerate(g.index_2):
+            one = Grid(g.template, (slew,), (load,))
+            c = replace(ctx, grids={(arc.name, t): one for t in
+                                    ("cell_rise", "cell_fall", "rise_transition", "fall_transition")})
+            per_point[f"p{i}_{j}"] = _renamed(steps(c, arc.procedure, arc), f"p{i}_{j}")
+    _, slow = drive(per_point, run_root / "per_point", jobs)
+    ctx.models = str(model_include(kit.model_lib, ctx.hdr.process, [ctx.subckt], run_root / "models"))
+    _, fast = drive({arc.name: steps(ctx, arc.procedure, arc)}, run_root / "bulty", jobs)
+    return Baseline(cell, arc.name, len(g.index_1) * len(g.index_2), jobs, slow, fast)
+
+
+def _renamed(gen, prefix: str):
+    """A procedure's rounds with each task's key (its run folder) prefixed: the per-point
+    procedures of the baseline would otherwise all name their one task alike."""
+    tasks = next(gen)
+    while True:
+        for t in tasks:
+            t.key = f"{prefix}_{t.key}"
+        res = yield tasks
+        try:
+            tasks = gen.send({k[len(prefix) + 1:]: v for k, v in res.items()})
+        except StopIteration as stop:
+            return stop.value

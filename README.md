@@ -33,8 +33,8 @@ neither is committed.
 
 | command | what it does | output |
 |---|---|---|
-| `bulty char --cell C --corner K [--netlist F \| --extracted] [--grid-from L] [--criteria ...] [--resume] [--report F] [--short-report F] [--jobs N]` | characterise C at K with ngspice: on the kit's plain subckt, a SPICE file's, or (`--extracted`) Magic's extraction of the layout with parasitic C; constraint grids grow by the grid rule, or every table takes the points of Liberty L (`--grid-from`, e.g. the shipped file: to compare two netlists point by point); `--criteria pushout` skips the pass-fail bisections (report only); `--resume` reuses every run folder whose deck is byte-identical and whose log is complete (a long run cut short goes on where it stopped) | `build/lib/C__K.lib` (`--out`), `--report` JSON of setup/hold by both criteria (and per case, where an arc has several), the grid rule's record, pin caps, pulse-width captures, leakage per state; `--short-report` the same without the tables and the rule's midpoints (small enough to commit beside a sample) |
-| `bulty playback --lib F [--most N]` | direct ngspice at the centre of every grid cell of every table of F (`--most`: of each constraint table, the centres of N intervals per axis, evenly spread); F's tables looked up there; each bisection starts around F's own value (it only narrows the bracket) | a line per point, exit 1 on any miss |
+| `bulty char --cell C --corner K [--netlist F \| --extracted] [--grid-from L] [--criteria ...] [--resume] [--report F] [--short-report F] [--jobs N] [--quiet]` | characterise C at K with ngspice: on the kit's plain subckt, a SPICE file's, or (`--extracted`) Magic's extraction of the layout with parasitic C; constraint grids grow by the grid rule, or every table takes the points of Liberty L (`--grid-from`, e.g. the shipped file: to compare two netlists point by point); `--criteria pushout` skips the pass-fail bisections (report only); `--resume` reuses every run folder whose deck is byte-identical and whose log is complete (a long run cut short goes on where it stopped); progress lines on stderr (tasks done of those submitted, transients, bisections and points, tasks still queued or running), a cost line at the end, none with `--quiet` | `build/lib/C__K.lib` (`--out`), `--report` JSON of setup/hold by both criteria (and per case, where an arc has several), the grid rule's record, pin caps, pulse-width captures, leakage per state; `--short-report` the same without the tables and the rule's midpoints (small enough to commit beside a sample) |
+| `bulty playback --lib F [--most N] [--quiet]` | direct ngspice at the centre of every grid cell of every table of F (`--most`: of each constraint table, the centres of N intervals per axis, evenly spread); F's tables looked up there; each bisection starts around F's own value (it only narrows the bracket) | a line per point, exit 1 on any miss |
 | `bulty roundtrip --out-dir D F...` | parse and write back, byte for byte | `D/<name>` |
 | `bulty subset --cells C... --out-dir D F...` | one file per cell and corner: header + one cell, library `bulty_<cell>__<corner>` | `D/<cell>__<corner>.lib` |
 | `bulty merge --out O F...` / `make merge CORNER=.. CELLS=".." PERCELL=dir` | per-cell files of one corner into one library (headers must agree) | `build/merged/bulty__<corner>.lib` |
@@ -43,6 +43,11 @@ neither is committed.
 | `bulty signoff --lib F` | Yosys maps a two-phase latch pipeline, OpenROAD places/routes it (SPEF, SDF), OpenSTA reads it all | `build/signoff/` |
 | `bulty borrow --lib F` | the time-borrowing lab: OpenSTA vs ngspice on a dlxtp_1 pipeline | `build/signoff/borrow/` |
 | `bulty ffpath --lib F` | the flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice | `build/signoff/ffpath/` |
+| `bulty bench [--cells C...] [--jobs N...] [--skip cells baseline parse]` | what characterisation and Liberty parsing cost, in one run (see "Benchmark") | figures on stdout |
+| `python -m bulty.char.budget OUT` / `--check REF` | the accuracy budget: its points measured under the reference settings into OUT, or the product's settings judged against REF (see "Accuracy budget") | JSON / a line per point |
+
+`bulty signoff`, `borrow` and `ffpath` print a progress line per tool run
+on stderr; `--quiet` silences them.
 
 ## Sign-off constraints
 
@@ -136,7 +141,13 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   perimeters, net-to-substrate and coupling caps) as a `.subckt` in the
   kit's port order: the kind of netlist the kit's own tables were made on.
 - `bulty/spice/` — linear ramps measured as Liberty measures them
-  (`pwl.py`), and the ngspice batch runner. One ngspice process (one thread) loops over all points of a task
+  (`pwl.py`), the model include trimmed to the devices a cell's netlist
+  instantiates (`models.py`: read from the kit's `.lib <process>` section at
+  run time into the run folder, never committed; it loads in about 0.15 s
+  of CPU where the whole library takes 5 s, `bulty bench`, and gives the
+  same delays to 1e-4 ps, `tests/test_models.py`), ngspice's accuracy settings
+  (`accuracy.py`, see "Accuracy budget" below), and the ngspice batch
+  runner, which records each process's CPU time. One ngspice process (one thread) loops over all points of a task
   in its `.control` block (`alter` sources and load, `tran`, `meas`); a
   failed run raises an error naming cell, arc and point.
 - `bulty/char/` — the cell descriptions (`cells.py`: pins, function, latch
@@ -147,9 +158,15 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   `leakage.py`; `search.py` holds what the bisections share), the deck
   templates they fill (`templates/*.sp.j2`: `cell` (the netlist), `batch`
   (a loop of transients), `search` (the bisection driver), `constraint`,
-  `pulse`), the grid rule (`grid.py`), the worker pool (one run folder per
-  task; `drive` runs every procedure's round in one pool), the writer,
-  playback, the comparison with the kit, and the planted faults.
+  `pulse`), the grid rule (`grid.py`), the worker pool (`pool.py`: one run
+  folder per task; `drive` gives every procedure, and every table of a
+  constraint arc, a thread of its own on one shared pool, so each advances
+  to its next grid-rule round as soon as its own tasks are done; it counts
+  tasks, transients, bisections and CPU, and prints progress lines), the
+  accuracy budget (`budget.py`), the writer, playback, the comparison with
+  the kit, and the planted faults.
+- `bulty/bench/` — `bulty bench`: what characterisation and Liberty parsing
+  cost (see "Benchmark").
 - `bulty/gates.py` — every acceptance figure once (5 % or 2 ps, 5 ps, 10 %
   on paths, the 25 % and 10 % medians, 50 KB, 0.1 ps, the 2 ps grid rule,
   1 ps, 10 % pushout, the Idsat spreads) with the one function that judges
@@ -163,7 +180,11 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   operating conditions and `violation_delay_degrade_pct` are read from the
   shipped header of the corner. Inputs are linear ramps whose 20-80 % time is
   the index slew (full ramp = slew / 0.6 with derate 1.0).
-- `.options trtol=1 reltol=1e-5`, 20 ps maximum step.
+- ngspice's accuracy (`bulty/spice/accuracy.py`): decks of one transient
+  per point (delay and transition tables, pin capacitance, leakage) run
+  `.options trtol=1 reltol=1.5e-6` with a 100 ps maximum step; bisection
+  decks (setup, hold, min_pulse_width) `trtol=1 reltol=1e-5`, 100 ps. Both
+  are held to the accuracy budget below.
 - D->Q (`combinational`, `positive_unate`): GATE held high, D ramps up then
   down. GATE->Q (`rising_edge`): D set while the latch is shut, then GATE
   opens. Both on the kit's 7x7 grid.
@@ -174,10 +195,16 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   Liberty tables carry the pushout values; `--report` has both at every grid
   point. The output load is the smallest grid load. Each bisection first
   runs the surely-safe offset (and, for setup, takes the reference D->Q
-  delay there); where a value is predicted (by the grid's interpolation, or
-  for pass-fail by the pushout value) it tries offsets 2, 8, 32 and 128 ps
-  either side of it while they narrow the bracket, then halves it to 1 ps:
-  the result is still a simulated pass 1 ps above a simulated fail. Each run
+  delay there); where a value is predicted (by the grid's interpolation) it
+  tries offsets 0.5, 1.5, 4.5, 13.5, 40.5, 121.5 and 364.5 ps either side
+  of it while they narrow the bracket (a prediction within 0.5 ps brackets
+  the result in two runs), then halves it to 1 ps: the result is still a
+  simulated pass 1 ps above a simulated fail. The pushout bisection notes
+  the pass-fail verdict of every run it makes (Q's final value is read in
+  each); the pass-fail bisection then starts inside the bracket those runs
+  left (its upper end a known pass, no run there; its lower end a known
+  fail where one was seen), its guesses centred as far below the upper end
+  as the previous point of the same task ended below its own. Each run
   is shifted in time so that its first ramp starts at 0.1 ns, and Q is read
   1 ns + settling + 0.5 ns after its last ramp.
 - **The grid rule** (`bulty/char/grid.py`, used by every constraint and,
@@ -202,12 +229,12 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
 
   | table | rounds | index_1, GATE (related) transition | index_2, D (constrained) transition |
   |---|---|---|---|
-  | setup rise_constraint (2.0 ps) | 4 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.866, 1.5 | 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5 |
-  | setup fall_constraint (1.5 ps) | 5 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.3915, 0.5, 0.658, 0.866, 1.14, 1.5 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5 |
-  | hold rise_constraint (2.0 ps) | 4 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 1.5 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5 |
-  | hold fall_constraint (1.0 ps) | 5 | as setup fall_constraint | as setup fall_constraint |
+  | setup rise_constraint (1.5 ps) | 4 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.866, 1.5 | 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5 |
+  | setup fall_constraint (1.5 ps) | 4 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5 | as index_1 |
+  | hold rise_constraint (1.5 ps) | 4 | as setup rise_constraint | as setup rise_constraint |
+  | hold fall_constraint (1.5 ps) | 5 | as setup fall_constraint | as setup fall_constraint |
 
-  The kit's 3 x 3 grid (0.01, 0.5, 1.5) left up to 13 ps between its points
+  The kit's 3 x 3 grid (0.01, 0.5, 1.5) left up to 13.5 ps between its points
   (the rule's first round); bulty's earlier 5 x 5, up to 11 ps.
 - Delay tables keep the kit's 7 x 7 grid: at the centre of each of its 36
   cells the written tables are within 44 % of their tolerance (5 % or
@@ -304,18 +331,26 @@ a small reader of Liberty's boolean functions, to sensitise each arc).
   group per case would let OpenSTA tell the cases apart under case
   analysis, but a scan enable is rarely timed per data value; the report
   keeps both cases at every grid point.
-- A flop's setup bisections all start from the full bracket (`Arc.guided`
-  off; elsewhere a bisection first tries 2, 8, 32, 128 ps around the value
-  the grid predicts): while a slow data ramp overlaps a slow clock ramp,
-  CLK->Q runs up to about 25 % above its early-data value (SCE rising with
-  D low and SCD high at 1.5 / 0.79 ns: 235 ps with SCE 4.8 ns early,
-  278-295 ps with it 0.2-1 ns early), so the pushout criterion passes, fails
-  and passes again as x grows. Started from guesses, neighbouring points
-  landed in different windows (jumps of 60-130 ps on SCE and SCD setup, and
-  the rule could not converge in 8 rounds); from the full bracket every
-  point takes the same path and the surfaces are smooth. The criterion's
-  definition at such points (the smallest x past which *every* x passes)
-  is a finding for the next issue, not settled here.
+- Setup and hold bisections start around the value the grid predicts, as
+  everywhere (for SCE, each case around the worse case's prediction less
+  the two cases' difference at the nearest point measured). The pushout
+  criterion's value is the smallest x past which *every* x passes. Where a
+  criterion may pass, fail and pass again as x grows (`Arc.monotonic`
+  off; the flop's three setup arcs are declared so), each search is
+  verified: runs above its result, a quarter of the two ramps' length apart
+  (at least 25 ps), up to 100 ps past the offset where the pin's ramp and
+  the clock's stop overlapping (beyond it the pin is settled before the
+  clock moves, and more time only helps); a failure there re-opens the
+  search between it and the safe end, at most 3 times (a count), after
+  which it is an error naming the point (`bulty/char/constraint.py`,
+  `templates/search.sp.j2`; `tests/test_search.py` plants a criterion with
+  one and with two windows of failures above a first boundary). The report
+  counts the searches verified and the failures found
+  (`bulty char --report`, key `verified`): VERIFIED_FIGURE. An earlier
+  version of this README described CLK->Q running 25 % above its early-data
+  value with SCE 0.2-1 ns early at 1.5 / 0.79 ns, so that the criterion
+  passed, failed and passed again; with the current stimulus (the master
+  settled before the pin moves) the verification finds no such window.
 - min_pulse_width of CLK: *high pulse* (rise_constraint): D low, a capturing
   edge (Q low), the clock back low, D rises, then one high pulse of width w
   (50 % to 50 %): the slave must latch the new value before the clock falls
@@ -333,44 +368,110 @@ a small reader of Liberty's boolean functions, to sensitise each arc).
 
   | arc | rise_constraint | fall_constraint |
   |---|---|---|
-  | D setup_rising | 9 x 9, 4, 2.00 ps | 10 x 10, 6, 1.99 ps |
-  | D hold_rising | 8 x 10, 4, 2.00 ps | 10 x 10, 5, 1.50 ps |
-  | SCD setup_rising | 9 x 9, 4, 1.87 ps | 10 x 9, 4, 1.96 ps |
-  | SCD hold_rising | 8 x 9, 4, 2.00 ps | 8 x 9, 4, 2.00 ps |
-  | SCE setup_rising | 12 x 11, 5, 1.99 ps | 11 x 11, 5, 1.74 ps |
-  | SCE hold_rising | 10 x 15, 6, 1.50 ps | 11 x 15, 6, 1.50 ps |
+  | D setup_rising | 9 x 10, 6, 1.50 ps | 11 x 10, 5, 1.50 ps |
+  | D hold_rising | 7 x 10, 4, 1.50 ps | 8 x 6, 4, 1.50 ps |
+  | SCD setup_rising | 8 x 9, 4, 1.50 ps | 9 x 9, 4, 1.50 ps |
+  | SCD hold_rising | 7 x 9, 4, 1.50 ps | 8 x 9, 4, 1.50 ps |
+  | SCE setup_rising | 13 x 11, 5, 1.66 ps | 11 x 11, 5, 1.50 ps |
+  | SCE hold_rising | 10 x 15, 6, 1.50 ps | 10 x 13, 5, 1.67 ps |
 
-  The first round's midpoints missed by up to 21 ps (setup) and 20 ps
+  The first round's midpoints missed by up to 21 ps (setup) and 19 ps
   (hold). CLK's pulse-width axes: 6 points (high, 4 rounds) and 8 (low, 5).
+  (`bulty char --cell sky130_fd_sc_hd__sdfxtp_1 --report F`, key
+  `grid_rule`; the committed short report keeps the axes, rounds and worst
+  misses.)
 - Table values are written to 0.1 ps (4 decimals of ns: a tenth of the
   bisections' 1 ps, a twentieth of the delay tolerance's 2 ps floor), not
   with the kit's 10 decimals, for both cells: the flop's grown tables then
-  keep its file well under 50 KB (37,023 bytes; with 10 decimals and a grid
+  keep its file well under 50 KB (36,334 bytes; with 10 decimals and a grid
   shared per arc it was over 80 KB).
+
+### Accuracy budget
+
+Every setting that makes a transient cheaper is held to a fixed set of
+reference points simulated with tight settings (`bulty/char/budget.py`,
+`bulty/spice/accuracy.py`):
+
+- the points: CLK->Q of sdfxtp_1 and D->Q of dlxtp_1 (all four delay
+  tables) at the smallest, the middle and the largest (slew, load) of the
+  kit's grid (24); for every setup, hold and min_pulse_width table of both
+  cells the grid point where the sample's table bends most (its largest
+  change of slope along either axis; 18); and for every setup table its
+  fastest corner, where the pushed-out CLK->Q resolves from near the storage
+  loop's balance point (9). They were chosen from the samples of the
+  previous release and are fixed: `tests/cases/accuracy/reference.json`
+  holds them with their values under the reference settings, reltol 1e-6
+  and a 0.999 ps maximum step (written by `python -m bulty.char.budget
+  tests/cases/accuracy/reference.json`; every bisection to 0.02 ps, around
+  the sample's value: a 1 ps bisection quantises, so two settings whose
+  boundaries differ by 0.01 ps could land a step apart).
+- the bound: constraints and pulse widths within 0.3 ps, delays and slews
+  within 0.2 % of the reference (`bulty.gates.BUDGET_CONSTRAINT_ABS`,
+  `BUDGET_DELAY_REL`); `tests/test_accuracy.py` measures the product's
+  settings afresh at every point in CI and judges each, and tries the judge
+  just inside and just past each bound on both sides, with one failing
+  point among passing ones and with a point missing or not a number.
+- what it chose (each candidate measured at every point with
+  `bulty.char.budget.measure` and judged against the reference): the
+  fastest output edges (10-15 ps transitions at the smallest slew and load)
+  came out 0.3-1.2 % long at reltol 1e-5 whatever
+  the maximum step, and only reltol 1.5e-6 or tighter kept them within
+  0.2 %; boundaries moved by at most 0.24 ps at reltol 1e-5 but up to
+  1.1 ps at 3e-5 and 3.5 ps at 1e-4. So decks of one transient per point
+  (delay and transition tables, pin capacitance, leakage: a few per cent of
+  a cell's transients) run reltol 1.5e-6, and bisection decks reltol 1e-5,
+  both with a 100 ps maximum step. Measured against the committed reference
+  (`python -m bulty.char.budget --check tests/cases/accuracy/reference.json`):
+  51 of 51 points within the budget, worst constraint 0.235 ps (dlxtp_1
+  setup rise_constraint at 0.115 / 0.0707 ns), worst delay or slew 0.072 %
+  (sdfxtp_1 CLK->Q rise_transition at 1.5 ns, 0.163 pF).
 
 ## What CI checks (`make test`)
 
-sdfxtp_1's full characterisation (the grid rule on twelve constraint tables)
-takes about an hour on 8 cores, far more than CI may on two, so CI checks the
-committed sample instead and re-characterises a **fixed sample of points**:
+dlxtp_1 is characterised whole in CI (every arc, the grid rule) and must
+agree with its committed sample within 0.1 ps. sdfxtp_1's full
+characterisation (the grid rule on twelve constraint tables: about 38,600
+transients) takes FF_J2 on 2 cores (`bulty bench`, below): with the rest
+of the suite that does not fit CI's 45 minutes on 2 cores, so CI checks the
+committed sample and re-characterises a **fixed sample of points**:
 the kit's grid points (7 x 7 delay, 3 x 3 per constraint table, 3 per pulse
 width, every pin and leakage state), which the grid rule always keeps and
-measures first, each bisection from the same wide bracket. That fresh run
+measures first, each bisection from the same wide bracket as in the full
+run, so the two runs simulate the same transients there. That fresh run
 agrees with `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib` within
 0.1 ps at every one of them (`bulty.char.sample.point_differences`; every
 other statement of the cell the same text). Playback in CI takes every
 centre of the delay tables, the two quarter points of every pulse-width
 interval, and of each constraint table the centres of 5 intervals per axis,
 evenly spread (`bulty playback --most 5`); `bulty playback` without `--most`
-on the sample, run once here, covers every centre: 1181 points, all
+on the sample, run once here, covers every centre: 1097 points, all
 within tolerance (delay within 44 % of its tolerance, setup and hold within
-3.1 ps, pulse widths within 1.0 ps; summary in
+3.0 ps, pulse widths within 1.3 ps; summary in
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.playback.txt`). The
 witness, the kit comparison and sign-off read the committed file;
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.report.json` is the
-sample's short report (`bulty char --short-report`). dlxtp_1 is still
-characterised whole in CI.
+sample's short report (`bulty char --short-report`).
 
+- The accuracy budget (above): the product's settings at every one of its
+  51 points against the committed reference (`tests/test_accuracy.py`).
+- The search driver on made-up criteria (`tests/test_search.py`, ngspice
+  running the real `search.sp.j2` on a one-resistor circuit whose verdict is
+  a function of x): every result a pass with a fail within 1 ps below it,
+  from no guess, exact guesses and guesses off either way; a pass-fail
+  search inside its pushout bracket; the offset carried from one search to
+  the next; and a planted criterion that passes, fails and passes again,
+  where the unverified search lands below the window and the verified one
+  at its top (also with two windows, and an error naming the point when
+  more windows are found than the count allows).
+- The pool (`tests/test_pool.py`, ngspice replaced by a stand-in): one
+  procedure runs three rounds while another's task is still running (and
+  two tables of one arc likewise), a failing task is reported by name, the
+  counts of transients, bisections and points, the progress lines and
+  `--quiet`.
+- The trimmed model include (`tests/test_models.py`): the same delays as
+  the whole library to 1e-4 ps (plain dlxtp_1 and sdfxtp_1, Magic's
+  dlxtp_1), only the devices the netlist uses, every process section, and
+  errors naming a device or process that is not there.
 - All 18 shipped sky130_fd_sc_hd corners parse, write back byte-identical,
   re-parse, and liberty-parser reads them to the same tree as bulty.
 - `subset` files of the eight cells are under 50 KB; OpenSTA reads each,
@@ -399,8 +500,7 @@ characterised whole in CI.
   tolerance), setup and hold within 5 ps at each point (worst: 2.0 ps),
   min_pulse_width within 5 ps (worst: 1.0 ps). Each direct bisection starts
   around the written table's own value there (it only narrows the bracket:
-  the result is still a simulated pass 1 ps above a simulated fail), except
-  where an arc's bisections all start wide (`Arc.guided`).
+  the result is still a simulated pass 1 ps above a simulated fail).
 - dlxtp_1's min_pulse_width: the kit's points kept, the rule met with points
   at the kink, every value the wider of the two captures and never below one
   full ramp (exactly slew / 0.6 at 0.5 and 1.5 ns). Leakage: 6 `when`
