@@ -36,6 +36,8 @@ SAMPLE_PS = 0.1              # issue 2: a fresh run agrees with the committed sa
 PULSE_PS = 5.0               # issue 6: min_pulse_width, as constraints, 5 ps
 CAP_PCT = 10.0               # issue 6: pin capacitance, 10 %
 LEAKAGE_PCT = 10.0           # issue 6: leakage, 10 %
+BUDGET_CONSTRAINT_PS = 0.3   # the accuracy budget: adopted settings keep constraints within 0.3 ps ...
+BUDGET_DELAY_PCT = 0.2       # ... and delays and slews within 0.2 % of the tight reference
 # ==========================================================================================
 
 PS = 1e-12
@@ -77,6 +79,10 @@ def test_gates_hold_the_statements_tolerances():
         ("min_pulse_width tolerance", f"{g} PULSE_ABS", gates.PULSE_ABS, PULSE_PS * PS, "issue 6"),
         ("pin capacitance tolerance", f"{g} CAP_REL", gates.CAP_REL, CAP_PCT / 100, "issue 6"),
         ("leakage tolerance", f"{g} LEAKAGE_REL", gates.LEAKAGE_REL, LEAKAGE_PCT / 100, "issue 6"),
+        ("accuracy budget, constraints", f"{g} BUDGET_CONSTRAINT_ABS", gates.BUDGET_CONSTRAINT_ABS,
+         BUDGET_CONSTRAINT_PS * PS, "the accuracy budget"),
+        ("accuracy budget, delays and slews", f"{g} BUDGET_DELAY_REL", gates.BUDGET_DELAY_REL,
+         BUDGET_DELAY_PCT / 100, "the accuracy budget"),
         ("Idsat spreads", f"{g} IDSAT_SPREAD", gates.IDSAT_SPREAD,
          {k: v / 100 for k, v in IDSAT_SPREAD_PCT.items()}, "the statement"),
     ])
