@@ -63,7 +63,10 @@ def test_a_sensitization_that_leaves_q_undecided_is_a_bulty_error(kit, tmp_path,
     monkeypatch.setitem(cells.CELLS, FF, bad)
     with pytest.raises(SimulationError, match=r"sdfxtp_1 arc CLK->SCD setup_rising: SCD does not decide Q"):
         characterise(kit, FF, CORNER, tmp_path, jobs=1, arcs=["CLK->SCD setup_rising"])
-    assert not any(tmp_path.iterdir()), "ngspice ran"
+    # the run folder holds only the trimmed model include, written before the procedures
+    # plan their decks: no deck was written, so no ngspice ran
+    assert not list(tmp_path.rglob("*.sp")), "ngspice ran"
+    assert [p.name for p in tmp_path.iterdir()] == ["models"]
 
 
 # -- the committed file ------------------------------------------------------------------

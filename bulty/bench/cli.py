@@ -26,7 +26,7 @@ def register(sub) -> None:
 
 
 def run(args) -> int:
-    from bulty.bench.char import baseline, cell_run
+    from bulty.bench.char import baseline, cell_run, setup_baseline
     kit = load(args.kit)
     root = Path(args.runs)
     jobs = args.jobs or sorted({default_jobs(), 2}, reverse=True)
@@ -46,6 +46,7 @@ def run(args) -> int:
                 say(cell_run(kit, cell, args.corner, j, root / f"{cell}__j{j}", args.quiet).lines())
     if "baseline" not in args.skip:
         say(baseline(kit, args.cells[-1], args.corner, jobs[0], root / "baseline").lines())
+        say(setup_baseline(kit, args.cells[-1], args.corner, jobs[0], root / "setup_baseline").lines())
     if "parse" not in args.skip:
         from bulty.bench.parse import parse_benchmark
         lib = kit.liberty(args.corner)
