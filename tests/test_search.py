@@ -59,7 +59,7 @@ def passes(x: float, windows) -> bool:
 def bisection(key: str, windows, lo: float = -1000 * PS, hi: float = 1000 * PS, centre=None, **extra) -> dict:
     b = dict(key=key, loads={"Q": 1e-15}, lo=lo, hi=hi, resolution=RES,
              iterations=int(math.ceil(math.log2((hi - lo) / RES))), passes=windows,
-             pf_at=extra.pop("pf_at", -2000 * PS), **search.guesses(centre, lo, hi))
+             pf_at=extra.pop("pf_at", -2000 * PS), **search.guesses(centre))
     b.update(extra)
     return b
 

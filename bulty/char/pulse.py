@@ -99,7 +99,7 @@ def _bisection(ctx: Context, arc: Arc, table: str, new: int, key: str, slew_l: f
                 d0=d0, d1=d1, p0=p0, p1=p1, r2=r_down, wmin=wmin,
                 after=1.0e-9 + settle_time(ctx.c(load)) + 0.5e-9,
                 lo=lo, hi=hi, lo_may_pass=True, resolution=ctx.resolution,
-                **search.guesses(guess, lo, hi),
+                **search.guesses(guess),
                 iterations=int(math.ceil(math.log2((hi - lo) / ctx.resolution))),
                 end_op=">" if q_new else "<", end_level=0.5 * h.vdd)
 

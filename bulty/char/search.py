@@ -27,9 +27,9 @@ COST_WIDE, COST_GUESSED, COST_BRACKETED = 14, 5, 4
 GUESS_STEPS = (0.5e-12, 1.5e-12, 4.5e-12, 13.5e-12, 40.5e-12, 121.5e-12, 364.5e-12)
 
 
-def guesses(centre: float | None, lo: float, hi: float) -> dict:
+def guesses(centre: float | None) -> dict:
     """The search fields of a bisection around a predicted ``centre`` (none without one):
-    the steps tried either side of it (the deck keeps those inside (lo, hi))."""
+    the steps tried either side of it (the deck tries only those inside its bracket)."""
     if centre is None:
         return {"steps": (), "centre": None, "anchor": None}
     return {"steps": GUESS_STEPS, "centre": centre, "anchor": None}

@@ -169,7 +169,8 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   cost (see "Benchmark").
 - `bulty/gates.py` — every acceptance figure once (5 % or 2 ps, 5 ps, 10 %
   on paths, the 25 % and 10 % medians, 50 KB, 0.1 ps, the 2 ps grid rule,
-  1 ps, 10 % pushout, the Idsat spreads) with the one function that judges
+  1 ps, 10 % pushout, the Idsat spreads, the accuracy budget's 0.3 ps and
+  0.2 %) with the one function that judges
   it; every check in the code and the tests calls it.
 - `bulty/signoff/`, `sta/`, `designs/` — Yosys and OpenROAD scripts, the
   OpenSTA Tcl labs, the small designs.
@@ -346,7 +347,8 @@ a small reader of Liberty's boolean functions, to sensitise each arc).
   `templates/search.sp.j2`; `tests/test_search.py` plants a criterion with
   one and with two windows of failures above a first boundary). The report
   counts the searches verified and the failures found
-  (`bulty char --report`, key `verified`): VERIFIED_FIGURE. An earlier
+  (`bulty char --report`, key `verified`): in the sample's run, 2,476
+  setup searches verified, no failure found above any result. An earlier
   version of this README described CLK->Q running 25 % above its early-data
   value with SCE 0.2-1 ns early at 1.5 / 0.79 ns, so that the criterion
   passed, failed and passed again; with the current stimulus (the master
@@ -435,15 +437,18 @@ reference points simulated with tight settings (`bulty/char/budget.py`,
 | figure | dlxtp_1 | sdfxtp_1 | command |
 |---|---|---|---|
 | wall time, every arc with the grid rule, `--jobs 8` | 44.3 s | 868 s (14.5 min) | `bulty bench --jobs 8 --skip parse` |
-| wall time, `--jobs 2` | 144 s | FF_J2_WALL | `bulty bench --jobs 2 --skip baseline parse` |
+| wall time, `--jobs 2` | 144 s | 2861 s (47.7 min) | `bulty bench --jobs 2 --skip baseline parse` |
 | transients | 5,701 | 38,593 | both |
 | transients per second (`--jobs 8`) | 128.6 | 44.5 | |
-| CPU per transient (`--jobs 8`; `--jobs 2`) | 51.1 ms; 48.2 ms | 171.8 ms; FF_J2_CPU | |
+| CPU per transient (`--jobs 8`; `--jobs 2`) | 51.1 ms; 48.2 ms | 171.8 ms; 147.3 ms | |
 | ngspice CPU in analysis (the rest: start-up, 144 / 199 ms a process on an empty deck, times the processes) | 93.0 % | 98.1 % | |
 | transients per bisection | 4.54 | 5.89 | |
-| cores busy, ngspice CPU / (wall x jobs), `--jobs 8`; `--jobs 2` | 88.6 %; 97.5 % | 95.5 %; FF_J2_BUSY | |
+| cores busy, ngspice CPU / (wall x jobs), `--jobs 8`; `--jobs 2` | 88.6 %; 97.5 % | 95.5 %; 99.4 % | |
 
-Before this release (the same machine, `--jobs 4`): sdfxtp_1 took 55
+The `--jobs 2` runs were pinned to two cores (`taskset`) while CI ran on
+two others; the `--jobs 8` runs had the machine to themselves. The
+previous release, on this machine (`bulty char --cell
+sky130_fd_sc_hd__sdfxtp_1 --jobs 4`, every ngspice process timed): 55
 minutes, 78,360 transients at 162 ms of CPU each, 9.7 per bisection, model
 loading about 10 % of ngspice's CPU.
 
@@ -488,7 +493,7 @@ more memory (met).
 dlxtp_1 is characterised whole in CI (every arc, the grid rule) and must
 agree with its committed sample within 0.1 ps. sdfxtp_1's full
 characterisation (the grid rule on twelve constraint tables: about 38,600
-transients) takes FF_J2 on 2 cores (`bulty bench`, below): with the rest
+transients) takes 47.7 minutes on 2 cores (`bulty bench`, below): with the rest
 of the suite that does not fit CI's 45 minutes on 2 cores, so CI checks the
 committed sample and re-characterises a **fixed sample of points**:
 the kit's grid points (7 x 7 delay, 3 x 3 per constraint table, 3 per pulse
@@ -554,8 +559,8 @@ sample's short report (`bulty char --short-report`).
   per constraint table; on the 8-point pulse-width axis two points inside
   each interval, 14 in all), simulated directly and never a run of the grid rule:
   delay and slew within 5 % or 2 ps at each point (worst: 44 % of its
-  tolerance), setup and hold within 5 ps at each point (worst: 2.0 ps),
-  min_pulse_width within 5 ps (worst: 1.0 ps). Each direct bisection starts
+  tolerance), setup and hold within 5 ps at each point (worst: 1.5 ps),
+  min_pulse_width within 5 ps (worst: 1.1 ps). Each direct bisection starts
   around the written table's own value there (it only narrows the bracket:
   the result is still a simulated pass 1 ps above a simulated fail).
 - dlxtp_1's min_pulse_width: the kit's points kept, the rule met with points
@@ -629,13 +634,13 @@ sample's short report (`bulty char --short-report`).
   ramp; 32 leakage states, VPB carrying most, each settled; the fixed-sample
   run within 0.1 ps of the sample. A sensitisation that leaves Q undecided
   is a `bulty:` error naming the arc before ngspice runs. Against the kit,
-  plain netlist (the sample): CLK->Q delay 33.8 % and leakage 71.5 % miss
+  plain netlist (the sample): CLK->Q delay 33.7 % and leakage 71.5 % miss
   (UNMET.md), CLK->Q transition 13.9 %, setup and hold 7.9-12.8 %,
   min_pulse_width 0 %; Magic's extraction at the kit's points: CLK->Q delay
-  2.8 %, transition 5.7 %, setup and hold 2.9-9.3 %, min_pulse_width 0 %,
+  2.8 %, transition 5.3 %, setup and hold 2.9-9.3 %, min_pulse_width 0 %,
   leakage 68.3 % (UNMET.md). Playback (fixed sample, 468 points): delay and
-  slew within 44 % of their tolerance, setup and hold within 3.1 ps, pulse
-  widths within 1.0 ps. The
+  slew within 44 % of their tolerance, setup and hold within 3.0 ps, pulse
+  widths within 1.3 ps. The
   witness decks `ff_edge.sp`, `ff_setup.sp`, `ff_hold.sp`, `ff_mpw.sp`,
   `ff_pincap.sp`, `ff_leak.sp` (`tests/test_witness_ff.py`; described in
   `tests/witness/README.md`) pass on every entry and catch every sabotaged
