@@ -454,12 +454,13 @@ loading about 10 % of ngspice's CPU.
 
 Against lctime's and libretto's way, one ngspice process per simulation
 reading the kit's whole model library, on the same table with the same
-jobs (`bulty bench --skip cells parse`):
+jobs (`bulty bench --skip cells parse --jobs N`, the delay table with N = 8,
+the setup table with N = 3 while CI ran on the other cores):
 
 | table | per simulation | bulty | ratio |
 |---|---|---|---|
 | sdfxtp_1 CLK->Q, the kit's 7 x 7 (delay and transition, one transient a point), `--jobs 8` | 49.2 s wall, 375.6 s CPU | 4.0 s wall, 25.2 s CPU | 12.2x wall, 14.9x CPU |
-| sdfxtp_1 CLK->D setup_rising rise_constraint at the kit's 3 x 3, each point bisected from the full bracket to 1 ps (pushout), `--jobs 3` (the other cores ran CI) | 346.8 s wall, 968.6 s CPU (135 processes) | 8.9 s wall, 19.2 s CPU (3 processes, 147 transients) | 38.8x wall, 50.6x CPU; the same values to 0.000 ps |
+| sdfxtp_1 CLK->D setup_rising rise_constraint at the kit's 3 x 3, each point bisected from the full bracket to 1 ps (pushout), `--jobs 3` | 346.8 s wall, 968.6 s CPU (135 processes) | 8.9 s wall, 19.2 s CPU (3 processes, 147 transients) | 38.8x wall, 50.6x CPU; the same values to 0.000 ps |
 
 The delay table's transients run at reltol 1.5e-6 (the accuracy budget),
 about 0.5 s of CPU each for the flop, so the 5 s the whole library costs
