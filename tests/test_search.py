@@ -14,14 +14,14 @@ import math
 import pytest
 
 from bulty.char import constraint, search
-from bulty.char.deck import _ENV
+from bulty.char.deck import render_text
 from bulty.errors import SimulationError
 from bulty.spice.run import parse_results, run_ngspice
 
 PS = 1e-12
 RES = 1 * PS
 
-DECK = _ENV.from_string("""* search driver on a made-up criterion
+DECK = """* search driver on a made-up criterion
 V1 a 0 1
 R1 a 0 1k
 CLOAD_Q a 0 1e-15
@@ -49,7 +49,7 @@ end
 {% endfor %}
 .endc
 .end
-""")
+"""
 
 
 def passes(x: float, windows) -> bool:
@@ -65,7 +65,7 @@ def bisection(key: str, windows, lo: float = -1000 * PS, hi: float = 1000 * PS, 
 
 
 def run(tmp_path, bisections: list[dict]) -> dict[str, float]:
-    return parse_results(run_ngspice(DECK.render(bisections=bisections), tmp_path, "made-up search"))
+    return parse_results(run_ngspice(render_text(DECK, bisections=bisections), tmp_path, "made-up search"))
 
 
 def check_boundary(res: dict, key: str, windows, what: str) -> float:
@@ -178,10 +178,10 @@ def test_carried_offset_centres_the_next_search_of_the_deck(tmp_path):
 def test_verification_spacing_and_reach_follow_the_ramps():
     """Runs above a result go up to 100 ps past the ramps' overlap, spaced a quarter of
     the two ramps' length apart, never closer than 25 ps."""
-    b = {"hi": 1.0e-9 + 2.0e-9, "overlap": 1.2e-9}
+    b = {"hi": 1.0e-9 + 2.0e-9, "ramps": 2.0e-9, "overlap": 1.2e-9}
     v = constraint._verify(b)
     assert v["verify_step"] == pytest.approx(0.5e-9)
     assert v["verify_top"] == pytest.approx(1.3e-9)
-    fast = constraint._verify({"hi": 1.0e-9 + 40e-12, "overlap": 20e-12})
+    fast = constraint._verify({"hi": 1.0e-9 + 40e-12, "ramps": 40e-12, "overlap": 20e-12})
     assert fast["verify_step"] == pytest.approx(25e-12)
     assert fast["verify_top"] == pytest.approx(120e-12)

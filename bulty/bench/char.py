@@ -32,7 +32,7 @@ from bulty.char import constraint
 from bulty.char.cells import spec as cell_spec
 from bulty.char.characterise import characterise
 from bulty.char.pool import Progress, Stats, drive
-from bulty.char.deck import _ENV
+from bulty.char.deck import render_text
 from bulty.char.procedures import Context, Grid, steps
 from bulty.char.reference import reference
 from bulty.kit import Kit
@@ -86,11 +86,11 @@ def startup_cpu(ctx: Context, folder: Path, repeat: int = 3) -> float:
     """CPU seconds of one ngspice process on the cell's deck with nothing to simulate but
     its operating point (the least of ``repeat`` runs): what every task pays before its
     first transient."""
-    deck = _STARTUP.render(**ctx.deck_values(f"{ctx.spec.name}: start-up only"))
+    deck = render_text(_STARTUP, **ctx.deck_values(f"{ctx.spec.name}: start-up only"))
     return min(run_ngspice_usage(deck, folder, f"{ctx.spec.name} start-up")[1].cpu for _ in range(repeat))
 
 
-_STARTUP = _ENV.from_string('{% extends "cell.sp.j2" %}{% block body %}op\n{% endblock %}')
+_STARTUP = '{% extends "cell.sp.j2" %}{% block body %}op\n{% endblock %}'
 
 
 @dataclass
@@ -221,7 +221,6 @@ def setup_baseline(kit: Kit, cell: str, corner: str, jobs: int, run_root: Path,
     # lctime's way
     stats = Stats(jobs=jobs)
     lock = threading.Lock()
-    one = _ENV.from_string(_ONE_RUN)
 
     def bisect(n: int) -> float:
         p = points[n]
@@ -234,7 +233,7 @@ def setup_baseline(kit: Kit, cell: str, corner: str, jobs: int, run_root: Path,
 
         def run(x: float, dref: float, first: bool) -> tuple[bool, float]:
             nonlocal k
-            deck = one.render(template=template, b=b, x=x, dref=dref, first=first, bisections=[], **vals)
+            deck = render_text(_ONE_RUN, template=template, b=b, x=x, dref=dref, first=first, bisections=[], **vals)
             out, usage = run_ngspice_usage(deck, run_root / "per_run" / f"p{n}_{k}", f"{cell} baseline run")
             k += 1
             with lock:

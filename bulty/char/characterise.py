@@ -75,9 +75,8 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
     ctx = Context(hdr=ref.header, spec=spec, subckt=subckt,
                   model_lib=str(kit.model_lib), grids=grids or full,
                   pushout_pct=ref.pushout_pct(whole), constraint_load=load, cap_slew=cap_slew,
-                  refine=grids is None, criteria=criteria, predict=predict, sim=sim)
-    if resolution is not None:
-        ctx.resolution = resolution
+                  refine=grids is None, criteria=criteria, predict=predict, sim=sim,
+                  **({} if resolution is None else {"resolution": resolution}))
     if trimmed:
         ctx.models = str(model_include(kit.model_lib, ref.header.process, [subckt], Path(run_root) / "models"))
     procs = {arc.name: steps(ctx, arc.procedure, arc) for arc in spec.arcs}

@@ -24,6 +24,18 @@ from bulty.spice.pwl import Edge, pwl_points
 CONSTRAINT_PAIRS = (("rise_constraint", True), ("fall_constraint", False))
 
 
+def _reach(kind: str, frac_r: float, r_rel: float, frac_c: float, r_con: float) -> dict:
+    """The bisection fields that place its ramps: ``ramps``, the related and constrained
+    ramps' summed length, and ``overlap``, the offset beyond which they no longer overlap
+    (setup: the constrained ramp ends before the related one starts; hold: it starts after
+    the related one ends). ``frac_*``: how far along its ramp each crosses its threshold."""
+    if kind == "setup":
+        overlap = frac_r * r_rel + (1 - frac_c) * r_con
+    else:
+        overlap = (1 - frac_r) * r_rel + frac_c * r_con
+    return dict(ramps=r_rel + r_con, overlap=overlap)
+
+
 def _bisection(ctx: Context, arc: Arc, kind: str, d_rises: bool, crit: str, key: str,
                gslew_l: float, dslew_l: float, guess: float | None = None) -> dict:
     """The deck values of one bisection (bisect.sp.j2) at one (related, constrained) slew pair.
@@ -51,15 +63,12 @@ def _bisection(ctx: Context, arc: Arc, kind: str, d_rises: bool, crit: str, key:
     v_old = h.vdd - v_new
     held = v_new if kind == "setup" else v_old        # what Q must end at
     lo, hi = -span, span
-    # the offset beyond which D's ramp and GATE's closing ramp no longer overlap
-    frac_g = 1 - h.in_fall
-    overlap = (frac_g * rg + (1 - frac_d) * rd) if kind == "setup" else ((1 - frac_g) * rg + frac_d * rd)
     return dict(key=key, loads={out: ctx.c(load)},
                 gate=gate, g_start=g_start, g_end=g_end, g_v0=f"{h.vdd:g}", g_v1="0", lead=0.1e-9,
                 after=after,
                 pin=data, v0=f"{v_old:g}", v1=f"{v_new:g}", out=out,
                 lo=lo, hi=hi, base=base, sign=sign, ramp=rd, resolution=ctx.resolution,
-                **search.guesses(guess), overlap=overlap,
+                **search.guesses(guess), **_reach(kind, 1 - h.in_fall, rg, frac_d, rd),
                 iterations=int(math.ceil(math.log2((hi - lo) / ctx.resolution))),
                 end_op=">" if held > 0 else "<", end_level=0.5 * h.vdd,
                 criterion=crit, kind=kind, pct=ctx.pushout_pct,
@@ -127,8 +136,6 @@ def _ff_bisection(ctx: Context, arc: Arc, kind: str, p_rises: bool, crit: str, k
         prefix = f"0 {lv[old]:g}"
     captured = q_new if kind == "setup" else q_old
     sign = 1 if kind == "setup" else -1
-    # the offset beyond which the pin's ramp and the clock's capturing ramp no longer overlap
-    overlap = (frac_c * r_cap + (1 - frac_d) * rd) if kind == "setup" else ((1 - frac_c) * r_cap + frac_d * rd)
     lo, hi = -span, span
     sources = {p: lv[v] for p, v in held.items()}
     return dict(key=key, loads={out: ctx.c(load)}, sources=sources,
@@ -137,7 +144,7 @@ def _ff_bisection(ctx: Context, arc: Arc, kind: str, p_rises: bool, crit: str, k
                 base=t_edge - frac_d * rd, sign=sign, ramp=rd,
                 after=1.0e-9 + settle + 0.5e-9,
                 lo=lo, hi=hi, resolution=ctx.resolution, **search.guesses(guess),
-                overlap=overlap,
+                **_reach(kind, frac_c, r_cap, frac_d, rd),
                 iterations=int(math.ceil(math.log2((hi - lo) / ctx.resolution))),
                 end_op=">" if captured else "<", end_level=0.5 * h.vdd,
                 criterion=crit, pct=ctx.pushout_pct,
@@ -159,8 +166,7 @@ VERIFY_ROUNDS = 3
 
 def _verify(b: dict) -> dict:
     """The search fields that verify a non-monotonic criterion above its result."""
-    span = b["hi"]
-    step = max(VERIFY_MIN, VERIFY_SHARE * (span - 1.0e-9))     # span = the two ramps + 1 ns
+    step = max(VERIFY_MIN, VERIFY_SHARE * b["ramps"])
     return dict(verify_step=step, verify_top=min(b["overlap"] + VERIFY_MARGIN, b["hi"]),
                 verify_rounds=VERIFY_ROUNDS)
 

@@ -13,3 +13,9 @@ _ENV = jinja2.Environment(
 def render(template: str, **values) -> str:
     """Render ``templates/<template>`` with ``values``; a missing value is an error."""
     return _ENV.get_template(template).render(**values)
+
+
+def render_text(source: str, **values) -> str:
+    """Render a template given as text (it may extend or import the templates beside this
+    module); a missing value is an error."""
+    return _ENV.from_string(source).render(**values)

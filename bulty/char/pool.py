@@ -190,20 +190,6 @@ class Runner:
         return {name: done[name] for name in gens}
 
 
-def run_tasks(tasks: list[Task], run_root: str | os.PathLike, jobs: int | None = None,
-              resume: bool = False) -> dict[str, dict[str, float]]:
-    """Run every task (deck) in ``run_root/<task.key>/``; return its ``BULTY`` results by key.
-    ``resume``: take a task's results from an earlier run of the same deck in its folder.
-
-    The first failing task's SimulationError (naming cell, arc and point) is raised.
-    """
-    runner = Runner(Path(run_root), jobs or default_jobs(), resume, None)
-    try:
-        return runner.run(tasks)
-    finally:
-        runner.pool.shutdown(cancel_futures=True)
-
-
 _DRIVING = threading.Lock()
 
 
