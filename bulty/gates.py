@@ -1,7 +1,10 @@
 """The acceptance gates: every tolerance of the project, once, with the function that judges it.
 
-Each figure comes from the statement of work (or an issue) and is written here
-only; the code that checks a model calls the judging function below, and
+Each figure is either the statement of work's ("Statement of work: bulty, a Python
+Liberty toolkit for teaching sequential timing models, with layout-context
+derating"; its comment names the section) or the project's own bound, which its
+comment says plainly. Each is written here only; the code that checks a model
+calls the judging function below, and
 ``tests/test_gates.py`` tries each one just inside and just past its limit,
 on both sides and of each kind. ``tests/test_statement.py`` holds the
 statement's own numbers and compares them with these.
@@ -15,33 +18,35 @@ from typing import Iterable
 
 import numpy as np
 
-# -- direct transistor-level runs, at points the fit never saw ------------------------
-DELAY_REL = 0.05          # delay and slew: 5 % of the direct value ...
+# -- direct transistor-level runs, at points the fit never saw (acceptance C; the CI check) --
+DELAY_REL = 0.05          # delay and slew: 5 % of the direct value ... (acceptance C)
 DELAY_ABS = 2e-12         # ... or 2 ps, whichever is larger
-CONSTRAINT_ABS = 5e-12    # setup and hold: 5 ps
-PATH_REL = 0.10           # a whole timed path (the latch-borrowing path through dlxtp_1): 10 %
-PULSE_ABS = 5e-12         # min_pulse_width: 5 ps, as setup and hold (issue 6)
-CAP_REL = 0.10            # pin capacitance: 10 % of the direct value (issue 6)
-LEAKAGE_REL = 0.10        # leakage power: 10 % of the direct value (issue 6)
+CONSTRAINT_ABS = 5e-12    # setup and hold: 5 ps (acceptance C)
+PATH_REL = 0.10           # a whole timed path (the latch-borrowing path through dlxtp_1): 10 % (acceptance C)
+PULSE_ABS = 5e-12         # min_pulse_width: 5 ps (the project's bound: acceptance C's setup and hold figure)
+CAP_REL = 0.10            # pin capacitance: 10 % of the direct value (the project's bound)
+LEAKAGE_REL = 0.10        # leakage power: 10 % of the direct value (the project's bound)
 
 # -- against the kit's shipped tables: median |error| per arc class ----------------
-MEDIAN_PLAIN = 0.25       # plain netlists
-MEDIAN_EXTRACTED = 0.10   # extracted netlists (parasitic C)
+MEDIAN_PLAIN = 0.25       # plain netlists (acceptance B)
+MEDIAN_EXTRACTED = 0.10   # extracted netlists, parasitic C (the CI check)
 
 # -- characterisation ---------------------------------------------------------------
-RESOLUTION = 1e-12        # setup/hold bisection stops at this width
-PUSHOUT = 0.10            # CLK-to-Q pushout criterion (the shipped violation_delay_degrade_pct / 100)
+RESOLUTION = 1e-12        # setup/hold bisection stops at this width (requirement 2)
+PUSHOUT = 0.10            # CLK-to-Q pushout criterion (requirement 2; the shipped violation_delay_degrade_pct / 100)
 GRID_RULE_ABS = 2e-12     # a constraint axis is refined until every interval's midpoint interpolates this well
+                          # (the project's bound)
 
 # -- files ----------------------------------------------------------------------------
-LIB_SIZE_LIMIT = 50_000   # bytes: one file per cell and corner is *under* this
-SAMPLE_ABS = 0.1e-12      # a fresh run agrees with the committed sample within this
+LIB_SIZE_LIMIT = 50_000   # bytes: one file per cell and corner is *under* this (requirement 1)
+SAMPLE_ABS = 0.1e-12      # a fresh run agrees with the committed sample within this (the project's bound)
 
-# -- the accuracy budget: ngspice's adopted transient settings against tight ones (issue) --
+# -- the accuracy budget: ngspice's adopted transient settings against tight ones --
+# (the project's bounds)
 BUDGET_CONSTRAINT_ABS = 0.3e-12   # setup, hold, min_pulse_width: 0.3 ps
 BUDGET_DELAY_REL = 0.002          # delay and slew: 0.2 % of the tight setting's value
 
-# -- context derating (the reference's relative Idsat spreads) -------------------------
+# -- context derating (requirement 3: the reference's relative Idsat spreads) -----------
 IDSAT_SPREAD = {"nmos": 0.057, "pmos": 0.083}
 
 

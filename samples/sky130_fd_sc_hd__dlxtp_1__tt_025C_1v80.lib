@@ -1,4 +1,5 @@
 library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
+    comment : "bulty: sky130_fd_sc_hd__dlxtp_1 at tt_025C_1v80, ngspice on Magic extraction with parasitic C";
     define(def_sim_opt,library,string);
     define(default_arc_mode,library,string);
     define(default_constraint_arc_mode,library,string);
@@ -68,17 +69,29 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
-    lu_table_template ("bulty_vio_8_7") {
+    lu_table_template ("bulty_vio_8_9") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
         index_1("1, 2, 3, 4, 5, 6, 7, 8");
-        index_2("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
-    lu_table_template ("bulty_vio_10_10") {
+    lu_table_template ("bulty_vio_6_9") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("bulty_vio_8_10") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    }
+    lu_table_template ("bulty_vio_10_9") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
     lu_table_template ("bulty_constraint_8") {
         variable_1 : "related_pin_transition";
@@ -112,31 +125,6 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
     switching_power_split_model : "true";
     cell ("sky130_fd_sc_hd__dlxtp_1") {
         area : 15.0144000000;
-        cell_leakage_power : 0.0091837680;
-        leakage_power () {
-            value : 0.0099773406;
-            when : "!D&!GATE&!Q";
-        }
-        leakage_power () {
-            value : 0.0059194584;
-            when : "!D&!GATE&Q";
-        }
-        leakage_power () {
-            value : 0.0099416646;
-            when : "!D&GATE&!Q";
-        }
-        leakage_power () {
-            value : 0.0125089164;
-            when : "D&!GATE&!Q";
-        }
-        leakage_power () {
-            value : 0.0083725254;
-            when : "D&!GATE&Q";
-        }
-        leakage_power () {
-            value : 0.0083827026;
-            when : "D&GATE&Q";
-        }
         latch ("IQ", "IQ_N") {
             data_in : "D";
             enable : "GATE";
@@ -166,67 +154,63 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "false";
-            capacitance : 0.0013313833;
-            rise_capacitance : 0.0013411778;
-            fall_capacitance : 0.0013215889;
+            capacitance : 0.0019218472;
+            rise_capacitance : 0.0020371333;
+            fall_capacitance : 0.0018065611;
             timing () {
                 related_pin : "GATE";
                 timing_type : "setup_falling";
-                rise_constraint ("bulty_vio_8_7") {
+                rise_constraint ("bulty_vio_8_9") {
                     index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.5000000000");
-                    values("0.1423, 0.1593, 0.1747, 0.1830, 0.1888, 0.1891, 0.1743", \
-                        "0.1198, 0.1367, 0.1519, 0.1601, 0.1656, 0.1659, 0.1516", \
-                        "0.1080, 0.1248, 0.1400, 0.1479, 0.1536, 0.1538, 0.1396", \
-                        "0.0948, 0.1113, 0.1264, 0.1338, 0.1399, 0.1399, 0.1260", \
-                        "0.0822, 0.0974, 0.1129, 0.1203, 0.1258, 0.1256, 0.1113", \
-                        "0.0696, 0.0848, 0.0986, 0.1062, 0.1107, 0.1101, 0.0952", \
-                        "0.0544, 0.0681, 0.0815, 0.0878, 0.0923, 0.0907, 0.0748", \
-                        "0.0343, 0.0468, 0.0578, 0.0634, 0.0667, 0.0642, 0.0476");
+                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.1397535285, 1.5000000000");
+                    values("0.2033, 0.2232, 0.2349, 0.2481, 0.2630, 0.2773, 0.2905, 0.2934, 0.2919", \
+                        "0.1790, 0.1994, 0.2101, 0.2236, 0.2385, 0.2529, 0.2664, 0.2692, 0.2677", \
+                        "0.1636, 0.1838, 0.1948, 0.2080, 0.2229, 0.2373, 0.2505, 0.2533, 0.2520", \
+                        "0.1445, 0.1644, 0.1758, 0.1885, 0.2034, 0.2177, 0.2305, 0.2332, 0.2322", \
+                        "0.1238, 0.1433, 0.1538, 0.1669, 0.1818, 0.1955, 0.2077, 0.2103, 0.2090", \
+                        "0.1021, 0.1208, 0.1317, 0.1436, 0.1578, 0.1712, 0.1823, 0.1849, 0.1830", \
+                        "0.0737, 0.0915, 0.1024, 0.1143, 0.1278, 0.1399, 0.1505, 0.1525, 0.1498", \
+                        "0.0369, 0.0523, 0.0627, 0.0738, 0.0867, 0.0979, 0.1071, 0.1082, 0.1062");
                 }
-                fall_constraint ("bulty_vio_10_10") {
-                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("0.0363, 0.0625, 0.0813, 0.1059, 0.1395, 0.1843, 0.2154, 0.2530, 0.2980, 0.3520", \
-                        "0.0108, 0.0375, 0.0550, 0.0797, 0.1129, 0.1571, 0.1884, 0.2262, 0.2711, 0.3250", \
-                        "-0.0088, 0.0178, 0.0360, 0.0603, 0.0933, 0.1373, 0.1690, 0.2060, 0.2501, 0.3047", \
-                        "-0.0368, -0.0102, 0.0076, 0.0327, 0.0654, 0.1089, 0.1399, 0.1771, 0.2218, 0.2754", \
-                        "-0.0730, -0.0471, -0.0288, -0.0044, 0.0291, 0.0722, 0.1030, 0.1401, 0.1841, 0.2380", \
-                        "-0.1201, -0.0938, -0.0755, -0.0515, -0.0190, 0.0241, 0.0548, 0.0917, 0.1359, 0.1888", \
-                        "-0.1527, -0.1260, -0.1078, -0.0839, -0.0516, -0.0088, 0.0224, 0.0582, 0.1017, 0.1549", \
-                        "-0.1904, -0.1632, -0.1460, -0.1218, -0.0896, -0.0468, -0.0168, 0.0192, 0.0630, 0.1155", \
-                        "-0.2346, -0.2080, -0.1908, -0.1668, -0.1346, -0.0921, -0.0622, -0.0262, 0.0170, 0.0697", \
-                        "-0.2876, -0.2617, -0.2436, -0.2201, -0.1884, -0.1465, -0.1166, -0.0808, -0.0381, 0.0146");
+                fall_constraint ("bulty_vio_6_9") {
+                    index_1("0.0100000000, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    values("0.0368, 0.0619, 0.1121, 0.1533, 0.2087, 0.2474, 0.2932, 0.3468, 0.4104", \
+                        "-0.1518, -0.1267, -0.0759, -0.0349, 0.0202, 0.0580, 0.1025, 0.1551, 0.2174", \
+                        "-0.1952, -0.1704, -0.1195, -0.0781, -0.0239, 0.0141, 0.0584, 0.1114, 0.1729", \
+                        "-0.2455, -0.2210, -0.1704, -0.1291, -0.0751, -0.0372, 0.0073, 0.0596, 0.1214", \
+                        "-0.3042, -0.2798, -0.2295, -0.1882, -0.1341, -0.0964, -0.0521, -0.0007, 0.0610", \
+                        "-0.3726, -0.3486, -0.2982, -0.2570, -0.2031, -0.1649, -0.1216, -0.0696, -0.0081");
                 }
             }
             timing () {
                 related_pin : "GATE";
                 timing_type : "hold_falling";
-                rise_constraint ("bulty_vio_8_7") {
+                rise_constraint ("bulty_vio_8_10") {
                     index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.5000000000");
-                    values("-0.1372, -0.1543, -0.1704, -0.1779, -0.1843, -0.1847, -0.1700", \
-                        "-0.1141, -0.1313, -0.1467, -0.1552, -0.1611, -0.1614, -0.1471", \
-                        "-0.1014, -0.1184, -0.1345, -0.1420, -0.1481, -0.1485, -0.1340", \
-                        "-0.0865, -0.1032, -0.1186, -0.1270, -0.1328, -0.1334, -0.1185", \
-                        "-0.0682, -0.0852, -0.1005, -0.1083, -0.1144, -0.1146, -0.0992", \
-                        "-0.0461, -0.0636, -0.0788, -0.0862, -0.0924, -0.0919, -0.0756", \
-                        "-0.0121, -0.0289, -0.0441, -0.0522, -0.0576, -0.0560, -0.0390", \
-                        "0.0455, 0.0286, 0.0129, 0.0058, 0.0000, 0.0011, 0.0183");
-                }
-                fall_constraint ("bulty_vio_10_10") {
-                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
                     index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("-0.0298, -0.0568, -0.0751, -0.1011, -0.1347, -0.1798, -0.2112, -0.2492, -0.2947, -0.3494", \
-                        "-0.0043, -0.0306, -0.0496, -0.0748, -0.1084, -0.1533, -0.1847, -0.2225, -0.2677, -0.3219", \
-                        "0.0159, -0.0114, -0.0300, -0.0552, -0.0880, -0.1328, -0.1649, -0.2018, -0.2467, -0.3011", \
-                        "0.0430, 0.0159, -0.0027, -0.0271, -0.0606, -0.1053, -0.1365, -0.1741, -0.2185, -0.2730", \
-                        "0.0789, 0.0518, 0.0332, 0.0087, -0.0247, -0.0687, -0.0995, -0.1366, -0.1815, -0.2349", \
-                        "0.1256, 0.0984, 0.0797, 0.0551, 0.0225, -0.0208, -0.0516, -0.0887, -0.1330, -0.1862", \
-                        "0.1579, 0.1311, 0.1124, 0.0878, 0.0553, 0.0120, -0.0186, -0.0554, -0.0991, -0.1525", \
-                        "0.1953, 0.1688, 0.1502, 0.1257, 0.0932, 0.0500, 0.0196, -0.0169, -0.0600, -0.1133", \
-                        "0.2404, 0.2135, 0.1951, 0.1710, 0.1385, 0.0953, 0.0651, 0.0288, -0.0144, -0.0672", \
-                        "0.2945, 0.2670, 0.2487, 0.2248, 0.1925, 0.1497, 0.1198, 0.0839, 0.0403, -0.0117");
+                    values("-0.1943, -0.2148, -0.2258, -0.2398, -0.2547, -0.2692, -0.2772, -0.2826, -0.2855, -0.2842", \
+                        "-0.1701, -0.1899, -0.2018, -0.2152, -0.2303, -0.2452, -0.2523, -0.2581, -0.2614, -0.2605", \
+                        "-0.1537, -0.1744, -0.1858, -0.1992, -0.2145, -0.2289, -0.2367, -0.2424, -0.2456, -0.2439", \
+                        "-0.1327, -0.1529, -0.1644, -0.1772, -0.1934, -0.2081, -0.2152, -0.2207, -0.2239, -0.2227", \
+                        "-0.1060, -0.1266, -0.1382, -0.1512, -0.1670, -0.1809, -0.1886, -0.1941, -0.1970, -0.1956", \
+                        "-0.0723, -0.0935, -0.1053, -0.1186, -0.1337, -0.1484, -0.1551, -0.1605, -0.1631, -0.1613", \
+                        "-0.0213, -0.0418, -0.0531, -0.0677, -0.0827, -0.0973, -0.1038, -0.1089, -0.1116, -0.1098", \
+                        "0.0567, 0.0372, 0.0250, 0.0111, -0.0041, -0.0190, -0.0261, -0.0320, -0.0347, -0.0330");
+                }
+                fall_constraint ("bulty_vio_10_9") {
+                    index_1("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    values("-0.0272, -0.0526, -0.1039, -0.1461, -0.2014, -0.2408, -0.2873, -0.3412, -0.4052", \
+                        "-0.0015, -0.0276, -0.0790, -0.1212, -0.1766, -0.2157, -0.2621, -0.3159, -0.3799", \
+                        "0.0518, 0.0257, -0.0265, -0.0687, -0.1240, -0.1630, -0.2085, -0.2625, -0.3263", \
+                        "0.0990, 0.0734, 0.0212, -0.0209, -0.0762, -0.1149, -0.1604, -0.2140, -0.2775", \
+                        "0.1284, 0.1033, 0.0512, 0.0090, -0.0470, -0.0856, -0.1309, -0.1836, -0.2468", \
+                        "0.1626, 0.1363, 0.0843, 0.0422, -0.0130, -0.0514, -0.0968, -0.1498, -0.2126", \
+                        "0.2063, 0.1803, 0.1286, 0.0864, 0.0310, -0.0075, -0.0523, -0.1048, -0.1680", \
+                        "0.2569, 0.2312, 0.1797, 0.1375, 0.0819, 0.0440, -0.0007, -0.0536, -0.1162", \
+                        "0.3165, 0.2906, 0.2388, 0.1967, 0.1414, 0.1035, 0.0587, 0.0058, -0.0563", \
+                        "0.3864, 0.3601, 0.3081, 0.2667, 0.2111, 0.1730, 0.1282, 0.0759, 0.0139");
                 }
             }
         }
@@ -235,16 +219,16 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             clock : "true";
-            capacitance : 0.0013350639;
-            rise_capacitance : 0.0013308889;
-            fall_capacitance : 0.0013392389;
+            capacitance : 0.0018239694;
+            rise_capacitance : 0.0019468833;
+            fall_capacitance : 0.0017010556;
             timing () {
                 related_pin : "GATE";
                 related_output_pin : "Q";
                 timing_type : "min_pulse_width";
                 rise_constraint ("bulty_constraint_8") {
-                    index_1("0.0100000000, 0.0403553391, 0.0534186614, 0.0620646698, 0.0662467727, 0.0707106781, 0.5000000000, 1.5000000000");
-                    values("0.1153, 0.1136, 0.1124, 0.1121, 0.1119, 0.1179, 0.8333, 2.5000");
+                    index_1("0.0100000000, 0.0707106781, 0.0930089160, 0.1041580350, 0.1153071539, 0.1880301547, 0.5000000000, 1.5000000000");
+                    values("0.1719, 0.1723, 0.1743, 0.1755, 0.1922, 0.3134, 0.8333, 2.5000");
                 }
             }
         }
@@ -262,46 +246,46 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.2111, 0.2185, 0.2354, 0.2774, 0.3849, 0.6640, 1.3928", \
-                        "0.2153, 0.2227, 0.2397, 0.2816, 0.3892, 0.6682, 1.3970", \
-                        "0.2241, 0.2315, 0.2485, 0.2904, 0.3980, 0.6770, 1.4059", \
-                        "0.2365, 0.2439, 0.2608, 0.3028, 0.4103, 0.6894, 1.4181", \
-                        "0.2506, 0.2580, 0.2749, 0.3169, 0.4244, 0.7035, 1.4322", \
-                        "0.2593, 0.2667, 0.2837, 0.3256, 0.4332, 0.7122, 1.4409", \
-                        "0.2435, 0.2509, 0.2678, 0.3098, 0.4173, 0.6964, 1.4250");
+                    values("0.3105, 0.3177, 0.3347, 0.3767, 0.4846, 0.7639, 1.4927", \
+                        "0.3149, 0.3221, 0.3392, 0.3812, 0.4889, 0.7683, 1.4971", \
+                        "0.3252, 0.3324, 0.3494, 0.3914, 0.4992, 0.7786, 1.5073", \
+                        "0.3439, 0.3512, 0.3682, 0.4102, 0.5180, 0.7974, 1.5261", \
+                        "0.3683, 0.3755, 0.3926, 0.4346, 0.5423, 0.8217, 1.5505", \
+                        "0.3930, 0.4002, 0.4172, 0.4592, 0.5670, 0.8463, 1.5752", \
+                        "0.4009, 0.4081, 0.4251, 0.4671, 0.5749, 0.8542, 1.5831");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.0149, 0.0226, 0.0436, 0.1010, 0.2525, 0.6492, 1.6884", \
-                        "0.0149, 0.0226, 0.0436, 0.1010, 0.2526, 0.6493, 1.6883", \
-                        "0.0149, 0.0226, 0.0436, 0.1010, 0.2525, 0.6496, 1.6884", \
-                        "0.0149, 0.0226, 0.0436, 0.1010, 0.2525, 0.6496, 1.6881", \
-                        "0.0149, 0.0226, 0.0436, 0.1009, 0.2526, 0.6495, 1.6883", \
-                        "0.0149, 0.0226, 0.0436, 0.1010, 0.2525, 0.6494, 1.6880", \
-                        "0.0149, 0.0226, 0.0436, 0.1010, 0.2526, 0.6496, 1.6877");
+                    values("0.0257, 0.0331, 0.0535, 0.1102, 0.2613, 0.6580, 1.6966", \
+                        "0.0257, 0.0331, 0.0536, 0.1102, 0.2614, 0.6580, 1.6966", \
+                        "0.0257, 0.0331, 0.0535, 0.1101, 0.2614, 0.6580, 1.6967", \
+                        "0.0257, 0.0331, 0.0535, 0.1102, 0.2613, 0.6581, 1.6966", \
+                        "0.0257, 0.0331, 0.0535, 0.1101, 0.2614, 0.6581, 1.6966", \
+                        "0.0257, 0.0331, 0.0535, 0.1101, 0.2614, 0.6581, 1.6966", \
+                        "0.0257, 0.0331, 0.0535, 0.1101, 0.2613, 0.6582, 1.6968");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.1382, 0.1436, 0.1539, 0.1748, 0.2225, 0.3435, 0.6553", \
-                        "0.1435, 0.1489, 0.1592, 0.1801, 0.2278, 0.3489, 0.6611", \
-                        "0.1571, 0.1624, 0.1727, 0.1936, 0.2413, 0.3627, 0.6755", \
-                        "0.1865, 0.1918, 0.2022, 0.2230, 0.2708, 0.3924, 0.7067", \
-                        "0.2361, 0.2414, 0.2517, 0.2726, 0.3203, 0.4420, 0.7585", \
-                        "0.3171, 0.3224, 0.3328, 0.3536, 0.4013, 0.5231, 0.8409", \
-                        "0.4551, 0.4604, 0.4708, 0.4916, 0.5394, 0.6611, 0.9792");
+                    values("0.2108, 0.2160, 0.2269, 0.2493, 0.2984, 0.4196, 0.7310", \
+                        "0.2156, 0.2208, 0.2317, 0.2541, 0.3032, 0.4245, 0.7362", \
+                        "0.2286, 0.2338, 0.2447, 0.2670, 0.3161, 0.4376, 0.7501", \
+                        "0.2604, 0.2656, 0.2765, 0.2988, 0.3479, 0.4697, 0.7837", \
+                        "0.3230, 0.3282, 0.3391, 0.3614, 0.4105, 0.5325, 0.8487", \
+                        "0.4251, 0.4303, 0.4412, 0.4634, 0.5126, 0.6346, 0.9523", \
+                        "0.5924, 0.5976, 0.6085, 0.6308, 0.6799, 0.8019, 1.1199");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.0104, 0.0141, 0.0229, 0.0448, 0.1036, 0.2625, 0.6806", \
-                        "0.0104, 0.0141, 0.0229, 0.0448, 0.1036, 0.2625, 0.6806", \
-                        "0.0104, 0.0141, 0.0229, 0.0448, 0.1036, 0.2625, 0.6806", \
-                        "0.0104, 0.0141, 0.0229, 0.0448, 0.1036, 0.2625, 0.6806", \
-                        "0.0104, 0.0141, 0.0229, 0.0448, 0.1036, 0.2625, 0.6806", \
-                        "0.0104, 0.0142, 0.0229, 0.0448, 0.1036, 0.2625, 0.6806", \
-                        "0.0105, 0.0142, 0.0230, 0.0448, 0.1036, 0.2625, 0.6806");
+                    values("0.0175, 0.0212, 0.0300, 0.0517, 0.1092, 0.2665, 0.6843", \
+                        "0.0175, 0.0212, 0.0300, 0.0517, 0.1092, 0.2665, 0.6843", \
+                        "0.0175, 0.0212, 0.0300, 0.0517, 0.1092, 0.2665, 0.6843", \
+                        "0.0175, 0.0212, 0.0300, 0.0517, 0.1092, 0.2665, 0.6843", \
+                        "0.0175, 0.0212, 0.0300, 0.0517, 0.1092, 0.2665, 0.6843", \
+                        "0.0175, 0.0213, 0.0301, 0.0517, 0.1092, 0.2665, 0.6843", \
+                        "0.0176, 0.0213, 0.0301, 0.0518, 0.1092, 0.2665, 0.6842");
                 }
             }
             timing () {
@@ -311,46 +295,46 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.1874, 0.1948, 0.2118, 0.2538, 0.3613, 0.6403, 1.3692", \
-                        "0.1917, 0.1992, 0.2161, 0.2581, 0.3657, 0.6447, 1.3734", \
-                        "0.2011, 0.2085, 0.2255, 0.2675, 0.3750, 0.6540, 1.3826", \
-                        "0.2176, 0.2251, 0.2420, 0.2840, 0.3916, 0.6706, 1.3994", \
-                        "0.2399, 0.2474, 0.2644, 0.3063, 0.4139, 0.6930, 1.4215", \
-                        "0.2640, 0.2715, 0.2884, 0.3304, 0.4379, 0.7170, 1.4456", \
-                        "0.2760, 0.2835, 0.3005, 0.3424, 0.4500, 0.7291, 1.4578");
+                    values("0.2837, 0.2910, 0.3080, 0.3500, 0.4579, 0.7372, 1.4660", \
+                        "0.2884, 0.2956, 0.3127, 0.3547, 0.4625, 0.7419, 1.4707", \
+                        "0.2989, 0.3062, 0.3232, 0.3653, 0.4731, 0.7524, 1.4813", \
+                        "0.3217, 0.3290, 0.3461, 0.3881, 0.4959, 0.7751, 1.5042", \
+                        "0.3579, 0.3652, 0.3823, 0.4243, 0.5321, 0.8114, 1.5401", \
+                        "0.4047, 0.4120, 0.4290, 0.4711, 0.5788, 0.8582, 1.5869", \
+                        "0.4533, 0.4606, 0.4777, 0.5197, 0.6274, 0.9068, 1.6355");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.0149, 0.0226, 0.0436, 0.1010, 0.2526, 0.6497, 1.6884", \
-                        "0.0149, 0.0226, 0.0436, 0.1009, 0.2525, 0.6496, 1.6877", \
-                        "0.0149, 0.0226, 0.0436, 0.1010, 0.2525, 0.6493, 1.6873", \
-                        "0.0149, 0.0226, 0.0437, 0.1010, 0.2525, 0.6497, 1.6884", \
-                        "0.0149, 0.0226, 0.0436, 0.1010, 0.2524, 0.6496, 1.6878", \
-                        "0.0149, 0.0226, 0.0437, 0.1010, 0.2524, 0.6493, 1.6873", \
-                        "0.0150, 0.0227, 0.0437, 0.1010, 0.2524, 0.6496, 1.6883");
+                    values("0.0257, 0.0332, 0.0536, 0.1101, 0.2613, 0.6581, 1.6968", \
+                        "0.0257, 0.0332, 0.0536, 0.1101, 0.2613, 0.6581, 1.6969", \
+                        "0.0258, 0.0332, 0.0536, 0.1101, 0.2614, 0.6581, 1.6969", \
+                        "0.0257, 0.0332, 0.0536, 0.1101, 0.2614, 0.6580, 1.6970", \
+                        "0.0257, 0.0332, 0.0536, 0.1101, 0.2614, 0.6581, 1.6963", \
+                        "0.0258, 0.0332, 0.0536, 0.1101, 0.2613, 0.6581, 1.6963", \
+                        "0.0258, 0.0332, 0.0537, 0.1101, 0.2614, 0.6578, 1.6960");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.1470, 0.1524, 0.1628, 0.1836, 0.2313, 0.3529, 0.6686", \
-                        "0.1516, 0.1569, 0.1673, 0.1882, 0.2359, 0.3576, 0.6733", \
-                        "0.1620, 0.1674, 0.1778, 0.1986, 0.2463, 0.3680, 0.6840", \
-                        "0.1788, 0.1842, 0.1946, 0.2154, 0.2631, 0.3848, 0.7014", \
-                        "0.1999, 0.2053, 0.2157, 0.2365, 0.2842, 0.4059, 0.7232", \
-                        "0.2199, 0.2253, 0.2357, 0.2565, 0.3042, 0.4259, 0.7437", \
-                        "0.2184, 0.2238, 0.2342, 0.2550, 0.3028, 0.4245, 0.7424");
+                    values("0.2593, 0.2645, 0.2754, 0.2977, 0.3468, 0.4688, 0.7843", \
+                        "0.2639, 0.2691, 0.2801, 0.3024, 0.3515, 0.4734, 0.7891", \
+                        "0.2747, 0.2799, 0.2908, 0.3131, 0.3622, 0.4842, 0.8002", \
+                        "0.2980, 0.3033, 0.3142, 0.3365, 0.3856, 0.5076, 0.8241", \
+                        "0.3336, 0.3388, 0.3498, 0.3721, 0.4212, 0.5432, 0.8604", \
+                        "0.3781, 0.3833, 0.3943, 0.4166, 0.4657, 0.5877, 0.9054", \
+                        "0.4188, 0.4240, 0.4349, 0.4572, 0.5063, 0.6283, 0.9462");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
                     index_2("0.0005000000, 0.0013079700, 0.0034215700, 0.0089506200, 0.0234143000, 0.0612504000, 0.1602270000");
-                    values("0.0107, 0.0143, 0.0230, 0.0448, 0.1036, 0.2625, 0.6806", \
-                        "0.0107, 0.0143, 0.0230, 0.0448, 0.1036, 0.2625, 0.6806", \
-                        "0.0107, 0.0143, 0.0230, 0.0448, 0.1036, 0.2625, 0.6806", \
-                        "0.0107, 0.0143, 0.0230, 0.0448, 0.1036, 0.2625, 0.6805", \
-                        "0.0107, 0.0143, 0.0230, 0.0448, 0.1036, 0.2625, 0.6806", \
-                        "0.0107, 0.0143, 0.0230, 0.0448, 0.1036, 0.2625, 0.6805", \
-                        "0.0107, 0.0144, 0.0230, 0.0448, 0.1036, 0.2625, 0.6805");
+                    values("0.0178, 0.0215, 0.0302, 0.0518, 0.1092, 0.2665, 0.6843", \
+                        "0.0178, 0.0215, 0.0302, 0.0518, 0.1092, 0.2665, 0.6843", \
+                        "0.0178, 0.0215, 0.0302, 0.0518, 0.1092, 0.2665, 0.6843", \
+                        "0.0178, 0.0215, 0.0302, 0.0518, 0.1092, 0.2665, 0.6843", \
+                        "0.0178, 0.0215, 0.0302, 0.0518, 0.1092, 0.2665, 0.6843", \
+                        "0.0178, 0.0215, 0.0302, 0.0518, 0.1092, 0.2665, 0.6843", \
+                        "0.0178, 0.0215, 0.0302, 0.0518, 0.1092, 0.2665, 0.6843");
                 }
             }
         }

@@ -15,11 +15,17 @@
 # path L1 -> L2, and as "time given to startpoint" on the path L2 -> L3. L2's
 # Q then arrives at D's arrival + D->Q delay, not at phi2's edge + GATE->Q.
 #
+# A second scenario (bulty.signoff.borrow.SCENARIOS "open": BULTY_PHI1_FALL=1.0
+# BULTY_PHI2_RISE=1.1 BULTY_D_DELAY=1.2) moves d 0.3 ns after phi1 opened: both of
+# d's edges pass the open L1 (D->Q from d's own edge), where D->Q rise and fall
+# lie far apart.
+#
 # Every stimulus is explicit, so that bulty.signoff.borrow can rebuild it in
 # ngspice: ideal clocks with a set_clock_transition, set_input_transition on
 # d, set_load on n1 and q; no wires, no parasitics. Each setting can be
 # overridden by an environment variable of the same name (BULTY_PERIOD, ...).
-# Lines "BULTY <key> <value>" carry the settings and results to Python.
+# Lines "BULTY <key> <value>" carry the settings and results to Python, and the
+# "== launch X/Q rise|fall ==" reports say where each latch's Q edge was launched.
 
 proc bulty_param {name default} {
     set v $default
@@ -67,7 +73,19 @@ puts "== hold =="
 report_checks -path_delay min -digits 4
 report_check_types -max_delay -min_delay -violators
 
-foreach pin {L1/Q L2/D L2/Q} {
+# Where each latch's Q edge is launched, as OpenSTA times it: a path from the
+# latch whose report shows "time given to startpoint" was launched by the data
+# at D (the latch was open when D arrived: D->Q); one without it by the opening
+# edge of GATE (GATE->Q). bulty.signoff.borrow reads these reports to time every
+# arrival from the edge that launched it.
+foreach x {L1 L2 L3} {
+    foreach rf {rise fall} {
+        puts "== launch $x/Q $rf =="
+        report_checks -from [get_cells $x] -${rf}_through [get_pins $x/Q] -path_delay max -digits 6
+    }
+}
+
+foreach pin {L1/Q L2/D L2/Q L3/Q} {
     foreach rf {rise fall} {
         puts "BULTY arrival_[string map {/ _} $pin]_$rf [get_property [get_pins $pin] arrival_max_$rf]"
     }

@@ -21,7 +21,9 @@
 # Every stimulus is explicit, so that bulty.signoff.ffpath can rebuild it in
 # ngspice: an ideal clock with a set_clock_transition, set_input_transition on
 # d and si, set_load on n1 and q; no wires, no parasitics. Each setting can be
-# overridden by an environment variable of the same name (BULTY_PERIOD, ...).
+# overridden by an environment variable of the same name (BULTY_PERIOD, ...):
+# bulty.signoff.ffpath.RUNS also times the functional path with BULTY_LOAD_N1=0.05,
+# where ff1's CLK->Q rise and fall lie far apart.
 # Lines "BULTY <key> <value>" carry the settings and results to Python.
 
 proc bulty_param {name default} {

@@ -66,38 +66,65 @@ def _jobs() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def _char(folder: Path, *extra: str) -> Path:
-    """`bulty char` of dlxtp_1 at tt into ``folder`` (``extra``: more options); the written Liberty."""
+def _char(folder: Path, *extra: str, cell: str = CELL) -> Path:
+    """`bulty char` of ``cell`` at tt into ``folder`` (``extra``: more options; the default
+    netlist is the extraction, the library of record), its report beside it (report.json);
+    the written Liberty. The subckt it ran on is ``folder``/runs/<cell>__<corner>/netlist.spice."""
     from bulty.cli import main
-    out = folder / f"{CELL}__{CORNER}.lib"
-    rc = main(["char", "--quiet", *extra, "--cell", CELL, "--corner", CORNER, "--jobs", str(_jobs()),
-               "--runs", str(folder / "runs"), "--out", str(out)])
+    out = folder / f"{cell}__{CORNER}.lib"
+    rc = main(["char", "--quiet", *extra, "--cell", cell, "--corner", CORNER, "--jobs", str(_jobs()),
+               "--runs", str(folder / "runs"), "--out", str(out), "--report", str(folder / "report.json")])
     assert rc == 0, f"bulty char {' '.join(extra)} failed"
     return out
 
 
+def netlist_of(lib: Path, cell: str = CELL) -> Path:
+    """The SPICE file of the subckt a fixture's `bulty char` ran on."""
+    return lib.parent / "runs" / f"{cell}__{CORNER}" / "netlist.spice"
+
+
+def _kit_points(kit) -> list[str]:
+    """Options for a run on the points of the kit's shipped tables (no grid rule), the
+    pushout criterion only (the one the tables carry)."""
+    return ["--grid-from", str(kit.liberty(CORNER)), "--criteria", "pushout"]
+
+
 @pytest.fixture(scope="session")
 def char_lib(kit) -> Path:
-    """A fresh `bulty char` of dlxtp_1 at tt from the kit's netlist: the written Liberty."""
-    return _once("char", lambda folder: _char(folder, "--report", str(folder / "report.json")))
+    """A fresh `bulty char` of dlxtp_1 at tt on its extraction (the library of record):
+    the written Liberty."""
+    return _once("char", lambda folder: _char(folder))
 
 
 @pytest.fixture(scope="session")
-def char_extracted_lib(kit) -> Path:
-    """A fresh `bulty char --extracted` of dlxtp_1 at tt: Magic's extraction with parasitic C,
-    on the shipped tables' own points (it is compared with them point by point)."""
-    return _once("char_extracted", lambda folder: _char(folder, "--extracted",
-                                                        "--grid-from", str(kit.liberty(CORNER))))
+def char_netlist(char_lib) -> Path:
+    """The extracted subckt ``char_lib`` was made on, as a SPICE file."""
+    return netlist_of(char_lib)
 
 
 @pytest.fixture(scope="session")
-def playback_direct(kit, char_lib):
+def char_report(char_lib) -> Path:
+    """``char_lib``'s `bulty char --report` (leakage per state, the kit check, ...)."""
+    return char_lib.parent / "report.json"
+
+
+@pytest.fixture(scope="session")
+def char_plain_lib(kit) -> Path:
+    """A fresh `bulty char --plain` of dlxtp_1 on the shipped tables' own points (the
+    statement's acceptance B compares it with them point by point): classes over 25 % left out."""
+    return _once("char_plain", lambda folder: _char(folder, "--plain", *_kit_points(kit)))
+
+
+@pytest.fixture(scope="session")
+def playback_direct(kit, char_lib, char_netlist):
     """ngspice at the centre of every grid cell of the written tables (the fit never
-    saw them), on the kit's netlist."""
+    saw them), on the netlist the file was made on."""
     from bulty.char.playback import direct
+    from bulty.char.source import from_file
 
     def make(folder: Path):
-        return direct(kit, CELL, CORNER, char_lib, folder / "runs", jobs=_jobs())
+        return direct(kit, CELL, CORNER, char_lib, folder / "runs", jobs=_jobs(),
+                      net=from_file(char_netlist, CELL))
     return _once("playback", make)
 
 
@@ -120,54 +147,51 @@ FF_PLAYBACK_MOST = 5
 
 @pytest.fixture(scope="session")
 def ff_lib() -> Path:
-    """The committed sdfxtp_1 tt Liberty (bulty's own ngspice runs, grids grown by the rule)."""
+    """The committed sdfxtp_1 tt Liberty (bulty's own ngspice runs on the cell's extraction,
+    grids grown by the rule)."""
     assert FF_SAMPLE.exists(), f"{FF_SAMPLE} is not committed"
     return FF_SAMPLE
 
 
-def _char_at_kit_points(folder: Path, cell: str, subckt: str | None = None, netlist: str = "kit") -> Path:
-    """``cell`` characterised on the points of the kit's shipped tables (no grid rule), the
-    pushout criterion only (the one the tables carry); the written Liberty, its report
-    (`bulty char --report`) beside it as report.json."""
-    import json
-    from bulty.char.cells import spec
-    from bulty.char.characterise import characterise
-    from bulty.char.cli import report_dict
-    from bulty.char.reference import reference, table_grids
-    from bulty.char.write import write_liberty
-    kit = kitmod.load()
-    ref = reference(kit, CORNER)
-    grids = table_grids(ref, spec(cell), ref)
-    res = characterise(kit, cell, CORNER, folder / "runs", jobs=_jobs(), subckt=subckt, netlist=netlist,
-                       ref=ref, grids=grids, criteria=("pushout",))
-    w, h = kit.cell_size(cell)
-    (folder / "report.json").write_text(json.dumps(report_dict(res), indent=1) + "\n")
-    return write_liberty(res, ref, w * h, folder / f"{cell}__{CORNER}.lib")
+@pytest.fixture(scope="session")
+def ff_report() -> Path:
+    """The committed sample's short report (leakage per state, the kit check, ...)."""
+    assert FF_REPORT.exists(), f"{FF_REPORT} is not committed"
+    return FF_REPORT
+
+
+@pytest.fixture(scope="session")
+def ff_netlist(kit) -> Path:
+    """sdfxtp_1's extraction (LVS-matched to the kit's netlist), as a SPICE file: the
+    netlist the sample was made on."""
+    from bulty.char.source import netlist
+
+    def make(folder: Path):
+        return netlist(kit, FF, "extracted", folder).write(folder / "netlist.spice")
+    return _once("ff_netlist", make)
 
 
 @pytest.fixture(scope="session")
 def ff_fresh(kit) -> Path:
-    """A fresh sdfxtp_1 run at the fixed sample of points: the kit's grid points."""
-    return _once("ff_fresh", lambda folder: _char_at_kit_points(folder, FF))
+    """A fresh sdfxtp_1 run on its extraction at the fixed sample of points: the kit's grid points."""
+    return _once("ff_fresh", lambda folder: _char(folder, *_kit_points(kit), cell=FF))
 
 
 @pytest.fixture(scope="session")
-def ff_extracted_lib(kit) -> Path:
-    """sdfxtp_1 on Magic's extraction with parasitic C, at the kit's grid points."""
-    from bulty.layout.pex import extracted_subckt
-
-    def make(folder: Path):
-        sub = extracted_subckt(kit, FF, folder / "pex")
-        return _char_at_kit_points(folder, FF, sub, "Magic extraction with parasitic C")
-    return _once("ff_extracted", make)
+def ff_plain_lib(kit) -> Path:
+    """sdfxtp_1 on the kit's plain subckt, at the kit's grid points: classes over 25 % left out."""
+    return _once("ff_plain", lambda folder: _char(folder, "--plain", *_kit_points(kit), cell=FF))
 
 
 @pytest.fixture(scope="session")
-def ff_playback_direct(kit, ff_lib):
+def ff_playback_direct(kit, ff_lib, ff_netlist):
     """ngspice at the centre of every grid cell of the committed sdfxtp_1 delay and pulse-width
-    tables, and of a fixed, evenly spread sample of each constraint table's cells."""
+    tables, and of a fixed, evenly spread sample of each constraint table's cells, on the
+    extraction."""
     from bulty.char.playback import direct
+    from bulty.char.source import from_file
 
     def make(folder: Path):
-        return direct(kit, FF, CORNER, ff_lib, folder / "runs", jobs=_jobs(), most=FF_PLAYBACK_MOST)
+        return direct(kit, FF, CORNER, ff_lib, folder / "runs", jobs=_jobs(), most=FF_PLAYBACK_MOST,
+                      net=from_file(ff_netlist, FF))
     return _once("ff_playback", make)

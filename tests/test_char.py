@@ -137,13 +137,17 @@ MPW = "GATE->GATE min_pulse_width"
 def test_min_pulse_width_grid_holds_the_kit_points_and_the_kink(kit, char_lib):
     """GATE high min_pulse_width: the kit's 0.01, 0.5, 1.5 ns kept; the rule met (every
     midpoint within 2 ps) with points where the cell's own limit meets the ramp limit
-    (near 0.07 ns here): the kit's 3-point axis misses there by ~70 ps."""
+    (near 0.1 ns on the extraction): the kit's 3-point axis misses there by tens of ps."""
     r = _report(char_lib)["grid_rule"][MPW]["rise_constraint"]
     assert r["converged"] and r["worst_last_round_ps"] <= gates.GRID_RULE_ABS * 1e12 + 1e-6
     assert r["index_2"] == []
     assert {0.01, 0.5, 1.5} <= {round(x, 10) for x in r["index_1"]}
-    near_kink = [x for x in r["index_1"] if 0.04 <= x <= 0.1]
-    assert len(near_kink) >= 3, r["index_1"]
+    # the kink: the slew whose full ramp (slew / 0.6) is as wide as the cell's own limit at
+    # the fastest slew (about 0.1 ns on the extraction, whose limit there is about 170 ps)
+    values = read(char_lib).cells()[0].group("pin", "GATE").group("timing").group("rise_constraint").table("values")
+    kink = 0.6 * values[0][0]
+    near_kink = [x for x in r["index_1"] if kink / 1.6 <= x <= kink * 1.25]
+    assert len(near_kink) >= 3, (kink, r["index_1"])
     # the rule's first round saw the kit's axis miss by tens of ps
     assert r["worst_ps"] > 20, r["worst_ps"]
 
@@ -170,12 +174,14 @@ def test_min_pulse_width_is_the_wider_capture_and_never_below_one_full_ramp(char
 
 
 def test_leakage_per_state_and_cell_mean_in_the_header_unit(kit, char_lib):
-    """One leakage_power group per state of D, GATE and the stored value (Q = D while GATE
-    is high: 6 states, as the kit lists them), in leakage_power_unit (1nW); the
-    cell_leakage_power is their mean."""
+    """The report holds one leakage value per state of D, GATE and the stored value (Q = D
+    while GATE is high: 6 states, as the kit lists them), in leakage_power_unit (1nW), and
+    their mean; the written library holds no leakage (it misses the kit's values by more
+    than the 10 % bound: a model that misses is not written, UNMET.md)."""
     from bulty.char.reference import read_reference, reference
     ours = read_reference(char_lib)
-    states, total = ours.leakage(spec(CELL))
+    rep = _report(char_lib)["leakage"]
+    states, total = rep["leakage"], rep["cell_leakage_power"]
     kit_states, _ = reference(kit, CORNER).leakage(spec(CELL))
     assert sorted(states) == sorted(kit_states) and len(states) == 6
     assert all(v > 0 for v in states.values())
@@ -183,6 +189,9 @@ def test_leakage_per_state_and_cell_mean_in_the_header_unit(kit, char_lib):
     assert ours.header.leakage_unit == 1e-9
     # pW-scale: the values are in nW, not W or pW
     assert 1e-3 < total < 1.0, total
+    cell = ours.cell(CELL)
+    assert not cell.groups("leakage_power") and cell.value("cell_leakage_power") is None
+    assert "leakage" in _report(char_lib)["kit_check"]["left_out"]
 
 
 def test_leakage_counts_every_supply_and_is_settled(char_lib):
@@ -202,29 +211,14 @@ def test_leakage_gmin_is_far_below_the_leakage_conductances(kit, char_lib, tmp_p
     state moves by under 1 % when gmin is 100x smaller again; the default 1e-12 S would
     inflate it by more than 2x."""
     from bulty.char import leakage
-    from bulty.char.reference import read_reference
-    ours, _ = read_reference(char_lib).leakage(spec(CELL))
+    from conftest import netlist_of
+    from bulty.char.source import from_file
+    ours = _report(char_lib)["leakage"]["leakage"]
+    sub = from_file(netlist_of(char_lib), CELL).subckt
     for gmin, check in ((leakage.GMIN / 100, lambda a, b: abs(a / b - 1) < 0.01),
                         (1e-12, lambda a, b: a / b > 2.0)):
         monkeypatch.setattr(leakage, "GMIN", gmin)
-        res = characterise(kit, CELL, CORNER, tmp_path / f"g{gmin:g}", jobs=2, arcs=[])
+        res = characterise(kit, CELL, CORNER, tmp_path / f"g{gmin:g}", jobs=2, arcs=[], subckt=sub)
         got = res.leakage["leakage"]
         bad = {w: (got[w], ours[w]) for w in ours if not check(got[w], ours[w])}
         assert not bad, (gmin, bad)
-
-
-def test_resume_reuses_only_a_byte_identical_deck_with_a_complete_log(tmp_path):
-    """`bulty char --resume`: a run folder whose deck.sp is the task's deck, byte for byte,
-    and whose log was written (ngspice finished) gives its results without ngspice; a
-    changed deck, or a run cut short (no log), is run again."""
-    from bulty.char.pool import reused
-    from bulty.char.procedures import Task
-    t = Task("k", "cell arc", "* deck\n.end\n")
-    folder = tmp_path / "k"
-    folder.mkdir()
-    (folder / "deck.sp").write_text(t.deck)
-    assert reused(t, folder) is None                      # cut short: no log
-    (folder / "deck.out.log").write_text("BULTY x 1.0\n")
-    assert reused(t, folder) == "BULTY x 1.0\n"
-    (folder / "deck.sp").write_text(t.deck + " ")
-    assert reused(t, folder) is None                      # another deck

@@ -178,10 +178,15 @@ def test_min_pulse_width_high_and_low_are_the_wider_capture_and_never_below_one_
 
 def test_leakage_has_every_state_of_the_inputs_and_the_stored_value(kit, ff_lib):
     """32 states (CLK, D, SCD, SCE and Q: a flop holds either value at any input levels),
-    as the kit lists them, in 1nW; cell_leakage_power their mean; VPB carries most of it
-    and every state settled within 1 %."""
+    as the kit lists them, in 1nW, and their mean, in the sample's report; VPB carries most
+    of it and every state settled within 1 %. The written library holds no leakage: it
+    misses the kit's values by more than the 10 % bound (UNMET.md)."""
     from bulty.char.leakage import SETTLED
-    ours, total = read_reference(ff_lib).leakage(spec(FF))
+    rep = _report()
+    ours, total = rep["leakage"]["leakage"], rep["leakage"]["cell_leakage_power"]
+    cell = read_reference(ff_lib).cell(FF)
+    assert not cell.groups("leakage_power") and cell.value("cell_leakage_power") is None
+    assert "leakage" in rep["kit_check"]["left_out"]
     kit_states, _ = reference(kit, CORNER).leakage(spec(FF))
     assert sorted(ours) == sorted(kit_states) and len(ours) == 32
     assert total == pytest.approx(sum(ours.values()) / 32, rel=1e-6)

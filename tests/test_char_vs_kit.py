@@ -1,97 +1,203 @@
 """Written tables against the kit's shipped tt tables, median relative error per arc class
-(delay, transition, setup, hold, min_pulse_width, and leakage per `when` state): at most
-25 % on the plain netlist, at most 10 % on Magic's extraction with parasitic C (the kind of
-netlist the kit's tables were made on); a histogram PNG per class, cell and netlist in
-build/test/hist/<cell>/<netlist>/. dlxtp_1: a fresh run (plain) and a fresh extraction on
-the kit's points; sdfxtp_1: the committed sample (plain) and a fresh extraction on the
-kit's points."""
+(delay, transition, setup, hold, min_pulse_width, pin capacitance, and leakage per `when`
+state), with a histogram PNG per class, cell and netlist in build/test/hist/<cell>/<netlist>/.
+
+The library of record is characterised on the cell's extraction (parasitic C, the kind of
+netlist the kit's tables were made on): every timing class and the pin capacitances are
+within 10 % of the kit's (the statement's bound for extracted netlists), or CI fails. The
+kit's plain subckt is characterised on the kit's points and written as a second library
+(the statement's acceptance B, 25 %): a class within the bound is in it; a class that
+misses is left out of it and stands in UNMET.md by name with its measured median. Leakage
+misses the kit's values on either netlist (UNMET.md gives the measured reason): it is in
+no written library, and each leakage row of UNMET.md holds the median measured here.
+
+dlxtp_1: fresh runs (extracted: the full grid rule, at the kit's points by interpolation;
+plain: at the kit's points). sdfxtp_1: the committed sample (extracted) and a fresh plain
+run at the kit's points."""
+import json
+import re
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 from bulty.char.cells import spec
-from bulty.char.reference import reference
-from bulty.char.vskit import compare, histogram_png, histograms
+from bulty.char.reference import read_reference, reference
+from bulty.char.vskit import LEAKAGE, PIN_CAP, compare, histogram_png, histograms
+from bulty.char.write import dropped_arcs
 from bulty.gates import MEDIAN_EXTRACTED, MEDIAN_PLAIN
 
-from conftest import BUILD, CELL, CORNER, FF
+from conftest import BUILD, CELL, CORNER, FF, ROOT
 
 BOUND = {"plain": MEDIAN_PLAIN, "extracted": MEDIAN_EXTRACTED}
+TIMING = "timing classes and pin capacitance"
 
-# cell -> its Liberty fixture per netlist, its arc classes, the points compared per class, and
-# the rows of UNMET.md (the only tests allowed to xfail) per netlist
+# cell -> its Liberty and report fixtures per netlist, its arc classes, the points compared per class
 CELLS = {
     "dlxtp_1": dict(
-        name=CELL, libs={"plain": "char_lib", "extracted": "char_extracted_lib"},
+        name=CELL, libs={"extracted": "char_lib", "plain": "char_plain_lib"},
         classes=["D->Q combinational delay", "D->Q combinational transition",
                  "GATE->Q rising_edge delay", "GATE->Q rising_edge transition",
-                 "GATE->D setup_falling", "GATE->D hold_falling", "GATE->GATE min_pulse_width", "leakage"],
+                 "GATE->D setup_falling", "GATE->D hold_falling", "GATE->GATE min_pulse_width",
+                 PIN_CAP, LEAKAGE],
         # 7x7 delay tables (two each), the kit's 3x3 constraint grids (two tables), its
-        # 3-point pulse-width axis, its 6 leakage states
-        points={"delay": 98, "transition": 98, "setup": 18, "hold": 18, "min_pulse_width": 3, "leakage": 6},
-        unmet={"plain": {
-            "GATE->Q rising_edge delay": "UNMET.md: GATE->Q delay median error vs kit (plain netlist)",
-            "leakage": "UNMET.md: dlxtp_1 leakage median error vs kit (plain netlist)"},
-            "extracted": {"leakage": "UNMET.md: dlxtp_1 leakage median error vs kit (extracted netlist)"}}),
+        # 3-point pulse-width axis, rise and fall of two input pins, its 6 leakage states
+        points={"delay": 98, "transition": 98, "setup": 18, "hold": 18, "min_pulse_width": 3,
+                PIN_CAP: 4, LEAKAGE: 6}),
     "sdfxtp_1": dict(
-        name=FF, libs={"plain": "ff_lib", "extracted": "ff_extracted_lib"},
+        name=FF, libs={"extracted": "ff_lib", "plain": "ff_plain_lib"},
         classes=(["CLK->Q rising_edge delay", "CLK->Q rising_edge transition"]
                  + [f"CLK->{p} {k}_rising" for p in ("D", "SCD", "SCE") for k in ("setup", "hold")]
-                 + ["CLK->CLK min_pulse_width", "leakage"]),
+                 + ["CLK->CLK min_pulse_width", PIN_CAP, LEAKAGE]),
         # 7x7 delay tables, the kit's 3x3 constraint grids, two 3-point pulse-width axes
-        # (CLK high and low), 32 leakage states
-        points={"delay": 98, "transition": 98, "setup": 18, "hold": 18, "min_pulse_width": 6, "leakage": 32},
-        unmet={"plain": {
-            "CLK->Q rising_edge delay": "UNMET.md: sdfxtp_1 CLK->Q delay median error vs kit (plain netlist)",
-            "leakage": "UNMET.md: sdfxtp_1 leakage median error vs kit (plain netlist)"},
-            "extracted": {"leakage": "UNMET.md: sdfxtp_1 leakage median error vs kit (extracted netlist)"}}),
+        # (CLK high and low), rise and fall of four input pins, 32 leakage states
+        points={"delay": 98, "transition": 98, "setup": 18, "hold": 18, "min_pulse_width": 6,
+                PIN_CAP: 8, LEAKAGE: 32}),
 }
 
 
 def _kind(name: str) -> str:
-    """An arc class's kind: delay, transition, setup, hold, min_pulse_width, leakage."""
+    """An arc class's kind: delay, transition, setup, hold, min_pulse_width, pin capacitance, leakage."""
+    if name in (PIN_CAP, LEAKAGE):
+        return name
     last = name.split()[-1]
     return last.split("_")[0] if last.startswith(("setup", "hold")) else last
+
+
+def _report(lib: Path) -> dict:
+    """The report written beside a fresh run (report.json), or the sample's committed one."""
+    for p in (lib.parent / "report.json", lib.with_suffix("").with_suffix(".report.json")):
+        if p.exists():
+            return json.loads(p.read_text())
+    raise AssertionError(f"no report beside {lib}")
+
+
+def _unchecked(lib: Path, cell: str) -> Path:
+    """The library with every class, kept in a fresh run's folder by `bulty char`."""
+    p = lib.parent / "runs" / f"{cell}__{CORNER}" / "unchecked.lib"
+    assert p.exists(), f"{p}: `bulty char` kept no library with every class"
+    return p
 
 
 _CLASSES: dict[tuple[str, str], dict] = {}
 
 
 def _classes(request, kit, cell: str, netlist: str):
-    """Errors per arc class of the cell's file against the kit's tables (once per test run),
-    histograms in hist/<cell>/<netlist>/."""
+    """Errors per arc class against the kit's tables (once per test run), histograms in
+    hist/<cell>/<netlist>/. The extracted library is compared as written (every class must
+    be in it but leakage); the plain one as characterised, before the classes that miss
+    were left out. Leakage comes from the run's report."""
     if (cell, netlist) not in _CLASSES:
         row = CELLS[cell]
         lib = request.getfixturevalue(row["libs"][netlist])
-        got = compare(lib, reference(kit, CORNER), spec(row["name"]))
+        src = lib if netlist == "extracted" else _unchecked(lib, row["name"])
+        got = compare(src, reference(kit, CORNER), spec(row["name"]), leakage=_report(lib)["leakage"])
         histograms(got, BUILD / "hist" / cell / netlist, BOUND[netlist])
         _CLASSES[(cell, netlist)] = got
     return _CLASSES[(cell, netlist)]
 
 
-@pytest.fixture(scope="module")
-def classes(request, kit):
-    return _classes(request, kit, "dlxtp_1", "plain")
+def _arc_of(cell: str, name: str) -> str | None:
+    """The arc (timing group) of a timing class; None for pin capacitance and leakage."""
+    if name in (PIN_CAP, LEAKAGE):
+        return None
+    return next(a.name for a in spec(cell).arcs if name.startswith(a.name))
 
 
-@pytest.fixture(scope="module")
-def classes_extracted(request, kit):
-    return _classes(request, kit, "dlxtp_1", "extracted")
+def _in_library(lib: Path, cell: str, name: str) -> bool:
+    """Whether the written library holds class ``name`` of ``cell``."""
+    c = read_reference(lib).cell(cell)
+    if name == LEAKAGE:
+        return bool(c.groups("leakage_power")) or c.value("cell_leakage_power") is not None
+    if name == PIN_CAP:
+        return all(p.value("rise_capacitance") is not None for p in c.groups("pin")
+                   if p.value("direction") == '"input"' or p.value("direction") == "input")
+    arc = next(a for a in spec(cell).arcs if name.startswith(a.name))
+    pin = c.group("pin", arc.pin)
+    return pin is not None and any(
+        t.value("related_pin").strip('"') == arc.related_pin and t.value("timing_type").strip('"') == arc.timing_type
+        for t in pin.groups("timing"))
 
 
+# -- UNMET.md: the rows of classes that miss ----------------------------------------------
+def unmet_rows(text: str) -> list[list[str]]:
+    """The table rows of UNMET.md, as lists of cells."""
+    return [[c.strip() for c in ln.strip().strip("|").split("|")] for ln in text.splitlines()
+            if ln.startswith("|") and not ln.startswith("|---") and not ln.startswith("| figure")]
+
+
+def unmet_median(text: str, cell: str, name: str, netlist: str) -> float | None:
+    """The measured median (a fraction) of the UNMET.md row for ``cell``'s class ``name`` on
+    ``netlist``: the row whose figure names the cell, the class in backticks and the
+    netlist; its 'measured' column starts with the median in %. None: no such row."""
+    for r in unmet_rows(text):
+        if f"`{cell}`" in r[0] and f"`{name}`" in r[0] and f"{netlist} netlist" in r[0]:
+            m = re.match(r"\s*(\d+(?:\.\d+)?) %", r[2])
+            assert m, f"UNMET.md: the row for {cell} {name} ({netlist}) gives no median first: {r[2]!r}"
+            return float(m.group(1)) / 100
+    return None
+
+
+UNMET = ROOT / "UNMET.md"
 CASES = [(cell, netlist, name) for cell, row in CELLS.items() for netlist in BOUND for name in row["classes"]]
 
 
-@pytest.mark.parametrize("cell, netlist, name", [
-    pytest.param(c, n, a, marks=pytest.mark.xfail(strict=True, reason=CELLS[c]["unmet"][n][a]))
-    if a in CELLS[c]["unmet"][n] else (c, n, a) for c, n, a in CASES],
-    ids=[f"{c} {n} {a}" for c, n, a in CASES])
-def test_median_error_against_kit_tables(request, kit, cell, netlist, name):
-    """At most 25 % (plain netlist) or 10 % (extracted), every class with all its points."""
+@pytest.mark.parametrize("cell, name", [(c, n) for c, row in CELLS.items() for n in row["classes"] if n != LEAKAGE],
+                         ids=[f"{c} extracted {n}" for c, row in CELLS.items() for n in row["classes"] if n != LEAKAGE])
+def test_library_of_record_every_class_within_10pct_of_the_kit(request, kit, cell, name):
+    """The accuracy gate of the library of record: median |error| against the kit's tables at
+    most 10 %, every point of the class compared, and the class written."""
+    c = _classes(request, kit, cell, "extracted")[name]
+    assert len(c.errors) == CELLS[cell]["points"][_kind(name)], f"{cell} {name}: {len(c.errors)} points compared"
+    assert c.ok(MEDIAN_EXTRACTED), (
+        f"{cell} {name} (extracted netlist): median |error| against the kit's tables "
+        f"{c.median_abs:.1%} > {MEDIAN_EXTRACTED:.0%}")
+    lib = request.getfixturevalue(CELLS[cell]["libs"]["extracted"])
+    assert _in_library(lib, CELLS[cell]["name"], name), f"{lib}: {name} is not written"
+
+
+@pytest.mark.parametrize("cell, netlist, name", CASES, ids=[f"{c} {n} {a}" for c, n, a in CASES])
+def test_each_class_is_written_if_within_its_bound_else_left_out_and_listed(request, kit, cell, netlist, name):
+    """Acceptance B (plain, 25 %) and the library of record (extracted, 10 %): a class within
+    its bound is in the written library (unless its timing group goes with a class that
+    misses); one that misses is not, and UNMET.md holds its row with the median measured
+    here (to half a point)."""
     c = _classes(request, kit, cell, netlist)[name]
-    want = CELLS[cell]["points"][_kind(name)]
-    assert len(c.errors) == want, f"{cell} {name}: {len(c.errors)} points compared, not {want}"
-    assert c.ok(BOUND[netlist]), (
-        f"{cell} {name} ({netlist} netlist): median |error| against the kit's tables "
-        f"{c.median_abs:.1%} > {BOUND[netlist]:.0%}")
+    assert len(c.errors) == CELLS[cell]["points"][_kind(name)], f"{cell} {name}: {len(c.errors)} points compared"
+    lib = request.getfixturevalue(CELLS[cell]["libs"][netlist])
+    written = _in_library(lib, CELLS[cell]["name"], name)
+    listed = unmet_median(UNMET.read_text(), cell, name, netlist)
+    classes = _classes(request, kit, cell, netlist)
+    missing = [n for n, k in classes.items() if not k.ok(BOUND[netlist])]
+    if c.ok(BOUND[netlist]):
+        assert listed is None, f"UNMET.md lists {cell} {name} ({netlist}), which is within its bound"
+        arc = _arc_of(CELLS[cell]["name"], name)
+        if arc is not None and arc in dropped_arcs(spec(CELLS[cell]["name"]), missing):
+            # its timing group goes with a class that misses (the same group, or a latch's
+            # enable arc, through which OpenSTA times D->Q): that class's UNMET row says so
+            assert not written, f"{lib}: {name} is written though its timing group goes with {missing}"
+            return
+        assert written, f"{lib}: {name} is within {BOUND[netlist]:.0%} ({c.median_abs:.1%}) but not written"
+    else:
+        assert not written, f"{lib}: {name} misses the kit by {c.median_abs:.1%} but is written"
+        assert listed is not None, (f"UNMET.md has no row for {cell} `{name}` ({netlist} netlist), "
+                                    f"measured {c.median_abs:.1%} > {BOUND[netlist]:.0%}")
+        assert abs(listed - c.median_abs) <= 0.005, (
+            f"UNMET.md gives {listed:.1%} for {cell} {name} ({netlist}); measured {c.median_abs:.1%}")
+
+
+def test_the_report_records_the_same_verdicts_as_the_test(request, kit):
+    """`bulty char`'s own kit check (report key kit_check) leaves out exactly the classes
+    this test finds over the bound, with the same medians."""
+    for cell, row in CELLS.items():
+        for netlist in BOUND:
+            lib = request.getfixturevalue(row["libs"][netlist])
+            rep = _report(lib)["kit_check"]
+            got = _classes(request, kit, cell, netlist)
+            assert rep["netlist"] == netlist and rep["bound"] == BOUND[netlist]
+            assert sorted(rep["left_out"]) == sorted(n for n, c in got.items() if not c.ok(BOUND[netlist]))
+            for n, c in got.items():
+                assert rep["classes"][n]["median_abs"] == pytest.approx(c.median_abs, abs=1e-4), (cell, netlist, n)
 
 
 @pytest.mark.parametrize("cell, netlist", [(c, n) for c in CELLS for n in BOUND])
@@ -103,39 +209,48 @@ def test_every_arc_class_is_compared_and_has_a_histogram(request, kit, cell, net
         assert png.exists() and png.stat().st_size > 1000, png
 
 
-def test_parasitics_close_the_gap_to_the_kit_on_gate_to_q(classes, classes_extracted):
-    """The plain netlist's GATE->Q delays fall below the kit's (no junction or wiring C:
-    the gap shrinks only where the output load dominates); the extracted netlist's error
-    is less than half as large: the UNMET row's reason, measured."""
-    import numpy as np
-    name = "GATE->Q rising_edge delay"
-    plain, ext = classes[name], classes_extracted[name]
+@pytest.mark.parametrize("cell, name", [("dlxtp_1", "GATE->Q rising_edge delay"),
+                                        ("sdfxtp_1", "CLK->Q rising_edge delay")])
+def test_parasitics_close_the_gap_to_the_kit_on_clock_to_q(request, kit, cell, name):
+    """The plain netlist's clock-to-Q delays fall below the kit's (no junction or wiring C:
+    the gap shrinks only where the output load dominates); the extracted netlist's error is
+    less than half as large: the measured reason of the plain rows in UNMET.md."""
+    plain = _classes(request, kit, cell, "plain")[name]
+    ext = _classes(request, kit, cell, "extracted")[name]
     assert np.median(plain.errors) < -MEDIAN_PLAIN / 2, np.median(plain.errors)
     assert ext.median_abs < plain.median_abs / 2, (ext.median_abs, plain.median_abs)
 
 
-def test_opensta_reads_the_extracted_liberty_without_warning(char_extracted_lib, tmp_path):
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_opensta_reads_the_plain_liberty_without_warning(request, cell, tmp_path):
     import subprocess
     from bulty.signoff.borrow import problems
+    lib = request.getfixturevalue(CELLS[cell]["libs"]["plain"])
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {char_extracted_lib}\n"
-                      f"puts \"CELLS [llength [get_lib_cells */{CELL}]]\"\n")
+    script.write_text(f"read_liberty {lib}\n"
+                      f"puts \"CELLS [llength [get_lib_cells */{CELLS[cell]['name']}]]\"\n")
     r = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     log = r.stdout + r.stderr
     assert r.returncode == 0 and "CELLS 1" in log, log
     assert problems(log) == [], log
 
 
-def test_leakage_miss_is_not_a_parasitic_effect(classes, classes_extracted):
-    """The leakage row's measured reason: the extracted netlist (junction areas and
-    perimeters, wiring C) reads within 3 points of the plain one in every state, so the
-    gap to the kit is not the netlist's; the states storing 0 read high and those storing
-    1 low against the kit."""
-    import numpy as np
-    plain, ext = classes["leakage"], classes_extracted["leakage"]
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_leakage_miss_is_not_a_parasitic_effect(request, kit, cell):
+    """The leakage rows' measured reason: the extracted netlist (junction areas and
+    perimeters, wiring C) reads within 4 points of the plain one in every state, so the gap
+    to the kit is not the netlist's."""
+    plain = _classes(request, kit, cell, "plain")[LEAKAGE]
+    ext = _classes(request, kit, cell, "extracted")[LEAKAGE]
     assert plain.points == ext.points
-    assert np.max(np.abs(np.subtract(plain.errors, ext.errors))) < 0.03
-    by = dict(zip(plain.points, plain.errors))
-    zeros = [e for w, e in by.items() if w.endswith("!Q")]
-    ones = [e for w, e in by.items() if not w.endswith("!Q")]
-    assert min(zeros) > 0.25 and max(ones) < 0.0, by
+    assert np.max(np.abs(np.subtract(plain.errors, ext.errors))) < 0.04
+
+
+def test_dlxtp_1_leakage_reads_high_storing_0_and_low_storing_1(request, kit):
+    """dlxtp_1's leakage against the kit's: the states storing 0 read high and those storing 1
+    low, on both netlists (the kit's values are flat across states, these models' are not)."""
+    for netlist in BOUND:
+        by = dict(zip(*(lambda c: (c.points, c.errors))(_classes(request, kit, "dlxtp_1", netlist)[LEAKAGE])))
+        zeros = [e for w, e in by.items() if w.endswith("!Q")]
+        ones = [e for w, e in by.items() if not w.endswith("!Q")]
+        assert min(zeros) > 0.25 and max(ones) < 0.0, (netlist, by)

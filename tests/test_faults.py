@@ -1,37 +1,46 @@
 """Planted faults, each caught by a value outside its tolerance on its own arc (by the
 playback against direct ngspice runs), never by a simulator error:
-(a) dlxtp_1's input-gate PMOS X3 with its channel length doubled, re-characterised:
-    caught on D->Q or setup; (b) time_unit off by 1000: caught by the playback;
-(c) cell_rise and cell_fall swapped on GATE->Q: caught on GATE->Q where they differ."""
+(a) dlxtp_1's input-gate PMOS (the kit's X3) with its channel length doubled in the
+    extraction the library of record is made on, re-characterised: caught on D->Q or setup; (b) time_unit off by 1000: caught by the playback;
+(c) cell_rise and cell_fall swapped on GATE->Q: caught on GATE->Q where they differ.
+The faulty copies are the tests' own (tests/planted.py), each marked as a deliberate test fault."""
 import pytest
 
-from bulty.char import faults
 from bulty.char.characterise import characterise
 from bulty.char.playback import check
 from bulty.char.cells import spec
 from bulty.char.reference import read_reference, reference, table_grids
 from bulty.char.write import write_liberty
 
+import planted as faults
 from conftest import BUILD, CELL, CORNER, _jobs, _once
 
 FAULT_ARCS = ["D->Q combinational", "GATE->D setup_falling"]
 
 
+def _faulty(kit, good: str) -> str:
+    """The extraction ``good`` with the kit's X3 (its counterpart there) twice as long."""
+    return faults.length_doubled(good, faults.counterpart(kit.subckt(CELL), good))
+
+
 @pytest.fixture(scope="module")
-def tg_fault_lib(kit, char_lib):
-    """dlxtp_1 re-characterised (D->Q, setup) with X3's L doubled, on the good library's
-    points: no simulator error."""
+def tg_fault_lib(kit, char_lib, char_netlist):
+    """dlxtp_1 re-characterised (D->Q, setup) on its extraction with X3's L doubled, on the
+    good library's points: no simulator error."""
+    from bulty.char.source import from_file
+
     def make(folder):
-        sub = faults.length_doubled(kit.subckt(CELL))
-        (folder / "netlist.sp").write_text(sub)
+        sub = _faulty(kit, from_file(char_netlist, CELL).subckt)
+        faults.write_netlist(folder / "netlist.sp", sub, "X3's channel length doubled")
         ref = reference(kit, CORNER)
         grids = table_grids(read_reference(char_lib), spec(CELL), ref)
         res = characterise(kit, CELL, CORNER, folder / "runs", jobs=_jobs(), subckt=sub,
-                           netlist="X3 length doubled", ref=ref, arcs=FAULT_ARCS,
+                           netlist="deliberate test fault: X3 length doubled", ref=ref, arcs=FAULT_ARCS,
                            grids={k: g for k, g in grids.items() if k[0] in FAULT_ARCS},
                            criteria=("pushout",))
         w, h = kit.cell_size(CELL)
-        return write_liberty(res, ref, w * h, folder / "fault_tg.lib")
+        return faults.mark_liberty(write_liberty(res, ref, w * h, folder / "fault_tg.lib"),
+                                   "characterised on dlxtp_1 with X3's channel length doubled")
     return _once("fault_tg", make)
 
 
@@ -45,6 +54,19 @@ def test_fault_netlist_changes_only_x3_length(kit):
     diff = [(x, y) for x, y in zip(a, b) if x != y]
     assert len(a) == len(b) and len(diff) == 1
     assert diff[0][0].startswith("X3 ") and "l=150000u" in diff[0][0] and "l=300000u" in diff[0][1]
+
+
+def test_fault_extraction_changes_only_x3s_counterpart_length(kit, char_netlist):
+    """In the extraction, X3 is the one PMOS with X3's gate, bulk, size and source/drain
+    nets; only its L changes (0.15 -> 0.3 um)."""
+    from bulty.char.source import from_file
+    good = from_file(char_netlist, CELL).subckt
+    name = faults.counterpart(kit.subckt(CELL), good)
+    a, b = good.splitlines(), _faulty(kit, good).splitlines()
+    diff = [(x, y) for x, y in zip(a, b) if x != y]
+    assert len(a) == len(b) and len(diff) == 1
+    assert diff[0][0].startswith(f"{name} ") and " l=0.15" in diff[0][0] and " l=0.3" in diff[0][1]
+    assert "a_27_47#" in diff[0][0].split()[2] and "pfet" in diff[0][0]
 
 
 def test_doubled_gate_length_caught_on_d_to_q_or_setup(tg_fault_lib, playback_direct):

@@ -306,33 +306,47 @@ def test_vskit_class_errors_median(bound, side, ok, sign):
     assert c.ok(bound) == ok
 
 
-def _lab(rel_rise: float, rel_fall: float = 0.0):
-    """A borrow lab whose OpenSTA arrivals at L2/Q are off ngspice's by the given fractions."""
-    from bulty.signoff.borrow import BorrowLab
-
-    spice = {"L2_Q_rise": 0.7025, "L2_Q_fall": 0.4862}      # ns after phi1's edge
-    sta = {"L2_Q_rise": spice["L2_Q_rise"] * (1 + rel_rise), "L2_Q_fall": spice["L2_Q_fall"] * (1 + rel_fall)}
-    return BorrowLab(sta=SimpleNamespace(arrivals=sta), spice=SimpleNamespace(arrivals=spice))
+KEYS = ("L1_Q_rise", "L1_Q_fall", "L2_Q_rise", "L2_Q_fall", "L3_Q_rise", "L3_Q_fall")
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
+def _lab(planted: dict[str, float] | None = None):
+    """A borrow lab whose OpenSTA arrivals (two scenarios, both edges of each latch's Q, each
+    from its launching edge) equal ngspice's except the planted ones, off by the given
+    fractions: one item past its bound while the rest pass."""
+    from bulty.signoff.borrow import Check, Launch
+
+    planted = planted or {}
+    checks = []
+    for scenario in ("borrow", "open"):
+        for i, key in enumerate(KEYS):
+            spice = 0.30 + 0.05 * i                                   # ns from the launching edge
+            sta = spice * (1 + planted.get(f"{scenario} {key}", 0.0))
+            checks.append(Check(scenario, key, Launch("phi1", sta, ("L1 GATE->Q",)), sta, spice))
+    return SimpleNamespace(checks=lambda: checks, source="extracted")
+
+
+@pytest.mark.parametrize("item", [f"{s} {k}" for s in ("borrow", "open") for k in KEYS])
 @pytest.mark.parametrize("rel, ok", [(+0.0999, PASS), (-0.0999, PASS), (+0.1001, FAIL), (-0.1001, FAIL)])
-def test_signoff_verdict_on_the_borrowing_path_10pct(edge, rel, ok, capsys):
-    """bulty signoff's verdict (exit 0 or 1): L2/Q's arrival, OpenSTA against ngspice, 10 %."""
+def test_signoff_verdict_on_every_arrival_10pct(item, rel, ok, capsys):
+    """bulty signoff's verdict (exit 0 or 1): each of the lab's arrivals, OpenSTA against
+    ngspice, 10 % (gates.path_ok); one arrival planted just inside or just past, on either
+    side, while every other arrival agrees exactly."""
     from bulty.signoff.cli import _verdict
 
-    lab = _lab(rel, 0.0) if edge == "rise" else _lab(0.0, rel)
-    assert _verdict(lab) == (0 if ok else 1)
+    assert _verdict(_lab({item: rel})) == (0 if ok else 1)
     out = capsys.readouterr().out
-    assert ("PASS" if ok else "FAIL") in out and f"tolerance {PATH_REL * 100:g} %" in out
+    assert ("PASS" if ok else "FAIL") in out
+    if not ok:
+        assert f"FAIL {item}" in out
 
 
-def test_signoff_verdict_with_a_tolerance_given_and_without_a_lab():
-    from bulty.signoff.cli import _verdict
-
-    assert _verdict(_lab(0.06), tolerance=5.0) == 1
-    assert _verdict(_lab(0.04), tolerance=5.0) == 0
-    assert _verdict(None) == 0          # --no-borrow: nothing to judge
+def test_signoff_verdict_without_a_lab_is_not_a_pass(capsys):
+    """A verdict that did not run all its parts is not a pass; the gate has no other bound."""
+    import inspect
+    from bulty.signoff import cli
+    assert cli._verdict(None) == 1
+    assert "not run" in capsys.readouterr().out
+    assert "tolerance" not in inspect.signature(cli._verdict).parameters
 
 
 # -- the fixed sample of points against the committed sdfxtp_1 sample: 0.1 ps -----------
@@ -345,7 +359,7 @@ FF_TABLES = [("Q", "rising_edge", "cell_fall"), ("SCE", "setup_rising", "rise_co
 def test_point_differences_0p1ps_on_an_edited_copy(tmp_path, where, shift_ps, ok):
     """bulty.char.sample.point_differences (the fresh sdfxtp_1 run at the kit's points against
     the committed sample) with its default tolerance: a copy of the sample with the first
-    value of one table moved by ``shift_ps``; and one leakage value's last digit changed."""
+    value of one table moved by ``shift_ps``."""
     from bulty.char.sample import point_differences
     from conftest import FF_SAMPLE
     pin, ttype, table = where
@@ -360,10 +374,11 @@ def test_point_differences_other_statements_exactly(tmp_path):
     from conftest import FF_SAMPLE
     import re
     text = FF_SAMPLE.read_text()
-    i = re.search(r"^\s*cell_leakage_power : ", text, re.M).end()     # the cell's, not the header's default
+    # a pin's capacitance: a statement of the cell outside its tables, compared as text
+    i = re.search(r"^\s*rise_capacitance : ", text, re.M).end()
     j = text.index(";", i)
     v = text[i:j]
     copy = tmp_path / FF_SAMPLE.name
     copy.write_text(text[:i] + v[:-1] + str((int(v[-1]) + 1) % 10) + text[j:])
     diffs = point_differences(copy, FF_SAMPLE)
-    assert len(diffs) == 1 and "cell_leakage_power" in diffs[0], diffs
+    assert len(diffs) == 1 and "rise_capacitance" in diffs[0], diffs

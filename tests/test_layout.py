@@ -1,4 +1,5 @@
-"""bulty.layout: Magic extraction of dlxtp_1, device mapping, border devices, LVS, W scaling."""
+"""bulty.layout: Magic extraction of dlxtp_1, device mapping, border devices, LVS (and no pass
+without it), W scaling (the tests' own scaler, tests/planted.py)."""
 from __future__ import annotations
 
 import random
@@ -9,12 +10,13 @@ import pytest
 
 from bulty import cli
 from bulty.kit import MissingCell
-from bulty.layout import (MappingError, analyse, border_devices, devices, scaled_subckt)
+from bulty.layout import (MappingError, analyse, border_devices, devices)
 from bulty.layout.magic import parse_ext
 from bulty.layout.match import map_devices
 from bulty.layout.netgen import parse_output
-from bulty.layout.netlist import NetDevice, parse_subckt, scale_widths
+from bulty.layout.netlist import NetDevice, parse_subckt
 from conftest import ROOT
+from planted import scale_widths, scaled_subckt
 
 CELL = "sky130_fd_sc_hd__dlxtp_1"
 
@@ -164,6 +166,23 @@ def test_cli_report_matches_committed_report(build_dir, capsys):
     assert sum(1 for r in rows if r.split("|")[7].strip()) == 4
     assert "LVS (netgen, extracted vs shipped netlist): match: Final result: Circuits match uniquely." in text
     assert (ROOT / "reports" / "layout" / f"{CELL}.md").read_text() == text
+
+
+def test_layout_no_lvs_is_not_a_pass(kit, build_dir, capsys):
+    """``bulty layout --no-lvs``: the device table, but exit 1 and a line saying LVS was not
+    run, so this is not a pass (a verdict that did not run all its parts)."""
+    (build_dir / "layout").mkdir(exist_ok=True)
+    work = tempfile.mkdtemp(prefix="nolvs.", dir=build_dir / "layout")
+    rc = cli.main(["layout", "--cell", CELL, "--no-lvs", "--workdir", work,
+                   "--report", f"{work}/report.md"])
+    captured = capsys.readouterr()
+    assert rc == 1
+    assert f"bulty layout: {CELL}: LVS not run (--no-lvs)" in captured.err and "not a pass" in captured.err
+    assert "| X17 |" in captured.out
+    assert captured.out.endswith("LVS (netgen): not run (--no-lvs), so this is not a pass.\n")
+    assert "Final result" not in captured.out
+    with open(f"{work}/report.md") as f:
+        assert f.read() == captured.out
 
 
 # -- parasitic extraction (the netlist the kit's tables were made on) -----------

@@ -1,9 +1,11 @@
 """The pool (bulty.char.pool) with ngspice replaced by a stand-in: procedures advance as
-their own tasks finish, a failure is reported by name, progress lines count by tasks."""
+their own tasks finish, a failure is reported by name, progress lines count by tasks;
+``--resume`` reuses a run folder's log only if it is complete and clean."""
 from __future__ import annotations
 
 import io
 import threading
+from pathlib import Path
 
 import pytest
 
@@ -116,3 +118,148 @@ def test_duplicate_task_keys_are_refused(monkeypatch, tmp_path):
         yield [task("k"), task("k")]
     with pytest.raises(ValueError, match="duplicate task keys"):
         pool.drive({"d": dup()}, tmp_path, jobs=1)
+
+
+# -- --resume: only a complete and clean log counts -----------------------------------
+
+# a deck of bulty's shape (points looped in one .control block, results echoed as BULTY
+# lines; one echo inside an if block, which a complete run may rightly not print) and the
+# output ngspice 45 gives for it
+RESUME_DECK = """* made-up task: two points
+V1 a 0 1
+R1 a 0 1k
+.control
+set num_threads=1
+echo "BULTY_POINT p0"
+op
+echo "BULTY p0_v $&v(a)"
+if v(a) > 5
+echo "BULTY p0_high 1"
+end
+echo "BULTY_POINT p1"
+op
+echo "BULTY p1_v $&v(a)"
+.endc
+.end
+"""
+RESUME_LOG = """
+Note: No compatibility mode selected!
+
+
+Circuit: * made-up task: two points
+
+BULTY_POINT p0
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+BULTY p0_v 1
+BULTY_POINT p1
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+BULTY p1_v 1
+Note: Simulation executed from .control section 
+"""
+
+
+def resume_folder(tmp_path, log: str) -> tuple[Task, Path]:
+    t = Task("k_r0", "made-up arc, two points", RESUME_DECK)
+    folder = tmp_path / t.key
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(RESUME_DECK)
+    (folder / "deck.out.log").write_text(log)
+    return t, folder
+
+
+def drive_resumed(monkeypatch, tmp_path) -> tuple[list, "pool.Stats", dict]:
+    """``bulty char --resume`` on the one task of ``resume_folder``: the keys ngspice ran
+    (a stand-in that prints RESUME_LOG) and the drive's stats and results."""
+    ran: list = []
+
+    def run(deck, workdir, what, name="deck.sp", allow=()):
+        ran.append(Path(workdir).name)
+        return RESUME_LOG, Usage(cpu=0.01, wall=0.01)
+    monkeypatch.setattr(pool, "run_ngspice_usage", run)
+    got = {}
+
+    def one():
+        res = yield [Task("k_r0", "made-up arc, two points", RESUME_DECK)]
+        got.update(res["k_r0"])
+    _, stats = pool.drive({"k": one()}, tmp_path, jobs=1, resume=True)
+    return ran, stats, got
+
+
+def test_resume_reuses_a_complete_clean_log(monkeypatch, tmp_path):
+    """ngspice's normal end last, every point and result line the deck always prints,
+    no error line: reused, no ngspice run."""
+    t, folder = resume_folder(tmp_path, RESUME_LOG)
+    assert pool.reused(t, folder) == RESUME_LOG
+    ran, stats, got = drive_resumed(monkeypatch, tmp_path)
+    assert ran == [] and stats.reused == 1 and got == {"p0_v": 1.0, "p1_v": 1.0}
+
+
+@pytest.mark.parametrize("cut", [RESUME_LOG.index("BULTY_POINT p1"),          # stopped between points
+                                 RESUME_LOG.index("BULTY p1_v") + len("BULTY p1_v 1\n"),  # before the end line
+                                 RESUME_LOG.index("BULTY p0_v") + len("BULTY p0"),        # mid-line
+                                 0])                                                      # nothing written
+def test_resume_reruns_a_log_cut_short(monkeypatch, tmp_path, cut):
+    """A Ctrl-C'd run's log (no normal end, points or results missing) is run again, not
+    reused: its numbers are never taken."""
+    t, folder = resume_folder(tmp_path, RESUME_LOG[:cut])
+    assert pool.reused(t, folder) is None
+    ran, stats, got = drive_resumed(monkeypatch, tmp_path)
+    assert ran == ["k_r0"] and stats.reused == 0 and got == {"p0_v": 1.0, "p1_v": 1.0}
+
+
+@pytest.mark.parametrize("bad", [
+    "Error: measure  p0_v  when(WHEN) : out of interval\n",                 # a failed meas
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1e-21: trouble with node \"q\"\n",
+    "Error: singular matrix:  check nodes q and q\n",
+    "simulation(s) aborted\n",
+])
+def test_resume_reruns_a_log_with_an_ngspice_error_line(monkeypatch, tmp_path, bad):
+    """A complete log (normal end, every result) that holds one of ngspice's error lines is
+    a failed run's: run again, not reused."""
+    log = RESUME_LOG.replace("BULTY_POINT p1\n", "BULTY_POINT p1\n" + bad)
+    assert log.rstrip().endswith("control section")
+    t, folder = resume_folder(tmp_path, log)
+    assert pool.reused(t, folder) is None
+    ran, stats, _ = drive_resumed(monkeypatch, tmp_path)
+    assert ran == ["k_r0"] and stats.reused == 0
+
+
+@pytest.mark.parametrize("log", [
+    RESUME_LOG.replace("BULTY p1_v 1\n", ""),                        # a result the deck always prints
+    RESUME_LOG.replace("BULTY_POINT p1\n", ""),                      # a point
+    RESUME_LOG.replace("BULTY p1_v 1\n", "BULTY p1_v \n"),           # empty value (a meas that failed)
+    RESUME_LOG.replace("BULTY p1_v 1\n", "BULTY p1_v 1.2.3\n"),      # a value that does not parse
+    RESUME_LOG.replace("BULTY p1_v 1\n", "BULTY p1_v nan\n"),        # not a finite number
+    RESUME_LOG + "bulty: ngspice exit code 1\n",                     # the saved log of a non-zero exit
+])
+def test_resume_reruns_a_log_missing_a_result_or_with_an_unreadable_one(tmp_path, log):
+    t, folder = resume_folder(tmp_path, log)
+    assert pool.reused(t, folder) is None
+
+
+def test_resume_does_not_require_a_result_echoed_inside_an_if_block(tmp_path):
+    """``BULTY p0_high`` is echoed inside ``if``: a complete run may not print it."""
+    t, folder = resume_folder(tmp_path, RESUME_LOG)
+    assert "p0_high" not in RESUME_LOG and pool.reused(t, folder) == RESUME_LOG
+
+
+def test_resume_reruns_when_the_deck_differs(tmp_path):
+    t, folder = resume_folder(tmp_path, RESUME_LOG)
+    (folder / "deck.sp").write_text(RESUME_DECK + " ")
+    assert pool.reused(t, folder) is None
+
+
+def test_resume_reuses_the_log_of_a_real_ngspice_run(tmp_path):
+    """The definition of complete and clean fits ngspice 45's own output: a real run of the
+    deck is reused; the same log cut before its end line is not."""
+    from bulty.spice.run import run_ngspice
+    t = Task("k_r0", "made-up arc, two points", RESUME_DECK)
+    out = run_ngspice(RESUME_DECK, tmp_path / t.key, t.what)
+    assert pool.reused(t, tmp_path / t.key) == out
+    assert pool.parse_results(out) == {"p0_v": 1.0, "p1_v": 1.0}
+    (tmp_path / t.key / "deck.out.log").write_text(out[:out.rindex("Note: Simulation executed")])
+    assert pool.reused(t, tmp_path / t.key) is None

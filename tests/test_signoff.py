@@ -1,10 +1,15 @@
 """Sign-off of the written Liberty: Yosys -> OpenROAD -> OpenSTA on
-designs/latch_pipe2.sv, and the time-borrowing lab (OpenSTA against ngspice).
+designs/latch_pipe2.sv, and the time-borrowing lab (OpenSTA against ngspice on the
+netlist the Liberty was made from: the extraction, or the kit's plain subckt with
+--plain).
 
-One run of the whole flow (``signoff`` fixture, about 15 s) serves the tests
-that read its results; they share one xdist worker."""
+The Liberty under test is $BULTY_SIGNOFF_LIB if set (a library made on the extraction),
+else the session fixture ``char_lib``. One run of the whole flow (``signoff`` fixture,
+about 15 s) serves the tests that read its results; they share one xdist worker."""
 from __future__ import annotations
 
+import dataclasses
+import os
 import re
 import shutil
 from pathlib import Path
@@ -12,7 +17,9 @@ from pathlib import Path
 import pytest
 
 from bulty import cli, gates
+from bulty.liberty.parser import read
 from bulty.signoff import borrow, flow
+from witness.sabotage import DELAY, swap_timing, x2_timing
 
 pytestmark = pytest.mark.xdist_group("signoff")
 
@@ -22,9 +29,15 @@ _BAD_LINE = re.compile(r"^\s*\[?(warning|error)\b", re.IGNORECASE | re.MULTILINE
 
 
 @pytest.fixture(scope="module")
-def signoff(char_lib, kit):
+def lib(request) -> Path:
+    env = os.environ.get("BULTY_SIGNOFF_LIB")
+    return Path(env).resolve() if env else Path(request.getfixturevalue("char_lib"))
+
+
+@pytest.fixture(scope="module")
+def signoff(lib, kit):
     shutil.rmtree(OUT / "flow", ignore_errors=True)
-    return flow.run(char_lib, OUT / "flow", kit)
+    return flow.run(lib, OUT / "flow", kit)
 
 
 # -- Yosys ---------------------------------------------------------------------
@@ -37,12 +50,12 @@ def test_synth_maps_every_latch_onto_dlxtp_1(signoff):
     assert len(re.findall(r"\.GATE\(phi2\)", text)) == 2
 
 
-def test_synth_refuses_a_design_with_logic(char_lib, tmp_path):
+def test_synth_refuses_a_design_with_logic(lib, tmp_path):
     bad = tmp_path / "gated.sv"
     bad.write_text("module gated(input logic g, a, b, output logic q);\n"
                    "  always_latch if (g) q = a & b;\nendmodule\n")
     with pytest.raises(flow.SignoffError, match="yosys on gated.sv"):
-        flow.synth(Path(char_lib), tmp_path / "synth", design=bad, top="gated")
+        flow.synth(Path(lib), tmp_path / "synth", design=bad, top="gated")
 
 
 # -- OpenROAD ------------------------------------------------------------------
@@ -79,6 +92,22 @@ def test_problem_filter_sees_warnings_and_errors():
     assert len(_BAD_LINE.findall(text)) == 3
 
 
+# -- the verdict ---------------------------------------------------------------
+def test_signoff_passes_with_every_part_run(signoff):
+    assert signoff.borrow is not None and signoff.borrow.source == "extracted"
+    assert signoff.misses() == [], "\n".join(signoff.misses())
+
+
+def test_a_signoff_without_its_lab_is_not_a_pass(signoff):
+    """A verdict that did not run all its parts is not a pass."""
+    assert "the time-borrowing lab was not run" in dataclasses.replace(signoff, borrow=None).misses()
+
+
+def test_a_negative_slack_is_not_a_pass(signoff):
+    sta = dataclasses.replace(signoff.sta, values={**signoff.sta.values, "worst_slack_min": -0.001})
+    assert any("hold slack" in m for m in dataclasses.replace(signoff, sta=sta).misses())
+
+
 # -- the borrow lab ------------------------------------------------------------
 def test_borrow_lab_sta_reports_the_borrow(signoff):
     sta = signoff.borrow.sta
@@ -94,18 +123,44 @@ def test_borrow_lab_sta_reports_the_borrow(signoff):
 
 def test_borrow_lab_latch_borrows_in_ngspice_too(signoff):
     lab = signoff.borrow
-    # the transistors' L1/Q also reaches L2 after phi2 opened
-    assert lab.spice.arrivals["L1_Q_rise"] > lab.sta.params["phi2_rise"] + 0.02
-    assert lab.spice.arrivals["L2_Q_rise"] > lab.spice.arrivals["L1_Q_rise"]
+    # the transistors' L1/Q also reaches L2 after phi2 opened, and L2/Q follows it
+    assert lab.spice_borrowed > 0.02
+    s = lab.spice
+    assert s.times["L2_Q_rise"] > s.times["L1_Q_rise"]
 
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_borrow_lab_arrival_matches_ngspice(signoff, edge):
-    lab = signoff.borrow
-    key = f"L2_Q_{edge}"
-    assert gates.path_ok(lab.spice.arrivals[key], lab.sta.arrivals[key]), (
-        f"{key}: OpenSTA {lab.sta.arrivals[key]:.4f} ns, ngspice {lab.spice.arrivals[key]:.4f} ns, "
-        f"{lab.error_pct(key):+.2f} % (bound {gates.PATH_REL:.0%})\n{lab.summary()}")
+def test_borrow_lab_times_each_arrival_from_its_launching_edge(signoff):
+    """A GATE->Q edge from its latch's clock edge, a D->Q edge from where its D was launched:
+    the borrowing L2's rising Q from phi1 (over L1's GATE->Q), and in the open scenario both
+    of L1's edges from d's own edge (D->Q), as OpenSTA's reports say."""
+    runs = signoff.borrow.runs
+    assert set(runs) == set(borrow.SCENARIOS)
+    b = runs["borrow"].sta
+    assert b.launches["L2_Q_rise"].through == ("L1 GATE->Q", "L2 D->Q")
+    assert b.launches["L2_Q_rise"].source == "phi1"
+    assert b.from_launch("L2_Q_rise") == pytest.approx(b.arrivals["L2_Q_rise"] - b.params["phi1_rise"], abs=2e-6)
+    o = runs["open"].sta
+    d_edge = o.params["phi2_rise"] + o.params["d_delay"] - o.params["period"]   # 0.3 ns into phi1's pulse
+    assert o.params["phi1_rise"] < d_edge < o.params["phi1_fall"]
+    for e in ("rise", "fall"):
+        la = o.launches[f"L1_Q_{e}"]
+        assert (la.source, la.through) == ("d", ("L1 D->Q",))
+        assert la.delay == pytest.approx(o.arrivals[f"L1_Q_{e}"] - d_edge, abs=2e-6)
+    for run in runs.values():
+        for key, la in run.sta.launches.items():
+            if la.through[-1].endswith("GATE->Q"):
+                edge = run.sta.params[f"{la.source}_rise"]
+                assert la.delay == pytest.approx(run.sta.arrivals[key] - edge, abs=2e-6), key
+            assert 0 < run.spice.from_edge(key, la.source) < run.sta.params["period"], key
+
+
+@pytest.mark.parametrize("scenario", sorted(borrow.SCENARIOS))
+@pytest.mark.parametrize("key", borrow.ARRIVALS)
+def test_borrow_lab_arrival_matches_ngspice(signoff, scenario, key):
+    c = signoff.borrow.runs[scenario].check(key)
+    assert gates.path_ok(c.spice, c.sta), (
+        f"{scenario} {key} from {c.launch.source}: OpenSTA {c.sta:.4f} ns, ngspice {c.spice:.4f} ns, "
+        f"{c.error_pct:+.2f} % (bound {gates.PATH_REL:.0%})\n{signoff.borrow.summary()}")
 
 
 def test_borrow_ramps_have_the_sta_transition():
@@ -118,14 +173,79 @@ def test_borrow_ramps_have_the_sta_transition():
         borrow._ramp_points([(1.0, 1.8), (1.05, 0.0)], 0.1, 1.8)
 
 
+PLANTED = {
+    # D->Q rise and fall trade tables: at the borrowing L2 (slew 0.34 ns) they nearly agree;
+    # at the open L1 (d's 0.1 ns, n1's 30 fF) they lie far apart
+    "dq_swap": swap_timing("Q", "combinational", [("cell_rise", "cell_fall")]),
+    "dq_x2": x2_timing("Q", "combinational", DELAY),
+}
+
+
+@pytest.mark.parametrize("name", sorted(PLANTED))
+def test_borrow_lab_fails_a_planted_d_to_q(lib, name, tmp_path, capsys):
+    """`bulty borrow` on a copy with D->Q's rise and fall swapped, or D->Q doubled, is a FAIL:
+    both edges of the open L1 are timed D->Q from d's own edge."""
+    copy = tmp_path / f"{name}.lib"
+    planted = read(lib)
+    PLANTED[name](planted.cells()[0])
+    copy.write_text(planted.render())
+    assert cli.main(["borrow", "--quiet", "--lib", str(copy), "--out-dir", str(tmp_path / "out")]) == 1
+    out = capsys.readouterr().out
+    fails = re.findall(r"^FAIL (\S+ \S+):", out, re.MULTILINE)
+    assert {"open L1_Q_rise", "open L1_Q_fall"} <= set(fails), out
+    assert "borrow: FAIL" in out
+
+
 # -- command line ---------------------------------------------------------------
-def test_cli_signoff_without_borrow(char_lib, capsys):
+def test_cli_signoff_runs_every_part(lib, capsys):
     out_dir = OUT / "cli"
     shutil.rmtree(out_dir, ignore_errors=True)
-    assert cli.main(["signoff", "--lib", str(char_lib), "--out-dir", str(out_dir), "--no-borrow"]) == 0
+    assert cli.main(["signoff", "--quiet", "--lib", str(lib), "--out-dir", str(out_dir)]) == 0
     out = capsys.readouterr().out
     assert "OpenSTA: no warnings" in out and "6 x sky130_fd_sc_hd__dlxtp_1" in out
+    assert "borrow lab (extracted netlist)" in out and "signoff: PASS" in out
     assert (out_dir / "pnr" / "latch_pipe2.spef").exists() and (out_dir / "summary.txt").exists()
+    assert (out_dir / "borrow" / "borrow_summary.txt").exists()
+
+
+@pytest.mark.parametrize("argv", [["signoff", "--no-borrow"], ["signoff", "--tolerance", "50"],
+                                  ["borrow", "--tolerance", "50"]])
+def test_cli_has_no_option_to_skip_the_lab_or_widen_the_gate(lib, argv, tmp_path):
+    """The lab always runs, and the 10 % path gate is bulty.gates' alone."""
+    with pytest.raises(SystemExit) as e:
+        cli.main([*argv, "--lib", str(lib), "--out-dir", str(tmp_path)])
+    assert e.value.code == 2
+    assert not (tmp_path / "synth").exists() and not (tmp_path / "borrow").exists()
+
+
+def test_borrow_lab_plain_simulates_the_kits_subckt(lib, kit, signoff):
+    """source "plain": the lab's ngspice runs on the kit's plain subckt; there every arrival
+    comes sooner than on the extraction (no junction or wiring capacitance)."""
+    out_dir = OUT / "plain"
+    shutil.rmtree(out_dir, ignore_errors=True)
+    lab = borrow.run(lib, out_dir, kit, source="plain")
+    plain = kit.subckt(borrow.CELL).strip()
+    assert lab.source == "plain" and plain in (out_dir / f"{borrow.CELL}.plain.sp").read_text()
+    assert all(plain in r.spice.deck.read_text() for r in lab.runs.values())
+    assert not any(plain in r.spice.deck.read_text() for r in signoff.borrow.runs.values())
+    for c in signoff.borrow.checks():
+        p = lab.runs[c.scenario].check(c.key)
+        assert p.launch == c.launch and p.spice < c.spice, (c.scenario, c.key, p.spice, c.spice)
+
+
+@pytest.mark.parametrize("argv, source", [(["borrow"], "extracted"), (["borrow", "--plain"], "plain"),
+                                          (["signoff"], "extracted"), (["signoff", "--plain"], "plain")])
+def test_cli_passes_the_netlist_kind_to_the_lab(lib, argv, source, tmp_path, monkeypatch, capsys):
+    """`bulty borrow` and `bulty signoff` simulate the extraction unless told --plain."""
+    seen = []
+
+    def stop(*args, **kw):
+        seen.append(kw.get("source"))
+        raise borrow.SignoffError("stopped here")
+    monkeypatch.setattr(borrow, "run", stop)
+    monkeypatch.setattr(flow, "run", stop)
+    assert cli.main([*argv, "--lib", str(lib), "--out-dir", str(tmp_path)]) == 2
+    assert seen == [source] and "bulty: stopped here" in capsys.readouterr().err
 
 
 def test_cli_borrow_names_a_missing_liberty(tmp_path, capsys):
@@ -133,3 +253,48 @@ def test_cli_borrow_names_a_missing_liberty(tmp_path, capsys):
     assert cli.main(["borrow", "--lib", str(missing), "--out-dir", str(tmp_path)]) == 2
     assert f"bulty: {missing}: no such Liberty file" in capsys.readouterr().err
 
+
+def _path_without(tmp_path: Path, tool: str, tools: list[str]) -> str:
+    """A PATH holding every program of ``tools`` but ``tool``."""
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for t in tools:
+        if t != tool:
+            found = shutil.which(t)
+            assert found, f"{t} is not on PATH"
+            (bindir / t).symlink_to(found)
+    return str(bindir)
+
+
+@pytest.mark.parametrize("tool", ["sta", "yosys", "openroad"])
+def test_cli_signoff_names_a_missing_tool(lib, tool, tmp_path, monkeypatch, capsys):
+    """Each tool missing from PATH: a bulty: error naming it, exit 2, before any tool runs."""
+    monkeypatch.setenv("PATH", _path_without(tmp_path, tool, flow.tools()))
+    out_dir = tmp_path / "out"
+    assert cli.main(["signoff", "--lib", str(lib), "--out-dir", str(out_dir)]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("bulty: ") and f"{tool}: not found on PATH" in err, err
+    assert not (out_dir / "synth").exists()
+
+
+def test_cli_borrow_names_a_missing_sta(lib, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", _path_without(tmp_path, "sta", borrow.lab_tools()))
+    assert cli.main(["borrow", "--lib", str(lib), "--out-dir", str(tmp_path / "out")]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("bulty: ") and "sta: not found on PATH" in err, err
+
+
+def test_cli_signoff_names_an_unset_flow_home(lib, tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv(flow.FLOW_HOME, raising=False)
+    out_dir = tmp_path / "out"
+    assert cli.main(["signoff", "--lib", str(lib), "--out-dir", str(out_dir)]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("bulty: $FLOW_HOME is not set"), err
+    assert not (out_dir / "synth").exists()
+
+
+def test_cli_signoff_names_a_flow_home_without_the_platform(lib, tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv(flow.FLOW_HOME, str(tmp_path))
+    assert cli.main(["signoff", "--lib", str(lib), "--out-dir", str(tmp_path / "out")]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith(f"bulty: $FLOW_HOME = {tmp_path}") and "setRC.tcl" in err, err

@@ -1,10 +1,12 @@
 """Sign-off of the first flip-flop, sky130_fd_sc_hd__sdfxtp_1: OpenSTA reads the written
 Liberty (alone and merged with dlxtp_1) cleanly, times designs/scan_pipe.v (ff1 -> ff2)
-with exactly the written tables, and its arrival at ff2 agrees with ngspice.
+with exactly the written tables, and its arrival at ff2 agrees with ngspice on the
+netlist the Liberty was made from (the extraction).
 
-The Liberty under test is $BULTY_FF_LIB if set, else the session fixture ``ff_lib``
-(bulty's own sdfxtp_1 at tt). One lab run per scan mode (OpenSTA, then one ngspice
-deck) serves the tests of that mode."""
+The Liberty under test is $BULTY_FF_LIB if set (a library made on the extraction), else
+the session fixture ``ff_lib`` (bulty's own sdfxtp_1 at tt). One lab run per run of
+ffpath.RUNS (OpenSTA, then one ngspice deck: both scan modes, and the functional path
+with a heavier n1) serves the tests of that run."""
 from __future__ import annotations
 
 import os
@@ -17,7 +19,9 @@ import pytest
 
 from bulty import cli, gates
 from bulty.char.reference import read_reference
-from bulty.signoff import ffpath
+from bulty.liberty.parser import read
+from bulty.signoff import borrow, ffpath
+from witness.sabotage import DELAY, swap_timing, x2_timing
 
 pytestmark = pytest.mark.xdist_group("signoff_ff")
 
@@ -39,10 +43,18 @@ def ref(lib):
 
 
 @pytest.fixture(scope="module")
-def labs(lib, kit) -> dict[int, ffpath.FfLab]:
-    """The lab in both scan modes: se = 0 (checks on ff2/D), se = 1 (on ff2/SCD)."""
+def runs(lib, kit) -> dict[str, ffpath.FfLab]:
+    """Every run of the lab (ffpath.RUNS) on one extraction of the cell."""
     shutil.rmtree(OUT / "lab", ignore_errors=True)
-    return {sce: ffpath.run(lib, OUT / "lab", sce, kit) for sce in ffpath.MODES}
+    nl = borrow.cell_netlist(kit, "extracted", OUT / "lab", ffpath.CELL)
+    return {name: ffpath.run(lib, OUT / "lab", sce, kit, ov, netlist=nl, name=name)
+            for name, (sce, ov) in ffpath.RUNS.items()}
+
+
+@pytest.fixture(scope="module")
+def labs(runs) -> dict[int, ffpath.FfLab]:
+    """The lab in both scan modes at the Tcl's settings: se = 0 (checks on ff2/D), se = 1 (on ff2/SCD)."""
+    return {sce: runs[f"se{sce}"] for sce in ffpath.MODES}
 
 
 def _read_in_sta(tmp_path: Path, *libs: Path) -> str:
@@ -102,15 +114,15 @@ def test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin(labs, ref, sce):
 
 
 # -- 3. OpenSTA times exactly what was written --------------------------------------------------
-@pytest.mark.parametrize("sce", [0, 1])
+@pytest.mark.parametrize("run", sorted(ffpath.RUNS))
 @pytest.mark.parametrize("value", ["clk_to_q", "slew_ff1_Q", "setup", "hold"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_opensta_value_is_the_written_table(labs, sce, value, edge):
-    lab = labs[sce]
+def test_opensta_value_is_the_written_table(runs, run, value, edge):
+    lab = runs[run]
     key = f"{value}_{edge}"
     got, want = lab.sta.values[key], lab.table[key]
     assert abs(got - want) <= ffpath.TABLE_ABS, (
-        f"{key} (se = {sce}): OpenSTA {got:.6f} ns, the written table {want:.6f} ns at the design's point\n"
+        f"{key} ({run}): OpenSTA {got:.6f} ns, the written table {want:.6f} ns at the design's point\n"
         f"{lab.summary()}")
 
 
@@ -141,19 +153,20 @@ def test_ngspice_launches_from_a_settled_state_and_ff2_captures(labs, ref, sce):
         assert raw[f"t_q_{e}"] - raw[f"t_n1_{e}"] == pytest.approx(P * ref.header.time_unit, rel=0.2)
 
 
-@pytest.mark.parametrize("sce", [0, 1])
+@pytest.mark.parametrize("run", sorted(ffpath.RUNS))
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_arrival_at_ff2_matches_ngspice(labs, sce, edge):
-    lab = labs[sce]
+def test_arrival_at_ff2_matches_ngspice(runs, run, edge):
+    lab = runs[run]
+    assert lab.source == "extracted"
     assert gates.path_ok(lab.spice.arrivals[edge], lab.sta.arrival(edge)), (
-        f"ff2/{lab.sta.pin} {edge} (se = {sce}): OpenSTA {lab.sta.arrival(edge):.4f} ns, ngspice "
+        f"ff2/{lab.sta.pin} {edge} ({run}): OpenSTA {lab.sta.arrival(edge):.4f} ns, ngspice "
         f"{lab.spice.arrivals[edge]:.4f} ns, {lab.error_pct(edge):+.2f} % (bound {gates.PATH_REL:.0%})\n{lab.summary()}")
 
 
 def test_deck_has_the_sta_ramps_loads_and_se_level(ref, kit):
     p = {"period": 2.0, "clock_fall": 1.0, "clock_tran": 0.1, "input_tran": 0.2, "in_delay": 0.5,
          "load_n1": 0.01, "load_q": 0.005, "sce": 1}
-    deck, _ = ffpath.build_deck(p, 1, ref, kit)
+    deck, _ = ffpath.build_deck(p, 1, ref, kit, kit.subckt(ffpath.CELL))
     h = ref.header
 
     def pts(src):
@@ -170,7 +183,7 @@ def test_deck_has_the_sta_ramps_loads_and_se_level(ref, kit):
     assert re.search(r"^Cn1 n1 0 1\.000000e-14$", deck, re.MULTILINE)
     assert re.search(r"^Xff2 clk n1 n1 se vgnd vgnd vpwr vpwr q sky130_fd_sc_hd__sdfxtp_1$", deck, re.MULTILINE)
     with pytest.raises(Exception, match="ffpath lab: .*overlaps"):
-        ffpath.build_deck({**p, "input_tran": 1.5}, 1, ref, kit)
+        ffpath.build_deck({**p, "input_tran": 1.5}, 1, ref, kit, kit.subckt(ffpath.CELL))
 
 
 # -- 5. command line -----------------------------------------------------------------------------
@@ -192,3 +205,56 @@ def test_cli_ffpath_names_a_broken_liberty(tmp_path, capsys):
     assert cli.main(["ffpath", "--lib", str(bad), "--out-dir", str(tmp_path)]) == 2
     err = capsys.readouterr().err
     assert err.startswith(f"bulty: {bad}") and "Traceback" not in err
+
+
+def test_the_loaded_run_sets_clk_to_q_rise_and_fall_apart(runs):
+    """The heavier n1 is where ff1's CLK->Q rise and fall differ by more than the path gate
+    (with the Tcl's load they may not): there a swap of the two cannot pass."""
+    v = runs["se0_load"].table
+    assert v["clk_to_q_rise"] > (1 + 2 * gates.PATH_REL) * v["clk_to_q_fall"], v
+
+
+PLANTED = {
+    "ck_swap": swap_timing("Q", "rising_edge", [("cell_rise", "cell_fall")]),
+    "ck_x2": x2_timing("Q", "rising_edge", DELAY),
+}
+
+
+@pytest.mark.parametrize("name", sorted(PLANTED))
+def test_ffpath_fails_a_planted_clk_to_q(lib, name, tmp_path, capsys):
+    """`bulty ffpath` on a copy with CLK->Q's rise and fall swapped, or CLK->Q doubled, is a
+    FAIL: OpenSTA times what the copy says (the tables check passes), ngspice does not."""
+    copy = tmp_path / f"{name}.lib"
+    planted = read(lib)
+    PLANTED[name](planted.cells()[0])
+    copy.write_text(planted.render())
+    assert cli.main(["ffpath", "--quiet", "--lib", str(copy), "--out-dir", str(tmp_path / "out")]) == 1
+    out = capsys.readouterr().out
+    fails = re.findall(r"^FAIL (\S+): arrival (\S+) off ngspice", out, re.MULTILINE)
+    assert {("se0_load", "rise"), ("se0_load", "fall")} <= set(fails), out
+    assert not re.search(r"^FAIL \S+: (clk_to_q|slew|setup|hold)", out, re.MULTILINE), out
+
+
+def test_cli_ffpath_names_a_missing_sta(lib, tmp_path, monkeypatch, capsys):
+    bindir = tmp_path / "bin"
+    bindir.mkdir()
+    for t in borrow.lab_tools():
+        if t != "sta":
+            (bindir / t).symlink_to(shutil.which(t))
+    monkeypatch.setenv("PATH", str(bindir))
+    assert cli.main(["ffpath", "--lib", str(lib), "--out-dir", str(tmp_path / "out")]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("bulty: ") and "sta: not found on PATH" in err, err
+
+
+@pytest.mark.parametrize("argv, source", [(["ffpath"], "extracted"), (["ffpath", "--plain"], "plain")])
+def test_cli_ffpath_passes_the_netlist_kind_to_the_lab(lib, argv, source, tmp_path, monkeypatch, capsys):
+    """`bulty ffpath` simulates the extraction unless told --plain."""
+    seen = []
+
+    def stop(kit, src, *args, **kw):
+        seen.append(src)
+        raise ffpath.SignoffError("stopped here")
+    monkeypatch.setattr(borrow, "cell_netlist", stop)
+    assert cli.main([*argv, "--lib", str(lib), "--out-dir", str(tmp_path)]) == 2
+    assert seen == [source] and "bulty: stopped here" in capsys.readouterr().err

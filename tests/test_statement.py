@@ -1,6 +1,7 @@
 """The statement of work's figures, held once, here, and compared with what the project does.
 
-The literals at the top are the statement's numbers. The tests compare them with the code's
+The literals at the top are the statement's numbers and the project's own bounds (each
+named as such). The tests compare them with the code's
 constants (bulty.gates, the characterisation context), with the kit's shipped header, with
 the written Liberty files (the committed sample and a fresh `bulty char`, the char_lib
 fixture), with the sign-off constraints in sta/*.tcl against the README's table, and with the
@@ -19,24 +20,25 @@ from bulty.liberty.parser import read
 
 from conftest import CELL, CORNER, FF_SAMPLE, ROOT
 
-# == the statement's figures (shared/reference/statement-of-work.txt) ====================
-DELAY_PCT = 5.0              # C: delay and slew, worst error at most 5 % ...
+# == the statement's figures (Statement of work: bulty, a Python Liberty toolkit for teaching
+# == sequential timing models, with layout-context derating), then the project's own bounds ==
+DELAY_PCT = 5.0              # acceptance C: delay and slew, worst error at most 5 % ...
 DELAY_PS = 2.0               # ... or 2 ps, whichever is larger
-CONSTRAINT_PS = 5.0          # C: setup and hold, 5 ps absolute
-PATH_PCT = 10.0              # C: a latch-borrowing path through dlxtp_1, 10 % (whole timed paths)
-MEDIAN_PLAIN_PCT = 25.0      # B: median error against the kit's tables, plain netlists
-MEDIAN_EXTRACTED_PCT = 10.0  # CI: the same, extracted netlists
-PUSHOUT_PCT = 10.0           # 2: a 10 % CLK-to-Q pushout criterion
-RESOLUTION_PS = 1.0          # 2: setup and hold found by bisection to 1 ps
-LIB_SIZE_KB = 50             # 1: one file per cell and corner, each under 50 KB (1 KB = 1000 bytes)
-IDSAT_SPREAD_PCT = {"nmos": 5.7, "pmos": 8.3}   # 3: the reference's relative Idsat spreads
-RC_RULES_OF_CORNER = {"tt": "nom"}   # issue 5: tt with the nominal extraction rules
-GRID_RULE_PS = 2.0           # issue 5: every interval's midpoint interpolates within 2 ps
-SAMPLE_PS = 0.1              # issue 2: a fresh run agrees with the committed sample within 0.1 ps
-PULSE_PS = 5.0               # issue 6: min_pulse_width, as constraints, 5 ps
-CAP_PCT = 10.0               # issue 6: pin capacitance, 10 %
-LEAKAGE_PCT = 10.0           # issue 6: leakage, 10 %
-BUDGET_CONSTRAINT_PS = 0.3   # the accuracy budget: adopted settings keep constraints within 0.3 ps ...
+CONSTRAINT_PS = 5.0          # acceptance C: setup and hold, 5 ps absolute
+PATH_PCT = 10.0              # acceptance C: a latch-borrowing path through dlxtp_1, 10 % (the CI check: whole timed paths)
+MEDIAN_PLAIN_PCT = 25.0      # acceptance B: median error against the kit's tables, plain netlists
+MEDIAN_EXTRACTED_PCT = 10.0  # the CI check: the same, extracted netlists
+PUSHOUT_PCT = 10.0           # requirement 2: a 10 % CLK-to-Q pushout criterion
+RESOLUTION_PS = 1.0          # requirement 2: setup and hold found by bisection to 1 ps
+LIB_SIZE_KB = 50             # requirement 1: one file per cell and corner, each under 50 KB (1 KB = 1000 bytes)
+IDSAT_SPREAD_PCT = {"nmos": 5.7, "pmos": 8.3}   # requirement 3: the reference's relative Idsat spreads
+RC_RULES_OF_CORNER = {"tt": "nom"}   # the project's pairing: tt with the nominal extraction rules
+GRID_RULE_PS = 2.0           # the project's bound: every interval's midpoint interpolates within 2 ps
+SAMPLE_PS = 0.1              # the project's bound: a fresh run agrees with the committed sample within 0.1 ps
+PULSE_PS = 5.0               # the project's bound: min_pulse_width, as setup and hold (acceptance C), 5 ps
+CAP_PCT = 10.0               # the project's bound: pin capacitance, 10 %
+LEAKAGE_PCT = 10.0           # the project's bound: leakage, 10 %
+BUDGET_CONSTRAINT_PS = 0.3   # the project's bound, the accuracy budget: adopted settings keep constraints within 0.3 ps ...
 BUDGET_DELAY_PCT = 0.2       # ... and delays and slews within 0.2 % of the tight reference
 # ==========================================================================================
 
@@ -74,11 +76,11 @@ def test_gates_hold_the_statements_tolerances():
         ("bisection resolution", f"{g} RESOLUTION", gates.RESOLUTION, RESOLUTION_PS * PS, "the statement"),
         ("Liberty file size limit", f"{g} LIB_SIZE_LIMIT", gates.LIB_SIZE_LIMIT, LIB_SIZE_KB * 1000,
          "the statement"),
-        ("grid rule", f"{g} GRID_RULE_ABS", gates.GRID_RULE_ABS, GRID_RULE_PS * PS, "issue 5"),
-        ("fresh run against the sample", f"{g} SAMPLE_ABS", gates.SAMPLE_ABS, SAMPLE_PS * PS, "issue 2"),
-        ("min_pulse_width tolerance", f"{g} PULSE_ABS", gates.PULSE_ABS, PULSE_PS * PS, "issue 6"),
-        ("pin capacitance tolerance", f"{g} CAP_REL", gates.CAP_REL, CAP_PCT / 100, "issue 6"),
-        ("leakage tolerance", f"{g} LEAKAGE_REL", gates.LEAKAGE_REL, LEAKAGE_PCT / 100, "issue 6"),
+        ("grid rule", f"{g} GRID_RULE_ABS", gates.GRID_RULE_ABS, GRID_RULE_PS * PS, "the project's bound"),
+        ("fresh run against the sample", f"{g} SAMPLE_ABS", gates.SAMPLE_ABS, SAMPLE_PS * PS, "the project's bound"),
+        ("min_pulse_width tolerance", f"{g} PULSE_ABS", gates.PULSE_ABS, PULSE_PS * PS, "the project's bound"),
+        ("pin capacitance tolerance", f"{g} CAP_REL", gates.CAP_REL, CAP_PCT / 100, "the project's bound"),
+        ("leakage tolerance", f"{g} LEAKAGE_REL", gates.LEAKAGE_REL, LEAKAGE_PCT / 100, "the project's bound"),
         ("accuracy budget, constraints", f"{g} BUDGET_CONSTRAINT_ABS", gates.BUDGET_CONSTRAINT_ABS,
          BUDGET_CONSTRAINT_PS * PS, "the accuracy budget"),
         ("accuracy budget, delays and slews", f"{g} BUDGET_DELAY_REL", gates.BUDGET_DELAY_REL,
@@ -334,7 +336,7 @@ def test_rc_rules_paired_with_each_corner(kit):
     pair in bulty/signoff/rc.py names a file that exists; README.md states the same pairs."""
     from bulty.signoff import rc
     bad = _mismatches([(f"RC rules of corner {c}", "bulty/signoff/rc.py RC_RULES", rc.RC_RULES.get(c), want,
-                        "issue 5") for c, want in RC_RULES_OF_CORNER.items()])
+                        "the project's pairing") for c, want in RC_RULES_OF_CORNER.items()])
     for corner, which in rc.RC_RULES.items():
         p = kit.openrcx_rules(which)
         assert p.is_file() and p.is_relative_to(kit.root), p
@@ -351,7 +353,7 @@ def test_the_written_liberty_is_signed_off_with_the_nominal_rules(kit, written):
     from bulty.signoff import rc
     got = rc.rules_for(kit, written)
     want = kit.root / "libs.tech" / "openlane" / f"rules.openrcx.{kit.name}.{RC_RULES_OF_CORNER['tt']}.calibre"
-    assert got == want, f"RC rules for {written} (tt): bulty/signoff/rc.py gives {got}, issue 5 says {want}"
+    assert got == want, f"RC rules for {written} (tt): bulty/signoff/rc.py gives {got}, the project's pairing is {want}"
     assert want.is_file(), want
 
 

@@ -8,28 +8,33 @@ four input pins' capacitances; every leakage state and cell_leakage_power). Then
 sabotaged copy (made by editing the file with bulty.liberty) FAILS on the arc and table it
 touched, while every untouched table still passes. Sabotages: (a) values x2, (b) rise and
 fall swapped, (c) cell_rise given rise_transition's values, (d) setup given hold's values,
-(e) a timing_type naming the wrong edge.
+(e) a timing_type naming the wrong edge, (g) SCE's setup and hold claiming the smaller of
+its two cases; and (h) a single table moved just past its tolerance fails alone, moved just
+inside it passes.
 
-The file under test is the session fixture ``ff_lib`` (conftest), or $BULTY_WITNESS_FF_LIB
-when set. The witness runs once per test run (conftest._once), ngspice runs cached by their
-text under build/test/witness_ff/runs: a copy whose claims stimulate the same way as the
-good file reuses its runs (values x2, swaps and copies of the same axes cost no ngspice).
-$BULTY_WITNESS_JOBS caps the ngspice processes (default: this process's CPUs).
+The file under test is the session fixture ``ff_lib`` (conftest), checked on ``ff_netlist``
+(the SPICE file of the subckt it was made on) with the leakage of ``ff_report`` (its bulty
+report: a file without leakage groups claims leakage there); or $BULTY_WITNESS_FF_LIB when
+set, with $BULTY_WITNESS_FF_NETLIST (unset: the kit's plain subckt) and
+$BULTY_WITNESS_FF_REPORT. The witness runs once per test run (conftest._once), ngspice runs
+cached by their text under build/test/witness_ff/runs: a copy whose claims stimulate the same
+way as the good file reuses its runs (values x2, swaps, copies of the same axes, moved tables
+cost no ngspice). $BULTY_WITNESS_JOBS caps the ngspice processes (default: this process's
+CPUs).
 """
 from __future__ import annotations
 
-import os
 import shutil
 from pathlib import Path
 
 import pytest
 
-from bulty.liberty.parser import read
 from conftest import _jobs, _once
 from witness.sabotage import (CAP_BOUND, CONS_BOUND, DELAY_BOUND, LEAK_BOUND, PULSE_BOUND, wjobs,
-                              CAPS, CONS, DELAY, caught, claim_caught, copy_timing, file_values,
-                              retype, swap_caught, swap_caps, swap_leakage, swap_timing, x2_caps,
-                              x2_leakage, x2_timing)
+                              CAPS, CONS, DELAY, UnderTest, all_pass, caught, claim_caught, copy_timing,
+                              fails_alone, file_tables, file_values, planted_shifts, retype, runs_made,
+                              sabotaged_copy, shifted, smaller_case, swap_caught, swap_caps, swap_leakage,
+                              swap_timing, under_test, x2_caps, x2_leakage, x2_timing)
 from witness.witness import run as witness_run
 
 DATA = ("D", "SCD", "SCE")
@@ -47,29 +52,30 @@ def _wjobs() -> int:
 
 
 @pytest.fixture(scope="session")
-def witness_ff_lib(request) -> Path:
-    """The file under test: ff_lib, or $BULTY_WITNESS_FF_LIB when set."""
-    p = os.environ.get("BULTY_WITNESS_FF_LIB")
-    return Path(p).resolve() if p else request.getfixturevalue("ff_lib")
+def under(request) -> UnderTest:
+    """The file under test, its netlist and its report: ff_lib, ff_netlist, ff_report, or
+    $BULTY_WITNESS_FF_LIB with $BULTY_WITNESS_FF_NETLIST and $BULTY_WITNESS_FF_REPORT."""
+    return under_test(request, "BULTY_WITNESS_FF_LIB", "ff_lib", "ff_netlist", "ff_report")
 
 
 @pytest.fixture(scope="session")
-def good(witness_ff_lib):
+def good(under):
     """The witness checks of the file under test (a fresh cache of ngspice runs per test run)."""
     def make(folder: Path):
         shutil.rmtree(folder / "runs", ignore_errors=True)
-        return witness_run(witness_ff_lib, folder, jobs=_wjobs())
+        return witness_run(under.lib, folder, jobs=_wjobs(), netlist=under.netlist, report=under.report)
     return _once("witness_ff", make)
 
 
-def _sabotaged(good, witness_ff_lib, name: str, edit):
-    """The witness checks of a copy of the file with ``edit`` applied to its cell."""
+def _sabotaged(good, under, name: str, edit, no_new_runs: bool = False):
+    """The witness checks of a copy of the file (and of its report) with ``edit`` applied
+    (``no_new_runs``: the copy must reuse the good file's ngspice runs, every one)."""
     def make(folder: Path):
-        lib = read(witness_ff_lib)
-        edit(lib.cells()[0])
-        copy = folder / f"{name}.lib"
-        copy.write_text(lib.render())
-        return witness_run(copy, folder.parent, jobs=_wjobs())
+        lib, report = sabotaged_copy(under, edit, folder, name)
+        before = runs_made(folder.parent)
+        checks = witness_run(lib, folder.parent, jobs=_wjobs(), netlist=under.netlist, report=report)
+        assert not no_new_runs or runs_made(folder.parent) == before, f"{name}: the copy ran ngspice anew"
+        return checks
     assert good          # the good file's runs (and the cache) come first
     return _once(f"witness_ff/{name}", make)
 
@@ -106,10 +112,11 @@ def test_every_witness_check_passes(good):
 
 # -- sabotage ------------------------------------------------------------------------------
 
-def _leak_pairs(path) -> list:
+def _leak_pairs(good) -> list:
     """Each state with Q paired with the same inputs' state with !Q (the two values the
-    flop can hold: the leakage analogue of rise for fall), as the file spells them."""
-    whens = [g.value("when") for g in read(path).cells()[0].groups("leakage_power")]
+    flop can hold: the leakage analogue of rise for fall), as the claims spell them (the
+    file's leakage groups, or its report's)."""
+    whens = [c.table[len("leakage_power["):-1] for c in good if c.table.startswith("leakage_power[")]
     pairs = []
     for w in whens:
         lits = w.split("&")
@@ -138,10 +145,10 @@ X2 = ([("x2_edge", x2_timing("Q", "rising_edge", DELAY), [(EDGE, t) for t in DEL
 
 @pytest.mark.parametrize("name, edit, touched, bound", X2, ids=_ids(
     X2, lambda r: f"{' and '.join(sorted({e for e, _ in r[2]}))} tables x2 outside {r[3]}"))
-def test_values_times_two_are_caught(good, witness_ff_lib, name, edit, touched, bound):
+def test_values_times_two_are_caught(good, under, name, edit, touched, bound):
     """Every doubled table fails wherever doubling moves it by more than the tolerance
     (plus the good file's own error there), and at one point at least."""
-    caught(good, _sabotaged(good, witness_ff_lib, name, edit), touched, bound, "x2")
+    caught(good, _sabotaged(good, under, name, edit), touched, bound, "x2")
 
 
 # (b) rise and fall swapped -----------------------------------------------------------------
@@ -159,22 +166,23 @@ SWAP = ([("swap_edge", swap_timing("Q", "rising_edge", EDGE_PAIRS), EDGE, EDGE_P
 
 @pytest.mark.parametrize("name, edit, entry, pairs, bound, differ", SWAP, ids=_ids(
     SWAP, lambda r: f"{r[2] or 'pins ' + ', '.join(INPUTS)} rise and fall swapped outside {r[4]}"))
-def test_rise_fall_swap_is_caught(good, witness_ff_lib, name, edit, entry, pairs, bound, differ):
+def test_rise_fall_swap_is_caught(good, under, name, edit, entry, pairs, bound, differ):
     """First, from the witness values, where the two tables differ by more than the
     tolerance; there the swapped copy must fail (elsewhere the swap need not be caught).
-    ``differ``: the witness does see such a point (pin capacitance: it does not, rise
-    and fall of each pin are within 10 % of each other, so a swap is harmless: asserted)."""
-    sab = _sabotaged(good, witness_ff_lib, name, edit)
+    ``differ``: the witness does see such a point (pin capacitance: it does not; its rise
+    and fall of each pin lie within the 10 % tolerance plus the good file's own error on
+    the other value, so a swap is harmless: asserted)."""
+    sab = _sabotaged(good, under, name, edit)
     swap_caught(good, sab, [entry] if entry else list(PINS), pairs, bound, differ, entry or "pins")
 
 
-def test_leakage_q_swap_is_caught(good, witness_ff_lib):
+def test_leakage_q_swap_is_caught(good, under):
     """Each state with Q trades values with the same inputs' state with !Q (16 pairs): the
     copy fails wherever the witness's two values differ by more than 10 % (it sees such a
     pair); cell_leakage_power, their mean, is untouched and still passes."""
-    pairs = _leak_pairs(witness_ff_lib)
+    pairs = _leak_pairs(good)
     assert len(pairs) == 2 ** len(INPUTS), f"{len(pairs)} Q/!Q pairs of leakage states"
-    sab = _sabotaged(good, witness_ff_lib, "swap_leakage", swap_leakage(pairs))
+    sab = _sabotaged(good, under, "swap_leakage", swap_leakage(pairs))
     swap_caught(good, sab, [LEAK], [(f"leakage_power[{a}]", f"leakage_power[{b}]") for a, b in pairs],
                 LEAK_BOUND, True, LEAK)
 
@@ -191,11 +199,11 @@ COPY = [
 
 @pytest.mark.parametrize("name, edit, touched, bound", COPY, ids=_ids(
     COPY, lambda r: f"{r[2][0][0]} {' and '.join(t for _, t in r[2])} given another table outside {r[3]}"))
-def test_wrong_table_values_are_caught(good, witness_ff_lib, name, edit, touched, bound):
+def test_wrong_table_values_are_caught(good, under, name, edit, touched, bound):
     """A table given another table's values fails wherever the witness of the two
     differs by more than the tolerance (the good file's error added), at one point at least."""
-    caught(good, _sabotaged(good, witness_ff_lib, name, edit), touched, bound, "another table's values",
-           good_file=file_values(witness_ff_lib))
+    caught(good, _sabotaged(good, under, name, edit), touched, bound, "another table's values",
+           good_file=file_values(under.lib))
 
 
 # (e) a timing_type naming the wrong edge -------------------------------------------------------
@@ -212,8 +220,48 @@ CLAIM = [
 
 @pytest.mark.parametrize("name, edit, entry, tables, was", CLAIM,
                          ids=[f"{was} claimed as {n}: every table fails" for n, _, _, _, was in CLAIM])
-def test_wrong_claim_is_caught(good, witness_ff_lib, name, edit, entry, tables, was):
+def test_wrong_claim_is_caught(good, under, name, edit, entry, tables, was):
     """The witness stimulates what the copy claims: the flop captures on CLK's rising edge,
     not its falling one, so every table of the arc fails at every point (no Q edge after
     the falling edge; no offset in the window passes); the other arcs still pass."""
-    claim_caught(_sabotaged(good, witness_ff_lib, name, edit), entry, tables, was)
+    claim_caught(_sabotaged(good, under, name, edit), entry, tables, was)
+
+
+# (g) SCE's setup and hold claiming the smaller of its two cases ----------------------------------
+
+SMALLER = [(SETUP["SCE"], CONS), (HOLD["SCE"], CONS)]
+
+
+@pytest.mark.parametrize("entry, tables", SMALLER, ids=[f"{e}: the smaller case claimed" for e, _ in SMALLER])
+def test_smaller_case_is_caught(good, under, entry, tables):
+    """SCE decides the next state in two sensitizations (D=0, SCD=1 and D=1, SCD=0); the
+    witness measures both at each point and judges by the worse, larger one, as bulty writes
+    it. A copy whose tables claim the smaller case at the witness's points (each moved there by
+    the witness's smaller minus larger case) fails wherever the two cases differ by more than
+    the tolerance plus the good file's own error, at one point at least (the witness sees such
+    a point); every untouched table still passes; the copy costs no ngspice."""
+    edit = smaller_case(good, file_tables(under.lib), entry, tables)
+    name = "smaller_case_" + entry.split()[1].split("_")[0] + "_SCE"
+    sab = _sabotaged(good, under, name, edit, no_new_runs=True)
+    caught(good, sab, [(entry, t) for t in tables], CONS_BOUND, "the smaller case")
+
+
+# (h) one table of one arc just past its tolerance fails alone; just inside, passes ---------------
+
+PLANTED = (SETUP["D"], "rise_constraint")
+
+
+def test_one_table_just_past_its_tolerance_fails_alone(good, under):
+    """CLK->D setup rise_constraint moved by its tolerance less the good file's own error at
+    the checked points, plus 2 % of the tolerance: every check of that table fails, every
+    other check of the file passes; the copy costs no ngspice."""
+    past, _ = planted_shifts(good, *PLANTED)
+    sab = _sabotaged(good, under, "planted_past", shifted(*PLANTED, past), no_new_runs=True)
+    fails_alone(good, sab, *PLANTED)
+
+
+def test_one_table_just_inside_its_tolerance_passes(good, under):
+    """The same table moved by a bit less (2 % of the tolerance) than its tolerance less the
+    good file's own error: every check passes; the copy costs no ngspice."""
+    _, inside = planted_shifts(good, *PLANTED)
+    all_pass(good, _sabotaged(good, under, "planted_inside", shifted(*PLANTED, inside), no_new_runs=True))

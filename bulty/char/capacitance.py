@@ -12,10 +12,17 @@ def pin_capacitance(ctx: Context, arc: Arc | None = None) -> Planned:
     """Input pin capacitance from the charge an ideal ramp source delivers.
 
     Each input is ramped 0 -> VDD -> 0 (the other inputs held low); the charge
-    through its source, integrated over each edge and the settling after it,
-    divided by VDD, gives rise_capacitance and fall_capacitance. Liberty's
-    ``capacitance`` is their mean. The ramp uses the middle slew of the kit's
-    first delay grid; the load on the output is the smallest grid load.
+    through its source while it ramps, divided by VDD, gives rise_capacitance
+    and fall_capacitance; Liberty's ``capacitance`` is their mean. The window
+    is the ramp alone: that charge is what loads the driving gate while it
+    switches the pin and so what sets the driver's delay. Charge drawn after
+    the ramp has ended (the gate-drain overlap of devices whose drains switch
+    later, internal nodes settling) no longer slows that edge; counting it
+    reads the fall capacitances 12-20 % above the kit's tables on sdfxtp_1's
+    extraction, the ramp alone within 9 % on every pin (README, "Pin
+    capacitance"). The ramp uses the middle slew of the kit's first delay
+    grid; the load on the output is the smallest grid load; the two edges are
+    2 ns apart, so the fall starts from a settled cell.
     """
     spec, h = ctx.spec, ctx.hdr
     slew, load = ctx.t(ctx.cap_slew), ctx.c(ctx.constraint_load)
@@ -25,14 +32,14 @@ def pin_capacitance(ctx: Context, arc: Arc | None = None) -> Planned:
     for pin in (p.name for p in spec.pins if p.direction == "input"):
         t_r = 0.2e-9 + h.in_rise * rr
         t_f = t_r + rr + settle + (1 - h.in_fall) * rf
-        r0, r1 = t_r - h.in_rise * rr, t_r + (1 - h.in_rise) * rr + settle
-        f0, f1 = t_f - (1 - h.in_fall) * rf, t_f + h.in_fall * rf + settle
+        r0, r1 = t_r - h.in_rise * rr, t_r + (1 - h.in_rise) * rr
+        f0, f1 = t_f - (1 - h.in_fall) * rf, t_f + h.in_fall * rf
         meas = [dict(name=f"{pin}_qrise", spec=f"integ i(V{pin}) from={r0:.6e} to={r1:.6e}"),
                 dict(name=f"{pin}_qfall", spec=f"integ i(V{pin}) from={f0:.6e} to={f1:.6e}")]
         # other inputs low: reset them with a flat waveform
         pwl = {q.name: "0 0 1 0" for q in spec.pins if q.direction == "input"}
         pwl[pin] = ctx.pwl([Edge(t_r, True, slew), Edge(t_f, False, slew)], 0.0)
-        points.append(dict(key=pin, loads={spec.output: load}, pwl=pwl, tstop=f1 + 0.01e-9, meas=meas))
+        points.append(dict(key=pin, loads={spec.output: load}, pwl=pwl, tstop=f1 + settle, meas=meas))
     vals = ctx.deck_values(f"{spec.name} input pin capacitance")
     task = Task(key="pin_capacitance", what=f"{spec.name} input pin capacitance",
                 deck=render("batch.sp.j2", points=points, **vals))

@@ -78,7 +78,9 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
                   refine=grids is None, criteria=criteria, predict=predict, sim=sim,
                   **({} if resolution is None else {"resolution": resolution}))
     if trimmed:
-        ctx.models = str(model_include(kit.model_lib, ref.header.process, [subckt], Path(run_root) / "models"))
+        # absolute: each deck runs with its own run folder as ngspice's working directory
+        ctx.models = str(model_include(kit.model_lib, ref.header.process, [subckt],
+                                       Path(run_root).resolve() / "models"))
     procs = {arc.name: steps(ctx, arc.procedure, arc) for arc in spec.arcs}
     if cell_level:
         procs["pin_capacitance"] = steps(ctx, "pin_capacitance", None)

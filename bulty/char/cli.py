@@ -6,6 +6,7 @@ import sys
 import time
 from pathlib import Path
 
+from bulty.char import source
 from bulty.char.characterise import characterise
 from bulty.char.pool import Progress, default_jobs
 from bulty.char.reference import reference
@@ -19,11 +20,7 @@ def register(sub) -> None:
     p.add_argument("--kit", default=DEFAULT_KIT)
     p.add_argument("--cell", default=DEFAULT_CELL)
     p.add_argument("--corner", default=DEFAULT_CORNER)
-    src = p.add_mutually_exclusive_group()
-    src.add_argument("--netlist", help="a SPICE file holding the cell's subckt, instead of the kit's")
-    src.add_argument("--extracted", action="store_true",
-                     help="the cell's Magic extraction with parasitic C (junction areas, wiring), "
-                          "instead of the kit's plain subckt")
+    source.add_arguments(p)
     p.add_argument("--grid-from", metavar="LIB",
                    help="every table's points from LIB (the shipped Liberty, or one bulty wrote) instead "
                         "of the kit's grids with constraint axes grown by the grid rule: for comparing "
@@ -46,6 +43,7 @@ def register(sub) -> None:
     q.add_argument("--kit", default=DEFAULT_KIT)
     q.add_argument("--cell", default=DEFAULT_CELL)
     q.add_argument("--corner", default=DEFAULT_CORNER)
+    source.add_arguments(q)
     q.add_argument("--jobs", type=int, default=default_jobs())
     q.add_argument("--runs", default="runs")
     q.add_argument("--lib", required=True, help="the Liberty file under test")
@@ -60,9 +58,10 @@ def run_playback(args) -> int:
     """Direct ngspice at points off the grid; every table of every arc looked up there."""
     from bulty.char.playback import check, direct
     kit = load(args.kit)
-    measured = direct(kit, args.cell, args.corner, args.lib,
-                      Path(args.runs) / f"playback_{args.cell}__{args.corner}", jobs=args.jobs, most=args.most,
-                      progress=progress(args, "bulty playback"))
+    runs = Path(args.runs) / f"playback_{args.cell}__{args.corner}"
+    net = source.from_args(args, kit, args.cell, runs / "netlist")
+    measured = direct(kit, args.cell, args.corner, args.lib, runs, jobs=args.jobs, most=args.most,
+                      progress=progress(args, "bulty playback"), net=net)
     checks = check(args.lib, measured)
     for c in checks:
         print(c)
@@ -84,11 +83,12 @@ def short_report(full: dict) -> dict:
     """The report without what makes it long: the constraint tables by both criteria and
     each case's values (they are in the Liberty, or a rerun away), and the rule's midpoints
     (kept: how many the last round probed, and their worst miss). The spread between an
-    arc's cases is kept as one number per table: the largest difference (ps)."""
+    arc's cases is kept as one number per table: the largest difference between its
+    greatest and least case at a point (ps)."""
     rule = {arc: {t: {k: v for k, v in r.items() if k != "midpoints"}
                   | {"last_round_probes": sum(1 for m in r["midpoints"] if m[0] == r["rounds"])}
                   for t, r in tabs.items()} for arc, tabs in full["grid_rule"].items()}
-    spread = {arc: {t: max(abs(row[2] - row[3]) for row in rows) for t, rows in tabs.items()}
+    spread = {arc: {t: max(max(row[2:]) - min(row[2:]) for row in rows) for t, rows in tabs.items()}
               for arc, tabs in full["cases"].items()}
     return {k: v for k, v in full.items() if k not in ("constraints", "grid_rule", "cases")} | {
         "grid_rule": rule, "cases_spread_ps": spread}
@@ -111,14 +111,10 @@ def summary(checks) -> list[str]:
 
 def run(args) -> int:
     kit = load(args.kit)
-    subckt, netlist = None, "kit"
-    if args.netlist:
-        from bulty.char.netlist import subckt_from_file
-        subckt, netlist = subckt_from_file(args.netlist, args.cell), args.netlist
     runs = Path(args.runs) / f"{args.cell}__{args.corner}"
-    if args.extracted:
-        from bulty.layout.pex import extracted_subckt
-        subckt, netlist = extracted_subckt(kit, args.cell, runs / "pex"), "Magic extraction with parasitic C"
+    net = source.from_args(args, kit, args.cell, runs / "netlist")
+    # the subckt the cell is characterised on, beside its runs (a hand-written deck includes it)
+    net.write(runs / "netlist.spice")
     t0 = time.time()
     ref = reference(kit, args.corner)
     grids = None
@@ -126,22 +122,45 @@ def run(args) -> int:
         from bulty.char.cells import spec as cell_spec
         from bulty.char.reference import read_reference, table_grids
         grids = table_grids(read_reference(args.grid_from), cell_spec(args.cell), ref)
-    res = characterise(kit, args.cell, args.corner, runs, jobs=args.jobs, subckt=subckt, netlist=netlist,
-                       ref=ref, grids=grids, resume=args.resume, criteria=tuple(args.criteria),
-                       progress=progress(args, "bulty char"))
+    res = characterise(kit, args.cell, args.corner, runs, jobs=args.jobs, subckt=net.subckt,
+                       netlist=net.description, ref=ref, grids=grids, resume=args.resume,
+                       criteria=tuple(args.criteria), progress=progress(args, "bulty char"))
     w, h = kit.cell_size(args.cell)
     out = Path(args.out or f"build/lib/{args.cell}__{args.corner}.lib")
-    write_liberty(res, ref, w * h, out)
+    check = kit_check(res, ref, w * h, runs, net.source)
+    write_liberty(res, ref, w * h, out, leave_out=check["left_out"])
     if args.report or args.short_report:
-        full = report_dict(res)
+        full = report_dict(res) | {"kit_check": check}
         if args.report:
             write_atomic(args.report, json.dumps(full, indent=1) + "\n")
         if args.short_report:
             write_atomic(args.short_report, json.dumps(short_report(full), indent=1) + "\n")
-    print(f"bulty char: {args.cell} at {args.corner}: wrote {out} in {time.time() - t0:.0f} s")
+    for name, c in check["classes"].items():
+        print(f"bulty char: {args.cell} {name}: median |error| against the kit's tables "
+              f"{c['median_abs']:.1%} (bound {c['bound']:.0%}): {'written' if c['kept'] else 'LEFT OUT'}")
+    print(f"bulty char: {args.cell} at {args.corner} on {net.description}: wrote {out} in {time.time() - t0:.0f} s"
+          + (f"; left out (misses the kit's tables): {', '.join(check['left_out'])}" if check["left_out"] else ""))
     if not args.quiet:
         print(f"bulty char: {res.stats.line()}", file=sys.stderr)
     return 0
+
+
+def kit_check(res, ref, area: float, runs: Path, kind: str) -> dict:
+    """Every arc class against the kit's shipped tables, at the kit's points: the median
+    |error| per class, and the classes over the statement's bound for this kind of netlist
+    (10 % extracted, 25 % plain), which the written library leaves out. The library with
+    every class is kept in the run folder (``unchecked.lib``) for the record. A netlist
+    from a file (a changed copy) has no bound against the kit: everything is written."""
+    from bulty.char.vskit import compare, missing, summary
+    from bulty.char.write import write_liberty
+    from bulty.gates import MEDIAN_EXTRACTED, MEDIAN_PLAIN
+    bound = {"extracted": MEDIAN_EXTRACTED, "plain": MEDIAN_PLAIN}.get(kind)
+    unchecked = write_liberty(res, ref, area, runs / "unchecked.lib")
+    if bound is None:
+        return {"netlist": kind, "bound": None, "classes": {}, "left_out": []}
+    classes = compare(unchecked, ref, res.spec, leakage=res.leakage or None)
+    return {"netlist": kind, "bound": bound, "classes": summary(classes, bound),
+            "left_out": missing(classes, bound)}
 
 
 def report_dict(res) -> dict:

@@ -33,6 +33,10 @@ def lookup(index_1, index_2, values, x1: float, x2: float | None = None) -> floa
         return float(col[i] + f * (col[min(i + 1, len(col) - 1)] - col[i]))
     i2 = np.asarray(index_2, float)
     j, g = _axis(i2, x2)
+    if v.shape[0] == 1:
+        # index_1 of one point: the one row varies along index_2 only
+        row = v[0]
+        return float(row[j] + g * (row[min(j + 1, len(row) - 1)] - row[j]))
     a, b = v[i, j], v[i, j + 1]
     c, d = v[i + 1, j], v[i + 1, j + 1]
     return float((1 - f) * (1 - g) * a + (1 - f) * g * b + f * (1 - g) * c + f * g * d)

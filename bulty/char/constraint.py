@@ -56,15 +56,28 @@ def _bisection(ctx: Context, arc: Arc, kind: str, d_rises: bool, crit: str, key:
     # D's ramp starts at base - sign*x: setup, before GATE; hold, after it
     sign = 1 if kind == "setup" else -1
     base = t_g - frac_d * rd
-    # each run is shifted so that its first ramp starts at 0.1 ns, and Q is read
-    # this long after its last ramp has ended: 1 ns, then settling, then 0.5 ns
-    after = 1.0e-9 + settle_time(ctx.c(load)) + 0.5e-9
+    # each run first closes the latch on the old value and opens it again (GATE's two
+    # ramps at the related slew, 0.5 ns shut between them): a node of the shut latch's
+    # feedback stack floats while the latch is open and keeps the charge it had when the
+    # latch last held, so the run starts from the state a latch is in when it is used, not
+    # from ngspice's operating point (from that point dlxtp_1's extraction reads setups
+    # up to 4 ps smaller). Then 1 ns and settling; the measured ramps are shifted to start
+    # there, and Q is read this long after the last of them has ended: 1 ns, then
+    # settling, then 0.5 ns
+    settle = settle_time(ctx.c(load))
+    r_open = ctx.ramp(gslew, True)
+    p0 = 0.1e-9
+    p1, p2 = p0 + rg, p0 + rg + 0.5e-9
+    p3 = p2 + r_open
+    lead = p3 + 1.0e-9 + settle
+    after = 1.0e-9 + settle + 0.5e-9
     v_new = h.vdd if d_rises else 0.0
     v_old = h.vdd - v_new
     held = v_new if kind == "setup" else v_old        # what Q must end at
     lo, hi = -span, span
     return dict(key=key, loads={out: ctx.c(load)},
-                gate=gate, g_start=g_start, g_end=g_end, g_v0=f"{h.vdd:g}", g_v1="0", lead=0.1e-9,
+                gate=gate, g_start=g_start, g_end=g_end, g_v0=f"{h.vdd:g}", g_v1="0", lead=lead,
+                g_pre=f"{p0:.6e} {h.vdd:g} {p1:.6e} 0 {p2:.6e} 0 {p3:.6e} {h.vdd:g}",
                 after=after,
                 pin=data, v0=f"{v_old:g}", v1=f"{v_new:g}", out=out,
                 lo=lo, hi=hi, base=base, sign=sign, ramp=rd, resolution=ctx.resolution,
@@ -107,12 +120,16 @@ def _ff_bisection(ctx: Context, arc: Arc, kind: str, p_rises: bool, crit: str, k
     g_start = -frac_c * r_cap
     if kind == "setup":
         # the capture pulse (the pin at its old level: Q takes the old value) is back 0.5 ns
-        # before the measured ramp starts, held for Q to settle, and has risen 0.5 ns before
-        # the pin may first move
+        # before the pin may first move (and before the measured ramp starts), held for Q to
+        # settle: the master is open and settled before the pin moves at any offset. A
+        # setup time assumes the clock's phase before the capturing edge is wide: with the
+        # clock back only 0.5 ns before the capturing edge, the master would open while a
+        # slow pin was already moving, and its setup would grow with how short that phase
+        # is (16 ps at a 0.75 ns pin slew on sdfxtp_1's extraction)
         prep = None
-        pf_end = g_start - 0.5e-9
+        pf_end = min(g_start - 0.5e-9, first - 0.5e-9)
         pf_start = pf_end - r_back
-        pr_end = min(pf_start - 1.0e-9 - settle, first - 0.5e-9)
+        pr_end = pf_start - 1.0e-9 - settle
     else:
         # the capture pulse (the pin at its new level: Q takes the other value) is back before
         # the pin moves to its old level, with the clock low: the master follows the pin to

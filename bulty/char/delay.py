@@ -114,6 +114,12 @@ def transparent_delay(ctx: Context, arc: Arc) -> Planned:
     return _delay_tables(ctx, arc, point)
 
 
+def data_slew(ctx, grid) -> float:
+    """The data pin's ramp in a clock-to-output deck: the grid's fastest input slew (s), so
+    the data edge is settled long before the measured clock edge whatever its table point."""
+    return ctx.t(min(grid.index_1))
+
+
 @procedure("enable_to_q", DELAY_TABLES)
 def enable_to_q(ctx: Context, arc: Arc) -> Planned:
     """Opening edge of a latch (rising_edge, non_unate): GATE opens, Q takes D.
@@ -127,7 +133,7 @@ def enable_to_q(ctx: Context, arc: Arc) -> Planned:
     data = spec.latch["data_in"]
     gate = arc.related_pin
     grid = ctx.grid(arc, "cell_rise")
-    d_slew = ctx.t(min(grid.index_1))
+    d_slew = data_slew(ctx, grid)
     rd = ctx.ramp(d_slew, True)
 
     def point(key: str, slew: float, load: float) -> dict:
@@ -171,7 +177,7 @@ def clock_to_q(ctx: Context, arc: Arc) -> Planned:
     spec, h = ctx.spec, ctx.hdr
     clk, cap, data, _, rise_q = flop_sensitization(ctx, arc)
     grid = ctx.grid(arc, "cell_rise")
-    d_slew = ctx.t(min(grid.index_1))
+    d_slew = data_slew(ctx, grid)
     th_c = h.in_rise if cap else 1 - h.in_fall      # where along its ramp the capturing edge crosses
 
     def point(key: str, slew: float, load: float) -> dict:

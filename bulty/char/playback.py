@@ -78,8 +78,9 @@ def predictor(model: Reference, spec: CellSpec, units: Reference):
 
 def direct(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, run_root: str | os.PathLike,
            jobs: int | None = None, seed: bool = True, most: int | None = None,
-           progress=None) -> CellResult:
-    """ngspice on the kit's netlist at the centre of every grid cell of ``lib``'s tables
+           progress=None, net=None) -> CellResult:
+    """ngspice on ``net`` (a bulty.char.source.Netlist: the one ``lib`` was made on; None:
+    the kit's plain subckt) at the centre of every grid cell of ``lib``'s tables
     (constraints by the pushout criterion, which the tables carry); ``seed``: each
     bisection starts around ``lib``'s own value there (:func:`predictor`); ``most``: see
     :func:`playback_grids`."""
@@ -88,6 +89,8 @@ def direct(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, run_root: s
     model = read_reference(lib)
     grids = playback_grids(model, spec, ref, most)
     return characterise(kit, cell, corner, run_root, jobs=jobs, ref=ref, grids=grids, criteria=("pushout",),
+                        subckt=None if net is None else net.subckt,
+                        netlist="kit" if net is None else net.description,
                         predict=predictor(model, spec, ref) if seed else None, progress=progress)
 
 

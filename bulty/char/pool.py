@@ -25,7 +25,7 @@ from pathlib import Path
 from bulty.char import procedures
 from bulty.char.procedures import Steps, Table, Task
 from bulty.errors import BultyError
-from bulty.spice.run import Usage, parse_results, run_ngspice_usage
+from bulty.spice.run import Usage, parse_results, problems, run_ngspice_usage
 
 
 def default_jobs() -> int:
@@ -33,13 +33,20 @@ def default_jobs() -> int:
 
 
 def reused(t: Task, folder: Path) -> str | None:
-    """The output of an earlier run of exactly this deck in ``folder`` (its deck.sp
-    byte-identical, its log complete), else None: ngspice is deterministic, so a
-    characterisation cut short can be resumed (``bulty char --resume``)."""
+    """The output of an earlier run of exactly this deck in ``folder``, else None:
+    ngspice is deterministic, so a characterisation cut short can be resumed (``bulty
+    char --resume``). It counts only if its deck.sp is the task's deck byte for byte and
+    its log is complete and clean by the very test a fresh run must pass
+    (:func:`bulty.spice.run.problems`): ngspice's normal end as its last line, every
+    point and result line the deck always prints there, every result a number, no
+    ngspice error line. A log cut short (a Ctrl-C'd run) or a failed run's log is run
+    again, never reused."""
     deck, log = folder / "deck.sp", folder / "deck.out.log"
-    if deck.is_file() and log.is_file() and deck.read_text() == t.deck:
-        return log.read_text()
-    return None
+    if not (deck.is_file() and log.is_file()) or deck.read_text() != t.deck:
+        return None
+    out = log.read_text()
+    bad, _ = problems(out, t.deck)
+    return None if bad else out
 
 
 @dataclass

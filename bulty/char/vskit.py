@@ -1,14 +1,18 @@
 """Written tables against the kit's shipped tables, by arc class.
 
-The kit's tables were characterised on extracted netlists; bulty's on the
-plain netlists, which have no wiring parasitics, so plain delays run 15-30 %
-below the kit's. The acceptance bound is on the median relative error of
-each arc class (25 % for plain netlists); a histogram per class shows the
-spread. Relative errors are taken against the kit's value; constraint values
+The kit's tables were characterised on extracted netlists (junction areas,
+wiring capacitance); the kit's plain subckt has neither, so delays on it run
+15-30 % below the kit's. The statement's bound is on the median relative error
+of each arc class: 10 % on extracted netlists (bulty's library of record), 25 %
+on plain ones (acceptance B). A class that misses its bound is a model that
+misses: :func:`missing` names it and ``bulty char`` leaves it out of the
+written library. A histogram per class shows the spread. Relative errors are taken against the kit's value; constraint values
 near zero make relative errors meaningless, so setup and hold classes use the
 error relative to the largest magnitude of the kit's table. Pulse widths
-(one axis, never near zero) and leakage (one value per ``when`` state, the
-class ``leakage``) are relative to the kit's value at each point.
+(one axis, never near zero), pin capacitances (``rise_capacitance`` and
+``fall_capacitance`` of every input pin, the class ``pin capacitance``) and
+leakage (one value per ``when`` state, the class ``leakage``) are relative to
+the kit's value at each point.
 """
 from __future__ import annotations
 
@@ -48,7 +52,16 @@ class ClassErrors:
         return median_ok(self.errors, bound)
 
 
-def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec) -> dict[str, ClassErrors]:
+PIN_CAP = "pin capacitance"
+LEAKAGE = "leakage"
+PIN_CAP_ATTRS = ("rise_capacitance", "fall_capacitance")
+
+
+def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec,
+            leakage: dict | None = None) -> dict[str, ClassErrors]:
+    """Every arc class of ``written`` against ``kit_ref`` at the kit's own points; the
+    leakage states from ``leakage`` (a report's ``{"leakage": {when: value}}``, in the
+    written file's leakage_power_unit) when given, else from the file's groups."""
     ours = read_reference(written)
     out: dict[str, ClassErrors] = {}
     kt, ot = kit_ref.header.time_unit, ours.header.time_unit
@@ -75,9 +88,18 @@ def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec) -> d
                     ref = kv[i, j]
                     c.errors.append((mine - ref) / (scale if scale else ref))
                     c.points.append(f"{t}[{i},{j}]")
+    # pin capacitance: rise and fall of every input pin, relative to the kit's
+    c = out.setdefault(PIN_CAP, ClassErrors(PIN_CAP, [], []))
+    for p in spec.pins:
+        if p.direction != "input":
+            continue
+        for k in PIN_CAP_ATTRS:
+            ref = _pin_value(kit_ref, spec, p.name, k) * kc
+            c.errors.append((_pin_value(ours, spec, p.name, k) * oc - ref) / ref)
+            c.points.append(f"{p.name} {k}")
     # leakage: one value per `when` state, relative to the kit's, in watts
     kl, _ = kit_ref.leakage(spec)
-    ol, _ = ours.leakage(spec)
+    ol = dict(leakage["leakage"]) if leakage is not None else ours.leakage(spec)[0]
     if set(kl) != set(ol):
         raise BultyError(f"{written}: {spec.name} leakage states {sorted(ol)} are not the kit's {sorted(kl)}")
     c = out.setdefault("leakage", ClassErrors("leakage", [], []))
@@ -86,6 +108,26 @@ def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec) -> d
                         / (ref * kit_ref.header.leakage_unit))
         c.points.append(w)
     return out
+
+
+def _pin_value(ref: Reference, spec: CellSpec, pin: str, attr: str) -> float:
+    p = ref.cell(spec.name).group("pin", pin)
+    v = None if p is None else p.value(attr)
+    if v is None:
+        raise BultyError(f"{ref.path}: {spec.name} pin {pin} has no {attr}")
+    return float(v)
+
+
+def missing(classes: dict[str, ClassErrors], bound: float) -> list[str]:
+    """The classes whose median |error| exceeds ``bound``: models that miss."""
+    return [n for n, c in classes.items() if not c.ok(bound)]
+
+
+def summary(classes: dict[str, ClassErrors], bound: float) -> dict[str, dict]:
+    """Per class: its median |error|, signed median, points, the bound, and whether it is
+    kept (within the bound) or left out of the written library."""
+    return {n: {"median_abs": round(c.median_abs, 5), "median": round(float(np.median(c.errors)), 5),
+                "points": len(c.errors), "bound": bound, "kept": c.ok(bound)} for n, c in classes.items()}
 
 
 def histogram_png(folder: str | os.PathLike, name: str) -> Path:

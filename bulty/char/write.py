@@ -13,6 +13,7 @@ from __future__ import annotations
 import math
 import os
 from pathlib import Path
+from typing import Iterable
 
 from bulty.char.characterise import CellResult
 from bulty.char.procedures import Table
@@ -53,11 +54,33 @@ _PG = {"primary_ground": ("VGND", "VNB"), "primary_power": ("VPWR", "VPB"),
        "pwell": ("VNB", None), "nwell": ("VPB", None)}
 
 
-def cell_group(res: CellResult, area: float) -> Group:
+def dropped_arcs(spec, leave_out: Iterable[str]) -> set[str]:
+    """The arcs (timing groups) a library leaves out with the classes ``leave_out``: every
+    arc one of whose classes is left out, and a latch's transparent D->Q arcs with its
+    enable arc: OpenSTA times D->Q through the open latch only from the enable's arc
+    ("no latch enable found"), so without it D->Q would time nothing right."""
+    from bulty.char.reference import tables_of
+    from bulty.char.vskit import arc_class
+    out = set(leave_out)
+    dropped = {a.name for a in spec.arcs if out & {arc_class(a, t) for t in tables_of(a)}}
+    if spec.latch and any(a.name in dropped for a in spec.arcs if a.timing_type in ("rising_edge", "falling_edge")):
+        dropped |= {a.name for a in spec.arcs if a.timing_type == "combinational"}
+    return dropped
+
+
+def cell_group(res: CellResult, area: float, leave_out: Iterable[str] = ()) -> Group:
+    """The cell, less the arc classes named in ``leave_out`` (bulty.char.vskit's names: a
+    model that misses the kit's tables is not written). A delay or transition class takes
+    its whole timing group with it (a timing group without its delay or its slew times
+    nothing right; :func:`dropped_arcs`); ``pin capacitance`` the input pins'
+    capacitances; ``leakage`` the leakage_power groups and cell_leakage_power."""
+    from bulty.char.vskit import LEAKAGE, PIN_CAP
+    out = set(leave_out)
     spec = res.spec
+    dropped = dropped_arcs(spec, out)
     cell = Group("cell", [quote(spec.name)])
     cell.add(Attr("area", _num(area)))
-    if res.leakage:
+    if res.leakage and LEAKAGE not in out:
         cell.add(Attr("cell_leakage_power", _num(res.leakage["cell_leakage_power"])))
         for w, v in res.leakage["leakage"].items():
             cell.add(Group("leakage_power", [], children=[Attr("value", _num(v)), Attr("when", quote(w))]))
@@ -83,8 +106,9 @@ def cell_group(res: CellResult, area: float) -> Group:
         pin.add(Attr("related_ground_pin", quote("VGND")))
         if p.direction == "input":
             pin.add(Attr("clock", quote("true" if p.clock else "false")))
-            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                pin.add(Attr(k, _num(res.pin_caps[p.name][k])))
+            if PIN_CAP not in out:
+                for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                    pin.add(Attr(k, _num(res.pin_caps[p.name][k])))
             if p.nextstate_type:
                 pin.add(Attr("nextstate_type", quote(p.nextstate_type)))
         else:
@@ -94,7 +118,7 @@ def cell_group(res: CellResult, area: float) -> Group:
             pin.add(Attr("max_capacitance", _num(max(max(g.index_2) for g in grids))))
             pin.add(Attr("max_transition", _num(max(max(g.index_1) for g in grids))))
         for arc in spec.arcs:
-            if arc.pin != p.name:
+            if arc.pin != p.name or arc.name in dropped:
                 continue
             t = Group("timing", [], children=[Attr("related_pin", quote(arc.related_pin))])
             if arc.timing_type == "min_pulse_width":
@@ -143,8 +167,10 @@ def _header_statement(n) -> bool:
     return getattr(n, "name", None) not in KIT_DATA_ATTRS
 
 
-def library(res: CellResult, ref: Reference, area: float) -> Library:
-    """The shipped header (renamed, without the kit's data tables) with the one characterised cell."""
+def library(res: CellResult, ref: Reference, area: float, leave_out: Iterable[str] = ()) -> Library:
+    """The shipped header (renamed, without the kit's data tables) with the one characterised
+    cell, less the classes in ``leave_out`` (:func:`cell_group`); its ``comment`` names the
+    netlist the cell was characterised on."""
     lib = Library(library_name(res.spec.name, res.corner),
                   children=[n.clone() for n in ref.lib if _header_statement(n)])
     # templates of refined grids: the header template's variables; as in the kit's
@@ -168,10 +194,16 @@ def library(res: CellResult, ref: Reference, area: float) -> Library:
             last += 1
             lib.add(new, last)
             have.add(g.template)
-    lib.add(cell_group(res, area))
+    lib.add(cell_group(res, area, leave_out))
+    comment = f"bulty: {res.spec.name} at {res.corner}, ngspice on {res.netlist}"
+    if lib.value("comment") is None:
+        lib.add(Attr("comment", quote(comment)), 0)
+    else:
+        lib.set("comment", quote(comment))
     return lib
 
 
-def write_liberty(res: CellResult, ref: Reference, area: float, out: str | os.PathLike) -> Path:
-    text = library(res, ref, area).render()
+def write_liberty(res: CellResult, ref: Reference, area: float, out: str | os.PathLike,
+                  leave_out: Iterable[str] = ()) -> Path:
+    text = library(res, ref, area, leave_out).render()
     return write_atomic(out, text)

@@ -20,11 +20,10 @@ from pathlib import Path
 from bulty.layout.magic import ExtractionError, LayoutDevice, extract, parse_ext  # noqa: F401
 from bulty.layout.match import MappingError, map_devices
 from bulty.layout.netgen import LvsError, LvsResult, run_lvs
-from bulty.layout.netlist import NetDevice, NetlistError, parse_subckt, scale_widths  # noqa: F401
+from bulty.layout.netlist import NetDevice, NetlistError, parse_subckt  # noqa: F401
 
-__all__ = ["Device", "LvsResult", "devices", "border_devices", "lvs", "scaled_subckt",
-           "scale_widths", "analyse", "Analysis", "MappingError", "ExtractionError",
-           "LvsError", "NetlistError"]
+__all__ = ["Device", "LvsResult", "devices", "border_devices", "lvs", "analyse", "Analysis",
+           "MappingError", "ExtractionError", "LvsError", "NetlistError"]
 
 
 @dataclass(frozen=True)
@@ -127,9 +126,3 @@ def analyse(kit, cell: str, workdir: str | Path | None = None, with_lvs: bool = 
     finally:
         if tmp:
             tmp.cleanup()
-
-
-def scaled_subckt(kit, cell: str, names, factor: float) -> str:
-    """The shipped subckt of ``cell`` with the W of devices ``names`` multiplied by ``factor``."""
-    names = [getattr(n, "name", n) for n in names]
-    return scale_widths(kit.subckt(cell), names, factor)

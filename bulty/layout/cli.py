@@ -1,4 +1,8 @@
-"""``bulty layout --cell CELL [--report FILE]``: a cell's transistors, borders and LVS."""
+"""``bulty layout --cell CELL [--report FILE]``: a cell's transistors, borders and LVS.
+
+Exit 0 only when netgen's LVS ran and matched; 1 on a mismatch, and 1 with
+``--no-lvs`` (LVS not run: the device table is printed, but it is not a pass).
+"""
 from __future__ import annotations
 
 import argparse
@@ -17,7 +21,9 @@ def register(subparsers) -> None:
     p.add_argument("--report", metavar="FILE", help="write the Markdown report to FILE too")
     p.add_argument("--workdir", metavar="DIR",
                    help="run folder for Magic and netgen (default: a temporary folder)")
-    p.add_argument("--no-lvs", action="store_true", help="skip the netgen LVS")
+    p.add_argument("--no-lvs", action="store_true",
+                   help="skip the netgen LVS: the device table only, and exit 1 (a verdict without "
+                        "LVS is not a pass)")
     p.set_defaults(func=run)
 
 
@@ -30,7 +36,14 @@ def run(args: argparse.Namespace) -> int:
     kit = kitmod.load(args.kit)
     a = analyse(kit, args.cell, args.workdir, with_lvs=not args.no_lvs)
     text = markdown(a, kit)
+    if a.lvs is None:
+        text += "LVS (netgen): not run (--no-lvs), so this is not a pass.\n"
     sys.stdout.write(text)
     if args.report:
         write_atomic(args.report, text)
-    return 0 if a.lvs is None or a.lvs.match else 1
+    if a.lvs is None:
+        # a verdict that did not run all its parts is not a pass
+        print(f"bulty layout: {args.cell}: LVS not run (--no-lvs): the extraction is not checked "
+              f"against the kit's netlist, so this is not a pass", file=sys.stderr)
+        return 1
+    return 0 if a.lvs.match else 1

@@ -61,7 +61,7 @@ def run_script(kit, cell: str, workdir: Path, tcl: Path, outputs: list[str], log
     ``cell``'s layout in ``workdir``; the ``outputs`` it must write, as paths."""
     mag = kit.mag(cell)                       # MissingCell names an unknown cell
     if shutil.which("magic") is None:
-        raise ExtractionError("magic is not on PATH")
+        raise ExtractionError(f"{cell}: magic is not on PATH: cannot run {tcl.name} on the layout")
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     paths = [workdir / o for o in outputs]
@@ -70,7 +70,12 @@ def run_script(kit, cell: str, workdir: Path, tcl: Path, outputs: list[str], log
     script = workdir / tcl.name
     script.write_text(Template(tcl.read_text()).substitute(mag=mag, workdir=workdir, cell=cell))
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)]
-    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    try:
+        proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, errors="replace",
+                              stdin=subprocess.DEVNULL)
+    except OSError as e:
+        raise ExtractionError(f"{cell}: magic cannot be run ({e.strerror or e}): cannot run {tcl.name} "
+                              f"on the layout") from None
     (workdir / log).write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not all(p.exists() for p in paths):
         raise ExtractionError(f"{cell}: Magic ({tcl.name}) failed (exit {proc.returncode}); "

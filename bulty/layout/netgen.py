@@ -44,7 +44,7 @@ def parse_output(text: str, cell: str, report: Path, seconds: float = 0.0) -> Lv
 
 def run_lvs(kit, cell: str, layout_spice: Path, workdir: Path) -> LvsResult:
     if shutil.which("netgen") is None:
-        raise LvsError("netgen is not on PATH")
+        raise LvsError(f"{cell}: netgen is not on PATH: cannot run LVS")
     workdir = Path(workdir).resolve()
     out = workdir / f"{cell}.lvs.txt"
     out.unlink(missing_ok=True)
@@ -53,8 +53,11 @@ def run_lvs(kit, cell: str, layout_spice: Path, workdir: Path) -> LvsResult:
            f"{kit.spice_file} {cell}",
            str(kit.netgen_setup), str(out)]
     t0 = time.perf_counter()
-    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
+    try:
+        proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, errors="replace",
+                              stdin=subprocess.DEVNULL)
+    except OSError as e:
+        raise LvsError(f"{cell}: netgen cannot be run ({e.strerror or e}): cannot run LVS") from None
     seconds = time.perf_counter() - t0
     (workdir / "netgen.log").write_text(proc.stdout + proc.stderr)
     if not out.exists():

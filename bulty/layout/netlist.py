@@ -1,4 +1,4 @@
-"""The shipped (plain) subckt of a cell: its transistors, and a copy with some widths scaled.
+"""The shipped (plain) subckt of a cell: its transistors.
 
 The kit's models set ``.option scale=1.0u``, so ``w=420000u`` means
 420000e-6 scale units = 0.42 um. Sizes here are given in um.
@@ -16,7 +16,6 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3,
 SCALE_UM = 1.0
 
 _NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)$")
-_PARAM = re.compile(r"(?<![^\s])([wWlL])=(\S+)")
 
 
 class NetlistError(BultyError):
@@ -85,53 +84,3 @@ def parse_subckt(text: str) -> tuple[str, list[str], list[NetDevice]]:
     if cell is None:
         raise NetlistError("no .subckt line in the netlist text")
     return cell, pins, devs
-
-
-def _fmt(x: float) -> str:
-    return f"{x:.10g}"
-
-
-def scale_widths(text: str, names, factor: float) -> str:
-    """``text`` with the W of each device in ``names`` multiplied by ``factor``.
-
-    Only the number of the ``w=`` value changes (its unit suffix and the rest of
-    each line are kept byte for byte). Unknown names raise NetlistError.
-    """
-    return scale_param(text, names, "w", factor)
-
-
-def scale_lengths(text: str, names, factor: float) -> str:
-    """``text`` with the channel length L of each device in ``names`` multiplied by ``factor``."""
-    return scale_param(text, names, "l", factor)
-
-
-def scale_param(text: str, names, param: str, factor: float) -> str:
-    """``text`` with parameter ``param`` ("w" or "l") of each device in ``names`` scaled."""
-    names = set(names)
-    lines = text.split("\n")
-    found: set[str] = set()
-    current = None
-    for i, line in enumerate(lines):
-        s = line.strip()
-        if not s:
-            continue
-        if not s.startswith("+"):
-            w0 = s.split()[0]
-            current = w0 if w0 in names else None
-        if current is None:
-            continue
-
-        def repl(m: re.Match) -> str:
-            if m.group(1).lower() != param:
-                return m.group(0)
-            num = _NUM.match(m.group(2))
-            if not num:
-                raise NetlistError(f"{current}: cannot scale {param}={m.group(2)}")
-            found.add(current)
-            return f"{m.group(1)}={_fmt(float(num.group(1)) * factor)}{num.group(2)}"
-
-        lines[i] = _PARAM.sub(repl, line)
-    missing = names - found
-    if missing:
-        raise NetlistError(f"no device {', '.join(sorted(missing))} with a {param}= in the subckt")
-    return "\n".join(lines)

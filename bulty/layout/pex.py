@@ -30,7 +30,7 @@ def subckt_from_pex(text: str, cell: str, ports: list[str], source: str) -> str:
     """Magic's flat SPICE (devices ``X..``, capacitors ``C..``) as ``.subckt cell ports``.
 
     Lines are joined at ``+`` continuations; Magic's ``**FLOATING`` notes on
-    substrate caps are dropped. Any other element, an ``.option`` (which would
+    substrate caps are dropped; the capacitors are put in a fixed order (:func:`canonical`). Any other element, an ``.option`` (which would
     fight the models' ``scale``), or a port that no element touches is an
     ExtractionError naming ``source`` and its line.
     """
@@ -49,7 +49,23 @@ def subckt_from_pex(text: str, cell: str, ports: list[str], source: str) -> str:
     missing = [p for p in ports if p not in nodes]
     if missing:
         raise ExtractionError(f"{source}: port(s) {', '.join(missing)} of {cell} touch no extracted element")
-    return "\n".join([f".subckt {cell} {' '.join(ports)}", *body, ".ends"]) + "\n"
+    return "\n".join([f".subckt {cell} {' '.join(ports)}", *canonical(body), ".ends"]) + "\n"
+
+
+def canonical(body: list[str]) -> list[str]:
+    """The devices in Magic's order (it is stable), then the capacitors in one fixed order:
+    Magic lists them in an order that changes from run to run, and a deck must be the same
+    text for the same layout (a resumed run reuses a byte-identical deck; a fresh run must
+    reproduce the committed sample). Each capacitor's two nodes are put in name order and
+    the capacitors sorted by them, then renumbered C0, C1, ..."""
+    devices = [ln for ln in body if ln.startswith("X")]
+    caps = []
+    for ln in body:
+        if ln.startswith("C"):
+            _, a, b, *rest = ln.split()
+            caps.append((*sorted((a, b)), " ".join(rest)))
+    caps.sort()
+    return devices + [f"C{i} {a} {b} {v}" for i, (a, b, v) in enumerate(caps)]
 
 
 def extracted_subckt(kit, cell: str, workdir: str | Path) -> str:

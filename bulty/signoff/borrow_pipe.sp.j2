@@ -14,9 +14,9 @@ Vphi1 phi1 0 PWL({{ phi1 }})
 Vphi2 phi2 0 PWL({{ phi2 }})
 Vd    d    0 PWL({{ d }})
 
-XL1 d  phi1 vgnd vgnd vpwr vpwr n1 sky130_fd_sc_hd__dlxtp_1
-XL2 n1 phi2 vgnd vgnd vpwr vpwr n2 sky130_fd_sc_hd__dlxtp_1
-XL3 n2 phi1 vgnd vgnd vpwr vpwr q  sky130_fd_sc_hd__dlxtp_1
+XL1 {{ inst.L1 }} {{ cell }}
+XL2 {{ inst.L2 }} {{ cell }}
+XL3 {{ inst.L3 }} {{ cell }}
 Cn1 n1 0 {{ load_n1 }}p
 Cq  q  0 {{ load_q }}p
 

@@ -1,93 +1,111 @@
-"""``bulty signoff``, ``bulty borrow`` and ``bulty ffpath``."""
+"""``bulty signoff``, ``bulty borrow`` and ``bulty ffpath``.
+
+Each lab simulates the netlist the Liberty was made from: Magic's extraction of
+the cell's layout by default (the library of record), the kit's plain subckt
+with ``--plain``. Every bound is the path gate of :mod:`bulty.gates`; a verdict
+that did not run all its parts is not a pass.
+"""
 from __future__ import annotations
 
 import argparse
 from pathlib import Path
 
 from bulty import gates
-from bulty.errors import BultyError
+from bulty.char import source as netsource
 
 DEFAULT_OUT = Path("build") / "signoff"
+BOUND = f"{gates.PATH_REL * 100:g} %"
 
 
-def _check_tolerance(tolerance: float | None) -> None:
-    if tolerance is not None and not tolerance >= 0:
-        raise BultyError(f"--tolerance {tolerance:g}: a tolerance is a percentage of at least 0")
+def _source(args: argparse.Namespace) -> str:
+    return "plain" if args.plain else netsource.DEFAULT
 
 
 def _signoff(args: argparse.Namespace) -> int:
+    """Yosys, OpenROAD and OpenSTA on the design, then the borrow lab; 1 when a slack is
+    negative or an arrival of the lab is off ngspice's by more than the path gate."""
     from bulty.signoff import flow
 
-    _check_tolerance(args.tolerance)
-    res = flow.run(args.lib, args.out_dir, borrow_lab=not args.no_borrow)
+    res = flow.run(args.lib, args.out_dir, source=_source(args))
     print(res.summary())
-    return _verdict(res.borrow, args.tolerance)
+    bad = res.misses()
+    for m in bad:
+        print(f"FAIL {m}")
+    print(f"signoff: {'FAIL' if bad else 'PASS'} (slacks at least 0; the borrow lab's arrivals within "
+          f"{BOUND} of ngspice, {res.borrow.source} netlist)")
+    return 1 if bad else 0
 
 
 def _borrow(args: argparse.Namespace) -> int:
     from bulty.signoff import borrow
 
-    _check_tolerance(args.tolerance)
-    lab = borrow.run(args.lib, Path(args.out_dir) / "borrow")
+    lab = borrow.run(args.lib, Path(args.out_dir) / "borrow", source=_source(args))
     print(lab.summary())
-    return _verdict(lab, args.tolerance)
+    return _verdict(lab)
 
 
-ARRIVALS = ("L2_Q_rise", "L2_Q_fall")      # the borrowing latch's Q, both edges
-
-
-def _verdict(lab, tolerance: float | None = None) -> int:
-    """1 when the borrowing latch's arrival in OpenSTA is off ngspice's by more than the path
-    gate (:func:`bulty.gates.path_ok`, 10 %), or by more than ``tolerance`` % when one is given."""
+def _verdict(lab) -> int:
+    """1 when an arrival of the borrow lab (every scenario, both edges of each latch's Q,
+    each timed from its launching edge) is off ngspice's by more than the path gate
+    (:func:`bulty.gates.path_ok`), or when there is no lab to judge: a verdict that did not
+    run all its parts is not a pass."""
     if lab is None:
-        return 0
-    worst = max(abs(lab.error_pct(k)) for k in ARRIVALS)
-    if tolerance is None:
-        tolerance = gates.PATH_REL * 100
-        ok = all(gates.path_ok(lab.spice.arrivals[k], lab.sta.arrivals[k]) for k in ARRIVALS)
-    else:
-        ok = worst <= tolerance
-    print(f"L2/Q arrival: OpenSTA differs from ngspice by up to {worst:.2f} % "
-          f"({'PASS' if ok else 'FAIL'}, tolerance {tolerance:g} %)")
-    return 0 if ok else 1
+        print("borrow: FAIL (the lab was not run)")
+        return 1
+    checks = lab.checks()
+    bad = [c for c in checks if not c.ok]
+    for c in bad:
+        print(f"FAIL {c.scenario} {c.key}: OpenSTA {c.sta:.4f} ns, ngspice {c.spice:.4f} ns from {c.launch.source}, "
+              f"{c.error_pct:+.2f} %")
+    worst = max(abs(c.error_pct) for c in checks)
+    print(f"borrow: {'FAIL' if bad else 'PASS'} ({len(checks)} arrivals, OpenSTA within {worst:.2f} % of "
+          f"ngspice on the {lab.source} netlist; bound {BOUND})")
+    return 1 if bad else 0
 
 
 def _ffpath(args: argparse.Namespace) -> int:
     """Both scan modes of the flip-flop lab; 1 when OpenSTA prints a value that is not the
     written table's, or its arrival at ff2 is off ngspice's by more than the path gate."""
-    from bulty.signoff import ffpath
+    from bulty import kit as kitmod
+    from bulty.signoff import borrow, ffpath
 
+    source = _source(args)
+    ffpath.read_lib(args.lib)                   # the file first: missing, broken or without the flop
+    borrow.preflight(source)
+    out = Path(args.out_dir) / "ffpath"
+    kit = kitmod.load()
+    nl = borrow.cell_netlist(kit, source, out, ffpath.CELL)
     bad = []
-    for sce in ffpath.MODES:
-        lab = ffpath.run(args.lib, Path(args.out_dir) / "ffpath", sce)
+    for name, (sce, overrides) in ffpath.RUNS.items():
+        lab = ffpath.run(args.lib, out, sce, kit, overrides, source=source, netlist=nl, name=name)
         print(lab.summary())
-        bad += [f"se = {sce}: {m}" for m in lab.table_misses()]
-        bad += [f"se = {sce}: arrival {e} off ngspice by {lab.error_pct(e):+.2f} %"
+        bad += [f"{name}: {m}" for m in lab.table_misses()]
+        bad += [f"{name}: arrival {e} off ngspice by {lab.error_pct(e):+.2f} %"
                 for e in ffpath.EDGES if not lab.path_ok(e)]
     for m in bad:
         print(f"FAIL {m}")
     print(f"ffpath: {'FAIL' if bad else 'PASS'} (tables within {ffpath.TABLE_ABS:g} ns, "
-          f"arrivals within {gates.PATH_REL * 100:g} % of ngspice)")
+          f"arrivals within {BOUND} of ngspice on the {source} netlist)")
     return 1 if bad else 0
 
 
 def register(subparsers) -> None:
     common = argparse.ArgumentParser(add_help=False)
-    common.add_argument("--lib", required=True, help="the Liberty file to sign off (e.g. build/lib/...lib)")
     common.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
     common.add_argument("--out-dir", default=str(DEFAULT_OUT), help=f"run folder (default {DEFAULT_OUT})")
-    common.add_argument("--tolerance", type=float, default=None, metavar="PCT",
-                        help="allowed |OpenSTA - ngspice| / ngspice arrival at the borrowing latch, %% "
-                             f"(default: the path gate, {gates.PATH_REL * 100:g} %%)")
+    common.add_argument("--plain", action="store_true",
+                        help="the Liberty was made on the kit's plain subckt: the lab's ngspice runs on it "
+                             "(default: on Magic's extraction of the layout with parasitic C)")
     p = subparsers.add_parser("signoff", parents=[common],
-                              help="Yosys -> OpenROAD (SPEF, SDF) -> OpenSTA on designs/latch_pipe2.sv, then the borrow lab")
-    p.add_argument("--no-borrow", action="store_true", help="skip the time-borrowing lab")
+                              help="Yosys -> OpenROAD (SPEF, SDF) -> OpenSTA on designs/latch_pipe2.sv, "
+                                   "then the time-borrowing lab")
+    p.add_argument("--lib", required=True, help="the Liberty file to sign off (e.g. build/lib/...lib)")
     p.set_defaults(func=_signoff)
     b = subparsers.add_parser("borrow", parents=[common],
-                              help="time-borrowing lab: OpenSTA's latch arrival against ngspice's")
+                              help="time-borrowing lab: OpenSTA's latch arrivals against ngspice's")
+    b.add_argument("--lib", required=True, help="the sky130_fd_sc_hd__dlxtp_1 Liberty file")
     b.set_defaults(func=_borrow)
-    f = subparsers.add_parser("ffpath", help="flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice")
+    f = subparsers.add_parser("ffpath", parents=[common],
+                              help="flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice")
     f.add_argument("--lib", required=True, help="the sky130_fd_sc_hd__sdfxtp_1 Liberty file")
-    f.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
-    f.add_argument("--out-dir", default=str(DEFAULT_OUT), help=f"run folder (default {DEFAULT_OUT}; logs in ffpath/)")
     f.set_defaults(func=_ffpath)

@@ -17,9 +17,10 @@ rise/fall_transition at the same point. :func:`expected` interpolates the
 written tables there (bilinear, as OpenSTA does): OpenSTA must time exactly
 what was written.
 
-:func:`run_spice` builds the same path from the kit's transistor netlist
-(``scan_pipe.sp.j2``) with the same clock and input ramps and loads, se held
-at the mode's level, and measures ff1.Q's crossing of the output threshold after
+:func:`run_spice` builds the same path at transistor level (``scan_pipe.sp.j2``)
+on the netlist the Liberty was made from (:mod:`bulty.char.source`: Magic's
+extraction by default, or the kit's plain subckt) with the same clock and input
+ramps and loads, se held at the mode's level, and measures ff1.Q's crossing of the output threshold after
 the launching clock edge's input-threshold crossing: the arrival OpenSTA
 reports at ff2's data pin. ff1 first captures the old value, then the new one,
 so each edge launches from a settled state.
@@ -36,13 +37,14 @@ import jinja2
 
 from bulty import gates
 from bulty import kit as kitmod
+from bulty.char import source as netsource
 from bulty.char.compare import lookup
 from bulty.char.reference import Reference, read_reference
 from bulty.errors import BultyError
 from bulty.fsutil import write_atomic
-from bulty.layout.netlist import parse_subckt
 from bulty.liberty.model import unquote
-from bulty.signoff.borrow import STA, SignoffError, _need, problems
+from bulty.signoff.borrow import (STA, SignoffError, _need, cell_netlist, instance_nodes, preflight,
+                                 problems)
 from bulty.spice import pwl
 from bulty.progress import say
 from bulty.spice.run import parse_results, run_ngspice
@@ -54,6 +56,12 @@ NETLIST = REPO / "designs" / "scan_pipe.v"
 TEMPLATE = "scan_pipe.sp.j2"
 CELL = "sky130_fd_sc_hd__sdfxtp_1"
 MODES = {0: "D", 1: "SCD"}         # se level -> the data pin of ff2 that captures n1
+# the lab's runs: name -> (se level, overrides of sta/ffpath_lab.tcl's defaults). Both scan
+# modes at the Tcl's settings, and the functional path with n1 loaded by 0.05 pF: on the
+# extraction ff1's CLK->Q rise and fall lie within 8 % of each other at the Tcl's 0.01 pF,
+# about 1.35x apart at 0.05 pF, so a file with them swapped misses ngspice's arrival there.
+RUNS: dict[str, tuple[int, dict[str, float]]] = {"se0": (0, {}), "se1": (1, {}),
+                                                 "se0_load": (0, {"load_n1": 0.05})}
 EDGES = ("rise", "fall")
 
 # OpenSTA prints the arcs' values with 6 decimals (ns); the tables are stored as
@@ -63,7 +71,7 @@ TABLE_ABS = 1e-5
 T0 = 1.0            # ns of quiet before the first clock edge in the simulation
 CYCLES = 4          # edges 0..3: ff1 captures old (0), new (1: n1 rises), new (2: n1 falls); ff2 follows
 
-_RESULT = re.compile(r"^BULTY\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+_RESULT = re.compile(r"^BULTY[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", re.MULTILINE)
 
 
 @dataclass
@@ -84,7 +92,7 @@ class StaResult:
 
 
 def run_sta(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0,
-            overrides: dict[str, float] | None = None) -> StaResult:
+            overrides: dict[str, float] | None = None, name: str | None = None) -> StaResult:
     """Run ``sta/ffpath_lab.tcl`` on ``lib`` with se held at ``sce``; fail on any Warning/Error line."""
     if sce not in MODES:
         raise SignoffError(f"ffpath lab: se is held at 0 or 1, not {sce!r}")
@@ -98,7 +106,7 @@ def run_sta(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0,
     proc = subprocess.run([_need(STA), "-no_init", "-exit", str(LAB_TCL)], cwd=out_dir, env=env,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     text = proc.stdout
-    log = write_atomic(out_dir / f"ffpath_sta_se{sce}.log", text)
+    log = write_atomic(out_dir / f"ffpath_sta_{name or f'se{sce}'}.log", text)
     bad = problems(text)
     if proc.returncode != 0 or bad:
         raise SignoffError(f"OpenSTA on {lib}: {'; '.join(bad[:5]) or f'exit code {proc.returncode}'} (log {log})")
@@ -148,12 +156,17 @@ def table_at(ref: Reference, pin: str, timing_type: str, table: str, at: dict[st
 
 
 def pin_cap(ref: Reference, pin: str, edge: str) -> float:
-    """``pin``'s rise_ or fall_capacitance (else its capacitance), library units."""
+    """``pin``'s rise_ or fall_capacitance, else its capacitance, else (a file that leaves
+    the pin capacitances out) the library's ``default_input_pin_cap``; library units."""
     p = ref.cell(CELL).group("pin", pin)
-    v = p.value(f"{edge}_capacitance") if p is not None else None
-    v = v if v is not None else (p.value("capacitance") if p is not None else None)
+    if p is None:
+        raise BultyError(f"{ref.path}: {CELL} has no pin {pin}")
+    v = p.value(f"{edge}_capacitance")
+    v = v if v is not None else p.value("capacitance")
+    v = v if v is not None else ref.lib.value("default_input_pin_cap")
     if v is None:
-        raise BultyError(f"{ref.path}: {CELL} pin {pin} has no capacitance")
+        raise BultyError(f"{ref.path}: {CELL} pin {pin} has no capacitance and the library no "
+                         f"default_input_pin_cap")
     return float(v)
 
 
@@ -199,8 +212,10 @@ def _wave(edges: list[tuple[float, bool]], tran: float, h, start: float) -> str:
     return pwl.spice_vector(pts)
 
 
-def build_deck(params: dict[str, float], sce: int, ref: Reference, kit: kitmod.Kit) -> tuple[str, dict]:
-    """The ngspice deck for the lab's settings (library units) with se held at ``sce``, and
+def build_deck(params: dict[str, float], sce: int, ref: Reference, kit: kitmod.Kit,
+               subckt: str) -> tuple[str, dict]:
+    """The ngspice deck for the lab's settings (library units) with se held at ``sce``, on the
+    cell netlist ``subckt`` (its ports mapped by name), and
     what it measures: ``arrivals`` edge -> (measure of n1's crossing, launching clock edge in
     library units) and ``settled`` edge -> n1's level (V) just before that edge."""
     p, h = params, ref.header
@@ -229,15 +244,10 @@ def build_deck(params: dict[str, float], sce: int, ref: Reference, kit: kitmod.K
         # ff2 captures n1's new value at the next edge
         measures.append(dict(name=f"t_q_{e}", node="q", kind="when", level=th[e], edge=e,
                              at=(launch[e] + P) * h.time_unit))
-    subckt = kit.subckt(CELL).strip()
-    _, ports, _ = parse_subckt(subckt)
+    subckt = subckt.strip()
     nets = {"ff1": dict(CLK="clk", D="d", SCD="si", SCE="se", Q="n1"),       # designs/scan_pipe.v
             "ff2": dict(CLK="clk", D="n1", SCD="n1", SCE="se", Q="q")}
-    rails = dict(VGND="vgnd", VNB="vgnd", VPB="vpwr", VPWR="vpwr")
-    try:
-        inst = {name: " ".join({**rails, **n}[port] for port in ports) for name, n in nets.items()}
-    except KeyError as e:
-        raise BultyError(f"{kit.spice_file}: {CELL} has a port {e} the lab does not connect") from None
+    inst = {name: instance_nodes(subckt, n, CELL) for name, n in nets.items()}
     env = jinja2.Environment(loader=jinja2.FileSystemLoader(HERE), undefined=jinja2.StrictUndefined,
                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     deck = env.get_template(TEMPLATE).render(
@@ -251,10 +261,10 @@ def build_deck(params: dict[str, float], sce: int, ref: Reference, kit: kitmod.K
 
 
 def run_spice(params: dict[str, float], sce: int, ref: Reference, out_dir: str | os.PathLike,
-              kit: kitmod.Kit | None = None) -> SpiceResult:
+              subckt: str, kit: kitmod.Kit | None = None, tag: str | None = None) -> SpiceResult:
     kit = kit or kitmod.load()
-    deck, what = build_deck(params, sce, ref, kit)
-    name = f"scan_pipe_se{sce}.sp"
+    deck, what = build_deck(params, sce, ref, kit, subckt)
+    name = f"scan_pipe_{tag or f'se{sce}'}.sp"
     say("bulty ffpath", "running ngspice on the lab's deck")
     out = run_ngspice(deck, out_dir, what=f"{CELL} scan_pipe (ff1 -> ff2, se = {sce})", name=name)
     raw = parse_results(out)
@@ -280,6 +290,7 @@ class FfLab:
     sta: StaResult
     table: dict[str, float]         # the written tables at the design's point (keys as sta.values)
     spice: SpiceResult
+    source: str = netsource.DEFAULT  # the netlist ngspice ran: "extracted" or "plain"
 
     def error_pct(self, edge: str) -> float:
         """(OpenSTA - ngspice) / ngspice arrival at ff2's data pin, in %."""
@@ -296,7 +307,8 @@ class FfLab:
 
     def summary(self) -> str:
         pin = self.sta.pin
-        lines = [f"ffpath lab, se = {self.sta.sce} (checks on ff2/{pin}):",
+        lines = [f"ffpath lab, se = {self.sta.sce}, n1 loaded by {self.sta.params['load_n1']:g} pF "
+                 f"(checks on ff2/{pin}; ngspice on the {self.source} netlist):",
                  f"  {'value (ns)':<22}{'OpenSTA':>10}{'table':>10}"]
         for k, v in self.table.items():
             lines.append(f"  {k:<22}{self.sta.values[k]:>10.6f}{v:>10.6f}")
@@ -307,15 +319,31 @@ class FfLab:
         return "\n".join(lines)
 
 
-def run(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0, kit: kitmod.Kit | None = None,
-        overrides: dict[str, float] | None = None) -> FfLab:
-    """OpenSTA, the written tables, then ngspice on the lab in one scan mode; logs in ``out_dir``."""
+def read_lib(lib: str | os.PathLike) -> Reference:
+    """The Liberty file under test, read; a missing file, a file that does not parse or one
+    without the flop stops here, named."""
     if not Path(lib).is_file():
         raise SignoffError(f"{lib}: no such Liberty file")
     ref = read_reference(lib)
-    ref.cell(CELL)                                   # a file without the cell stops here, named
+    ref.cell(CELL)
+    return ref
+
+
+def run(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0, kit: kitmod.Kit | None = None,
+        overrides: dict[str, float] | None = None, source: str = netsource.DEFAULT,
+        netlist: netsource.Netlist | None = None, name: str | None = None) -> FfLab:
+    """OpenSTA, the written tables, then ngspice on the lab in one scan mode; logs in ``out_dir``.
+    ``source``: the netlist the Liberty was made from (``extracted`` or ``plain``); ``netlist``:
+    that netlist already made (:func:`bulty.signoff.borrow.cell_netlist`); ``name``: the run's
+    name in its files' names (default ``se<sce>``)."""
+    ref = read_lib(lib)
     out_dir = Path(out_dir)
-    sta = run_sta(lib, out_dir, sce, overrides)
-    lab = FfLab(sta, expected(ref, sta.params, sce), run_spice(sta.params, sce, ref, out_dir, kit))
-    write_atomic(out_dir / f"ffpath_summary_se{sce}.txt", lab.summary() + "\n")
+    preflight(source if netlist is None else "plain")    # a netlist given: nothing to extract
+    kit = kit or kitmod.load()
+    name = name or f"se{sce}"
+    sta = run_sta(lib, out_dir, sce, overrides, name)
+    nl = netlist or cell_netlist(kit, source, out_dir, CELL)
+    lab = FfLab(sta, expected(ref, sta.params, sce), run_spice(sta.params, sce, ref, out_dir, nl.subckt, kit, name),
+                nl.source)
+    write_atomic(out_dir / f"ffpath_summary_{name}.txt", lab.summary() + "\n")
     return lab

@@ -7,22 +7,30 @@ the kit's OpenRCX rules paired with the Liberty's corner (:mod:`bulty.signoff.rc
 ORFS sky130hd's setRC.tcl gives the layer RC for placement estimates), and
 writes SPEF and SDF; :func:`sta` times the
 netlist with the Liberty, SPEF and SDF (``sta/signoff.tcl``) and fails on any
-Warning or Error line. Each step runs in its own folder under ``out_dir``.
+Warning or Error line; then the time-borrowing lab (:mod:`bulty.signoff.borrow`)
+on the netlist the Liberty was made from. Each step runs in its own folder under
+``out_dir``. Before any tool runs, :func:`preflight` finds every tool the run
+will need on PATH and ``$FLOW_HOME`` (OpenROAD-flow-scripts, for the sky130hd
+platform's setRC.tcl), and stops with an error naming what is missing.
 """
 from __future__ import annotations
 
 import os
 import re
 import subprocess
+import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from bulty import gates
 from bulty import kit as kitmod
+from bulty.char import source as netsource
 from bulty.fsutil import write_atomic
 from bulty.progress import say
 from bulty.signoff import rc
 from bulty.signoff.borrow import REPO, SignoffError, _need, problems
+from bulty.spice.run import NGSPICE
 
 HERE = Path(__file__).resolve().parent
 DESIGN = REPO / "designs" / "latch_pipe2.sv"
@@ -32,6 +40,7 @@ SIGNOFF_TCL = REPO / "sta" / "signoff.tcl"
 YOSYS = os.environ.get("BULTY_YOSYS", "yosys")
 OPENROAD = os.environ.get("BULTY_OPENROAD", "openroad")
 STA = os.environ.get("BULTY_STA", "sta")
+FLOW_HOME = "FLOW_HOME"           # the variable naming the OpenROAD-flow-scripts flow folder
 
 # OpenROAD messages that the kit's own LEF or a tiny floorplan always cause
 # and that do not touch what sign-off checks
@@ -40,16 +49,36 @@ OPENROAD_BENIGN = (
     r"DRT-0349",              # LEF58_ENCLOSURE without CUTCLASS (kit tech LEF)
     r"IFP-0028",              # core origin snapped to the site grid
 )
-_RESULT = re.compile(r"^BULTY\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+_RESULT = re.compile(r"^BULTY[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", re.MULTILINE)
 
 
 def orfs_platform() -> Path:
-    """ORFS' sky130hd platform folder ($FLOW_HOME/platforms/sky130hd), read in place (setRC.tcl)."""
-    flow = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    """ORFS' sky130hd platform folder ($FLOW_HOME/platforms/sky130hd), read in place (setRC.tcl).
+    ``$FLOW_HOME`` is the OpenROAD-flow-scripts ``flow`` folder, as ORFS' own setup exports it."""
+    flow = os.environ.get(FLOW_HOME)
+    if not flow:
+        raise SignoffError(f"${FLOW_HOME} is not set: it names the OpenROAD-flow-scripts flow folder, "
+                           f"whose platforms/sky130hd/setRC.tcl the placement reads")
     p = Path(flow) / "platforms" / "sky130hd"
     if not (p / "setRC.tcl").exists():
-        raise SignoffError(f"no OpenROAD-flow-scripts sky130hd platform at {p} (set FLOW_HOME)")
+        raise SignoffError(f"${FLOW_HOME} = {flow}: no OpenROAD-flow-scripts sky130hd platform there "
+                           f"({p / 'setRC.tcl'} is missing)")
     return p
+
+
+def tools(source: str = netsource.DEFAULT) -> list[str]:
+    """Every program a whole sign-off runs: Yosys, OpenROAD, OpenSTA, ngspice (the lab), and
+    Magic and netgen when the lab's netlist is the extraction."""
+    need = [YOSYS, OPENROAD, STA, NGSPICE]
+    return need + (["magic", "netgen"] if source == "extracted" else [])
+
+
+def preflight(source: str = netsource.DEFAULT) -> Path:
+    """Before any tool runs: every program on PATH and ``$FLOW_HOME``'s platform; the platform
+    folder. The first one missing is a :class:`SignoffError` naming it."""
+    for tool in tools(source):
+        _need(tool)
+    return orfs_platform()
 
 
 def _run(cmd: list[str], cwd: Path, env: dict, log_name: str, what: str) -> str:
@@ -67,7 +96,7 @@ def synth(lib: Path, out_dir: Path, design: Path = DESIGN, top: str = TOP) -> Pa
     """Yosys: ``design`` mapped onto ``CELL`` only; returns the gate netlist."""
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist = out_dir / f"{top}.v"
-    env = dict(os.environ, TMPDIR="/tmp", BULTY_DESIGN=str(design), BULTY_TOP=top,
+    env = dict(os.environ, TMPDIR=tempfile.gettempdir(), BULTY_DESIGN=str(design), BULTY_TOP=top,
                BULTY_LIB=str(lib), BULTY_CELL=CELL, BULTY_NETLIST=str(netlist))
     _run([_need(YOSYS), "-q", "-c", str(HERE / "synth.tcl")], out_dir, env, "yosys.log",
          f"yosys on {design.name} with {lib}")
@@ -93,7 +122,7 @@ def pnr(lib: Path, netlist: Path, out_dir: Path, kit: kitmod.Kit, top: str = TOP
     rcx = rcx or rc.rules_for(kit, lib)
     out_dir.mkdir(parents=True, exist_ok=True)
     plat = orfs_platform()
-    env = dict(os.environ, TMPDIR="/tmp", BULTY_TECH_LEF=str(kit.techlef), BULTY_CELL_LEF=str(kit.lef),
+    env = dict(os.environ, TMPDIR=tempfile.gettempdir(), BULTY_TECH_LEF=str(kit.techlef), BULTY_CELL_LEF=str(kit.lef),
                BULTY_LIB=str(lib), BULTY_NETLIST=str(netlist), BULTY_TOP=top,
                BULTY_RCX=str(rcx), BULTY_SETRC=str(plat / "setRC.tcl"),
                BULTY_OUT=str(out_dir))
@@ -150,6 +179,21 @@ class Signoff:
     seconds: dict[str, float] = field(default_factory=dict)
     borrow: object | None = None
 
+    def misses(self) -> list[str]:
+        """Why the sign-off does not pass: a negative slack, the lab not run, or an arrival of
+        the lab off ngspice's by more than the path gate. Empty: it passes."""
+        v, bad = self.sta.values, []
+        for key, what in (("worst_slack_max", "setup"), ("worst_slack_min", "hold")):
+            if not v[key] >= 0:
+                bad.append(f"OpenSTA: worst {what} slack {v[key]:.4f} ns")
+        if self.borrow is None:
+            bad.append("the time-borrowing lab was not run")
+        else:
+            bad += [f"borrow lab: {c.scenario} {c.key} from {c.launch.source}: OpenSTA {c.sta:.4f} ns, ngspice "
+                    f"{c.spice:.4f} ns, {c.error_pct:+.2f} % (bound {gates.PATH_REL * 100:g} %)"
+                    for c in self.borrow.misses()]
+        return bad
+
     def summary(self) -> str:
         v = self.sta.values
         lines = [f"sign-off of {TOP} ({int(v.get('instances', 0))} x {CELL}):",
@@ -164,16 +208,20 @@ class Signoff:
 
 
 def run(lib: str | os.PathLike, out_dir: str | os.PathLike, kit: kitmod.Kit | None = None,
-        borrow_lab: bool = True) -> Signoff:
-    """The whole sign-off in ``out_dir``: synth/, pnr/, sta/ and borrow/."""
+        source: str = netsource.DEFAULT) -> Signoff:
+    """The whole sign-off in ``out_dir``: synth/, pnr/, sta/ and borrow/ (the lab's ngspice on
+    the ``source`` netlist: the one the Liberty was made from)."""
     from bulty.signoff import borrow
 
     lib = Path(lib).resolve()
     if not lib.exists():
         raise SignoffError(f"{lib}: no such Liberty file")
+    if source not in netsource.SOURCES:
+        raise SignoffError(f"no netlist kind {source!r} (one of {', '.join(netsource.SOURCES)})")
     out_dir = Path(out_dir).resolve()
     kit = kit or kitmod.load()
     rcx = rc.rules_for(kit, lib)          # before any tool runs: a corner with no rules stops here
+    preflight(source)                     # ... and so does a missing tool or $FLOW_HOME
     secs: dict[str, float] = {}
     t = time.monotonic()
     netlist = synth(lib, out_dir / "synth")
@@ -183,8 +231,7 @@ def run(lib: str | os.PathLike, out_dir: str | os.PathLike, kit: kitmod.Kit | No
     s = sta(lib, netlist, p.spef, p.sdf, out_dir / "sta")
     secs["sta"], t = time.monotonic() - t, time.monotonic()
     res = Signoff(netlist, p, s, secs)
-    if borrow_lab:
-        res.borrow = borrow.run(lib, out_dir / "borrow", kit)
-        secs["borrow lab"] = time.monotonic() - t
+    res.borrow = borrow.run(lib, out_dir / "borrow", kit, source)
+    secs["borrow lab"] = time.monotonic() - t
     write_atomic(out_dir / "summary.txt", res.summary() + "\n")
     return res

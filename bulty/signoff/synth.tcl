@@ -1,5 +1,5 @@
 # bulty sign-off: synthesise a latch-only design onto one Liberty cell.
-#   TMPDIR=/tmp yosys -c synth.tcl      (bulty.signoff.flow sets the environment)
+#   TMPDIR=<a writable folder> yosys -c synth.tcl   (bulty.signoff.flow sets the environment)
 #   BULTY_DESIGN   the design (.sv read with read_slang, .v with read_verilog)
 #   BULTY_TOP      its top module
 #   BULTY_LIB      the Liberty whose latch group dfflibmap maps onto

@@ -4,8 +4,9 @@
 * First one clock pulse with every data input low (the flop takes its next state:
 * a known Q). Then each input in turn makes a full rising ramp, then a falling one,
 * with the other inputs held low and Q loaded by cload. The charge its source
-* delivers over the ramp and the settling after it (window: ramp start to the next
-* ramp's start), divided by vdd, is its rise (fall) capacitance.
+* delivers while it ramps (window: the ramp's start to its end; what loads the
+* driving gate while it switches the pin), divided by vdd, is its rise (fall)
+* capacitance. 2 ns between ramps let the cell settle.
 * Order: d, scd, sce, clk (each rises, then falls).
 *
 * By hand:  cd tests/witness && ngspice -b ff_pincap.sp
@@ -43,20 +44,22 @@ cq   q 0 {cload}
 
 .csparam tstop={tstop} t11={t11} t12={t12} t21={t21} t22={t22} t31={t31} t32={t32}
 .csparam t41={t41} t42={t42} vdd={vdd}
+.csparam e11={t11+tr_r} e12={t12+tr_f} e21={t21+tr_r} e22={t22+tr_f}
+.csparam e31={t31+tr_r} e32={t32+tr_f} e41={t41+tr_r} e42={t42+tr_f}
 
 .options trtol=1 reltol=1e-5
 
 .control
 set num_threads=1
 tran 1p $&tstop 0 20p
-meas tran qdr integ i(vd) from=$&t11 to=$&t12
-meas tran qdf integ i(vd) from=$&t12 to=$&t21
-meas tran qsr integ i(vscd) from=$&t21 to=$&t22
-meas tran qsf integ i(vscd) from=$&t22 to=$&t31
-meas tran qer integ i(vsce) from=$&t31 to=$&t32
-meas tran qef integ i(vsce) from=$&t32 to=$&t41
-meas tran qcr integ i(vc) from=$&t41 to=$&t42
-meas tran qcf integ i(vc) from=$&t42 to=$&tstop
+meas tran qdr integ i(vd) from=$&t11 to=$&e11
+meas tran qdf integ i(vd) from=$&t12 to=$&e12
+meas tran qsr integ i(vscd) from=$&t21 to=$&e21
+meas tran qsf integ i(vscd) from=$&t22 to=$&e22
+meas tran qer integ i(vsce) from=$&t31 to=$&e31
+meas tran qef integ i(vsce) from=$&t32 to=$&e32
+meas tran qcr integ i(vc) from=$&t41 to=$&e41
+meas tran qcf integ i(vc) from=$&t42 to=$&e42
 * a source's current is positive into its + node: a rising ramp draws negative current
 let cdr = -qdr / vdd
 let cdf = qdf / vdd

@@ -1,9 +1,10 @@
 * pincap.sp -- witness deck: input pin capacitance (rise_capacitance, fall_capacitance).
 *
 * Each input in turn makes a full rising ramp, then a falling one, with the other
-* input held low and Q loaded by cload. The charge its source delivers over the ramp
-* and the settling after it (window: ramp start to the next ramp's start), divided by
-* vdd, is its rise (fall) capacitance. Order: d rises, d falls, gate rises, gate falls.
+* input held low and Q loaded by cload. The charge its source delivers while it ramps
+* (window: the ramp's start to its end; what loads the driving gate while it switches
+* the pin), divided by vdd, is its rise (fall) capacitance. 2 ns between ramps let the
+* cell settle. Order: d rises, d falls, gate rises, gate falls.
 *
 * By hand:  cd tests/witness && ngspice -b pincap.sp
 .include kit.inc
@@ -30,16 +31,17 @@ xdut d gate q vpwr vpb vgnd vnb dut
 cq   q 0 {cload}
 
 .csparam tstop={tstop} t1={t1} t2={t2} t3={t3} t4={t4} vdd={vdd}
+.csparam e1={t1+tr_r} e2={t2+tr_f} e3={t3+tr_r} e4={t4+tr_f}
 
 .options trtol=1 reltol=1e-5
 
 .control
 set num_threads=1
 tran 1p $&tstop 0 20p
-meas tran qdr integ i(vd) from=$&t1 to=$&t2
-meas tran qdf integ i(vd) from=$&t2 to=$&t3
-meas tran qgr integ i(vg) from=$&t3 to=$&t4
-meas tran qgf integ i(vg) from=$&t4 to=$&tstop
+meas tran qdr integ i(vd) from=$&t1 to=$&e1
+meas tran qdf integ i(vd) from=$&t2 to=$&e2
+meas tran qgr integ i(vg) from=$&t3 to=$&e3
+meas tran qgf integ i(vg) from=$&t4 to=$&e4
 * a source's current is positive into its + node: a rising ramp draws negative current
 let cdr = -qdr / vdd
 let cdf = qdf / vdd

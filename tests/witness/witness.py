@@ -13,10 +13,19 @@ written per run), interpolates the file's tables itself (bilinear, linear beyond
 the ends) at off-grid points and judges with bulty.gates' tolerances.
 
     from witness.witness import run        # with tests/ on sys.path
-    checks = run("samples/x.lib", Path("build/test/witness"), jobs=2)
+    checks = run("samples/x.lib", Path("build/test/witness"), jobs=2,
+                 netlist="cell.spice", report="x.report.json")
     print("\\n".join(map(str, checks)))
 
-or by hand:  python tests/witness/witness.py FILE.lib [--folder DIR] [--jobs N]
+or by hand:  python tests/witness/witness.py FILE.lib [--netlist SPICE] [--report JSON]
+             [--folder DIR] [--jobs N]
+             python tests/witness/witness.py --example-include DIR   (a folder to run the decks by hand)
+
+The cell's netlist: the kit's plain subckt, or (``netlist``) the .subckt of the cell in a
+SPICE file (e.g. Magic's extraction with parasitic C the file was made on). Leakage: the
+file's leakage_power groups and cell_leakage_power; a file without them is checked against
+the leakage of a bulty report (``report``, its "leakage" key); with neither, leakage is not
+claimed and not checked (said on stderr).
 
 A measurement the cell does not produce (no Q edge in the claimed direction, no
 passing offset in the whole window) is a value of +-inf: outside any tolerance.
@@ -29,6 +38,7 @@ from __future__ import annotations
 import argparse
 import hashlib
 import itertools
+import json
 import math
 import os
 import re
@@ -305,18 +315,26 @@ class Check:
     tol: float            # the tolerance, file units
     ok: bool
     unit: str = ""
+    cases: tuple = ()     # the witness's value per case (file units), where it takes the worse of several
+    source: str = ""      # where the claim comes from, when not the file ("report": a bulty report)
 
     def __str__(self) -> str:
         at = ", ".join(f"{k}={v:.6g}" for k, v in self.point)
-        if math.isfinite(self.witness):
-            w = f"{self.witness:.6g}"
-        elif self.witness > 0:
-            w = "inf (not produced: no such edge, or no passing value in the window)"
-        else:
-            w = "-inf (every value in the window passes)"
+        w = _shown(self.witness)
+        if self.cases:
+            w += " (the worse of " + ", ".join(f"{x:.6g}" for x in self.cases) + ")"
+        claim = "report" if self.source == "report" else "file"
         return (f"{'ok  ' if self.ok else 'FAIL'} {self.entry} {self.table}"
-                f"{' at ' + at if at else ''}: witness {w} file {self.file:.6g} "
+                f"{' at ' + at if at else ''}: witness {w} {claim} {self.file:.6g} "
                 f"(|diff| {abs(self.file - self.witness):.3g}, tolerance {self.tol:.3g} {self.unit})")
+
+
+def _shown(w: float) -> str:
+    if math.isfinite(w):
+        return f"{w:.6g}"
+    if w > 0:
+        return "inf (not produced: no such edge, or no passing value in the window)"
+    return "-inf (every value in the window passes)"
 
 
 def _judge(kind: str, w_si: float, f_si: float) -> tuple[bool, float]:
@@ -335,10 +353,17 @@ def _judge(kind: str, w_si: float, f_si: float) -> tuple[bool, float]:
     raise ValueError(kind)
 
 
-def _check(entry, table, point, kind, w_si, f_file, scale, unit) -> Check:
+def _check(entry, table, point, kind, w_si, f_file, scale, unit, cases=(), source="") -> Check:
     ok, tol = _judge(kind, w_si, f_file * scale)
     return Check(entry, table, tuple((k, float(v)) for k, v in point.items()),
-                 w_si / scale, f_file, tol / scale, ok, unit)
+                 w_si / scale, f_file, tol / scale, ok, unit, tuple(x / scale for x in cases), source)
+
+
+def worse(values: list, n: int) -> float:
+    """The worse (larger) of a point's ``n`` values (cases of a sensitization, captures of
+    a new 1 and a new 0): a setup, hold or pulse width must hold for all of them. A value
+    missing (fewer than ``n``) is +inf: not produced."""
+    return max(values) if len(values) == n else INF
 
 
 # -- runs --------------------------------------------------------------------------------
@@ -351,13 +376,14 @@ class Task:
     kit: str = ""
     records: list = field(default_factory=list)
     kit_name: str = "kit.inc"              # the file name the deck .includes the kit as
+    files: tuple = ()                      # ((name, text), ...): more files the kit .includes
 
     def text(self) -> str:
         return (HERE / f"{self.deck}.sp").read_text()
 
     def key(self) -> str:
         h = hashlib.sha256()
-        for part in (self.deck, self.text(), self.params, self.kit):
+        for part in (self.deck, self.text(), self.params, self.kit, *(x for f in self.files for x in f)):
             h.update(part.encode())
             h.update(b"\0")
         return h.hexdigest()[:20]
@@ -400,6 +426,8 @@ def _execute(tasks: list, folder: Path, jobs: int) -> None:
             (d / f"{task.deck}.sp").write_text(task.text())
             (d / f"{task.deck}.params").write_text(task.params)
             (d / task.kit_name).write_text(task.kit)
+            for name, text in task.files:
+                (d / name).write_text(text)
             env = dict(os.environ, OMP_NUM_THREADS="1")
             with open(log, "w") as f:
                 rc = subprocess.run(["ngspice", "-b", f"{task.deck}.sp"], cwd=d, stdout=f,
@@ -423,51 +451,82 @@ def _execute(tasks: list, folder: Path, jobs: int) -> None:
 
 # -- the kit --------------------------------------------------------------------------
 
-def kit_inc(cell: Cell, hdr: Header) -> str:
-    """kit.inc: the models (the file's process corner), the kit's netlist and a wrapper
-    ``dut`` with the decks' node names, mapped by name onto the kit's port order."""
+NETLIST_NAME = "cell.spice"       # a given netlist's copy beside the decks in a run folder
+
+
+def kit_inc(cell: Cell, hdr: Header, netlist=None) -> tuple:
+    """kit.inc: the models (the file's process corner), the cell's netlist (the kit's, or
+    the SPICE file ``netlist``) and a wrapper ``dut`` with the decks' node names, mapped by
+    name onto the netlist's ports. (text, files): ``files`` the netlist's copy to write
+    beside it, if any."""
     node = {cell.data: "d", cell.enable: "gate", cell.out: "q"}
     node.update({pin: role for role, pin in cell.pg.items()})
-    return _kit_text("kit.inc", cell.name, hdr, node, "d gate q vpwr vpb vgnd vnb")
+    return _kit_text("kit.inc", cell.name, hdr, node, "d gate q vpwr vpb vgnd vnb", netlist)
 
 
-def _kit_text(fname: str, name: str, hdr: Header, node: dict, wrapper: str) -> str:
-    """The text of ``fname``: the models, the kit's netlist and the subckt ``dut`` with
-    the ports ``wrapper`` (the decks' node names); ``node``: the cell's port -> deck node.
-    A deck node no port maps to stays unconnected inside ``dut``."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("nokit: $PDK_ROOT is not set")
-    kit = Path(root) / "sky130A"
-    family = name.split("__")[0]
-    netlist = kit / "libs.ref" / family / "spice" / f"{family}.spice"
-    models = kit / "libs.tech" / "combined" / "sky130.lib.spice"
-    for f in (netlist, models):
-        if not f.exists():
-            raise RuntimeError(f"nokit: {f} is missing")
-    ports = None
-    lines = netlist.read_text(errors="replace").splitlines()
+def _subckt_ports(lines: list, name: str) -> list | None:
+    """The ports of ``.subckt name`` in SPICE ``lines`` (with its '+' continuation lines;
+    SPICE is case-insensitive: so is the match), None when there is no such subckt."""
     for k, line in enumerate(lines):
         w = line.split()
-        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1] == name:
+        if len(w) >= 2 and w[0].lower() == ".subckt" and w[1].lower() == name.lower():
             ports = w[2:]
             j = k + 1
             while j < len(lines) and lines[j].startswith("+"):
                 ports += lines[j][1:].split()
                 j += 1
-            break
-    if ports is None:
-        raise RuntimeError(f"nokit: no .subckt {name} in {netlist}")
+            return [p for p in ports if "=" not in p]      # name=value: a parameter, no port
+    return None
+
+
+def _kit_text(fname: str, name: str, hdr: Header, node: dict, wrapper: str, netlist=None) -> tuple:
+    """The text of ``fname``: the models, the cell's netlist and the subckt ``dut`` with
+    the ports ``wrapper`` (the decks' node names); ``node``: the cell's port -> deck node.
+    A deck node no port maps to stays unconnected inside ``dut``. The netlist: the kit's
+    (included where it is), or ``netlist``, a SPICE file holding ``.subckt name`` with the
+    kit's ports (copied beside the decks as cell.spice). (text, files to write beside it)."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("nokit: $PDK_ROOT is not set")
+    kit = Path(root) / "sky130A"
+    family = name.split("__")[0]
+    kit_netlist = kit / "libs.ref" / family / "spice" / f"{family}.spice"
+    models = kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    for f in (kit_netlist, models):
+        if not f.exists():
+            raise RuntimeError(f"nokit: {f} is missing")
+    kit_ports = _subckt_ports(kit_netlist.read_text(errors="replace").splitlines(), name)
+    if kit_ports is None:
+        raise RuntimeError(f"nokit: no .subckt {name} in {kit_netlist}")
+    if netlist is None:
+        ports, files = kit_ports, ()
+        what, include, order = "the kit's netlist", str(kit_netlist), "the kit's port order"
+    else:
+        text = Path(netlist).read_text(errors="replace")
+        lines = text.splitlines()
+        ports = _subckt_ports(lines, name)
+        if ports is None:
+            raise ValueError(f"{netlist}: no .subckt {name}")
+        if sorted(ports) != sorted(kit_ports):
+            raise ValueError(f"{netlist}: .subckt {name} has the ports {ports}, the kit's has {kit_ports}")
+        for line in lines:
+            w = line.split()
+            if w and w[0].lower() in (".include", ".inc", ".lib", ".end"):
+                raise ValueError(f"{netlist}: {line.strip()!r}: the netlist must hold its subckts only "
+                                 f"(the witness copies it beside the decks, after the models)")
+        files = ((NETLIST_NAME, text),)
+        what, include = "the cell's netlist given to the witness", NETLIST_NAME
+        order = "the netlist's port order"
     missing = [p for p in ports if p not in node]
     if missing:
         raise ValueError(f"{name}: ports {missing} have no role in the decks")
-    return (f"* {fname} -- written by witness.py: the models, the kit's netlist, the cell as dut\n"
+    return (f"* {fname} -- written by witness.py: the models, {what}, the cell as dut\n"
             f".lib \"{models}\" {hdr.section}\n"
-            f".include \"{netlist}\"\n"
-            f"* the kit's port order: {' '.join(ports)}\n"
+            f".include \"{include}\"\n"
+            f"* {order}: {' '.join(ports)}\n"
             f".subckt dut {wrapper}\n"
             f"x0 {' '.join(node[p] for p in ports)} {name}\n"
-            f".ends dut\n")
+            f".ends dut\n"), files
 
 
 # -- planning: one task per deck and claim ----------------------------------------------
@@ -528,17 +587,54 @@ def _delay_task(deck: str, label: str, entry, claim: str, hdr: Header, kit: str,
     return Task(deck, params, _delay_collect(entry, pts, T, tu), kit, kit_name=kit_name)
 
 
-def plan(path: str | os.PathLike, cell_name: str | None = None, entries=None) -> list:
+def _say(text: str) -> None:
+    print(f"witness: {text}", file=sys.stderr)
+
+
+def _leak_claims(lib, g, report) -> tuple:
+    """The leakage the cell group ``g`` is claimed to draw: ([(when, value), ...], the
+    cell_leakage_power or None, the source: "" the file, "report" a bulty report), values
+    in the file's leakage_power_unit. The file's leakage_power groups and
+    cell_leakage_power when it has any; else those of ``report`` (a bulty report JSON:
+    "leakage": {"leakage": {when: value}, "cell_leakage_power": value}, in the library's
+    leakage_power_unit), which must be of the same cell and corner; with neither, no
+    claims (said on stderr)."""
+    states = [(_s(x["when"]), float(x["value"])) for x in g.get_groups("leakage_power") if "when" in x]
+    total = g.get("cell_leakage_power")
+    if states or total is not None:
+        if report is not None:
+            _say(f"leakage: the file claims it; the report {Path(report).name} is not read for it")
+        return states, (None if total is None else float(total)), ""
+    if report is None:
+        _say("leakage: not claimed (no leakage groups in the file, no report given): not checked")
+        return [], None, ""
+    rep = json.loads(Path(report).read_text())
+    name, corner = _s(g.args[0]), _s(lib["default_operating_conditions"])
+    if rep.get("cell") != name or rep.get("corner") != corner:
+        raise ValueError(f"{report}: a report of {rep.get('cell')!r} at {rep.get('corner')!r}, "
+                         f"the file is {name} at {corner}")
+    leak = rep.get("leakage")
+    per = leak.get("leakage") if isinstance(leak, dict) else None
+    if not isinstance(per, dict) or not per or "cell_leakage_power" not in leak:
+        raise ValueError(f"{report}: no leakage per state and cell_leakage_power "
+                         f"(\"leakage\": {{\"leakage\": {{when: value}}, \"cell_leakage_power\": value}})")
+    return [(str(w), float(v)) for w, v in per.items()], float(leak["cell_leakage_power"]), "report"
+
+
+def plan(path: str | os.PathLike, cell_name: str | None = None, entries=None, netlist=None,
+         report=None) -> list:
     """The tasks that witness the file: each with its deck, params and how its records
     become checks. ``entries``: a subset of {"combinational", "edge", "setup", "hold",
-    "min_pulse_width", "capacitance", "leakage"} (default all the file has)."""
+    "min_pulse_width", "capacitance", "leakage"} (default all the file has); ``netlist``:
+    a SPICE file holding the cell's .subckt (default the kit's); ``report``: a bulty
+    report whose leakage is checked when the file claims none."""
     path = Path(path)
     lib = parse_liberty(path.read_text())
     hdr = _header(lib)
     if _cell_group(lib, cell_name).get_groups("ff"):
-        return plan_ff(lib, hdr, _cell_group(lib, cell_name), entries)
+        return plan_ff(lib, hdr, _cell_group(lib, cell_name), entries, netlist, report)
     cell = _cell(lib, hdr, cell_name)
-    kit = kit_inc(cell, hdr)
+    kit, files = kit_inc(cell, hdr, netlist)
     want = set(entries) if entries else None
     T, C = hdr.time, hdr.cap
     tu = _s(lib["time_unit"]).lstrip("0123456789.")
@@ -639,9 +735,7 @@ def plan(path: str | os.PathLike, cell_name: str | None = None, entries=None) ->
 
     # -- leakage ---------------------------------------------------------------------------
     if want is None or "leakage" in want:
-        groups = cell.group.get_groups("leakage_power")
-        states = [(_s(g["when"]), float(g["value"])) for g in groups if "when" in g]
-        total = cell.group.get("cell_leakage_power")
+        states, total, source = _leak_claims(lib, cell.group, report)
         if states or total is not None:
             whens = [w for w, _ in states] or _all_states(cell)
             st = [_state(w, cell) for w in whens]
@@ -656,7 +750,10 @@ def plan(path: str | os.PathLike, cell_name: str | None = None, entries=None) ->
             lists = _list("dsets", dsets) + _list("gfins", gfins) + _list("dfins", dfins)
             params = _params("leak", "leakage states " + "  ".join(whens), hdr, body, lists)
             tasks.append(Task("leak", params,
-                              _leak_collect(cell, whens, st, states, total, hdr.power, pu, vdd), kit))
+                              _leak_collect(cell, whens, st, states, total, hdr.power, pu, vdd, source),
+                              kit))
+    for t in tasks:
+        t.files = files
     return tasks
 
 
@@ -693,8 +790,8 @@ def _mpw_collect(entry: Entry, tname, axes, values, pts, T, tu):
         out = []
         for k, p in enumerate(pts):
             ws = [_num(r.get("width")) for r in records if int(r["point"]) == k + 1]
-            w = max(ws) if len(ws) == 2 else INF      # the worse of the two data values
-            out.append(_check(entry.name, tname, p, "pulse", w, lookup(axes, values, p), T, tu))
+            w = worse(ws, 2)                          # the worse of the two data values
+            out.append(_check(entry.name, tname, p, "pulse", w, lookup(axes, values, p), T, tu, cases=ws))
         return out
     return collect
 
@@ -747,7 +844,7 @@ def _state(when: str, cell: Cell) -> tuple:
     return d, g, q
 
 
-def _leak_collect(cell, whens, st, states, total, P, pu, vdd):
+def _leak_collect(cell, whens, st, states, total, P, pu, vdd, source=""):
     def collect(records: list) -> list:
         by = {int(r["state"]): r for r in records}
         w = []
@@ -760,10 +857,10 @@ def _leak_collect(cell, whens, st, states, total, P, pu, vdd):
             w.append(v)
         out = []
         for (when, fv), v in zip(states, w):
-            out.append(_check("leakage", f"leakage_power[{when}]", {}, "leak", v, fv, P, pu))
+            out.append(_check("leakage", f"leakage_power[{when}]", {}, "leak", v, fv, P, pu, source=source))
         if total is not None:
             out.append(_check("leakage", "cell_leakage_power", {}, "leak",
-                              float(np.mean(w)), float(total), P, pu))
+                              float(np.mean(w)), float(total), P, pu, source=source))
         return out
     return collect
 
@@ -905,11 +1002,11 @@ def _flop(lib, hdr: Header, g) -> Flop:
                 _min_load(lib, hdr, g))
 
 
-def ff_kit_inc(cell: Flop, hdr: Header) -> str:
+def ff_kit_inc(cell: Flop, hdr: Header, netlist=None) -> tuple:
     """ff_kit.inc: as kit.inc, the wrapper ``dut`` with the ff decks' node names."""
     node = dict(cell.node)
     node.update({pin: role for role, pin in cell.pg.items()})
-    return _kit_text("ff_kit.inc", cell.name, hdr, node, "clk d scd sce q vpwr vpb vgnd vnb")
+    return _kit_text("ff_kit.inc", cell.name, hdr, node, "clk d scd sce q vpwr vpb vgnd vnb", netlist)
 
 
 def _sensitizations(cell: Flop, pin: str) -> list:
@@ -958,10 +1055,10 @@ def _node_levels(cell: Flop, levels: dict, vdd: float) -> dict:
     return out
 
 
-def plan_ff(lib, hdr: Header, g, entries=None) -> list:
+def plan_ff(lib, hdr: Header, g, entries=None, netlist=None, report=None) -> list:
     """The tasks that witness a flip-flop's file (the cell group ``g`` with an ff group)."""
     cell = _flop(lib, hdr, g)
-    kit = ff_kit_inc(cell, hdr)
+    kit, files = ff_kit_inc(cell, hdr, netlist)
     want = set(entries) if entries else None
     T, C = hdr.time, hdr.cap
     tu = _s(lib["time_unit"]).lstrip("0123456789.")
@@ -1083,9 +1180,7 @@ def plan_ff(lib, hdr: Header, g, entries=None) -> list:
 
     # -- leakage ---------------------------------------------------------------------------------
     if want is None or "leakage" in want:
-        groups = cell.group.get_groups("leakage_power")
-        states = [(_s(g["when"]), float(g["value"])) for g in groups if "when" in g]
-        total = cell.group.get("cell_leakage_power")
+        states, total, source = _leak_claims(lib, cell.group, report)
         if states or total is not None:
             whens = [w for w, _ in states] or _ff_all_states(cell)
             st = [_ff_state(w, cell) for w in whens]
@@ -1109,7 +1204,7 @@ def plan_ff(lib, hdr: Header, g, entries=None) -> list:
                 params = _params("ff_leak", "leakage states " + "  ".join(whens[c0:c0 + LEAK_CHUNK]),
                                  hdr, body, lists)
                 chunks.append(task("ff_leak", params, lambda records: []))
-            every = _ff_leak_collect([lv[cell.out] for lv in st], states, total, hdr.power, pu, vdd)
+            every = _ff_leak_collect([lv[cell.out] for lv in st], states, total, hdr.power, pu, vdd, source)
 
             def collect(_records, chunks=chunks):
                 """All the chunks' records, states numbered over the whole list."""
@@ -1118,6 +1213,8 @@ def plan_ff(lib, hdr: Header, g, entries=None) -> list:
                 return every(recs)
             chunks[-1].collect = collect
             tasks.extend(chunks)
+    for t in tasks:
+        t.files = files
     return tasks
 
 
@@ -1128,7 +1225,8 @@ def _ff_constraint_collect(entry: Entry, tname, axes, values, pts, items, kind, 
         out = []
         for k, p in enumerate(pts):
             ws = [_num(by.get(i + 1, {}).get(kind)) for i, (kk, _) in enumerate(items) if kk == k]
-            out.append(_check(entry.name, tname, p, "constraint", max(ws), lookup(axes, values, p), T, tu))
+            out.append(_check(entry.name, tname, p, "constraint", worse(ws, len(ws)),
+                              lookup(axes, values, p), T, tu, cases=ws if len(ws) > 1 else ()))
         return out
     return collect
 
@@ -1170,7 +1268,7 @@ def _ff_state(when: str, cell: Flop) -> dict:
     return val
 
 
-def _ff_leak_collect(qs, states, total, P, pu, vdd):
+def _ff_leak_collect(qs, states, total, P, pu, vdd, source=""):
     def collect(records: list) -> list:
         by = {int(r["state"]): r for r in records}
         w = []
@@ -1183,10 +1281,10 @@ def _ff_leak_collect(qs, states, total, P, pu, vdd):
             w.append(v)
         out = []
         for (when, fv), v in zip(states, w):
-            out.append(_check("leakage", f"leakage_power[{when}]", {}, "leak", v, fv, P, pu))
+            out.append(_check("leakage", f"leakage_power[{when}]", {}, "leak", v, fv, P, pu, source=source))
         if total is not None:
             out.append(_check("leakage", "cell_leakage_power", {}, "leak",
-                              float(np.mean(w)), float(total), P, pu))
+                              float(np.mean(w)), float(total), P, pu, source=source))
         return out
     return collect
 
@@ -1194,10 +1292,13 @@ def _ff_leak_collect(qs, states, total, P, pu, vdd):
 # -- the whole run -----------------------------------------------------------------------------
 
 def run(path: str | os.PathLike, folder: str | os.PathLike, jobs: int | None = None,
-        cell: str | None = None, entries=None) -> list:
+        cell: str | None = None, entries=None, netlist=None, report=None) -> list:
     """Witness the Liberty file ``path``: ngspice runs under ``folder/runs`` (cached by
-    their text), at most ``jobs`` at once (default: this process's CPUs). The checks."""
-    tasks = plan(path, cell, entries)
+    their text), at most ``jobs`` at once (default: this process's CPUs). ``netlist``: a
+    SPICE file holding the cell's .subckt with the kit's ports (default the kit's plain
+    subckt); ``report``: a bulty report JSON whose leakage is checked when the file
+    claims none. The checks."""
+    tasks = plan(path, cell, entries, netlist, report)
     jobs = jobs or len(os.sched_getaffinity(0))
     _execute(tasks, Path(folder), jobs)
     return [c for t in tasks for c in t.collect(t.records)]
@@ -1211,25 +1312,72 @@ def write_examples(path: str | os.PathLike, where: str | os.PathLike = HERE) -> 
         if t.deck in seen:
             continue
         seen.add(t.deck)
-        (where / f"{t.deck}.params").write_text(t.params.replace(
-            "-- written by witness.py:", f"-- an example (witness.py writes its own per run) from\n"
-            f"* {Path(path).name}:"))
+        (where / f"{t.deck}.params").write_text(_example(t.params, path))
+
+
+def _example(params: str, path) -> str:
+    return params.replace("-- written by witness.py:", f"-- an example (witness.py writes its own per run) "
+                          f"from\n* {Path(path).name}:")
+
+
+# the committed samples, the latch's and the flop's
+SAMPLES = [HERE.parents[1] / "samples" / f"sky130_fd_sc_hd__{c}__tt_025C_1v80.lib"
+           for c in ("dlxtp_1", "sdfxtp_1")]
+
+
+def write_example_include(where: str | os.PathLike, libs=None, netlist=None, report=None) -> list:
+    """A folder to run the decks by hand: kit.inc and ff_kit.inc (from $PDK_ROOT: the
+    models and the cell's netlist, the kit's or ``netlist``) of the Liberty files ``libs``
+    (default the committed samples, the latch's and the flop's), beside a copy of every
+    deck and its example params (the first task of each deck). The files written."""
+    where = Path(where)
+    where.mkdir(parents=True, exist_ok=True)
+    libs = [Path(x) for x in (libs or SAMPLES)]
+    out, seen = [], set()
+    for lib in libs:
+        if not lib.exists():
+            raise FileNotFoundError(f"{lib}: no such Liberty file")
+        for t in plan(lib, netlist=netlist, report=report):
+            if t.deck in seen:
+                continue
+            seen.add(t.deck)
+            for name, text in ((t.kit_name, t.kit), *t.files, (f"{t.deck}.sp", t.text()),
+                               (f"{t.deck}.params", _example(t.params, lib))):
+                (where / name).write_text(text)
+                out.append(where / name)
+    return sorted(set(out))
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("lib")
+    ap.add_argument("lib", nargs="?", help="the Liberty file to witness")
+    ap.add_argument("--netlist", default=None, metavar="FILE",
+                    help="a SPICE file holding the cell's .subckt with the kit's ports (e.g. the "
+                         "extraction the file was made on); default the kit's plain subckt")
+    ap.add_argument("--report", default=None, metavar="FILE",
+                    help="a bulty report JSON: its leakage is checked when the file claims none")
     ap.add_argument("--folder", default="build/test/witness")
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--cell", default=None)
     ap.add_argument("--only", nargs="*", default=None)
+    ap.add_argument("--example-include", default=None, metavar="DIR",
+                    help="write kit.inc, ff_kit.inc, the decks and example params into DIR to run "
+                         "them by hand (from LIB, else the committed samples), and stop")
     a = ap.parse_args(argv)
-    checks = run(a.lib, a.folder, a.jobs, a.cell, a.only)
+    if a.example_include:
+        for f in write_example_include(a.example_include, [a.lib] if a.lib else None, a.netlist, a.report):
+            print(f)
+        return 0
+    if not a.lib:
+        ap.error("a Liberty file to witness (or --example-include DIR)")
+    checks = run(a.lib, a.folder, a.jobs, a.cell, a.only, a.netlist, a.report)
     for c in checks:
         print(c)
     bad = sum(not c.ok for c in checks)
     print(f"{len(checks) - bad} of {len(checks)} checks pass")
-    return 1 if bad else 0
+    if not checks:
+        print("nothing was checked: that is no pass")
+    return 1 if bad or not checks else 0
 
 
 if __name__ == "__main__":

@@ -3,9 +3,11 @@
 {#
   Bisection, inside ngspice, of one time offset x (setup or hold) between the
   constrained pin's edge and the related pin's edge. The constrained pin's
-  ramp starts at t0 = base - sign*x, so larger x is safer. Each run is shifted
-  in time so that its first ramp starts at `lead`, and Q is read `after` its
-  last ramp ends: no idle nanoseconds are simulated.
+  ramp starts at t0 = base - sign*x, so larger x is safer. Each run first
+  shuts the latch on the old value and opens it again (`g_pre`: GATE's points),
+  then its measured ramps are shifted in time so that the first starts at
+  `lead`, and Q is read `after` its last ramp ends: no idle nanoseconds are
+  simulated.
 
   The search (reference run at the safe offset, guesses, halving to 1 ps) is
   search.sp.j2's; the run at the safe offset gives the setup's reference
@@ -20,9 +22,6 @@ let sh = t0 - {{ '%.6e' % b.lead }}
 if {{ '%.6e' % b.g_start }} - {{ '%.6e' % b.lead }} < sh
 let sh = {{ '%.6e' % b.g_start }} - {{ '%.6e' % b.lead }}
 end
-if sh < 0
-let sh = 0
-end
 let t0 = t0 - sh
 let t1 = t0 + {{ '%.6e' % b.ramp }}
 let tgs = {{ '%.6e' % b.g_start }} - sh
@@ -34,7 +33,7 @@ end
 let tc = tc + {{ '%.6e' % b.after }}
 let ts = tc + 5e-11
 alter @V{{ b.pin }}[pwl] = [ 0 {{ b.v0 }} $&t0 {{ b.v0 }} $&t1 {{ b.v1 }} ]
-alter @V{{ b.gate }}[pwl] = [ 0 {{ b.g_v0 }} $&tgs {{ b.g_v0 }} $&tge {{ b.g_v1 }} ]
+alter @V{{ b.gate }}[pwl] = [ 0 {{ b.g_v0 }} {{ b.g_pre }} $&tgs {{ b.g_v0 }} $&tge {{ b.g_v1 }} ]
 tran {{ step }} $&ts 0 {{ step }}
 let ok = 0
 meas tran qend find v({{ b.out }}) at=$&tc
@@ -44,7 +43,11 @@ end
 let okpf = ok
 {% if b.criterion == 'pushout' and b.kind == 'setup' %}
 if ok eq 1
-meas tran dq trig v({{ b.pin }}) val={{ '%.6e' % b.in_th }} {{ b.in_dir }}=1 targ v({{ b.out }}) val={{ '%.6e' % b.out_th }} {{ b.out_dir }}=1
+* D->Q: from D's threshold to Q's LAST crossing of its threshold (near the boundary Q may
+* cross, turn back and cross again: the output has settled only at the last crossing)
+meas tran td when v({{ b.pin }})={{ '%.6e' % b.in_th }} {{ b.in_dir }}=1
+meas tran tq when v({{ b.out }})={{ '%.6e' % b.out_th }} {{ b.out_dir }}=last
+let dq = tq - td
 {% if first %}
 let dref = dq
 {% endif %}

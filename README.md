@@ -7,25 +7,32 @@ kit's shipped Liberty is read only as a header (units, thresholds, derate,
 templates, grid points) and as the reference to compare against.
 
 This release holds two cells at `tt_025C_1v80` on sky130A, each from its
-netlist to a signed-off Liberty: the *spine*, `sky130_fd_sc_hd__dlxtp_1`
-(the positive latch used for time borrowing, also from its layout), and the
-first flip-flop, the scan flop `sky130_fd_sc_hd__sdfxtp_1` (committed as
-`samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib`; see "The scan
-flip-flop" below).
+layout to a signed-off Liberty: the *spine*, `sky130_fd_sc_hd__dlxtp_1`
+(the positive latch used for time borrowing), and the first flip-flop, the
+scan flop `sky130_fd_sc_hd__sdfxtp_1` (see "The scan flip-flop" below). The
+library of record is characterised on each cell's extraction from its
+layout (see "Which netlist each file comes from"); `samples/` holds both
+(`make samples`). What is not met or not built yet is listed in `UNMET.md`.
 
 ## Two commands
 
 ```
 make          # set up .venv (Python 3.11 + lark, liberty-parser, numpy, scipy, jinja2,
               # matplotlib, pytest), pip install -e ., then the main job:
-              # characterise dlxtp_1 at tt on sky130A  ->  build/lib/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib
-              # (make CELL=sky130_fd_sc_hd__sdfxtp_1: the scan flop, about 15 min on 8 cores)
+              # characterise dlxtp_1 at tt on sky130A, on its layout's extraction
+              #   ->  build/lib/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib
+              # (make CELL=sky130_fd_sc_hd__sdfxtp_1: the scan flop, about 14 min on 8 cores)
 make test     # every test (pytest -n $(nproc)); .ci/run calls this, then prints UNMET.md
 ```
 
 Needs `$PDK_ROOT` with sky130A (read in place, never copied), ngspice 45,
-OpenSTA (`sta`), Yosys, OpenROAD, Magic and Netgen on `PATH`. Without the
-kit, every command and every kit test stops with a `nokit: ...` error.
+OpenSTA (`sta`), Yosys, OpenROAD, Magic and Netgen on `PATH`, and
+`$FLOW_HOME` naming OpenROAD-flow-scripts' `flow` folder (for `bulty
+signoff`'s platform files). Without the kit, every command and every kit
+test stops with a `nokit: ...` error; without a tool, the command that needs
+it stops with a `bulty:` error naming it (exit 2).
+`make samples` regenerates the committed samples (both cells, every arc with
+the grid rule, on their extractions, with their short reports).
 Run folders go to `runs/` (one per ngspice task), build outputs to `build/`;
 neither is committed.
 
@@ -33,28 +40,74 @@ neither is committed.
 
 | command | what it does | output |
 |---|---|---|
-| `bulty char --cell C --corner K [--netlist F \| --extracted] [--grid-from L] [--criteria ...] [--resume] [--report F] [--short-report F] [--jobs N] [--quiet]` | characterise C at K with ngspice: on the kit's plain subckt, a SPICE file's, or (`--extracted`) Magic's extraction of the layout with parasitic C; constraint grids grow by the grid rule, or every table takes the points of Liberty L (`--grid-from`, e.g. the shipped file: to compare two netlists point by point); `--criteria pushout` skips the pass-fail bisections (report only); `--resume` reuses every run folder whose deck is byte-identical and whose log is complete (a long run cut short goes on where it stopped); progress lines on stderr (tasks done of those submitted, transients, bisections and points, tasks still queued or running), a cost line at the end, none with `--quiet` | `build/lib/C__K.lib` (`--out`), `--report` JSON of setup/hold by both criteria (and per case, where an arc has several), the grid rule's record, pin caps, pulse-width captures, leakage per state; `--short-report` the same without the tables and the rule's midpoints (small enough to commit beside a sample) |
-| `bulty playback --lib F [--most N] [--quiet]` | direct ngspice at the centre of every grid cell of every table of F (`--most`: of each constraint table, the centres of N intervals per axis, evenly spread); F's tables looked up there; each bisection starts around F's own value (it only narrows the bracket) | a line per point, exit 1 on any miss |
+| `bulty char --cell C --corner K [--extracted \| --plain \| --netlist F] [--grid-from L] [--criteria ...] [--resume] [--report F] [--short-report F] [--jobs N] [--quiet]` | characterise C at K with ngspice: on Magic's extraction of the layout with parasitic C, LVS-matched to the kit's netlist (the default: the library of record), the kit's plain subckt (`--plain`), or a SPICE file's subckt; constraint grids grow by the grid rule, or every table takes the points of Liberty L (`--grid-from`, e.g. the shipped file: to compare two netlists point by point); `--criteria pushout` skips the pass-fail bisections (report only); then every arc class is compared with the kit's shipped tables at the kit's points and a class whose median error misses the statement's bound (10 % extracted, 25 % plain) is left out of the written file (a line per class says which); `--resume` reuses every run folder whose deck is byte-identical and whose log is complete and clean (ngspice's normal end last, every result line the deck always prints, each a number, no error line; a long run cut short goes on where it stopped); progress lines on stderr (tasks done of those submitted, transients, bisections and points, tasks still queued or running), a cost line at the end, none with `--quiet` | `build/lib/C__K.lib` (`--out`, its `comment` names the netlist), `--report` JSON of setup/hold by both criteria (and per case, where an arc has several), the grid rule's record, pin caps, pulse-width captures, leakage per state, the kit check (`kit_check`: each class's median, bound, kept or left out); `--short-report` the same without the tables and the rule's midpoints (small enough to commit beside a sample); in the runs folder, the subckt it ran on (`netlist.spice`) and the library with every class (`unchecked.lib`) |
+| `bulty playback --lib F [--extracted \| --plain \| --netlist N] [--most N] [--quiet]` | direct ngspice on the netlist F was made on (default the extraction) at the centre of every grid cell of every table of F (`--most`: of each constraint table, the centres of N intervals per axis, evenly spread); F's tables looked up there; each bisection starts around F's own value (it only narrows the bracket) | a line per point, exit 1 on any miss |
 | `bulty roundtrip --out-dir D F...` | parse and write back, byte for byte | `D/<name>` |
 | `bulty subset --cells C... --out-dir D F...` | one file per cell and corner: header + one cell, library `bulty_<cell>__<corner>` | `D/<cell>__<corner>.lib` |
 | `bulty merge --out O F...` / `make merge CORNER=.. CELLS=".." PERCELL=dir` | per-cell files of one corner into one library (headers must agree) | `build/merged/bulty__<corner>.lib` |
 | `bulty scale --factor X ...` | multiply chosen tables (for derating) | `--out` |
-| `bulty layout --cell C [--report F]` | Magic extraction, device table with border side, netgen LVS | `reports/layout/C.md` |
-| `bulty signoff --lib F` | Yosys maps a two-phase latch pipeline, OpenROAD places/routes it (SPEF, SDF), OpenSTA reads it all | `build/signoff/` |
-| `bulty borrow --lib F` | the time-borrowing lab: OpenSTA vs ngspice on a dlxtp_1 pipeline | `build/signoff/borrow/` |
-| `bulty ffpath --lib F` | the flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice | `build/signoff/ffpath/` |
+| `bulty layout --cell C [--report F] [--no-lvs]` | Magic extraction, device table with border side, netgen LVS; exit 0 only when LVS ran and matched (`--no-lvs` exits 1: not a pass) | `reports/layout/C.md` |
+| `bulty signoff --lib F [--plain]` | Yosys maps a two-phase latch pipeline, OpenROAD places/routes it (SPEF, SDF), OpenSTA reads it all, then the borrow lab; exit 1 on a negative slack or any lab arrival off ngspice's by more than 10 % (every part runs: no option skips one) | `build/signoff/` |
+| `bulty borrow --lib F [--plain]` | the time-borrowing lab: OpenSTA vs ngspice on a dlxtp_1 pipeline (ngspice on the netlist F was made on: the extraction, or with `--plain` the kit's subckt) | `build/signoff/borrow/` |
+| `bulty ffpath --lib F [--plain]` | the flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice (netlist as `borrow`) | `build/signoff/ffpath/` |
 | `bulty bench [--cells C...] [--jobs N...] [--skip cells baseline parse]` | what characterisation and Liberty parsing cost, in one run (see "Benchmark") | figures on stdout |
 | `python -m bulty.char.budget OUT` / `--check REF` | the accuracy budget: its points measured under the reference settings into OUT, or the product's settings judged against REF (see "Accuracy budget") | JSON / a line per point |
 
 `bulty signoff`, `borrow` and `ffpath` print a progress line per tool run
 on stderr; `--quiet` silences them.
 
+## Which netlist each file comes from
+
+| file | netlist | why |
+|---|---|---|
+| `make`'s `build/lib/<cell>__<corner>.lib`, `samples/*.lib` (the library of record), the labs and sign-off | the cell's extraction from its layout: Magic's `extract all` with `ext2spice cthresh 0` (every device's source and drain areas and perimeters, so its junction capacitance; every net's capacitance to substrate and to its neighbours), LVS-matched by netgen to the kit's netlist before use (`bulty/char/source.py`, `bulty/layout/pex.py`) | the kit's shipped tables were made on netlists of this kind: on the kit's plain subckt clock-to-Q runs about 30 % below them, on the extraction every timing class and the pin capacitances are within 10 % (the statement's bound for extracted netlists). Playback, the witness and the labs simulate the same extraction |
+| the plain library (CI: `bulty char --plain --grid-from` the shipped file) | the kit's plain `.subckt` (W and L only) | the statement's acceptance B compares plain netlists with the kit's tables (25 %); a class that misses is left out of that file and is a row of `UNMET.md` with its measured median and reason |
+| `bulty bench`, the accuracy budget (`tests/cases/accuracy/reference.json`) | the kit's plain subckt | they measure ngspice's cost and time-step error, the same on either netlist; the plain one is the kit's own text |
+
+Each written file's `comment` names its netlist. `bulty char` compares every
+arc class with the kit's shipped tables at the kit's points (`kit_check` in
+its report) and leaves out of the written file a class whose median error
+misses the bound for its netlist: a timing class takes its whole timing group
+with it (a timing group without its delay or slew tables times nothing right);
+`pin capacitance` the input pins' capacitances; `leakage` the `leakage_power`
+groups and `cell_leakage_power`. Leakage misses on both netlists (`UNMET.md`:
+per state, sky130A's models differ from the kit's values by a ratio of up to
+4), so no written file holds it; bulty still measures it per state and keeps
+it in the report, and the witness checks it there. The medians per class
+(median |error| against the kit's tt tables at the kit's points; extracted:
+the samples, `make samples`; plain: `bulty char --plain --grid-from` the
+shipped tt file, as CI runs it; each printed by `bulty char` and recomputed
+by `tests/test_char_vs_kit.py`). "Out with its arc": within its bound, but its
+timing group goes with a class that misses (a latch's D->Q goes with its
+enable arc GATE->Q, through which OpenSTA times it).
+
+| class | dlxtp_1, extracted (10 %) | sdfxtp_1, extracted (10 %) | dlxtp_1, plain (25 %) | sdfxtp_1, plain (25 %) |
+|---|---|---|---|---|
+| delay | D->Q 6.7 %, GATE->Q 4.2 % | CLK->Q 2.8 % | D->Q 20.3 % (out with its arc), GATE->Q 29.4 % (left out) | CLK->Q 33.7 % (left out) |
+| transition | D->Q 7.6 %, GATE->Q 8.1 % | CLK->Q 5.3 % | D->Q 12.6 % (out with its arc), GATE->Q 12.6 % (out with its arc) | CLK->Q 13.9 % (out with its arc) |
+| setup | GATE->D 5.1 % | CLK->D 6.6 %, CLK->SCD 5.9 %, CLK->SCE 5.5 % | GATE->D 5.9 % | CLK->D 9.7 %, CLK->SCD 7.9 %, CLK->SCE 12.8 % |
+| hold | GATE->D 6.7 % | CLK->D 6.0 %, CLK->SCD 2.9 %, CLK->SCE 5.5 % | GATE->D 11.1 % | CLK->D 10.4 %, CLK->SCD 10.3 %, CLK->SCE 12.1 % |
+| min_pulse_width | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| pin capacitance | 6.6 % | 5.9 % | 27.4 % (left out) | 32.1 % (left out) |
+| leakage | 29.4 % (left out) | 68.3 % (left out) | 29.4 % (left out) | 71.5 % (left out) |
+
 ## Sign-off constraints
 
 `bulty signoff` times `designs/latch_pipe2.sv` with `sta/signoff.tcl`; `bulty
 borrow` times `designs/borrow_pipe.v` with `sta/borrow_lab.tcl` (its values
 are defaults, each overridable by `BULTY_<NAME>`, and the lab's ngspice deck
-is built from the values OpenSTA printed). Times are in ns and loads in pF:
+is built from the values OpenSTA printed). The borrow lab runs two
+scenarios: `borrow` (the Tcl's defaults: L2 borrows) and `open`
+(`BULTY_PHI1_FALL=1.0 BULTY_PHI2_RISE=1.1 BULTY_D_DELAY=1.2`: d changes 0.3 ns
+after phi1 opened, so both of d's edges pass the open L1 through D->Q, where
+D->Q rise and fall lie about 1.5x apart). Each of the 12 arrivals (both
+edges of L1/Q, L2/Q and L3/Q in each scenario) is timed from the edge that
+launched it, as OpenSTA's launch report names it (d's own edge, or a
+latch's opening clock edge), in OpenSTA and in ngspice alike, and must agree
+within 10 %: timing a path launched at phi2 from phi1's edge would add
+ideal time to both sides and hide part of the error. ngspice simulates the
+netlist the file was made on (the extraction; `--plain`: the kit's
+subckt). Times are in ns and loads in pF:
 the Tcl's bare numbers are in the Liberty's units (`time_unit : "1ns"`,
 `capacitive_load_unit(1, "pf")`, as in the kit's header); a case analysis
 value is a logic level (`logic`).
@@ -67,16 +120,18 @@ fails on any difference.
 `si` into ff1.SCD, n1 = ff1.Q into both ff2.D and ff2.SCD (the functional path
 and the scan chain), `se` on both SCE, ff2.Q to `q`. It runs the script twice:
 `se` held at 0 by `set_case_analysis` (the row below: the checks on ff2/D),
-then at 1 (`BULTY_SCE=1`: the checks on ff2/SCD); the other settings are
-defaults overridable as the borrow lab's. Each run prints (`BULTY` lines, at
+then at 1 (`BULTY_SCE=1`: the checks on ff2/SCD), then at 0 again with 0.05 pF
+on n1 (`se0_load`: on the extraction CLK->Q rise and fall lie within 8 % of
+each other at 0.01 pF, about 1.37x apart at 0.05 pF, so a swap of the two
+shows); the other settings are defaults overridable as the borrow lab's. Each run prints (`BULTY` lines, at
 OpenSTA's 6 decimals) ff1's CLK->Q, the slew on n1, the arrival at ff2's pin
 and ff2's setup and hold; `tests/test_signoff_ff.py` (on `$BULTY_FF_LIB`, else
 the fresh sdfxtp_1 file) requires each to be the written table interpolated
 at the design's point within 1e-5 ns (CLK->Q and slew at the clock transition
 and n1's load: ff2's D and SCD pin capacitances for that edge plus the
 `set_load`; setup and hold at the clock transition and that slew), and the
-arrival to agree with ngspice's 50 % crossing of ff1.Q within 10 % (the same
-netlist on the kit's subckt, the same ramps and loads, `se` at the same level;
+arrival to agree with ngspice's 50 % crossing of ff1.Q within 10 % (the
+netlist the file was made on, the same ramps and loads, `se` at the same level;
 ff1 captures the old value one edge before it launches the new one). Logs and
 decks in `build/signoff/ffpath/`. The written file and its merge with dlxtp_1
 (`make merge PERCELL=samples CELLS="sky130_fd_sc_hd__dlxtp_1
@@ -136,10 +191,12 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
 - `bulty/layout/` — Magic extraction of the cell's `.mag`, one-to-one
   mapping of layout devices onto the netlist's X0..X17 (by terminals, W, L),
   border devices (first or last gate column of an N or P diffusion row),
-  netgen LVS, a width-scaling helper for derating, and (`pex.py`) the
-  cell's Magic extraction with parasitic C (source/drain areas and
-  perimeters, net-to-substrate and coupling caps) as a `.subckt` in the
-  kit's port order: the kind of netlist the kit's own tables were made on.
+  netgen LVS, and (`pex.py`) the cell's Magic extraction with parasitic C
+  (source/drain areas and perimeters, net-to-substrate and coupling caps)
+  as a `.subckt` in the kit's port order, its capacitors in one fixed order
+  (Magic lists them in an order that changes from run to run; a deck must be
+  the same text for the same layout): the kind of netlist the kit's own
+  tables were made on.
 - `bulty/spice/` — linear ramps measured as Liberty measures them
   (`pwl.py`), the model include trimmed to the devices a cell's netlist
   instantiates (`models.py`: read from the kit's `.lib <process>` section at
@@ -163,8 +220,10 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   constraint arc, a thread of its own on one shared pool, so each advances
   to its next grid-rule round as soon as its own tasks are done; it counts
   tasks, transients, bisections and CPU, and prints progress lines), the
-  accuracy budget (`budget.py`), the writer, playback, the comparison with
-  the kit, and the planted faults.
+  accuracy budget (`budget.py`), the netlist a cell is characterised on
+  (`source.py`), the writer, playback, and the comparison with the kit
+  (`vskit.py`). The planted faults and the width and length scalers are the
+  tests' own (`tests/planted.py`, each a deliberate test fault).
 - `bulty/bench/` — `bulty bench`: what characterisation and Liberty parsing
   cost (see "Benchmark").
 - `bulty/gates.py` — every acceptance figure once (5 % or 2 ps, 5 ps, 10 %
@@ -191,8 +250,9 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   opens. Both on the kit's 7x7 grid.
 - `setup_falling` / `hold_falling` of D against GATE's closing edge, bisected
   inside ngspice to 1 ps with two criteria: *pass-fail* (Q ends on the
-  captured / held value) and *pushout* (setup: the D->Q delay grows by at
-  most 10 %; hold: Q strays from its held rail by at most 10 % of VDD). The
+  captured / held value) and *pushout* (setup: the D->Q delay, D's
+  threshold to Q's **last** threshold crossing, grows by at most 10 %; hold:
+  Q strays from its held rail by at most 10 % of VDD). The
   Liberty tables carry the pushout values; `--report` has both at every grid
   point. The output load is the smallest grid load. Each bisection first
   runs the surely-safe offset (and, for setup, takes the reference D->Q
@@ -206,8 +266,14 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   left (its upper end a known pass, no run there; its lower end a known
   fail where one was seen), its guesses centred as far below the upper end
   as the previous point of the same task ended below its own. Each run
-  is shifted in time so that its first ramp starts at 0.1 ns, and Q is read
-  1 ns + settling + 0.5 ns after its last ramp.
+  first shuts the latch on the old value and opens it again (GATE's two
+  ramps at the related slew, 0.5 ns shut): a node of the shut latch's
+  feedback stack floats while the latch is open and keeps the charge it
+  had when the latch last held, so a run started from ngspice's operating
+  point with the latch open is in a state the latch never is in use (on
+  dlxtp_1's extraction it read setups up to 4 ps smaller than the witness
+  deck, which shuts the latch first). The measured ramps follow 1 ns +
+  settling later, and Q is read 1 ns + settling + 0.5 ns after the last.
 - **The grid rule** (`bulty/char/grid.py`, used by every constraint and,
   later, pulse-width table; a one-axis table grows the same way). Liberty tables are read by linear
   interpolation, and setup and hold bend strongly with slew, so a
@@ -226,22 +292,31 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   sdfxtp_1's 4-6); a rule still unmet is an error naming the arc, table and
   point. The rule's points all lie on a grid line; playback simulates
   the centre of every grid cell, which lies on none, so the two never share
-  a run. For dlxtp_1 at tt (ns; last round's worst midpoint in brackets):
+  a run. For dlxtp_1 at tt on its extraction (the sample, `make samples`;
+  ns; last round's worst midpoint in brackets):
 
   | table | rounds | index_1, GATE (related) transition | index_2, D (constrained) transition |
   |---|---|---|---|
-  | setup rise_constraint (1.5 ps) | 4 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.866, 1.5 | 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.866, 1.5 |
-  | setup fall_constraint (1.5 ps) | 4 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5 | as index_1 |
-  | hold rise_constraint (1.5 ps) | 4 | as setup rise_constraint | as setup rise_constraint |
-  | hold fall_constraint (1.5 ps) | 5 | as setup fall_constraint | as setup fall_constraint |
+  | setup rise_constraint (1.5 ps) | 4 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.866, 1.5 | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.866, 1.14, 1.5 |
+  | setup fall_constraint (1.5 ps) | 4 | 0.01, 0.5, 0.658, 0.866, 1.14, 1.5 | 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5 |
+  | hold rise_constraint (1.5 ps) | 4 | as setup rise_constraint | 0.01, 0.07071, 0.1153, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5 |
+  | hold fall_constraint (1.5 ps) | 5 | 0.01, 0.07071, 0.188, 0.3066, 0.3915, 0.5, 0.658, 0.866, 1.14, 1.5 | 0.01, 0.07071, 0.188, 0.3066, 0.5, 0.658, 0.866, 1.14, 1.5 |
 
   The kit's 3 x 3 grid (0.01, 0.5, 1.5) left up to 13.5 ps between its points
   (the rule's first round); bulty's earlier 5 x 5, up to 11 ps.
 - Delay tables keep the kit's 7 x 7 grid: at the centre of each of its 36
   cells the written tables are within 44 % of their tolerance (5 % or
   2 ps) of direct ngspice, so no delay axis needs more points.
-- Pin capacitance: charge delivered by the ramp source over each edge / VDD
-  (other inputs low, the middle slew of the delay grid, the smallest load).
+- Pin capacitance: the charge the ramp source delivers while it ramps / VDD
+  (other inputs low, the middle slew of the delay grid, 0.1233 ns, the
+  smallest load; 2 ns between the rising and the falling ramp). The window is
+  the ramp alone: that charge loads the driving gate while it switches the
+  pin, so it sets the driver's delay; charge drawn after the ramp has ended
+  (overlap capacitance of devices whose drains switch later, internal nodes
+  settling) no longer slows that edge. Counting the ramp and 2 ns after it
+  read the fall capacitances of sdfxtp_1's extraction 12-20 % above the kit's
+  (class median 10.4 %); the ramp alone gives medians of 6.6 % (dlxtp_1) and
+  5.9 % (sdfxtp_1), every pin within 11.2 % (`bulty char`'s kit check).
 - `min_pulse_width` of GATE high (`rise_constraint` on GATE, `related_output_pin`
   Q): the latch starts open with D at the old value, shuts, D moves, then one
   full-swing pulse of GATE whose width is measured between its 50 %
@@ -251,22 +326,23 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   netlist, 172 ps on the extracted one, the kit's 177 ps), the report both.
   The pulse can never be narrower than one full ramp (a triangle just
   touching the rail, slew / 0.6): where the cell's own limit lies below that
-  (GATE slews above ~0.07 ns) the table holds exactly slew / 0.6, as the
-  kit's does at 0.5 and 1.5 ns. The axis grows by the grid rule from the
-  kit's 0.01, 0.5, 1.5 ns: the first round's midpoint (0.0707 ns) missed by
-  86 ps, and after 6 rounds (last round's worst probe 0.6 ps) the kink holds
-  points at 0.0404, 0.0534, 0.0621, 0.0664 and 0.0707 ns (template
-  `bulty_constraint_8`). On a one-axis table the rule probes each interval
+  (GATE slews above ~0.1 ns on the extraction) the table holds exactly slew /
+  0.6, as the kit's does at 0.5 and 1.5 ns. The axis grows by the grid rule
+  from the kit's 0.01, 0.5, 1.5 ns: the first round missed by 82 ps, and
+  after 6 rounds (last round's worst probe 1.0 ps) the kink holds points at
+  0.0707, 0.0930, 0.1042 and 0.1153 ns (template `bulty_constraint_8`; the
+  sample's short report). On a one-axis table the rule probes each interval
   at its arithmetic midpoint as well as its geometric one: a kink near an
   interval's end hides from the geometric probe of a wide interval (on a
   made-up kink like this one, that probe misses by 1.7 ps while the table is
   5.8 ps off at the kink; `tests/test_grid_rule.py`), while the arithmetic
   probe's miss is at least half the worst. A one-axis table's round is one
   short ngspice run, so its count is 12 rounds.
-- Leakage (`bulty/char/leakage.py`): one `leakage_power` group per state of
-  D, GATE and the stored value (Q = D while GATE is high: 6 states, written
-  `when : "D&!GATE&Q"`, as the kit lists them) and `cell_leakage_power`, their
-  mean, in the header's `leakage_power_unit` (1nW). How it is taken:
+- Leakage (`bulty/char/leakage.py`): one value per state of D, GATE and the
+  stored value (Q = D while GATE is high: 6 states, named `when : "D&!GATE&Q"`
+  as the kit lists them) and their mean, in the header's `leakage_power_unit`
+  (1nW), in the report (`leakage`); no written file holds them (they miss the
+  kit's values, see "Which netlist each file comes from"). How it is taken:
   - every supply pin counts, its voltage times the current it delivers: VPB
     (the off PMOS drains' junctions to the n-well) carries 89-97 % of it, so
     VPWR alone would read 3-11 %;
@@ -279,9 +355,9 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
     over the tenth before half-time, and a state that moved more than 1 % is
     re-run twice as long (at most 3 times, a count). At tt every state
     settles in the first 1 ms (in one state measured, 10 us read 1.8 % high).
-  The witness deck `tests/witness/leak.sp`, with gmin 1e-18 S, abstol 1e-16 A
-  and the gear method, reads every state 0.3-0.6 % lower: bulty's settings
-  are converged to well inside the 10 % tolerance.
+  The witness deck `tests/witness/leak.sp` (gmin 1e-18 S, abstol 1e-16 A,
+  the gear method) checks every state of the report within the 10 %
+  tolerance (`tests/test_witness.py`).
 - `area` is the LEF footprint.
 
 ### The scan flip-flop sdfxtp_1
@@ -313,8 +389,12 @@ a small reader of Liberty's boolean functions, to sensitise each arc).
   edge makes Q fall. Crossings are counted only after the measured clock
   ramp begins (`td=`).
 - Setup and hold (`ff_constraint.sp.j2`): the clock makes a capture pulse
-  that sets Q first (high for Q to settle, back low 0.5 ns before the
-  measured ramp starts), then the measured rising edge. *Setup*: the pin
+  that sets Q first (high for Q to settle, back low 0.5 ns before the pin
+  may first move at any offset), then the measured rising edge. A setup time
+  assumes a wide clock phase before the capturing edge: with the clock back
+  low only 0.5 ns before that edge, the master opened while a slow pin was
+  already moving, and the setup grew with how short the phase was (16 ps at
+  a 0.75 ns pin slew on the extraction, against the witness deck). *Setup*: the pin
   holds its old level through the capture pulse and changes x before the
   measured edge (threshold to threshold). *Hold*: the pin holds its new
   level through the capture pulse (so Q starts on the other value), moves
@@ -327,7 +407,7 @@ a small reader of Liberty's boolean functions, to sensitise each arc).
   CLK-to-Q pushout, mirrored for hold. Bisected in ngspice to 1 ps; the
   tables carry pushout, `--report` both (and each SCE case).
 - SCE's setup and hold depend on which of D and SCD is high (its two cases
-  differ by up to 127 ps here: hold rise_constraint; 112 ps on setup): bulty writes the worse of the two,
+  differ by up to 162 ps on the extraction: hold fall_constraint; 132 ps on setup, the sample's report): bulty writes the worse of the two,
   one unconditional group per check, as the kit does. A `when`/`sdf_cond`
   group per case would let OpenSTA tell the cases apart under case
   analysis, but a scan enable is rarely timed per data value; the report
@@ -431,8 +511,9 @@ reference points simulated with tight settings (`bulty/char/budget.py`,
 ## Benchmark
 
 `bulty bench` measures, in one run, what characterisation and parsing cost
-(`bulty/bench/`; figures, never a timed test). On this machine (8 cores),
-2026-12-17:
+(`bulty/bench/`; figures, never a timed test). It characterises the kit's
+plain subckt (its cost, not its accuracy, is the point). On this machine
+(8 cores), 2026-12-17:
 
 | figure | dlxtp_1 | sdfxtp_1 | command |
 |---|---|---|---|
@@ -440,6 +521,7 @@ reference points simulated with tight settings (`bulty/char/budget.py`,
 | wall time, `--jobs 2` | 144 s | 2861 s (47.7 min) | `bulty bench --jobs 2 --skip baseline parse` |
 | transients | 5,701 | 38,593 | both |
 | transients per second (`--jobs 8`) | 128.6 | 44.5 | |
+| on the extraction (the library of record), `--jobs 8` | 56 s, 5,796 transients | 807 s, 44,690 transients | `make samples` |
 | CPU per transient (`--jobs 8`; `--jobs 2`) | 51.1 ms; 48.2 ms | 171.8 ms; 147.3 ms | |
 | ngspice CPU in analysis (the rest: start-up, 144 / 199 ms a process on an empty deck, times the processes) | 93.0 % | 98.1 % | |
 | transients per bisection | 4.54 | 5.89 | |
@@ -491,12 +573,15 @@ more memory (met).
 
 ## What CI checks (`make test`)
 
-dlxtp_1 is characterised whole in CI (every arc, the grid rule) and must
-agree with its committed sample within 0.1 ps. sdfxtp_1's full
-characterisation (the grid rule on twelve constraint tables: about 38,600
-transients) takes 47.7 minutes on 2 cores (`bulty bench`, below): with the rest
-of the suite that does not fit CI's 45 minutes on 2 cores, so CI checks the
-committed sample and re-characterises a **fixed sample of points**:
+Every cell is characterised on its extraction (the library of record) and,
+for the statement's acceptance B, on the kit's plain subckt at the kit's
+points. dlxtp_1's extraction is characterised whole in CI (every arc, the
+grid rule) and must agree with its committed sample within 0.1 ps.
+sdfxtp_1's full characterisation on its extraction (the grid rule on twelve
+constraint tables: 44,690 transients) took 807 s on 8 cores (`make samples`),
+about 53 minutes on 2 cores (6,300 s of ngspice CPU): with the rest of the suite that does not
+fit CI's time on 2 cores, so CI checks the committed sample and
+re-characterises a **fixed sample of points**:
 the kit's grid points (7 x 7 delay, 3 x 3 per constraint table, 3 per pulse
 width, every pin and leakage state), which the grid rule always keeps and
 measures first, each bisection from the same wide bracket as in the full
@@ -507,9 +592,10 @@ other statement of the cell the same text). Playback in CI takes every
 centre of the delay tables, the two quarter points of every pulse-width
 interval, and of each constraint table the centres of 5 intervals per axis,
 evenly spread (`bulty playback --most 5`); `bulty playback` without `--most`
-on the sample, run once here, covers every centre: 1097 points, all
-within tolerance (delay within 44 % of its tolerance, setup and hold within
-3.0 ps, pulse widths within 1.3 ps; summary in
+on the sample covers every centre: 1160 points, all within tolerance (delay
+and slew within 32 % of their tolerance, setup and hold within 4.5 ps (SCE
+setup rise_constraint; every other table within 3 ps), pulse widths within
+2.25 ps; 3 min 44 s with `--jobs 8`; summary in
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.playback.txt`). The
 witness, the kit comparison and sign-off read the committed file;
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.report.json` is the
@@ -544,24 +630,29 @@ sample's short report (`bulty char --short-report`).
   is one-to-one, netgen LVS matches.
 - A fresh `bulty char` of dlxtp_1 at tt agrees with the committed sample
   `samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib` within 0.1 ps.
-- Against the kit's tt tables: median error per arc class at most 25 % on
-  the plain netlist and at most 10 % on the extracted one (`bulty char
-  --extracted --grid-from` the shipped file), histograms in `build/test/hist/<cell>/{plain,extracted}/*.png`.
-  Classes: delay and transition of each delay arc, setup, hold,
-  min_pulse_width, and leakage (one point per `when` state). The plain
-  GATE->Q delay misses its bound (UNMET.md); the extracted run is the
-  measured reason. Leakage misses on both netlists alike (UNMET.md: the
-  states storing 0 read 35-45 % above the kit's, those storing 1 up to 24 %
-  below; the extraction moves no state by 3 points). min_pulse_width: 0 %
-  (at 0.5 and 1.5 ns both are the ramp limit; at 0.01 ns the plain netlist
-  reads 35 % below the kit, the extracted one 3 %).
+- Against the kit's tt tables (`tests/test_char_vs_kit.py`; the table in
+  "Which netlist each file comes from"): the library of record (the fresh
+  dlxtp_1 run on its extraction, the committed sdfxtp_1 sample) has every
+  timing class and the pin capacitances within 10 % (an accuracy gate: CI
+  fails when one misses), every class written; the plain run at the kit's
+  points has each class within 25 % in its file and each that misses out of
+  it and in UNMET.md with the median measured here (to half a point);
+  leakage is in no file and in UNMET.md for both netlists. `bulty char`'s
+  own kit check agrees with the test's. Histograms in
+  `build/test/hist/<cell>/{plain,extracted}/*.png`. Classes: delay and
+  transition of each delay arc, setup, hold, min_pulse_width, pin
+  capacitance (rise and fall of every input pin), and leakage (one point
+  per `when` state). The extraction's clock-to-Q error is less than half the
+  plain netlist's (the measured reason of the plain rows), and its leakage
+  within 4 points of the plain one in every state.
 - Playback of dlxtp_1 at the centre of every grid cell of every written
-  table (36 (slew, load) points per 7 x 7 delay table, 48 to 90 slew pairs
-  per constraint table; on the 8-point pulse-width axis two points inside
-  each interval, 14 in all), simulated directly and never a run of the grid rule:
-  delay and slew within 5 % or 2 ps at each point (worst: 44 % of its
-  tolerance), setup and hold within 5 ps at each point (worst: 1.5 ps),
-  min_pulse_width within 5 ps (worst: 1.1 ps). Each direct bisection starts
+  table, on its extraction (36 (slew, load) points per 7 x 7 delay table,
+  40 to 72 slew pairs per constraint table; on the 8-point pulse-width axis
+  two points inside each interval, 14 in all; 533 points), simulated
+  directly and never a run of the grid rule: delay and slew within 5 % or
+  2 ps at each point (worst: 33 % of its tolerance), setup and hold within
+  5 ps at each point (worst: 2.25 ps), min_pulse_width within 5 ps (worst:
+  1.45 ps) (`make test`, 2026-12-17). Each direct bisection starts
   around the written table's own value there (it only narrows the bracket:
   the result is still a simulated pass 1 ps above a simulated fail).
 - dlxtp_1's min_pulse_width: the kit's points kept, the rule met with points
@@ -579,20 +670,36 @@ sample's short report (`bulty char --short-report`).
   2 ps everywhere (`tests/test_grid_rule.py`).
 - Every gate of `bulty/gates.py` just inside (passes) and just past (fails)
   its limit, on each side and of each kind: relative and absolute, + and -
-  errors, one byte over (`tests/test_gates.py`; issue 6 added
-  min_pulse_width 5 ps, capacitance 10 %, leakage 10 %). The statement's figures,
+  errors, one byte over (`tests/test_gates.py`; among them the project's own
+  bounds: min_pulse_width 5 ps, capacitance 10 %, leakage 10 %). The statement's figures,
   held once in `tests/test_statement.py`, against the gates, the context's
   pushout and resolution, the written Liberty's thresholds, derate, units
   and limits (max_transition and max_capacitance: the largest slew and load
   the tables were measured at), the sign-off SDC against the table above,
   and the corner-to-RC pairing.
 - Time borrowing: OpenSTA reports "time borrowed from endpoint" on a
-  two-phase dlxtp_1 pipeline; ngspice of the same pipeline agrees with
-  OpenSTA's arrival at the borrowing latch's Q within 10 %.
-- Planted faults, each caught on its own arc by values outside tolerance:
-  X3's channel length doubled (the PMOS of dlxtp_1's input switch; the kit
-  models its NMOS partner X16, a special_nfet, only for L = 0.15-0.18 um),
-  caught on D->Q and setup; `time_unit` off by 1000, caught by playback;
+  two-phase dlxtp_1 pipeline; ngspice of the same pipeline on the extraction
+  agrees with OpenSTA on all 12 arrivals (two scenarios, both edges of each
+  latch's Q, each from its launching edge) within 10 %, and copies with D->Q
+  `cell_rise`/`cell_fall` swapped or x2 fail (`tests/test_signoff.py`).
+  The same pipelines written by hand (`tests/witness/borrow_path.sp`,
+  `ffpath_path.sp`, described in `tests/witness/PATHS.md`, not rendered
+  from bulty's templates) agree with OpenSTA within 10 % on the good files
+  and fail the swapped and doubled copies (`tests/test_paths.py`).
+- Checks that cannot run fail: each tool (ngspice, magic, netgen, sta,
+  yosys, openroad) taken off `PATH` stops its command with a `bulty:` error
+  naming it (exit 2); ngspice output that exits non-zero, holds an error or
+  fatal line, a `BULTY` value that does not parse, or is cut short is an
+  error naming the deck, never numbers (`tests/test_tools.py`); `--resume`
+  reruns such a log (`tests/test_pool.py`); `bulty signoff` has no option
+  that skips its lab or widens its bound, and `bulty layout --no-lvs` is not
+  a pass.
+- Planted faults (`tests/planted.py`, each a deliberate test fault), each
+  caught on its own arc by values outside tolerance: the kit's X3 with its
+  channel length doubled in the extraction (the PMOS of dlxtp_1's input
+  switch, found there by its model, gate, bulk, size and source/drain nets;
+  the kit models its NMOS partner, a special_nfet, only for L = 0.15-0.18
+  um), re-characterised and caught on D->Q and setup; `time_unit` off by 1000, caught by playback;
   `cell_rise`/`cell_fall` swapped on GATE->Q, caught on GATE->Q only.
 
 - **Witness decks** (`tests/witness/`, described deck by deck in
@@ -611,13 +718,16 @@ sample's short report (`bulty char --short-report`).
   per pulse-width axis, every pin, every leakage state), interpolates the
   file's tables itself, and judges with `bulty.gates`: delay and slew 5 % or
   2 ps, setup, hold and min_pulse_width 5 ps, capacitance and leakage 10 %.
+  They simulate the netlist the file was made on (`--netlist`: the
+  extraction bulty ran, as a SPICE file) and take the leakage claims from
+  bulty's report (`--report`), since no written file holds leakage.
   The fresh dlxtp_1 file passes every check. Each sabotaged copy fails on
   the arc it touched, and every table it left alone still passes:
 
   | sabotage | caught by |
   |---|---|
   | values x2 (every entry type) | each deck, on its own entry |
-  | rise and fall swapped (`cell_rise`/`cell_fall` and transitions, `rise_constraint`/`fall_constraint`, leakage states of the two held values) | comb, edge, setup, hold, leak; mpw (a `fall_constraint` claims a low pulse: the witness gives the ramp limit); pin capacitance is exempt: rise and fall differ by 0.3 %, under its 10 % tolerance, and the test asserts that |
+  | rise and fall swapped (`cell_rise`/`cell_fall` and transitions, `rise_constraint`/`fall_constraint`, rise and fall capacitance, leakage states of the two held values) | comb, edge, setup, hold, pincap, leak; mpw (a `fall_constraint` claims a low pulse: the witness gives the ramp limit) |
   | `cell_rise` given `rise_transition`'s values | comb, edge |
   | setup given hold's values (min for max) | setup |
   | a `timing_type` naming the wrong edge (`falling_edge`, `setup_rising`, `hold_rising`) | edge (no Q edge), setup (passes everywhere: below the window), hold (never passes) |
@@ -630,28 +740,29 @@ sample's short report (`bulty char --short-report`).
   groups, one-axis high and low min_pulse_width, area, under 50 KB); no kit
   table copied; every constraint table's axes hold the kit's points and met
   the 2 ps rule; SCE's tables the worse of its two cases (at the kit points
-  of the fresh run, whose report keeps both; they differ by up to
-  127 ps); pulse widths the wider capture and never below one
+  of the fresh run, whose report keeps both); pulse widths the wider
+  capture and never below one
   ramp; 32 leakage states, VPB carrying most, each settled; the fixed-sample
   run within 0.1 ps of the sample. A sensitisation that leaves Q undecided
-  is a `bulty:` error naming the arc before ngspice runs. Against the kit,
-  plain netlist (the sample): CLK->Q delay 33.7 % and leakage 71.5 % miss
-  (UNMET.md), CLK->Q transition 13.9 %, setup and hold 7.9-12.8 %,
-  min_pulse_width 0 %; Magic's extraction at the kit's points: CLK->Q delay
-  2.8 %, transition 5.3 %, setup and hold 2.9-9.3 %, min_pulse_width 0 %,
-  leakage 68.3 % (UNMET.md). Playback (fixed sample, 468 points): delay and
-  slew within 44 % of their tolerance, setup and hold within 3.0 ps, pulse
-  widths within 1.3 ps. The
+  is a `bulty:` error naming the arc before ngspice runs. Against the kit:
+  the table in "Which netlist each file comes from". Playback (fixed
+  sample, 474 points, on the extraction): delay and slew within 32 % of
+  their tolerance, setup and hold within 2.25 ps, pulse widths within
+  2.25 ps (`make test`, 2026-12-17). The
   witness decks `ff_edge.sp`, `ff_setup.sp`, `ff_hold.sp`, `ff_mpw.sp`,
   `ff_pincap.sp`, `ff_leak.sp` (`tests/test_witness_ff.py`; described in
   `tests/witness/README.md`) pass on every entry and catch every sabotaged
   copy on its own arc. The flip-flop lab (`tests/test_signoff_ff.py`):
   OpenSTA reads the file and its merge with dlxtp_1 without warning, times
   CLK->Q, setup and hold exactly as the tables interpolate, and its arrival
-  at ff2 agrees with ngspice within 10 % (rise -0.20 %, fall +0.03 % on
-  D; +0.39 %, +0.14 % on SCD).
+  at ff2 agrees with ngspice on the extraction within 10 % in each of its
+  three runs (se = 0, se = 1, se = 0 with 0.05 pF on n1); copies with CLK->Q
+  rise and fall swapped or x2 fail.
 
-Figures not yet met are listed in `UNMET.md` (CI prints it at its end).
+Figures not yet met, and every item of the statement not built yet, are
+listed in `UNMET.md` (CI prints it at its end); `tests/test_unmet.py` holds it
+to the list of the statement's items in `tests/requirements.py`, so a row
+leaves only when its item is built and its tests pass.
 
 ## Packages
 

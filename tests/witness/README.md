@@ -19,12 +19,15 @@ tolerances) from bulty.
 | `setup.sp` | `setup_rising` / `setup_falling` (D vs GATE) | gate makes the claimed edge with D old (Q = old), returns; D changes x *before* the claimed edge (threshold to threshold). Pass: Q ends on the new value and the D->Q delay is at most (1 + pushout) x its value with D 3 ns early. Value: the smallest passing x, bisected to 1 ps in [-2.048, 2.048] ns. `rise_constraint`: D rises, `fall_constraint`: D falls |
 | `hold.sp` | `hold_rising` / `hold_falling` | the same precondition; D changes x *after* the claimed edge. Pass: Q never strays from its held rail by more than 10 % of VDD over the whole run. Value: the smallest passing x |
 | `mpw.sp` | `min_pulse_width` (GATE) | gate starts at the pulse level with D old (Q = old), goes to the base level, D changes well before the pulse; one full-swing pulse, both ramps of the table's slew, width w between its input-threshold (50 %) crossings. Pass: Q read 3 ns after the pulse is within 10 % of VDD of the new value. Value: the smallest passing w to 1 ps, the worse of D new = 1 and D new = 0; if the narrowest full-swing pulse (one full ramp, slew/0.6) passes, that ramp limit. `rise_constraint`: a HIGH pulse, `fall_constraint`: a LOW one |
-| `pincap.sp` | `rise_capacitance`, `fall_capacitance`, `capacitance` of D and GATE | each input ramps up, then down (0.1 ns slew), the other input low, Q at the smallest delay-table load: the charge its source delivers over the ramp and the 2 ns after it, / VDD. `capacitance`: the mean of the two |
+| `pincap.sp` | `rise_capacitance`, `fall_capacitance`, `capacitance` of D and GATE | each input ramps up, then down (0.1 ns slew), the other input low, Q at the smallest delay-table load: the charge its source delivers while it ramps (from its start to its end: what loads the driver while it switches the pin; 2 ns between ramps), / VDD. `capacitance`: the mean of the two |
 | `leak.sp` | `leakage_power () { when : ...; value : ...; }`, `cell_leakage_power` | each `when` state set by a transient (gate at its transparent level with D giving the wanted Q, gate to its state level, then D), then 1 ms still: the power drawn from VPWR, VPB, VGND, VNB (pin voltage x current) at the end. `cell_leakage_power`: the mean over the states |
 
-Definitions common to all decks: the kit's plain netlist (`.subckt` in
-`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, ports mapped by
-name), the models `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <section>`
+Definitions common to all decks: the cell's netlist, by default the kit's plain one
+(`.subckt` in `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`), or
+the `.subckt` of the cell in a SPICE file given with `--netlist` (the netlist the file was
+made on: Magic's extraction with parasitic C for the library of record; see
+[The cell's netlist](#the-cells-netlist---netlist)), ports mapped by name; the models
+`.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <section>`
 with the section from `default_operating_conditions` (`tt_025C_1v80` -> `tt`), VPWR = VPB =
 the operating_conditions voltage, VGND = VNB = 0, `.temp` from the operating_conditions.
 Inputs are ideal linear ramps: a Liberty transition s is the slew_lower->slew_upper time x
@@ -34,15 +37,19 @@ and pulse-width runs load Q with the smallest load of the cell's delay tables.
 
 ## Running a deck by hand
 
-Each deck `.include`s `kit.inc` (the models, the kit's netlist and a wrapper `dut` with the
-decks' node names d, gate, q, vpwr, vpb, vgnd, vnb) and its params file (`<deck>.params`:
-the file's header, its claims as levels, the points as `.control` lists). The checked-in
-params files are examples made from the committed sample
-(`samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib`); `kit.inc` assumes the kit under
-`/opt/pdk` (edit the two paths otherwise).
+Each deck `.include`s `kit.inc` (the models, the cell's netlist and a wrapper `dut` with the
+decks' node names d, gate, q, vpwr, vpb, vgnd, vnb; the flop's decks `ff_kit.inc`) and its
+params file (`<deck>.params`: the file's header, its claims as levels, the points as
+`.control` lists). The checked-in params files are examples made from the committed samples
+(`samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib` and the sdfxtp_1 one). `kit.inc` and
+`ff_kit.inc` name the kit where it is on your machine, so they are not committed: the runner
+writes them, beside a copy of every deck and its example params, into a folder of your
+choice (from `$PDK_ROOT`; from the samples, or from `LIB` with its `--netlist` and `--report`
+when given):
 
 ```
-cd tests/witness
+.venv/bin/python tests/witness/witness.py --example-include build/witness-by-hand [LIB]
+cd build/witness-by-hand
 ngspice -b comb.sp | grep WITNESS
 ```
 
@@ -56,7 +63,8 @@ failing trials and the missing Q edges: expected. Loading the models takes ~4 s;
 ## The runner: `witness.py`
 
 ```
-.venv/bin/python tests/witness/witness.py samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib --jobs 2
+.venv/bin/python tests/witness/witness.py samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib --jobs 2 \
+    [--netlist CELL.spice] [--report CELL.report.json]
 ```
 
 reads the file with liberty-parser and derives every stimulus from what the FILE claims:
@@ -65,15 +73,44 @@ the edge its `timing_type` names, the sense its `timing_sense` names, the pulse 
 units, thresholds and derate. For each table it picks off-grid points: the geometric
 midpoints of the interior intervals of each axis (of every interval for an axis of three
 points or fewer); for two axes three points (first, middle), (middle, first), (last, last),
-for one axis up to three. It writes `kit.inc` and the params file per task into a run folder
+for one axis up to three. It writes `kit.inc` (with `--netlist`, the netlist's copy
+`cell.spice` beside it) and the params file per task into a run folder
 `<folder>/runs/<hash>` (default `build/test/witness`), runs ngspice there (at most `--jobs`
 at once, default this process's CPUs), interpolates the file's table at each point
 (bilinear, linear beyond the ends, as OpenSTA does) and prints one check per point:
 entry, table, point, witness value, file value, tolerance, ok. A value the cell does not
 produce is +-inf: outside every tolerance. Runs are cached by their text (deck + params +
-kit.inc, no file name): a copy of the file whose claims stimulate the same way reuses
-the runs. Tolerances are `bulty.gates`': delay and slew 5 % or 2 ps, setup and hold 5 ps,
+kit.inc + the given netlist's text, no file name): a copy of the file whose claims stimulate
+the same way reuses the runs. Where a value is the worse of several (the flop's cases, a
+pulse's two captures) the line gives each. It exits 1 on any failing check, and when
+nothing was checked. Tolerances are `bulty.gates`': delay and slew 5 % or 2 ps, setup and
+hold 5 ps,
 min_pulse_width 5 ps, capacitance and leakage 10 %.
+
+### The cell's netlist: `--netlist`
+
+`--netlist FILE` (`run(..., netlist=FILE)`) runs every deck on the `.subckt` of the cell
+(the name the Liberty's cell group gives, matched as SPICE matches names: in any case) in a
+SPICE file instead of the kit's: e.g. the extraction of the layout the Liberty was made on, a
+file of `X` devices and `C` capacitors inside `.subckt`/`.ends`. Its ports must be the kit's
+subckt's (the same names; the wrapper maps them by name, so their order does not matter);
+the file must hold subckts only (no `.include`, `.lib` or `.end`: the runner copies it into
+each run folder as `cell.spice`, after the models, and includes that). The models are still
+the kit's. Without `--netlist`, the kit's plain subckt, as before.
+
+### Leakage: from the file, else from a report
+
+The leakage claims are the file's `leakage_power` groups and `cell_leakage_power`. A file
+without them (the written libraries leave leakage out: sky130A's models and the kit's values
+disagree by up to 4x) is checked against the bulty report given with `--report FILE`
+(`run(..., report=FILE)`): its `"leakage"` key, `{"leakage": {when: value}, "cell_leakage_power":
+value}` in the library's `leakage_power_unit` (`bulty char --report` or `--short-report`
+writes it). The report must be of the file's cell and corner (`"cell"`, `"corner"`), and hold
+both keys; otherwise the run stops with an error. The checks are the same (per state, and the
+mean over the states); their line says `report` where it says `file` for the file's. A file
+that claims leakage itself is checked on its own claims (a report given too is then not read
+for it, and stderr says so); with neither, stderr says leakage is not claimed, and it is not
+checked. The tests give the report always, so leakage is always checked.
 
 ## Leakage: converged
 
@@ -100,22 +137,36 @@ with the trapezoidal rule the supply currents rang to hundreds of nW, of either 
 
 ## What it catches: `tests/test_witness.py`
 
-The test runs the witness on a fresh `bulty char` (fixture `char_lib`; `$BULTY_WITNESS_LIB`
-points it at another file, e.g. the sample, `$BULTY_WITNESS_JOBS` caps the processes),
-requires every check to pass, then edits copies of the file with `bulty.liberty` and
-requires each copy to FAIL on the arc and table it sabotaged while every untouched table
-still passes:
+The test runs the witness on a fresh `bulty char` (fixture `char_lib`) with `--netlist` the
+subckt it was made on (fixture `char_netlist`) and `--report` its report (fixture
+`char_report`, so leakage is checked whether or not the file holds it). `$BULTY_WITNESS_LIB`
+points it at another file, e.g. the sample, with `$BULTY_WITNESS_NETLIST` (unset: the kit's
+plain subckt) and `$BULTY_WITNESS_REPORT` (required); `$BULTY_WITNESS_JOBS` caps the
+processes. It requires every check to pass, then edits copies of the file (and of its
+report: the leakage sabotages edit the report's copy too, the copy the witness reads when
+the file claims no leakage) with `bulty.liberty` and requires each copy to FAIL on the arc
+and table it sabotaged while every untouched table still passes:
 
 | sabotage | caught by | how |
 |---|---|---|
 | (a) values x2: D->Q, GATE->Q, setup, hold, min_pulse_width, pin caps, leakage | every deck | the value moves away from the witness's (fails wherever it moves by more than the tolerance) |
-| (b) rise and fall swapped (`cell_rise`<->`cell_fall`, `rise_transition`<->`fall_transition`, `rise_constraint`<->`fall_constraint`, the held-value states of leakage, rise/fall capacitance) | every deck | where the witness's rise and fall differ by more than the tolerance (it checks that first). Pin capacitance: the witness's rise and fall differ by 0.3 %, a swap is harmless and not required to be caught. min_pulse_width: the file has only a HIGH pulse table; the swap makes it claim a LOW pulse, which `mpw.sp` pulses (the latch is transparent between LOW pulses: the ramp limit), caught at small slews |
+| (b) rise and fall swapped (`cell_rise`<->`cell_fall`, `rise_transition`<->`fall_transition`, `rise_constraint`<->`fall_constraint`, the held-value states of leakage, rise/fall capacitance) | every deck | where the witness's rise and fall differ by more than the tolerance plus the good file's own error on the other table (it checks that first: such a point exists). Pin capacitance too: over the input ramp alone D's and GATE's rise and fall differ by 12-14 %. min_pulse_width: the file has only a HIGH pulse table; the swap makes it claim a LOW pulse, which `mpw.sp` pulses (the latch is transparent between LOW pulses: the ramp limit), caught at small slews |
 | (c) `cell_rise` given `rise_transition`'s values | `comb.sp`, `edge.sp` | delay and slew differ everywhere |
 | (d) setup given hold's values | `setup.sp` | |
 | (e) `rising_edge` -> `falling_edge` | `edge.sp` | the latch is already transparent before the falling edge: no Q edge after it (inf) |
 | (e) `setup_falling` -> `setup_rising` | `setup.sp` | the latch opens at a rising edge: every offset in the window passes (-inf) |
 | (e) `hold_falling` -> `hold_rising` | `hold.sp` | after a rising edge the latch is open: Q always follows D (inf) |
 | (f) `positive_unate` -> `negative_unate` | `comb.sp` | D falling does not make Q rise (inf) |
+| (h) one table of one arc (GATE->D setup `rise_constraint`) moved just past its tolerance: by the tolerance less the good file's own error at the checked points (the smallest, on the side the move goes), plus 2 % of the tolerance; and just inside it: by the tolerance less the largest own error, less 2 % | `setup.sp` | past: every check of that table fails and every other check of the file passes; inside: every check passes. The move is the same at every grid point, so at every looked-up point; the copies reuse the good file's runs (asserted: no ngspice) |
+
+The same file also checks the runner's inputs without ngspice (what it plans from them):
+`--netlist` puts the given file's copy in every run in place of the kit's netlist, maps its
+ports by name and keys the runs by its text (a changed netlist never reuses a run); a netlist
+with a port missing or extra, of another cell, or not self-contained (`.include`, `.end`) is
+an error. A file without leakage takes the report's states and `cell_leakage_power` as its
+claims (the report's x2 fails); a report of another cell or corner, or without the leakage
+keys, is an error; with neither, stderr says leakage is not claimed; a file's own leakage
+comes first.
 
 ## Flip-flops: the `ff_*` decks
 
@@ -145,17 +196,19 @@ SCE = 0, SCD = 0). Q after a capture = next state (inverted for `IQ_N`).
 | `ff_setup.sp` | `setup_rising` / `setup_falling` (D, SCD, SCE against CLK) | the data old (P at its old level, the others at P's deciding levels); a claimed edge captures (Q = old), back; P changes x *before* the measured claimed edge (P's input threshold to clk's). Pass: Q ends on the new value and the CLK->Q delay (clk's threshold on the measured edge to Q's *last* output-threshold crossing) is at most (1 + pushout) x its value with P 3 ns early; pushout = `violation_delay_degrade_pct` / 100 (0.10 when absent). Value: the smallest passing x, bisected to 1 ps in [-2.048, 2.048] ns; SCE: the worse of its two cases. `rise_constraint`: P rises; `fall_constraint`: P falls |
 | `ff_hold.sp` | `hold_rising` / `hold_falling` | the data start with P at its *new* level: a claimed edge captures Q = the next state with P new (the opposite of the held value), back; P moves to its old level (0.1 ns ramp, at least 3 ns before the measured edge); P changes back to new x *after* the measured claimed edge (P's threshold crossing minus clk's). Pass: Q ends on the held value (the next state with P old) and the CLK->Q delay (to Q's last output-threshold crossing) is at most (1 + pushout) x its value with P 3 ns late. Value: the smallest passing x (may be negative), 1 ps, in [-2.048, 2.048] ns; SCE: the worse of its two cases. `rise_constraint`: P rises after the edge |
 | `ff_mpw.sp` | `min_pulse_width` (CLK, `related_output_pin` Q) | the clock starts at the base level and makes one wide pulse (2 ns at the top) with the data old: whichever of its edges captures, Q = old; the data change to the new levels 1 ns after it and 2 ns before the measured pulse: one full-swing pulse, both ramps of the table's slew, width w between its 50 % crossings. For a rising-edge flop a HIGH pulse (`rise_constraint`) captures at its start; a LOW pulse (`fall_constraint`) at its end (the data moved while the clock was high). Pass: Q read 3 ns after the pulse is within 10 % of VDD of the new value. Value: the smallest passing w to 1 ps, the worse of Q new = 1 and Q new = 0; if the narrowest full-swing pulse (one full ramp, slew/0.6) passes, that ramp limit |
-| `ff_pincap.sp` | `rise_capacitance`, `fall_capacitance`, `capacitance` of CLK, D, SCD, SCE | one clock pulse with every data input low (a known Q), then each input in turn ramps up, then down (0.1 ns slew), the other inputs low, Q at the smallest delay-table load: the charge its source delivers over the ramp and the 2 ns after it, / VDD. `capacitance`: the mean of the two |
+| `ff_pincap.sp` | `rise_capacitance`, `fall_capacitance`, `capacitance` of CLK, D, SCD, SCE | one clock pulse with every data input low (a known Q), then each input in turn ramps up, then down (0.1 ns slew), the other inputs low, Q at the smallest delay-table load: the charge its source delivers while it ramps (from its start to its end: what loads the driver while it switches the pin; 2 ns between ramps), / VDD. `capacitance`: the mean of the two |
 | `ff_leak.sp` | `leakage_power () { when : ...; value : ...; }` over CLK, D, SCD, SCE, Q (32 states), `cell_leakage_power` | each state set by a transient: the data at the levels giving the wanted Q, the capturing edge (`clocked_on`), the clock to its level in the state, then the data to theirs (no capturing edge comes after the data move: Q keeps the captured value); then 1 ms still: the power drawn from VPWR, VPB, VGND, VNB (pin voltage x current) at the end. `cell_leakage_power`: the mean over the states. 8 states per ngspice run (the runs go side by side) |
 
-Common definitions as above (the kit's plain netlist, the models' section from
+Common definitions as above (the kit's plain netlist or the one given with `--netlist`, the
+leakage claims from the file or its report, the models' section from
 `default_operating_conditions`, linear ramps, `trtol=1 reltol=1e-5`, 20 ps maximum step, one
 thread, constraint and pulse runs loaded with the smallest delay-table load). The
 constraint decks print one `WITNESS item=k ...` line per point and case (`ff_setup.params`
-lists them); the runner takes the larger of a point's cases.
+lists them); the runner takes the larger of a point's cases (and keeps each in the check:
+`Check.cases`).
 
-By hand: `cd tests/witness && ngspice -b ff_setup.sp | grep WITNESS` (`ff_kit.inc` and the
-`ff_*.params` examples are made from the committed sample
+By hand: `witness.py --example-include DIR` as above, then `cd DIR && ngspice -b ff_setup.sp |
+grep WITNESS` (`ff_kit.inc` and the `ff_*.params` examples are made from the committed sample
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib`).
 
 ### Flip-flop leakage: converged
@@ -174,7 +227,8 @@ in the output).
 
 ### The runner on a flip-flop
 
-`run(path, folder, jobs)` (and `witness.py FILE.lib`) takes the `ff` path when the cell has
+`run(path, folder, jobs, netlist=..., report=...)` (and `witness.py FILE.lib`) takes the `ff`
+path when the cell has
 an `ff` group: `plan_ff` writes `ff_kit.inc` and one params file per task (the edge arc;
 each setup/hold table, its points times its cases; each pulse table; the pin caps; the
 leakage states in runs of 8). Points off the grid as for the latch (3 per 2-D table, up to 3
@@ -187,20 +241,39 @@ bisections, one per point and case, of about 15 transients each, most of the tim
 ## What it catches: `tests/test_witness_ff.py`
 
 The flop's test runs the witness on the session fixture `ff_lib` (conftest: the committed
-sdfxtp_1 sample; `$BULTY_WITNESS_FF_LIB` points it at another file, `$BULTY_WITNESS_JOBS` caps
-the processes), requires every check to pass (per entry: CLK->Q `rising_edge`; CLK->D,
+sdfxtp_1 sample) with `--netlist` the subckt it was made on (`ff_netlist`) and `--report` its
+report (`ff_report`); `$BULTY_WITNESS_FF_LIB` points it at another file, with
+`$BULTY_WITNESS_FF_NETLIST` (unset: the kit's plain subckt) and `$BULTY_WITNESS_FF_REPORT`
+(required); `$BULTY_WITNESS_JOBS` caps the processes. It requires every check to pass (per
+entry: CLK->Q `rising_edge`; CLK->D,
 CLK->SCD, CLK->SCE `setup_rising` and `hold_rising`; CLK->CLK `min_pulse_width`; the four pin
 caps; the 32 leakage states and `cell_leakage_power`), then requires each sabotaged copy to
 FAIL on the arc and table it touched while every untouched table still passes. The sabotage
 edits and judges are shared with the latch's test (`sabotage.py`, test-side: it edits copies
 with `bulty.liberty` and is no part of the witness). Runs are cached by their text under
 `build/test/witness_ff/runs`: the copies whose points are the good file's cost no ngspice.
+As for the latch, the leakage sabotages edit the report's copy too.
 
 | sabotage | caught by | how |
 |---|---|---|
 | (a) values x2: CLK->Q, setup and hold of D, SCD, SCE (one copy each), min_pulse_width (both levels), pin caps, leakage | every deck | the value moves away from the witness's (fails wherever it moves by more than the tolerance plus the good file's own error there, at one point at least) |
-| (b) rise and fall swapped: CLK->Q (`cell_rise`<->`cell_fall`, transitions), setup and hold of each pin (`rise_constraint`<->`fall_constraint`), min_pulse_width (HIGH<->LOW pulse), leakage (each state with Q trades values with the same inputs' state with !Q: 16 pairs) | `ff_edge`, `ff_setup`, `ff_hold`, `ff_mpw`, `ff_leak` | where the witness's two values differ by more than the tolerance (checked first: such a point exists); min_pulse_width: at small slews (HIGH and LOW differ), at large slews both are the ramp limit. Pin capacitance is exempt: the witness's rise and fall differ by at most 2.0 % (SCE; D 0.1 %, CLK 0.07 %, SCD 1.5 %), under the 10 % tolerance; the test asserts that |
+| (b) rise and fall swapped: CLK->Q (`cell_rise`<->`cell_fall`, transitions), setup and hold of each pin (`rise_constraint`<->`fall_constraint`), min_pulse_width (HIGH<->LOW pulse), leakage (each state with Q trades values with the same inputs' state with !Q: 16 pairs) | `ff_edge`, `ff_setup`, `ff_hold`, `ff_mpw`, `ff_leak` | where the witness's two values differ by more than the tolerance plus the good file's own error on the other table (checked first: such a point exists); min_pulse_width: at small slews (HIGH and LOW differ), at large slews both are the ramp limit. Pin capacitance is exempt: the witness's rise and fall of each pin lie within the 10 % tolerance plus the good file's own error on the other value, so a swap is harmless; the test asserts that |
 | (c) `cell_rise` given `rise_transition`'s values | `ff_edge` | delay and slew differ everywhere |
 | (d) setup of D given hold's tables (min for max; bulty's hold grids differ from its setup grids, so the copied axes move the checked points: the good file's value there is interpolated from the file) | `ff_setup` | |
 | (e) `rising_edge` -> `falling_edge` (CLK->Q) | `ff_edge` | the flop takes nothing at CLK's falling edge: no Q edge after it (inf) |
 | (e) `setup_rising` -> `setup_falling`, `hold_rising` -> `hold_falling` (D) | `ff_setup`, `ff_hold` | the falling edge captures nothing: Q never takes the new value (setup) / never leaves the opposite value for the held one (hold): no passing offset (inf) |
+| (g) SCE's setup (both tables; a second copy: its hold) claiming the SMALLER of its two cases | `ff_setup`, `ff_hold` | the witness measures both sensitizations at each point and judges by the larger, as bulty writes it. The copy is made from the witness's own per-case values (`Check.cases` of the good run): each table moved, at the points the witness checks, by its smaller case minus its larger one there (the least change of the grid, in the sum of squares, that moves the looked-up values so; the lookup is linear in the values). So the copy claims there what a file written from the smaller case would, the good file's own error aside; bulty's per-case values are not used (the committed short report keeps only their largest spread, `cases_spread_ps`: up to 127 ps). It fails wherever the two cases differ by more than the tolerance plus the good file's own error, at one point at least (asserted: the witness sees such a point); every other table passes; no ngspice |
+| (h) one table (CLK->D setup `rise_constraint`) just past its tolerance, and just inside it | `ff_setup` | as the latch's (h): past, that table fails at every checked point and nothing else fails; inside, everything passes; no ngspice |
+
+## The runner's own arithmetic: `tests/test_witness_lookup.py`
+
+No ngspice. The witness's interpolation (`lookup`) on a 3 x 3 table whose four corners all
+differ, against values worked out by hand in the test: off the grid in both axes, in the
+first and in the last interval of either axis, below and above both ends (linear
+extrapolation) and mixed, on grid points and corners, the point read by variable name, the
+transposed table on swapped axes; and on one axis. Each worst, least or greatest the runner
+takes, on unequal inputs in both orders: the larger of a flop point's two cases (setup and
+hold; a missing case is +inf and fails), the worse of a pulse's two captures (one capture only:
++inf), `worse` itself, and the smallest load of the delay tables (whichever table holds it).
+The bisections' smallest passing value and the decks' first and last crossings are taken
+inside ngspice (`.control`, `.meas`), not in Python; the ngspice runs above exercise them.
