@@ -446,26 +446,27 @@ a small reader of Liberty's boolean functions, to sensitise each arc).
   the clock brought to the state's level, then the inputs; 1 ms idle;
   settling and gmin as dlxtp_1's.
 - The grid rule on the twelve constraint tables (points per axis, rounds,
-  last round's worst midpoint), from the kit's 3 x 3:
+  last round's worst midpoint), from the kit's 3 x 3 (the sample, on the
+  extraction, `make samples`; its short report):
 
   | arc | rise_constraint | fall_constraint |
   |---|---|---|
-  | D setup_rising | 9 x 10, 6, 1.50 ps | 11 x 10, 5, 1.50 ps |
-  | D hold_rising | 7 x 10, 4, 1.50 ps | 8 x 6, 4, 1.50 ps |
-  | SCD setup_rising | 8 x 9, 4, 1.50 ps | 9 x 9, 4, 1.50 ps |
-  | SCD hold_rising | 7 x 9, 4, 1.50 ps | 8 x 9, 4, 1.50 ps |
-  | SCE setup_rising | 13 x 11, 5, 1.66 ps | 11 x 11, 5, 1.50 ps |
-  | SCE hold_rising | 10 x 15, 6, 1.50 ps | 10 x 13, 5, 1.67 ps |
+  | D setup_rising | 10 x 10, 5, 1.50 ps | 9 x 7, 4, 1.50 ps |
+  | D hold_rising | 8 x 9, 4, 1.50 ps | 9 x 10, 5, 1.50 ps |
+  | SCD setup_rising | 9 x 9, 4, 1.50 ps | 10 x 6, 4, 1.50 ps |
+  | SCD hold_rising | 8 x 9, 4, 1.50 ps | 8 x 9, 4, 1.50 ps |
+  | SCE setup_rising | 13 x 14, 5, 1.91 ps | 15 x 13, 6, 1.66 ps |
+  | SCE hold_rising | 11 x 13, 6, 1.52 ps | 9 x 9, 4, 1.50 ps |
 
-  The first round's midpoints missed by up to 21 ps (setup) and 19 ps
-  (hold). CLK's pulse-width axes: 6 points (high, 4 rounds) and 8 (low, 5).
+  The first round's midpoints missed by up to 21 ps (setup) and 18 ps
+  (hold). CLK's pulse-width axes: 9 points (high, 7 rounds) and 8 (low, 5).
   (`bulty char --cell sky130_fd_sc_hd__sdfxtp_1 --report F`, key
   `grid_rule`; the committed short report keeps the axes, rounds and worst
   misses.)
 - Table values are written to 0.1 ps (4 decimals of ns: a tenth of the
   bisections' 1 ps, a twentieth of the delay tolerance's 2 ps floor), not
   with the kit's 10 decimals, for both cells: the flop's grown tables then
-  keep its file well under 50 KB (36,334 bytes; with 10 decimals and a grid
+  keep its file well under 50 KB (33,199 bytes; with 10 decimals and a grid
   shared per arc it was over 80 KB).
 
 ### Accuracy budget
@@ -486,7 +487,10 @@ reference points simulated with tight settings (`bulty/char/budget.py`,
   and a 0.999 ps maximum step (written by `python -m bulty.char.budget
   tests/cases/accuracy/reference.json`; every bisection to 0.02 ps, around
   the sample's value: a 1 ps bisection quantises, so two settings whose
-  boundaries differ by 0.01 ps could land a step apart).
+  boundaries differ by 0.01 ps could land a step apart). The points lie on
+  the kit's plain subckt; they were measured again (7 min with `--jobs 8`)
+  when the latch's constraint runs began from a held state and the flop's
+  setup from a wide clock phase, since a reference belongs to its decks.
 - the bound: constraints and pulse widths within 0.3 ps, delays and slews
   within 0.2 % of the reference (`bulty.gates.BUDGET_CONSTRAINT_ABS`,
   `BUDGET_DELAY_REL`); `tests/test_accuracy.py` measures the product's
