@@ -139,10 +139,9 @@ def playback_direct(kit, char_lib, char_netlist):
 FF = "sky130_fd_sc_hd__sdfxtp_1"
 FF_SAMPLE = ROOT / "samples" / f"{FF}__{CORNER}.lib"
 FF_REPORT = ROOT / "samples" / f"{FF}__{CORNER}.report.json"
-# CI plays sdfxtp_1's constraint tables back at the centres of at most this many intervals of
-# each axis (evenly spread); `bulty playback` without --most, run once on the sample, covers
-# every cell (samples/..playback.txt)
-FF_PLAYBACK_MOST = 5
+# CI plays the committed sdfxtp_1 sample back at the centre of every grid cell of every
+# table (None: no cap on the intervals per axis; `bulty playback --most N` samples them)
+FF_PLAYBACK_MOST = None
 
 
 @pytest.fixture(scope="session")
@@ -185,9 +184,8 @@ def ff_plain_lib(kit) -> Path:
 
 @pytest.fixture(scope="session")
 def ff_playback_direct(kit, ff_lib, ff_netlist):
-    """ngspice at the centre of every grid cell of the committed sdfxtp_1 delay and pulse-width
-    tables, and of a fixed, evenly spread sample of each constraint table's cells, on the
-    extraction."""
+    """ngspice at the centre of every grid cell of every table of the committed sdfxtp_1
+    sample, on the extraction."""
     from bulty.char.playback import direct
     from bulty.char.source import from_file
 

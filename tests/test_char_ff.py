@@ -62,7 +62,8 @@ def test_a_sensitization_that_leaves_q_undecided_is_a_bulty_error(kit, tmp_path,
                                        if a.name == "CLK->SCD setup_rising" else a for a in SDFXTP_1.arcs))
     monkeypatch.setitem(cells.CELLS, FF, bad)
     with pytest.raises(SimulationError, match=r"sdfxtp_1 arc CLK->SCD setup_rising: SCD does not decide Q"):
-        characterise(kit, FF, CORNER, tmp_path, jobs=1, arcs=["CLK->SCD setup_rising"])
+        # the arc alone (cell_level off: no pin-capacitance or leakage task may start meanwhile)
+        characterise(kit, FF, CORNER, tmp_path, jobs=1, arcs=["CLK->SCD setup_rising"], cell_level=False)
     # the run folder holds only the trimmed model include, written before the procedures
     # plan their decks: no deck was written, so no ngspice ran
     assert not list(tmp_path.rglob("*.sp")), "ngspice ran"

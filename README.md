@@ -592,11 +592,10 @@ measures first, each bisection from the same wide bracket as in the full
 run, so the two runs simulate the same transients there. That fresh run
 agrees with `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib` within
 0.1 ps at every one of them (`bulty.char.sample.point_differences`; every
-other statement of the cell the same text). Playback in CI takes every
-centre of the delay tables, the two quarter points of every pulse-width
-interval, and of each constraint table the centres of 5 intervals per axis,
-evenly spread (`bulty playback --most 5`); `bulty playback` without `--most`
-on the sample covers every centre: 1160 points, all within tolerance (delay
+other statement of the cell the same text). Playback in CI takes the
+sample at the centre of every grid cell of every table and the two quarter
+points of every pulse-width interval, as `bulty playback` does without
+`--most`: 1160 points, all within tolerance (delay
 and slew within 32 % of their tolerance, setup and hold within 4.5 ps (SCE
 setup rise_constraint; every other table within 3 ps), pulse widths within
 2.25 ps; 3 min 44 s with `--jobs 8`; summary in
@@ -749,10 +748,10 @@ sample's short report (`bulty char --short-report`).
   ramp; 32 leakage states, VPB carrying most, each settled; the fixed-sample
   run within 0.1 ps of the sample. A sensitisation that leaves Q undecided
   is a `bulty:` error naming the arc before ngspice runs. Against the kit:
-  the table in "Which netlist each file comes from". Playback (fixed
-  sample, 474 points, on the extraction): delay and slew within 32 % of
-  their tolerance, setup and hold within 2.25 ps, pulse widths within
-  2.25 ps (`make test`, 2026-12-17). The
+  the table in "Which netlist each file comes from". Playback (every
+  centre, 1160 points, on the extraction): delay and slew within 32 % of
+  their tolerance, setup and hold within 4.5 ps, pulse widths within
+  2.25 ps (`bulty playback`, 2026-12-17). The
   witness decks `ff_edge.sp`, `ff_setup.sp`, `ff_hold.sp`, `ff_mpw.sp`,
   `ff_pincap.sp`, `ff_leak.sp` (`tests/test_witness_ff.py`; described in
   `tests/witness/README.md`) pass on every entry and catch every sabotaged
