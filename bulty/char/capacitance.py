@@ -19,8 +19,9 @@ def pin_capacitance(ctx: Context, arc: Arc | None = None) -> Planned:
     the ramp has ended (the gate-drain overlap of devices whose drains switch
     later, internal nodes settling) no longer slows that edge; counting it
     reads the fall capacitances 12-20 % above the kit's tables on sdfxtp_1's
-    extraction, the ramp alone within 9 % on every pin (README, "Pin
-    capacitance"). The ramp uses the middle slew of the kit's first delay
+    extraction; the ramp alone gives class medians of 5.9 % (sdfxtp_1) and
+    6.6 % (dlxtp_1), every pin within 11.2 % (`bulty char`'s kit check). The
+    ramp uses the middle slew of the kit's first delay
     grid; the load on the output is the smallest grid load; the two edges are
     2 ns apart, so the fall starts from a settled cell.
     """

@@ -6,9 +6,10 @@ wiring capacitance); the kit's plain subckt has neither, so delays on it run
 of each arc class: 10 % on extracted netlists (bulty's library of record), 25 %
 on plain ones (acceptance B). A class that misses its bound is a model that
 misses: :func:`missing` names it and ``bulty char`` leaves it out of the
-written library. A histogram per class shows the spread. Relative errors are taken against the kit's value; constraint values
-near zero make relative errors meaningless, so setup and hold classes use the
-error relative to the largest magnitude of the kit's table. Pulse widths
+written library. A histogram per class shows the spread. Relative errors are
+taken against the kit's value; constraint values near zero make relative
+errors meaningless, so setup and hold classes use the error relative to the
+largest magnitude of the kit's table. Pulse widths
 (one axis, never near zero), pin capacitances (``rise_capacitance`` and
 ``fall_capacitance`` of every input pin, the class ``pin capacitance``) and
 leakage (one value per ``when`` state, the class ``leakage``) are relative to
