@@ -14,7 +14,7 @@ CELLS    ?= $(CELL)
 JOBS     ?= $(shell nproc)
 BUILD    := build
 
-SAMPLES  := sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__sdfxtp_1
+SAMPLES  := sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_4
 
 .PHONY: all setup main test merge samples clean
 all: main

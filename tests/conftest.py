@@ -193,3 +193,117 @@ def ff_playback_direct(kit, ff_lib, ff_netlist):
         return direct(kit, FF, CORNER, ff_lib, folder / "runs", jobs=_jobs(), most=FF_PLAYBACK_MOST,
                       net=from_file(ff_netlist, FF))
     return _once("ff_playback", make)
+
+
+# -- the clock gates dlclkp_1 and sdlclkp_4 ----------------------------------------------
+#
+# As for sdfxtp_1: CI checks each committed sample (the library of record, on the cell's
+# extraction) with a fresh run at the kit's grid points (within 0.1 ps of the sample) and
+# plays it back at the centre of every grid cell; it characterises each plain subckt
+# (acceptance B): dlclkp_1's in full, with the grid rule (its file keeps the GATE setup arc,
+# which the library of record leaves out, so fault (a) is planted on it and played back on
+# the plain subckt), sdlclkp_4's at the kit's points.
+
+ICG = "sky130_fd_sc_hd__dlclkp_1"
+SICG = "sky130_fd_sc_hd__sdlclkp_4"
+GATES = {"dlclkp_1": ICG, "sdlclkp_4": SICG}
+
+
+def sample_lib(cell: str) -> Path:
+    p = ROOT / "samples" / f"{cell}__{CORNER}.lib"
+    assert p.exists(), f"{p} is not committed"
+    return p
+
+
+def sample_report(cell: str) -> Path:
+    p = ROOT / "samples" / f"{cell}__{CORNER}.report.json"
+    assert p.exists(), f"{p} is not committed"
+    return p
+
+
+def _extraction(kit, cell: str, name: str) -> Path:
+    from bulty.char.source import netlist
+
+    def make(folder: Path):
+        return netlist(kit, cell, "extracted", folder).write(folder / "netlist.spice")
+    return _once(name, make)
+
+
+def _sample_playback(kit, cell: str, lib: Path, net: Path, name: str):
+    from bulty.char.playback import direct
+    from bulty.char.source import from_file
+
+    def make(folder: Path):
+        return direct(kit, cell, CORNER, lib, folder / "runs", jobs=_jobs(), net=from_file(net, cell))
+    return _once(name, make)
+
+
+@pytest.fixture(scope="session")
+def icg_lib() -> Path:
+    """The committed dlclkp_1 tt Liberty (its extraction, grids grown by the rule)."""
+    return sample_lib(ICG)
+
+
+@pytest.fixture(scope="session")
+def sicg_lib() -> Path:
+    """The committed sdlclkp_4 tt Liberty."""
+    return sample_lib(SICG)
+
+
+@pytest.fixture(scope="session")
+def icg_netlist(kit) -> Path:
+    return _extraction(kit, ICG, "icg_netlist")
+
+
+@pytest.fixture(scope="session")
+def sicg_netlist(kit) -> Path:
+    return _extraction(kit, SICG, "sicg_netlist")
+
+
+@pytest.fixture(scope="session")
+def icg_fresh(kit) -> Path:
+    """A fresh dlclkp_1 run on its extraction at the kit's grid points."""
+    return _once("icg_fresh", lambda folder: _char(folder, *_kit_points(kit), cell=ICG))
+
+
+@pytest.fixture(scope="session")
+def sicg_fresh(kit) -> Path:
+    """A fresh sdlclkp_4 run on its extraction at the kit's grid points."""
+    return _once("sicg_fresh", lambda folder: _char(folder, *_kit_points(kit), cell=SICG))
+
+
+@pytest.fixture(scope="session")
+def icg_plain_lib(kit) -> Path:
+    """dlclkp_1 on the kit's plain subckt, every arc with the grid rule (both criteria in its
+    report.json): classes over 25 % left out. Its GATE setup is kept (the library of record
+    leaves it out), so fault (a) is planted on it."""
+    return _once("icg_plain", lambda folder: _char(folder, "--plain", cell=ICG))
+
+
+@pytest.fixture(scope="session")
+def sicg_plain_lib(kit) -> Path:
+    """sdlclkp_4 on the kit's plain subckt at the kit's grid points."""
+    return _once("sicg_plain", lambda folder: _char(folder, "--plain", *_kit_points(kit), cell=SICG))
+
+
+@pytest.fixture(scope="session")
+def icg_playback_direct(kit, icg_lib, icg_netlist):
+    """ngspice at the centre of every grid cell of every table of the dlclkp_1 sample."""
+    return _sample_playback(kit, ICG, icg_lib, icg_netlist, "icg_playback")
+
+
+@pytest.fixture(scope="session")
+def sicg_playback_direct(kit, sicg_lib, sicg_netlist):
+    """ngspice at the centre of every grid cell of every table of the sdlclkp_4 sample."""
+    return _sample_playback(kit, SICG, sicg_lib, sicg_netlist, "sicg_playback")
+
+
+@pytest.fixture(scope="session")
+def icg_plain_playback(kit, icg_plain_lib):
+    """ngspice on the plain subckt at the centre of every grid cell of the plain dlclkp_1
+    file: the reference fault (a)'s copy is checked against."""
+    from bulty.char.playback import direct
+
+    def make(folder: Path):
+        return direct(kit, ICG, CORNER, icg_plain_lib, folder / "runs", jobs=_jobs(), net=None)
+    return _once("icg_plain_playback", make)

@@ -2,8 +2,8 @@
 grid cell of every table (points the fit and the grid rule never saw): delay and slew within
 5 % or 2 ps (whichever is larger) at each of the 6x6 centres of a 7x7 table, setup and hold
 within 5 ps at every centre of the grown constraint grid, min_pulse_width within 5 ps at two
-points inside every interval of its grown axis. dlxtp_1: the fresh run; sdfxtp_1: the
-committed sample (CI re-characterises it only at a fixed sample of points)."""
+points inside every interval of its grown axis. dlxtp_1: the fresh run; sdfxtp_1, dlclkp_1 and sdlclkp_4: the
+committed samples (CI re-characterises them only at a fixed sample of points)."""
 import json
 
 import pytest
@@ -12,7 +12,7 @@ from bulty import gates
 from bulty.char.playback import check
 from bulty.char.reference import read_reference
 
-from conftest import FF_PLAYBACK_MOST, FF_REPORT
+from conftest import CORNER, FF_PLAYBACK_MOST, FF_REPORT, ICG, ROOT, SICG
 
 # cell -> its Liberty fixture, its playback fixture, its arcs, and where its `bulty char
 # --report` lies (dlxtp_1: beside the fresh file; sdfxtp_1: committed beside the sample)
@@ -25,6 +25,16 @@ CELLS = {
                      delay=["CLK->Q rising_edge"],
                      cons=[f"CLK->{p} {k}_rising" for p in ("D", "SCD", "SCE") for k in ("setup", "hold")],
                      pulse=("CLK->CLK min_pulse_width", ("rise_constraint", "fall_constraint"))),
+    # the clock gates: their committed samples (the library of record). dlclkp_1's GATE setup
+    # misses the kit's tables and is left out of it (UNMET.md): its playback is on the plain
+    # file in tests/test_char_icg.py (fault (a))
+    "dlclkp_1": dict(lib="icg_lib", direct="icg_playback_direct", report=ROOT / "samples" / f"{ICG}__{CORNER}.report.json", most=None,
+                     delay=["CLK->GCLK combinational"], cons=["CLK->GATE hold_rising"],
+                     pulse=("CLK->CLK min_pulse_width", ("rise_constraint", "fall_constraint"))),
+    "sdlclkp_4": dict(lib="sicg_lib", direct="sicg_playback_direct", report=ROOT / "samples" / f"{SICG}__{CORNER}.report.json", most=None,
+                      delay=["CLK->GCLK combinational"],
+                      cons=[f"CLK->{p} {k}_rising" for p in ("GATE", "SCE") for k in ("setup", "hold")],
+                      pulse=("CLK->CLK min_pulse_width", ("rise_constraint", "fall_constraint"))),
 }
 DELAY = [(c, a, t) for c, v in CELLS.items() for a in v["delay"]
          for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]

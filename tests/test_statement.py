@@ -117,10 +117,10 @@ def test_shipped_header_pushout_is_the_statements(kit, cell):
 
 
 # -- the written Liberty: the committed sample and a fresh `bulty char` ------------------
-@pytest.fixture(params=["sample", "char_lib", "ff_sample", "ff_fresh"])
+@pytest.fixture(params=["sample", "char_lib", "ff_sample", "ff_fresh", "icg_lib", "sicg_lib", "icg_fresh"])
 def written(request) -> Path:
-    """The committed samples (dlxtp_1, sdfxtp_1), or (in CI) a fresh characterisation
-    (dlxtp_1 whole; sdfxtp_1 at its fixed sample of points)."""
+    """The committed samples (dlxtp_1, sdfxtp_1, dlclkp_1, sdlclkp_4), or (in CI) a fresh
+    characterisation (dlxtp_1 whole; sdfxtp_1 and dlclkp_1 at their fixed sample of points)."""
     return {"sample": SAMPLE, "ff_sample": FF_SAMPLE}.get(request.param) or request.getfixturevalue(request.param)
 
 
@@ -215,8 +215,8 @@ def test_written_file_is_under_50kb(written):
 
 
 # -- the sign-off constraints: sta/*.tcl against the README's table -----------------------
-SDC_SCRIPTS = ("sta/signoff.tcl", "sta/borrow_lab.tcl", "sta/ffpath_lab.tcl")
-UNIT = {"load": "pF", "case analysis": "logic"}   # every other constraint is a time, in ns
+SDC_SCRIPTS = ("sta/signoff.tcl", "sta/borrow_lab.tcl", "sta/ffpath_lab.tcl", "sta/gated_lab.tcl")
+UNIT = {"load": "pF", "case analysis": "logic", "propagated clock": "logic"}   # every other: a time, in ns
 _OBJECT = {"[all_clocks]": "all clocks", "[all_inputs]": "all inputs", "[all_outputs]": "all outputs"}
 
 
@@ -299,6 +299,8 @@ def tcl_constraints(script: str) -> dict[tuple[str, str, str, str], tuple[float,
             put(cmd[4:].replace("_", " "), _object(args[-1]), opts["-clock"], [args[0]])
         elif cmd == "set_case_analysis":
             put("case analysis", _object(args[-1]), "", [args[0]])
+        elif cmd == "set_propagated_clock":
+            put("propagated clock", _object(args[-1]), "", [1])
         elif cmd.startswith("set_"):
             raise AssertionError(f"{script}: an SDC command the README's table has no column for: {line}")
     return out

@@ -64,6 +64,9 @@ class CellSpec:
     latch: dict | None = None       # {"names": ("IQ","IQ_N"), "data_in": "D", "enable": "GATE"}
     ff: dict | None = None          # {"names": ("IQ","IQ_N"), "clocked_on": "CLK", "next_state": "..."}
     test_cell: dict | None = None   # a scan cell's non-scan view: {"ff": {... "next_state": "D"}}
+    clock_gate: dict | None = None  # an integrated clock gate: {"type": "latch_posedge", "clock": "CLK",
+                                    #   "enable": "GATE", "test": "SCE" or None, "state": "M0",
+                                    #   "data": the latch's input function ("GATE" or "GATE|SCE")}
     pg_pins: tuple[tuple[str, str], ...] = (("VGND", "primary_ground"), ("VNB", "pwell"),
                                             ("VPB", "nwell"), ("VPWR", "primary_power"))
     extra: dict = field(default_factory=dict)
@@ -73,6 +76,20 @@ class CellSpec:
             if p.name == name:
                 return p
         raise KeyError(f"{self.name}: no pin {name!r}")
+
+    @property
+    def kind(self) -> str:
+        """What the cell is, for the procedures to ask: ``"latch"`` (a level-sensitive
+        latch: D passes while its enable is open), ``"flop"`` (edge-triggered) or
+        ``"clock_gate"`` (an integrated clock gate: a latch on the enable, transparent
+        while the clock is at its idle level, ANDed with the clock)."""
+        if self.clock_gate:
+            return "clock_gate"
+        if self.ff:
+            return "flop"
+        if self.latch:
+            return "latch"
+        raise KeyError(f"{self.name}: no latch, ff or clock-gate description")
 
     def latch_enable(self) -> tuple[str, int]:
         """The latch's enable pin and the level (1 or 0) at which the latch is open:
@@ -85,16 +102,43 @@ class CellSpec:
     def clock_edge(self) -> tuple[str, int]:
         """A flop's clock pin and the level its capturing edge goes to: ``clocked_on :
         "CLK"`` captures on the rising edge (1), ``"!CLK"`` on the falling one (0)."""
+        if self.clock_gate:
+            # Liberty's latch_posedge: the enable latch is transparent while the clock is low
+            # and shuts on its rising edge (bulty.char.gating measures this before any check)
+            return self.clock_gate["clock"], 1 if "posedge" in self.clock_gate["type"] else 0
         if not self.ff:
             raise KeyError(f"{self.name}: no ff group")
         c = self.ff["clocked_on"].replace(" ", "")
         return c.lstrip("!"), 0 if c.startswith("!") else 1
 
     def next_state(self, levels: dict[str, int]) -> int:
-        """The value a flop's clock edge captures with its inputs at ``levels``."""
+        """The value a flop's clock edge captures with its inputs at ``levels``; a clock
+        gate's: the enable its latch holds through the clock's active phase (1: GCLK
+        pulses, 0: GCLK stays low)."""
+        if self.clock_gate:
+            return evaluate(self.clock_gate["data"], levels)
         if not self.ff:
             raise KeyError(f"{self.name}: no ff group")
         return evaluate(self.ff["next_state"], levels)
+
+    def statetable(self) -> tuple[str, str, str]:
+        """A clock gate's latch as Liberty's ``statetable``: (input pins, internal node,
+        table). Derived from the description: while the clock is at its transparent level
+        the node takes the latch's data function of the other inputs; at the other level it
+        holds (N)."""
+        import itertools
+        cg = self.clock_gate
+        if not cg:
+            raise KeyError(f"{self.name}: no clock-gate description")
+        clk, closes_to = self.clock_edge()
+        others = [p for p in self.inputs if p != clk]
+        hl = "LH"
+        rows = []
+        for lv in itertools.product((0, 1), repeat=len(others)):
+            d = evaluate(cg["data"], dict(zip(others, lv)))
+            rows.append(" ".join([hl[1 - closes_to]] + [hl[v] for v in lv]) + f" : - : {hl[d]}")
+        rows.append(" ".join([hl[closes_to]] + ["-"] * len(others)) + " : - : N")
+        return " ".join([clk] + others), cg["state"], ",".join(rows)
 
     @property
     def inputs(self) -> list[str]:
@@ -233,7 +277,48 @@ SDFXTP_1 = CellSpec(
     ),
 )
 
-CELLS: dict[str, CellSpec] = {c.name: c for c in (DLXTP_1, SDFXTP_1)}
+
+def _gate_checks(pin: str, clock: str, sensitize: tuple[tuple[str, int], ...] = ()) -> tuple[Arc, ...]:
+    """A clock gate's enable checks: setup and hold of ``pin`` against the clock edge that
+    shuts the enable latch (rising for latch_posedge, as bulty.char.gating measures)."""
+    return (Arc(pin, clock, "setup_rising", "gate_setup", sensitize=sensitize),
+            Arc(pin, clock, "hold_rising", "gate_hold", sensitize=sensitize))
+
+
+DLCLKP_1 = CellSpec(
+    name="sky130_fd_sc_hd__dlclkp_1",
+    ports=("CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"),
+    pins=(Pin("CLK", "input", clock=True), Pin("GATE", "input"), Pin("GCLK", "output")),
+    clock_gate={"type": "latch_posedge", "clock": "CLK", "enable": "GATE", "test": None,
+                "state": "M0", "data": "GATE", "out": "GCLK"},
+    arcs=(
+        # the enabled gate passes the clock: NAND(CLK, latch) then an inverter
+        Arc("GCLK", "CLK", "combinational", "gated_clock", "positive_unate", (("GATE", 1),)),
+        *_gate_checks("GATE", "CLK"),
+        # the shortest high pulse GCLK still passes whole, and the shortest low pulse
+        # that lets the latch take a new enable
+        Arc("CLK", "CLK", "min_pulse_width", "min_pulse_width", sensitize=(),
+            tables=("rise_constraint", "fall_constraint")),
+    ),
+)
+
+SDLCLKP_4 = CellSpec(
+    name="sky130_fd_sc_hd__sdlclkp_4",
+    ports=("CLK", "GATE", "SCE", "VGND", "VNB", "VPB", "VPWR", "GCLK"),
+    pins=(Pin("CLK", "input", clock=True), Pin("GATE", "input"), Pin("SCE", "input"), Pin("GCLK", "output")),
+    clock_gate={"type": "latch_posedge_precontrol", "clock": "CLK", "enable": "GATE", "test": "SCE",
+                "state": "M0", "data": "GATE|SCE", "out": "GCLK"},
+    arcs=(
+        Arc("GCLK", "CLK", "combinational", "gated_clock", "positive_unate", (("GATE", 1), ("SCE", 0))),
+        # the test pin ORs with GATE before the latch: each is checked with the other low
+        *_gate_checks("GATE", "CLK", (("SCE", 0),)),
+        *_gate_checks("SCE", "CLK", (("GATE", 0),)),
+        Arc("CLK", "CLK", "min_pulse_width", "min_pulse_width", sensitize=(("SCE", 0),),
+            tables=("rise_constraint", "fall_constraint")),
+    ),
+)
+
+CELLS: dict[str, CellSpec] = {c.name: c for c in (DLXTP_1, SDFXTP_1, DLCLKP_1, SDLCLKP_4)}
 
 
 def spec(cell: str) -> CellSpec:

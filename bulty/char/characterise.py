@@ -28,6 +28,7 @@ class CellResult:
                                                   #  "leakage_record": per state} (library units)
     netlist: str = "kit"                      # where the subckt came from
     stats: Stats | None = None                # what the ngspice runs cost (bulty.char.pool.Stats)
+    probe: dict = field(default_factory=dict)  # a clock gate's measured closing edge (bulty.char.gating)
 
 
 def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
@@ -81,6 +82,11 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
         # absolute: each deck runs with its own run folder as ngspice's working directory
         ctx.models = str(model_include(kit.model_lib, ref.header.process, [subckt],
                                        Path(run_root).resolve() / "models"))
+    probe = {}
+    if spec.kind == "clock_gate":
+        # which clock edge shuts the enable latch, measured before any check is run against it
+        first, _ = drive({"closing_edge": steps(ctx, "closing_edge", None)}, Path(run_root), jobs, resume, None)
+        probe = first["closing_edge"][1]
     procs = {arc.name: steps(ctx, arc.procedure, arc) for arc in spec.arcs}
     if cell_level:
         procs["pin_capacitance"] = steps(ctx, "pin_capacitance", None)
@@ -92,4 +98,4 @@ def characterise(kit: Kit, cell: str, corner: str, run_root: str | os.PathLike,
                       tables={n: tabs for n, (tabs, _) in done.items()},
                       pin_caps=caps, leakage=leak,
                       constraints={n: rep for n, (_, rep) in done.items() if rep},
-                      netlist=netlist, stats=stats)
+                      netlist=netlist, stats=stats, probe=probe)

@@ -205,4 +205,4 @@ def report_dict(res) -> dict:
         "cases": {a: {t: sorted(v) for t, v in tabs.items()} for a, tabs in cases.items()},
         "verified": verify,
         "leakage": res.leakage,
-    }
+    } | ({"closing_edge": res.probe["closing_edge"]} if getattr(res, "probe", None) else {})

@@ -152,6 +152,8 @@ def _ff_bisection(ctx: Context, arc: Arc, kind: str, p_rises: bool, crit: str, k
     else:
         prefix = f"0 {lv[old]:g}"
     captured = q_new if kind == "setup" else q_old
+    # a clock gate holding 0 through the measured edge: GCLK must make no pulse at all
+    quiet = spec.kind == "clock_gate" and not captured
     sign = 1 if kind == "setup" else -1
     lo, hi = -span, span
     sources = {p: lv[v] for p, v in held.items()}
@@ -166,7 +168,8 @@ def _ff_bisection(ctx: Context, arc: Arc, kind: str, p_rises: bool, crit: str, k
                 end_op=">" if captured else "<", end_level=0.5 * h.vdd,
                 criterion=crit, pct=ctx.pushout_pct,
                 out_th=(h.out_rise if captured else h.out_fall) * h.vdd,
-                out_dir="rise" if captured else "fall")
+                out_dir="rise" if captured else "fall",
+                quiet=quiet, quiet_from=t_edge + g_start, glitch_level=ctx.pushout_pct * h.vdd)
 
 
 # Where a criterion may pass, fail and pass again (Arc.monotonic off), runs above the
@@ -218,7 +221,7 @@ def _bisect_points(ctx: Context, arc: Arc, kind: str, table: str, guesses: dict,
     it), its guesses centred as far below hi as the task's previous point's result lay."""
     points = list(guesses)
     spec = ctx.spec
-    flop = spec.ff is not None
+    flop = spec.kind in ("flop", "clock_gate")      # checked against a capturing clock edge
     cases = arc.cases or ((),)
     d_rises = dict(CONSTRAINT_PAIRS)[table]
     bracketed = crit == "pass_fail" and pf is not None

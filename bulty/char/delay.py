@@ -89,14 +89,11 @@ def _delay_tables(ctx: Context, arc: Arc, make_point) -> Planned:
     return Planned(tasks, collect)
 
 
-@procedure("transparent_delay", DELAY_TABLES)
-def transparent_delay(ctx: Context, arc: Arc) -> Planned:
-    """Combinational arc through an open latch (GATE held at its enabling level).
-
-    The related pin ramps up, then down; Q follows. Delay: input threshold to
-    output threshold; transition: output slew thresholds times the derate.
-    positive_unate: Q rises with the input; negative_unate: Q falls.
-    """
+def _follow(ctx: Context, arc: Arc) -> Planned:
+    """The related pin ramps up, then down, the arc's other inputs held; the output
+    follows. Delay: input threshold to output threshold; transition: output slew
+    thresholds times the derate. positive_unate: the output rises with the input;
+    negative_unate: it falls."""
     pos = arc.timing_sense != "negative_unate"
     pin = arc.related_pin
 
@@ -112,6 +109,31 @@ def transparent_delay(ctx: Context, arc: Arc) -> Planned:
                     tstop=tstop, meas=meas)
 
     return _delay_tables(ctx, arc, point)
+
+
+@procedure("transparent_delay", DELAY_TABLES)
+def transparent_delay(ctx: Context, arc: Arc) -> Planned:
+    """Combinational arc through an open latch (GATE held at its enabling level).
+
+    The related pin ramps up, then down; Q follows. Delay: input threshold to
+    output threshold; transition: output slew thresholds times the derate.
+    positive_unate: Q rises with the input; negative_unate: Q falls.
+    """
+    return _follow(ctx, arc)
+
+
+@procedure("gated_clock", DELAY_TABLES)
+def gated_clock(ctx: Context, arc: Arc) -> Planned:
+    """CLK->GCLK of an enabled clock gate (combinational, positive_unate).
+
+    With the enable held on, the latch holds 1 through every clock phase (it
+    follows the enable while CLK is low and keeps it while CLK is high), so
+    GCLK = NAND(CLK, latch) inverted is CLK delayed by two stages: GCLK rises
+    with CLK (cell_rise, rise_transition) and falls with it (cell_fall,
+    fall_transition). The clock starts low (the latch open, taking the
+    enable), ramps up, then down, each edge from a settled cell.
+    """
+    return _follow(ctx, arc)
 
 
 def data_slew(ctx, grid) -> float:

@@ -44,15 +44,21 @@ POWER_TYPES = ("primary_power", "nwell")    # pg_types held at VDD; the others a
 def states(spec: CellSpec) -> list[dict[str, int]]:
     """Every logic state of the inputs and the stored value (as the output Q shows it)
     that the cell can hold: a transparent latch has Q = D; a flop holds either value
-    at any level of its inputs and clock."""
+    at any level of its inputs and clock; a clock gate's GCLK is low while its
+    clock is low (its latch then follows the enable), either level while the
+    clock is high."""
     latch = spec.latch
-    if not latch and not spec.ff:
-        raise SimulationError(f"{spec.name}: leakage states are defined here for latches and flops only")
+    kind = spec.kind
     inputs = spec.inputs
     out = []
     for levels in itertools.product((0, 1), repeat=len(inputs) + 1):
         s = dict(zip(inputs + [spec.output], levels))
-        if latch:
+        if kind == "clock_gate":
+            # GCLK = CLK AND latch: low while the clock is at its open (idle) level
+            clk, shuts_to = spec.clock_edge()
+            if s[clk] != shuts_to and s[spec.output]:
+                continue
+        elif kind == "latch":
             en, open_level = spec.latch_enable()
             if s[en] == open_level and s[spec.output] != s[latch["data_in"]]:
                 continue
@@ -72,31 +78,33 @@ def supplies(spec: CellSpec, vdd: float) -> dict[str, float]:
 
 def _flop_setting(spec: CellSpec, s: dict[str, int]) -> dict[str, int]:
     """Input levels (other than the clock's) under which a flop's clock edge captures
-    the state's stored value: the state's own levels where they give it, else the
-    first data pin (in pin order) flipped that does."""
+    the state's stored value: the state's own levels where they give it, else those
+    with the fewest data pins flipped (the first such set in pin order) that do (a
+    clock gate storing 0 with GATE and SCE both high needs both low)."""
     clk, _ = spec.clock_edge()
     q = s[spec.output]
     base = {p: s[p] for p in spec.inputs if p != clk}
-    if spec.next_state(base) == q:
-        return base
-    for p in base:
-        if spec.next_state({**base, p: 1 - base[p]}) == q:
-            return {**base, p: 1 - base[p]}
-    raise SimulationError(f"{spec.name}: no single input sets the stored value {q} from {base}")
+    for n in range(len(base) + 1):
+        for flip in itertools.combinations(base, n):
+            levels = {p: (1 - v if p in flip else v) for p, v in base.items()}
+            if spec.next_state(levels) == q:
+                return levels
+    raise SimulationError(f"{spec.name}: no input levels set the stored value {q} from {base}")
 
 
 def _point(ctx: Context, s: dict[str, int], key: str, idle: float) -> dict:
     """One state: set by a short transient, then ``idle`` seconds with nothing moving.
 
     latch: opened with D at the stored value, shut if the state has it shut, then
-    D moved. flop: the inputs set so that the clock's capturing edge (at 1 ns)
-    stores the state's value, the clock brought to the state's level (2 ns), then
-    the inputs (3 ns)."""
+    D moved. flop and clock gate: the inputs set so that the clock's capturing
+    edge (at 1 ns) stores the state's value (a clock gate's: the enable its
+    latch holds, GCLK's level with the clock high), the clock brought to the
+    state's level (2 ns), then the inputs (3 ns)."""
     spec, h = ctx.spec, ctx.hdr
     q = s[spec.output]
     ramp = 50e-12
     pwl = {}
-    if spec.latch:
+    if spec.kind == "latch":
         en, open_level = spec.latch_enable()
         data, open_v = spec.latch["data_in"], open_level * h.vdd
         for p in spec.inputs:

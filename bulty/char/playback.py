@@ -17,6 +17,7 @@ table shows up as values outside tolerance on its arc, not as a crash.
 from __future__ import annotations
 
 import os
+from dataclasses import replace
 
 from bulty.char.cells import CellSpec, spec as cell_spec
 from bulty.char.characterise import CellResult, characterise
@@ -85,10 +86,16 @@ def direct(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, run_root: s
     bisection starts around ``lib``'s own value there (:func:`predictor`); ``most``: see
     :func:`playback_grids`."""
     ref = reference(kit, corner)
-    spec = cell_spec(cell)
     model = read_reference(lib)
+    whole = cell_spec(cell)
+    # the arcs the file holds (a written library leaves out those whose class misses the kit)
+    present = [a.name for a in whole.arcs if model.has_arc(whole, a)]
+    if not present:
+        raise BultyError(f"{lib}: {cell} holds none of its arcs")
+    spec = replace(whole, arcs=tuple(a for a in whole.arcs if a.name in present))
     grids = playback_grids(model, spec, ref, most)
     return characterise(kit, cell, corner, run_root, jobs=jobs, ref=ref, grids=grids, criteria=("pushout",),
+                        arcs=present,
                         subckt=None if net is None else net.subckt,
                         netlist="kit" if net is None else net.description,
                         predict=predictor(model, spec, ref) if seed else None, progress=progress)

@@ -256,4 +256,4 @@ def slug(arc: Arc) -> str:
 
 
 # every arc family registers its procedures when imported (bottom: they import this module)
-from bulty.char import capacitance, constraint, delay, leakage, pulse  # noqa: E402,F401
+from bulty.char import capacitance, constraint, delay, gating, leakage, pulse  # noqa: E402,F401

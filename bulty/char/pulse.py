@@ -61,7 +61,8 @@ def _bisection(ctx: Context, arc: Arc, table: str, new: int, key: str, slew_l: f
     d_slew = ctx.t(min(ctx.grid(arc, table).index_1))
     rd = ctx.ramp(d_slew, bool(new))
     lv = {0: f"{0.0:g}", 1: f"{h.vdd:g}"}
-    if spec.latch:
+    peak = None
+    if spec.kind == "latch":
         latch = spec.latch
         data, q_new = latch["data_in"], new
         open_high = spec.latch_enable()[1] == 1
@@ -73,7 +74,7 @@ def _bisection(ctx: Context, arc: Arc, table: str, new: int, key: str, slew_l: f
         c1 = c0 + r_shut
         pre = [(0.0, int(open_high)), (c0, int(open_high)), (c1, int(not open_high))]
         t = c1 + 0.3e-9               # D moves while the latch is shut
-    elif spec.ff:
+    elif spec.kind in ("flop", "clock_gate"):
         clk, cap, data, _, q = flop_sensitization(ctx, arc)
         q_new = q[new]
         a0 = 0.1e-9                   # a capturing edge: Q takes the old value
@@ -83,6 +84,13 @@ def _bisection(ctx: Context, arc: Arc, table: str, new: int, key: str, slew_l: f
         if int(high) == cap:          # the pulse starts at the other level: go back there
             pre += [(t, cap), (t + ctx.ramp(slew, not cap), 1 - cap)]
             t = pre[-1][0] + 0.3e-9
+        if spec.kind == "clock_gate" and int(high) == cap:
+            # a clock gate's active (high) pulse: the latch, open while the clock was back
+            # low, holds the new enable; GCLK copies the pulse, and must copy it whole (a
+            # new 1: GCLK reaches (1 - pct) VDD) or not at all (a new 0: GCLK stays below
+            # pct VDD). After the pulse GCLK is low whatever the latch holds: the verdict
+            # is GCLK's peak during the pulse, not its end level
+            peak = (">", (1 - ctx.pushout_pct) * h.vdd) if q_new else ("<", ctx.pushout_pct * h.vdd)
     else:
         raise SimulationError(f"{spec.name} arc {arc.name}: min_pulse_width needs a latch or ff group")
     d0 = t
@@ -101,7 +109,8 @@ def _bisection(ctx: Context, arc: Arc, table: str, new: int, key: str, slew_l: f
                 lo=lo, hi=hi, lo_may_pass=True, resolution=ctx.resolution,
                 **search.guesses(guess),
                 iterations=int(math.ceil(math.log2((hi - lo) / ctx.resolution))),
-                end_op=">" if q_new else "<", end_level=0.5 * h.vdd)
+                end_op=">" if q_new else "<", end_level=0.5 * h.vdd,
+                peak_op=peak[0] if peak else None, peak_level=peak[1] if peak else None)
 
 
 def _widths(ctx: Context, arc: Arc, tables: tuple[str, ...], guesses: dict, tag: str, report: dict
@@ -141,7 +150,7 @@ def _widths(ctx: Context, arc: Arc, tables: tuple[str, ...], guesses: dict, tag:
 
 @procedure("min_pulse_width", CONSTRAINT_TABLES)
 def min_pulse_width(ctx: Context, arc: Arc):
-    """The shortest pulse of the related pin after which the latch holds a new value.
+    """The shortest pulse of the related pin after which the cell holds a new value.
 
     One-axis tables against the related pin's transition (rise_constraint: a
     high pulse; fall_constraint: a low one). The enable starts open with D
@@ -151,6 +160,10 @@ def min_pulse_width(ctx: Context, arc: Arc):
     from the ramp limit (a pass there is the value) to 1 ns above it, for a
     new 1 and a new 0; the table carries the wider. With ``ctx.refine`` each
     table's axis starts from the kit's points and grows by the grid rule.
+    A clock gate: the low pulse (the latch open) must let a new enable into
+    the latch (GCLK, read in the high phase after it, shows the new value);
+    the high pulse must pass GCLK whole (it reaches 90 % of VDD for an enable
+    of 1, stays under 10 % for 0): its verdict is GCLK's peak during the pulse.
     """
     tables = arc.tables or CONSTRAINT_TABLES
     report: dict = {}

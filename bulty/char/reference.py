@@ -58,12 +58,30 @@ class Reference:
         return Grid(unquote(g.args[0]), idx1, idx2), g.table("values")
 
     def grids(self, spec: CellSpec) -> dict[tuple[str, str], Grid]:
-        """The grid of every table of the cell's arcs, as written (this file's units)."""
+        """The grid of every table of the cell's arcs, as written (this file's units). A
+        table this file's arc lacks (the kit gives a clock gate's CLK min_pulse_width
+        only for the low pulse) takes the points of the arc's first table it has."""
         out = {}
         for arc in spec.arcs:
+            timing = self.timing(spec, arc)
+            have = [n for n in tables_of(arc) if timing.group(n) is not None]
+            if not have:
+                raise BultyError(f"{self.path}: {spec.name} arc {arc.name} has none of {list(tables_of(arc))}")
             for n in tables_of(arc):
-                out[(arc.name, n)] = self.table(spec, arc, n)[0]
+                out[(arc.name, n)] = self.table(spec, arc, n if n in have else have[0])[0]
         return out
+
+    def has_arc(self, spec: CellSpec, arc: Arc) -> bool:
+        """Whether this file holds ``arc``'s timing group (a written library leaves out the
+        arcs whose class misses the kit's tables)."""
+        try:
+            self.timing(spec, arc)
+        except BultyError:
+            return False
+        return True
+
+    def has_table(self, spec: CellSpec, arc: Arc, name: str) -> bool:
+        return self.timing(spec, arc).group(name) is not None
 
     def axes(self, template: str) -> tuple[str, str | None]:
         """variable_1 and variable_2 of a lu_table_template (each a known axis)."""
@@ -123,10 +141,14 @@ def table_grids(model: Reference, spec: CellSpec, units: Reference, along=tuple)
     t, c = units.header.time_unit, units.header.cap_unit
     out = {}
     for arc in spec.arcs:
+        have = [n for n in tables_of(arc) if model.has_table(spec, arc, n)]
         for table in tables_of(arc):
-            a, b = model.points(spec, arc, table)
+            # a table the model lacks takes the points of the arc's first one it has (the
+            # kit gives a clock gate's CLK min_pulse_width for the low pulse only)
+            src = table if table in have or not have else have[0]
+            a, b = model.points(spec, arc, src)
             second = t if table in CONSTRAINT_TABLES else c
-            name = model.table(spec, arc, table)[0].template
+            name = model.table(spec, arc, src)[0].template
             out[(arc.name, table)] = Grid(name, tuple(x / t for x in along(a)),
                                           tuple(x / second for x in along(b)) if b else ())
     return out

@@ -69,6 +69,8 @@ def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec,
     kc, oc = kit_ref.header.cap_unit, ours.header.cap_unit
     for arc in spec.arcs:
         for t in tables_of(arc):
+            if not kit_ref.has_table(spec, arc, t):
+                continue            # nothing of the kit's to compare (a clock gate's high pulse)
             kg, kv = kit_ref.table(spec, arc, t)
             og, ov = ours.table(spec, arc, t)
             kv = np.asarray(kv, float) * kt
@@ -101,6 +103,9 @@ def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec,
     # leakage: one value per `when` state, relative to the kit's, in watts
     kl, _ = kit_ref.leakage(spec)
     ol = dict(leakage["leakage"]) if leakage is not None else ours.leakage(spec)[0]
+    # a state is its set of literals: the kit writes "CLK&!GATE&!GCLK&!SCE" where bulty
+    # writes "CLK&!GATE&!SCE&!GCLK"; each is compared under the kit's spelling
+    ol = {_same_state(kl, w, written): v for w, v in ol.items()}
     if set(kl) != set(ol):
         raise BultyError(f"{written}: {spec.name} leakage states {sorted(ol)} are not the kit's {sorted(kl)}")
     c = out.setdefault("leakage", ClassErrors("leakage", [], []))
@@ -109,6 +114,15 @@ def compare(written: str | os.PathLike, kit_ref: Reference, spec: CellSpec,
                         / (ref * kit_ref.header.leakage_unit))
         c.points.append(w)
     return out
+
+
+def _same_state(kit_states, w: str, where) -> str:
+    """The kit's spelling of state ``w`` (the same literals in another order), else ``w``."""
+    lits = frozenset(x.strip() for x in w.split("&"))
+    for k in kit_states:
+        if frozenset(x.strip() for x in k.split("&")) == lits:
+            return k
+    return w
 
 
 def _pin_value(ref: Reference, spec: CellSpec, pin: str, attr: str) -> float:

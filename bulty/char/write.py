@@ -79,6 +79,9 @@ def cell_group(res: CellResult, area: float, leave_out: Iterable[str] = ()) -> G
     spec = res.spec
     dropped = dropped_arcs(spec, out)
     cell = Group("cell", [quote(spec.name)])
+    cg = spec.clock_gate
+    if cg:
+        cell.add(Attr("clock_gating_integrated_cell", quote(cg["type"])))
     cell.add(Attr("area", _num(area)))
     if res.leakage and LEAKAGE not in out:
         cell.add(Attr("cell_leakage_power", _num(res.leakage["cell_leakage_power"])))
@@ -104,6 +107,9 @@ def cell_group(res: CellResult, area: float, leave_out: Iterable[str] = ()) -> G
         pin = Group("pin", [quote(p.name)], children=[Attr("direction", quote(p.direction))])
         pin.add(Attr("related_power_pin", quote("VPWR")))
         pin.add(Attr("related_ground_pin", quote("VGND")))
+        role = _gate_role(spec, p.name)
+        if role:
+            pin.add(Attr(role, quote("true")))
         if p.direction == "input":
             pin.add(Attr("clock", quote("true" if p.clock else "false")))
             if PIN_CAP not in out:
@@ -112,7 +118,12 @@ def cell_group(res: CellResult, area: float, leave_out: Iterable[str] = ()) -> G
             if p.nextstate_type:
                 pin.add(Attr("nextstate_type", quote(p.nextstate_type)))
         else:
-            pin.add(Attr("function", quote(p.function)))
+            if cg and p.name == cg["out"]:
+                # GCLK is the clock ANDed with the latch's internal node (the statetable's)
+                clk, shuts_to = spec.clock_edge()
+                pin.add(Attr("state_function", quote(f"{clk if shuts_to else '!' + clk}&{cg['state']}")))
+            else:
+                pin.add(Attr("function", quote(p.function)))
             grids = [t.grid for tabs in res.tables.values() for t in tabs if t.name == "cell_rise"]
             # design limits: the range the tables were measured over
             pin.add(Attr("max_capacitance", _num(max(max(g.index_2) for g in grids))))
@@ -130,9 +141,25 @@ def cell_group(res: CellResult, area: float, leave_out: Iterable[str] = ()) -> G
                 t.add(_table(tab, values_format(res.header.time_unit)))
             pin.add(t)
         cell.add(pin)
+    if cg:
+        # the enable latch's node, and the statetable that says how it follows the enable
+        cell.add(Group("pin", [quote(cg["state"])], children=[
+            Attr("direction", quote("internal")), Attr("internal_node", quote(cg["state"])),
+            Attr("related_power_pin", quote("VPWR")), Attr("related_ground_pin", quote("VGND"))]))
+        ins, node, table = spec.statetable()
+        cell.add(Group("statetable", [quote(ins), quote(node)], children=[Attr("table", quote(table))]))
     if spec.test_cell:
         cell.add(_test_cell(spec))
     return cell
+
+
+def _gate_role(spec, pin: str) -> str | None:
+    """A clock gate pin's Liberty role attribute (clock_gate_clock_pin, ...), else None."""
+    cg = spec.clock_gate
+    if not cg:
+        return None
+    return {cg["clock"]: "clock_gate_clock_pin", cg["enable"]: "clock_gate_enable_pin",
+            cg.get("test"): "clock_gate_test_pin", cg["out"]: "clock_gate_out_pin"}.get(pin)
 
 
 def _ff(ff: dict) -> Group:

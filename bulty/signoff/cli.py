@@ -89,6 +89,41 @@ def _ffpath(args: argparse.Namespace) -> int:
     return 1 if bad else 0
 
 
+def _gating(args: argparse.Namespace) -> int:
+    """The clock-gating lab (every run of gated.RUNS for the gate) on the clock gate of --lib
+    (dlclkp_1 or sdlclkp_4; --cell when the file holds both) and Yosys's clockgate; 1 when OpenSTA
+    prints a value that is not the written table's, the file holds no GATE setup or hold
+    check (OpenSTA would time none), an arrival at icg/GATE, ff1/CLK, ff2/CLK or ff2/D is off
+    ngspice's by more than the path gate, or clockgate does not select the written gate
+    and read back: every check that can run runs and is printed."""
+    from bulty import kit as kitmod
+    from bulty.signoff import gated
+
+    source = _source(args)
+    # the files first: missing, broken, without the flop, or without exactly one clock gate (--cell)
+    libs = gated.read_libs(args.lib, args.ff_lib, args.cell)
+    gated.preflight(source)
+    out = Path(args.out_dir) / "gating"
+    kit = kitmod.load()
+    nets = gated.netlists(kit, source, out, libs.cell)
+    bad = []
+    for name, overrides in gated.RUNS[libs.cell].items():
+        lab = gated.run(args.lib, args.ff_lib, out, kit, overrides, name, source=source, nets=nets, cell=libs.cell)
+        print(lab.summary())
+        bad += [f"{name}: {m}" for m in lab.table_misses() + lab.missing_checks()]
+        bad += [f"{name}: arrival {c.key} off ngspice by {c.error_pct:+.2f} % (OpenSTA {c.sta:.4f} ns, "
+                f"ngspice {c.spice:.4f} ns)" for c in lab.path_misses()]
+    cg = gated.clockgate(*libs.paths, out / "clockgate", libs.cell, libs.other_gates())
+    print(cg.summary())
+    bad += [f"clockgate: {m}" for m in cg.misses()]
+    for m in bad:
+        print(f"FAIL {m}")
+    print(f"gating: {'FAIL' if bad else 'PASS'} ({libs.cell} on designs/{libs.gate.design}.v: tables within "
+          f"{gated.TABLE_ABS:g} ns, arrivals within {BOUND} of ngspice on the {source} netlists, clockgate "
+          f"selects {libs.cell} and reads back)")
+    return 1 if bad else 0
+
+
 def register(subparsers) -> None:
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
@@ -109,3 +144,16 @@ def register(subparsers) -> None:
                               help="flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice")
     f.add_argument("--lib", required=True, help="the sky130_fd_sc_hd__sdfxtp_1 Liberty file")
     f.set_defaults(func=_ffpath)
+    g = subparsers.add_parser("gating", parents=[common],
+                              help="clock-gating lab: OpenSTA on a clock gate (dlclkp_1 or sdlclkp_4) clocking "
+                                   "two sdfxtp_1 against the written tables and ngspice; Yosys clockgate onto "
+                                   "the written gate")
+    g.add_argument("--lib", required=True,
+                   help="the clock gate's Liberty file: sky130_fd_sc_hd__dlclkp_1 or sky130_fd_sc_hd__sdlclkp_4 "
+                        "(or one merged file holding the gate and sdfxtp_1)")
+    g.add_argument("--cell", default=None,
+                   help="the clock gate to sign off when --lib holds both (default: the one it holds)")
+    g.add_argument("--ff-lib", default=None,
+                   help="the sky130_fd_sc_hd__sdfxtp_1 Liberty file the flops are timed and mapped with "
+                        "(default: --lib itself, a merged file holding both cells)")
+    g.set_defaults(func=_gating)

@@ -200,15 +200,16 @@ class SpiceResult:
     raw: dict[str, float] = field(default_factory=dict)
 
 
-def _wave(edges: list[tuple[float, bool]], tran: float, h, start: float) -> str:
+def wave(edges: list[tuple[float, bool]], tran: float, h, start: float, lab: str = "ffpath lab") -> str:
     """PWL text of rail-to-rail linear ramps crossing the input threshold at the given
-    times (ns), 20-80 % time ``tran`` (ns) measured as the library measures it."""
+    times (ns), 20-80 % time ``tran`` (ns) measured as the library measures it; an error
+    names ``lab`` (the labs' decks share this)."""
     unit = h.time_unit
     try:
         pts = pwl.pwl_points([pwl.Edge(t * unit, rising, tran * unit) for t, rising in edges], h.vdd, start,
                              h.in_rise, h.in_fall, h.slew_lower_rise, h.slew_upper_rise, h.slew_derate)
     except ValueError as e:
-        raise BultyError(f"ffpath lab: {e} (a transition too slow for the period or input delay?)") from None
+        raise BultyError(f"{lab}: {e} (a transition too slow for the period or input delay?)") from None
     return pwl.spice_vector(pts)
 
 
@@ -229,7 +230,7 @@ def build_deck(params: dict[str, float], sce: int, ref: Reference, kit: kitmod.K
     data = [(T0 + p["in_delay"], True), (T0 + P + p["in_delay"], False)]
     other = [(t, not r) for t, r in data]
     sel, unsel = ("d", "si") if sce == 0 else ("si", "d")
-    waves = {sel: _wave(data, p["input_tran"], h, 0.0), unsel: _wave(other, p["input_tran"], h, h.vdd)}
+    waves = {sel: wave(data, p["input_tran"], h, 0.0), unsel: wave(other, p["input_tran"], h, h.vdd)}
     launch = {"rise": T0 + P, "fall": T0 + 2 * P}
     th = {"rise": h.out_rise * h.vdd, "fall": h.out_fall * h.vdd}
     settled = {"rise": 0.0, "fall": h.vdd}        # n1 just before its launching edge
@@ -253,7 +254,7 @@ def build_deck(params: dict[str, float], sce: int, ref: Reference, kit: kitmod.K
     deck = env.get_template(TEMPLATE).render(
         corner=h.corner, model_lib=kit.model_lib, model_corner=h.process, temp=h.temperature, vdd=h.vdd,
         subckt=subckt, cell=CELL, sce=sce, se=sce * h.vdd, inst=inst,
-        clk=_wave(clock, p["clock_tran"], h, 0.0), d=waves["d"], si=waves["si"],
+        clk=wave(clock, p["clock_tran"], h, 0.0), d=waves["d"], si=waves["si"],
         load_n1=p["load_n1"] * h.cap_unit, load_q=p["load_q"] * h.cap_unit,
         tstep=2e-12, tstop=(T0 + CYCLES * P) * h.time_unit, tmax=20e-12, measures=measures)
     refs = {e: (f"t_n1_{e}", launch[e]) for e in EDGES}

@@ -152,6 +152,47 @@ def x2_caps(pins):
     return edit
 
 
+def _report_caps(rep, pins) -> dict:
+    pc = rep.get("pin_capacitance") or {}
+    return {pin: pc[pin] for pin in pins if isinstance(pc.get(pin), dict)}
+
+
+def x2_caps_claims(pins) -> Edit:
+    """The pins' capacitances x2 wherever they are claimed: in the file where its pins have
+    them, and in the report's ``pin_capacitance`` (what a file without them is checked
+    against: a clock gate's file made on the plain netlist leaves them out)."""
+    def edit(cell):
+        for pin in pins:
+            p = cell.group("pin", pin)
+            for a in CAPS:
+                if p.value(a) is not None:
+                    set_float(p, a, 2 * float(p.value(a)))
+
+    def edit_report(rep):
+        for caps in _report_caps(rep, pins).values():
+            for a in CAPS:
+                if a in caps:
+                    caps[a] = 2 * caps[a]
+    return Edit(cell=edit, report=edit_report)
+
+
+def swap_caps_claims(pins) -> Edit:
+    """rise_capacitance and fall_capacitance swapped wherever they are claimed (the file's
+    pins where they have them, the report's ``pin_capacitance``)."""
+    def edit(cell):
+        for pin in pins:
+            p = cell.group("pin", pin)
+            r, f = p.value("rise_capacitance"), p.value("fall_capacitance")
+            if r is not None and f is not None:
+                p.set("rise_capacitance", f)
+                p.set("fall_capacitance", r)
+
+    def edit_report(rep):
+        for caps in _report_caps(rep, pins).values():
+            caps["rise_capacitance"], caps["fall_capacitance"] = caps["fall_capacitance"], caps["rise_capacitance"]
+    return Edit(cell=edit, report=edit_report)
+
+
 def x2_leakage_lib(cell):
     """The file's leakage x2, where it has any (a file without leakage groups claims it in
     its report: x2_leakage_report)."""

@@ -633,6 +633,8 @@ def plan(path: str | os.PathLike, cell_name: str | None = None, entries=None, ne
     hdr = _header(lib)
     if _cell_group(lib, cell_name).get_groups("ff"):
         return plan_ff(lib, hdr, _cell_group(lib, cell_name), entries, netlist, report)
+    if is_clock_gate(_cell_group(lib, cell_name)):
+        return plan_icg(lib, hdr, _cell_group(lib, cell_name), entries, netlist, report)
     cell = _cell(lib, hdr, cell_name)
     kit, files = kit_inc(cell, hdr, netlist)
     want = set(entries) if entries else None
@@ -1287,6 +1289,461 @@ def _ff_leak_collect(qs, states, total, P, pu, vdd, source=""):
                               float(np.mean(w)), float(total), P, pu, source=source))
         return out
     return collect
+
+
+# == integrated clock gates: clock_gating_integrated_cell, clock_gate_*_pin ====================
+#
+# The icg decks (icg_*.sp) drive the nodes clk, gate, sce and read gclk: the pin the file
+# marks clock_gate_clock_pin on clk, clock_gate_enable_pin on gate, clock_gate_test_pin on
+# sce (a node no pin takes is left unconnected), clock_gate_out_pin on gclk. The latch comes
+# from the file's statetable (the clock level at which it follows the enables, and the value
+# it takes from them), GCLK from the out pin's state_function (of the clock and the latch's
+# internal node). The edges, senses and pulse levels are those the file's timing groups claim.
+
+ICG_NODES = ("gate", "sce")       # the icg decks' enable nodes
+ICG_ROLES = (("clock_gate_clock_pin", "clk"), ("clock_gate_enable_pin", "gate"),
+             ("clock_gate_test_pin", "sce"), ("clock_gate_out_pin", "gclk"))
+
+
+def _is_true(x) -> bool:
+    return x is not None and _s(x).strip().lower() == "true"
+
+
+def is_clock_gate(g) -> bool:
+    """A cell group the file marks as an integrated clock gate (clock_gating_integrated_cell,
+    or a pin with a clock_gate_*_pin attribute)."""
+    if g.get("clock_gating_integrated_cell") is not None:
+        return True
+    return any(_is_true(p.get(a)) for p in g.get_groups("pin") for a, _ in ICG_ROLES)
+
+
+def _statetable(g) -> tuple:
+    """The cell's statetable as (input names, the internal node's name, f): f(levels
+    {input: 0/1}, current 0/1) -> the next value of the node (0/1), by the first row that
+    matches (L, H, - on the inputs and the current value; L, H, N on the next)."""
+    sts = g.get_groups("statetable")
+    name = _s(g.args[0])
+    if len(sts) != 1:
+        raise ValueError(f"{name}: the icg decks read the latch from one statetable group")
+    st = sts[0]
+    ins = _s(st.args[0]).split()
+    nodes = _s(st.args[1]).split()
+    if len(nodes) != 1:
+        raise ValueError(f"{name}: a statetable of {nodes}: the icg decks know one internal node")
+    rows = []
+    for row in _s(st["table"]).replace("\\", " ").split(","):
+        parts = [x.split() for x in row.split(":")]
+        if len(parts) != 3 or len(parts[0]) != len(ins) or len(parts[1]) != 1 or len(parts[2]) != 1:
+            raise ValueError(f"{name}: statetable row {row.strip()!r}: not 'inputs : current : next'")
+        if any(x not in ("L", "H", "-") for x in parts[0] + parts[1]) or parts[2][0] not in ("L", "H", "N"):
+            raise ValueError(f"{name}: statetable row {row.strip()!r}: a symbol the icg decks do not read")
+        rows.append((parts[0], parts[1][0], parts[2][0]))
+
+    def hit(sym: str, v: int) -> bool:
+        return sym == "-" or (sym == "H") == bool(v)
+
+    def f(levels: dict, cur: int) -> int:
+        for i, c, n in rows:
+            if all(hit(s, levels[p]) for s, p in zip(i, ins)) and hit(c, cur):
+                return cur if n == "N" else int(n == "H")
+        raise ValueError(f"{name}: no statetable row for {levels}, current {cur}")
+    return ins, nodes[0], f
+
+
+@dataclass
+class ClockGate:
+    name: str
+    group: object
+    clock: str            # clock_gate_clock_pin              -> deck node clk
+    enables: list         # clock_gate_enable_pin, clock_gate_test_pin (if any) -> gate, sce
+    node: dict            # every signal pin -> deck node
+    state: str            # the latch's internal node (the statetable's)
+    open_level: int       # the clock level at which the latch follows the enables
+    take: Callable        # {enable: 0/1} -> the value the open latch takes
+    out_fn: Callable      # {clock: 0/1, state: 0/1} -> GCLK
+    out: str              # clock_gate_out_pin                -> deck node gclk
+    inputs: list
+    pg: dict              # deck node -> pg_pin name
+    min_load: float       # F: the smallest load of the cell's delay tables
+
+    # as a Flop for _sensitizations: the pins that decide what the latch takes, and how
+    @property
+    def data(self) -> list:
+        return self.enables
+
+    def next_state(self, levels: dict) -> int:
+        return self.take(levels)
+
+    def gclk(self, clk: int, m: int) -> int:
+        """GCLK (the file's state_function) with the clock at ``clk`` and the latch at ``m``."""
+        return self.out_fn({self.clock: clk, self.state: m})
+
+
+def _clock_gate(lib, hdr: Header, g) -> ClockGate:
+    name = _s(g.args[0])
+    role = {}
+    for p in g.get_groups("pin"):
+        for attr, node in ICG_ROLES:
+            if _is_true(p.get(attr)):
+                if node in role:
+                    raise ValueError(f"{name}: two pins with {attr}")
+                role[node] = _s(p.args[0])
+    for attr, node in ICG_ROLES:
+        if node not in role and node != "sce":
+            raise ValueError(f"{name}: no pin with {attr}: not a clock gate the icg decks know")
+    clock, out = role["clk"], role["gclk"]
+    enables = [role[n] for n in ICG_NODES if n in role]
+    inputs = [_s(p.args[0]) for p in g.get_groups("pin") if _s(p.get("direction", "")) == "input"]
+    if set(inputs) != {clock, *enables}:
+        raise ValueError(f"{name}: inputs {inputs}: the icg decks drive the clock and the enables "
+                         f"{enables} only")
+    ins, state, nxt = _statetable(g)
+    if set(ins) != {clock, *enables}:
+        raise ValueError(f"{name}: the statetable's inputs {ins} are not the clock and the enables")
+    # the clock level at which the latch follows the enables, and the one at which it holds
+    envs = [dict(zip(enables, bits)) for bits in itertools.product((0, 1), repeat=len(enables))]
+    follows = [c for c in (0, 1) if all(nxt({clock: c, **e}, 0) == nxt({clock: c, **e}, 1) for e in envs)]
+    holds = [c for c in (0, 1) if all(nxt({clock: c, **e}, m) == m for e in envs for m in (0, 1))]
+    if len(follows) != 1 or holds != [1 - follows[0]]:
+        raise ValueError(f"{name}: the statetable is not a latch open at one clock level and "
+                         f"holding at the other")
+    open_level = follows[0]
+
+    def take(levels: dict, c=open_level) -> int:
+        return nxt({clock: c, **{p: levels[p] for p in enables}}, 0)
+    outp = next(p for p in g.get_groups("pin") if _s(p.args[0]) == out)
+    text = _s(outp.get("state_function", outp.get("function", "")))
+    if not text:
+        raise ValueError(f"{name}: {out} has no state_function")
+    fn, names = _bool_expr(text)
+    if not set(names) <= {clock, state}:
+        raise ValueError(f"{name}: {out} = {text}: the icg decks know GCLK of the clock and "
+                         f"the latch {state} only")
+    node = {clock: "clk", out: "gclk"}
+    node.update({role[n]: n for n in ICG_NODES if n in role})
+    roles = {"primary_power": "vpwr", "primary_ground": "vgnd", "nwell": "vpb", "pwell": "vnb"}
+    pg = {}
+    for p in g.get_groups("pg_pin"):
+        r = roles.get(_s(p.get("pg_type", "")))
+        if r:
+            pg[r] = _s(p.args[0])
+    return ClockGate(name, g, clock, enables, node, state, open_level, take,
+                     lambda e, fn=fn: fn({k: e.get(k, 0) for k in (clock, state)}), out, inputs, pg,
+                     _min_load(lib, hdr, g))
+
+
+def icg_kit_inc(cell: ClockGate, hdr: Header, netlist=None) -> tuple:
+    """icg_kit.inc: as kit.inc, the wrapper ``dut`` with the icg decks' node names."""
+    node = dict(cell.node)
+    node.update({pin: role for role, pin in cell.pg.items()})
+    return _kit_text("icg_kit.inc", cell.name, hdr, node, "clk gate sce gclk vpwr vpb vgnd vnb", netlist)
+
+
+def _icg_levels(cell: ClockGate, levels: dict, vdd: float) -> dict:
+    """{deck enable node: volts}: the enables' levels, 0 V on a node no pin takes."""
+    out = {n: 0.0 for n in ICG_NODES}
+    for pin, v in levels.items():
+        out[cell.node[pin]] = vdd * v
+    return out
+
+
+def _icg_take_levels(cell: ClockGate) -> tuple:
+    """The enable levels (0/1) that make the open latch take 0 and 1: the first enable
+    moves, the others at its first sensitization. ({pin: level} for 0, for 1, the pin)."""
+    pin = cell.enables[0]
+    env = _sensitizations(cell, pin)[0]
+    by = {}
+    for v in (0, 1):
+        lv = {**env, pin: v}
+        by[cell.take(lv)] = lv
+    return by[0], by[1], pin
+
+
+def _icg_when(cell: ClockGate, tg) -> dict | None:
+    """The enable levels a timing group's ``when`` sets ({pin: 0/1}), None without one."""
+    w = tg.get("when")
+    if w is None:
+        return None
+    val = {}
+    for x in [x for x in re.split(r"[&*\s]+", _s(w).strip()) if x]:
+        neg = x.startswith("!") or x.endswith("'")
+        val[x.strip("!'()")] = 0 if neg else 1
+    if set(val) != set(cell.enables):
+        raise ValueError(f"when {_s(w)!r}: the icg_comb deck sets exactly {cell.enables}")
+    return val
+
+
+def _icg_state(when: str, cell: ClockGate) -> dict:
+    """{pin: 0/1} of a leakage ``when`` over the clock, the enables and (optionally) GCLK."""
+    val = {}
+    for x in [x for x in re.split(r"[&*\s]+", when.strip()) if x]:
+        neg = x.startswith("!") or x.endswith("'")
+        val[x.strip("!'()")] = 0 if neg else 1
+    need = {cell.clock, *cell.enables}
+    if not need <= set(val) or not set(val) <= need | {cell.out}:
+        raise ValueError(f"leakage when {when!r}: the icg_leak deck sets {sorted(need)} (and {cell.out})")
+    return val
+
+
+def _icg_latch_of(cell: ClockGate, st: dict, when: str) -> int:
+    """The latch's value in a leakage state: with the clock at its open level, what the
+    latch takes from the enables; else the value GCLK shows (where both values show the
+    same GCLK, or the state names no GCLK: what the enables would give)."""
+    c = st[cell.clock]
+    took = cell.take(st)
+    if c == cell.open_level or cell.out not in st:
+        m = took
+    else:
+        shows = [m for m in (0, 1) if cell.gclk(c, m) == st[cell.out]]
+        m = took if took in shows or not shows else shows[0]
+    if cell.out in st and cell.gclk(c, m) != st[cell.out]:
+        raise ValueError(f"leakage when {when!r}: a state the clock gate cannot hold")
+    return m
+
+
+def _icg_all_states(cell: ClockGate) -> list:
+    """Every state of the clock, the enables and GCLK the cell can hold."""
+    pins = [cell.clock, *cell.enables]
+    lit = lambda n, v: n if v else "!" + n    # noqa: E731
+    out = []
+    for bits in itertools.product((1, 0), repeat=len(pins)):
+        st = dict(zip(pins, bits))
+        c = st[cell.clock]
+        ms = [cell.take(st)] if c == cell.open_level else [0, 1]
+        for q in sorted({cell.gclk(c, m) for m in ms}, reverse=True):
+            out.append("&".join(lit(n, v) for n, v in (*st.items(), (cell.out, q))))
+    return out
+
+
+CAP_ATTRS = ("rise_capacitance", "fall_capacitance", "capacitance")
+
+
+def _icg_cap_claims(lib, cell: ClockGate, report) -> tuple:
+    """The input pins' capacitances the file claims ({pin: {attribute: value}}, file units)
+    and their source: the file's pins where any has one ("" ); else the ``pin_capacitance``
+    of a bulty report ("report": {pin: {attribute: value}} in the library's capacitive_load
+    unit; a file made on the plain netlist leaves them out), which must be of the file's
+    cell and corner; else none."""
+    claims = {}
+    for p in cell.group.get_groups("pin"):
+        name = _s(p.args[0])
+        if name in cell.inputs:
+            got = {a: float(p[a]) for a in CAP_ATTRS if a in p}
+            if got:
+                claims[name] = got
+    if claims or report is None:
+        return claims, ""
+    rep = json.loads(Path(report).read_text())
+    corner = _s(lib["default_operating_conditions"])
+    if rep.get("cell") != cell.name or rep.get("corner") != corner:
+        raise ValueError(f"{report}: a report of {rep.get('cell')!r} at {rep.get('corner')!r}, "
+                         f"the file is {cell.name} at {corner}")
+    pc = rep.get("pin_capacitance") or {}
+    for name in cell.inputs:
+        got = {a: float(pc[name][a]) for a in CAP_ATTRS if isinstance(pc.get(name), dict) and a in pc[name]}
+        if got:
+            claims[name] = got
+    if not claims:
+        _say("pin capacitance: not claimed (none in the file, none in the report): not checked")
+    return claims, ("report" if claims else "")
+
+
+def _icg_cap_collect(cell: ClockGate, claims: dict, C, cu, source=""):
+    def collect(records: list) -> list:
+        by = {r["pin"]: r for r in records}
+        out = []
+        for name, got in claims.items():
+            rec = by.get(cell.node[name], {})
+            w = {"rise_capacitance": _num(rec.get("rise_capacitance")),
+                 "fall_capacitance": _num(rec.get("fall_capacitance"))}
+            w["capacitance"] = 0.5 * (w["rise_capacitance"] + w["fall_capacitance"])
+            for attr in CAP_ATTRS:
+                if attr in got:
+                    out.append(_check(f"pin {name}", attr, {}, "cap", w[attr], got[attr], C, cu, source=source))
+        return out
+    return collect
+
+
+def plan_icg(lib, hdr: Header, g, entries=None, netlist=None, report=None) -> list:
+    """The tasks that witness an integrated clock gate's file (the cell group ``g``)."""
+    cell = _clock_gate(lib, hdr, g)
+    kit, files = icg_kit_inc(cell, hdr, netlist)
+    want = set(entries) if entries else None
+    T, C = hdr.time, hdr.cap
+    tu = _s(lib["time_unit"]).lstrip("0123456789.")
+    cu = _s(lib["capacitive_load_unit"][1])
+    pu = _s(lib["leakage_power_unit"]).lstrip("0123456789.")
+    vdd = hdr.vdd
+    tasks = []
+
+    def lvl(high) -> float:
+        return vdd if high else 0.0
+
+    def task(deck, params, collect) -> Task:
+        return Task(deck, params, collect, kit, kit_name="icg_kit.inc")
+
+    l0, l1, mover = _icg_take_levels(cell)
+    n0, n1 = _icg_levels(cell, l0, vdd), _icg_levels(cell, l1, vdd)
+    take_levels = (f"* the enable levels that make the open latch take 0 (_q0) and 1 (_q1): {mover} "
+                   f"moves, " + (", ".join(f"{k}={v}" for k, v in l0.items() if k != mover)
+                                 or "no other enable") + "\n"
+                   + ".param " + " ".join(f"{n}_q0={n0[n]:.12g}" for n in ICG_NODES) + "\n"
+                   + ".param " + " ".join(f"{n}_q1={n1[n]:.12g}" for n in ICG_NODES) + "\n")
+
+    for pname, rel, ttype, tg, entry in _timing_entries(lib, cell):
+        tabs = entry.tables
+        parts = ttype.split("_")
+        # -- combinational: the clock -> GCLK, the enable on --------------------------------
+        if ttype == "combinational":
+            if want is not None and "combinational" not in want:
+                continue
+            sense = _s(tg.get("timing_sense", ""))
+            if pname != cell.out or rel != cell.clock or sense not in ("positive_unate", "negative_unate"):
+                raise ValueError(f"{entry.name} ({sense}): not a clock->GCLK arc the icg_comb deck knows")
+            # the latch value under which GCLK follows the clock, and enables that give it
+            on = [m for m in (0, 1) if cell.gclk(0, m) != cell.gclk(1, m)]
+            if len(on) != 1:
+                raise ValueError(f"{cell.name}: GCLK follows the clock under {on} latch values")
+            levels = _icg_when(cell, tg) or (l1 if on[0] else l0)
+            if cell.take(levels) != on[0]:
+                raise ValueError(f"{entry.name}: when {levels}: the latch does not let the clock through")
+            en = _icg_levels(cell, levels, vdd)
+            s = 1 if sense == "positive_unate" else -1
+            claim = (f"* the enables held at levels that let the clock through "
+                     f"({', '.join(f'{k}={v}' for k, v in levels.items())}); the claimed sense "
+                     f"(1: clk rises to make GCLK rise)\n"
+                     f".param gate_on={en['gate']:.12g} sce_on={en['sce']:.12g} sense={s}\n")
+            tasks.append(_delay_task("icg_comb", f"{entry.name}, {sense}", entry, claim, hdr, kit, tu,
+                                     kit_name="icg_kit.inc"))
+        # -- setup / hold of an enable against the clock's claimed edge --------------------
+        elif len(parts) == 2 and parts[0] in ("setup", "hold"):
+            kind, edge = parts
+            if want is not None and kind not in want:
+                continue
+            if pname not in cell.enables or rel != cell.clock or edge not in ("rising", "falling"):
+                raise ValueError(f"{entry.name}: not an enable-against-clock constraint the icg decks know")
+            post = edge == "rising"
+            pushout = float(tg.get("violation_delay_degrade_pct", 100 * PUSHOUT)) / 100
+            cases = _sensitizations(cell, pname)
+            for tname, axes, values in tabs:
+                if tname not in ("rise_constraint", "fall_constraint"):
+                    continue
+                p_new = int(tname == "rise_constraint")
+                pts = offgrid_points(axes)
+                items = [(k, env) for k in range(len(pts)) for env in cases]
+                rs = [pts[k]["related_pin_transition"] * T for k, _ in items]
+                cs = [pts[k].get("constrained_pin_transition", pts[k]["related_pin_transition"]) * T
+                      for k, _ in items]
+                old = [_icg_levels(cell, {**env, pname: 1 - p_new}, vdd) for _, env in items]
+                new = [_icg_levels(cell, {**env, pname: p_new}, vdd) for _, env in items]
+                # GCLK after the measured edge, the clock at its level after it, the latch
+                # holding the new value (setup) or the old one (hold)
+                held = [cell.take({**env, pname: p_new if kind == "setup" else 1 - p_new}) for _, env in items]
+                qs = [lvl(cell.gclk(int(post), m)) for m in held]
+                qname = "q_new" if kind == "setup" else "q_held"
+                lists = "".join(_list(f"{n}olds", [o[n] for o in old]) + _list(f"{n}news", [o[n] for o in new])
+                                for n in ICG_NODES)
+                lists = _list("rslews", rs) + _list("cslews", cs) + lists + _list(qname.replace("_", "") + "s", qs)
+                what = "; ".join(" ".join(f"{k}={v}" for k, v in env.items()) or "-" for env in cases)
+                ref = f"xearly={XEARLY:.9g}" if kind == "setup" else f"xlate={XLATE:.9g}"
+                body = (f"* the clock's level before and after the claimed edge ({edge}); {pname} "
+                        f"({tname}: p_rise={p_new})\n"
+                        f"* the other enables per case (from the statetable): {what}\n"
+                        f".param c_pre={lvl(not post):.12g} c_post={lvl(post):.12g} p_rise={p_new}\n"
+                        f"* the smallest load of the delay tables (F); the window of x and its resolution\n"
+                        f".param cload={cell.min_load:.9g}\n"
+                        f".param xlo={-XWIN:.9g} xhi={XWIN:.9g} xres={RES:.9g} {ref} "
+                        f"pushout={pushout:.9g}\n"
+                        f"* items (point x case): related_pin_transition, constrained_pin_transition (s),\n"
+                        f"* the enables' old and new levels (V), GCLK's after the edge ({qname}: the "
+                        f"latch {'new' if kind == 'setup' else 'old'})\n"
+                        f".param rslew={rs[0]:.9g} cslew={cs[0]:.9g} x=0\n"
+                        + ".param " + " ".join(f"{n}_old=0 {n}_new=0" for n in ICG_NODES)
+                        + f" {qname}=0\n")
+                params = _params(f"icg_{kind}", f"{entry.name} {tname}", hdr, body, lists)
+                tasks.append(task(f"icg_{kind}", params,
+                                  _ff_constraint_collect(entry, tname, axes, values, pts, items,
+                                                         kind, T, tu)))
+        # -- min_pulse_width of the clock ----------------------------------------------------
+        elif ttype == "min_pulse_width":
+            if want is not None and "min_pulse_width" not in want:
+                continue
+            if pname != cell.clock:
+                raise ValueError(f"{entry.name}: the icg_mpw deck pulses the clock only")
+            for tname, axes, values in tabs:
+                if tname not in ("rise_constraint", "fall_constraint"):
+                    continue
+                high = tname == "rise_constraint"
+                capture = int(cell.open_level == int(high))
+                pts = offgrid_points(axes)
+                slews = [p["related_pin_transition"] * T for p in pts]
+                body = (f"* the clock's level outside and inside the pulse ({tname}); capture: the latch "
+                        f"is open at the\n* pulse's top level (1: it must take the new enable in the "
+                        f"pulse; 0: GCLK must pass the pulse)\n"
+                        f".param p_base={lvl(not high):.12g} p_top={lvl(high):.12g} capture={capture}\n"
+                        + take_levels
+                        + f"* GCLK (state_function) at the pulse's top and base levels with the latch "
+                          f"at 1 and 0\n"
+                        f".param g_top1={lvl(cell.gclk(int(high), 1)):.12g} "
+                        f"g_top0={lvl(cell.gclk(int(high), 0)):.12g} "
+                        f"g_base1={lvl(cell.gclk(int(not high), 1)):.12g} "
+                        f"g_base0={lvl(cell.gclk(int(not high), 0)):.12g}\n"
+                        f"* the smallest load of the delay tables (F); the window of w and its resolution\n"
+                        f".param cload={cell.min_load:.9g}\n"
+                        f".param wwin={WWIN:.9g} wres={RES:.9g}\n"
+                        f"* points: related_pin_transition (s)\n"
+                        f".param slew={slews[0]:.9g} qn=1 wx=0\n")
+                params = _params("icg_mpw", f"{entry.name} {tname}", hdr, body, _list("slews", slews))
+                tasks.append(task("icg_mpw", params, _mpw_collect(entry, tname, axes, values, pts, T, tu)))
+        else:
+            raise ValueError(f"{entry.name}: a timing_type the icg decks do not know")
+
+    # -- pin capacitance: the file's, else the report's ---------------------------------------
+    if want is None or "capacitance" in want:
+        claims, source = _icg_cap_claims(lib, cell, report)
+        if claims:
+            body = f"* the smallest load of the delay tables (F)\n.param cload={cell.min_load:.9g}\n"
+            params = (f"* icg_pincap.params -- written by witness.py: pins "
+                      + ", ".join(f"{p} ({cell.node[p]})" for p in cell.inputs) + "\n" + hdr.spice() + body)
+            tasks.append(task("icg_pincap", params, _icg_cap_collect(cell, claims, C, cu, source)))
+
+    # -- leakage -----------------------------------------------------------------------------
+    if want is None or "leakage" in want:
+        states, total, source = _leak_claims(lib, cell.group, report)
+        if states or total is not None:
+            whens = [w for w, _ in states] or _icg_all_states(cell)
+            st = [_icg_state(w, cell) for w in whens]
+            ms = [_icg_latch_of(cell, s, w) for s, w in zip(st, whens)]
+            qs = [cell.gclk(s[cell.clock], m) for s, m in zip(st, ms)]
+            body = (f"* the clock's level that opens the latch; per state: the enable levels that make "
+                    f"it take\n* the state's value ({mover} moves), then the clock's and the enables' "
+                    f"levels in the state\n"
+                    f".param c_open={lvl(cell.open_level):.12g} cload={cell.min_load:.9g}\n"
+                    + ".param " + " ".join(f"{n}_set=0" for n in ICG_NODES) + " c_fin=0 "
+                    + " ".join(f"{n}_fin=0" for n in ICG_NODES) + "\n")
+            chunks = []
+            for c0 in range(0, len(st), LEAK_CHUNK):
+                part, mpart = st[c0:c0 + LEAK_CHUNK], ms[c0:c0 + LEAK_CHUNK]
+                sets = [_icg_levels(cell, l1 if m else l0, vdd) for m in mpart]
+                fins = [_icg_levels(cell, {p: s[p] for p in cell.enables}, vdd) for s in part]
+                lists = ("".join(_list(f"{n}sets", [x[n] for x in sets]) for n in ICG_NODES)
+                         + _list("cfins", [lvl(s[cell.clock]) for s in part])
+                         + "".join(_list(f"{n}fins", [x[n] for x in fins]) for n in ICG_NODES))
+                params = _params("icg_leak", "leakage states " + "  ".join(whens[c0:c0 + LEAK_CHUNK]),
+                                 hdr, body, lists)
+                chunks.append(task("icg_leak", params, lambda records: []))
+            every = _ff_leak_collect(qs, states, total, hdr.power, pu, vdd, source)
+
+            def collect(_records, chunks=chunks):
+                """All the chunks' records, states numbered over the whole list."""
+                recs = [{**r, "state": str(int(r["state"]) + c * LEAK_CHUNK)}
+                        for c, t in enumerate(chunks) for r in t.records]
+                return every(recs)
+            chunks[-1].collect = collect
+            tasks.extend(chunks)
+    for t in tasks:
+        t.files = files
+    return tasks
 
 
 # -- the whole run -----------------------------------------------------------------------------

@@ -15,6 +15,10 @@
   criterion "pushout":  also CLK->Q (the clock's threshold crossing to Q's
                         last output-threshold crossing) <= (1 + pct) * its
                         value at the safe offset.
+  A clock gate whose latch holds 0 through the measured edge (`quiet`) has no
+  output edge: GCLK must stay low from the start of the measured clock ramp.
+  criterion "pass_fail": GCLK never reaches half VDD (no pulse at all);
+  criterion "pushout":  the glitch rule: GCLK never reaches pct * VDD.
 #}
 {% macro run_at_x(b, first) %}
 let t0 = {{ '%.6e' % b.base }} - ({{ b.sign }}) * x
@@ -29,12 +33,25 @@ alter @V{{ b.pin }}[pwl] = [ {{ b.prefix }} $&t0 {{ b.v0 }} $&t1 {{ b.v1 }} ]
 alter @V{{ b.clock }}[pwl] = [ {{ b.clock_pwl }} ]
 tran {{ step }} $&ts 0 {{ step }}
 let ok = 0
+{% if b.quiet %}
+meas tran qpeak max v({{ b.out }}) from={{ '%.6e' % b.quiet_from }} to=$&tc
+if qpeak < {{ '%.6e' % b.end_level }}
+let ok = 1
+end
+let okpf = ok
+{% if b.criterion == 'pushout' %}
+if qpeak > {{ '%.6e' % b.glitch_level }}
+let ok = 0
+end
+{% endif %}
+{% else %}
 meas tran qend find v({{ b.out }}) at=$&tc
 if qend {{ b.end_op }} {{ '%.6e' % b.end_level }}
 let ok = 1
 end
 let okpf = ok
-{% if b.criterion == 'pushout' %}
+{% endif %}
+{% if b.criterion == 'pushout' and not b.quiet %}
 if ok eq 1
 meas tran tq when v({{ b.out }})={{ '%.6e' % b.out_th }} {{ b.out_dir }}=last
 let dq = tq - {{ '%.6e' % b.t_edge }}

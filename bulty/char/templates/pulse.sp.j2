@@ -12,7 +12,9 @@
   (p0 -> p1), a flat part, a ramp back (p2 -> p3). The flat part is x - wmin (+ 1 fs, so that no
   two corners share a time): at x = wmin the pulse is a triangle that just
   touches the rail, the narrowest full-swing pulse there is. Pass: Q, read
-  `after` the pulse has ended, holds the new value.
+  `after` the pulse has ended, holds the new value; or, where `peak_op` is
+  set (a clock gate's high pulse, after which GCLK is low whatever it
+  holds), GCLK's peak from the pulse's start passes `peak_op peak_level`.
 #}
 {% macro run_at_x(b, first) %}
 let p2 = {{ '%.6e' % b.p1 }} + x - {{ '%.6e' % b.wmin }} + 1e-15
@@ -23,10 +25,17 @@ alter @V{{ b.data }}[pwl] = [ 0 {{ b.d_old }} {{ '%.6e' % b.d0 }} {{ b.d_old }} 
 alter @V{{ b.gate }}[pwl] = [ {{ b.pre }} {{ '%.6e' % b.p0 }} {{ b.v_base }} {{ '%.6e' % b.p1 }} {{ b.v_top }} $&p2 {{ b.v_top }} $&p3 {{ b.v_base }} ]
 tran {{ step }} $&ts 0 {{ step }}
 let ok = 0
+{% if b.peak_op %}
+meas tran qpeak max v({{ b.out }}) from={{ '%.6e' % b.p0 }} to=$&tc
+if qpeak {{ b.peak_op }} {{ '%.6e' % b.peak_level }}
+let ok = 1
+end
+{% else %}
 meas tran qend find v({{ b.out }}) at=$&tc
 if qend {{ b.end_op }} {{ '%.6e' % b.end_level }}
 let ok = 1
 end
+{% endif %}
 {% endmacro %}
 {% block body %}
 let coff = 0

@@ -1,0 +1,285 @@
+library ("bulty_sky130_fd_sc_hd__dlclkp_1__tt_025C_1v80") {
+    comment : "bulty: sky130_fd_sc_hd__dlclkp_1 at tt_025C_1v80, ngspice on Magic extraction with parasitic C";
+    define(def_sim_opt,library,string);
+    define(default_arc_mode,library,string);
+    define(default_constraint_arc_mode,library,string);
+    define(driver_model,library,string);
+    define(leakage_sim_opt,library,string);
+    define(min_pulse_width_mode,library,string);
+    define(simulator,library,string);
+    define(switching_power_split_model,library,string);
+    define(sim_opt,timing,string);
+    define(violation_delay_degrade_pct,timing,string);
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0000000000;
+    default_cell_leakage_power : 0.0000000000;
+    default_fanout_load : 1.0000000000;
+    default_inout_pin_cap : 0.0000000000;
+    default_input_pin_cap : 0.0000000000;
+    default_max_transition : 1.5000000000;
+    default_output_pin_cap : 0.0000000000;
+    default_arc_mode : "worst_edges";
+    default_constraint_arc_mode : "worst";
+    default_leakage_power_density : 0.0000000000;
+    default_operating_conditions : "tt_025C_1v80";
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.000000000;
+        tree_type : "balanced_tree";
+    }
+
+    power_lut_template ("power_inputs_1") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("power_outputs_1") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("driver_waveform_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "normalized_voltage";
+        index_1("1, 2");
+        index_2("1, 2");
+    }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+    lu_table_template ("bulty_vio_10_9") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("bulty_vio_8_8") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
+    }
+    lu_table_template ("bulty_vio_9_9") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("bulty_vio_10_8") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8");
+    }
+    lu_table_template ("bulty_constraint_8") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+    }
+    lu_table_template ("bulty_constraint_11") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
+    }
+    library_features("report_delay_calculation");
+    voltage_map("VSS", 0.0000000000);
+    voltage_map("KAPWR", 1.8000000000);
+    voltage_map("LOWLVPWR", 1.8000000000);
+    voltage_map("VGND", 0.0000000000);
+    voltage_map("VNB", 0.0000000000);
+    voltage_map("VPB", 1.8000000000);
+    voltage_map("VPWR", 1.8000000000);
+    voltage_map("VPWRIN", 1.8000000000);
+    driver_model : "ramp";
+    in_place_swap_mode : "match_footprint";
+    input_threshold_pct_fall : 50.000000000;
+    input_threshold_pct_rise : 50.000000000;
+    min_pulse_width_mode : "max";
+    nom_process : 1.0000000000;
+    nom_temperature : 25.000000000;
+    nom_voltage : 1.8000000000;
+    output_threshold_pct_fall : 50.000000000;
+    output_threshold_pct_rise : 50.000000000;
+    simulation : "true";
+    slew_derate_from_library : 1.0000000000;
+    slew_lower_threshold_pct_fall : 20.000000000;
+    slew_lower_threshold_pct_rise : 20.000000000;
+    slew_upper_threshold_pct_fall :  80.00000000;
+    slew_upper_threshold_pct_rise :  80.00000000;
+    switching_power_split_model : "true";
+    cell ("sky130_fd_sc_hd__dlclkp_1") {
+        clock_gating_integrated_cell : "latch_posedge";
+        area : 17.5168000000;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VNB") {
+            pg_type : "pwell";
+            voltage_name : "VNB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPB") {
+            pg_type : "nwell";
+            voltage_name : "VPB";
+            physical_connection : "device_layer";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pin ("CLK") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            clock_gate_clock_pin : "true";
+            clock : "true";
+            capacitance : 0.0042293667;
+            rise_capacitance : 0.0043696444;
+            fall_capacitance : 0.0040890889;
+            timing () {
+                related_pin : "CLK";
+                related_output_pin : "GCLK";
+                timing_type : "min_pulse_width";
+                rise_constraint ("bulty_constraint_8") {
+                    index_1("0.0100000000, 0.0403553391, 0.0555330086, 0.0589908498, 0.0626639984, 0.0707106781, 0.5000000000, 1.5000000000");
+                    values("0.0811, 0.0905, 0.0970, 0.0983, 0.1044, 0.1179, 0.8333, 2.5000");
+                }
+                fall_constraint ("bulty_constraint_11") {
+                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.1581568822, 0.1611570603, 0.1642141507, 0.1705034073, 0.1838137644, 0.2550000000, 0.5000000000, 1.5000000000");
+                    values("0.2462, 0.2493, 0.2585, 0.2676, 0.2686, 0.2737, 0.2842, 0.3064, 0.4250, 0.8333, 2.5000");
+                }
+            }
+        }
+        pin ("GATE") {
+            direction : "input";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            clock_gate_enable_pin : "true";
+            clock : "false";
+            capacitance : 0.0017766028;
+            rise_capacitance : 0.0018222556;
+            fall_capacitance : 0.0017309500;
+            timing () {
+                related_pin : "CLK";
+                timing_type : "hold_rising";
+                rise_constraint ("bulty_vio_9_9") {
+                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.1397535285, 1.5000000000");
+                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    values("-0.0545, -0.0724, -0.1042, -0.1285, -0.1581, -0.1758, -0.1938, -0.2102, -0.2249", \
+                        "-0.0382, -0.0570, -0.0881, -0.1115, -0.1399, -0.1572, -0.1748, -0.1910, -0.2055", \
+                        "-0.0327, -0.0513, -0.0814, -0.1044, -0.1313, -0.1481, -0.1652, -0.1814, -0.1954", \
+                        "-0.0277, -0.0461, -0.0746, -0.0968, -0.1231, -0.1392, -0.1554, -0.1716, -0.1850", \
+                        "-0.0235, -0.0414, -0.0695, -0.0901, -0.1156, -0.1311, -0.1469, -0.1617, -0.1747", \
+                        "-0.0226, -0.0398, -0.0672, -0.0870, -0.1113, -0.1256, -0.1410, -0.1555, -0.1677", \
+                        "-0.0290, -0.0457, -0.0717, -0.0915, -0.1140, -0.1283, -0.1421, -0.1559, -0.1671", \
+                        "-0.0381, -0.0542, -0.0792, -0.0991, -0.1217, -0.1345, -0.1491, -0.1615, -0.1724", \
+                        "-0.0524, -0.0688, -0.0932, -0.1130, -0.1354, -0.1483, -0.1618, -0.1739, -0.1846");
+                }
+                fall_constraint ("bulty_vio_10_8") {
+                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
+                    values("-0.1332, -0.1554, -0.1949, -0.2945, -0.3399, -0.3944, -0.4603, -0.5366", \
+                        "-0.1111, -0.1333, -0.1728, -0.2724, -0.3177, -0.3722, -0.4380, -0.5176", \
+                        "-0.0953, -0.1174, -0.1568, -0.2572, -0.3025, -0.3570, -0.4229, -0.5026", \
+                        "-0.0775, -0.0994, -0.1385, -0.2384, -0.2837, -0.3380, -0.4042, -0.4841", \
+                        "-0.0563, -0.0779, -0.1168, -0.2168, -0.2614, -0.3162, -0.3823, -0.4620", \
+                        "-0.0316, -0.0547, -0.0931, -0.1934, -0.2384, -0.2925, -0.3583, -0.4380", \
+                        "-0.0176, -0.0408, -0.0806, -0.1800, -0.2245, -0.2790, -0.3445, -0.4243", \
+                        "-0.0043, -0.0279, -0.0683, -0.1676, -0.2126, -0.2665, -0.3321, -0.4115", \
+                        "0.0065, -0.0173, -0.0576, -0.1574, -0.2014, -0.2560, -0.3220, -0.4007", \
+                        "0.0137, -0.0104, -0.0510, -0.1508, -0.1947, -0.2491, -0.3144, -0.3933");
+                }
+            }
+        }
+        pin ("GCLK") {
+            direction : "output";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            clock_gate_out_pin : "true";
+            state_function : "CLK&M0";
+            max_capacitance : 0.1529030000;
+            max_transition : 1.5000000000;
+            timing () {
+                related_pin : "CLK";
+                timing_type : "combinational";
+                timing_sense : "positive_unate";
+                cell_rise ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012978100, 0.0033686200, 0.0087436600, 0.0226952000, 0.0589081000, 0.1529030000");
+                    values("0.0930, 0.1009, 0.1190, 0.1611, 0.2652, 0.5325, 1.2247", \
+                        "0.0970, 0.1049, 0.1230, 0.1652, 0.2693, 0.5366, 1.2287", \
+                        "0.1052, 0.1131, 0.1312, 0.1733, 0.2775, 0.5447, 1.2370", \
+                        "0.1235, 0.1314, 0.1494, 0.1914, 0.2956, 0.5631, 1.2552", \
+                        "0.1558, 0.1642, 0.1829, 0.2254, 0.3299, 0.5975, 1.2900", \
+                        "0.1987, 0.2081, 0.2283, 0.2718, 0.3766, 0.6449, 1.3374", \
+                        "0.2343, 0.2465, 0.2708, 0.3178, 0.4231, 0.6910, 1.3844");
+                }
+                rise_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012978100, 0.0033686200, 0.0087436600, 0.0226952000, 0.0589081000, 0.1529030000");
+                    values("0.0281, 0.0360, 0.0563, 0.1104, 0.2555, 0.6354, 1.6220", \
+                        "0.0281, 0.0360, 0.0563, 0.1104, 0.2554, 0.6354, 1.6220", \
+                        "0.0281, 0.0360, 0.0563, 0.1104, 0.2555, 0.6353, 1.6220", \
+                        "0.0285, 0.0363, 0.0565, 0.1105, 0.2555, 0.6353, 1.6218", \
+                        "0.0313, 0.0390, 0.0589, 0.1121, 0.2559, 0.6354, 1.6219", \
+                        "0.0378, 0.0451, 0.0638, 0.1149, 0.2575, 0.6361, 1.6218", \
+                        "0.0521, 0.0597, 0.0769, 0.1230, 0.2599, 0.6372, 1.6226");
+                }
+                cell_fall ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012978100, 0.0033686200, 0.0087436600, 0.0226952000, 0.0589081000, 0.1529030000");
+                    values("0.0954, 0.1008, 0.1121, 0.1348, 0.1833, 0.2999, 0.5966", \
+                        "0.1006, 0.1060, 0.1174, 0.1401, 0.1885, 0.3053, 0.6023", \
+                        "0.1136, 0.1190, 0.1303, 0.1530, 0.2015, 0.3185, 0.6161", \
+                        "0.1451, 0.1505, 0.1617, 0.1844, 0.2330, 0.3502, 0.6491", \
+                        "0.2144, 0.2202, 0.2321, 0.2555, 0.3045, 0.4219, 0.7227", \
+                        "0.3295, 0.3371, 0.3520, 0.3791, 0.4313, 0.5503, 0.8522", \
+                        "0.5126, 0.5229, 0.5429, 0.5776, 0.6371, 0.7588, 1.0617");
+                }
+                fall_transition ("del_1_7_7") {
+                    index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224740000, 0.2823110000, 0.6507430000, 1.5000000000");
+                    index_2("0.0005000000, 0.0012978100, 0.0033686200, 0.0087436600, 0.0226952000, 0.0589081000, 0.1529030000");
+                    values("0.0198, 0.0235, 0.0323, 0.0536, 0.1088, 0.2586, 0.6550", \
+                        "0.0198, 0.0235, 0.0323, 0.0536, 0.1088, 0.2586, 0.6550", \
+                        "0.0198, 0.0235, 0.0324, 0.0536, 0.1088, 0.2586, 0.6550", \
+                        "0.0199, 0.0236, 0.0325, 0.0537, 0.1088, 0.2586, 0.6551", \
+                        "0.0232, 0.0268, 0.0351, 0.0554, 0.1095, 0.2587, 0.6550", \
+                        "0.0334, 0.0374, 0.0456, 0.0646, 0.1157, 0.2613, 0.6554", \
+                        "0.0500, 0.0549, 0.0649, 0.0839, 0.1299, 0.2672, 0.6582");
+                }
+            }
+        }
+        pin ("M0") {
+            direction : "internal";
+            internal_node : "M0";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        statetable ("CLK GATE", "M0") {
+            table : "L L : - : L,L H : - : H,H - : - : N";
+        }
+    }
+}

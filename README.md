@@ -6,12 +6,14 @@ project's own ngspice runs on the process kit's transistor netlists; the
 kit's shipped Liberty is read only as a header (units, thresholds, derate,
 templates, grid points) and as the reference to compare against.
 
-This release holds two cells at `tt_025C_1v80` on sky130A, each from its
+This release holds four cells at `tt_025C_1v80` on sky130A, each from its
 layout to a signed-off Liberty: the *spine*, `sky130_fd_sc_hd__dlxtp_1`
-(the positive latch used for time borrowing), and the first flip-flop, the
-scan flop `sky130_fd_sc_hd__sdfxtp_1` (see "The scan flip-flop" below). The
+(the positive latch used for time borrowing), the first flip-flop, the
+scan flop `sky130_fd_sc_hd__sdfxtp_1` (see "The scan flip-flop" below), and
+the two integrated clock gates `sky130_fd_sc_hd__dlclkp_1` and
+`sky130_fd_sc_hd__sdlclkp_4` (see "The clock gates"). The
 library of record is characterised on each cell's extraction from its
-layout (see "Which netlist each file comes from"); `samples/` holds both
+layout (see "Which netlist each file comes from"); `samples/` holds all four
 (`make samples`). What is not met or not built yet is listed in `UNMET.md`.
 
 ## Two commands
@@ -31,8 +33,8 @@ OpenSTA (`sta`), Yosys, OpenROAD, Magic and Netgen on `PATH`, and
 signoff`'s platform files). Without the kit, every command and every kit
 test stops with a `nokit: ...` error; without a tool, the command that needs
 it stops with a `bulty:` error naming it (exit 2).
-`make samples` regenerates the committed samples (both cells, every arc with
-the grid rule, on their extractions, with their short reports).
+`make samples` regenerates the committed samples (the four cells, every arc
+with the grid rule, on their extractions, with their short reports).
 Run folders go to `runs/` (one per ngspice task), build outputs to `build/`;
 neither is committed.
 
@@ -50,6 +52,7 @@ neither is committed.
 | `bulty signoff --lib F [--plain]` | Yosys maps a two-phase latch pipeline, OpenROAD places/routes it (SPEF, SDF), OpenSTA reads it all, then the borrow lab; exit 1 on a negative slack or any lab arrival off ngspice's by more than 10 % (every part runs: no option skips one) | `build/signoff/` |
 | `bulty borrow --lib F [--plain]` | the time-borrowing lab: OpenSTA vs ngspice on a dlxtp_1 pipeline (ngspice on the netlist F was made on: the extraction, or with `--plain` the kit's subckt) | `build/signoff/borrow/` |
 | `bulty ffpath --lib F [--plain]` | the flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice (netlist as `borrow`) | `build/signoff/ffpath/` |
+| `bulty gating --lib F [--ff-lib G] [--cell C] [--plain]` | the clock-gating lab: OpenSTA's clock-gating checks on a gate's GATE and the gated clock's arrival at the flops it clocks, against the written tables and ngspice; Yosys `clockgate -liberty` on a small enable-flop design (see "Sign-off constraints") | `build/signoff/gating/` |
 | `bulty bench [--cells C...] [--jobs N...] [--skip cells baseline parse]` | what characterisation and Liberty parsing cost, in one run (see "Benchmark") | figures on stdout |
 | `python -m bulty.char.budget OUT` / `--check REF` | the accuracy budget: its points measured under the reference settings into OUT, or the product's settings judged against REF (see "Accuracy budget") | JSON / a line per point |
 
@@ -138,6 +141,34 @@ decks in `build/signoff/ffpath/`. The written file and its merge with dlxtp_1
 sky130_fd_sc_hd__sdfxtp_1"`, or `bulty merge`) are read by OpenSTA with no
 warning.
 
+`bulty gating --lib F --ff-lib G` (the clock-gating lab,
+`bulty/signoff/gated.py`) times `designs/gated_pipe.v` (dlclkp_1) or
+`designs/gated_pipe_s4.v` (sdlclkp_4, its test pin SCE on a port `se` held at
+0 by case analysis) with `sta/gated_lab.tcl`: an enable flop `en_ff` drives
+the gate's GATE; the gate's GCLK clocks two flops ff1 -> ff2; all three flops
+are sdfxtp_1 with the scan off. OpenSTA times GATE's setup and hold as
+clock-gating checks (this OpenSTA, 3.1.0, has no `report_clock_gating_check`:
+`report_checks` to icg/GATE reports them, the endpoint a "clock gating-check
+end-point") and each value it used must be the written table interpolated at
+the design's point within 1e-5 ns; the clock is propagated, so the gated
+clock's arrival at ff1/CLK and ff2/CLK goes through CLK->GCLK, and each
+arrival (GATE, the flops' CLK, ff2/D; both edges; a second run with GCLK
+loaded, 0.05 pF on dlclkp_1 and 0.2 pF on sdlclkp_4, where its rise and fall
+lie far apart) must agree with ngspice on the netlists the files were made
+on within 10 %. Yosys `clockgate -liberty` on `designs/enable_reg.v` (four
+enable flops) with the merge of the written clock gates and sdfxtp_1 picks
+the written dlclkp_1 (Yosys ranks gates by fewest test pins, then area),
+and with `-dont_use` of it the written sdlclkp_4 (SCE tied low); the flops
+are mapped onto the written sdfxtp_1 by a techmap
+(`bulty/signoff/sdfxtp_1_map.v`: `dfflibmap` never picks a scan flop), and
+the netlist reads back in Yosys and OpenSTA with no warning. On the library
+of record, sdlclkp_4's lab passes whole; dlclkp_1's has no GATE setup check
+(that class is out of its file, UNMET.md), so its tests that need one are
+strict xfails named by that row. Measured (`tests/test_signoff_icg.py`):
+OpenSTA within 4.3 % of ngspice on every arrival of both gates; the
+hand-written deck `tests/witness/gated_path.sp` within 0.05 % of the lab's
+deck (`tests/witness/PATHS.md`).
+
 | script | constraint | on | clock | value |
 |---|---|---|---|---|
 | `sta/signoff.tcl` | clock period | phi1 | | 4.0 ns |
@@ -168,6 +199,18 @@ warning.
 | `sta/ffpath_lab.tcl` | load | n1 | | 0.01 pF |
 | `sta/ffpath_lab.tcl` | load | q | | 0.005 pF |
 | `sta/ffpath_lab.tcl` | case analysis | se | | 0 logic |
+| `sta/gated_lab.tcl` | clock period | clk | | 2.0 ns |
+| `sta/gated_lab.tcl` | clock waveform | clk | | 0.0 1.0 ns |
+| `sta/gated_lab.tcl` | propagated clock | all clocks | | 1 logic |
+| `sta/gated_lab.tcl` | input transition | clk | | 0.1 ns |
+| `sta/gated_lab.tcl` | input transition | en d | | 0.1 ns |
+| `sta/gated_lab.tcl` | input delay | en d | clk | 0.5 ns |
+| `sta/gated_lab.tcl` | output delay | q | clk | 0.0 ns |
+| `sta/gated_lab.tcl` | load | en_q | | 0.005 pF |
+| `sta/gated_lab.tcl` | load | gclk | | 0.01 pF |
+| `sta/gated_lab.tcl` | load | n1 | | 0.01 pF |
+| `sta/gated_lab.tcl` | load | q | | 0.005 pF |
+| `sta/gated_lab.tcl` | case analysis | se | | 0 logic |
 
 OpenROAD extracts the routed wires (SPEF) with the kit's OpenRCX rules,
 read in place under `$PDK_ROOT/sky130A/libs.tech/openlane/`, paired with
@@ -469,6 +512,151 @@ a small reader of Liberty's boolean functions, to sensitise each arc).
   keep its file well under 50 KB (33,199 bytes; with 10 decimals and a grid
   shared per arc it was over 80 KB).
 
+### The clock gates dlclkp_1 and sdlclkp_4
+
+`sky130_fd_sc_hd__dlclkp_1` and `sky130_fd_sc_hd__sdlclkp_4` are integrated
+clock gates: the enable goes through a latch that is transparent while CLK
+is low and shut while it is high, and GCLK is CLK ANDed with the latch's
+output (a NAND and an inverter; sdlclkp_4 drives GCLK with four of each).
+The enable may then change at any time while CLK is high without cutting a
+GCLK pulse. sdlclkp_4 ORs its test pin SCE with GATE before the latch.
+Each is written from its description in `bulty/char/cells.py` (one
+`CellSpec` with a `clock_gate` entry: its Liberty type, clock, enable, test
+pin, internal node and the latch's data function), nothing from the kit's
+cell group:
+
+- `clock_gating_integrated_cell : "latch_posedge"` (dlclkp_1) or
+  `"latch_posedge_precontrol"` (sdlclkp_4); `clock_gate_clock_pin` on CLK,
+  `clock_gate_enable_pin` on GATE, `clock_gate_test_pin` on SCE,
+  `clock_gate_out_pin` on GCLK;
+- GCLK's `state_function : "CLK&M0"`, an internal pin M0
+  (`internal_node : "M0"`) and a `statetable ("CLK GATE SCE", "M0")` derived
+  from the description: one row per level of the other inputs with CLK low
+  (M0 takes GATE, or GATE|SCE), and `H - - : - : N` (M0 holds) with CLK high.
+
+**Which edge shuts the latch, measured.** Before any check is run,
+`bulty char` runs a two-transient probe (`closing_edge` in
+`bulty/char/gating.py`): run "low" holds CLK low, raises GATE, raises CLK
+and drops GATE again while CLK is high; run "high" raises CLK with GATE
+low, then raises GATE while CLK is high. GCLK is read with CLK high. A latch
+transparent while CLK is low ends run "low" with GCLK high (it took the 1
+and kept it through the drop) and run "high" with GCLK low (it ignored the
+rise); one transparent while CLK is high does the opposite. Measured on
+both cells, both netlists: GCLK 1.80 V in "low", under 1 mV in "high"
+(the samples' reports, key `closing_edge`): the latch shuts on CLK's
+**rising** edge, so the enable checks are `setup_rising` and `hold_rising`.
+A description claiming the other edge stops the run with a `bulty:` error
+naming the cell (`tests/test_char_icg.py`).
+
+| arc (Liberty) | procedure | sensitisation | tables |
+|---|---|---|---|
+| CLK->GCLK `combinational`, `positive_unate` | `gated_clock` (`delay.py`) | GATE = 1 (sdlclkp_4: SCE = 0) | cell_rise, cell_fall, rise_transition, fall_transition on the kit's 7 x 7 grid |
+| GATE `setup_rising`, `hold_rising` | `gate_setup`, `gate_hold` (`gating.py`) | sdlclkp_4: SCE = 0 | rise_constraint (GATE rises), fall_constraint (GATE falls), grid grown by the rule |
+| SCE `setup_rising`, `hold_rising` (sdlclkp_4) | `gate_setup`, `gate_hold` | GATE = 0 | as GATE |
+| CLK `min_pulse_width` (`related_output_pin` GCLK) | `min_pulse_width` (`pulse.py`) | the enable moves (sdlclkp_4: SCE = 0) | rise_constraint (high pulse), fall_constraint (low pulse) |
+| pin capacitance of every input | `pin_capacitance` | the other inputs low | `capacitance`, `rise_capacitance`, `fall_capacitance` |
+| leakage | `leakage` | GCLK low while CLK is low; either level while CLK is high: 6 states (dlclkp_1), 12 (sdlclkp_4), the kit's states | `leakage_power` with `when`, `cell_leakage_power` (left out: see below) |
+
+- **Enable setup and hold** use the flip-flop's bisection
+  (`ff_constraint.sp.j2`) with GCLK as the output: a first CLK pulse stores
+  the old enable (setup) or the other value (hold, after which the enable
+  moves to its old level while CLK is low), CLK is low well before the
+  enable may move, then the measured rising edge; the enable changes x
+  before it (setup) or after it (hold), threshold to threshold. GCLK is
+  read with CLK still high, after settling. Two kinds of verdict:
+  - *the latch must hold 1* (setup with the enable rising, hold with it
+    falling): pass-fail, GCLK ends high; pushout, also CLK->GCLK (CLK's
+    threshold crossing to GCLK's last output-threshold crossing) is at most
+    10 % longer than at the safe offset: the statement's CLK-to-Q pushout;
+  - *the latch must hold 0* (setup with the enable falling, hold with it
+    rising): there is no GCLK edge to push out. Pass-fail: GCLK never
+    reaches half VDD from the start of the measured CLK ramp (no pulse);
+    the second criterion is the **glitch rule**: GCLK stays below 10 % of
+    VDD. The issue's wording gives both criteria the 10 % level here; bulty
+    judges pass-fail at the logic threshold, as for every other cell, so
+    the report's two values say two things (no logic pulse; no glitch).
+  The tables carry the second criterion (pushout or the glitch rule), the
+  report both (`bulty char --report`, keys `constraints`); pass-fail lies at
+  or below it at every point (`tests/test_char_icg.py`).
+- **GCLK's load** during the checks is the smallest load of the delay tables,
+  as for every cell: a constraint table has no load axis, so it must hold at
+  any load the gate drives, and the smallest is the strictest for both
+  criteria (the fastest CLK->GCLK, so the narrowest 10 % window; the fastest
+  output, so the tallest glitch). Measured on dlclkp_1's extraction at the
+  kit's (0.01, 0.01) ns point: GATE setup (rising) 144.3 ps at the smallest
+  load, 131.2 ps at 0.01 pF, 96.4 ps at 0.05 pF, where the kit gives 100.9 ps
+  (`tests/test_char_icg.py::test_gate_setup_enable_side_depends_on_the_gclk_load`).
+- **min_pulse_width of CLK**, both tables (the kit gives only the low
+  pulse; the high one takes the low one's points as its start): *low
+  pulse*: CLK high (the latch holds the old enable), the enable moves, one
+  low pulse of width w: the latch must take the new enable while it is open
+  (GCLK, read in the high phase after it, shows it); *high pulse*: the latch
+  open with the new enable, one high pulse of width w: GCLK must pass it
+  whole (its peak reaches 90 % of VDD for an enable of 1; stays under 10 % for
+  0). Both for a new 1 and a new 0, the wider written; never below one full
+  ramp.
+- The grid rule on the enable checks and pulse widths, from the kit's points
+  (the samples, on the extraction, `make samples`; their short reports keep
+  the axes, rounds and worst misses):
+
+  | cell, arc | rise_constraint | fall_constraint |
+  |---|---|---|
+  | dlclkp_1 GATE setup_rising (out of the library of record) | 10 x 9, 4, 1.50 ps | 8 x 8, 4, 1.50 ps |
+  | dlclkp_1 GATE hold_rising | 9 x 9, 4, 1.50 ps | 10 x 8, 4, 1.50 ps |
+  | sdlclkp_4 GATE setup_rising | 11 x 9, 5, 1.50 ps | 9 x 7, 4, 1.50 ps |
+  | sdlclkp_4 GATE hold_rising | 9 x 9, 4, 1.50 ps | 8 x 7, 3, 1.50 ps |
+  | sdlclkp_4 SCE setup_rising | 11 x 9, 5, 1.50 ps | 9 x 6, 4, 1.50 ps |
+  | sdlclkp_4 SCE hold_rising | 8 x 9, 4, 1.50 ps | 8 x 6, 3, 1.50 ps |
+
+  (points per axis, rounds, last round's worst midpoint.) The first round's
+  midpoints missed by up to 16.9 ps. CLK's pulse-width axes: high pulse 8
+  points on both cells (6 rounds), low pulse 11 (dlclkp_1, 8 rounds) and
+  10 (sdlclkp_4, 5 rounds). The files: 14,576 bytes (dlclkp_1) and 23,083
+  bytes (sdlclkp_4); `make samples` took 167 s and 331 s for them with
+  `JOBS=6`, beside other runs.
+
+**Against the kit's tables** (median |error| at the kit's points; extracted:
+the samples, `make samples`; plain: `bulty char --plain` as CI runs it,
+dlclkp_1 with the grid rule, sdlclkp_4 at the kit's points; each printed by
+`bulty char` and recomputed by `tests/test_char_vs_kit.py`):
+
+| class | dlclkp_1, extracted (10 %) | sdlclkp_4, extracted (10 %) | dlclkp_1, plain (25 %) | sdlclkp_4, plain (25 %) |
+|---|---|---|---|---|
+| CLK->GCLK delay | 1.8 % | 3.2 % | 15.6 % | 12.2 % |
+| CLK->GCLK transition | 5.6 % | 4.0 % | 12.5 % | 15.7 % |
+| GATE setup | 19.1 % (left out) | 9.4 % | 12.2 % | 9.3 % |
+| GATE hold | 6.8 % | 7.3 % | 9.4 % | 10.1 % |
+| SCE setup | | 7.8 % | | 9.4 % |
+| SCE hold | | 6.4 % | | 9.7 % |
+| min_pulse_width | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| pin capacitance | 3.8 % | 3.4 % | 38.5 % (left out) | 33.3 % (left out) |
+| leakage | 29.1 % (left out) | 88.4 % (left out) | 27.8 % (left out) | 90.9 % (left out) |
+
+dlclkp_1's GATE setup misses the kit on its extraction (19.1 %) and is left
+out of the library of record (a row of `UNMET.md`); its plain file keeps it
+(12.2 %, within 25 %), and fault (a) is planted there. The miss has two
+measured parts: the enable side is judged by a pushout window of 10 % of a
+CLK->GCLK delay that grows with GCLK's load (above: at 0.05 pF the kit's
+value is met within 5 ps), and the disable side by the glitch rule, while
+the kit's fall_constraint goes negative at slow clocks (-44 ps at a 1.5 ns
+CLK slew and 0.01 ns GATE slew) where on the extraction even pass-fail (no
+pulse reaching half VDD) needs +35 ps: the kit's criterion for a disable is
+looser than either of bulty's, and its Liberty does not say which it was.
+sdlclkp_4's four enable classes are within 10 % (its drive-4 output stage
+makes CLK->GCLK and its pushout window less sensitive to the load).
+
+**Fault (a)**, rise_constraint and fall_constraint swapped on dlclkp_1's
+GATE `setup_rising` in a written copy (the plain file, `tests/planted.py`,
+marked as a deliberate test fault): played back on the plain subckt at the
+centre of every grid cell, the copy fails on that arc and on no other,
+at every point where the swapped table's claim lies more than twice the
+5 ps tolerance from the measured value, while the unchanged file passes
+every check (`tests/test_char_icg.py`). Before it is planted, the test shows
+that GATE setup's rise and fall differ by more than twice the tolerance at
+106 of the 112 points checked (the two tables cross near the others; the
+smallest gap is 2.1 ps). The witness decks (`tests/witness/`,
+`icg_setup.sp`, `icg_hold.sp`) catch it too.
+
 ### Accuracy budget
 
 Every setting that makes a transient cheaper is held to a fixed set of
@@ -604,6 +792,23 @@ witness, the kit comparison and sign-off read the committed file;
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.report.json` is the
 sample's short report (`bulty char --short-report`).
 
+- The clock gates (`tests/test_char_icg.py`, and their rows of the files
+  below): CI checks dlclkp_1's and sdlclkp_4's committed samples as it does
+  sdfxtp_1's: a fresh run on each extraction at the kit's grid points agrees
+  with the sample within 0.1 ps; playback of each sample at the centre of
+  every grid cell of every table and two points inside every pulse-width
+  interval (dlclkp_1: 305 points, worst delay 61 % of its tolerance, hold
+  2.25 ps, pulse widths 1.50 ps; sdlclkp_4: 621 points, worst delay 62 %,
+  setup and hold 2.25 ps, pulse widths 2.69 ps; `bulty playback --cell C
+  --lib samples/C__tt_025C_1v80.lib --jobs 6`); the closing edge measured,
+  and a description claiming the other edge stopped; the written groups
+  (`clock_gating_integrated_cell`, the pin roles, `state_function`, M0 and
+  the statetable) and nothing of the kit's cell group; both criteria of
+  every enable check (dlclkp_1's plain subckt, characterised in full with
+  the grid rule); the leakage states; the measured reason of dlclkp_1's
+  GATE setup row in UNMET.md (the load dependence); fault (a) on the plain
+  file; OpenSTA reading each written clock gate and the merge of all four
+  samples with no warning.
 - The accuracy budget (above): the product's settings at every one of its
   51 points against the committed reference (`tests/test_accuracy.py`).
 - The search driver on made-up criteria (`tests/test_search.py`, ngspice
@@ -633,11 +838,13 @@ sample's short report (`bulty char --short-report`).
   is one-to-one, netgen LVS matches.
 - A fresh `bulty char` of dlxtp_1 at tt agrees with the committed sample
   `samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib` within 0.1 ps.
-- Against the kit's tt tables (`tests/test_char_vs_kit.py`; the table in
-  "Which netlist each file comes from"): the library of record (the fresh
-  dlxtp_1 run on its extraction, the committed sdfxtp_1 sample) has every
-  timing class and the pin capacitances within 10 % (an accuracy gate: CI
-  fails when one misses), every class written; the plain run at the kit's
+- Against the kit's tt tables (`tests/test_char_vs_kit.py`; the tables in
+  "Which netlist each file comes from" and "The clock gates"): the library
+  of record (the fresh dlxtp_1 run on its extraction, the committed
+  sdfxtp_1, dlclkp_1 and sdlclkp_4 samples) has every timing class and the
+  pin capacitances within 10 % (an accuracy gate: CI fails when one misses),
+  every class written, but for dlclkp_1's GATE setup, which misses (19.1 %),
+  is out of the file and in UNMET.md with the median measured here; the plain run at the kit's
   points has each class within 25 % in its file and each that misses out of
   it and in UNMET.md with the median measured here (to half a point);
   leakage is in no file and in UNMET.md for both netlists. `bulty char`'s

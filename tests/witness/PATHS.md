@@ -118,3 +118,74 @@ The test runs the runner on `char_lib` with `char_netlist` (dlxtp_1) and on `ff_
   only arrivals whose paths cross a D->Q arc fail, and every other one still passes;
   CLK->Q cell_rise and cell_fall swapped, and CLK->Q x2, FAIL the flop deck on both edges of
   the loaded run (x2: on every arrival).
+
+## The clock-gating lab's deck: `gated_path.sp`
+
+`bulty gating` (`bulty/signoff/gated.py`, `sta/gated_lab.tcl`) compares OpenSTA with a deck
+rendered from `bulty/signoff/gated_pipe.sp.j2`, on either clock gate: `sky130_fd_sc_hd__dlclkp_1`
+(`designs/gated_pipe.v`) or the scan clock gate `sky130_fd_sc_hd__sdlclkp_4`
+(`designs/gated_pipe_s4.v`: the same pipeline, the gate's test pin SCE on a port se that
+OpenSTA holds at 0 with `set_case_analysis`). `gated_path.sp` is the same design written by
+hand, in the manner of the two decks above. Its runner is in `tests/test_signoff_icg.py`
+(section 8): per gate and scenario it runs OpenSTA on `sta/gated_lab.tcl` (`BULTY_ICG` names
+the gate), writes `gated_path.params` (the Liberty's header read with liberty-parser through
+`paths.header`, then every `BULTY param_*` setting OpenSTA printed), `path_kit.inc`
+(`paths.kit_inc`) and `cell.sp` (the gate's and sdfxtp_1's extractions,
+`bulty.char.source.Netlist`, and `gate_under_test`, below), caches each ngspice run by its
+text under `build/signoff/pytest_icg/<gate>/witness/runs/<hash>`, and judges with
+`bulty.gates.path_ok`.
+
+| deck | design | what it prints |
+|---|---|---|
+| `gated_path.sp` | `designs/gated_pipe.v` / `gated_pipe_s4.v`: en_ff (`sky130_fd_sc_hd__sdfxtp_1`, SCD and SCE grounded) on clk drives GATE of icg (the gate under test; sdlclkp_4's SCE on se, a 0 V source); GCLK clocks ff1 -> ff2 (sdfxtp_1); clk a `pulse`; en a `pwl` rising in_delay after edge 0 and falling in_delay after edge 3 (GCLK pulses at edges 2-4 only); d rising after edge 2 and falling after edge 3; the set_loads on en_q, gclk, n1 and q | every rising and falling clock edge (input threshold); the first output-threshold crossing of en_q after it rose (edge 1) and fell (edge 4), of gclk at edge 2 (rise, and fall after clk fell), of n1 after edges 3 and 4; gclk's highest voltage around edges 1 and 5 (the disabled ones); q and n1 at the end |
+
+The deck instantiates the gate as `gate_under_test` with sdlclkp_4's port order (`CLK GATE
+SCE VGND VNB VPB VPWR GCLK`); the runner's `cell.sp` defines that subckt as one X line of the
+gate's own subckt in the kit's order (`CLK GATE VGND VNB VPB VPWR GCLK` for dlclkp_1, whose
+wrapper leaves SCE open; `CLK GATE SCE VGND VNB VPB VPWR GCLK` for sdlclkp_4). ngspice cannot
+choose a subckt by a parameter, and a `.if` block in a deck that loads the kit's models with
+`.lib` makes ngspice 45 fail on the models' own parameters ("Undefined parameter"; with a
+flattened model include the same `.if` works), so the choice is made in `cell.sp`. The flops
+are wired in the kit's order (`CLK D SCD SCE VGND VNB VPB VPWR Q`); ramps, models, `.options`
+and the one thread as above.
+
+Every arrival is timed from the edge that launched it: en_q (OpenSTA's arrival at
+icg/GATE, en_ff's CLK->Q), gclk's rise (the arrival at ff1/CLK and ff2/CLK: CLK->GCLK
+cell_rise) and n1 (the arrival at ff2/D: CLK->GCLK then ff1's CLK->Q at GCLK's slew) from
+the latest rising clock edge before the crossing; gclk's fall from the latest falling clock
+edge (OpenSTA's arrival less `clock_fall`: CLK->GCLK is positive_unate, GCLK falls with
+clk). The scenarios are `gated.RUNS[<gate>]`:
+
+| scenario | overrides | what it times |
+|---|---|---|
+| `base` | none (`sta/gated_lab.tcl`'s defaults: period 2 ns, clk high 1 ns, 0.01 pF on gclk) | the gating checks' enable, the gated clock and ff1's launch on it |
+| `gclk_load` | load_gclk 0.05 pF (dlclkp_1) or 0.2 pF (sdlclkp_4, drive 4), period 4 ns, clock_fall 2 ns | gclk heavily loaded, where CLK->GCLK's rise (the output PMOS) and fall lie far apart (1.61x on dlclkp_1, 1.45x on sdlclkp_4; sdlclkp_4 at 0.05 pF only 1.07x); the high phase is long enough for GCLK to settle before clk falls |
+
+By hand: as under "Running by hand", with `gated_path.sp`, a `gated_path.params` and a
+`cell.sp` (the runner leaves both in each run folder).
+
+What `tests/test_signoff_icg.py` requires of it, on each gate: on the files under test every
+one of the 16 arrivals within 10 %, gclk below 10 % of VDD around the disabled edges, q left
+high and n1 low; the deck and the lab's own deck within 0.5 % of each other on every
+arrival; copies of the gate's file made with `sabotage.py`'s edits, CLK->GCLK x2 (every table
+of the arc) and CLK->GCLK cell_rise and cell_fall swapped, FAIL it: x2 on all 12 arrivals
+through GCLK in both scenarios, the swap on both of GCLK's edges in `gclk_load`; the enable's
+arrivals at icg/GATE still pass on both copies.
+
+Measured here, on the committed dlclkp_1 and sdlclkp_4 samples and the sdfxtp_1 sample, with
+the cells' extractions (the netlists they were made on). Error = (OpenSTA - deck) / deck of
+the arrival from its launching edge; ff1/CLK and ff2/CLK are one node (no wires), so they
+read alike. (rise / fall.)
+
+| gate, file | base: 8 arrivals | gclk_load: 8 arrivals |
+|---|---|---|
+| dlclkp_1, good | all ok: icg/GATE +0.03 / -0.18 %, ff1/CLK and ff2/CLK +1.62 / +0.21 %, ff2/D -1.16 / -1.09 % | all ok: icg/GATE -0.02 / -0.20 %, ff1/CLK and ff2/CLK +0.47 / +0.36 %, ff2/D -3.28 / -0.37 % |
+| dlclkp_1, CLK->GCLK cell_rise and cell_fall swapped | FAIL ff1/CLK and ff2/CLK -12.75 / +15.90 %; ff2/D -6.10 / -6.23 % ok; icg/GATE ok | FAIL ff1/CLK and ff2/CLK -37.45 / +60.90 %, ff2/D -21.98 / -20.17 %; icg/GATE ok |
+| dlclkp_1, CLK->GCLK x2 | FAIL ff1/CLK and ff2/CLK +103.25 / +100.41 %, ff2/D +40.23 / +41.87 %; icg/GATE ok | FAIL ff1/CLK and ff2/CLK +100.95 / +100.72 %, ff2/D +51.52 / +57.32 %; icg/GATE ok |
+| sdlclkp_4, good | all ok: icg/GATE +0.54 / -0.26 %, ff1/CLK and ff2/CLK +0.82 / -0.05 %, ff2/D -0.88 / -0.91 % | all ok: icg/GATE +0.49 / -0.27 %, ff1/CLK and ff2/CLK +0.21 / +0.08 %, ff2/D -4.22 / -0.41 % |
+| sdlclkp_4, CLK->GCLK cell_rise and cell_fall swapped | FAIL ff1/CLK and ff2/CLK rise +10.96 %; their fall -9.39 % ok, ff2/D +2.30 / +2.42 % ok; icg/GATE ok | FAIL ff1/CLK and ff2/CLK -31.04 / +45.36 %, ff2/D -19.81 / -17.08 %; icg/GATE ok |
+| sdlclkp_4, CLK->GCLK x2 | FAIL ff1/CLK and ff2/CLK +101.64 / +99.90 %, ff2/D +34.76 / +36.42 %; icg/GATE ok | FAIL ff1/CLK and ff2/CLK +100.43 / +100.17 %, ff2/D +50.96 / +58.21 %; icg/GATE ok |
+
+The deck and the lab's own deck agree within 0.05 % on every arrival of both gates (the
+lab's deck reads the kit's models through an include trimmed to the cells' devices,
+`bulty.spice.models.model_include`; the hand-written deck through `.lib`).

@@ -3,7 +3,10 @@
 bulty writes Liberty files for `sky130_fd_sc_hd__dlxtp_1` (a positive latch: Q follows
 D while GATE is high and holds when GATE falls) and `sky130_fd_sc_hd__sdfxtp_1` (a scan
 flip-flop: Q takes `(D&!SCE) | (SCD&SCE)` at CLK's rising edge; its decks are the `ff_*`
-ones, described in [Flip-flops](#flip-flops-the-ff_-decks) below). bulty's own playback re-runs bulty's own
+ones, described in [Flip-flops](#flip-flops-the-ff_-decks) below), and for the integrated
+clock gates `sky130_fd_sc_hd__dlclkp_1` and `sky130_fd_sc_hd__sdlclkp_4` (an enable latch open
+while CLK is low, GCLK = CLK AND latch; the `icg_*` decks, in
+[Clock gates](#clock-gates-the-icg_-decks) below). bulty's own playback re-runs bulty's own
 procedures, so a *definitional* error (a swapped edge, a wrong criterion, rise for fall)
 would pass it. The decks here are the independent witness: hand-written SPICE, as a SPICE
 user would write it (PWL sources, `.param` brace expressions, `.meas`, a `.control` loop
@@ -38,7 +41,8 @@ and pulse-width runs load Q with the smallest load of the cell's delay tables.
 ## Running a deck by hand
 
 Each deck `.include`s `kit.inc` (the models, the cell's netlist and a wrapper `dut` with the
-decks' node names d, gate, q, vpwr, vpb, vgnd, vnb; the flop's decks `ff_kit.inc`) and its
+decks' node names d, gate, q, vpwr, vpb, vgnd, vnb; the flop's decks `ff_kit.inc`, the
+clock gate's `icg_kit.inc`) and its
 params file (`<deck>.params`: the file's header, its claims as levels, the points as
 `.control` lists). The checked-in params files are examples made from the committed samples
 (`samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib` and the sdfxtp_1 one). `kit.inc` and
@@ -264,6 +268,133 @@ As for the latch, the leakage sabotages edit the report's copy too.
 | (e) `setup_rising` -> `setup_falling`, `hold_rising` -> `hold_falling` (D) | `ff_setup`, `ff_hold` | the falling edge captures nothing: Q never takes the new value (setup) / never leaves the opposite value for the held one (hold): no passing offset (inf) |
 | (g) SCE's setup (both tables; a second copy: its hold) claiming the SMALLER of its two cases | `ff_setup`, `ff_hold` | the witness measures both sensitizations at each point and judges by the larger, as bulty writes it. The copy is made from the witness's own per-case values (`Check.cases` of the good run): each table moved, at the points the witness checks, by its smaller case minus its larger one there (the least change of the grid, in the sum of squares, that moves the looked-up values so; the lookup is linear in the values). So the copy claims there what a file written from the smaller case would, the good file's own error aside; bulty's per-case values are not used (the committed short report keeps only their largest spread, `cases_spread_ps`: up to 127 ps). It fails wherever the two cases differ by more than the tolerance plus the good file's own error, at one point at least (asserted: the witness sees such a point); every other table passes; no ngspice |
 | (h) one table (CLK->D setup `rise_constraint`) just past its tolerance, and just inside it | `ff_setup` | as the latch's (h): past, that table fails at every checked point and nothing else fails; inside, everything passes; no ngspice |
+
+## Clock gates: the `icg_*` decks
+
+A cell the file marks as an integrated clock gate (`clock_gating_integrated_cell`, or pins
+with `clock_gate_clock_pin` / `clock_gate_enable_pin` / `clock_gate_test_pin` /
+`clock_gate_out_pin`: `sky130_fd_sc_hd__dlclkp_1`, and `sky130_fd_sc_hd__sdlclkp_4` with its
+test pin SCE) is witnessed by the `icg_*` decks; the latch and flop decks stay as they are.
+The runner takes from the file: the pins by their `clock_gate_*_pin` attributes; the enable
+latch from the `statetable` (`("CLK GATE", "M0") { table : "L L : - : L,L H : - : H,H - : - : N"; }`:
+the clock level at which the latch follows the enables, here low, the one at which it holds,
+and the value it takes from the enables, here GATE, for sdlclkp_4 `GATE|SCE`); GCLK from the
+out pin's `state_function` (`CLK&M0`: of the clock and the latch's node only); and, as for the
+latch and the flop, the edge each `timing_type` names, the sense `timing_sense` names, the
+pulse level of each `rise_constraint` / `fall_constraint`, the units, thresholds and derate,
+and `violation_delay_degrade_pct`. Nothing comes from bulty's description of the cell. The
+decks `.include icg_kit.inc`: the wrapper `dut` with the nodes `clk gate sce gclk vpwr vpb
+vgnd vnb` (a cell without a test pin leaves `sce` unconnected).
+
+**Enable levels from the statetable.** As for the flop's `next_state`: an enable P decides
+what the open latch takes under the other enables' levels where that value changes with P
+(GATE: SCE = 0; SCE: GATE = 0); the comb, pulse and leakage decks move the first enable pin
+(GATE) at its first sensitization. GCLK after an edge = `state_function` with the clock at
+its level after the edge and the latch at the value it holds.
+
+| deck | Liberty entry | what it measures |
+|---|---|---|
+| `icg_comb.sp` | `combinational` (CLK->GCLK, `timing_sense`) | the enables held all run at levels that make the latch hold the value under which GCLK follows the clock (GATE = 1; a `when` on the timing group, if any, sets them instead); the clock makes the edge the claimed sense says makes GCLK rise (positive_unate: CLK rises), then goes back. `cell_rise`/`cell_fall`: CLK's input threshold to GCLK's output threshold; `rise_transition`/`fall_transition`: GCLK's slew_lower->slew_upper time x derate |
+| `icg_setup.sp` | `setup_rising` / `setup_falling` (GATE, SCE against CLK) | a first pulse of the claimed edge and back with the enables old (the latch takes the old value); the clock back 1 ns at least before P may move; P changes x *before* the measured claimed edge (P's input threshold to CLK's). GCLK to end high (the latch new gives GCLK high after the edge: `rise_constraint` of GATE): pass = GCLK ends within 10 % of VDD of high (read with CLK still high, 3 ns after the ramps) and CLK->GCLK (CLK's threshold to GCLK's LAST output-threshold crossing) is at most (1 + pushout) x its value with P 3 ns early. GCLK to stay low (`fall_constraint`): pass = GCLK stays below 10 % of VDD from the start of the measured clock ramp to the read time (the glitch rule: no pulse at all). Value: the smallest passing x, bisected to 1 ps in [-2.048, 2.048] ns. `rise_constraint`: P rises; `fall_constraint`: P falls |
+| `icg_hold.sp` | `hold_rising` / `hold_falling` | a first pulse with the enables at their *new* levels (the latch takes the other value), back; P moves to its old level (0.1 ns ramp, the clock back low: the open latch follows it) 1 ns at least before it may move again; P changes back to new x *after* the measured edge. The latch holds the old value: GCLK to stay low (`rise_constraint`: GATE rises after the edge, the latch held 0): the glitch rule as for setup; GCLK to end high (`fall_constraint`: the latch held 1): GCLK ends high and CLK->GCLK (to its last crossing) is at most (1 + pushout) x its value with P 3 ns late. Value: the smallest passing x (may be negative), 1 ps, in [-2.048, 2.048] ns |
+| `icg_mpw.sp` | `min_pulse_width` (CLK, `related_output_pin` GCLK) | the clock at the base level, one wide pulse (2 ns at the top) with the enables old; the enables to the new levels 1 ns after it, 2 ns before the measured pulse: one full-swing pulse, both ramps of the table's slew, width w between its 50 % crossings. A pulse at the level where the latch is open (a LOW pulse, `fall_constraint`: the latch must take the new enable during it): pass = GCLK read 3 ns after the pulse (CLK back high) within 10 % of VDD of its new value. A pulse at the other level (a HIGH pulse, `rise_constraint`: the latch took the new enable before it, GCLK must pass the pulse whole): pass = GCLK, from the pulse's start to the read time, reaches the level `state_function` gives at the pulse's top within 10 % of VDD (a new 1: its peak reaches 90 % of VDD), or, where that is its level outside the pulse, never leaves it by 10 % of VDD (a new 0: it stays below 10 %). Value: the smallest passing w to 1 ps, the worse of a new 1 and a new 0; if the narrowest full-swing pulse (one full ramp, slew/0.6) passes, that ramp limit |
+| `icg_pincap.sp` | `rise_capacitance`, `fall_capacitance`, `capacitance` of CLK, GATE (SCE) | every input low (the latch, open while CLK is low, in a known state); each input in turn ramps up, then down (0.1 ns slew), the other inputs low, GCLK at the smallest delay-table load: the charge its source delivers while it ramps (from its start to its end), / VDD. `capacitance`: the mean of the two |
+| `icg_leak.sp` | `leakage_power () { when : ...; }` over CLK, GATE (SCE), GCLK; `cell_leakage_power` | each state set by a transient: the clock at the level that opens the latch, the enables at levels that make it take the state's value (the value GCLK shows with CLK high; with CLK low, what the state's enables give), the clock to its level in the state, then the enables to theirs; then 1 ms still: the power drawn from VPWR, VPB, VGND, VNB at the end, as `ff_leak.sp` (gmin 1e-18, abstol 1e-16, chgtol 1e-16, gear; retried with other first steps). 8 states per ngspice run. `cell_leakage_power`: the mean over the states |
+
+Common definitions as above (the kit's plain netlist or the one given with `--netlist`, the
+models' section from `default_operating_conditions`, linear ramps, `trtol=1 reltol=1e-5`,
+20 ps maximum step, one thread, constraint and pulse runs loaded with the smallest
+delay-table load). The leakage claims come from the file or its report as for the latch.
+**Pin capacitance too, for a clock gate:** a file whose pins claim none (bulty leaves pin
+capacitance out of the file made on the plain netlist: it misses the kit's by more than
+25 %) is checked against the report's `"pin_capacitance"` (`{pin: {"rise_capacitance": ...,
+"fall_capacitance": ..., "capacitance": ...}}` in the library's capacitive_load unit; the
+report of the file's cell and corner), its lines saying `report`; a file that claims them is
+checked on its own.
+
+By hand: `witness.py --example-include DIR samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib
+--report samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.report.json`, then `cd DIR && ngspice
+-b icg_setup.sp | grep WITNESS` (the checked-in `icg_*.params` examples are made from that
+sample: it has every arc, the test pin's too; dlclkp_1's library of record leaves its GATE
+setup out).
+
+### The runner on a clock gate
+
+`run(path, ...)` takes the clock-gate path (`plan_icg`) when the cell is marked as one;
+`plan_icg` writes `icg_kit.inc` and one params file per task (the CLK->GCLK arc; each setup and
+hold table, its points times its cases; each pulse table; the pin caps; the leakage states in
+runs of 8). Points off the grid as for the latch. A timing group the icg decks do not know
+(another `timing_type`, a constraint on a pin that is no enable, a statetable that is not a
+latch open at one clock level and holding at the other, a GCLK function of more than the clock
+and the latch) is an error, not skipped. On this machine with `--jobs 2` (two cores, shared):
+dlclkp_1 on the plain subckt with the grid rule's tables (43 checks: 12 delay/slew, 12
+setup/hold, 6 pulse width, 6 pin caps from the report, 7 leakage) in 40-95 s; its library of
+record on the extraction (37 checks, no GATE setup) 40-45 s; sdlclkp_4's sample on its
+extraction (64 checks: GATE's and SCE's setup and hold, 24 bisections) 2-3.5 minutes.
+
+Witness minus file on this machine, the largest over the checked points (and its share of
+the tolerance):
+
+| entry | dlclkp_1, plain subckt, grid rule (the test's file) | dlclkp_1 sample, extraction | sdlclkp_4 sample, extraction |
+|---|---|---|---|
+| CLK->GCLK cell_rise / cell_fall | 2.1 ps (35 %) / 2.8 ps (37 %) | 2.0 ps (26 %) / 5.9 ps (29 %) | 4.8 ps (24 %) / 6.9 ps (32 %) |
+| CLK->GCLK rise / fall_transition | 0.3 ps (2 %) / 0.25 ps (7 %) | 0.25 ps (11 %) / 0.7 ps (34 %) | 0.3 ps (15 %) / 2.3 ps (38 %) |
+| GATE setup rise / fall | 0.5 ps / 0.5 ps | (left out of the file) | 0.3 ps / 1.7 ps |
+| GATE hold rise / fall | 1.0 ps / 1.0 ps | 0.7 ps / 1.4 ps | 0.5 ps / 2.5 ps |
+| SCE setup rise / fall, hold rise / fall | | | 1.1 / 1.0 ps, 0.6 / 0.6 ps |
+| min_pulse_width HIGH / LOW | 0.9 ps / 0.5 ps | 0.4 ps / 1.3 ps | 0.8 ps / 1.0 ps |
+| pin capacitance | 1.1 % (the report's) | 0.9 % | 1.0 % |
+| leakage per state / cell_leakage_power | 0.35 % / 0.26 % (the report's) | 0.6 % / 0.4 % | 0.4 % / 0.3 % |
+
+The same cell at the kit's grid points alone (3 x 3 constraint tables and a 3-point pulse
+axis, no grid rule) fails the witness where interpolation on that grid misses between its
+points: the HIGH and LOW pulse widths at a 0.071 ns slew by 32 and 78 ps (the ramp limit,
+slew/0.6, takes over between 0.01 and 0.5 ns: a kink no 3-point axis follows), GATE setup
+`rise_constraint` at (0.071, 0.87) ns by 8.3 ps; so the test witnesses the grid rule's file.
+
+### Clock-gate leakage: converged
+
+`icg_leak.sp` keeps `ff_leak.sp`'s settings (gmin 1e-18 S, abstol 1e-16 A, chgtol 1e-16 C,
+gear, 1 ms). On dlclkp_1's plain subckt, its six states: chgtol 1e-20 changes nothing beyond
+0.003 %, gmin 1e-21 nothing beyond 0.003 %, 3 ms nothing beyond 0.008 %, and the value at
+0.5 ms is within 0.04 % of the value at 1 ms. 95-97 % of the power comes from VPB.
+
+## What it catches: `tests/test_witness_icg.py`
+
+The clock gate's test runs the witness on the session fixture `icg_plain_lib` (conftest: a
+fresh `bulty char --plain` of dlclkp_1, the grid rule on every arc; its GATE setup arc is
+kept, which the library of record leaves out) with `--netlist` the subckt it was made on
+(`runs/<cell>__<corner>/netlist.spice` beside it) and `--report` its report (`report.json`
+beside it: the leakage and the pin capacitances the plain file leaves out);
+`$BULTY_WITNESS_ICG_LIB` points it at another file, with `$BULTY_WITNESS_ICG_NETLIST` (unset:
+the kit's plain subckt) and `$BULTY_WITNESS_ICG_REPORT` (required); `$BULTY_WITNESS_JOBS` caps
+the processes. It requires every check to pass (CLK->GCLK `combinational`, CLK->GATE
+`setup_rising` and `hold_rising`, CLK->CLK `min_pulse_width`, the pin caps of CLK and GATE,
+the 6 leakage states and `cell_leakage_power`), then each sabotaged copy to FAIL on the arc
+and table it touched while every untouched table still passes (`sabotage.py`'s edits and
+judges, as for the latch and the flop; the pin-cap and leakage sabotages edit the report's
+copy too). Runs are cached by their text under `build/test/witness_icg/runs`. It also
+witnesses the committed samples, the library of record on each cell's extraction
+(`icg_lib` with `icg_netlist`, `sicg_lib` with `sicg_netlist`, each with its committed
+report): every check passes, and sdlclkp_4's test pin SCE is caught x2 and swapped.
+
+| sabotage | caught by | how |
+|---|---|---|
+| (a) values x2: CLK->GCLK, GATE setup, GATE hold, min_pulse_width (both levels), pin caps, leakage | every deck | the value moves away from the witness's (fails wherever it moves by more than the tolerance plus the good file's own error there, at one point at least) |
+| (b) rise and fall swapped: CLK->GCLK (`cell_rise`<->`cell_fall`, transitions), GATE setup (the statement's fault (a): caught on that arc alone), GATE hold, min_pulse_width (HIGH<->LOW), leakage (each state with GCLK trades values with the same inputs' state with !GCLK: 2 pairs) | `icg_comb`, `icg_setup`, `icg_hold`, `icg_mpw`, `icg_leak` | where the witness's two values differ by more than the tolerance plus the good file's own error on the other table (checked first: such a point exists); the grid rule's rise and fall tables of GATE setup have different axes, so the swapped copy is measured at the other table's points (new runs). A separate test shows, from the witness's own values, that GATE setup's rise and fall differ by more than the 5 ps tolerance plus the file's own error at one point of each table at least (on the plain netlist by 24-106 ps at five of the six checked points; 3 ps at the sixth, (0.39, 0.115) ns, where the two surfaces cross and a swap is harmless). Pin capacitance is exempt: rise and fall of CLK and GATE lie 7-8 % apart, within the 10 % tolerance plus the file's own error: asserted |
+| (c) `cell_rise` given `rise_transition`'s values (CLK->GCLK) | `icg_comb` | delay and slew differ |
+| (d) GATE setup given hold's tables (with hold's axes) | `icg_setup` | setup is positive, hold negative: every point |
+| (e) `setup_rising` -> `setup_falling` (GATE) | `icg_setup` | after CLK's falling edge GCLK is low whatever the latch holds: GATE rising never brings GCLK high (every offset passes the glitch rule: -inf), GATE falling finds GCLK high as the edge starts (the latch held 1: no offset passes: inf) |
+| (e) `hold_rising` -> `hold_falling` (GATE) | `icg_hold` | GATE rising after the edge finds GCLK high as the falling edge starts (the first pulse stored the new level, 1; GATE's move back came with CLK high, the latch shut): no offset passes (inf); GATE falling: GCLK is low after CLK's falling edge whatever GATE does: every offset passes (-inf) |
+| (f) `positive_unate` -> `negative_unate` (CLK->GCLK) | `icg_comb` | CLK falling does not make GCLK rise (inf) |
+| (h) one table (CLK->GATE setup `rise_constraint`) just past its tolerance, and just inside it | `icg_setup` | as the latch's (h): past, that table fails at every checked point and nothing else fails; inside, everything passes; no ngspice |
+
+Without ngspice the same file checks what the runner plans from a clock gate's file (the
+sdlclkp_4 sample): the pins by their attributes, the latch open while CLK is low, the value
+it takes (`GATE|SCE`), GCLK = `CLK&M0`, the decks each entry calls for, SCE's setup moved with
+GATE low; and that a file without a statetable, or with one that is no latch, is an error.
+The whole test takes about 9 minutes with `$BULTY_WITNESS_JOBS=2` on two shared cores of this
+machine (the plain file and its copies about 4.5, the two samples and SCE's copies about 4.5).
 
 ## The runner's own arithmetic: `tests/test_witness_lookup.py`
 
