@@ -139,9 +139,12 @@ def playback_direct(kit, char_lib, char_netlist):
 FF = "sky130_fd_sc_hd__sdfxtp_1"
 FF_SAMPLE = ROOT / "samples" / f"{FF}__{CORNER}.lib"
 FF_REPORT = ROOT / "samples" / f"{FF}__{CORNER}.report.json"
-# CI plays the committed sdfxtp_1 sample back at the centre of every grid cell of every
-# table (None: no cap on the intervals per axis; `bulty playback --most N` samples them)
-FF_PLAYBACK_MOST = None
+# CI plays the committed sdfxtp_1 sample back at the centres of at most 7 intervals per axis
+# of each constraint table, evenly spread with both ends kept (every centre of the delay
+# tables, two points in every pulse-width interval): the full playback, every centre
+# (`bulty playback` without --most), does not fit CI's time beside the clock gates; its
+# record is samples/<cell>__<corner>.playback.txt
+FF_PLAYBACK_MOST = 7
 
 
 @pytest.fixture(scope="session")
@@ -262,8 +265,9 @@ def sicg_netlist(kit) -> Path:
 
 @pytest.fixture(scope="session")
 def icg_fresh(kit) -> Path:
-    """A fresh dlclkp_1 run on its extraction at the kit's grid points."""
-    return _once("icg_fresh", lambda folder: _char(folder, *_kit_points(kit), cell=ICG))
+    """A fresh dlclkp_1 run on its extraction at the kit's grid points, both criteria of every
+    enable check in its report.json (the tables carry the second)."""
+    return _once("icg_fresh", lambda folder: _char(folder, "--grid-from", str(kit.liberty(CORNER)), cell=ICG))
 
 
 @pytest.fixture(scope="session")
@@ -274,10 +278,10 @@ def sicg_fresh(kit) -> Path:
 
 @pytest.fixture(scope="session")
 def icg_plain_lib(kit) -> Path:
-    """dlclkp_1 on the kit's plain subckt, every arc with the grid rule (both criteria in its
-    report.json): classes over 25 % left out. Its GATE setup is kept (the library of record
-    leaves it out), so fault (a) is planted on it."""
-    return _once("icg_plain", lambda folder: _char(folder, "--plain", cell=ICG))
+    """dlclkp_1 on the kit's plain subckt, every arc with the grid rule (the pushout criterion,
+    the one the tables carry): classes over 25 % left out. Its GATE setup is kept (the library
+    of record leaves it out), so fault (a) is planted on it."""
+    return _once("icg_plain", lambda folder: _char(folder, "--plain", "--criteria", "pushout", cell=ICG))
 
 
 @pytest.fixture(scope="session")

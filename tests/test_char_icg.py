@@ -130,13 +130,14 @@ def test_every_written_table_has_its_grid_rule_record(short):
                 assert r["converged"] and r["worst_last_round_ps"] <= gates.GRID_RULE_ABS * 1e12 + 1e-9, (arc, tab.type, r)
 
 
-def test_both_criteria_in_the_report_the_stricter_in_the_tables(icg_plain_lib):
+def test_both_criteria_in_the_report_the_stricter_in_the_tables(icg_fresh):
     """Both criteria of every enable check are in the report; the tables carry the second:
     the 10 % pushout of CLK->GCLK for an enable that must let GCLK pulse, the glitch rule
     (GCLK under 10 % of VDD) for one that must keep it low. The pass-fail boundary, judged
     at the logic threshold (GCLK ends high, or never reaches half VDD), lies at or below
-    it at every point, within a bisection step (the plain dlclkp_1 run: every grid point)."""
-    rep = json.loads((icg_plain_lib.parent / "report.json").read_text())
+    it at every point, within a bisection step (the fresh dlclkp_1 run on its extraction,
+    at the kit's nine points of each table)."""
+    rep = json.loads((icg_fresh.parent / "report.json").read_text())
     for name in (SETUP, HOLD):
         for table in ("rise_constraint", "fall_constraint"):
             po = np.array(rep["constraints"][name][f"{table}/pushout"])

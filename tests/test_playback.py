@@ -1,8 +1,9 @@
 """Playback of the written tt Liberty files against direct ngspice runs at the centre of every
 grid cell of every table (points the fit and the grid rule never saw): delay and slew within
 5 % or 2 ps (whichever is larger) at each of the 6x6 centres of a 7x7 table, setup and hold
-within 5 ps at every centre of the grown constraint grid, min_pulse_width within 5 ps at two
-points inside every interval of its grown axis. dlxtp_1: the fresh run; sdfxtp_1, dlclkp_1 and sdlclkp_4: the
+within 5 ps at every centre of the grown constraint grid (sdfxtp_1: the centres of 7
+intervals per axis, evenly spread), min_pulse_width within 5 ps at two points inside every
+interval of its grown axis. dlxtp_1: the fresh run; sdfxtp_1, dlclkp_1 and sdlclkp_4: the
 committed samples (CI re-characterises them only at a fixed sample of points)."""
 import json
 
@@ -28,10 +29,12 @@ CELLS = {
     # the clock gates: their committed samples (the library of record). dlclkp_1's GATE setup
     # misses the kit's tables and is left out of it (UNMET.md): its playback is on the plain
     # file in tests/test_char_icg.py (fault (a))
-    "dlclkp_1": dict(lib="icg_lib", direct="icg_playback_direct", report=ROOT / "samples" / f"{ICG}__{CORNER}.report.json", most=None,
+    "dlclkp_1": dict(lib="icg_lib", direct="icg_playback_direct",
+                     report=ROOT / "samples" / f"{ICG}__{CORNER}.report.json", most=None,
                      delay=["CLK->GCLK combinational"], cons=["CLK->GATE hold_rising"],
                      pulse=("CLK->CLK min_pulse_width", ("rise_constraint", "fall_constraint"))),
-    "sdlclkp_4": dict(lib="sicg_lib", direct="sicg_playback_direct", report=ROOT / "samples" / f"{SICG}__{CORNER}.report.json", most=None,
+    "sdlclkp_4": dict(lib="sicg_lib", direct="sicg_playback_direct",
+                      report=ROOT / "samples" / f"{SICG}__{CORNER}.report.json", most=None,
                       delay=["CLK->GCLK combinational"],
                       cons=[f"CLK->{p} {k}_rising" for p in ("GATE", "SCE") for k in ("setup", "hold")],
                       pulse=("CLK->CLK min_pulse_width", ("rise_constraint", "fall_constraint"))),
@@ -107,7 +110,8 @@ def test_delay_and_slew_within_5pct_or_2ps(request, cell, arc, table):
 
 @pytest.mark.parametrize("cell, arc, table", CONS, ids=[f"{c} {a} {t}" for c, a, t in CONS])
 def test_setup_and_hold_within_5ps(request, cell, arc, table):
-    """At every centre (dlxtp_1), at a fixed spread of them (sdfxtp_1: 5 per axis)."""
+    """At every centre (dlxtp_1 and the clock gates), at a fixed spread of them (sdfxtp_1:
+    the centres of 7 intervals per axis, conftest.FF_PLAYBACK_MOST)."""
     p = _played(request, cell)
     mine = [c for c in p.checks if c.arc == arc and c.table == table]
     assert len(mine) == p.cells(arc, table, p.row["most"]) >= 16, f"{arc} {table}: {len(mine)} slew-pair centres"

@@ -14,7 +14,7 @@ timing_type naming the wrong edge, (f) a wrong timing_sense; and (h) a single ta
 just past its tolerance fails alone, moved just inside it passes.
 
 The file under test is the session fixture ``icg_plain_lib`` (conftest: a fresh `bulty char
---plain` of dlclkp_1 at the kit's grid points), checked on the subckt it was made on
+--plain` of dlclkp_1, every arc with the grid rule), checked on the subckt it was made on
 (``runs/<cell>__<corner>/netlist.spice`` beside it) with the leakage and pin capacitances of
 its report (``report.json`` beside it: a file made on the plain netlist claims them there);
 or $BULTY_WITNESS_ICG_LIB when set, with $BULTY_WITNESS_ICG_NETLIST (unset: the kit's plain

@@ -8,6 +8,7 @@ the same arc, so that the two can be compared point by point.
 """
 from __future__ import annotations
 
+import itertools
 import re
 from dataclasses import dataclass, field
 
@@ -126,7 +127,6 @@ class CellSpec:
         table). Derived from the description: while the clock is at its transparent level
         the node takes the latch's data function of the other inputs; at the other level it
         holds (N)."""
-        import itertools
         cg = self.clock_gate
         if not cg:
             raise KeyError(f"{self.name}: no clock-gate description")

@@ -250,11 +250,13 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   runner, which records each process's CPU time. One ngspice process (one thread) loops over all points of a task
   in its `.control` block (`alter` sources and load, `tran`, `meas`); a
   failed run raises an error naming cell, arc and point.
-- `bulty/char/` — the cell descriptions (`cells.py`: pins, function, latch
-  group, arcs), the procedure registry (`procedures.py`, in the manner of
+- `bulty/char/` — the cell descriptions (`cells.py`: pins, function, latch,
+  ff or clock-gate group, arcs; each cell is of one kind, latch, flop or
+  clock gate, and the procedures ask that kind), the procedure registry (`procedures.py`, in the manner of
   CharLib: a procedure yields ngspice tasks round by round and returns
   tables), one module per arc family, each registering its procedures
-  (`delay.py`, `constraint.py`, `pulse.py`, `capacitance.py`,
+  (`delay.py`, `constraint.py`, `gating.py` (a clock gate's closing-edge
+  probe and enable checks), `pulse.py`, `capacitance.py`,
   `leakage.py`; `search.py` holds what the bisections share), the deck
   templates they fill (`templates/*.sp.j2`: `cell` (the netlist), `batch`
   (a loop of transients), `search` (the bisection driver), `constraint`,
@@ -780,14 +782,19 @@ measures first, each bisection from the same wide bracket as in the full
 run, so the two runs simulate the same transients there. That fresh run
 agrees with `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib` within
 0.1 ps at every one of them (`bulty.char.sample.point_differences`; every
-other statement of the cell the same text). Playback in CI takes the
-sample at the centre of every grid cell of every table and the two quarter
-points of every pulse-width interval, as `bulty playback` does without
-`--most`: 1160 points, all within tolerance (delay
+other statement of the cell the same text). The full playback of the
+sample, at the centre of every grid cell of every table and the two quarter
+points of every pulse-width interval (`bulty playback` without `--most`):
+1160 points, all within tolerance (delay
 and slew within 32 % of their tolerance, setup and hold within 4.5 ps (SCE
 setup rise_constraint; every other table within 3 ps), pulse widths within
 2.25 ps; 3 min 44 s with `--jobs 8`; summary in
-`samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.playback.txt`). The
+`samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.playback.txt`). CI, with
+the two clock gates beside it, plays it back at the centres of at most 7
+intervals per axis of each constraint table (evenly spread, both ends kept:
+`--most 7`), every centre of the delay tables and two points in every
+pulse-width interval: the full playback in CI took the suite to 57.8 minutes
+of its 60 on 2 cores (`ci-clean-clone`, 3467 s). The
 witness, the kit comparison and sign-off read the committed file;
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.report.json` is the
 sample's short report (`bulty char --short-report`).
@@ -804,8 +811,8 @@ sample's short report (`bulty char --short-report`).
   and a description claiming the other edge stopped; the written groups
   (`clock_gating_integrated_cell`, the pin roles, `state_function`, M0 and
   the statetable) and nothing of the kit's cell group; both criteria of
-  every enable check (dlclkp_1's plain subckt, characterised in full with
-  the grid rule); the leakage states; the measured reason of dlclkp_1's
+  every enable check (the fresh dlclkp_1 run, at the kit's points); the
+  leakage states; the measured reason of dlclkp_1's
   GATE setup row in UNMET.md (the load dependence); fault (a) on the plain
   file; OpenSTA reading each written clock gate and the merge of all four
   samples with no warning.
