@@ -125,24 +125,27 @@ def run_sta(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0,
 
 
 # -- the written tables ---------------------------------------------------------------
-def _timing(ref: Reference, pin: str, timing_type: str, related: str = "CLK"):
-    p = ref.cell(CELL).group("pin", pin)
+def _timing(ref: Reference, pin: str, timing_type: str, related: str = "CLK", cell: str = CELL):
+    """The one timing group of ``cell``'s ``pin`` of ``timing_type`` from ``related`` (the
+    labs share this: the clock-gating lab names its cells)."""
+    p = ref.cell(cell).group("pin", pin)
     if p is None:
-        raise BultyError(f"{ref.path}: {CELL} has no pin {pin}")
+        raise BultyError(f"{ref.path}: {cell} has no pin {pin}")
     found = [t for t in p.groups("timing") if unquote(t.value("related_pin") or "") == related
              and unquote(t.value("timing_type") or "combinational") == timing_type]
     if len(found) != 1:
-        raise BultyError(f"{ref.path}: {CELL} pin {pin}: {len(found)} {timing_type} arcs from {related} "
+        raise BultyError(f"{ref.path}: {cell} pin {pin}: {len(found)} {timing_type} arcs from {related} "
                          f"(the lab reads exactly one)")
     return found[0]
 
 
-def table_at(ref: Reference, pin: str, timing_type: str, table: str, at: dict[str, float]) -> float:
-    """The written ``table`` of ``pin``'s ``timing_type`` arc from CLK, interpolated at ``at``
-    (template variable -> value, library units), as OpenSTA interpolates it."""
-    g = _timing(ref, pin, timing_type).group(table)
+def table_at(ref: Reference, pin: str, timing_type: str, table: str, at: dict[str, float],
+             cell: str = CELL) -> float:
+    """The written ``table`` of ``cell``'s ``pin``'s ``timing_type`` arc from CLK, interpolated
+    at ``at`` (template variable -> value, library units), as OpenSTA interpolates it."""
+    g = _timing(ref, pin, timing_type, cell=cell).group(table)
     if g is None:
-        raise BultyError(f"{ref.path}: {CELL} pin {pin} {timing_type} has no {table}")
+        raise BultyError(f"{ref.path}: {cell} pin {pin} {timing_type} has no {table}")
     template = unquote(g.args[0])
     v1, v2 = ref.axes(template)
     tpl = ref.lib.group("lu_table_template", template)
@@ -151,21 +154,21 @@ def table_at(ref: Reference, pin: str, timing_type: str, table: str, at: dict[st
     try:
         x1, x2 = at[v1], (at[v2] if v2 else None)
     except KeyError as e:
-        raise BultyError(f"{ref.path}: {CELL} pin {pin} {table}: an axis the lab does not know: {e}") from None
+        raise BultyError(f"{ref.path}: {cell} pin {pin} {table}: an axis the lab does not know: {e}") from None
     return lookup(idx[0], idx[1], g.table("values"), x1, x2)
 
 
-def pin_cap(ref: Reference, pin: str, edge: str) -> float:
-    """``pin``'s rise_ or fall_capacitance, else its capacitance, else (a file that leaves
-    the pin capacitances out) the library's ``default_input_pin_cap``; library units."""
-    p = ref.cell(CELL).group("pin", pin)
+def pin_cap(ref: Reference, pin: str, edge: str, cell: str = CELL) -> float:
+    """``cell``'s ``pin``'s rise_ or fall_capacitance, else its capacitance, else (a file that
+    leaves the pin capacitances out) the library's ``default_input_pin_cap``; library units."""
+    p = ref.cell(cell).group("pin", pin)
     if p is None:
-        raise BultyError(f"{ref.path}: {CELL} has no pin {pin}")
+        raise BultyError(f"{ref.path}: {cell} has no pin {pin}")
     v = p.value(f"{edge}_capacitance")
     v = v if v is not None else p.value("capacitance")
     v = v if v is not None else ref.lib.value("default_input_pin_cap")
     if v is None:
-        raise BultyError(f"{ref.path}: {CELL} pin {pin} has no capacitance and the library no "
+        raise BultyError(f"{ref.path}: {cell} pin {pin} has no capacitance and the library no "
                          f"default_input_pin_cap")
     return float(v)
 

@@ -64,7 +64,6 @@ import jinja2
 from bulty import gates
 from bulty import kit as kitmod
 from bulty.char import source as netsource
-from bulty.char.compare import lookup
 from bulty.char.reference import Reference, read_reference
 from bulty.errors import BultyError
 from bulty.fsutil import write_atomic
@@ -72,6 +71,7 @@ from bulty.liberty.model import unquote
 from bulty.progress import say
 from bulty.signoff import borrow
 from bulty.signoff.borrow import STA, SignoffError, _need, cell_netlist, instance_nodes, problems
+from bulty.signoff import ffpath
 from bulty.signoff.ffpath import wave
 from bulty.spice import pwl
 from bulty.spice.models import model_include
@@ -254,48 +254,18 @@ def lab_arcs(libs: "Libs") -> list[tuple[Reference, str, str, str, tuple[str, ..
 
 
 def _timing(ref: Reference, cell: str, pin: str, timing_type: str, related: str = "CLK"):
-    p = ref.cell(cell).group("pin", pin)
-    if p is None:
-        raise BultyError(f"{ref.path}: {cell} has no pin {pin}")
-    found = [t for t in p.groups("timing") if unquote(t.value("related_pin") or "") == related
-             and unquote(t.value("timing_type") or "combinational") == timing_type]
-    if len(found) != 1:
-        raise BultyError(f"{ref.path}: {cell} pin {pin}: {len(found)} {timing_type} arcs from {related} "
-                         f"(the lab reads exactly one)")
-    return found[0]
+    """The flip-flop lab's lookup (bulty.signoff.ffpath), of a named cell."""
+    return ffpath._timing(ref, pin, timing_type, related, cell=cell)
 
 
 def table_at(ref: Reference, cell: str, pin: str, timing_type: str, table: str, at: dict[str, float]) -> float:
-    """The written ``table`` of ``cell``'s ``pin``'s ``timing_type`` arc from CLK, interpolated
-    at ``at`` (template variable -> value, library units), as OpenSTA interpolates it."""
-    g = _timing(ref, cell, pin, timing_type).group(table)
-    if g is None:
-        raise BultyError(f"{ref.path}: {cell} pin {pin} {timing_type} has no {table}")
-    template = unquote(g.args[0])
-    v1, v2 = ref.axes(template)
-    tpl = ref.lib.group("lu_table_template", template)
-    idx = [(g if g.attr(f"index_{k}") is not None else tpl).floats(f"index_{k}") if v else []
-           for k, v in ((1, v1), (2, v2))]
-    try:
-        x1, x2 = at[v1], (at[v2] if v2 else None)
-    except KeyError as e:
-        raise BultyError(f"{ref.path}: {cell} pin {pin} {table}: an axis the lab does not know: {e}") from None
-    return lookup(idx[0], idx[1], g.table("values"), x1, x2)
+    """The written table, interpolated as OpenSTA does (bulty.signoff.ffpath.table_at), of a named cell."""
+    return ffpath.table_at(ref, pin, timing_type, table, at, cell=cell)
 
 
 def pin_cap(ref: Reference, cell: str, pin: str, edge: str) -> float:
-    """``pin``'s rise_ or fall_capacitance, else its capacitance, else (a file that leaves
-    the pin capacitances out) the library's ``default_input_pin_cap``; library units."""
-    p = ref.cell(cell).group("pin", pin)
-    if p is None:
-        raise BultyError(f"{ref.path}: {cell} has no pin {pin}")
-    v = p.value(f"{edge}_capacitance")
-    v = v if v is not None else p.value("capacitance")
-    v = v if v is not None else ref.lib.value("default_input_pin_cap")
-    if v is None:
-        raise BultyError(f"{ref.path}: {cell} pin {pin} has no capacitance and the library no "
-                         f"default_input_pin_cap")
-    return float(v)
+    """A pin's capacitance for an edge (bulty.signoff.ffpath.pin_cap), of a named cell."""
+    return ffpath.pin_cap(ref, pin, edge, cell=cell)
 
 
 def loads(libs: Libs, params: dict[str, float], edge: str) -> dict[str, float]:
