@@ -1,4 +1,4 @@
-"""Interpolation in bulty.char, against values worked out by hand, no ngspice.
+"""Interpolation in bulty.char, against values computed in the test from the stated formula, no ngspice.
 
 Every reader of a table interpolates it as OpenSTA does for NLDM: linearly along each
 axis (bilinear on two), linearly extrapolated beyond the end points (bulty.char.compare's
@@ -29,7 +29,7 @@ import pytest
 from bulty.char.compare import lookup
 
 CASES = Path(__file__).resolve().parent / "cases" / "single_item"
-KIT = CASES / "dlxtp_1_kit.lib"          # hand-written dlxtp_1 tables on small non-square grids
+KIT = CASES / "dlxtp_1_kit.lib"          # made-up dlxtp_1 tables on small non-square grids
 CELL = "sky130_fd_sc_hd__dlxtp_1"
 NS = 1e-9
 
@@ -40,7 +40,7 @@ V = ((10.0, 12.0, 17.0, 30.0),
      (14.0, 15.0, 23.0, 41.0),
      (25.0, 29.0, 31.0, 60.0))
 
-# (x1, x2, value worked out by hand: (1-f)(1-g) a + (1-f) g b + f (1-g) c + f g d, where
+# (x1, x2, value computed here from the formula (1-f)(1-g) a + (1-f) g b + f (1-g) c + f g d, where
 # a, b, c, d are the corners of the interval pair and f, g the fractions along it)
 HAND_2D = [
     # first cell, off grid in both axes: f = 0.5, g = 0.5 over (10, 12, 14, 15)
@@ -73,7 +73,7 @@ HAND_2D = [
 
 
 @pytest.mark.parametrize("x1, x2, want", HAND_2D)
-def test_lookup_two_axes_by_hand(x1, x2, want):
+def test_lookup_two_axes_against_the_formula(x1, x2, want):
     """compare.lookup on the 3 x 4 table (index_1 3 points, index_2 4) at ``(x1, x2)``."""
     assert lookup(X1, X2, V, x1, x2) == pytest.approx(want, rel=1e-12, abs=1e-12)
 
@@ -110,7 +110,7 @@ HAND_1D = [
 
 @pytest.mark.parametrize("x, want", HAND_1D)
 @pytest.mark.parametrize("shape", ["flat", "one-row", "one-column"])
-def test_lookup_one_axis_by_hand(shape, x, want):
+def test_lookup_one_axis_against_the_formula(shape, x, want):
     """A min_pulse_width table (one axis) read as a flat list, as the one row a Liberty
     file writes (``values("a, b, c, d")``) and as a column (index_2 of one point)."""
     if shape == "flat":
@@ -170,7 +170,7 @@ HAND_SETUP = [
 
 
 @pytest.mark.parametrize("point, want", HAND_SETUP)
-def test_grid_rule_prediction_by_hand(point, want):
+def test_grid_rule_prediction_against_the_formula(point, want):
     """grid._predict (the seed of a new point's bisection) of two tables at once."""
     from bulty.char.grid import _predict
 
@@ -179,7 +179,7 @@ def test_grid_rule_prediction_by_hand(point, want):
     assert got == pytest.approx(want, rel=1e-12, abs=1e-15)
 
 
-def test_grid_rule_prediction_one_axis_by_hand():
+def test_grid_rule_prediction_one_axis_against_the_formula():
     """grid._predict on a one-axis table (asked at (x, 0.0), as the rule asks a pulse width)."""
     from bulty.char.grid import _predict
 
@@ -227,7 +227,7 @@ def _swapped_copy(tmp_path, pin: str, ttype: str, table: str, template: str, v1:
 
 @pytest.mark.parametrize("stored", ["as-the-kit", "transposed"])
 @pytest.mark.parametrize("point, want", HAND_SETUP)
-def test_playback_predictor_setup_by_hand(tmp_path, stored, point, want):
+def test_playback_predictor_setup_against_the_formula(tmp_path, stored, point, want):
     """playback.predictor: GATE->D setup_falling rise_constraint at (related, constrained)
     in seconds, from the kit file's template (related first) and from a copy whose
     template puts the constrained transition first."""
@@ -242,7 +242,7 @@ def test_playback_predictor_setup_by_hand(tmp_path, stored, point, want):
     assert predict(arc, "rise_constraint", point) == pytest.approx(want[0] * NS, rel=1e-12)
 
 
-def test_playback_predictor_pulse_width_by_hand():
+def test_playback_predictor_pulse_width_against_the_formula():
     """playback.predictor on GATE->GATE min_pulse_width (kit file axis 0.01, 0.5, 1.5 ns,
     values 0.115, 0.833, 2.5 ns)."""
     from bulty.char.playback import predictor
@@ -270,7 +270,7 @@ DQ_RISE_POINTS = {
 
 
 @pytest.mark.parametrize("stored", ["as-the-kit", "transposed"])
-def test_playback_check_model_value_off_the_grid_by_hand(tmp_path, stored):
+def test_playback_check_model_value_off_the_grid_against_the_formula(tmp_path, stored):
     """playback.check's model value (Check.model, s) of D->Q combinational cell_rise at
     four points of the last intervals and beyond, from the kit file and from a copy whose
     template puts the load first (values transposed)."""

@@ -1,4 +1,4 @@
-"""The Liberty reader on small hand-written cases (tests/cases/liberty/):
+"""The Liberty reader on small made-up cases (tests/cases/liberty/):
 each syntax feature parses to the right values, writes back byte for byte,
 and reads the same in liberty-parser; broken files name file, line, column."""
 from __future__ import annotations

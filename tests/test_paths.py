@@ -1,8 +1,8 @@
-"""Hand-written path decks (tests/witness/borrow_path.sp, ffpath_path.sp; tests/witness/PATHS.md):
+"""Independent path decks (tests/witness/borrow_path.sp, ffpath_path.sp; tests/witness/PATHS.md):
 OpenSTA's timed paths of the two labs against SPICE written without bulty's templates.
 
 On the file under test every arrival OpenSTA times (from the edge that launched it)
-agrees with the hand-written deck within the path gate (bulty.gates.path_ok, 10 %), on
+agrees with the independent deck within the path gate (bulty.gates.path_ok, 10 %), on
 the netlist the file was made on. Copies of the file with D->Q (the latch) or CLK->Q (the
 flop) cell_rise and cell_fall swapped, or doubled, FAIL: on the arrivals whose paths cross
 that arc, while every other arrival still passes.
@@ -75,7 +75,7 @@ def _planted(lib: Path, name: str, edit) -> Path:
 def test_opensta_agrees_with_the_hand_written_deck(good, lab):
     checks = good[lab]
     assert len(checks) == {"borrow": 12, "ffpath": 6}[lab]
-    assert all(c.ok for c in checks), (f"OpenSTA off the hand-written deck by more than "
+    assert all(c.ok for c in checks), (f"OpenSTA off the independent deck by more than "
                                        f"{gates.PATH_REL:.0%}:\n{_table(checks)}")
 
 

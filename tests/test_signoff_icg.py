@@ -4,7 +4,7 @@ cleanly, times the clock-gating checks on icg/GATE of the gate's design (designs
 designs/gated_pipe_s4.v: the same pipeline, sdlclkp_4's test pin SCE on a port held at 0) and
 the gated clock's arrivals with exactly the written tables, and those arrivals agree with
 ngspice on the netlists the files were made from (the extractions), in bulty's lab deck and
-in a hand-written one (tests/witness/gated_path.sp). Yosys's clockgate picks the written
+in an independent one (tests/witness/gated_path.sp). Yosys's clockgate picks the written
 gate for an enable register, and the netlist it maps onto the written cells reads back;
 on one library of both gates it picks dlclkp_1 (fewer test pins), and sdlclkp_4 (its SCE
 tied low) when told not to use dlclkp_1.
@@ -689,7 +689,7 @@ def test_cli_gating_names_a_missing_tool(gate_lib, flop_lib, tool, tmp_path, mon
     assert err.startswith("bulty: ") and f"{tool}: not found on PATH" in err, err
 
 
-# -- 8. the hand-written deck (tests/witness/gated_path.sp) ----------------------------------------
+# -- 8. the independent deck (tests/witness/gated_path.sp) ----------------------------------------
 # Its runner, here: OpenSTA on sta/gated_lab.tcl per scenario (BULTY_ICG names the gate), the
 # params file from OpenSTA's settings and the Liberty's header (read with liberty-parser), the
 # models from $PDK_ROOT, the cells' subckts in cell.sp with the deck's gate_under_test around the
@@ -791,7 +791,7 @@ def _table(arr: dict) -> str:
 
 @pytest.fixture(scope="module")
 def cell_sp(nets, cell, out) -> Path:
-    """Both extractions in one SPICE file, as the hand-written deck .includes them, and the
+    """Both extractions in one SPICE file, as the independent deck .includes them, and the
     deck's gate_under_test around the gate's."""
     p = out / "witness" / "cell.sp"
     p.parent.mkdir(parents=True, exist_ok=True)
@@ -809,7 +809,7 @@ def witnessed(gate_lib, flop_lib, cell, cell_sp, out) -> dict:
 def test_hand_written_deck_agrees_with_opensta(witnessed, libs):
     arr = witnessed["arrivals"]
     assert len(arr) == 16
-    assert all(_ok(s, d) for s, d in arr.values()), f"OpenSTA off the hand-written deck:\n{_table(arr)}"
+    assert all(_ok(s, d) for s, d in arr.values()), f"OpenSTA off the independent deck:\n{_table(arr)}"
     vdd = libs.icg.header.vdd
     for sc, w in witnessed["raw"].items():
         assert w["gclk_max_1"] < 0.1 * vdd and w["gclk_max_5"] < 0.1 * vdd, (sc, w)

@@ -35,7 +35,7 @@ from bulty import gates
 from bulty.char.cells import spec
 
 CASES = Path(__file__).resolve().parent / "cases" / "single_item"
-KIT = CASES / "dlxtp_1_kit.lib"          # hand-written dlxtp_1 tables on small non-square grids
+KIT = CASES / "dlxtp_1_kit.lib"          # made-up dlxtp_1 tables on small non-square grids
 CELL = "sky130_fd_sc_hd__dlxtp_1"
 CORNER = "tt_025C_1v80"
 PS = 1e-12
@@ -245,7 +245,7 @@ def _quarters(index):
     return tuple(x for a, b in zip(index, index[1:]) for x in (a + 0.25 * (b - a), a + 0.75 * (b - a)))
 
 
-def _by_hand(xs, ys, v, x, y=None) -> float:
+def _interpolated_directly(xs, ys, v, x, y=None) -> float:
     """Linear interpolation inside the grid, written out: the bracketing interval and the
     weights of its two (or four) corners."""
     def where(axis, q):
@@ -299,8 +299,8 @@ def test_playback_fails_the_planted_point_only(arc_name, table, kind, at, where,
     s = +1 if side == "model-above" else -1
     direct = {}
     for n, (a, b) in enumerate(pts):
-        model = NS * (_by_hand(grid.index_1, None, values[0], a) if one_axis
-                      else _by_hand(grid.index_1, grid.index_2, values, a, b))
+        model = NS * (_interpolated_directly(grid.index_1, None, values[0], a) if one_axis
+                      else _interpolated_directly(grid.index_1, grid.index_2, values, a, b))
         e = s * (past if where == "past" else inside) if n == planted else other * (-1) ** n
         # model - direct = e x direct (relative) or e ps
         direct[(a, b)] = (model / (1 + e)) if kind == "relative" else model - e * PS
@@ -313,8 +313,8 @@ def test_playback_fails_the_planted_point_only(arc_name, table, kind, at, where,
     unit2 = kit.header.cap_unit if kind in ("relative", "absolute") else kit.header.time_unit
     for c, (a, b) in zip(checks, pts):
         assert (c.x1, c.x2) == (pytest.approx(a * NS), None if b is None else pytest.approx(b * unit2))
-        model = NS * (_by_hand(grid.index_1, None, values[0], a) if one_axis
-                      else _by_hand(grid.index_1, grid.index_2, values, a, b))
+        model = NS * (_interpolated_directly(grid.index_1, None, values[0], a) if one_axis
+                      else _interpolated_directly(grid.index_1, grid.index_2, values, a, b))
         assert c.model == pytest.approx(model, rel=1e-12)
         assert c.direct == pytest.approx(direct[(a, b)], rel=1e-12)
     want_tol = {"relative": gates.DELAY_REL * checks[planted].direct, "absolute": gates.DELAY_ABS,

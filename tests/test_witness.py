@@ -1,4 +1,4 @@
-"""Witness decks (tests/witness/): hand-written SPICE that shares no code with bulty's
+"""Witness decks (tests/witness/): SPICE written directly, sharing no code with bulty's
 characterisation checks the written Liberty, and catches sabotaged copies of it.
 
 First every witness check of the fresh `bulty char` file passes; then each sabotaged

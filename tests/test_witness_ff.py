@@ -1,4 +1,4 @@
-"""Witness decks for a flip-flop (tests/witness/ff_*.sp): hand-written SPICE that shares
+"""Witness decks for a flip-flop (tests/witness/ff_*.sp): SPICE written directly, that shares
 no code with bulty's characterisation checks the Liberty file of the scan flop
 sky130_fd_sc_hd__sdfxtp_1, and catches sabotaged copies of it.
 

@@ -1,4 +1,4 @@
-"""Witness decks for an integrated clock gate (tests/witness/icg_*.sp): hand-written SPICE
+"""Witness decks for an integrated clock gate (tests/witness/icg_*.sp): SPICE written directly
 that shares no code with bulty's characterisation checks the Liberty file of
 sky130_fd_sc_hd__dlclkp_1, and catches sabotaged copies of it.
 

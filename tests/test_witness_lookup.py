@@ -1,6 +1,6 @@
 """The witness runner's own arithmetic (tests/witness/witness.py), without ngspice: its
 interpolation of a table (bilinear, linear beyond the ends, as OpenSTA does) against values
-worked out by hand here, and every worst, least or greatest it takes (the worse case of a
+computed here from the stated formula, and every worst, least or greatest it takes (the worse case of a
 point measured in several sensitizations, the worse of a pulse's two captures, the smallest
 load of the delay tables), each on unequal inputs given in both orders."""
 from __future__ import annotations

@@ -22,7 +22,7 @@ ngspice: the larger one must win wherever it stands, and whatever its sign.
 * the fastest slew a pulse width's data pin moves with (pulse ``_bisection``); the budget's
   layers, as many as an arc's fullest table (budget ``_layers``).
 
-Procedures are driven by hand (their generators yield ngspice tasks; the test answers with
+Procedures are driven directly (their generators yield ngspice tasks; the test answers with
 made-up results). Statement of work (bulty), requirement 2 (setup and hold by bisection to
 1 ps, scan SCE and SCD) and acceptance B and C.
 
@@ -43,7 +43,7 @@ from bulty.char.cells import spec
 from bulty.char.procedures import Context, Grid, steps
 
 CASES = Path(__file__).resolve().parent / "cases" / "single_item"
-KIT = CASES / "dlxtp_1_kit.lib"          # hand-written dlxtp_1 tables; its header serves every cell here
+KIT = CASES / "dlxtp_1_kit.lib"          # made-up dlxtp_1 tables; its header serves every cell here
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 FLOP = "sky130_fd_sc_hd__sdfxtp_1"
 PS = 1e-12

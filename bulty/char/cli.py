@@ -113,7 +113,7 @@ def run(args) -> int:
     kit = load(args.kit)
     runs = Path(args.runs) / f"{args.cell}__{args.corner}"
     net = source.from_args(args, kit, args.cell, runs / "netlist")
-    # the subckt the cell is characterised on, beside its runs (a hand-written deck includes it)
+    # the subckt the cell is characterised on, beside its runs (an independent deck, such as the witness's, includes it)
     net.write(runs / "netlist.spice")
     t0 = time.time()
     ref = reference(kit, args.corner)

@@ -179,7 +179,7 @@ def together(gens: dict) -> Generator[list[Task], Results, dict]:
     """Several generators of task rounds run side by side; returns ``{name: its return
     value}``. Inside a drive (``pool.drive``), each runs in a thread of its own and
     advances as soon as its own tasks are done; without one (a test driving a
-    procedure by hand) they go in lock-step: each round yields the union of their
+    procedure directly) they go in lock-step: each round yields the union of their
     tasks and sends each its own results. A procedure whose tables grow their
     grids apart (each table of an arc its own grid) runs its tables so."""
     if RUNNER is not None:

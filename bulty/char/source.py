@@ -32,7 +32,7 @@ class Netlist:
     description: str     # what the Liberty's header comment says it was made on
 
     def write(self, path: str | Path) -> Path:
-        """The subckt as a SPICE file (e.g. for a hand-written deck to .include)."""
+        """The subckt as a SPICE file (e.g. for an independent deck to .include)."""
         return write_atomic(path, f"* {self.description}\n{self.subckt}")
 
 

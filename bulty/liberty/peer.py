@@ -1,7 +1,7 @@
 """Checking bulty's reading against a second, independent Liberty reader.
 
 liberty-parser (PyPI ``liberty-parser``, ``import liberty.parser``) is a
-hand-written reader with its own lexer and value types. ``diff`` walks two
+recursive-descent reader (no grammar generator) with its own lexer and value types. ``diff`` walks two
 trees, each either a bulty model or a liberty-parser ``Group``, in parallel
 and lists where they differ, by path; ``[]`` means structurally equal.
 

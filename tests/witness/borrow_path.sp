@@ -1,4 +1,4 @@
-* borrow_path.sp -- hand-written deck of the time-borrowing lab's pipeline.
+* borrow_path.sp -- independent deck (SPICE written directly, no bulty code) of the time-borrowing lab's pipeline.
 *
 *   d -> L1 (phi1) -n1-> L2 (phi2) -n2-> L3 (phi1) -> q      (designs/borrow_pipe.v)
 *
@@ -18,7 +18,7 @@
 * line each. paths.py takes from OpenSTA which edge launched each Q edge and
 * times the crossing from the latest such edge before it.
 *
-* By hand (tests/witness/PATHS.md):  ngspice -b borrow_path.sp | grep PATH
+* To run it alone (tests/witness/PATHS.md):  ngspice -b borrow_path.sp | grep PATH
 .include path_kit.inc
 .include borrow_path.params
 

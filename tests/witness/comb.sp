@@ -8,7 +8,7 @@
 *   cell_fall, fall_transition   the same for edge 2, Q falling
 * A Q edge that does not come between its D edge and the next is printed "none".
 *
-* By hand:  cd tests/witness && ngspice -b comb.sp
+* To run it alone:  cd tests/witness && ngspice -b comb.sp
 * (kit.inc: the kit and the cell; comb.params: the file's header, its claims, the points)
 .include kit.inc
 .include comb.params

@@ -10,7 +10,7 @@
 * transitions Q's slew_lower -> slew_upper time times the derate. A Q edge that
 * does not come after its claimed edge (and before the next half) prints "none".
 *
-* By hand:  cd tests/witness && ngspice -b edge.sp
+* To run it alone:  cd tests/witness && ngspice -b edge.sp
 .include kit.inc
 .include edge.params
 

@@ -15,7 +15,7 @@
 * A Q edge that does not come between its claimed edge and the clock's next edge
 * is printed "none".
 *
-* By hand:  cd tests/witness && ngspice -b ff_edge.sp
+* To run it alone:  cd tests/witness && ngspice -b ff_edge.sp
 * (ff_kit.inc: the kit and the cell; ff_edge.params: the file's header, its claims, the points)
 .include ff_kit.inc
 .include ff_edge.params

@@ -18,7 +18,7 @@
 * x, by bisection to xres between xlo (must fail) and xhi (must pass). Printed "below"
 * if xlo passes already, "above" if xhi fails, "none" if the late reference fails.
 *
-* By hand:  cd tests/witness && ngspice -b ff_hold.sp
+* To run it alone:  cd tests/witness && ngspice -b ff_hold.sp
 .include ff_kit.inc
 .include ff_hold.params
 

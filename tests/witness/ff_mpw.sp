@@ -20,7 +20,7 @@
 * Q new = 0). If wmin passes, the value is wmin (the ramp limit). Printed "above"
 * if wmin + wwin still fails.
 *
-* By hand:  cd tests/witness && ngspice -b ff_mpw.sp
+* To run it alone:  cd tests/witness && ngspice -b ff_mpw.sp
 .include ff_kit.inc
 .include ff_mpw.params
 

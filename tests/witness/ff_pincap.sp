@@ -9,7 +9,7 @@
 * capacitance. 2 ns between ramps let the cell settle.
 * Order: d, scd, sce, clk (each rises, then falls).
 *
-* By hand:  cd tests/witness && ngspice -b ff_pincap.sp
+* To run it alone:  cd tests/witness && ngspice -b ff_pincap.sp
 .include ff_kit.inc
 .include ff_pincap.params
 

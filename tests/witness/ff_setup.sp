@@ -16,7 +16,7 @@
 * bisection to xres between xlo (must fail) and xhi (must pass). Printed "below" if
 * xlo passes already, "above" if xhi fails, "none" if the early reference fails.
 *
-* By hand:  cd tests/witness && ngspice -b ff_setup.sp
+* To run it alone:  cd tests/witness && ngspice -b ff_setup.sp
 .include ff_kit.inc
 .include ff_setup.params
 

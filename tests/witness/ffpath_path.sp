@@ -1,4 +1,4 @@
-* ffpath_path.sp -- hand-written deck of the flip-flop lab's two-flop path.
+* ffpath_path.sp -- independent deck (SPICE written directly, no bulty code) of the flip-flop lab's two-flop path.
 *
 *   d -> ff1.D, si -> ff1.SCD;  ff1.Q -n1-> ff2.D and ff2.SCD;  se -> both SCE;  ff2.Q -> q
 *                                                            (designs/scan_pipe.v)
@@ -18,7 +18,7 @@
 * first output-threshold crossing of n1 (ff1.Q, the arrival at ff2's data pin)
 * and of q after the data rose (rise) and fell (fall); "PATH key value" lines.
 *
-* By hand (tests/witness/PATHS.md):  ngspice -b ffpath_path.sp | grep PATH
+* To run it alone (tests/witness/PATHS.md):  ngspice -b ffpath_path.sp | grep PATH
 .include path_kit.inc
 .include ffpath_path.params
 

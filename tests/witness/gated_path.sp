@@ -1,4 +1,4 @@
-* gated_path.sp -- hand-written deck of the clock-gating lab's design.
+* gated_path.sp -- independent deck (SPICE written directly, no bulty code) of the clock-gating lab's design.
 *
 *   en -> en_ff.D;  en_ff.Q -en_q-> icg.GATE;  clk -> en_ff.CLK, icg.CLK
 *   icg.GCLK -gclk-> ff1.CLK, ff2.CLK;  d -> ff1.D;  ff1.Q -n1-> ff2.D;  ff2.Q -> q
@@ -30,7 +30,7 @@
 * fall at edge 2, of n1's rise and fall; gclk's highest voltage around edges 1 and 5;
 * q and n1 at the end. "PATH key value" lines.
 *
-* By hand (tests/witness/PATHS.md):  ngspice -b gated_path.sp | grep PATH
+* To run it alone (tests/witness/PATHS.md):  ngspice -b gated_path.sp | grep PATH
 .include path_kit.inc
 .include gated_path.params
 

@@ -11,7 +11,7 @@
 * x, by bisection to xres between xlo (must fail) and xhi (must pass). Printed
 * "below" if xlo passes already, "above" if xhi fails.
 *
-* By hand:  cd tests/witness && ngspice -b hold.sp
+* To run it alone:  cd tests/witness && ngspice -b hold.sp
 .include kit.inc
 .include hold.params
 

@@ -11,7 +11,7 @@
 *   cell_fall, fall_transition   the same for edge 2, GCLK falling
 * A GCLK edge that does not come between its clock edge and the next is printed "none".
 *
-* By hand:  cd tests/witness && ngspice -b icg_comb.sp
+* To run it alone:  cd tests/witness && ngspice -b icg_comb.sp
 * (icg_kit.inc: the kit and the cell; icg_comb.params: the file's header, its claims, the points)
 .include icg_kit.inc
 .include icg_comb.params

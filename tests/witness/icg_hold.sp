@@ -25,7 +25,7 @@
 * and xhi (must pass). Printed "below" if xlo passes already, "above" if xhi fails,
 * "none" if the late reference fails.
 *
-* By hand:  cd tests/witness && ngspice -b icg_hold.sp
+* To run it alone:  cd tests/witness && ngspice -b icg_hold.sp
 .include icg_kit.inc
 .include icg_hold.params
 

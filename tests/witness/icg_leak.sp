@@ -15,7 +15,7 @@
 * gmin: ngspice's default (1e-12 S) is of the order of the leakage conductances and
 * inflates the result several times; this deck sets it far below them (as leak.sp).
 *
-* By hand:  cd tests/witness && ngspice -b icg_leak.sp
+* To run it alone:  cd tests/witness && ngspice -b icg_leak.sp
 .include icg_kit.inc
 .include icg_leak.params
 

@@ -29,7 +29,7 @@
 * (qn = 1 and qn = 0). If wmin passes, the value is wmin (the ramp limit). Printed
 * "above" if wmin + wwin still fails.
 *
-* By hand:  cd tests/witness && ngspice -b icg_mpw.sp
+* To run it alone:  cd tests/witness && ngspice -b icg_mpw.sp
 .include icg_kit.inc
 .include icg_mpw.params
 

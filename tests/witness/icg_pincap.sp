@@ -11,7 +11,7 @@
 * without a test pin) is driven all the same; the runner reads only the pins the file
 * has.
 *
-* By hand:  cd tests/witness && ngspice -b icg_pincap.sp
+* To run it alone:  cd tests/witness && ngspice -b icg_pincap.sp
 .include icg_kit.inc
 .include icg_pincap.params
 

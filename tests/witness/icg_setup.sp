@@ -23,7 +23,7 @@
 * and xhi (must pass). Printed "below" if xlo passes already, "above" if xhi fails,
 * "none" if the early reference fails.
 *
-* By hand:  cd tests/witness && ngspice -b icg_setup.sp
+* To run it alone:  cd tests/witness && ngspice -b icg_setup.sp
 .include icg_kit.inc
 .include icg_setup.params
 

@@ -10,7 +10,7 @@
 * gmin: ngspice's default (1e-12 S) is of the order of the leakage conductances and
 * inflates the result 3-6x; this deck sets it far below them.
 *
-* By hand:  cd tests/witness && ngspice -b leak.sp
+* To run it alone:  cd tests/witness && ngspice -b leak.sp
 .include kit.inc
 .include leak.params
 

@@ -13,7 +13,7 @@
 * D new = 0). If wmin passes, the value is wmin (the ramp limit). Printed "above"
 * if wmin + wwin still fails.
 *
-* By hand:  cd tests/witness && ngspice -b mpw.sp
+* To run it alone:  cd tests/witness && ngspice -b mpw.sp
 .include kit.inc
 .include mpw.params
 

@@ -1,10 +1,10 @@
-"""Hand-written path decks: OpenSTA's timed paths of the two labs against SPICE that
+"""Path decks written directly as SPICE: OpenSTA's timed paths of the two labs against SPICE that
 shares no code with bulty.
 
 The borrow lab (three dlxtp_1, ``sta/borrow_lab.tcl``) and the flip-flop lab (two
 sdfxtp_1, ``sta/ffpath_lab.tcl``) compare OpenSTA with ngspice decks rendered from
 bulty's own templates. The decks here (``borrow_path.sp``, ``ffpath_path.sp``) are
-written by hand, parametrised by a params file this runner writes per run: the
+written directly as SPICE, parametrised by a params file this runner writes per run: the
 settings OpenSTA printed for the scenario and the Liberty's header, read with the
 peer parser liberty-parser. The cell netlist comes from a SPICE file given to the
 runner (Magic's extraction written with ``bulty.char.source.Netlist.write``, or the
@@ -70,7 +70,7 @@ class PathCheck:
     source: str             # the launching edge: "phi1", "phi2", "d", "clk"
     through: tuple          # the arcs OpenSTA times on the way
     sta: float              # s from the launching edge
-    deck: float             # s from the same edge in the hand-written deck
+    deck: float             # s from the same edge in the independent deck
 
     @property
     def error(self) -> float:
@@ -249,7 +249,7 @@ def _from(t: float, edges: list) -> float:
 
 
 def run(lab: str, lib: str | os.PathLike, cell_sp: str | os.PathLike, folder: str | os.PathLike) -> list:
-    """Every timed arrival of ``lab`` on ``lib``, OpenSTA against the hand-written deck on the
+    """Every timed arrival of ``lab`` on ``lib``, OpenSTA against the independent deck on the
     netlist in ``cell_sp``."""
     spec, folder = LABS[lab], Path(folder)
     hdr = header(lib)

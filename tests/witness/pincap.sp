@@ -6,7 +6,7 @@
 * the pin), divided by vdd, is its rise (fall) capacitance. 2 ns between ramps let the
 * cell settle. Order: d rises, d falls, gate rises, gate falls.
 *
-* By hand:  cd tests/witness && ngspice -b pincap.sp
+* To run it alone:  cd tests/witness && ngspice -b pincap.sp
 .include kit.inc
 .include pincap.params
 

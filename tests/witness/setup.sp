@@ -12,7 +12,7 @@
 * between xlo (must fail) and xhi (must pass). Printed "below" if xlo passes already,
 * "above" if xhi fails, "none" if the early reference gives no Q edge.
 *
-* By hand:  cd tests/witness && ngspice -b setup.sp
+* To run it alone:  cd tests/witness && ngspice -b setup.sp
 .include kit.inc
 .include setup.params
 

@@ -1,5 +1,5 @@
 """Witness decks: an independent check of a latch's or a flip-flop's Liberty file with
-hand-written SPICE (a cell with a latch group: the decks comb, edge, setup, hold, mpw,
+SPICE written directly (a cell with a latch group: the decks comb, edge, setup, hold, mpw,
 pincap, leak; with an ff group: the ff_* decks, see plan_ff).
 
 bulty's playback reuses bulty's own procedures, so a definitional error (a swapped
@@ -8,7 +8,7 @@ with bulty's characterisation: it reads the file under test with the peer parser
 (liberty-parser), derives every stimulus from what the FILE claims (the edge its
 timing_type names, the sense its timing_sense names, the pulse level its
 rise/fall_constraint names, its own units, thresholds and derate), runs the
-hand-written decks beside this file (``*.sp``, parametrised by a small params file
+decks beside this file (``*.sp``, parametrised by a small params file
 written per run), interpolates the file's tables itself (bilinear, linear beyond
 the ends) at off-grid points and judges with bulty.gates' tolerances.
 
@@ -17,9 +17,9 @@ the ends) at off-grid points and judges with bulty.gates' tolerances.
                  netlist="cell.spice", report="x.report.json")
     print("\\n".join(map(str, checks)))
 
-or by hand:  python tests/witness/witness.py FILE.lib [--netlist SPICE] [--report JSON]
+or alone:    python tests/witness/witness.py FILE.lib [--netlist SPICE] [--report JSON]
              [--folder DIR] [--jobs N]
-             python tests/witness/witness.py --example-include DIR   (a folder to run the decks by hand)
+             python tests/witness/witness.py --example-include DIR   (a folder to run the decks alone)
 
 The cell's netlist: the kit's plain subckt, or (``netlist``) the .subckt of the cell in a
 SPICE file (e.g. Magic's extraction with parasitic C the file was made on). Leakage: the
@@ -1783,7 +1783,7 @@ SAMPLES = [HERE.parents[1] / "samples" / f"sky130_fd_sc_hd__{c}__tt_025C_1v80.li
 
 
 def write_example_include(where: str | os.PathLike, libs=None, netlist=None, report=None) -> list:
-    """A folder to run the decks by hand: kit.inc and ff_kit.inc (from $PDK_ROOT: the
+    """A folder to run the decks alone: kit.inc and ff_kit.inc (from $PDK_ROOT: the
     models and the cell's netlist, the kit's or ``netlist``) of the Liberty files ``libs``
     (default the committed samples, the latch's and the flop's), beside a copy of every
     deck and its example params (the first task of each deck). The files written."""
@@ -1819,7 +1819,7 @@ def main(argv=None) -> int:
     ap.add_argument("--only", nargs="*", default=None)
     ap.add_argument("--example-include", default=None, metavar="DIR",
                     help="write kit.inc, ff_kit.inc, the decks and example params into DIR to run "
-                         "them by hand (from LIB, else the committed samples), and stop")
+                         "them alone (from LIB, else the committed samples), and stop")
     a = ap.parse_args(argv)
     if a.example_include:
         for f in write_example_include(a.example_include, [a.lib] if a.lib else None, a.netlist, a.report):

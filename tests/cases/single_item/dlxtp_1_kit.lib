@@ -1,5 +1,5 @@
-/* A tiny stand-in for the kit's shipped Liberty of sky130_fd_sc_hd__dlxtp_1 at tt, written
-   by hand for tests/test_single_item.py and tests/test_interp.py: the cell's arcs and
+/* A tiny stand-in for the kit's shipped Liberty of sky130_fd_sc_hd__dlxtp_1 at tt, made up
+   for tests/test_single_item.py and tests/test_interp.py: the cell's arcs and
    leakage states on small non-square grids (delay 3 slews x 4 loads, constraint 3 related
    x 2 constrained, pulse width 3 slews), every table's corners different; pin capacitances. Its numbers are
    made up; none is a kit value. */

@@ -166,7 +166,7 @@ of record, sdlclkp_4's lab passes whole; dlclkp_1's has no GATE setup check
 (that class is out of its file, UNMET.md), so its tests that need one are
 strict xfails named by that row. Measured (`tests/test_signoff_icg.py`):
 OpenSTA within 4.3 % of ngspice on every arrival of both gates; the
-hand-written deck `tests/witness/gated_path.sp` within 0.05 % of the lab's
+independent deck `tests/witness/gated_path.sp` (SPICE written directly, no bulty code) within 0.05 % of the lab's
 deck (`tests/witness/PATHS.md`).
 
 | script | constraint | on | clock | value |
@@ -899,7 +899,7 @@ sample's short report (`bulty char --short-report`).
   agrees with OpenSTA on all 12 arrivals (two scenarios, both edges of each
   latch's Q, each from its launching edge) within 10 %, and copies with D->Q
   `cell_rise`/`cell_fall` swapped or x2 fail (`tests/test_signoff.py`).
-  The same pipelines written by hand (`tests/witness/borrow_path.sp`,
+  The same pipelines written directly as SPICE (`tests/witness/borrow_path.sp`,
   `ffpath_path.sp`, described in `tests/witness/PATHS.md`, not rendered
   from bulty's templates) agree with OpenSTA within 10 % on the good files
   and fail the swapped and doubled copies (`tests/test_paths.py`).
@@ -920,7 +920,7 @@ sample's short report (`bulty char --short-report`).
   `cell_rise`/`cell_fall` swapped on GATE->Q, caught on GATE->Q only.
 
 - **Witness decks** (`tests/witness/`, described deck by deck in
-  `tests/witness/README.md`): one hand-written SPICE deck per Liberty entry
+  `tests/witness/README.md`): one SPICE deck per Liberty entry
   type bulty writes — `comb.sp` (combinational delay and transition),
   `edge.sp` (rising_edge / falling_edge delay and transition), `setup.sp`,
   `hold.sp`, `mpw.sp` (min_pulse_width), `pincap.sp`, `leak.sp` — written as

@@ -31,10 +31,10 @@ Two kinds of row. A missed figure names, in its last column, the test or the com
 | Planted fault (c): timing_type setup_rising on dlxtn_2, caught on that arc (acceptance E) | caught on D's setup arc alone by a value outside 5 ps, not by a simulator error (acceptance E; the CI check) | not built | Exists: the witness plants a wrong edge on dlxtp_1's setup and catches it on every table of that arc (tests/test_witness.py::test_wrong_claim_is_caught[GATE->D setup_falling claimed as setup_rising: every table fails]). Missing: dlxtn_2 is not characterised (its row above). To settle before it is built: the kit's tt Liberty gives dlxtn_2's D checks against GATE_N as setup_rising and hold_rising (the latch shuts on GATE_N's rising edge), so setup_rising there is the kit's own value, while the statement calls it the fault ("which should be falling"). | none yet |
 | Context derating: border devices' widths scaled (NMOS by 5.7 %, PMOS by 8.3 %) and each cell re-simulated (requirement 3) | the width-shifted netlists characterised as the plain ones are | not built | Exists: `bulty layout` finds the border devices (first or last gate column of a diffusion row) and maps them onto the netlist's devices: dlxtp_1 has 2 NMOS and 2 PMOS (tests/test_layout.py::test_dlxtp_has_two_n_and_two_p_border_devices); `scaled_subckt` (tests/planted.py: only the tests use it today) scales chosen devices' W (tests/test_layout.py::test_scale_widths_changes_only_chosen_devices); `bulty.gates.IDSAT_SPREAD` holds 5.7 % and 8.3 % (tests/test_statement.py::test_gates_hold_the_statements_tolerances); `bulty char --netlist F` characterises a SPICE file's subckt. Missing: nothing writes or characterises a width-shifted netlist; the committed layout report and the layout tests cover dlxtp_1 only. | none yet |
 | Context derating: per-arc-class scale factors fitted to the re-simulated cells (requirement 3) | a fitted scale factor per arc class | not built | Not started: nothing in bulty/ or tests/ compares a width-shifted characterisation with the plain one or fits a factor. | none yet |
-| Context derating: a context-derated Liberty from the scale command (requirement 3) | the scale command writes the derated Liberty from the fitted factors | not built | Exists: `bulty scale --factor X` multiplies chosen tables by one factor given by hand, filtered by table kind, cell, pin, timing type and related pin (tests/test_liberty_ops.py::test_scale_multiplies_only_the_chosen_tables, tests/test_liberty_ops.py::test_scale_filters_by_timing_type_and_pin, tests/test_liberty_ops.py::test_cli_subset_merge_scale). Missing: the fitted per-class factors (row above) and their use by the scale command; no derated Liberty is written or read by OpenSTA. | none yet |
+| Context derating: a context-derated Liberty from the scale command (requirement 3) | the scale command writes the derated Liberty from the fitted factors | not built | Exists: `bulty scale --factor X` multiplies chosen tables by one factor given on the command line, filtered by table kind, cell, pin, timing type and related pin (tests/test_liberty_ops.py::test_scale_multiplies_only_the_chosen_tables, tests/test_liberty_ops.py::test_scale_filters_by_timing_type_and_pin, tests/test_liberty_ops.py::test_cli_subset_merge_scale). Missing: the fitted per-class factors (row above) and their use by the scale command; no derated Liberty is written or read by OpenSTA. | none yet |
 | Context derating: the spread-ranking report, cells ranked by delay, slew and leakage spread, small drives against large (requirement 3) | a report (the statement: findings reported, not required) | not built | Not started: no report ranks cells by spread. Only dlxtp_1 and sdfxtp_1 are characterised, both of drive 1, so small drives cannot yet be set against large ones (dlxtn_2, sdfrtp_2 and sdlclkp_4, the larger drives, are not characterised). | none yet |
 | Context derating, acceptance C: the derated models against fresh ngspice runs of the width-shifted netlists at points the fit never saw | delay and slew: worst error ≤ 5 % or 2 ps, whichever is larger; setup and hold: ≤ 5 ps; a latch-borrowing path through dlxtp_1: within 10 % | not built | Exists: the judges (`bulty.gates.delay_ok`, `constraint_ok`, `path_ok`) and the same checks of the written models against the kit's plain netlists: playback at the centres of the grid cells, never a point of the grid rule (tests/test_playback.py::test_delay_and_slew_within_5pct_or_2ps, tests/test_playback.py::test_setup_and_hold_within_5ps), and the borrowing path in OpenSTA against ngspice (tests/test_signoff.py::test_borrow_lab_arrival_matches_ngspice). Missing: the width-shifted netlists' runs, the fit and the derated Liberty (rows above), so nothing to check yet. | none yet |
 | Teaching transient solver for inverter, transmission-gate and latch stages, on device I-V and C-V tables swept in ngspice (requirement 4; acceptance D) | each stage's delays within 5 % or 2 ps of ngspice (acceptance D) | not built | Not started: nothing in bulty/ or tests/ sweeps device I-V or C-V tables or integrates a stage. The judge it would use is there (`bulty.gates.delay_ok`: 5 % or 2 ps). | none yet |
-| Yosys maps a small scan-inserted counter onto the subset (acceptance A) | the counter mapped onto the subset's cells, and the netlist read by OpenSTA without warning | not built | Exists: `bulty signoff` has Yosys map designs/latch_pipe2.sv, a two-phase pipeline of latches with no logic, onto dlxtp_1 with `dfflibmap` (tests/test_signoff.py::test_synth_maps_every_latch_onto_dlxtp_1); bulty/signoff/synth.tcl runs no `abc` and refuses any other cell (tests/test_signoff.py::test_synth_refuses_a_design_with_logic); designs/scan_pipe.v, the flip-flop lab's two sdfxtp_1, is written by hand, not mapped by Yosys. Missing: the counter, its scan insertion and the mapping of its logic. To settle before it is built: the subset holds sequential cells only, so the counter's incrementer needs combinational cells from another library. | none yet |
+| Yosys maps a small scan-inserted counter onto the subset (acceptance A) | the counter mapped onto the subset's cells, and the netlist read by OpenSTA without warning | not built | Exists: `bulty signoff` has Yosys map designs/latch_pipe2.sv, a two-phase pipeline of latches with no logic, onto dlxtp_1 with `dfflibmap` (tests/test_signoff.py::test_synth_maps_every_latch_onto_dlxtp_1); bulty/signoff/synth.tcl runs no `abc` and refuses any other cell (tests/test_signoff.py::test_synth_refuses_a_design_with_logic); designs/scan_pipe.v, the flip-flop lab's two sdfxtp_1, is written directly as Verilog, not mapped by Yosys. Missing: the counter, its scan insertion and the mapping of its logic. To settle before it is built: the subset holds sequential cells only, so the counter's incrementer needs combinational cells from another library. | none yet |
 | ff and ss corners characterised, each paired with its corner's RC rules for sign-off (next release) | a written Liberty per cell at ff and at ss, and `bulty signoff` on each with its RC pair | not built | Exists: the kit's ff and ss Liberty corners parse and round-trip (tests/test_liberty_kit.py::test_corner_roundtrip_and_liberty_parser_agree); the trimmed model include loads the ff and ss process sections (tests/test_models.py::test_every_process_loads_its_own_parameters); bulty/signoff/rc.py pairs tt with the kit's nominal OpenRCX rules, and `bulty signoff` on an ss or ff Liberty stops with a `bulty:` error naming its corner (tests/test_statement.py::test_a_corner_without_rc_rules_stops_signoff_naming_it). Missing: characterisation at ff and ss, their samples, and the two RC pairs (the kit ships min, nom and max OpenRCX rules). | none yet |
 | sky130_fd_sc_hdll twins of the same cells (next release) | the twins characterised as the sky130_fd_sc_hd cells are | not built | Not started: bulty/kit reads sky130_fd_sc_hd by default (`DEFAULT_LIBRARY`; its `library` argument names another library under the kit's `libs.ref`), and the sky130A kit has no sky130_fd_sc_hdll there. The separate sky130_fd_sc_hdll release under `$PDK_ROOT` (CDL, LEF, GDS and NLDM Liberty at ff, ss and tt; no SPICE folder) holds twins of 5 of the 8 cells (sdlclkp_4, dlxtn_2, dlrtp_1, sdfxtp_1, sdfrtp_2) and no dlclkp, dlxtp or sedfxtp of any drive. | none yet |

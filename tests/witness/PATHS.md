@@ -1,10 +1,10 @@
-# Path decks: the labs' timed paths, written by hand
+# Path decks: the labs' timed paths, written directly as SPICE
 
 The statement of work asks for a latch-borrowing path through dlxtp_1 within 10 %
 (acceptance C) and, in its CI paragraph, for whole timed paths within 10 % of direct
 transistor-level runs. bulty's two labs (`bulty borrow`, `bulty ffpath`) compare OpenSTA
 with ngspice decks rendered from bulty's own templates (`bulty/signoff/*.sp.j2`). The
-decks here are written by hand, as a SPICE user writes them (`.param` brace
+decks here are written directly as SPICE, as a SPICE user writes them (`.param` brace
 expressions, `pulse` and `pwl` sources, `meas` in a `.control` block), and share no
 code with bulty: the runner `paths.py` reads the Liberty's header with the peer parser
 liberty-parser, runs OpenSTA on the lab's own Tcl, writes the params file and judges
@@ -53,7 +53,7 @@ edge is at 0), the deck's n1 crossing less the latest clock edge before it. Timi
 launched at phi2 from phi1's edge would add 0.3 ns of ideal time to both sides and hide a
 third of the error in it.
 
-## Running by hand
+## Running a deck alone
 
 ```
 cd <a run folder>
@@ -125,8 +125,8 @@ The test runs the runner on `char_lib` with `char_netlist` (dlxtp_1) and on `ff_
 rendered from `bulty/signoff/gated_pipe.sp.j2`, on either clock gate: `sky130_fd_sc_hd__dlclkp_1`
 (`designs/gated_pipe.v`) or the scan clock gate `sky130_fd_sc_hd__sdlclkp_4`
 (`designs/gated_pipe_s4.v`: the same pipeline, the gate's test pin SCE on a port se that
-OpenSTA holds at 0 with `set_case_analysis`). `gated_path.sp` is the same design written by
-hand, in the manner of the two decks above. Its runner is in `tests/test_signoff_icg.py`
+OpenSTA holds at 0 with `set_case_analysis`). `gated_path.sp` is the same design written
+directly as SPICE, in the manner of the two decks above. Its runner is in `tests/test_signoff_icg.py`
 (section 8): per gate and scenario it runs OpenSTA on `sta/gated_lab.tcl` (`BULTY_ICG` names
 the gate), writes `gated_path.params` (the Liberty's header read with liberty-parser through
 `paths.header`, then every `BULTY param_*` setting OpenSTA printed), `path_kit.inc`
@@ -161,7 +161,7 @@ clk). The scenarios are `gated.RUNS[<gate>]`:
 | `base` | none (`sta/gated_lab.tcl`'s defaults: period 2 ns, clk high 1 ns, 0.01 pF on gclk) | the gating checks' enable, the gated clock and ff1's launch on it |
 | `gclk_load` | load_gclk 0.05 pF (dlclkp_1) or 0.2 pF (sdlclkp_4, drive 4), period 4 ns, clock_fall 2 ns | gclk heavily loaded, where CLK->GCLK's rise (the output PMOS) and fall lie far apart (1.61x on dlclkp_1, 1.45x on sdlclkp_4; sdlclkp_4 at 0.05 pF only 1.07x); the high phase is long enough for GCLK to settle before clk falls |
 
-By hand: as under "Running by hand", with `gated_path.sp`, a `gated_path.params` and a
+To run it alone: as under "Running a deck alone", with `gated_path.sp`, a `gated_path.params` and a
 `cell.sp` (the runner leaves both in each run folder).
 
 What `tests/test_signoff_icg.py` requires of it, on each gate: on the files under test every
@@ -188,4 +188,4 @@ read alike. (rise / fall.)
 
 The deck and the lab's own deck agree within 0.05 % on every arrival of both gates (the
 lab's deck reads the kit's models through an include trimmed to the cells' devices,
-`bulty.spice.models.model_include`; the hand-written deck through `.lib`).
+`bulty.spice.models.model_include`; the deck here through `.lib`).

@@ -8,7 +8,7 @@ clock gates `sky130_fd_sc_hd__dlclkp_1` and `sky130_fd_sc_hd__sdlclkp_4` (an ena
 while CLK is low, GCLK = CLK AND latch; the `icg_*` decks, in
 [Clock gates](#clock-gates-the-icg_-decks) below). bulty's own playback re-runs bulty's own
 procedures, so a *definitional* error (a swapped edge, a wrong criterion, rise for fall)
-would pass it. The decks here are the independent witness: hand-written SPICE, as a SPICE
+would pass it. The decks here are the independent witness: SPICE written directly, as a SPICE
 user would write it (PWL sources, `.param` brace expressions, `.meas`, a `.control` loop
 with `alterparam` for the points and the bisections). They share no code with
 `bulty.char` or `bulty.spice`; the runner reads the file under test with the peer parser
@@ -38,7 +38,7 @@ Inputs are ideal linear ramps: a Liberty transition s is the slew_lower->slew_up
 and pulse-width runs load Q with the smallest load of the cell's delay tables.
 `.options trtol=1 reltol=1e-5`, a 20 ps maximum step, one thread per ngspice.
 
-## Running a deck by hand
+## Running a deck alone
 
 Each deck `.include`s `kit.inc` (the models, the cell's netlist and a wrapper `dut` with the
 decks' node names d, gate, q, vpwr, vpb, vgnd, vnb; the flop's decks `ff_kit.inc`, the
@@ -52,8 +52,8 @@ choice (from `$PDK_ROOT`; from the samples, or from `LIB` with its `--netlist` a
 when given):
 
 ```
-.venv/bin/python tests/witness/witness.py --example-include build/witness-by-hand [LIB]
-cd build/witness-by-hand
+.venv/bin/python tests/witness/witness.py --example-include build/witness-decks [LIB]
+cd build/witness-decks
 ngspice -b comb.sp | grep WITNESS
 ```
 
@@ -211,7 +211,7 @@ constraint decks print one `WITNESS item=k ...` line per point and case (`ff_set
 lists them); the runner takes the larger of a point's cases (and keeps each in the check:
 `Check.cases`).
 
-By hand: `witness.py --example-include DIR` as above, then `cd DIR && ngspice -b ff_setup.sp |
+To run it alone: `witness.py --example-include DIR` as above, then `cd DIR && ngspice -b ff_setup.sp |
 grep WITNESS` (`ff_kit.inc` and the `ff_*.params` examples are made from the committed sample
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib`).
 
@@ -312,7 +312,7 @@ capacitance out of the file made on the plain netlist: it misses the kit's by mo
 report of the file's cell and corner), its lines saying `report`; a file that claims them is
 checked on its own.
 
-By hand: `witness.py --example-include DIR samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib
+To run it alone: `witness.py --example-include DIR samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib
 --report samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.report.json`, then `cd DIR && ngspice
 -b icg_setup.sp | grep WITNESS` (the checked-in `icg_*.params` examples are made from that
 sample: it has every arc, the test pin's too; dlclkp_1's library of record leaves its GATE
@@ -399,7 +399,7 @@ machine (the plain file and its copies about 4.5, the two samples and SCE's copi
 ## The runner's own arithmetic: `tests/test_witness_lookup.py`
 
 No ngspice. The witness's interpolation (`lookup`) on a 3 x 3 table whose four corners all
-differ, against values worked out by hand in the test: off the grid in both axes, in the
+differ, against values computed in the test from the stated formula: off the grid in both axes, in the
 first and in the last interval of either axis, below and above both ends (linear
 extrapolation) and mixed, on grid points and corners, the point read by variable name, the
 transposed table on swapped axes; and on one axis. Each worst, least or greatest the runner
