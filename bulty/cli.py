@@ -15,8 +15,18 @@ import sys
 COMMAND_PACKAGES = ("liberty", "layout", "char", "signoff", "bench")
 
 
+class Parser(argparse.ArgumentParser):
+    """argparse's parser (its subcommands' too), with a usage error as bad input: the one
+    ``bulty: <subcommand>: <what>`` line and exit 2 of :func:`guarded`, no usage block."""
+
+    def error(self, message: str):
+        from bulty.errors import BultyError
+        sub = self.prog.removeprefix("bulty").strip()
+        raise BultyError(f"{sub}: {message}" if sub else message)
+
+
 def build_parser() -> argparse.ArgumentParser:
-    ap = argparse.ArgumentParser(prog="bulty", description=__doc__.splitlines()[0])
+    ap = Parser(prog="bulty", description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="command", required=True)
     for pkg in COMMAND_PACKAGES:
         try:
@@ -30,17 +40,30 @@ def build_parser() -> argparse.ArgumentParser:
 
 
 def main(argv: list[str] | None = None) -> int:
-    from bulty.errors import BultyError
-    from bulty.kit import MissingCell, NoKit
+    return guarded(lambda: _run(build_parser().parse_args(argv)))
 
-    args = build_parser().parse_args(argv)
+
+def _run(args) -> int:
     from bulty import progress
     progress.QUIET = bool(getattr(args, "quiet", False))
+    return int(args.func(args) or 0)
+
+
+def guarded(work) -> int:
+    """``work()``'s exit code; bad input (bulty's own errors, a missing kit or cell, a file
+    that cannot be opened) as one ``bulty: <what>`` line on stderr and exit 2, never a
+    traceback: exit 1 is left to a model that misses."""
+    from bulty.errors import BultyError
+    from bulty.kit import MissingCell, NoKit
     try:
-        return int(args.func(args) or 0)
+        return work()
     except (BultyError, NoKit, MissingCell) as e:
         print(f"bulty: {e}", file=sys.stderr)
-        return 2
+    except OSError as e:
+        # a file argparse's types did not see (one named inside another file, or gone since)
+        where = e.filename if e.filename is not None else "?"
+        print(f"bulty: {where}: {e.strerror or e}", file=sys.stderr)
+    return 2
 
 
 if __name__ == "__main__":

@@ -210,11 +210,12 @@ def test_cli_signoff_runs_every_part(lib, capsys):
 
 @pytest.mark.parametrize("argv", [["signoff", "--no-borrow"], ["signoff", "--tolerance", "50"],
                                   ["borrow", "--tolerance", "50"]])
-def test_cli_has_no_option_to_skip_the_lab_or_widen_the_gate(lib, argv, tmp_path):
-    """The lab always runs, and the 10 % path gate is bulty.gates' alone."""
-    with pytest.raises(SystemExit) as e:
-        cli.main([*argv, "--lib", str(lib), "--out-dir", str(tmp_path)])
-    assert e.value.code == 2
+def test_cli_has_no_option_to_skip_the_lab_or_widen_the_gate(lib, argv, tmp_path, capsys):
+    """The lab always runs, and the 10 % path gate is bulty.gates' alone: the option is a
+    usage error (one bulty: line naming it, exit 2)."""
+    assert cli.main([*argv, "--lib", str(lib), "--out-dir", str(tmp_path)]) == 2
+    err = capsys.readouterr().err.splitlines()
+    assert len(err) == 1 and err[0].startswith("bulty: ") and argv[1] in err[0], err
     assert not (tmp_path / "synth").exists() and not (tmp_path / "borrow").exists()
 
 

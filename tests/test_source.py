@@ -17,10 +17,11 @@ def _args(*argv):
     return p.parse_args(list(argv))
 
 
-def test_the_extraction_is_the_default_and_the_options_exclude_each_other():
+def test_the_extraction_is_the_default_and_the_options_exclude_each_other(tmp_path):
     assert _args().source == "extracted" == source.DEFAULT
     assert _args("--plain").source == "plain"
-    assert _args("--netlist", "x.sp").netlist == "x.sp"
+    (tmp_path / "x.sp").write_text("* a netlist\n")
+    assert _args("--netlist", str(tmp_path / "x.sp")).netlist == str(tmp_path / "x.sp")
     with pytest.raises(SystemExit):
         _args("--plain", "--extracted")
 

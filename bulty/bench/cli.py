@@ -5,6 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
+from bulty.args import described_cell
 from bulty.char.pool import default_jobs
 from bulty.kit import DEFAULT_CORNER, DEFAULT_KIT, load
 
@@ -15,7 +16,7 @@ def register(sub) -> None:
     p = sub.add_parser("bench", help="measure characterisation and Liberty parsing (figures, never a test)")
     p.add_argument("--kit", default=DEFAULT_KIT)
     p.add_argument("--corner", default=DEFAULT_CORNER)
-    p.add_argument("--cells", nargs="+", default=list(CELLS), help="cells characterised whole")
+    p.add_argument("--cells", nargs="+", default=list(CELLS), type=described_cell, help="cells characterised whole")
     p.add_argument("--jobs", type=int, nargs="+", default=None,
                    help="pool widths to characterise with (default: nproc and 2)")
     p.add_argument("--runs", default="runs/bench", help="folder for run folders (emptied first)")

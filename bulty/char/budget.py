@@ -324,13 +324,14 @@ def main(argv: list[str] | None = None) -> int:
     this wrote) measured under ``PRODUCT`` and judged against it, a line per point and the
     worst error of each kind; exit 1 on a point outside the budget."""
     import argparse
+    from bulty.args import input_file
     from bulty.char.pool import default_jobs
     from bulty.kit import load as load_kit
     from bulty.spice.accuracy import PRODUCT, REFERENCE
     ap = argparse.ArgumentParser(prog="python -m bulty.char.budget")
     what = ap.add_mutually_exclusive_group(required=True)
     what.add_argument("out", nargs="?", help="write the reference here")
-    what.add_argument("--check", metavar="REF", help="judge PRODUCT against this reference")
+    what.add_argument("--check", metavar="REF", type=input_file, help="judge PRODUCT against this reference")
     ap.add_argument("--jobs", type=int, default=default_jobs())
     ap.add_argument("--runs", default="runs/budget")
     args = ap.parse_args(argv)
@@ -357,4 +358,5 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from bulty.cli import guarded
+    raise SystemExit(guarded(main))

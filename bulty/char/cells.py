@@ -12,6 +12,8 @@ import itertools
 import re
 from dataclasses import dataclass, field
 
+from bulty.errors import UnknownCell
+
 
 @dataclass(frozen=True)
 class Pin:
@@ -325,4 +327,4 @@ def spec(cell: str) -> CellSpec:
     try:
         return CELLS[cell]
     except KeyError:
-        raise KeyError(f"bulty has no description of cell {cell!r} (known: {', '.join(CELLS)})") from None
+        raise UnknownCell(f"{cell}: bulty has no description of this cell (known: {', '.join(CELLS)})") from None

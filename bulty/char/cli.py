@@ -6,6 +6,7 @@ import sys
 import time
 from pathlib import Path
 
+from bulty.args import described_cell, input_file
 from bulty.char import source
 from bulty.char.characterise import characterise
 from bulty.char.pool import Progress, default_jobs
@@ -18,10 +19,10 @@ from bulty.kit import DEFAULT_CELL, DEFAULT_CORNER, DEFAULT_KIT, load
 def register(sub) -> None:
     p = sub.add_parser("char", help="characterise a cell with ngspice and write its Liberty")
     p.add_argument("--kit", default=DEFAULT_KIT)
-    p.add_argument("--cell", default=DEFAULT_CELL)
+    p.add_argument("--cell", default=DEFAULT_CELL, type=described_cell)
     p.add_argument("--corner", default=DEFAULT_CORNER)
     source.add_arguments(p)
-    p.add_argument("--grid-from", metavar="LIB",
+    p.add_argument("--grid-from", metavar="LIB", type=input_file,
                    help="every table's points from LIB (the shipped Liberty, or one bulty wrote) instead "
                         "of the kit's grids with constraint axes grown by the grid rule: for comparing "
                         "two netlists point by point")
@@ -41,12 +42,12 @@ def register(sub) -> None:
 
     q = sub.add_parser("playback", help="check a written Liberty against ngspice at off-grid points")
     q.add_argument("--kit", default=DEFAULT_KIT)
-    q.add_argument("--cell", default=DEFAULT_CELL)
+    q.add_argument("--cell", default=DEFAULT_CELL, type=described_cell)
     q.add_argument("--corner", default=DEFAULT_CORNER)
     source.add_arguments(q)
     q.add_argument("--jobs", type=int, default=default_jobs())
     q.add_argument("--runs", default="runs")
-    q.add_argument("--lib", required=True, help="the Liberty file under test")
+    q.add_argument("--lib", required=True, type=input_file, help="the Liberty file under test")
     q.add_argument("--most", type=int, default=None,
                    help="on each constraint table, the centres of at most N intervals per axis, evenly "
                         "spread (default: every grid cell)")

@@ -16,6 +16,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
+from bulty.args import input_file
 from bulty.errors import BultyError
 from bulty.fsutil import write_atomic
 
@@ -66,7 +67,7 @@ def add_arguments(p) -> None:
                         "kit's netlist: the library of record (the default)")
     g.add_argument("--plain", dest="source", action="store_const", const="plain",
                    help="the kit's plain subckt (transistors only: no junction or wiring C)")
-    g.add_argument("--netlist", metavar="FILE",
+    g.add_argument("--netlist", metavar="FILE", type=input_file,
                    help="a SPICE file holding the cell's subckt (a changed copy, a saved extraction)")
     p.set_defaults(source=DEFAULT, netlist=None)
 

@@ -3,6 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
+from bulty.args import input_file
 from bulty.errors import BultyError
 
 
@@ -80,20 +81,20 @@ def cmd_scale(args) -> int:
 def register(subparsers) -> None:
     p = subparsers.add_parser("roundtrip", help="parse Liberty files and write them back (byte for byte)")
     p.add_argument("--out-dir", required=True)
-    p.add_argument("files", nargs="+", metavar="FILE")
+    p.add_argument("files", nargs="+", metavar="FILE", type=input_file)
     p.set_defaults(func=cmd_roundtrip)
 
     p = subparsers.add_parser("subset", help="one Liberty file per cell and corner: header + that cell")
     p.add_argument("--cells", nargs="+", required=True, metavar="CELL")
     p.add_argument("--out-dir", required=True)
     p.add_argument("--corner", help="corner name for the output (default: default_operating_conditions or file name)")
-    p.add_argument("files", nargs="+", metavar="FILE")
+    p.add_argument("files", nargs="+", metavar="FILE", type=input_file)
     p.set_defaults(func=cmd_subset)
 
     p = subparsers.add_parser("merge", help="merge per-cell Liberty files of one corner into one library")
     p.add_argument("--out", required=True)
     p.add_argument("--name", help="library name (default bulty__<corner>)")
-    p.add_argument("files", nargs="+", metavar="FILE")
+    p.add_argument("files", nargs="+", metavar="FILE", type=input_file)
     p.set_defaults(func=cmd_merge)
 
     p = subparsers.add_parser("scale", help="multiply chosen timing tables by a factor (derating)")
@@ -106,5 +107,5 @@ def register(subparsers) -> None:
     p.add_argument("--timing-types", nargs="+", metavar="TYPE", help="only these timing_type values")
     p.add_argument("--related-pins", nargs="+", metavar="PIN")
     p.add_argument("--out", required=True)
-    p.add_argument("file", metavar="FILE")
+    p.add_argument("file", metavar="FILE", type=input_file)
     p.set_defaults(func=cmd_scale)

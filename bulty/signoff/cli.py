@@ -11,6 +11,7 @@ import argparse
 from pathlib import Path
 
 from bulty import gates
+from bulty.args import described_cell, input_file
 from bulty.char import source as netsource
 
 DEFAULT_OUT = Path("build") / "signoff"
@@ -134,26 +135,26 @@ def register(subparsers) -> None:
     p = subparsers.add_parser("signoff", parents=[common],
                               help="Yosys -> OpenROAD (SPEF, SDF) -> OpenSTA on designs/latch_pipe2.sv, "
                                    "then the time-borrowing lab")
-    p.add_argument("--lib", required=True, help="the Liberty file to sign off (e.g. build/lib/...lib)")
+    p.add_argument("--lib", required=True, type=input_file, help="the Liberty file to sign off (e.g. build/lib/...lib)")
     p.set_defaults(func=_signoff)
     b = subparsers.add_parser("borrow", parents=[common],
                               help="time-borrowing lab: OpenSTA's latch arrivals against ngspice's")
-    b.add_argument("--lib", required=True, help="the sky130_fd_sc_hd__dlxtp_1 Liberty file")
+    b.add_argument("--lib", required=True, type=input_file, help="the sky130_fd_sc_hd__dlxtp_1 Liberty file")
     b.set_defaults(func=_borrow)
     f = subparsers.add_parser("ffpath", parents=[common],
                               help="flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice")
-    f.add_argument("--lib", required=True, help="the sky130_fd_sc_hd__sdfxtp_1 Liberty file")
+    f.add_argument("--lib", required=True, type=input_file, help="the sky130_fd_sc_hd__sdfxtp_1 Liberty file")
     f.set_defaults(func=_ffpath)
     g = subparsers.add_parser("gating", parents=[common],
                               help="clock-gating lab: OpenSTA on a clock gate (dlclkp_1 or sdlclkp_4) clocking "
                                    "two sdfxtp_1 against the written tables and ngspice; Yosys clockgate onto "
                                    "the written gate")
-    g.add_argument("--lib", required=True,
+    g.add_argument("--lib", required=True, type=input_file,
                    help="the clock gate's Liberty file: sky130_fd_sc_hd__dlclkp_1 or sky130_fd_sc_hd__sdlclkp_4 "
                         "(or one merged file holding the gate and sdfxtp_1)")
-    g.add_argument("--cell", default=None,
+    g.add_argument("--cell", default=None, type=described_cell,
                    help="the clock gate to sign off when --lib holds both (default: the one it holds)")
-    g.add_argument("--ff-lib", default=None,
+    g.add_argument("--ff-lib", default=None, type=input_file,
                    help="the sky130_fd_sc_hd__sdfxtp_1 Liberty file the flops are timed and mapped with "
                         "(default: --lib itself, a merged file holding both cells)")
     g.set_defaults(func=_gating)

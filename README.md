@@ -33,6 +33,14 @@ OpenSTA (`sta`), Yosys, OpenROAD, Magic and Netgen on `PATH`, and
 signoff`'s platform files). Without the kit, every command and every kit
 test stops with a `nokit: ...` error; without a tool, the command that needs
 it stops with a `bulty:` error naming it (exit 2).
+Bad input is one line too: a cell bulty has no description of, an input
+file that is not there (or is a folder, or cannot be read), an unknown
+option or a missing argument each print one `bulty: <cell or file>: <what>`
+line on stderr, no traceback, and exit 2 before anything is written (no
+output file, no run folder): every input-file and cell argument is checked
+as the command line is parsed (`bulty/args.py`). Exit 1 is kept for a model
+that misses (`bulty playback`, the labs), so a script can tell the two
+apart (`tests/test_cli_errors.py`, with the checker's case c-3).
 `make samples` regenerates the committed samples (the four cells, every arc
 with the grid rule, on their extractions, with their short reports).
 Run folders go to `runs/` (one per ngspice task), build outputs to `build/`;
