@@ -17,11 +17,11 @@ import pytest
 
 from conftest import ROOT
 
-# what a person did: by hand, hand-written and its kin, manually, by eye, by a person, I/we did
+# what a person did: the phrases below (each also with _ or - between its words, as in a name)
 CLAIMS = [
     re.compile(r"(?:\b|_)by[\s_-]+hand(?:\b|_)", re.I),
-    re.compile(r"\bhand[\s-]*(?:written|made|computed|checked|derived|tuned|picked|crafted|coded|worked|"
-               r"calculated|verified|edited|copied)\b", re.I),
+    re.compile(r"(?:\b|_)hand[\s_-]*(?:written|made|computed|checked|derived|tuned|picked|crafted|coded|worked|"
+               r"calculated|verified|edited|copied)(?:\b|_)", re.I),
     re.compile(r"\bmanually\b", re.I),
     re.compile(r"\bby[\s-]+eye\b", re.I),
     re.compile(r"\bby\s+(?:a|the)\s+(?:person|human|developer|reviewer|engineer|author|student)\b", re.I),
@@ -61,7 +61,7 @@ def test_no_committed_file_says_a_person_did_the_work():
         f"  {n}: ...{c[0]!r}..." for n, c in sorted(bad.items()))
 
 
-BY, HAND = "by", "hand"          # the planted phrases are put together here, never written whole
+BY, HAND, MAN, WE = "by", "hand", "manual", "We"   # the planted phrases are put together here, never whole
 PLANTED = [
     f"* borrow_path.sp -- {HAND}-written deck of the pipeline",
     f"The decks here are written {BY} {HAND}, as a SPICE user",
@@ -69,11 +69,12 @@ PLANTED = [
     f"the expected value,\n   computed {BY} {HAND} from the formula",
     f"{HAND}written SPICE that shares no code",
     f"the limits were checked {BY} eye on the plot",
-    f"the table was edited manually",
-    f"this deck was run {BY} a person before the release",
-    f"We checked every arrival against ngspice",
+    f"the table was edited {MAN}ly",
+    f"this deck was run {BY} a " + "person before the release",
+    f"{WE} checked every arrival against ngspice",
     f"values {HAND}-computed at each point",
     f"def test_lookup_two_axes_{BY}_{HAND}(x1, x2, want):",                  # a test's name
+    f"def test_{HAND}_written_deck_agrees_with_opensta(witnessed, libs):",    # ... and another
 ]
 
 
