@@ -30,6 +30,15 @@ LEAKAGE_REL = 0.10        # leakage power: 10 % of the direct value (the project
 # -- against the kit's shipped tables: median |error| per arc class ----------------
 MEDIAN_PLAIN = 0.25       # plain netlists (acceptance B)
 MEDIAN_EXTRACTED = 0.10   # extracted netlists, parasitic C (the CI check)
+# Every point's error is relative to the kit's value there. A setup or hold value closer to
+# zero than one bisection step has no relative error the bisection can resolve: it is
+# divided by the step instead (the project's rule; no kit table of the characterised cells
+# holds one: their smallest magnitude is 1.9 ps, sdfxtp_1's SCD hold).
+KIT_NEAR_ZERO = 1e-12     # s: the bisection step, RESOLUTION below
+# A min_pulse_width point where both tables hold one full ramp (the narrowest full-swing
+# pulse, slew / 0.6) is fixed by construction in both and measures nothing: it is set
+# aside. "Holds the ramp" is to the written files' resolution (the project's bound).
+RAMP_FLOOR_ABS = 0.1e-12  # s: bulty.char.write.VALUE_RESOLUTION
 
 # -- characterisation ---------------------------------------------------------------
 RESOLUTION = 1e-12        # setup/hold bisection stops at this width (requirement 2)
@@ -109,8 +118,25 @@ def median_abs(errors: Iterable[float]) -> float:
 
 
 def median_ok(errors: Iterable[float], bound: float) -> bool:
-    """An arc class against the kit's tables: median |relative error| at most ``bound``."""
-    return median_abs(errors) <= bound
+    """An arc class against the kit's tables: median |relative error| at most ``bound``.
+    A class with no measured point cannot be judged: it does not pass."""
+    e = list(errors)
+    return bool(e) and median_abs(e) <= bound
+
+
+def kit_relative_error(written: float, kit: float, constraint: bool) -> float:
+    """A written value against the kit's at one point: (written - kit) / |kit|, so a
+    written value above the kit's reads positive also where the kit's is negative (a
+    hold time). A setup or hold kit value within one bisection step of zero is divided
+    by the step (KIT_NEAR_ZERO) instead."""
+    if constraint and abs(kit) < KIT_NEAR_ZERO:
+        return (written - kit) / KIT_NEAR_ZERO
+    return (written - kit) / abs(kit)
+
+
+def at_ramp_floor(value_s: float, floor_s: float) -> bool:
+    """A min_pulse_width value that is the one-full-ramp floor (to RAMP_FLOOR_ABS)."""
+    return within(value_s - floor_s, RAMP_FLOOR_ABS)
 
 
 def grid_rule_ok(direct_s: float, interpolated_s: float) -> bool:

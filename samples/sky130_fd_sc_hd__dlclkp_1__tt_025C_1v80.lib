@@ -159,19 +159,6 @@ library ("bulty_sky130_fd_sc_hd__dlclkp_1__tt_025C_1v80") {
             capacitance : 0.0042293667;
             rise_capacitance : 0.0043696444;
             fall_capacitance : 0.0040890889;
-            timing () {
-                related_pin : "CLK";
-                related_output_pin : "GCLK";
-                timing_type : "min_pulse_width";
-                rise_constraint ("bulty_constraint_8") {
-                    index_1("0.0100000000, 0.0403553391, 0.0555330086, 0.0589908498, 0.0626639984, 0.0707106781, 0.5000000000, 1.5000000000");
-                    values("0.0811, 0.0905, 0.0970, 0.0983, 0.1044, 0.1179, 0.8333, 2.5000");
-                }
-                fall_constraint ("bulty_constraint_11") {
-                    index_1("0.0100000000, 0.0712500000, 0.1325000000, 0.1581568822, 0.1611570603, 0.1642141507, 0.1705034073, 0.1838137644, 0.2550000000, 0.5000000000, 1.5000000000");
-                    values("0.2462, 0.2493, 0.2585, 0.2676, 0.2686, 0.2737, 0.2842, 0.3064, 0.4250, 0.8333, 2.5000");
-                }
-            }
         }
         pin ("GATE") {
             direction : "input";
@@ -182,37 +169,6 @@ library ("bulty_sky130_fd_sc_hd__dlclkp_1__tt_025C_1v80") {
             capacitance : 0.0017766028;
             rise_capacitance : 0.0018222556;
             fall_capacitance : 0.0017309500;
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                rise_constraint ("bulty_vio_9_9") {
-                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("-0.0545, -0.0724, -0.1042, -0.1285, -0.1581, -0.1758, -0.1938, -0.2102, -0.2249", \
-                        "-0.0382, -0.0570, -0.0881, -0.1115, -0.1399, -0.1572, -0.1748, -0.1910, -0.2055", \
-                        "-0.0327, -0.0513, -0.0814, -0.1044, -0.1313, -0.1481, -0.1652, -0.1814, -0.1954", \
-                        "-0.0277, -0.0461, -0.0746, -0.0968, -0.1231, -0.1392, -0.1554, -0.1716, -0.1850", \
-                        "-0.0235, -0.0414, -0.0695, -0.0901, -0.1156, -0.1311, -0.1469, -0.1617, -0.1747", \
-                        "-0.0226, -0.0398, -0.0672, -0.0870, -0.1113, -0.1256, -0.1410, -0.1555, -0.1677", \
-                        "-0.0290, -0.0457, -0.0717, -0.0915, -0.1140, -0.1283, -0.1421, -0.1559, -0.1671", \
-                        "-0.0381, -0.0542, -0.0792, -0.0991, -0.1217, -0.1345, -0.1491, -0.1615, -0.1724", \
-                        "-0.0524, -0.0688, -0.0932, -0.1130, -0.1354, -0.1483, -0.1618, -0.1739, -0.1846");
-                }
-                fall_constraint ("bulty_vio_10_8") {
-                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("-0.1332, -0.1554, -0.1949, -0.2945, -0.3399, -0.3944, -0.4603, -0.5366", \
-                        "-0.1111, -0.1333, -0.1728, -0.2724, -0.3177, -0.3722, -0.4380, -0.5176", \
-                        "-0.0953, -0.1174, -0.1568, -0.2572, -0.3025, -0.3570, -0.4229, -0.5026", \
-                        "-0.0775, -0.0994, -0.1385, -0.2384, -0.2837, -0.3380, -0.4042, -0.4841", \
-                        "-0.0563, -0.0779, -0.1168, -0.2168, -0.2614, -0.3162, -0.3823, -0.4620", \
-                        "-0.0316, -0.0547, -0.0931, -0.1934, -0.2384, -0.2925, -0.3583, -0.4380", \
-                        "-0.0176, -0.0408, -0.0806, -0.1800, -0.2245, -0.2790, -0.3445, -0.4243", \
-                        "-0.0043, -0.0279, -0.0683, -0.1676, -0.2126, -0.2665, -0.3321, -0.4115", \
-                        "0.0065, -0.0173, -0.0576, -0.1574, -0.2014, -0.2560, -0.3220, -0.4007", \
-                        "0.0137, -0.0104, -0.0510, -0.1508, -0.1947, -0.2491, -0.3144, -0.3933");
-                }
-            }
         }
         pin ("GCLK") {
             direction : "output";

@@ -157,62 +157,6 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
             capacitance : 0.0019218472;
             rise_capacitance : 0.0020371333;
             fall_capacitance : 0.0018065611;
-            timing () {
-                related_pin : "GATE";
-                timing_type : "setup_falling";
-                rise_constraint ("bulty_vio_8_9") {
-                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("0.2033, 0.2232, 0.2349, 0.2481, 0.2630, 0.2773, 0.2905, 0.2934, 0.2919", \
-                        "0.1790, 0.1994, 0.2101, 0.2236, 0.2385, 0.2529, 0.2664, 0.2692, 0.2677", \
-                        "0.1636, 0.1838, 0.1948, 0.2080, 0.2229, 0.2373, 0.2505, 0.2533, 0.2520", \
-                        "0.1445, 0.1644, 0.1758, 0.1885, 0.2034, 0.2177, 0.2305, 0.2332, 0.2322", \
-                        "0.1238, 0.1433, 0.1538, 0.1669, 0.1818, 0.1955, 0.2077, 0.2103, 0.2090", \
-                        "0.1021, 0.1208, 0.1317, 0.1436, 0.1578, 0.1712, 0.1823, 0.1849, 0.1830", \
-                        "0.0737, 0.0915, 0.1024, 0.1143, 0.1278, 0.1399, 0.1505, 0.1525, 0.1498", \
-                        "0.0369, 0.0523, 0.0627, 0.0738, 0.0867, 0.0979, 0.1071, 0.1082, 0.1062");
-                }
-                fall_constraint ("bulty_vio_6_9") {
-                    index_1("0.0100000000, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("0.0368, 0.0619, 0.1121, 0.1533, 0.2087, 0.2474, 0.2932, 0.3468, 0.4104", \
-                        "-0.1518, -0.1267, -0.0759, -0.0349, 0.0202, 0.0580, 0.1025, 0.1551, 0.2174", \
-                        "-0.1952, -0.1704, -0.1195, -0.0781, -0.0239, 0.0141, 0.0584, 0.1114, 0.1729", \
-                        "-0.2455, -0.2210, -0.1704, -0.1291, -0.0751, -0.0372, 0.0073, 0.0596, 0.1214", \
-                        "-0.3042, -0.2798, -0.2295, -0.1882, -0.1341, -0.0964, -0.0521, -0.0007, 0.0610", \
-                        "-0.3726, -0.3486, -0.2982, -0.2570, -0.2031, -0.1649, -0.1216, -0.0696, -0.0081");
-                }
-            }
-            timing () {
-                related_pin : "GATE";
-                timing_type : "hold_falling";
-                rise_constraint ("bulty_vio_8_10") {
-                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("-0.1943, -0.2148, -0.2258, -0.2398, -0.2547, -0.2692, -0.2772, -0.2826, -0.2855, -0.2842", \
-                        "-0.1701, -0.1899, -0.2018, -0.2152, -0.2303, -0.2452, -0.2523, -0.2581, -0.2614, -0.2605", \
-                        "-0.1537, -0.1744, -0.1858, -0.1992, -0.2145, -0.2289, -0.2367, -0.2424, -0.2456, -0.2439", \
-                        "-0.1327, -0.1529, -0.1644, -0.1772, -0.1934, -0.2081, -0.2152, -0.2207, -0.2239, -0.2227", \
-                        "-0.1060, -0.1266, -0.1382, -0.1512, -0.1670, -0.1809, -0.1886, -0.1941, -0.1970, -0.1956", \
-                        "-0.0723, -0.0935, -0.1053, -0.1186, -0.1337, -0.1484, -0.1551, -0.1605, -0.1631, -0.1613", \
-                        "-0.0213, -0.0418, -0.0531, -0.0677, -0.0827, -0.0973, -0.1038, -0.1089, -0.1116, -0.1098", \
-                        "0.0567, 0.0372, 0.0250, 0.0111, -0.0041, -0.0190, -0.0261, -0.0320, -0.0347, -0.0330");
-                }
-                fall_constraint ("bulty_vio_10_9") {
-                    index_1("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("-0.0272, -0.0526, -0.1039, -0.1461, -0.2014, -0.2408, -0.2873, -0.3412, -0.4052", \
-                        "-0.0015, -0.0276, -0.0790, -0.1212, -0.1766, -0.2157, -0.2621, -0.3159, -0.3799", \
-                        "0.0518, 0.0257, -0.0265, -0.0687, -0.1240, -0.1630, -0.2085, -0.2625, -0.3263", \
-                        "0.0990, 0.0734, 0.0212, -0.0209, -0.0762, -0.1149, -0.1604, -0.2140, -0.2775", \
-                        "0.1284, 0.1033, 0.0512, 0.0090, -0.0470, -0.0856, -0.1309, -0.1836, -0.2468", \
-                        "0.1626, 0.1363, 0.0843, 0.0422, -0.0130, -0.0514, -0.0968, -0.1498, -0.2126", \
-                        "0.2063, 0.1803, 0.1286, 0.0864, 0.0310, -0.0075, -0.0523, -0.1048, -0.1680", \
-                        "0.2569, 0.2312, 0.1797, 0.1375, 0.0819, 0.0440, -0.0007, -0.0536, -0.1162", \
-                        "0.3165, 0.2906, 0.2388, 0.1967, 0.1414, 0.1035, 0.0587, 0.0058, -0.0563", \
-                        "0.3864, 0.3601, 0.3081, 0.2667, 0.2111, 0.1730, 0.1282, 0.0759, 0.0139");
-                }
-            }
         }
         pin ("GATE") {
             direction : "input";

@@ -214,66 +214,6 @@ library ("bulty_sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80") {
             rise_capacitance : 0.0016508833;
             fall_capacitance : 0.0014867389;
             nextstate_type : "data";
-            timing () {
-                related_pin : "CLK";
-                timing_type : "setup_rising";
-                rise_constraint ("bulty_vio_10_10") {
-                    index_1("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("0.1357, 0.1570, 0.1955, 0.2287, 0.2488, 0.2710, 0.2983, 0.3273, 0.3581, 0.3881", \
-                        "0.1107, 0.1318, 0.1705, 0.2045, 0.2245, 0.2466, 0.2739, 0.3028, 0.3334, 0.3631", \
-                        "0.0962, 0.1166, 0.1557, 0.1896, 0.2092, 0.2309, 0.2577, 0.2865, 0.3164, 0.3461", \
-                        "0.0805, 0.1016, 0.1396, 0.1721, 0.1916, 0.2132, 0.2392, 0.2676, 0.2966, 0.3262", \
-                        "0.0667, 0.0877, 0.1257, 0.1579, 0.1761, 0.1961, 0.2210, 0.2482, 0.2764, 0.3050", \
-                        "0.0560, 0.0768, 0.1148, 0.1452, 0.1633, 0.1829, 0.2074, 0.2327, 0.2598, 0.2867", \
-                        "0.0514, 0.0724, 0.1098, 0.1399, 0.1578, 0.1772, 0.2014, 0.2262, 0.2529, 0.2786", \
-                        "0.0488, 0.0700, 0.1067, 0.1370, 0.1544, 0.1731, 0.1969, 0.2212, 0.2473, 0.2731", \
-                        "0.0485, 0.0695, 0.1066, 0.1363, 0.1539, 0.1729, 0.1954, 0.2196, 0.2453, 0.2705", \
-                        "0.0532, 0.0741, 0.1104, 0.1399, 0.1581, 0.1761, 0.1985, 0.2226, 0.2472, 0.2725");
-                }
-                fall_constraint ("bulty_vio_9_7") {
-                    index_1("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("0.2079, 0.2288, 0.4074, 0.4703, 0.5444, 0.6310, 0.7332", \
-                        "0.1850, 0.2063, 0.3851, 0.4478, 0.5217, 0.6087, 0.7101", \
-                        "0.1523, 0.1735, 0.3523, 0.4144, 0.4878, 0.5748, 0.6763", \
-                        "0.1288, 0.1499, 0.3280, 0.3904, 0.4638, 0.5500, 0.6526", \
-                        "0.1003, 0.1213, 0.3001, 0.3612, 0.4346, 0.5213, 0.6237", \
-                        "0.0830, 0.1041, 0.2825, 0.3442, 0.4167, 0.5035, 0.6064", \
-                        "0.0654, 0.0868, 0.2646, 0.3254, 0.3984, 0.4849, 0.5871", \
-                        "0.0482, 0.0698, 0.2476, 0.3078, 0.3813, 0.4670, 0.5694", \
-                        "0.0326, 0.0544, 0.2322, 0.2928, 0.3657, 0.4510, 0.5530");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                rise_constraint ("bulty_vio_8_9") {
-                    index_1("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("-0.0772, -0.0978, -0.1365, -0.1666, -0.2023, -0.2244, -0.2464, -0.2672, -0.2859", \
-                        "-0.0609, -0.0819, -0.1198, -0.1499, -0.1855, -0.2075, -0.2294, -0.2507, -0.2701", \
-                        "-0.0443, -0.0658, -0.1037, -0.1330, -0.1675, -0.1892, -0.2119, -0.2341, -0.2539", \
-                        "-0.0355, -0.0560, -0.0943, -0.1230, -0.1573, -0.1788, -0.2014, -0.2236, -0.2446", \
-                        "-0.0271, -0.0478, -0.0848, -0.1141, -0.1484, -0.1695, -0.1921, -0.2145, -0.2354", \
-                        "-0.0222, -0.0423, -0.0796, -0.1083, -0.1418, -0.1628, -0.1852, -0.2071, -0.2288", \
-                        "-0.0237, -0.0442, -0.0806, -0.1095, -0.1432, -0.1638, -0.1856, -0.2081, -0.2290", \
-                        "-0.0292, -0.0502, -0.0861, -0.1149, -0.1486, -0.1693, -0.1913, -0.2129, -0.2344");
-                }
-                fall_constraint ("bulty_vio_9_10") {
-                    index_1("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.3915474312, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("-0.0918, -0.1127, -0.1602, -0.2088, -0.2415, -0.2782, -0.3253, -0.3786, -0.4394, -0.5108", \
-                        "-0.0735, -0.0944, -0.1420, -0.1918, -0.2246, -0.2631, -0.3119, -0.3675, -0.4306, -0.5032", \
-                        "-0.0492, -0.0696, -0.1172, -0.1668, -0.2003, -0.2419, -0.2937, -0.3552, -0.4252, -0.5052", \
-                        "-0.0302, -0.0517, -0.0986, -0.1487, -0.1824, -0.2244, -0.2782, -0.3407, -0.4150, -0.4992", \
-                        "-0.0072, -0.0283, -0.0762, -0.1255, -0.1595, -0.2018, -0.2570, -0.3209, -0.3971, -0.4856", \
-                        "0.0073, -0.0142, -0.0618, -0.1111, -0.1451, -0.1875, -0.2430, -0.3081, -0.3851, -0.4744", \
-                        "0.0230, 0.0010, -0.0473, -0.0969, -0.1312, -0.1739, -0.2290, -0.2947, -0.3719, -0.4631", \
-                        "0.0379, 0.0158, -0.0328, -0.0824, -0.1167, -0.1593, -0.2152, -0.2807, -0.3590, -0.4506", \
-                        "0.0507, 0.0284, -0.0200, -0.0698, -0.1042, -0.1471, -0.2028, -0.2693, -0.3472, -0.4395");
-                }
-            }
         }
         pin ("SCD") {
             direction : "input";
@@ -391,38 +331,6 @@ library ("bulty_sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80") {
                         "0.1239, 0.1485, 0.1697, 0.2016, 0.2472, 0.2755, 0.3083, 0.3510, 0.3757, 0.4009, 0.4597, 0.4931, 0.5293", \
                         "0.1241, 0.1489, 0.1696, 0.2020, 0.2477, 0.2761, 0.3089, 0.3510, 0.3758, 0.4011, 0.4603, 0.4941, 0.5298", \
                         "0.1288, 0.1538, 0.1742, 0.2062, 0.2517, 0.2800, 0.3126, 0.3557, 0.3794, 0.4054, 0.4639, 0.4980, 0.5339");
-                }
-            }
-            timing () {
-                related_pin : "CLK";
-                timing_type : "hold_rising";
-                rise_constraint ("bulty_vio_11_13") {
-                    index_1("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.7549018242, 0.8660254038, 0.9935066732, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1153071539, 0.1880301547, 0.2401115927, 0.3066187818, 0.3915474312, 0.5000000000, 0.5736013452, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("-0.0863, -0.1069, -0.1213, -0.1460, -0.1608, -0.1785, -0.1968, -0.2168, -0.2287, -0.2412, -0.2512, -0.2577, -0.2610", \
-                        "-0.0708, -0.0907, -0.1061, -0.1298, -0.1453, -0.1618, -0.1803, -0.2006, -0.2123, -0.2246, -0.2339, -0.2405, -0.2440", \
-                        "-0.0553, -0.0758, -0.0908, -0.1139, -0.1292, -0.1452, -0.1633, -0.1829, -0.1947, -0.2027, -0.2117, -0.2179, -0.2217", \
-                        "-0.0461, -0.0671, -0.0816, -0.1054, -0.1196, -0.1366, -0.1543, -0.1734, -0.1810, -0.1857, -0.1941, -0.2011, -0.2040", \
-                        "-0.0388, -0.0588, -0.0739, -0.0973, -0.1122, -0.1279, -0.1451, -0.1543, -0.1593, -0.1640, -0.1732, -0.1797, -0.1830", \
-                        "-0.0353, -0.0560, -0.0709, -0.0939, -0.1087, -0.1225, -0.1312, -0.1411, -0.1459, -0.1503, -0.1593, -0.1662, -0.1697", \
-                        "-0.0342, -0.0548, -0.0697, -0.0928, -0.1061, -0.1154, -0.1246, -0.1342, -0.1391, -0.1436, -0.1527, -0.1593, -0.1626", \
-                        "-0.0341, -0.0546, -0.0694, -0.0905, -0.0988, -0.1082, -0.1181, -0.1273, -0.1323, -0.1370, -0.1462, -0.1525, -0.1556", \
-                        "-0.0310, -0.0540, -0.0673, -0.0835, -0.0920, -0.1018, -0.1104, -0.1203, -0.1249, -0.1300, -0.1393, -0.1458, -0.1488", \
-                        "-0.0242, -0.0470, -0.0605, -0.0766, -0.0852, -0.0951, -0.1046, -0.1134, -0.1184, -0.1231, -0.1324, -0.1391, -0.1420", \
-                        "-0.0120, -0.0350, -0.0485, -0.0646, -0.0730, -0.0826, -0.0927, -0.1021, -0.1071, -0.1118, -0.1211, -0.1277, -0.1311");
-                }
-                fall_constraint ("bulty_vio_9_9") {
-                    index_1("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    index_2("0.0100000000, 0.0707106781, 0.1880301547, 0.3066187818, 0.5000000000, 0.6580370065, 0.8660254038, 1.1397535285, 1.5000000000");
-                    values("-0.0999, -0.1228, -0.1651, -0.2066, -0.2665, -0.3101, -0.3606, -0.4189, -0.4868", \
-                        "-0.0809, -0.1038, -0.1460, -0.1884, -0.2498, -0.2944, -0.3461, -0.4063, -0.4768", \
-                        "-0.0560, -0.0783, -0.1207, -0.1633, -0.2268, -0.2729, -0.3283, -0.3939, -0.4698", \
-                        "-0.0372, -0.0597, -0.1016, -0.1447, -0.2091, -0.2559, -0.3122, -0.3795, -0.4600", \
-                        "-0.0145, -0.0372, -0.0784, -0.1209, -0.1862, -0.2341, -0.2919, -0.3600, -0.4427", \
-                        "0.0003, -0.0221, -0.0647, -0.1068, -0.1715, -0.2200, -0.2782, -0.3477, -0.4305", \
-                        "0.0162, -0.0075, -0.0500, -0.0923, -0.1574, -0.2055, -0.2636, -0.3340, -0.4179", \
-                        "0.0315, 0.0077, -0.0355, -0.0781, -0.1436, -0.1914, -0.2503, -0.3209, -0.4050", \
-                        "0.0446, 0.0207, -0.0222, -0.0649, -0.1307, -0.1793, -0.2380, -0.3088, -0.3933");
                 }
             }
         }

@@ -64,9 +64,9 @@ set pin [expr {$sce ? "SCD" : "D"}]
 puts "BULTY checked_pin_is_scd $sce"
 foreach rf {rise fall} {
     puts "== ff1 -> ff2/$pin: setup, data ${rf}s =="
-    report_checks -from [get_cells ff1] -${rf}_to [get_pins ff2/$pin] -path_delay max -fields {slew cap input_pins} -digits 4
+    report_checks -from [get_cells ff1] -${rf}_to [get_pins ff2/$pin] -path_delay max -unconstrained -fields {slew cap input_pins} -digits 4
     puts "== ff1 -> ff2/$pin: hold, data ${rf}s =="
-    report_checks -from [get_cells ff1] -${rf}_to [get_pins ff2/$pin] -path_delay min -fields {slew cap input_pins} -digits 4
+    report_checks -from [get_cells ff1] -${rf}_to [get_pins ff2/$pin] -path_delay min -unconstrained -fields {slew cap input_pins} -digits 4
 }
 report_check_types -max_delay -min_delay -violators
 
@@ -86,6 +86,9 @@ foreach e [get_timing_edges -from [get_pins ff2/CLK] -to [get_pins ff2/$pin]] {
 foreach rf {rise fall} {
     puts "BULTY slew_ff1_Q_$rf [get_property [get_pins ff1/Q] slew_max_$rf]"
     puts "BULTY arrival_ff2_${pin}_$rf [get_property [get_pins ff2/$pin] arrival_max_$rf]"
-    puts "BULTY slack_setup_$rf [get_property [find_timing_paths -from [get_cells ff1] -${rf}_to [get_pins ff2/$pin] -path_delay max] slack]"
-    puts "BULTY slack_hold_$rf [get_property [find_timing_paths -from [get_cells ff1] -${rf}_to [get_pins ff2/$pin] -path_delay min] slack]"
+    foreach {role delay} {setup max hold min} {
+        # a check the library lacks has no path: no line (bulty.signoff.ffpath names what is missing)
+        set found [find_timing_paths -from [get_cells ff1] -${rf}_to [get_pins ff2/$pin] -path_delay $delay]
+        if {[llength $found] > 0} { puts "BULTY slack_${role}_$rf [get_property [lindex $found 0] slack]" }
+    }
 }

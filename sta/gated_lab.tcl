@@ -113,15 +113,16 @@ if {$top eq "gated_pipe_s4"} {
 }
 
 # the clock-gating checks: setup against the next rising edge of clk, hold against the launching one
+# (-unconstrained: where the library leaves a check out, the path is still shown, marked so)
 foreach rf {rise fall} {
     puts "== en_ff -> icg/GATE: clock-gating setup, enable ${rf}s =="
-    report_checks -from [get_cells en_ff] -${rf}_to [get_pins icg/GATE] -path_delay max -fields {slew cap input_pins} -digits 4
+    report_checks -from [get_cells en_ff] -${rf}_to [get_pins icg/GATE] -path_delay max -unconstrained -fields {slew cap input_pins} -digits 4
     puts "== en_ff -> icg/GATE: clock-gating hold, enable ${rf}s =="
-    report_checks -from [get_cells en_ff] -${rf}_to [get_pins icg/GATE] -path_delay min -fields {slew cap input_pins} -digits 4
+    report_checks -from [get_cells en_ff] -${rf}_to [get_pins icg/GATE] -path_delay min -unconstrained -fields {slew cap input_pins} -digits 4
 }
 # the gated clock: clk -> icg/CLK -> icg/GCLK -> ff1/CLK (launch) and ff2/CLK (capture), expanded
 puts "== ff1 -> ff2/D on the gated clock =="
-report_checks -from [get_cells ff1] -to [get_pins ff2/D] -path_delay max -format full_clock_expanded -fields {slew cap input_pins} -digits 4
+report_checks -from [get_cells ff1] -to [get_pins ff2/D] -path_delay max -unconstrained -format full_clock_expanded -fields {slew cap input_pins} -digits 4
 report_clock_latency -digits 4
 
 # the values the lab compares, at full precision: the arcs' delays and slews as

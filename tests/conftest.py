@@ -96,6 +96,21 @@ def char_lib(kit) -> Path:
     return _once("char", lambda folder: _char(folder))
 
 
+def unchecked_of(lib: Path, cell: str = CELL) -> Path:
+    """The library with every class that `bulty char` keeps in its run folder beside a
+    fixture's written file (``unchecked.lib``: before the kit check left any class out)."""
+    p = lib.parent / "runs" / f"{cell}__{CORNER}" / "unchecked.lib"
+    assert p.is_file(), f"{p}: `bulty char` kept no library with every class"
+    return p
+
+
+@pytest.fixture(scope="session")
+def char_unchecked(char_lib) -> Path:
+    """``char_lib``'s run, every class (its setup and hold among them: the library of record
+    leaves them out, UNMET.md)."""
+    return unchecked_of(char_lib)
+
+
 @pytest.fixture(scope="session")
 def char_netlist(char_lib) -> Path:
     """The extracted subckt ``char_lib`` was made on, as a SPICE file."""
@@ -279,9 +294,18 @@ def sicg_fresh(kit) -> Path:
 @pytest.fixture(scope="session")
 def icg_plain_lib(kit) -> Path:
     """dlclkp_1 on the kit's plain subckt, every arc with the grid rule (the pushout criterion,
-    the one the tables carry): classes over 25 % left out. Its GATE setup is kept (the library
-    of record leaves it out), so fault (a) is planted on it."""
+    the one the tables carry): classes over 25 % left out (its GATE setup and hold among
+    them: UNMET.md)."""
     return _once("icg_plain", lambda folder: _char(folder, "--plain", "--criteria", "pushout", cell=ICG))
+
+
+@pytest.fixture(scope="session")
+def icg_plain_unchecked(icg_plain_lib) -> Path:
+    """The same run's library with every class, before the kit check left any out
+    (``unchecked.lib``, kept by `bulty char` in its run folder): its GATE setup tables, from
+    the run's own ngspice, are where fault (a) is planted (no written dlclkp_1 file holds
+    that arc: UNMET.md)."""
+    return unchecked_of(icg_plain_lib, ICG)
 
 
 @pytest.fixture(scope="session")
@@ -303,11 +327,12 @@ def sicg_playback_direct(kit, sicg_lib, sicg_netlist):
 
 
 @pytest.fixture(scope="session")
-def icg_plain_playback(kit, icg_plain_lib):
-    """ngspice on the plain subckt at the centre of every grid cell of the plain dlclkp_1
-    file: the reference fault (a)'s copy is checked against."""
+def icg_plain_playback(kit, icg_plain_unchecked):
+    """ngspice on the plain subckt at the centre of every grid cell of every table of the plain
+    dlclkp_1 run (its library with every class: the written plain file's tables are among
+    them): the reference the written file and fault (a)'s copy are checked against."""
     from bulty.char.playback import direct
 
     def make(folder: Path):
-        return direct(kit, ICG, CORNER, icg_plain_lib, folder / "runs", jobs=_jobs(), net=None)
+        return direct(kit, ICG, CORNER, icg_plain_unchecked, folder / "runs", jobs=_jobs(), net=None)
     return _once("icg_plain_playback", make)

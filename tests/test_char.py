@@ -43,8 +43,12 @@ def test_ramp_20_80_time_is_the_library_slew():
     assert t50 == pytest.approx(1e-9)
 
 
-def test_written_cell_uses_liberty_names(char_lib):
-    lib = read(char_lib)
+@pytest.mark.parametrize("which", ["written", "every class"])
+def test_written_cell_uses_liberty_names(char_lib, char_unchecked, which):
+    """The library of record (its setup and hold left out: they miss the kit's tables,
+    UNMET.md) and the run's library with every class, which holds them."""
+    path = char_lib if which == "written" else char_unchecked
+    lib = read(path)
     assert lib.name == f"bulty_{CELL}__{CORNER}"
     cell = lib.group("cell", CELL)
     assert cell.group("latch") is not None and cell.group("latch").value("enable") == "GATE"
@@ -53,7 +57,8 @@ def test_written_cell_uses_liberty_names(char_lib):
                    for t in q.groups("timing"))
     assert kinds == [("D", "combinational", "positive_unate"), ("GATE", "rising_edge", "non_unate")]
     d = cell.group("pin", "D")
-    assert sorted(t.value("timing_type") for t in d.groups("timing")) == ["hold_falling", "setup_falling"]
+    assert sorted(t.value("timing_type") for t in d.groups("timing")) == (
+        [] if which == "written" else ["hold_falling", "setup_falling"])
     gate = cell.group("pin", "GATE")
     assert gate.value("clock") == "true"
     # min_pulse_width of GATE high: a rise_constraint (the pulse starts rising) against GATE's slew
@@ -62,7 +67,7 @@ def test_written_cell_uses_liberty_names(char_lib):
         "GATE", "Q", "min_pulse_width")
     assert [g.type for g in mpw.groups()] == ["rise_constraint"]
     assert mpw.group("rise_constraint").attr("index_2") is None
-    assert gates.file_size_ok(char_lib), f"{char_lib}: {char_lib.stat().st_size} bytes"
+    assert gates.file_size_ok(path), f"{path}: {path.stat().st_size} bytes"
 
 
 def test_fresh_run_matches_committed_sample_within_0p1ps(char_lib):
@@ -81,33 +86,38 @@ def test_failed_measurement_names_cell_arc_and_point(kit, tmp_path):
                      grids=grids)
 
 
-def test_no_table_of_the_kit_is_copied_into_the_written_file(kit, char_lib):
+@pytest.mark.parametrize("which", ["written", "every class"])
+def test_no_table_of_the_kit_is_copied_into_the_written_file(kit, char_lib, char_unchecked, which):
     """Only grid points (index_1/index_2, read on purpose) may match the kit's text;
     every values row comes from ngspice, and the kit's driver-waveform and wire-load
-    tables are left out of the header."""
+    tables are left out of the header: in the library of record and in the run's library
+    with every class (setup and hold too)."""
+    path = char_lib if which == "written" else char_unchecked
     shipped = kit.liberty(CORNER).read_text()
-    lines = [ln.strip() for ln in char_lib.read_text().splitlines()]
+    lines = [ln.strip() for ln in path.read_text().splitlines()]
     rows = [ln for ln in lines if ln.startswith(('values(', '"'))]
-    lib = read(char_lib)
+    lib = read(path)
     tables = [g for t in lib.cell(CELL).walk() if getattr(t, "type", "") == "timing" for g in t.groups()]
     n_rows = sum(len(g.table("values")) for g in tables)
-    # two delay arcs, four tables each; setup, hold: two each; min_pulse_width: one
-    assert len(tables) == 2 * 4 + 2 * 2 + 1
-    assert len(rows) == n_rows >= 2 * 4 * 7 + 4 * 4 + 1    # 7x7 delay, grown constraint, one-row pulse width
+    # two delay arcs, four tables each; min_pulse_width: one; with every class setup, hold: two each
+    cons = 0 if which == "written" else 2 * 2
+    assert len(tables) == 2 * 4 + cons + 1
+    assert len(rows) == n_rows >= 2 * 4 * 7 + 4 * cons + 1    # 7x7 delay, grown constraint, one-row pulse width
     copied = [ln for ln in rows if ln in shipped]
     assert copied == [], copied[:5]
     assert not any(ln.startswith(("normalized_driver_waveform", "wire_load", "default_wire_load"))
                    for ln in lines)
 
 
-def test_constraint_grids_meet_the_grid_rule(kit, char_lib):
-    """setup_falling and hold_falling of D: each table's axes keep the kit's points and every
+def test_constraint_grids_meet_the_grid_rule(kit, char_lib, char_unchecked):
+    """setup_falling and hold_falling of D (in the run's library with every class: the
+    library of record leaves them out): each table's axes keep the kit's points and every
     interval's midpoint, simulated by the rule, interpolates within 2 ps (bulty.char.grid);
     each table grows its own grid."""
     import json
     from bulty.char.reference import read_reference
     rep = json.loads((char_lib.parent / "report.json").read_text())["grid_rule"]
-    ref, ours = reference(kit, CORNER), read_reference(char_lib)
+    ref, ours = reference(kit, CORNER), read_reference(char_unchecked)
     s = spec(CELL)
     for arc in (a for a in s.arcs if a.procedure in ("latch_setup", "latch_hold")):
         for table in ("rise_constraint", "fall_constraint"):

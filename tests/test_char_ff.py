@@ -1,6 +1,11 @@
 """The scan flip-flop sky130_fd_sc_hd__sdfxtp_1 at tt: its description, the committed
 sample (what it holds, its grids, pulse widths, the SCE cases, leakage) and a fresh run at
-a fixed sample of points (the kit's grid points) agreeing with the sample within 0.1 ps."""
+a fixed sample of points (the kit's grid points) agreeing with the sample within 0.1 ps.
+
+The sample is the library of record: it leaves out CLK->D's setup and hold and CLK->SCE's
+hold (their medians against the kit's tables miss 10 %, UNMET.md). The grid rule's record
+of every constraint arc is in the sample's short report; the SCE cases are checked on the
+fresh run's library with every class."""
 import json
 from dataclasses import replace
 
@@ -16,6 +21,9 @@ from bulty.liberty.parser import read
 from conftest import CORNER, FF, FF_REPORT
 
 CONSTRAINT_ARCS = [f"CLK->{p} {k}_rising" for p in ("D", "SCD", "SCE") for k in ("setup", "hold")]
+# the constraint arcs the library of record leaves out (UNMET.md)
+LEFT_OUT = ["CLK->D setup_rising", "CLK->D hold_rising", "CLK->SCE hold_rising"]
+WRITTEN = [a for a in CONSTRAINT_ARCS if a not in LEFT_OUT]
 MPW = "CLK->CLK min_pulse_width"
 
 
@@ -94,7 +102,7 @@ def test_written_cell_uses_liberty_names(kit, ff_lib):
     assert kinds == sorted(
         [("Q", "CLK", "rising_edge", "non_unate", ("cell_rise", "rise_transition", "cell_fall", "fall_transition")),
          ("CLK", "CLK", "min_pulse_width", "", cons)]
-        + [(p, "CLK", f"{k}_rising", "", cons) for p in ("D", "SCD", "SCE") for k in ("setup", "hold")])
+        + [(a.split("->")[1].split()[0], "CLK", a.split()[1], "", cons) for a in WRITTEN])
     mpw = pins["CLK"].group("timing")
     assert unquote(mpw.value("related_output_pin")) == "Q"
     assert all(g.attr("index_2") is None for g in mpw.groups())
@@ -110,14 +118,17 @@ def test_written_cell_uses_liberty_names(kit, ff_lib):
 def test_no_table_of_the_kit_is_copied_into_the_written_file(kit, ff_lib):
     shipped = kit.liberty(CORNER).read_text()
     rows = [ln.strip() for ln in ff_lib.read_text().splitlines() if ln.strip().startswith(('values(', '"'))]
-    assert len(rows) > 100
+    tables = [g for t in read(ff_lib).cells()[0].walk() if getattr(t, "type", "") == "timing" for g in t.groups()]
+    # every values row of every table is compared: CLK->Q's four 7 x 7 tables at least
+    assert len(rows) == sum(len(g.table("values")) for g in tables) >= 4 * 7
     copied = [ln for ln in rows if ln in shipped]
     assert copied == [], copied[:5]
 
 
 def test_constraint_grids_keep_the_kit_points_and_meet_the_grid_rule(kit, ff_lib):
     """Every setup and hold table: each axis holds the kit's points, and in the rule's last
-    round every interval midpoint interpolates within 2 ps (the committed short report)."""
+    round every interval midpoint interpolates within 2 ps (the committed short report); a
+    written table's axes are the rule's."""
     rep = _report()["grid_rule"]
     ref, ours = reference(kit, CORNER), read_reference(ff_lib)
     s = spec(FF)
@@ -127,20 +138,25 @@ def test_constraint_grids_keep_the_kit_points_and_meet_the_grid_rule(kit, ff_lib
             assert r["converged"] and r["worst_last_round_ps"] <= gates.GRID_RULE_ABS * 1e12 + 1e-6, (
                 arc.name, table, r["worst_last_round_ps"])
             kg, _ = ref.table(s, arc, table)
-            og, _ = ours.table(s, arc, table)
-            assert set(kg.index_1) <= set(og.index_1) and set(kg.index_2) <= set(og.index_2), arc.name
-            assert og.index_1 == tuple(round(x, 10) for x in r["index_1"])
-            assert og.index_2 == tuple(round(x, 10) for x in r["index_2"])
+            assert set(kg.index_1) <= {round(x, 10) for x in r["index_1"]}, arc.name
+            assert set(kg.index_2) <= {round(x, 10) for x in r["index_2"]}, arc.name
+            assert ours.has_arc(s, arc) == (arc.name in WRITTEN), arc.name
+            if arc.name in WRITTEN:
+                og, _ = ours.table(s, arc, table)
+                assert og.index_1 == tuple(round(x, 10) for x in r["index_1"])
+                assert og.index_2 == tuple(round(x, 10) for x in r["index_2"])
             n1, n2 = len(r["index_1"]), len(r["index_2"])
             assert r["last_round_probes"] == (n1 - 1) * n2 + (n2 - 1) * n1
 
 
 def test_sce_tables_carry_the_worse_of_its_two_cases(ff_fresh):
-    """SCE is measured with D high and SCD low, and the other way round: the written setup
-    and hold tables hold the larger of the two at every point (the fresh run at the kit's
-    points, whose report keeps both cases), and the two do differ."""
+    """SCE is measured with D high and SCD low, and the other way round: the setup and hold
+    tables hold the larger of the two at every point (the fresh run at the kit's points,
+    whose report keeps both cases; its library with every class, as SCE's hold is left out
+    of the written one), and the two do differ."""
+    from conftest import unchecked_of
     rep = json.loads((ff_fresh.parent / "report.json").read_text())
-    s, ours = spec(FF), read_reference(ff_fresh)
+    s, ours = spec(FF), read_reference(unchecked_of(ff_fresh, FF))
     spread = 0.0
     for kind in ("setup", "hold"):
         arc = next(a for a in s.arcs if a.name == f"CLK->SCE {kind}_rising")
@@ -213,5 +229,5 @@ def test_fresh_run_at_the_kit_points_matches_the_committed_sample_within_0p1ps(k
         for t in pin.groups("timing"):
             for tab in t.groups():
                 n[(pin.name, unquote(t.value("timing_type")), tab.type)] = sum(len(r) for r in tab.table("values"))
-    assert len(n) == 4 + 6 * 2 + 2
+    assert len(n) == 4 + len(WRITTEN) * 2 + 2
     assert all(v == (49 if k[1] == "rising_edge" else 3 if k[1] == "min_pulse_width" else 9) for k, v in n.items()), n

@@ -3,7 +3,13 @@ descriptions, the measured closing edge, the committed samples (what they hold a
 nothing of the kit's is in them), the enable checks' two criteria, the pulse widths, the
 leakage states, a fresh run at the kit's grid points agreeing with each sample within
 0.1 ps, and fault (a): rise_constraint and fall_constraint swapped on dlclkp_1's GATE
-setup, caught by the playback on that arc alone."""
+setup, caught by the playback on that arc alone.
+
+dlclkp_1's GATE setup misses the kit's tables on both netlists (extracted 39.8 % > 10 %,
+plain 25.2 % > 25 %: UNMET.md), so no written dlclkp_1 file holds it. Fault (a) is planted
+on the plain run's library with every class (``unchecked.lib``, the tables of its own
+ngspice runs, which the kit check judged); the test that the written plain file holds the
+arc stays in as a strict xfail named by UNMET.md's row."""
 import json
 from dataclasses import replace
 
@@ -21,6 +27,8 @@ import planted as faults
 from conftest import BUILD, CORNER, GATES, ICG, SICG, sample_lib, sample_report
 
 SETUP, HOLD = "CLK->GATE setup_rising", "CLK->GATE hold_rising"
+PLAIN_SETUP_MISS = ("UNMET.md: `dlclkp_1` `CLK->GATE setup_rising` median error against the kit's tt tables, "
+                    "plain netlist: left out of the plain library, so fault (a) has no written file to be planted on")
 MPW = "CLK->CLK min_pulse_width"
 SPECS = {"dlclkp_1": DLCLKP_1, "sdlclkp_4": SDLCLKP_4}
 
@@ -168,11 +176,16 @@ def test_leakage_has_every_state_the_gate_can_hold(kit, short, states):
 
 
 @pytest.mark.parametrize("short", list(GATES))
-def test_clk_pulse_widths_high_and_low(short):
+def test_clk_pulse_widths_high_and_low(request, short):
     """CLK's min_pulse_width, a high pulse (GCLK must pass it whole) and a low one (the latch
-    must take a new enable during it): both tables, never narrower than one full ramp."""
+    must take a new enable during it): both tables, never narrower than one full ramp. The
+    library of record leaves them out (they miss the kit's low pulse by 85.4 % and 69.2 %:
+    UNMET.md): they are read from the fresh run's library with every class, at the kit's
+    points."""
     from bulty.char.reference import read_reference
-    ref = read_reference(sample_lib(GATES[short]))
+    from conftest import unchecked_of
+    fresh = request.getfixturevalue({"dlclkp_1": "icg_fresh", "sdlclkp_4": "sicg_fresh"}[short])
+    ref = read_reference(unchecked_of(fresh, GATES[short]))
     arc = next(a for a in spec(GATES[short]).arcs if a.name == MPW)
     for table in ("rise_constraint", "fall_constraint"):
         grid, values = ref.table(spec(GATES[short]), arc, table)
@@ -216,36 +229,51 @@ def _gaps(lib, measured) -> dict[tuple[str, float, float], float]:
     return out
 
 
-def test_gate_setup_rise_and_fall_differ_beyond_the_tolerance(icg_plain_lib, icg_plain_playback):
+def test_gate_setup_rise_and_fall_differ_beyond_the_tolerance(icg_plain_unchecked, icg_plain_playback):
     """Before the fault is planted: GATE setup with GATE rising and with GATE falling differ
     by more than twice the 5 ps tolerance at 106 of the 112 points the playback checks
     (the two tables cross near a few of them: measured on the plain subckt, the smallest
     gap 2.1 ps), so a swap shows at almost every point."""
-    gaps = _gaps(icg_plain_lib, icg_plain_playback)
+    gaps = _gaps(icg_plain_unchecked, icg_plain_playback)
     wide = [k for k, g in gaps.items() if g > 2 * gates.CONSTRAINT_ABS]
     assert len(gaps) >= 100 and len(wide) >= 0.9 * len(gaps), (len(wide), len(gaps))
 
 
-def test_plain_file_passes_its_own_playback(icg_plain_lib, icg_plain_playback):
-    """The unchanged plain dlclkp_1 file (GATE setup kept: 25 % bound) passes every check."""
-    checks = check(icg_plain_lib, icg_plain_playback)
-    assert _setup_checks(checks), "the plain file has no GATE setup to plant the fault on"
+def _written_arcs(lib) -> list[str]:
+    from bulty.char.reference import read_reference
+    ref = read_reference(lib)
+    return [a.name for a in spec(ICG).arcs if ref.has_arc(spec(ICG), a)]
+
+
+@pytest.mark.xfail(strict=True, reason=PLAIN_SETUP_MISS)
+def test_plain_file_holds_the_gate_setup_fault_a_is_planted_on(icg_plain_lib):
+    assert SETUP in _written_arcs(icg_plain_lib), "the plain file has no GATE setup to plant the fault on"
+
+
+@pytest.mark.parametrize("which", ["written", "every class"])
+def test_plain_file_passes_its_own_playback(icg_plain_lib, icg_plain_unchecked, icg_plain_playback, which):
+    """The unchanged plain dlclkp_1 file (its written arcs), and the run's library with every
+    class (GATE setup among them), pass every check."""
+    lib = icg_plain_lib if which == "written" else icg_plain_unchecked
+    checks = check(lib, icg_plain_playback, arcs=_written_arcs(lib))
+    assert (SETUP in {c.arc for c in checks}) == (which == "every class")
     bad = [str(c) for c in checks if not c.ok]
     assert not bad, "\n".join(bad)
 
 
-def test_gate_setup_rise_fall_swap_caught_on_that_arc_alone(icg_plain_lib, icg_plain_playback):
+def test_gate_setup_rise_fall_swap_caught_on_that_arc_alone(icg_plain_unchecked, icg_plain_playback):
     """Fault (a) of the statement: rise_constraint and fall_constraint swapped on GATE's
-    setup_rising in a written copy. The playback flags that arc and no other, at every point
-    where the swapped claim lies more than twice the tolerance from the measured value."""
-    bad_lib = faults.swap_tables(icg_plain_lib, BUILD / "faults" / "swap_icg_gate_setup.lib", ICG, "GATE",
+    setup_rising in a copy of the plain run's library with every class. The playback flags
+    that arc and no other, at every point where the swapped claim lies more than twice the
+    tolerance from the measured value."""
+    bad_lib = faults.swap_tables(icg_plain_unchecked, BUILD / "faults" / "swap_icg_gate_setup.lib", ICG, "GATE",
                                  "CLK", "setup_rising", "rise_constraint", "fall_constraint")
     checks = check(bad_lib, icg_plain_playback)
     failing = {c.arc for c in checks if not c.ok}
     assert failing == {SETUP}, failing
     # at every point where the swapped table's claim lies more than twice the tolerance from
     # the measured value, the point is flagged
-    gaps = _gaps(icg_plain_lib, icg_plain_playback)
+    gaps = _gaps(icg_plain_unchecked, icg_plain_playback)
     mine = _setup_checks(checks)
     assert len(mine) == len(gaps)
     missed = [str(c) for c in mine if c.ok and gaps[(c.table, c.x1, c.x2)] > 2 * gates.CONSTRAINT_ABS]

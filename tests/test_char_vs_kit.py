@@ -2,11 +2,16 @@
 (delay, transition, setup, hold, min_pulse_width, pin capacitance, and leakage per `when`
 state), with a histogram PNG per class, cell and netlist in build/test/hist/<cell>/<netlist>/.
 
-The library of record is characterised on the cell's extraction (parasitic C, the kind of
-netlist the kit's tables were made on): every timing class and the pin capacitances are
-within 10 % of the kit's (the statement's bound for extracted netlists), or CI fails; the one
-class that misses there (dlclkp_1's GATE setup, EXTRACTED_MISSES) is left out of the written
-file and stands in UNMET.md with its measured median, as the next test requires. The
+Every point's error is relative to the kit's value at that point (bulty.char.vskit; a
+min_pulse_width point on the one-full-ramp floor in both files is set aside,
+tests/test_vskit_points.py). The library of record is characterised on the cell's
+extraction (parasitic C, the kind of netlist the kit's tables were made on): every timing
+class and the pin capacitances are within 10 % of the kit's (the statement's bound for
+extracted netlists), or CI fails, but for the classes that miss there (EXTRACTED_MISSES:
+setup and hold classes of every cell, the clock gates' pulse widths), which are left out of
+the written file and stand in UNMET.md with their measured medians, as the next test
+requires. A written file that leaves classes out is compared through the library with every
+class that `bulty char` keeps beside it (``unchecked.lib``), of a fresh run. The
 kit's plain subckt is characterised on the kit's points and written as a second library
 (the statement's acceptance B, 25 %): a class within the bound is in it; a class that
 misses is left out of it and stands in UNMET.md by name with its measured median. Leakage
@@ -14,9 +19,10 @@ misses the kit's values on either netlist (UNMET.md gives the measured reason): 
 no written library, and each leakage row of UNMET.md holds the median measured here.
 
 dlxtp_1: fresh runs (extracted: the full grid rule, at the kit's points by interpolation;
-plain: at the kit's points). sdfxtp_1 and sdlclkp_4: the committed sample (extracted) and a
-fresh plain run at the kit's points. dlclkp_1: the committed sample and a fresh plain run with
-the grid rule (the file fault (a) is planted on)."""
+plain: at the kit's points). sdfxtp_1, dlclkp_1 and sdlclkp_4: a fresh run on the extraction
+at the kit's points (within 0.1 ps of the committed sample there, tests/test_char_ff.py and
+tests/test_char_icg.py), the committed sample for what is written, and a fresh plain run (at
+the kit's points; dlclkp_1's with the grid rule, the file fault (a) is planted on)."""
 import json
 import re
 from pathlib import Path
@@ -48,7 +54,7 @@ CELLS = {
         points={"delay": 98, "transition": 98, "setup": 18, "hold": 18, "min_pulse_width": 3,
                 PIN_CAP: 4, LEAKAGE: 6}),
     "sdfxtp_1": dict(
-        name=FF, libs={"extracted": "ff_lib", "plain": "ff_plain_lib"},
+        name=FF, libs={"extracted": "ff_lib", "plain": "ff_plain_lib"}, measured={"extracted": "ff_fresh"},
         classes=(["CLK->Q rising_edge delay", "CLK->Q rising_edge transition"]
                  + [f"CLK->{p} {k}_rising" for p in ("D", "SCD", "SCE") for k in ("setup", "hold")]
                  + ["CLK->CLK min_pulse_width", PIN_CAP, LEAKAGE]),
@@ -58,8 +64,6 @@ CELLS = {
                 PIN_CAP: 8, LEAKAGE: 32}),
     "dlclkp_1": dict(
         name=ICG, libs={"extracted": "icg_lib", "plain": "icg_plain_lib"},
-        # its library of record leaves a class out: the errors come from the fresh run at the
-        # kit's points (the sample's values there, tests/test_char_icg.py), before that
         measured={"extracted": "icg_fresh"},
         classes=["CLK->GCLK combinational delay", "CLK->GCLK combinational transition",
                  "CLK->GATE setup_rising", "CLK->GATE hold_rising", "CLK->CLK min_pulse_width",
@@ -69,7 +73,7 @@ CELLS = {
         points={"delay": 98, "transition": 98, "setup": 18, "hold": 18, "min_pulse_width": 3,
                 PIN_CAP: 4, LEAKAGE: 6}),
     "sdlclkp_4": dict(
-        name=SICG, libs={"extracted": "sicg_lib", "plain": "sicg_plain_lib"},
+        name=SICG, libs={"extracted": "sicg_lib", "plain": "sicg_plain_lib"}, measured={"extracted": "sicg_fresh"},
         classes=(["CLK->GCLK combinational delay", "CLK->GCLK combinational transition"]
                  + [f"CLK->{p} {k}_rising" for p in ("GATE", "SCE") for k in ("setup", "hold")]
                  + ["CLK->CLK min_pulse_width", PIN_CAP, LEAKAGE]),
@@ -79,7 +83,14 @@ CELLS = {
 # classes of the library of record (extracted) that miss the kit's tables: left out of the
 # written file and listed in UNMET.md with the median measured here (the test below holds
 # both to it); every other class but leakage is held to 10 % by the accuracy gate
-EXTRACTED_MISSES = {("dlclkp_1", "CLK->GATE setup_rising")}
+EXTRACTED_MISSES = {("dlxtp_1", "GATE->D setup_falling"), ("dlxtp_1", "GATE->D hold_falling"),
+                    ("sdfxtp_1", "CLK->D setup_rising"), ("sdfxtp_1", "CLK->D hold_rising"),
+                    ("sdfxtp_1", "CLK->SCE hold_rising"),
+                    ("dlclkp_1", "CLK->GATE setup_rising"), ("dlclkp_1", "CLK->GATE hold_rising"),
+                    ("dlclkp_1", "CLK->CLK min_pulse_width"),
+                    ("sdlclkp_4", "CLK->GATE setup_rising"), ("sdlclkp_4", "CLK->GATE hold_rising"),
+                    ("sdlclkp_4", "CLK->SCE setup_rising"), ("sdlclkp_4", "CLK->SCE hold_rising"),
+                    ("sdlclkp_4", "CLK->CLK min_pulse_width")}
 GATED = [(c, n) for c, row in CELLS.items() for n in row["classes"]
          if n != LEAKAGE and (c, n) not in EXTRACTED_MISSES]
 
@@ -112,18 +123,27 @@ _CLASSES: dict[tuple[str, str], dict] = {}
 
 def _classes(request, kit, cell: str, netlist: str):
     """Errors per arc class against the kit's tables (once per test run), histograms in
-    hist/<cell>/<netlist>/. The extracted library is compared as written (every class must
-    be in it but leakage), or, where it leaves a class out, the fresh run at the kit's
-    points as characterised (``measured``); the plain one as characterised, before the
-    classes that miss were left out. Leakage comes from the run's report."""
+    hist/<cell>/<netlist>/: a fresh run as characterised, before the classes that miss
+    were left out (``unchecked.lib``): of the written library's own run (dlxtp_1 on either
+    netlist, every plain file), or, for a committed sample, of the fresh run at the kit's
+    points (``measured``). Leakage comes from the run's report."""
     if (cell, netlist) not in _CLASSES:
         row = CELLS[cell]
         lib = request.getfixturevalue(row.get("measured", {}).get(netlist) or row["libs"][netlist])
-        src = lib if netlist == "extracted" and "measured" not in row else _unchecked(lib, row["name"])
+        src = _unchecked(lib, row["name"])
         got = compare(src, reference(kit, CORNER), spec(row["name"]), leakage=_report(lib)["leakage"])
         histograms(got, BUILD / "hist" / cell / netlist, BOUND[netlist])
         _CLASSES[(cell, netlist)] = got
     return _CLASSES[(cell, netlist)]
+
+
+def _all_points_compared(cell: str, name: str, c) -> None:
+    """Every point of the class compared at the kit's points; a pulse width's points on the
+    one-full-ramp floor in both files (set aside: vskit) are counted with them, and at least
+    one is measured."""
+    n = len(c.errors) + (len(c.set_aside) if _kind(name) == "min_pulse_width" else 0)
+    assert n == CELLS[cell]["points"][_kind(name)], f"{cell} {name}: {n} points compared"
+    assert c.errors, f"{cell} {name}: no measured point"
 
 
 def _arc_of(cell: str, name: str) -> str | None:
@@ -176,7 +196,7 @@ def test_library_of_record_every_class_within_10pct_of_the_kit(request, kit, cel
     """The accuracy gate of the library of record: median |error| against the kit's tables at
     most 10 %, every point of the class compared, and the class written."""
     c = _classes(request, kit, cell, "extracted")[name]
-    assert len(c.errors) == CELLS[cell]["points"][_kind(name)], f"{cell} {name}: {len(c.errors)} points compared"
+    _all_points_compared(cell, name, c)
     assert c.ok(MEDIAN_EXTRACTED), (
         f"{cell} {name} (extracted netlist): median |error| against the kit's tables "
         f"{c.median_abs:.1%} > {MEDIAN_EXTRACTED:.0%}")
@@ -191,7 +211,7 @@ def test_each_class_is_written_if_within_its_bound_else_left_out_and_listed(requ
     misses); one that misses is not, and UNMET.md holds its row with the median measured
     here (to half a point)."""
     c = _classes(request, kit, cell, netlist)[name]
-    assert len(c.errors) == CELLS[cell]["points"][_kind(name)], f"{cell} {name}: {len(c.errors)} points compared"
+    _all_points_compared(cell, name, c)
     lib = request.getfixturevalue(CELLS[cell]["libs"][netlist])
     written = _in_library(lib, CELLS[cell]["name"], name)
     listed = unmet_median(UNMET.read_text(), cell, name, netlist)
@@ -282,3 +302,23 @@ def test_dlxtp_1_leakage_reads_high_storing_0_and_low_storing_1(request, kit):
         zeros = [e for w, e in by.items() if w.endswith("!Q")]
         ones = [e for w, e in by.items() if not w.endswith("!Q")]
         assert min(zeros) > 0.25 and max(ones) < 0.0, (netlist, by)
+
+
+@pytest.mark.parametrize("cell, netlist", [(c, n) for c in CELLS for n in BOUND])
+def test_the_near_zero_rule_sets_no_verdict(request, kit, cell, netlist):
+    """The measured reason for vskit's near-zero rule (a setup or hold kit value within 1 ps of
+    zero divided by 1 ps): no kit value of these cells lies there, and a divisor floored much
+    higher, at the statement's 5 ps constraint tolerance over the bound (50 ps extracted, 20 ps
+    plain: an error of 5 ps then never counts past the bound), gives every setup and hold class
+    the same verdict as the error relative to each point's own value."""
+    from bulty.gates import CONSTRAINT_ABS, KIT_NEAR_ZERO
+    bound = BOUND[netlist]
+    floor = CONSTRAINT_ABS / bound
+    for name, c in _classes(request, kit, cell, netlist).items():
+        if _kind(name) not in ("setup", "hold"):
+            continue
+        assert min(abs(k) for k in c.kit) >= KIT_NEAR_ZERO, (cell, name)
+        floored = [e * abs(k) / max(abs(k), floor) for e, k in zip(c.errors, c.kit)]
+        assert (float(np.median(np.abs(floored))) <= bound) == c.ok(bound), (
+            f"{cell} {name} ({netlist}): {c.median_abs:.1%} per point, "
+            f"{float(np.median(np.abs(floored))):.1%} with the divisor floored at {floor * 1e12:g} ps")

@@ -158,3 +158,16 @@ def test_every_input_file_and_cell_argument_is_checked_before_the_work():
     assert len(files) >= 13, files
     assert [(n, a.dest) for n, a in acts if a.dest in READS and a.type is not input_file] == []
     assert {(n, a.dest) for n, a in acts if a.type is described_cell} == CELLS
+
+
+def test_grid_from_a_file_that_lacks_an_arc_is_one_bulty_line_and_nothing_written(tmp_path):
+    """`bulty char --grid-from` a library of record that leaves classes out (dlxtp_1's setup and
+    hold: UNMET.md) has no points for those arcs: one line naming the file and the arcs, exit
+    2, before the netlist or any run folder is written."""
+    lib = ROOT / "samples" / "sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib"
+    out = tmp_path / "out"
+    rc, _, err = _run([BULTY, "char", "--plain", "--grid-from", str(lib), "--runs", str(out / "runs"),
+                       "--out", str(out / "x.lib")], tmp_path)
+    line = _bad_input(rc, err, names=str(lib))
+    assert "GATE->D setup_falling" in line and "GATE->D hold_falling" in line, line
+    assert not out.exists()

@@ -1,7 +1,9 @@
 """Planted faults, each caught by a value outside its tolerance on its own arc (by the
 playback against direct ngspice runs), never by a simulator error:
 (a) dlxtp_1's input-gate PMOS (the kit's X3) with its channel length doubled in the
-    extraction the library of record is made on, re-characterised: caught on D->Q or setup; (b) time_unit off by 1000: caught by the playback;
+    extraction the library of record is made on, re-characterised: caught on D->Q or setup (the
+    arcs of the two the library of record holds: its setup is left out, UNMET.md, so D->Q
+    alone is re-characterised and played back); (b) time_unit off by 1000: caught by the playback;
 (c) cell_rise and cell_fall swapped on GATE->Q: caught on GATE->Q where they differ.
 The faulty copies are the tests' own (tests/planted.py), each marked as a deliberate test fault."""
 import pytest
@@ -16,6 +18,12 @@ import planted as faults
 from conftest import BUILD, CELL, CORNER, _jobs, _once
 
 FAULT_ARCS = ["D->Q combinational", "GATE->D setup_falling"]
+
+
+def _fault_arcs(lib) -> list[str]:
+    """FAULT_ARCS that the good library holds (the playback measures those alone)."""
+    ref, sp = read_reference(lib), spec(CELL)
+    return [a.name for a in sp.arcs if a.name in FAULT_ARCS and ref.has_arc(sp, a)]
 
 
 def _faulty(kit, good: str) -> str:
@@ -33,10 +41,11 @@ def tg_fault_lib(kit, char_lib, char_netlist):
         sub = _faulty(kit, from_file(char_netlist, CELL).subckt)
         faults.write_netlist(folder / "netlist.sp", sub, "X3's channel length doubled")
         ref = reference(kit, CORNER)
+        arcs = _fault_arcs(char_lib)
         grids = table_grids(read_reference(char_lib), spec(CELL), ref)
         res = characterise(kit, CELL, CORNER, folder / "runs", jobs=_jobs(), subckt=sub,
-                           netlist="deliberate test fault: X3 length doubled", ref=ref, arcs=FAULT_ARCS,
-                           grids={k: g for k, g in grids.items() if k[0] in FAULT_ARCS},
+                           netlist="deliberate test fault: X3 length doubled", ref=ref, arcs=arcs,
+                           grids={k: g for k, g in grids.items() if k[0] in arcs},
                            criteria=("pushout",))
         w, h = kit.cell_size(CELL)
         return faults.mark_liberty(write_liberty(res, ref, w * h, folder / "fault_tg.lib"),
@@ -69,8 +78,9 @@ def test_fault_extraction_changes_only_x3s_counterpart_length(kit, char_netlist)
     assert "a_27_47#" in diff[0][0].split()[2] and "pfet" in diff[0][0]
 
 
-def test_doubled_gate_length_caught_on_d_to_q_or_setup(tg_fault_lib, playback_direct):
-    checks = check(tg_fault_lib, playback_direct, arcs=FAULT_ARCS)
+def test_doubled_gate_length_caught_on_d_to_q_or_setup(tg_fault_lib, playback_direct, char_lib):
+    assert "D->Q combinational" in _fault_arcs(char_lib)
+    checks = check(tg_fault_lib, playback_direct, arcs=_fault_arcs(char_lib))
     assert len(checks) > 0
     bad = [c for c in checks if not c.ok]
     assert bad, "X3 with doubled L went unnoticed"

@@ -3,8 +3,10 @@ it (must fail), on both sides (the model above and below the reference) and of e
 (relative, absolute, one byte over).
 
 The first half calls the bare judging functions; the second half drives the real judges the
-same way: playback's Check (built by bulty.char.playback.check on the committed sample), the
-grid rule's RuleCheck, bulty.char.sample.differences on an edited copy of the sample, vskit's
+same way: playback's Check (built by bulty.char.playback.check on the committed sample, and
+for setup and hold on the made-up dlxtp_1 file tests/cases/single_item/dlxtp_1_kit.lib: the
+library of record leaves dlxtp_1's setup and hold out, UNMET.md), the grid rule's RuleCheck,
+bulty.char.sample.differences on an edited copy of either file, vskit's
 ClassErrors, and the sign-off command's verdict on the borrowing path. None runs ngspice.
 
 Units: times in seconds (PS = 1e-12 s), relative errors as fractions, sizes in bytes.
@@ -24,6 +26,8 @@ from conftest import CELL, CORNER, ROOT
 
 PS = 1e-12
 SAMPLE = ROOT / "samples" / f"{CELL}__{CORNER}.lib"
+# setup and hold tables of dlxtp_1 (made up: the sample leaves them out, UNMET.md)
+CONSTRAINTS = ROOT / "tests" / "cases" / "single_item" / "dlxtp_1_kit.lib"
 
 PASS, FAIL = True, False
 
@@ -191,31 +195,32 @@ def test_size_gate_50kb(n_bytes, ok, tmp_path):
 # The real judges
 # ======================================================================================
 
-def _sample_table(arc_name: str, table: str):
-    """The committed sample read as playback reads a model; the arc and its table's first point."""
+def _sample_table(arc_name: str, table: str, lib=SAMPLE):
+    """A model file (the committed sample) read as playback reads it; the arc and its
+    table's first point."""
     from bulty.char.cells import spec
     from bulty.char.reference import read_reference
 
-    model = read_reference(SAMPLE)
+    model = read_reference(lib)
     sp = spec(CELL)
     arc = next(a for a in sp.arcs if a.name == arc_name)
     grid, values = model.table(sp, arc, table)
     return model, sp, arc, grid, values[0][0] * model.header.time_unit
 
 
-def _playback_check(arc_name: str, table: str, direct_of_model):
-    """bulty.char.playback.check on the sample, with the 'direct ngspice' value at the table's
-    first grid point set to ``direct_of_model(model value)``: the Check it builds."""
+def _playback_check(arc_name: str, table: str, direct_of_model, lib=SAMPLE):
+    """bulty.char.playback.check on a model file (the sample), with the 'direct ngspice' value
+    at the table's first grid point set to ``direct_of_model(model value)``: the Check it builds."""
     from bulty.char.characterise import CellResult
     from bulty.char.playback import check
     from bulty.char.procedures import Grid, Table
 
-    model, sp, arc, grid, m = _sample_table(arc_name, table)
+    model, sp, arc, grid, m = _sample_table(arc_name, table, lib)
     t = model.header.time_unit
     direct = direct_of_model(m)
     point = Grid("playback", (grid.index_1[0],), (grid.index_2[0],))
     measured = CellResult(sp, model.header, CORNER, {arc.name: [Table(table, point, np.array([[direct / t]]))]}, {})
-    [c] = check(SAMPLE, measured, arcs=[arc.name])
+    [c] = check(lib, measured, arcs=[arc.name])
     assert c.direct == pytest.approx(direct, abs=1e-18) and c.model == pytest.approx(m, abs=1e-18)
     return c
 
@@ -240,8 +245,9 @@ def test_playback_check_D_to_Q_rise_transition_2ps_absolute(err_ps, ok):
 @pytest.mark.parametrize("arc", ["GATE->D setup_falling", "GATE->D hold_falling"])
 @pytest.mark.parametrize("err_ps, ok", [(+4.99, PASS), (-4.99, PASS), (+5.01, FAIL), (-5.01, FAIL)])
 def test_playback_check_setup_and_hold_rise_constraint_5ps(arc, err_ps, ok):
-    """GATE->D setup_falling (about +142 ps) and hold_falling (about -137 ps) rise_constraint."""
-    c = _playback_check(arc, "rise_constraint", lambda m: m - err_ps * PS)
+    """GATE->D setup_falling (+140 ps) and hold_falling (-130 ps) rise_constraint, of the
+    made-up dlxtp_1 file."""
+    c = _playback_check(arc, "rise_constraint", lambda m: m - err_ps * PS, lib=CONSTRAINTS)
     assert c.tolerance == CONSTRAINT_ABS
     assert c.ok == ok, str(c)
 
@@ -256,16 +262,16 @@ def test_grid_rule_check_of_a_midpoint_2ps(err_ps, ok):
     assert c.ok == ok
 
 
-# three of the dlxtp_1 sample's tables: (pin, timing_type, table)
-SAMPLE_TABLES = [("D", "setup_falling", "rise_constraint"), ("D", "hold_falling", "rise_constraint"),
-                 ("Q", "combinational", "cell_rise")]
+# three dlxtp_1 tables: (pin, timing_type, table, the file: setup and hold of the made-up file)
+SAMPLE_TABLES = [("D", "setup_falling", "rise_constraint", CONSTRAINTS), ("D", "hold_falling", "rise_constraint", CONSTRAINTS),
+                 ("Q", "combinational", "cell_rise", SAMPLE)]
 
 
 def _shifted_copy(sample, tmp_path, where, shift_ps):
     """A copy of ``sample`` with the first value of one table moved by ``shift_ps``."""
     from bulty.liberty.parser import read
     lib = read(sample)
-    pin, ttype, table = where
+    pin, ttype, table = where[:3]
     t = next(t for t in lib.cells()[0].group("pin", pin).groups("timing") if t.value("timing_type") == ttype)
     rows = t.group(table).table("values")
     rows[0][0] += shift_ps * 1e-3                     # ps -> ns
@@ -275,13 +281,13 @@ def _shifted_copy(sample, tmp_path, where, shift_ps):
     return copy
 
 
-@pytest.mark.parametrize("where", SAMPLE_TABLES, ids=["/".join(w) for w in SAMPLE_TABLES])
+@pytest.mark.parametrize("where", SAMPLE_TABLES, ids=["/".join(w[:3]) for w in SAMPLE_TABLES])
 @pytest.mark.parametrize("shift_ps, ok", [(+0.09, PASS), (-0.09, PASS), (+0.11, FAIL), (-0.11, FAIL)])
 def test_sample_differences_0p1ps_on_an_edited_copy(tmp_path, where, shift_ps, ok):
     """bulty.char.sample.differences with its default tolerance (0.1 ps, in the file's ns): a copy
-    of the committed sample with one value of one table moved by ``shift_ps``."""
+    of the file with one value of one table moved by ``shift_ps``."""
     from bulty.char.sample import differences
-    diffs = differences(_shifted_copy(SAMPLE, tmp_path, where, shift_ps), SAMPLE)
+    diffs = differences(_shifted_copy(where[3], tmp_path, where, shift_ps), where[3])
     if ok:
         assert diffs == []
     else:
@@ -350,8 +356,8 @@ def test_signoff_verdict_without_a_lab_is_not_a_pass(capsys):
 
 
 # -- the fixed sample of points against the committed sdfxtp_1 sample: 0.1 ps -----------
-FF_TABLES = [("Q", "rising_edge", "cell_fall"), ("SCE", "setup_rising", "rise_constraint"),
-             ("D", "hold_rising", "fall_constraint"), ("CLK", "min_pulse_width", "fall_constraint")]
+FF_TABLES = [("Q", "rising_edge", "cell_fall"), ("SCD", "setup_rising", "rise_constraint"),
+             ("SCD", "hold_rising", "fall_constraint"), ("CLK", "min_pulse_width", "fall_constraint")]
 
 
 @pytest.mark.parametrize("where", FF_TABLES, ids=["/".join(w) for w in FF_TABLES])

@@ -7,6 +7,11 @@ the netlist the file was made on. Copies of the file with D->Q (the latch) or CL
 flop) cell_rise and cell_fall swapped, or doubled, FAIL: on the arrivals whose paths cross
 that arc, while every other arrival still passes.
 
+The library of record leaves out dlxtp_1's setup and hold (UNMET.md): OpenSTA borrows no time
+at the latches and times no D->Q through an open one, so on ``char_lib`` the borrowing
+pipeline's tests stay in as strict xfails named by that row; the flop's path times ff1's
+CLK->Q whatever checks ff2 has, and passes.
+
 The files: ``char_lib`` on ``char_netlist`` (dlxtp_1), ``ff_lib`` on ``ff_netlist``
 (sdfxtp_1); $BULTY_PATHS_LIB with $BULTY_PATHS_NETLIST, $BULTY_PATHS_FF_LIB with
 $BULTY_PATHS_FF_NETLIST stand in for them (e.g. a library made on the plain subckt with a
@@ -28,6 +33,9 @@ from witness import paths
 from witness.sabotage import DELAY, swap_timing, x2_timing
 
 pytestmark = pytest.mark.xdist_group("paths")
+SETUP_MISS = ("UNMET.md: `dlxtp_1` `GATE->D setup_falling` median error against the kit's tt tables, extracted "
+              "netlist: left out of the library of record, so OpenSTA borrows no time at the latches")
+NO_BORROW = pytest.mark.xfail(not os.environ.get("BULTY_PATHS_LIB"), strict=True, reason=SETUP_MISS)
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "test" / "paths"
@@ -51,9 +59,22 @@ def flop(request) -> tuple[Path, Path]:
     return _files(request, "BULTY_PATHS_FF_LIB", "BULTY_PATHS_FF_NETLIST", "ff_lib", "ff_netlist")
 
 
+class _Labs(dict):
+    """Each lab's checks on the good file, run when first asked for (the borrow lab's run
+    raises on a file without the latch's setup arc, which the flop's tests do not need)."""
+
+    def __init__(self, latch, flop):
+        super().__init__()
+        self.files = {"borrow": latch, "ffpath": flop}
+
+    def __missing__(self, lab: str) -> list:
+        self[lab] = paths.run(lab, *self.files[lab], OUT)
+        return self[lab]
+
+
 @pytest.fixture(scope="module")
 def good(latch, flop) -> dict[str, list]:
-    return {"borrow": paths.run("borrow", *latch, OUT), "ffpath": paths.run("ffpath", *flop, OUT)}
+    return _Labs(latch, flop)
 
 
 def _table(checks) -> str:
@@ -71,14 +92,15 @@ def _planted(lib: Path, name: str, edit) -> Path:
 
 # -- the good file ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("lab", ["borrow", "ffpath"])
-def test_opensta_agrees_with_the_hand_written_deck(good, lab):
+@pytest.mark.parametrize("lab", [pytest.param("borrow", marks=NO_BORROW), "ffpath"])
+def test_opensta_agrees_with_the_independent_deck(good, lab):
     checks = good[lab]
     assert len(checks) == {"borrow": 12, "ffpath": 6}[lab]
     assert all(c.ok for c in checks), (f"OpenSTA off the independent deck by more than "
                                        f"{gates.PATH_REL:.0%}:\n{_table(checks)}")
 
 
+@NO_BORROW
 def test_the_borrow_deck_times_both_edges_through_an_open_latch(good):
     """The open scenario's data edges pass the open L1: both of its Q edges are D->Q from d's
     own edge; the borrowing scenario's L2 rises D->Q, launched at phi1."""
@@ -90,6 +112,7 @@ def test_the_borrow_deck_times_both_edges_through_an_open_latch(good):
     assert (c.source, c.through) == ("phi1", ("L1 GATE->Q", "L2 D->Q")), str(c)
 
 
+@NO_BORROW
 def test_the_product_lab_times_from_the_same_launching_edges(latch, tmp_path):
     """bulty's borrow lab reads OpenSTA's launches as the witness does (its own parser)."""
     lib, _ = latch
@@ -115,9 +138,11 @@ FLOP_PLANTS = {
 }
 
 
+@NO_BORROW
 @pytest.mark.parametrize("name", sorted(LATCH_PLANTS))
 def test_a_planted_d_to_q_fails_the_borrow_deck(good, latch, name):
     lib, net = latch
+    assert good["borrow"]            # the good file's runs come first
     checks = paths.run("borrow", _planted(lib, name, LATCH_PLANTS[name]), net, OUT)
     failed = [c for c in checks if not c.ok]
     assert {("open", "L1_Q_rise"), ("open", "L1_Q_fall")} <= {(c.scenario, c.arrival) for c in failed}, \

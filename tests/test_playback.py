@@ -4,7 +4,12 @@ grid cell of every table (points the fit and the grid rule never saw): delay and
 within 5 ps at every centre of the grown constraint grid (sdfxtp_1: the centres of 7
 intervals per axis, evenly spread), min_pulse_width within 5 ps at two points inside every
 interval of its grown axis. dlxtp_1: the fresh run; sdfxtp_1, dlclkp_1 and sdlclkp_4: the
-committed samples (CI re-characterises them only at a fixed sample of points)."""
+committed samples (CI re-characterises them only at a fixed sample of points).
+
+Playback checks what a file holds. The library of record leaves out the classes that miss
+the kit's tables (UNMET.md): dlxtp_1's setup and hold, sdfxtp_1's D setup and hold and SCE
+hold, every setup and hold of the clock gates and their CLK pulse widths; the lists below
+name what is written, and test_every_written_arc_is_played_back holds them to the files."""
 import json
 
 import pytest
@@ -20,29 +25,25 @@ from conftest import CORNER, FF_PLAYBACK_MOST, FF_REPORT, ICG, ROOT, SICG
 CELLS = {
     "dlxtp_1": dict(lib="char_lib", direct="playback_direct", report=None, most=None,
                     delay=["D->Q combinational", "GATE->Q rising_edge"],
-                    cons=["GATE->D setup_falling", "GATE->D hold_falling"],
+                    cons=[],
                     pulse=("GATE->GATE min_pulse_width", ("rise_constraint",))),
     "sdfxtp_1": dict(lib="ff_lib", direct="ff_playback_direct", report=FF_REPORT, most=FF_PLAYBACK_MOST,
                      delay=["CLK->Q rising_edge"],
-                     cons=[f"CLK->{p} {k}_rising" for p in ("D", "SCD", "SCE") for k in ("setup", "hold")],
+                     cons=["CLK->SCD setup_rising", "CLK->SCD hold_rising", "CLK->SCE setup_rising"],
                      pulse=("CLK->CLK min_pulse_width", ("rise_constraint", "fall_constraint"))),
-    # the clock gates: their committed samples (the library of record). dlclkp_1's GATE setup
-    # misses the kit's tables and is left out of it (UNMET.md): its playback is on the plain
-    # file in tests/test_char_icg.py (fault (a))
+    # the clock gates: their committed samples (the library of record), CLK->GCLK alone (their
+    # enable checks and pulse widths miss the kit's tables: UNMET.md)
     "dlclkp_1": dict(lib="icg_lib", direct="icg_playback_direct",
                      report=ROOT / "samples" / f"{ICG}__{CORNER}.report.json", most=None,
-                     delay=["CLK->GCLK combinational"], cons=["CLK->GATE hold_rising"],
-                     pulse=("CLK->CLK min_pulse_width", ("rise_constraint", "fall_constraint"))),
+                     delay=["CLK->GCLK combinational"], cons=[], pulse=None),
     "sdlclkp_4": dict(lib="sicg_lib", direct="sicg_playback_direct",
                       report=ROOT / "samples" / f"{SICG}__{CORNER}.report.json", most=None,
-                      delay=["CLK->GCLK combinational"],
-                      cons=[f"CLK->{p} {k}_rising" for p in ("GATE", "SCE") for k in ("setup", "hold")],
-                      pulse=("CLK->CLK min_pulse_width", ("rise_constraint", "fall_constraint"))),
+                      delay=["CLK->GCLK combinational"], cons=[], pulse=None),
 }
 DELAY = [(c, a, t) for c, v in CELLS.items() for a in v["delay"]
          for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
 CONS = [(c, a, t) for c, v in CELLS.items() for a in v["cons"] for t in ("rise_constraint", "fall_constraint")]
-PULSE = [(c, v["pulse"][0], t) for c, v in CELLS.items() for t in v["pulse"][1]]
+PULSE = [(c, v["pulse"][0], t) for c, v in CELLS.items() if v["pulse"] for t in v["pulse"][1]]
 
 
 class Played:
@@ -81,6 +82,17 @@ def _played(request, cell) -> Played:
 @pytest.fixture(params=list(CELLS))
 def played(request) -> Played:
     return _played(request, request.param)
+
+
+def test_every_written_arc_is_played_back(played):
+    """The arcs listed above are exactly the timing arcs the file holds (a class left out of
+    it, or written again, shows here), and playback measured each of them."""
+    lib = read_reference(played.lib)
+    spec = played.direct.spec
+    written = {a.name for a in spec.arcs if lib.has_arc(spec, a)}
+    row = played.row
+    assert written == set(row["delay"] + row["cons"] + ([row["pulse"][0]] if row["pulse"] else []))
+    assert {a for a in played.direct.tables} == written
 
 
 def test_playback_points_are_off_the_written_grid(played):
@@ -142,20 +154,22 @@ def test_min_pulse_width_within_5ps(request, cell, arc, table):
 
 def test_grid_rule_runs_are_never_playback_points(request):
     """The refinement's own midpoints (in the fresh dlxtp_1 run's `bulty char --report`) are
-    not among the playback's centres: the playback is independent of the runs that shaped
-    the grid. (Every rule point lies on a grid line and no centre does: the test above.)"""
+    not among the playback's points: the playback is independent of the runs that shaped
+    the grid. (Every rule point lies on a grid line and no centre does: the test above.)
+    dlxtp_1's written file holds one grown table, its pulse width (its setup and hold,
+    grown too, are left out: UNMET.md)."""
     played = _played(request, "dlxtp_1")
     rule = played.rule()
-    cons = played.row["cons"]
-    assert sorted(rule) == sorted(cons + [played.row["pulse"][0]])
-    for arc in cons:
-        for table in ("rise_constraint", "fall_constraint"):
-            mids = {(m[2], m[3]) for m in rule[arc][table]["midpoints"]}
-            tab = next(t for t in played.direct.tables[arc] if t.name == table)
-            centres = [(a, b) for a in tab.grid.index_1 for b in tab.grid.index_2]
-            near = [(p, q) for p in centres for q in mids
-                    if abs(p[0] - q[0]) <= 1e-9 * max(1, q[0]) and abs(p[1] - q[1]) <= 1e-9 * max(1, q[1])]
-            assert mids and centres and near == [], near[:3]
+    pulse, tables = played.row["pulse"]
+    assert pulse in rule and set(played.row["cons"]) <= set(rule)
+    grown = [(a, t) for a in played.row["cons"] for t in ("rise_constraint", "fall_constraint")]
+    for arc, table in grown + [(pulse, t) for t in tables]:
+        mids = {(m[2], m[3]) for m in rule[arc][table]["midpoints"]}
+        tab = next(t for t in played.direct.tables[arc] if t.name == table)
+        centres = [(a, b) for a in tab.grid.index_1 for b in (tab.grid.index_2 or (0.0,))]
+        near = [(p, q) for p in centres for q in mids
+                if abs(p[0] - q[0]) <= 1e-9 * max(1, q[0]) and abs(p[1] - q[1]) <= 1e-9 * max(1, q[1])]
+        assert mids and centres and near == [], near[:3]
 
 
 @pytest.mark.parametrize("n, most, want", [(17, 5, (0, 4, 8, 12, 16)), (9, 5, (0, 2, 4, 6, 8)),

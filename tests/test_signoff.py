@@ -4,7 +4,12 @@ netlist the Liberty was made from: the extraction, or the kit's plain subckt wit
 --plain).
 
 The Liberty under test is $BULTY_SIGNOFF_LIB if set (a library made on the extraction),
-else the session fixture ``char_lib``. One run of the whole flow (``signoff`` fixture,
+else the session fixture ``char_lib``, the library of record. It leaves out dlxtp_1's setup
+and hold (their medians against the kit's tables miss 10 %, UNMET.md): OpenSTA then times no
+check at a latch's D, borrows no time and times no D->Q through an open latch, so the
+borrowing lab cannot run (the sign-off names that and fails:
+test_the_lab_that_cannot_run_is_named_and_is_not_a_pass). The tests that need the
+borrowing stay in as strict xfails named by that row. One run of the whole flow (``signoff`` fixture,
 about 15 s) serves the tests that read its results; they share one xdist worker."""
 from __future__ import annotations
 
@@ -25,7 +30,11 @@ pytestmark = pytest.mark.xdist_group("signoff")
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "signoff" / "pytest"
+CASE_WITH_CHECKS = ROOT / "tests" / "cases" / "single_item" / "dlxtp_1_kit.lib"   # made-up dlxtp_1, every arc
 _BAD_LINE = re.compile(r"^\s*\[?(warning|error)\b", re.IGNORECASE | re.MULTILINE)
+SETUP_MISS = ("UNMET.md: `dlxtp_1` `GATE->D setup_falling` median error against the kit's tt tables, extracted "
+              "netlist: left out of the library of record, so OpenSTA borrows no time at the latches")
+NO_BORROW = pytest.mark.xfail(not os.environ.get("BULTY_SIGNOFF_LIB"), strict=True, reason=SETUP_MISS)
 
 
 @pytest.fixture(scope="module")
@@ -79,10 +88,14 @@ def test_sta_reads_lib_netlist_spef_sdf_without_warning(signoff):
     assert _BAD_LINE.findall(text) == [], _BAD_LINE.findall(text)
     assert "Found 0 unannotated drivers" in text
     assert signoff.sta.unannotated == {"delay": 0, "check": 0}
-    assert "time borrowed from endpoint" in text
     assert signoff.sta.values["instances"] == 6
     assert signoff.sta.values["worst_slack_max"] >= 0
     assert signoff.sta.values["worst_slack_min"] >= 0
+
+
+@NO_BORROW
+def test_sta_borrows_time_at_the_latches(signoff):
+    assert "time borrowed from endpoint" in signoff.sta.log.read_text()
 
 
 def test_problem_filter_sees_warnings_and_errors():
@@ -93,6 +106,7 @@ def test_problem_filter_sees_warnings_and_errors():
 
 
 # -- the verdict ---------------------------------------------------------------
+@NO_BORROW
 def test_signoff_passes_with_every_part_run(signoff):
     assert signoff.borrow is not None and signoff.borrow.source == "extracted"
     assert signoff.misses() == [], "\n".join(signoff.misses())
@@ -100,7 +114,31 @@ def test_signoff_passes_with_every_part_run(signoff):
 
 def test_a_signoff_without_its_lab_is_not_a_pass(signoff):
     """A verdict that did not run all its parts is not a pass."""
-    assert "the time-borrowing lab was not run" in dataclasses.replace(signoff, borrow=None).misses()
+    assert "the time-borrowing lab was not run" in dataclasses.replace(signoff, borrow=None, borrow_why=None).misses()
+
+
+def test_the_lab_that_cannot_run_is_named_and_is_not_a_pass(lib, signoff, tmp_path, capsys):
+    """A file without the latch's setup_falling (the library of record leaves it out): the
+    sign-off runs Yosys, OpenROAD and OpenSTA, then names the lab it could not run and fails;
+    `bulty borrow` prints why and exits 1. The check reads the file, not its name: a copy
+    of a file with both checks, less setup_falling, is refused the same way."""
+    lacks = borrow.latch_checks_missing(lib)
+    if "setup_falling" not in lacks:            # a file with the arc ($BULTY_SIGNOFF_LIB)
+        assert signoff.borrow is not None
+    else:
+        assert signoff.borrow is None and "has no setup_falling" in signoff.borrow_why
+        assert any(m.startswith("the time-borrowing lab was not run: ") for m in signoff.misses())
+        assert cli.main(["borrow", "--quiet", "--lib", str(lib), "--out-dir", str(tmp_path / "b")]) == 1
+        out = capsys.readouterr().out
+        assert "has no setup_falling" in out and "borrow: FAIL (the lab was not run)" in out
+    both = read(CASE_WITH_CHECKS)
+    d = both.cells()[0].group("pin", "D")
+    assert borrow.latch_checks_missing(CASE_WITH_CHECKS) == []
+    d.remove(next(t for t in d.groups("timing") if t.value("timing_type").strip('"') == "setup_falling"))
+    (tmp_path / "no_setup.lib").write_text(both.render())
+    assert borrow.latch_checks_missing(tmp_path / "no_setup.lib") == ["setup_falling"]
+    with pytest.raises(borrow.LabCannotRun, match="has no setup_falling arc on D from GATE"):
+        borrow.run(tmp_path / "no_setup.lib", tmp_path / "lab")
 
 
 def test_a_negative_slack_is_not_a_pass(signoff):
@@ -109,6 +147,7 @@ def test_a_negative_slack_is_not_a_pass(signoff):
 
 
 # -- the borrow lab ------------------------------------------------------------
+@NO_BORROW
 def test_borrow_lab_sta_reports_the_borrow(signoff):
     sta = signoff.borrow.sta
     assert "time borrowed from endpoint" in sta.report and "time given to startpoint" in sta.report
@@ -121,6 +160,7 @@ def test_borrow_lab_sta_reports_the_borrow(signoff):
     assert _BAD_LINE.findall(sta.report) == []
 
 
+@NO_BORROW
 def test_borrow_lab_latch_borrows_in_ngspice_too(signoff):
     lab = signoff.borrow
     # the transistors' L1/Q also reaches L2 after phi2 opened, and L2/Q follows it
@@ -129,6 +169,7 @@ def test_borrow_lab_latch_borrows_in_ngspice_too(signoff):
     assert s.times["L2_Q_rise"] > s.times["L1_Q_rise"]
 
 
+@NO_BORROW
 def test_borrow_lab_times_each_arrival_from_its_launching_edge(signoff):
     """A GATE->Q edge from its latch's clock edge, a D->Q edge from where its D was launched:
     the borrowing L2's rising Q from phi1 (over L1's GATE->Q), and in the open scenario both
@@ -154,6 +195,7 @@ def test_borrow_lab_times_each_arrival_from_its_launching_edge(signoff):
             assert 0 < run.spice.from_edge(key, la.source) < run.sta.params["period"], key
 
 
+@NO_BORROW
 @pytest.mark.parametrize("scenario", sorted(borrow.SCENARIOS))
 @pytest.mark.parametrize("key", borrow.ARRIVALS)
 def test_borrow_lab_arrival_matches_ngspice(signoff, scenario, key):
@@ -181,6 +223,7 @@ PLANTED = {
 }
 
 
+@NO_BORROW
 @pytest.mark.parametrize("name", sorted(PLANTED))
 def test_borrow_lab_fails_a_planted_d_to_q(lib, name, tmp_path, capsys):
     """`bulty borrow` on a copy with D->Q's rise and fall swapped, or D->Q doubled, is a FAIL:
@@ -197,6 +240,7 @@ def test_borrow_lab_fails_a_planted_d_to_q(lib, name, tmp_path, capsys):
 
 
 # -- command line ---------------------------------------------------------------
+@NO_BORROW
 def test_cli_signoff_runs_every_part(lib, capsys):
     out_dir = OUT / "cli"
     shutil.rmtree(out_dir, ignore_errors=True)
@@ -219,6 +263,7 @@ def test_cli_has_no_option_to_skip_the_lab_or_widen_the_gate(lib, argv, tmp_path
     assert not (tmp_path / "synth").exists() and not (tmp_path / "borrow").exists()
 
 
+@NO_BORROW
 def test_borrow_lab_plain_simulates_the_kits_subckt(lib, kit, signoff):
     """source "plain": the lab's ngspice runs on the kit's plain subckt; there every arrival
     comes sooner than on the extraction (no junction or wiring capacitance)."""
@@ -252,7 +297,7 @@ def test_cli_passes_the_netlist_kind_to_the_lab(lib, argv, source, tmp_path, mon
 def test_cli_borrow_names_a_missing_liberty(tmp_path, capsys):
     missing = tmp_path / "none.lib"
     assert cli.main(["borrow", "--lib", str(missing), "--out-dir", str(tmp_path)]) == 2
-    assert f"bulty: {missing}: no such Liberty file" in capsys.readouterr().err
+    assert f"bulty: {missing}: no such file" in capsys.readouterr().err
 
 
 def _path_without(tmp_path: Path, tool: str, tools: list[str]) -> str:

@@ -3,6 +3,13 @@ Liberty (alone and merged with dlxtp_1) cleanly, times designs/scan_pipe.v (ff1 
 with exactly the written tables, and its arrival at ff2 agrees with ngspice on the
 netlist the Liberty was made from (the extraction).
 
+The library of record leaves sdfxtp_1's CLK->D setup_rising and hold_rising out (listed
+misses of UNMET.md: their medians against the kit's tables are over 10 %), so OpenSTA times
+no check at ff2/D in the functional runs (se0, se0_load): the lab names the two checks it
+lacks and fails (test_the_lab_names_the_checks_the_file_leaves_out), and the tests that
+need them stay in as strict xfails on those runs. The scan runs' checks at ff2/SCD are
+written and pass.
+
 The Liberty under test is $BULTY_FF_LIB if set (a library made on the extraction), else
 the session fixture ``ff_lib`` (bulty's own sdfxtp_1 at tt). One lab run per run of
 ffpath.RUNS (OpenSTA, then one ngspice deck: both scan modes, and the functional path
@@ -28,6 +35,16 @@ pytestmark = pytest.mark.xdist_group("signoff_ff")
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "signoff" / "pytest_ff"
 DLXTP_SAMPLE = ROOT / "samples" / "sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib"
+# the checks at ff2/D: left out of the library of record (a file named by $BULTY_FF_LIB is
+# judged as it is)
+D_CHECKS_MISS = ("UNMET.md: `sdfxtp_1` `CLK->D setup_rising` and `CLK->D hold_rising` median error against "
+                 "the kit's tt tables, extracted netlist: left out of the library of record")
+NO_D_CHECKS = pytest.mark.xfail(not os.environ.get("BULTY_FF_LIB"), strict=True, reason=D_CHECKS_MISS)
+
+
+def _needs_d_checks(run: str, *more):
+    """A parametrisation on the lab run ``run``: a functional run (checks at ff2/D) is a strict xfail."""
+    return pytest.param(run, *more, marks=[NO_D_CHECKS] if ffpath.RUNS[run][0] == 0 else [])
 _BAD_LINE = re.compile(r"^\s*\[?(warning|error)\b", re.IGNORECASE | re.MULTILINE)
 
 
@@ -82,7 +99,7 @@ def test_merge_with_dlxtp_1_is_read_without_warning(lib, tmp_path):
 
 
 # -- 2. the lab's report ------------------------------------------------------------------------
-@pytest.mark.parametrize("sce", [0, 1])
+@pytest.mark.parametrize("sce", [pytest.param(0, marks=NO_D_CHECKS), 1])
 def test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin(labs, ref, sce):
     sta = labs[sce].sta
     text, pin, p = sta.report, sta.pin, sta.params
@@ -114,8 +131,8 @@ def test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin(labs, ref, sce):
 
 
 # -- 3. OpenSTA times exactly what was written --------------------------------------------------
-@pytest.mark.parametrize("run", sorted(ffpath.RUNS))
-@pytest.mark.parametrize("value", ["clk_to_q", "slew_ff1_Q", "setup", "hold"])
+@pytest.mark.parametrize("run, value", [(r, v) for r in sorted(ffpath.RUNS) for v in ("clk_to_q", "slew_ff1_Q")]
+                         + [_needs_d_checks(r, v) for r in sorted(ffpath.RUNS) for v in ffpath.CHECKS])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_opensta_value_is_the_written_table(runs, run, value, edge):
     lab = runs[run]
@@ -124,6 +141,43 @@ def test_opensta_value_is_the_written_table(runs, run, value, edge):
     assert abs(got - want) <= ffpath.TABLE_ABS, (
         f"{key} ({run}): OpenSTA {got:.6f} ns, the written table {want:.6f} ns at the design's point\n"
         f"{lab.summary()}")
+
+
+def test_the_lab_names_the_checks_the_file_leaves_out(runs, ref, lib, tmp_path, capsys):
+    """Every run names the checks at its pin that the file does not hold (OpenSTA reports the
+    path unconstrained there) and no other; `bulty ffpath` prints each as a FAIL line and
+    exits 1: a lab that cannot time a check is not a pass. On a copy without CLK->SCD's
+    hold_rising, the scan runs name that one alone."""
+    for name, lab in runs.items():
+        pin = lab.sta.pin
+        lacks = [k for k in ffpath.CHECKS if k not in ffpath.checks_in(ref, pin)]
+        assert [m.split(":")[0] for m in lab.missing_checks()] == [f"ff2/{pin} {k}" for k in lacks], name
+        for k in lacks:
+            assert f"{k}_rise" not in lab.sta.values and f"{k}_rise" not in lab.table
+            assert "(Path is unconstrained)" in lab.sta.report
+    copy = tmp_path / "no_scd_hold.lib"
+    planted = read(lib)
+    scd = planted.cells()[0].group("pin", "SCD")
+    scd.remove(next(t for t in scd.groups("timing") if t.value("timing_type").strip('"') == "hold_rising"))
+    copy.write_text(planted.render())
+    assert ffpath.checks_in(read_reference(copy), "SCD") == ("setup",)
+    assert ffpath.checks_in(read_reference(lib), "SCD") == ffpath.CHECKS
+    labs = {n: ffpath.run(copy, tmp_path / "lab", sce, None, ov, netlist=None, name=n)
+            for n, (sce, ov) in ffpath.RUNS.items() if sce == 1}
+    assert [m.split(":")[0] for lab in labs.values() for m in lab.missing_checks()] == ["ff2/SCD hold"]
+
+
+def test_cli_ffpath_fails_on_a_check_the_file_leaves_out(lib, tmp_path, capsys):
+    """The library of record's functional runs lack ff2/D's checks: `bulty ffpath` prints a
+    FAIL line for each and exits 1, with every other part run and printed."""
+    rc = cli.main(["ffpath", "--quiet", "--lib", str(lib), "--out-dir", str(tmp_path / "out")])
+    out = capsys.readouterr().out
+    lacks = [k for k in ffpath.CHECKS if k not in ffpath.checks_in(read_reference(lib), "D")]
+    for run in ("se0", "se0_load"):
+        for k in lacks:
+            assert f"FAIL {run}: ff2/D {k}: the file has no {k}_rising arc from CLK" in out, out
+    assert rc == (1 if lacks else 0), out
+    assert "arrival at ff2/SCD" in out and "arrival at ff2/D" in out
 
 
 def test_table_lookup_is_bilinear_at_the_design_point(ref):
@@ -190,7 +244,7 @@ def test_deck_has_the_sta_ramps_loads_and_se_level(ref, kit):
 def test_cli_ffpath_names_a_missing_liberty(tmp_path, capsys):
     missing = tmp_path / "none.lib"
     assert cli.main(["ffpath", "--lib", str(missing), "--out-dir", str(tmp_path)]) == 2
-    assert f"bulty: {missing}: no such Liberty file" in capsys.readouterr().err
+    assert f"bulty: {missing}: no such file" in capsys.readouterr().err
 
 
 def test_cli_ffpath_names_a_liberty_without_the_flop(tmp_path, capsys):

@@ -13,9 +13,12 @@ The files under test are the committed samples samples/<cell>__tt_025C_1v80.lib 
 sdfxtp_1 one (the fixture ``ff_lib``); $BULTY_ICG_LIB (dlclkp_1), $BULTY_SICG_LIB
 (sdlclkp_4) and $BULTY_ICG_FF_LIB stand in for them (a library made on the extraction).
 Every test that needs a gate is run on both (the fixture ``cell``, parametrised
-indirectly). dlclkp_1's library of record has no GATE setup_rising arc (a listed miss of
-UNMET.md: its comparison with the kit's tables was out of bound): the tests that need that
-arc stay in, as strict xfails on dlclkp_1 only; the rest passes on both gates. One lab run
+indirectly). Neither gate's library of record holds GATE's setup_rising or hold_rising arc,
+and sdfxtp_1's holds no CLK->D setup_rising (listed misses of UNMET.md: their medians against
+the kit's tables miss 10 %): OpenSTA times no clock-gating check on GATE, and the gated
+clock's path to ff2/D has no capture check. The tests that need those arcs stay in as strict
+xfails named by their rows (``on``); the rest passes on both gates, and the lab names each
+check the file lacks as a FAIL (test_cli_gating_fails_a_planted_clk_to_gclk). One lab run
 per run of gated.RUNS[cell] (OpenSTA, then one ngspice deck) serves the tests of that run
 and gate; a planted copy whose OpenSTA settings are the good file's is judged against the
 good file's ngspice run (its deck is the same text, checked). The tests of each gate run in
@@ -49,24 +52,42 @@ STAND_IN = {DL: "BULTY_ICG_LIB", S4: "BULTY_SICG_LIB"}     # env overrides of th
 _BAD_LINE = re.compile(r"^\s*\[?(warning|error)\b", re.IGNORECASE | re.MULTILINE)
 GCLK_ARRIVALS = ("ff1_CLK", "ff2_CLK", "ff2_D")      # the arrivals whose paths cross CLK->GCLK
 
-# the listed miss: dlclkp_1's library of record has no GATE setup_rising arc (a stand-in file
-# given by $BULTY_ICG_LIB is judged as it is)
-SETUP_MISS = ("UNMET.md: `dlclkp_1` `CLK->GATE setup_rising` median error against the kit's tt tables, "
-              "extracted netlist: left out of the library of record")
-NO_SETUP = pytest.mark.xfail(not os.environ.get(STAND_IN[DL]), strict=True, reason=SETUP_MISS)
+# the listed misses: each gate's library of record leaves out GATE's setup_rising and
+# hold_rising (their medians against the kit's tables miss 10 %), and sdfxtp_1's its CLK->D
+# setup_rising, the check at ff2/D the gated clock's capture path is reported to (a stand-in
+# file given by $BULTY_ICG_LIB, $BULTY_SICG_LIB or $BULTY_ICG_FF_LIB is judged as it is)
+def _row(cell: str, arc: str) -> str:
+    return (f"UNMET.md: `{cell}` `{arc}` median error against the kit's tt tables, extracted netlist: "
+            f"left out of the library of record")
 
 
-def on(cell: str, *more, setup: bool = False):
-    """A parametrisation on the gate ``cell`` (and ``more`` arguments), in the gate's xdist group;
-    ``setup``: the test needs GATE's setup_rising arc in the file (dlclkp_1's: a listed miss)."""
+MISSES = {(c, k): _row(SHORT[c], f"CLK->GATE {k}_rising") for c in (DL, S4) for k in ("setup", "hold")}
+FLOP_SETUP_MISS = _row("sdfxtp_1", "CLK->D setup_rising")
+
+
+def on(cell: str, *more, setup: bool = False, hold: bool = False, check: bool = False,
+       flop_setup: bool = False):
+    """A parametrisation on the gate ``cell`` (and ``more`` arguments), in the gate's xdist group.
+    A strict xfail named by its UNMET.md row where the test needs what the library of record
+    leaves out: ``setup`` / ``hold``, GATE's setup_rising / hold_rising arc; ``check``, a
+    clock-gating check of either kind on GATE; ``flop_setup``, sdfxtp_1's CLK->D setup."""
     marks = [pytest.mark.xdist_group(f"signoff_icg_{SHORT[cell]}")]
-    if setup and cell == DL:
-        marks.append(NO_SETUP)
+    reasons = []
+    if not os.environ.get(STAND_IN[cell]):
+        lacks = [k for k in ("setup", "hold") if (cell, k) in MISSES]
+        reasons += [MISSES[(cell, k)] for k in lacks if (k == "setup" and setup) or (k == "hold" and hold)]
+        if check and len(lacks) == 2:
+            reasons += [MISSES[(cell, k)] for k in lacks]
+    if flop_setup and not os.environ.get("BULTY_ICG_FF_LIB"):
+        reasons.append(FLOP_SETUP_MISS)
+    if reasons:
+        marks.append(pytest.mark.xfail(strict=True, reason="; ".join(dict.fromkeys(reasons))))
     return pytest.param(cell, *more, marks=marks, id="-".join([SHORT[cell], *map(str, more)]))
 
 
 BOTH = [on(c) for c in gated.GATES]
-NEED_SETUP = [on(c, setup=True) for c in gated.GATES]
+NEED_CHECKS = [on(c, setup=True, hold=True) for c in gated.GATES]
+NEED_A_CHECK = [on(c, check=True) for c in gated.GATES]
 
 
 # -- the files under test, the lab's runs -----------------------------------------------------
@@ -81,7 +102,7 @@ def _gate_lib(cell: str) -> Path:
 
 @pytest.fixture(scope="module")
 def cell(request) -> str:
-    """The clock gate under test (tests parametrise it indirectly: BOTH, NEED_SETUP, on())."""
+    """The clock gate under test (tests parametrise it indirectly: BOTH, NEED_CHECKS, on())."""
     return request.param
 
 
@@ -188,7 +209,8 @@ def test_written_gate_says_what_it_is(libs, cell):
     assert unquote(t.value("timing_sense") or "") == "positive_unate"
 
 
-ENABLE_CHECKS = [on(c, k, setup=k == "setup_rising") for c in gated.GATES for k in sorted(gated.GATE_CHECKS)]
+ENABLE_CHECKS = [on(c, k, setup=k == "setup_rising", hold=k == "hold_rising")
+                 for c in gated.GATES for k in sorted(gated.GATE_CHECKS)]
 
 
 @pytest.mark.parametrize("cell,kind", ENABLE_CHECKS, indirect=["cell"])
@@ -265,7 +287,8 @@ assert all(sorted(r) == RUN_NAMES for r in gated.RUNS.values())
 ON_RUNS = [on(c, r) for c in gated.GATES for r in RUN_NAMES]
 
 
-@pytest.mark.parametrize("cell,run", ON_RUNS, indirect=["cell"])
+@pytest.mark.parametrize("cell,run", [on(c, r, flop_setup=True) for c in gated.GATES for r in RUN_NAMES],
+                         indirect=["cell"])
 def test_gated_clock_reaches_the_flops_through_clk_to_gclk(runs, libs, run):
     """The expanded clock path of ff1 -> ff2: clk at 0 with the clock's transition, icg/GCLK
     CLK->GCLK later at gclk's load, ff1/CLK and ff2/CLK at that same time (no wires)."""
@@ -290,7 +313,7 @@ def test_gated_clock_reaches_the_flops_through_clk_to_gclk(runs, libs, run):
 
 
 # -- 3. OpenSTA times exactly what was written ---------------------------------------------------
-TABLE_CASES = [on(c, r, v, e, setup=v == "gate_setup") for c in gated.GATES for r in RUN_NAMES
+TABLE_CASES = [on(c, r, v, e, setup=v == "gate_setup", hold=v == "gate_hold") for c in gated.GATES for r in RUN_NAMES
                for v in gated.TABLE_VALUES for e in ("rise", "fall")]
 
 
@@ -402,7 +425,8 @@ def _shift(kind: str, delta: float):
     return edit
 
 
-SHIFT_CASES = [on(c, k, s, setup=k == "setup_rising") for c in gated.GATES for k in ("setup_rising", "hold_rising")
+SHIFT_CASES = [on(c, k, s, setup=k == "setup_rising", hold=k == "hold_rising") for c in gated.GATES
+               for k in ("setup_rising", "hold_rising")
                for s in (1, -1)]
 
 
@@ -477,10 +501,22 @@ def clockgated(gate_lib, flop_lib, cell, out) -> gated.ClockGateResult:
     return gated.clockgate(gate_lib, flop_lib, out / "clockgate", cell)
 
 
-@pytest.mark.parametrize("cell", BOTH, indirect=True)
+@pytest.mark.parametrize("cell", NEED_A_CHECK, indirect=True)
 def test_clockgate_selects_the_written_gate(clockgated, cell):
     assert clockgated.misses() == [], (clockgated.misses(), clockgated.summary())
     assert (clockgated.selected, clockgated.edge, clockgated.dont_use) == (cell, "rising", ())
+
+
+@pytest.mark.parametrize("cell", BOTH, indirect=True)
+def test_clockgate_maps_onto_the_written_gate_and_flops(clockgated, cell):
+    """Yosys's part alone (the read-back in OpenSTA also needs a clock-gating check on the gate:
+    test_clockgated_netlist_reads_back): clockgate picks the written gate on its rising edge,
+    and one gate and four written flops are mapped, with no Yosys warning."""
+    assert (clockgated.selected, clockgated.edge, clockgated.dont_use) == (cell, "rising", ())
+    c = clockgated.counts
+    assert (c["mapped_icg"], c["mapped_ff"]) == (1, 4) and (c["readback_icg"], c["readback_ff"]) == (1, 4)
+    text = clockgated.yosys_log.read_text()
+    assert borrow.problems(text) == [] and _BAD_LINE.findall(text) == [], text
 
 
 def _read_back_ok(res: gated.ClockGateResult, cell: str) -> None:
@@ -506,11 +542,16 @@ def _read_back_ok(res: gated.ClockGateResult, cell: str) -> None:
         assert f".CLK({pins['GCLK']})" in f and ".SCE(1'b0)" in f and ".SCD(1'b0)" in f, f
 
 
-@pytest.mark.parametrize("cell", BOTH, indirect=True)
+@pytest.mark.parametrize("cell", NEED_A_CHECK, indirect=True)
 def test_clockgated_netlist_reads_back(clockgated, cell):
     _read_back_ok(clockgated, cell)
 
 
+READ_BACK_MISS = pytest.mark.xfail(not (os.environ.get(STAND_IN[DL]) and os.environ.get(STAND_IN[S4])), strict=True,
+                                   reason="; ".join(MISSES.values()))
+
+
+@READ_BACK_MISS
 def test_clockgate_on_a_library_of_both_gates_picks_dlclkp_1(merged_gates, tmp_path):
     """The merged written library of dlclkp_1, sdlclkp_4 and sdfxtp_1: left to itself clockgate
     picks the gate with the fewest test pins, dlclkp_1, and its netlist reads back; asked for
@@ -523,6 +564,7 @@ def test_clockgate_on_a_library_of_both_gates_picks_dlclkp_1(merged_gates, tmp_p
     assert any(f"clockgate selected {DL} (rising edge), not {S4}" in m for m in res.misses()), res.misses()
 
 
+@READ_BACK_MISS
 def test_clockgate_told_not_to_use_dlclkp_1_picks_sdlclkp_4(merged_gates, tmp_path):
     """The same library with -dont_use dlclkp_1 (what the lab passes when it signs off
     sdlclkp_4 from a file of both): clockgate picks sdlclkp_4, ties its test pin SCE low, and
@@ -547,7 +589,7 @@ def test_clockgate_misses_a_gate_without_clock_gating_integrated_cell(gate_lib, 
 
 
 # -- 7. the command line ------------------------------------------------------------------------
-@pytest.mark.parametrize("cell", NEED_SETUP, indirect=True)
+@pytest.mark.parametrize("cell", NEED_CHECKS, indirect=True)
 def test_cli_gating_passes_the_written_files(gate_lib, flop_lib, libs, cell, tmp_path, capsys):
     """`bulty gating` on the written gate and flop: PASS, every run printed, clockgate on the
     gate. It needs GATE's setup arc in the file (without it OpenSTA times no setup check and
@@ -593,22 +635,26 @@ def test_cli_gating_fails_a_planted_clk_to_gclk(gate_lib, flop_lib, cell, name, 
         every = {(r, f"{p}_{e}") for r in gated.RUNS[cell] for p in GCLK_ARRIVALS for e in ("rise", "fall")}
         assert every <= fails, out
     assert all(k.rsplit("_", 1)[0] in GCLK_ARRIVALS for _, k in fails), out
-    # no other FAIL but a GATE check the file itself lacks (the good file's own, in every run)
-    others = re.findall(r"^FAIL (?!\S+: arrival)(.*)$", out, re.MULTILINE)
+    # no other FAIL but a GATE check the file itself lacks (the good file's own, in every run),
+    # and, where it lacks every one, clockgate's read-back finding no clock-gating check end-point
+    others = re.findall(r"^FAIL (?!\S+: arrival)(?!clockgate: )(.*)$", out, re.MULTILINE)
     assert sorted(others) == sorted(_lacks(gate_lib, flop_lib, cell)), out
+    cg = re.findall(r"^FAIL clockgate: (.*)$", out, re.MULTILINE)
+    checks = gated.read_libs(gate_lib, flop_lib, cell).gate_checks()
+    assert all("not a clock-gating check end-point" in m for m in cg) and bool(cg) == (not any(checks.values())), out
 
 
 def test_cli_gating_names_a_missing_liberty(flop_lib, tmp_path, capsys):
     missing = tmp_path / "none.lib"
     assert cli.main(["gating", "--lib", str(missing), "--ff-lib", str(flop_lib), "--out-dir", str(tmp_path)]) == 2
-    assert f"bulty: {missing}: no such Liberty file" in capsys.readouterr().err
+    assert f"bulty: {missing}: no such file" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("cell", BOTH, indirect=True)
 def test_cli_gating_names_a_missing_flop_liberty(gate_lib, tmp_path, capsys):
     missing = tmp_path / "none.lib"
     assert cli.main(["gating", "--lib", str(gate_lib), "--ff-lib", str(missing), "--out-dir", str(tmp_path)]) == 2
-    assert f"bulty: {missing}: no such Liberty file" in capsys.readouterr().err
+    assert f"bulty: {missing}: no such file" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("cell", BOTH, indirect=True)
@@ -652,7 +698,7 @@ def test_cli_gating_names_a_broken_liberty(flop_lib, cell, tmp_path, capsys):
     assert err.startswith(f"bulty: {bad}") and "Traceback" not in err, err
 
 
-@pytest.mark.parametrize("cell", BOTH, indirect=True)
+@pytest.mark.parametrize("cell", [on(c, hold=True) for c in gated.GATES], indirect=True)
 def test_cli_gating_fails_a_gate_without_its_setup_check(gate_lib, flop_lib, cell, tmp_path, capsys):
     """A file without GATE's setup_rising group (as a class left out of a written file takes
     its arc: dlclkp_1's library of record is such a file, and the copy is the file itself):
@@ -806,7 +852,7 @@ def witnessed(gate_lib, flop_lib, cell, cell_sp, out) -> dict:
 
 
 @pytest.mark.parametrize("cell", BOTH, indirect=True)
-def test_hand_written_deck_agrees_with_opensta(witnessed, libs):
+def test_independent_deck_agrees_with_opensta(witnessed, libs):
     arr = witnessed["arrivals"]
     assert len(arr) == 16
     assert all(_ok(s, d) for s, d in arr.values()), f"OpenSTA off the independent deck:\n{_table(arr)}"
@@ -817,7 +863,7 @@ def test_hand_written_deck_agrees_with_opensta(witnessed, libs):
 
 
 @pytest.mark.parametrize("cell", BOTH, indirect=True)
-def test_hand_written_deck_agrees_with_the_lab_deck(witnessed, runs, cell):
+def test_independent_deck_agrees_with_the_lab_deck(witnessed, runs, cell):
     """Two decks written apart, one netlist: the same arrivals to 0.5 %."""
     assert WITNESS_GATES[cell][1] == gated.RUNS[cell]
     for (sc, key), (_, deck) in witnessed["arrivals"].items():
@@ -826,7 +872,7 @@ def test_hand_written_deck_agrees_with_the_lab_deck(witnessed, runs, cell):
 
 
 @pytest.mark.parametrize("cell,name", [on(c, n) for c in gated.GATES for n in sorted(PLANTED)], indirect=["cell"])
-def test_hand_written_deck_misses_a_planted_clk_to_gclk(gate_lib, flop_lib, cell, cell_sp, out, name):
+def test_independent_deck_misses_a_planted_clk_to_gclk(gate_lib, flop_lib, cell, cell_sp, out, name):
     """The copy with CLK->GCLK x2 misses the deck on every arrival through GCLK; the copy with
     cell_rise and cell_fall swapped on both of GCLK's edges in the loaded scenario. The
     enable's arrivals at icg/GATE still pass."""

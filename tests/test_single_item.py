@@ -108,10 +108,11 @@ def _plan(bound: float, planted: str, m: float, sign: int) -> dict[str, dict[str
 
 
 def _written(tmp_path: Path, plan: dict[str, dict[str, float]]) -> Path:
-    """A copy of the kit file with every number moved by its planned relative error: a
-    delay, slew, pulse width, pin capacitance or leakage value times (1 + e); a setup or
-    hold value by e x the largest magnitude of its kit table (vskit's scale for them)."""
-    from bulty.char.procedures import CONSTRAINT_TABLES
+    """A copy of the kit file with every number moved by its planned relative error e: each
+    value k becomes k + e |k| (vskit's error at a point is relative to the kit's value
+    there, a negative hold time's too); none of this file's constraint values lies within
+    vskit's near-zero step (1 ps) and none of its pulse widths written back sits on the
+    one-full-ramp floor, so each error reads back as planned."""
     from bulty.liberty.parser import read
     lib = read(KIT)
     cell = lib.cells()[0]
@@ -129,10 +130,7 @@ def _written(tmp_path: Path, plan: dict[str, dict[str, float]]) -> Path:
                     kv = np.asarray(grp.table("values"), float)
                     tables[(arc.name, t)] = (grp, kv, kv.copy())
                 grp, kv, new = tables[(arc.name, t)]
-                if t in CONSTRAINT_TABLES and arc.procedure != "min_pulse_width":
-                    new[i, j] = kv[i, j] + e * np.max(np.abs(kv))
-                else:
-                    new[i, j] = kv[i, j] * (1 + e)
+                new[i, j] = kv[i, j] + e * abs(kv[i, j])
             elif where[0] == "pin":
                 _, p, k = where
                 pin = cell.group("pin", p)

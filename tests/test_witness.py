@@ -9,9 +9,12 @@ given hold's values, (e) a timing_type naming the wrong edge, (f) a wrong timing
 and (h) a single table moved just past its tolerance fails alone, moved just inside it
 passes.
 
-The file under test is ``char_lib``, checked on ``char_netlist`` (the SPICE file of the
-subckt it was made on) with the leakage of ``char_report`` (its bulty report: a file
-without leakage groups claims leakage there). The witness runs once per test run
+The file under test is ``char_unchecked``: the fresh `bulty char` run's library with every
+class it measured, before the kit check left any out (the library of record, ``char_lib``,
+leaves out dlxtp_1's setup and hold, UNMET.md; the witness checks bulty's measurement of
+every entry, as it checks leakage, which no written file holds, from the report). It is
+checked on ``char_netlist`` (the SPICE file of the subckt it was made on) with the leakage
+of ``char_report``. The witness runs once per test run
 (conftest._once), ngspice runs cached by their text under build/test/witness/runs: a copy
 whose claims stimulate the same way as the good file reuses its runs. $BULTY_WITNESS_LIB
 (a Liberty file, e.g. the committed sample for a quick run) stands in for char_lib, with
@@ -49,9 +52,9 @@ def _wjobs() -> int:
 
 @pytest.fixture(scope="session")
 def under(request) -> UnderTest:
-    """The file under test, its netlist and its report: char_lib, char_netlist, char_report,
-    or $BULTY_WITNESS_LIB with $BULTY_WITNESS_NETLIST and $BULTY_WITNESS_REPORT."""
-    return under_test(request, "BULTY_WITNESS_LIB", "char_lib", "char_netlist", "char_report")
+    """The file under test, its netlist and its report: char_unchecked, char_netlist,
+    char_report, or $BULTY_WITNESS_LIB with $BULTY_WITNESS_NETLIST and $BULTY_WITNESS_REPORT."""
+    return under_test(request, "BULTY_WITNESS_LIB", "char_unchecked", "char_netlist", "char_report")
 
 
 @pytest.fixture(scope="session")

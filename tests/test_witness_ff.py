@@ -21,9 +21,14 @@ cached by their text under build/test/witness_ff/runs: a copy whose claims stimu
 way as the good file reuses its runs (values x2, swaps, copies of the same axes, moved tables
 cost no ngspice). $BULTY_WITNESS_JOBS caps the ngspice processes (default: this process's
 CPUs).
+
+The committed sample is the library of record: it leaves out CLK->D's setup and hold and
+CLK->SCE's hold (UNMET.md). The tests of those entries stay in as strict xfails named by
+their rows; the same sabotages of a kind are also planted on SCD's setup, which is written.
 """
 from __future__ import annotations
 
+import os
 import shutil
 from pathlib import Path
 
@@ -45,6 +50,26 @@ MPW = "CLK->CLK min_pulse_width"
 INPUTS = ("CLK", "D", "SCD", "SCE")
 PINS = tuple(f"pin {p}" for p in INPUTS)
 LEAK = "leakage"
+# the entries the library of record leaves out (their medians against the kit's tables miss
+# 10 %): the tests of them stay in as strict xfails named by their UNMET.md rows (a file given
+# by $BULTY_WITNESS_FF_LIB is judged as it is)
+LEFT_OUT = {SETUP["D"]: "CLK->D setup_rising", HOLD["D"]: "CLK->D hold_rising", HOLD["SCE"]: "CLK->SCE hold_rising"}
+
+
+def _row(entry: str) -> str:
+    return (f"UNMET.md: `sdfxtp_1` `{LEFT_OUT[entry]}` median error against the kit's tt tables, extracted "
+            f"netlist: left out of the library of record, so the sample holds no {entry} to witness")
+
+
+def _on(entry: str | None, *row, id: str | None = None):
+    """A parametrisation touching ``entry``: a strict xfail where the sample leaves it out."""
+    marks = ([pytest.mark.xfail(strict=True, reason=_row(entry))]
+             if entry in LEFT_OUT and not os.environ.get("BULTY_WITNESS_FF_LIB") else [])
+    return pytest.param(*row, marks=marks, id=id)
+
+
+def _written(entry: str) -> bool:
+    return entry not in LEFT_OUT or bool(os.environ.get("BULTY_WITNESS_FF_LIB"))
 
 
 def _wjobs() -> int:
@@ -90,8 +115,7 @@ ENTRIES = ([(EDGE, DELAY, DELAY_BOUND)]
            + [(LEAK, ("leakage_power", "cell_leakage_power"), LEAK_BOUND)])
 
 
-@pytest.mark.parametrize("entry, tables, bound", ENTRIES,
-                         ids=[f"{e} within {b}" for e, _, b in ENTRIES])
+@pytest.mark.parametrize("entry, tables, bound", [_on(e, e, t, b, id=f"{e} within {b}") for e, t, b in ENTRIES])
 def test_good_file_agrees_with_witness(good, entry, tables, bound):
     """Every table of the entry is checked at off-grid points and agrees within the bound."""
     mine = [c for c in good if c.entry == entry]
@@ -102,9 +126,9 @@ def test_good_file_agrees_with_witness(good, entry, tables, bound):
 
 
 def test_every_witness_check_passes(good):
-    """The whole file: nothing the witness checks is off (and it checks every entry above,
-    every leakage state of the 32)."""
-    assert {c.entry for c in good} == {e for e, _, _ in ENTRIES}
+    """The whole file: nothing the witness checks is off (and it checks every entry above the
+    sample holds, every leakage state of the 32)."""
+    assert {c.entry for c in good} == {e for e, _, _ in ENTRIES if _written(e)}
     assert len([c for c in good if c.table.startswith("leakage_power[")]) == 2 ** len(INPUTS + ("Q",))
     bad = [str(c) for c in good if not c.ok]
     assert not bad, "\n".join(bad)
@@ -143,8 +167,9 @@ X2 = ([("x2_edge", x2_timing("Q", "rising_edge", DELAY), [(EDGE, t) for t in DEL
          ("x2_leakage", x2_leakage, [(LEAK, "leakage_power"), (LEAK, "cell_leakage_power")], LEAK_BOUND)])
 
 
-@pytest.mark.parametrize("name, edit, touched, bound", X2, ids=_ids(
-    X2, lambda r: f"{' and '.join(sorted({e for e, _ in r[2]}))} tables x2 outside {r[3]}"))
+@pytest.mark.parametrize("name, edit, touched, bound", [
+    _on(r[2][0][0], *r, id=i) for r, i in zip(X2, _ids(
+        X2, lambda r: f"{' and '.join(sorted({e for e, _ in r[2]}))} tables x2 outside {r[3]}"))])
 def test_values_times_two_are_caught(good, under, name, edit, touched, bound):
     """Every doubled table fails wherever doubling moves it by more than the tolerance
     (plus the good file's own error there), and at one point at least."""
@@ -164,8 +189,9 @@ SWAP = ([("swap_edge", swap_timing("Q", "rising_edge", EDGE_PAIRS), EDGE, EDGE_P
             False)])
 
 
-@pytest.mark.parametrize("name, edit, entry, pairs, bound, differ", SWAP, ids=_ids(
-    SWAP, lambda r: f"{r[2] or 'pins ' + ', '.join(INPUTS)} rise and fall swapped outside {r[4]}"))
+@pytest.mark.parametrize("name, edit, entry, pairs, bound, differ", [
+    _on(r[2], *r, id=i) for r, i in zip(SWAP, _ids(
+        SWAP, lambda r: f"{r[2] or 'pins ' + ', '.join(INPUTS)} rise and fall swapped outside {r[4]}"))])
 def test_rise_fall_swap_is_caught(good, under, name, edit, entry, pairs, bound, differ):
     """First, from the witness values, where the two tables differ by more than the
     tolerance; there the swapped copy must fail (elsewhere the swap need not be caught).
@@ -194,11 +220,14 @@ COPY = [
                                             ["rise_transition"]), [(EDGE, "cell_rise")], DELAY_BOUND),
     ("setup_as_hold_D", copy_timing("D", "setup_rising", CONS, "hold_rising", CONS),
      [(SETUP["D"], t) for t in CONS], CONS_BOUND),
+    ("setup_as_hold_SCD", copy_timing("SCD", "setup_rising", CONS, "hold_rising", CONS),
+     [(SETUP["SCD"], t) for t in CONS], CONS_BOUND),
 ]
 
 
-@pytest.mark.parametrize("name, edit, touched, bound", COPY, ids=_ids(
-    COPY, lambda r: f"{r[2][0][0]} {' and '.join(t for _, t in r[2])} given another table outside {r[3]}"))
+@pytest.mark.parametrize("name, edit, touched, bound", [
+    _on(r[2][0][0], *r, id=i) for r, i in zip(COPY, _ids(
+        COPY, lambda r: f"{r[2][0][0]} {' and '.join(t for _, t in r[2])} given another table outside {r[3]}"))])
 def test_wrong_table_values_are_caught(good, under, name, edit, touched, bound):
     """A table given another table's values fails wherever the witness of the two
     differs by more than the tolerance (the good file's error added), at one point at least."""
@@ -215,11 +244,13 @@ CLAIM = [
      "CLK->D setup_falling", CONS, SETUP["D"]),
     ("hold_falling", retype("D", "hold_rising", "timing_type", "hold_falling"),
      "CLK->D hold_falling", CONS, HOLD["D"]),
+    ("setup_falling_SCD", retype("SCD", "setup_rising", "timing_type", "setup_falling"),
+     "CLK->SCD setup_falling", CONS, SETUP["SCD"]),
 ]
 
 
-@pytest.mark.parametrize("name, edit, entry, tables, was", CLAIM,
-                         ids=[f"{was} claimed as {n}: every table fails" for n, _, _, _, was in CLAIM])
+@pytest.mark.parametrize("name, edit, entry, tables, was", [
+    _on(r[4], *r, id=f"{r[4]} claimed as {r[2].split()[1]}: every table fails") for r in CLAIM])
 def test_wrong_claim_is_caught(good, under, name, edit, entry, tables, was):
     """The witness stimulates what the copy claims: the flop captures on CLK's rising edge,
     not its falling one, so every table of the arc fails at every point (no Q edge after
@@ -232,7 +263,7 @@ def test_wrong_claim_is_caught(good, under, name, edit, entry, tables, was):
 SMALLER = [(SETUP["SCE"], CONS), (HOLD["SCE"], CONS)]
 
 
-@pytest.mark.parametrize("entry, tables", SMALLER, ids=[f"{e}: the smaller case claimed" for e, _ in SMALLER])
+@pytest.mark.parametrize("entry, tables", [_on(e, e, t, id=f"{e}: the smaller case claimed") for e, t in SMALLER])
 def test_smaller_case_is_caught(good, under, entry, tables):
     """SCE decides the next state in two sensitizations (D=0, SCD=1 and D=1, SCD=0); the
     witness measures both at each point and judges by the worse, larger one, as bulty writes
@@ -248,20 +279,24 @@ def test_smaller_case_is_caught(good, under, entry, tables):
 
 # (h) one table of one arc just past its tolerance fails alone; just inside, passes ---------------
 
-PLANTED = (SETUP["D"], "rise_constraint")
+PLANTED = [_on(e, e, "rise_constraint", id=f"{e} rise_constraint") for e in (SETUP["D"], SETUP["SCD"])]
 
 
-def test_one_table_just_past_its_tolerance_fails_alone(good, under):
-    """CLK->D setup rise_constraint moved by its tolerance less the good file's own error at
-    the checked points, plus 2 % of the tolerance: every check of that table fails, every
-    other check of the file passes; the copy costs no ngspice."""
-    past, _ = planted_shifts(good, *PLANTED)
-    sab = _sabotaged(good, under, "planted_past", shifted(*PLANTED, past), no_new_runs=True)
-    fails_alone(good, sab, *PLANTED)
+@pytest.mark.parametrize("entry, table", PLANTED)
+def test_one_table_just_past_its_tolerance_fails_alone(good, under, entry, table):
+    """A setup rise_constraint (CLK->D's; CLK->SCD's) moved by its tolerance less the good
+    file's own error at the checked points, plus 2 % of the tolerance: every check of that
+    table fails, every other check of the file passes; the copy costs no ngspice."""
+    past, _ = planted_shifts(good, entry, table)
+    sab = _sabotaged(good, under, f"planted_past_{entry.split()[0][5:]}", shifted(entry, table, past),
+                     no_new_runs=True)
+    fails_alone(good, sab, entry, table)
 
 
-def test_one_table_just_inside_its_tolerance_passes(good, under):
+@pytest.mark.parametrize("entry, table", PLANTED)
+def test_one_table_just_inside_its_tolerance_passes(good, under, entry, table):
     """The same table moved by a bit less (2 % of the tolerance) than its tolerance less the
     good file's own error: every check passes; the copy costs no ngspice."""
-    _, inside = planted_shifts(good, *PLANTED)
-    all_pass(good, _sabotaged(good, under, "planted_inside", shifted(*PLANTED, inside), no_new_runs=True))
+    _, inside = planted_shifts(good, entry, table)
+    all_pass(good, _sabotaged(good, under, f"planted_inside_{entry.split()[0][5:]}", shifted(entry, table, inside),
+                              no_new_runs=True))

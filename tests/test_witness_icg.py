@@ -13,8 +13,9 @@ cell_rise given rise_transition's values, (d) setup given hold's values, (e) a
 timing_type naming the wrong edge, (f) a wrong timing_sense; and (h) a single table moved
 just past its tolerance fails alone, moved just inside it passes.
 
-The file under test is the session fixture ``icg_plain_lib`` (conftest: a fresh `bulty char
---plain` of dlclkp_1, every arc with the grid rule), checked on the subckt it was made on
+The file under test is the session fixture ``icg_plain_unchecked`` (conftest: a fresh `bulty
+char --plain` of dlclkp_1, every arc with the grid rule; its library with every class, before
+the kit check left GATE's setup and hold out, UNMET.md), checked on the subckt it was made on
 (``runs/<cell>__<corner>/netlist.spice`` beside it) with the leakage and pin capacitances of
 its report (``report.json`` beside it: a file made on the plain netlist claims them there);
 or $BULTY_WITNESS_ICG_LIB when set, with $BULTY_WITNESS_ICG_NETLIST (unset: the kit's plain
@@ -61,13 +62,14 @@ def _wjobs() -> int:
 
 @pytest.fixture(scope="session")
 def under(request) -> UnderTest:
-    """The file under test, its netlist and its report: icg_plain_lib with the netlist and
-    report its `bulty char` wrote beside it, or $BULTY_WITNESS_ICG_LIB with
+    """The file under test, its netlist and its report: icg_plain_unchecked with the netlist
+    and report of its `bulty char` run, or $BULTY_WITNESS_ICG_LIB with
     $BULTY_WITNESS_ICG_NETLIST and $BULTY_WITNESS_ICG_REPORT."""
     if os.environ.get("BULTY_WITNESS_ICG_LIB"):
         return under_test(request, "BULTY_WITNESS_ICG_LIB", "", "", "")
     lib = Path(request.getfixturevalue("icg_plain_lib"))
-    return UnderTest(lib, netlist_of(lib, ICG), lib.parent / "report.json")
+    return UnderTest(Path(request.getfixturevalue("icg_plain_unchecked")), netlist_of(lib, ICG),
+                     lib.parent / "report.json")
 
 
 @pytest.fixture(scope="session")
@@ -328,19 +330,22 @@ def _sample(request, which: str):
     return _once(f"witness_icg_{which}", make)
 
 
+# what each library of record holds: CLK->GCLK, the pin capacitances and (from its report)
+# leakage; the enable checks and the CLK pulse widths miss the kit's tables and are left out
+# (UNMET.md)
 SAMPLE_ENTRIES = {
-    "dlclkp_1": [COMB, HOLD, MPW, *PINS, LEAK],
-    "sdlclkp_4": [COMB, SETUP, HOLD, "CLK->SCE setup_rising", "CLK->SCE hold_rising", MPW, *PINS, "pin SCE",
-                  LEAK],
+    "dlclkp_1": [COMB, *PINS, LEAK],
+    "sdlclkp_4": [COMB, *PINS, "pin SCE", LEAK],
 }
+SCE_SETUP_MISS = ("UNMET.md: `sdlclkp_4` `CLK->SCE setup_rising` median error against the kit's tt tables, "
+                  "extracted netlist: left out of the library of record, so no SCE setup to sabotage")
 
 
 @pytest.mark.parametrize("which", sorted(SAMPLES), ids=[f"{w} sample: every check passes" for w in sorted(SAMPLES)])
 def test_sample_agrees_with_witness(request, which):
-    """Every entry the sample claims is witnessed (dlclkp_1's library of record has no GATE
-    setup: it misses the kit's tables and is left out; sdlclkp_4's has GATE's and SCE's, the
-    test pin's latch input ORed with GATE), every state of leakage (6 and 12), and every check
-    passes."""
+    """Every entry the sample claims is witnessed (neither library of record holds an enable
+    check or a CLK pulse width: they miss the kit's tables and are left out), every state of
+    leakage (6 and 12), and every check passes."""
     _, checks = _sample(request, which)
     assert {c.entry for c in checks} == set(SAMPLE_ENTRIES[which])
     n_states = len([c for c in checks if c.table.startswith("leakage_power[")])
@@ -356,6 +361,7 @@ SCE_SAB = [
 ]
 
 
+@pytest.mark.xfail(strict=True, reason=SCE_SETUP_MISS)
 @pytest.mark.parametrize("name, edit, how", SCE_SAB, ids=[f"sdlclkp_4 {SCE_SETUP} {h}: caught on that arc alone"
                                                          for _, _, h in SCE_SAB])
 def test_sdlclkp_4_test_pin_sabotage_is_caught(request, name, edit, how):
@@ -376,6 +382,28 @@ def test_sdlclkp_4_test_pin_sabotage_is_caught(request, name, edit, how):
 
 
 # -- what the runner plans from a clock gate's file (no ngspice) --------------------------------
+
+def _with_sce_setup(tmp_path: Path) -> Path:
+    """A copy of the sdlclkp_4 sample with a made-up SCE setup_rising timing group (3 x 3,
+    on the header's vio_3_3_1): the sample leaves the real one out (UNMET.md)."""
+    from bulty.liberty.model import Attr, ComplexAttr, Group, format_floats, quote, table_args
+    from bulty.liberty.parser import read
+
+    from conftest import ROOT
+    lib = read(ROOT / "samples" / "sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib")
+    axis = (0.01, 0.5, 1.5)
+
+    def table(name, base):
+        return Group(name, [quote("vio_3_3_1")], children=[
+            ComplexAttr("index_1", [format_floats(axis, "%.4f")]), ComplexAttr("index_2", [format_floats(axis, "%.4f")]),
+            ComplexAttr("values", table_args([[base + 0.1 * i + 0.05 * j for j in range(3)] for i in range(3)], "%.4f"))])
+    lib.cells()[0].group("pin", "SCE").add(Group("timing", [], children=[
+        Attr("related_pin", quote("CLK")), Attr("timing_type", quote("setup_rising")),
+        table("rise_constraint", 0.15), table("fall_constraint", 0.2)]))
+    out = tmp_path / "sdlclkp_4_with_sce_setup.lib"
+    out.write_text(lib.render())
+    return out
+
 
 def test_plan_reads_the_clock_gate_from_the_file(tmp_path):
     """From the file alone: the pins by their clock_gate_*_pin attributes (CLK on clk, GATE on
@@ -398,7 +426,12 @@ def test_plan_reads_the_clock_gate_from_the_file(tmp_path):
     assert [cell.gclk(c, m) for c in (0, 1) for m in (0, 1)] == [0, 0, 0, 1]
     assert _sensitizations(cell, "GATE") == [{"SCE": 0}] and _sensitizations(cell, "SCE") == [{"GATE": 0}]
     tasks = plan(lib_path, report=lib_path.with_name(lib_path.stem + ".report.json"))
-    assert {t.deck for t in tasks} == {"icg_comb", "icg_setup", "icg_hold", "icg_mpw", "icg_pincap", "icg_leak"}
+    # the sample leaves out the enable checks and CLK's pulse widths (UNMET.md): no decks for them
+    assert {t.deck for t in tasks} == {"icg_comb", "icg_pincap", "icg_leak"}
+    # a copy of the sample with SCE's setup (the fresh run's, at the kit's points) put back
+    lib_path = _with_sce_setup(tmp_path)
+    tasks = plan(lib_path, report=ROOT / "samples" / "sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.report.json")
+    assert {t.deck for t in tasks} == {"icg_comb", "icg_setup", "icg_pincap", "icg_leak"}
     assert all(t.kit_name == "icg_kit.inc" for t in tasks)
     assert "x0 clk gate sce vgnd vnb vpb vpwr gclk sky130_fd_sc_hd__sdlclkp_4" in tasks[0].kit
     sce_setup = [t for t in tasks if t.deck == "icg_setup" and "CLK->SCE setup_rising rise_constraint" in t.params]

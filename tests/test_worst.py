@@ -14,8 +14,6 @@ ngspice: the larger one must win wherever it stands, and whatever its sign.
 * the accuracy budget's bend (budget ``bend_point``) and the worst errors its check prints;
 * the sample comparison's worst difference in a table (sample ``differences``);
 * the smallest delay load the constraints are measured at (characterise);
-* the largest magnitude of a kit constraint table, the scale of its relative errors
-  (vskit ``compare``);
 * the design limits written on the output pin, the largest load and slew of the delay grids
   (write ``cell_group``), and where a refined grid's template goes: after the header's
   last template (write ``library``);
@@ -512,37 +510,6 @@ def test_constraint_load_is_the_smallest_load_of_every_delay_grid(monkeypatch, o
         ch.characterise(SimpleNamespace(model_lib="none"), LATCH, "tt_025C_1v80", "unused", subckt="* none",
                         ref=ref, trimmed=False)
     assert seen and all(c.constraint_load == 0.0003 for c in seen)
-
-
-# ======================================================================================
-# The scale of a constraint class's relative errors: the kit table's largest magnitude
-# ======================================================================================
-
-@pytest.mark.parametrize("arc, scale", [
-    ("GATE->D setup_falling", 0.35),    # fall_constraint: +0.35 the largest, -0.29 the most negative
-    ("GATE->D hold_falling", 0.35),     # fall_constraint: -0.35 the largest magnitude, +0.29 the largest
-])
-def test_vskit_constraint_errors_are_relative_to_the_largest_magnitude(tmp_path, arc, scale):
-    """vskit.compare: a written copy of the kit file whose {arc} fall_constraint is 0.007 ns
-    above the kit's at every point: each of its errors is 0.007 / 0.35 = 2 %, the largest
-    magnitude of the kit's table, whether that value is positive (setup) or negative
-    (hold); the rise_constraint points read 0."""
-    from bulty.char.reference import read_reference
-    from bulty.char.vskit import compare
-    from bulty.liberty.parser import read
-
-    lib = read(KIT)
-    ttype = arc.split()[1]
-    t = next(t for t in lib.cells()[0].group("pin", "D").groups("timing") if t.value("timing_type") == ttype)
-    rows = t.group("fall_constraint").table("values")
-    t.group("fall_constraint").set_table("values", [[v + 0.007 for v in r] for r in rows], "%.10f")
-    written = tmp_path / "written.lib"
-    written.write_text(lib.render())
-    got = compare(written, read_reference(KIT), spec(LATCH))[arc]
-    fall = [e for e, p in zip(got.errors, got.points) if p.startswith("fall")]
-    rise = [e for e, p in zip(got.errors, got.points) if p.startswith("rise")]
-    assert fall == pytest.approx([0.007 / scale] * 6, rel=1e-9)
-    assert rise == pytest.approx([0.0] * 6, abs=1e-12)
 
 
 # ======================================================================================

@@ -12,6 +12,7 @@ from bulty.char.characterise import characterise
 from bulty.char.pool import Progress, default_jobs
 from bulty.char.reference import reference
 from bulty.char.write import write_liberty
+from bulty.errors import BultyError
 from bulty.fsutil import write_atomic
 from bulty.kit import DEFAULT_CELL, DEFAULT_CORNER, DEFAULT_KIT, load
 
@@ -113,16 +114,22 @@ def summary(checks) -> list[str]:
 def run(args) -> int:
     kit = load(args.kit)
     runs = Path(args.runs) / f"{args.cell}__{args.corner}"
+    ref = reference(kit, args.corner)
+    grids = None
+    if args.grid_from:
+        # before anything is written: a file that lacks an arc gives it no points
+        from bulty.char.cells import spec as cell_spec
+        from bulty.char.reference import read_reference, table_grids
+        grids = table_grids(read_reference(args.grid_from), cell_spec(args.cell), ref)
+        lacking = sorted({a.name for a in cell_spec(args.cell).arcs} - {k[0] for k in grids})
+        if lacking:
+            raise BultyError(f"{args.grid_from}: {args.cell} has no {', '.join(lacking)}: no points to take "
+                             f"for {'it' if len(lacking) == 1 else 'them'} (--grid-from a file holding every arc, "
+                             f"e.g. the kit's shipped Liberty)")
     net = source.from_args(args, kit, args.cell, runs / "netlist")
     # the subckt the cell is characterised on, beside its runs (an independent deck, such as the witness's, includes it)
     net.write(runs / "netlist.spice")
     t0 = time.time()
-    ref = reference(kit, args.corner)
-    grids = None
-    if args.grid_from:
-        from bulty.char.cells import spec as cell_spec
-        from bulty.char.reference import read_reference, table_grids
-        grids = table_grids(read_reference(args.grid_from), cell_spec(args.cell), ref)
     res = characterise(kit, args.cell, args.corner, runs, jobs=args.jobs, subckt=net.subckt,
                        netlist=net.description, ref=ref, grids=grids, resume=args.resume,
                        criteria=tuple(args.criteria), progress=progress(args, "bulty char"))
@@ -137,8 +144,11 @@ def run(args) -> int:
         if args.short_report:
             write_atomic(args.short_report, json.dumps(short_report(full), indent=1) + "\n")
     for name, c in check["classes"].items():
+        med = "no measured point" if c["median_abs"] is None else f"{c['median_abs']:.1%}"
+        aside = f", {len(c['set_aside'])} point(s) at the one-full-ramp floor in both set aside" if c["set_aside"] else ""
         print(f"bulty char: {args.cell} {name}: median |error| against the kit's tables "
-              f"{c['median_abs']:.1%} (bound {c['bound']:.0%}): {'written' if c['kept'] else 'LEFT OUT'}")
+              f"{med} over {c['points']} point(s){aside} (bound {c['bound']:.0%}): "
+              f"{'written' if c['kept'] else 'LEFT OUT'}")
     print(f"bulty char: {args.cell} at {args.corner} on {net.description}: wrote {out} in {time.time() - t0:.0f} s"
           + (f"; left out (misses the kit's tables): {', '.join(check['left_out'])}" if check["left_out"] else ""))
     if not args.quiet:

@@ -28,6 +28,7 @@ from bulty.char.deck import render
 from bulty.char.procedures import (CONSTRAINT_TABLES, Context, Grid, Table, Task, flop_sensitization, named_grid,
                                    procedure, settle_time, slug, together)
 from bulty.errors import SimulationError
+from bulty.spice.pwl import full_ramp
 
 # the pulse a min_pulse_width table names: rise_constraint a high pulse, fall_constraint a low one
 PULSE_HIGH = {"rise_constraint": True, "fall_constraint": False}
@@ -37,8 +38,16 @@ SAFE_EXTRA = 1.0e-9
 
 def ramp_limit(ctx: Context, slew_s: float, high: bool) -> float:
     """The narrowest full-swing pulse (s, between its threshold crossings) of transition ``slew_s``."""
-    h = ctx.hdr
-    up, down = ctx.ramp(slew_s, True), ctx.ramp(slew_s, False)
+    return header_ramp_limit(ctx.hdr, slew_s, high)
+
+
+def header_ramp_limit(h, slew_s: float, high: bool) -> float:
+    """:func:`ramp_limit` from a Liberty header's thresholds and derate alone (``h``: a
+    bulty.char.header.Header): a rise ramp and a fall ramp of library transition
+    ``slew_s`` (s) that meet at the rail, measured between their input-threshold
+    crossings (slew / 0.6 with 20-80 % slew thresholds, 50 % input thresholds, derate 1)."""
+    up = full_ramp(slew_s, h.slew_lower_rise, h.slew_upper_rise, h.slew_derate)
+    down = full_ramp(slew_s, h.slew_lower_fall, h.slew_upper_fall, h.slew_derate)
     if high:
         return (1 - h.in_rise) * up + (1 - h.in_fall) * down
     return h.in_fall * down + h.in_rise * up

@@ -137,10 +137,14 @@ def tables_of(arc: Arc) -> tuple[str, ...]:
 
 def table_grids(model: Reference, spec: CellSpec, units: Reference, along=tuple) -> dict[tuple[str, str], Grid]:
     """Every table's points in ``model`` (``along`` each axis: as they are, or e.g. their
-    interval centres), in ``units``' library units and the procedures' axis order."""
+    interval centres), in ``units``' library units and the procedures' axis order. An arc
+    the model does not hold (a written library leaves out the classes that miss the kit's
+    tables) has no points here."""
     t, c = units.header.time_unit, units.header.cap_unit
     out = {}
     for arc in spec.arcs:
+        if not model.has_arc(spec, arc):
+            continue
         have = [n for n in tables_of(arc) if model.has_table(spec, arc, n)]
         for table in tables_of(arc):
             # a table the model lacks takes the points of the arc's first one it has (the

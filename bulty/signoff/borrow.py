@@ -103,6 +103,27 @@ class SignoffError(BultyError):
     """A sign-off tool failed or printed a warning or an error."""
 
 
+class LabCannotRun(SignoffError):
+    """The Liberty lacks an arc the lab's story needs (a class that misses the kit's tables
+    is left out of the written library): the lab cannot run, which is not a pass."""
+
+
+# the latch's checks at its closing edge: OpenSTA borrows time only at a D with a setup arc
+LATCH_CHECKS = ("setup_falling", "hold_falling")
+
+
+def latch_checks_missing(lib: str | os.PathLike, cell: str = CELL) -> list[str]:
+    """The latch checks of ``cell``'s D against GATE (LATCH_CHECKS) that ``lib`` lacks. Without
+    setup_falling OpenSTA times no check at a latch's D, so it neither borrows time nor
+    times D->Q through the open latch: every path of the lab is unconstrained."""
+    from bulty.char.reference import read_reference
+    from bulty.liberty.model import unquote
+    d = read_reference(lib).cell(cell).group("pin", "D")
+    have = set() if d is None else {unquote(t.value("timing_type") or "") for t in d.groups("timing")
+                                    if unquote(t.value("related_pin") or "") == "GATE"}
+    return [k for k in LATCH_CHECKS if k not in have]
+
+
 def problems(text: str) -> list[str]:
     """The Warning/Error lines of a tool's output (OpenSTA's and OpenROAD's style)."""
     return [m.group(0).strip() for m in _PROBLEM.finditer(text)]
@@ -430,6 +451,12 @@ def run(lib: str | os.PathLike, out_dir: str | os.PathLike, kit: kitmod.Kit | No
     scenarios = SCENARIOS if scenarios is None else scenarios
     if "borrow" not in scenarios:
         raise BultyError("borrow lab: the scenarios must hold 'borrow' (the Tcl's defaults)")
+    lacks = latch_checks_missing(lib)
+    if "setup_falling" in lacks:
+        raise LabCannotRun(f"{lib}: {CELL} has no {' or '.join(lacks)} arc on D from GATE, so OpenSTA times "
+                           f"no check at a latch's D: it neither borrows time nor times D->Q through the "
+                           f"open latch (a class that misses the kit's tables is left out of the written "
+                           f"library: UNMET.md)")
     sta = {name: run_sta(lib, out_dir, ov, f"borrow_sta_{name}.log") for name, ov in scenarios.items()}
     nl = cell_netlist(kit, source, out_dir)
     runs = {name: ScenarioRun(name, s, run_spice(s.params, out_dir, nl.subckt, kit, name=f"borrow_pipe_{name}.sp"))

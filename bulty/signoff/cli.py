@@ -40,7 +40,11 @@ def _signoff(args: argparse.Namespace) -> int:
 def _borrow(args: argparse.Namespace) -> int:
     from bulty.signoff import borrow
 
-    lab = borrow.run(args.lib, Path(args.out_dir) / "borrow", source=_source(args))
+    try:
+        lab = borrow.run(args.lib, Path(args.out_dir) / "borrow", source=_source(args))
+    except borrow.LabCannotRun as e:
+        print(f"borrow: {e}")
+        return _verdict(None)
     print(lab.summary())
     return _verdict(lab)
 
@@ -66,7 +70,9 @@ def _verdict(lab) -> int:
 
 def _ffpath(args: argparse.Namespace) -> int:
     """Both scan modes of the flip-flop lab; 1 when OpenSTA prints a value that is not the
-    written table's, or its arrival at ff2 is off ngspice's by more than the path gate."""
+    written table's, the file holds no setup or hold check on the mode's pin (OpenSTA would
+    time none), or its arrival at ff2 is off ngspice's by more than the path gate: every
+    check that can run runs and is printed."""
     from bulty import kit as kitmod
     from bulty.signoff import borrow, ffpath
 
@@ -80,7 +86,7 @@ def _ffpath(args: argparse.Namespace) -> int:
     for name, (sce, overrides) in ffpath.RUNS.items():
         lab = ffpath.run(args.lib, out, sce, kit, overrides, source=source, netlist=nl, name=name)
         print(lab.summary())
-        bad += [f"{name}: {m}" for m in lab.table_misses()]
+        bad += [f"{name}: {m}" for m in lab.table_misses() + lab.missing_checks()]
         bad += [f"{name}: arrival {e} off ngspice by {lab.error_pct(e):+.2f} %"
                 for e in ffpath.EDGES if not lab.path_ok(e)]
     for m in bad:

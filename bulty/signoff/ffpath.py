@@ -63,6 +63,7 @@ MODES = {0: "D", 1: "SCD"}         # se level -> the data pin of ff2 that captur
 RUNS: dict[str, tuple[int, dict[str, float]]] = {"se0": (0, {}), "se1": (1, {}),
                                                  "se0_load": (0, {"load_n1": 0.05})}
 EDGES = ("rise", "fall")
+CHECKS = ("setup", "hold")         # ff2's checks on the mode's pin: its setup_rising and hold_rising arcs
 
 # OpenSTA prints the arcs' values with 6 decimals (ns); the tables are stored as
 # 32-bit floats. Equal to the table interpolation means within this (ns).
@@ -81,6 +82,7 @@ class StaResult:
     values: dict[str, float]        # clk_to_q_rise, setup_fall, slew_ff1_Q_rise, arrival_ff2_D_rise, ...
     report: str
     log: Path
+    checks: tuple[str, ...] = CHECKS  # the checks on the pin the file holds (so OpenSTA times)
 
     @property
     def pin(self) -> str:
@@ -92,8 +94,11 @@ class StaResult:
 
 
 def run_sta(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0,
-            overrides: dict[str, float] | None = None, name: str | None = None) -> StaResult:
-    """Run ``sta/ffpath_lab.tcl`` on ``lib`` with se held at ``sce``; fail on any Warning/Error line."""
+            overrides: dict[str, float] | None = None, name: str | None = None,
+            checks: tuple[str, ...] = CHECKS) -> StaResult:
+    """Run ``sta/ffpath_lab.tcl`` on ``lib`` with se held at ``sce``; fail on any Warning/Error line.
+    ``checks``: the checks on the mode's pin the file holds, whose values OpenSTA must print
+    (a check the file leaves out has none: the report shows the path unconstrained)."""
     if sce not in MODES:
         raise SignoffError(f"ffpath lab: se is held at 0 or 1, not {sce!r}")
     out_dir = Path(out_dir)
@@ -117,11 +122,11 @@ def run_sta(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0,
     params = {k[len("param_"):]: v for k, v in vals.items() if k.startswith("param_")}
     values = {k: v for k, v in vals.items() if not k.startswith("param_")}
     pin = MODES[sce]
-    need = [f"{k}_{e}" for k in ("clk_to_q", "setup", "hold", "slew_ff1_Q", f"arrival_ff2_{pin}") for e in EDGES]
+    need = [f"{k}_{e}" for k in ("clk_to_q", *checks, "slew_ff1_Q", f"arrival_ff2_{pin}") for e in EDGES]
     missing = [k for k in need if k not in values]
     if missing or params.get("sce") != sce or "Startpoint:" not in text:
         raise SignoffError(f"OpenSTA on {lib}: no {', '.join(missing) or 'report'} in {log}")
-    return StaResult(sce, params, values, text, log)
+    return StaResult(sce, params, values, text, log, tuple(checks))
 
 
 # -- the written tables ---------------------------------------------------------------
@@ -137,6 +142,18 @@ def _timing(ref: Reference, pin: str, timing_type: str, related: str = "CLK", ce
         raise BultyError(f"{ref.path}: {cell} pin {pin}: {len(found)} {timing_type} arcs from {related} "
                          f"(the lab reads exactly one)")
     return found[0]
+
+
+def checks_in(ref: Reference, pin: str, cell: str = CELL) -> tuple[str, ...]:
+    """The checks of ``cell``'s data ``pin`` against CLK that the file holds (of CHECKS: its
+    setup_rising and hold_rising timing groups); a class that misses the kit's tables is
+    left out of the written library, and OpenSTA then times no such check."""
+    p = ref.cell(cell).group("pin", pin)
+    if p is None:
+        raise BultyError(f"{ref.path}: {cell} has no pin {pin}")
+    types = [unquote(t.value("timing_type") or "") for t in p.groups("timing")
+             if unquote(t.value("related_pin") or "") == "CLK"]
+    return tuple(k for k in CHECKS if f"{k}_rising" in types)
 
 
 def table_at(ref: Reference, pin: str, timing_type: str, table: str, at: dict[str, float],
@@ -178,9 +195,10 @@ def n1_load(ref: Reference, params: dict[str, float], edge: str) -> float:
     return pin_cap(ref, "D", edge) + pin_cap(ref, "SCD", edge) + params["load_n1"]
 
 
-def expected(ref: Reference, params: dict[str, float], sce: int) -> dict[str, float]:
+def expected(ref: Reference, params: dict[str, float], sce: int,
+             checks: tuple[str, ...] = CHECKS) -> dict[str, float]:
     """The written tables at the design's slews and loads: the values OpenSTA should print
-    (same keys as :attr:`StaResult.values`)."""
+    (same keys as :attr:`StaResult.values`); of the checks, those in ``checks``."""
     pin, clk = MODES[sce], params["clock_tran"]
     out = {}
     for e in EDGES:
@@ -189,7 +207,7 @@ def expected(ref: Reference, params: dict[str, float], sce: int) -> dict[str, fl
         out[f"slew_ff1_Q_{e}"] = slew = table_at(ref, "Q", "rising_edge", f"{e}_transition", at)
         out[f"arrival_ff2_{pin}_{e}"] = out[f"clk_to_q_{e}"]
         at = {"related_pin_transition": clk, "constrained_pin_transition": slew}
-        for kind in ("setup", "hold"):
+        for kind in checks:
             out[f"{kind}_{e}"] = table_at(ref, pin, f"{kind}_rising", f"{e}_constraint", at)
     return out
 
@@ -309,6 +327,13 @@ class FfLab:
     def path_ok(self, edge: str) -> bool:
         return gates.path_ok(self.spice.arrivals[edge], self.sta.arrival(edge))
 
+    def missing_checks(self) -> list[str]:
+        """ff2's checks on the mode's pin that the file does not hold: OpenSTA times no such
+        check (the path is unconstrained), and there is nothing to compare (not a pass)."""
+        pin = self.sta.pin
+        return [f"ff2/{pin} {k}: the file has no {k}_rising arc from CLK, so OpenSTA times no {k} check at ff2/{pin}"
+                for k in CHECKS if k not in self.sta.checks]
+
     def summary(self) -> str:
         pin = self.sta.pin
         lines = [f"ffpath lab, se = {self.sta.sce}, n1 loaded by {self.sta.params['load_n1']:g} pF "
@@ -316,6 +341,8 @@ class FfLab:
                  f"  {'value (ns)':<22}{'OpenSTA':>10}{'table':>10}"]
         for k, v in self.table.items():
             lines.append(f"  {k:<22}{self.sta.values[k]:>10.6f}{v:>10.6f}")
+        for m in self.missing_checks():
+            lines.append(f"  no check: {m}")
         lines.append(f"  {'arrival at ff2/' + pin:<22}{'OpenSTA':>10}{'ngspice':>10}{'error %':>10}")
         for e in EDGES:
             lines.append(f"  {e:<22}{self.sta.arrival(e):>10.4f}{self.spice.arrivals[e]:>10.4f}"
@@ -345,9 +372,10 @@ def run(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0, kit: k
     preflight(source if netlist is None else "plain")    # a netlist given: nothing to extract
     kit = kit or kitmod.load()
     name = name or f"se{sce}"
-    sta = run_sta(lib, out_dir, sce, overrides, name)
+    checks = checks_in(ref, MODES[sce])
+    sta = run_sta(lib, out_dir, sce, overrides, name, checks)
     nl = netlist or cell_netlist(kit, source, out_dir, CELL)
-    lab = FfLab(sta, expected(ref, sta.params, sce), run_spice(sta.params, sce, ref, out_dir, nl.subckt, kit, name),
+    lab = FfLab(sta, expected(ref, sta.params, sce, checks), run_spice(sta.params, sce, ref, out_dir, nl.subckt, kit, name),
                 nl.source)
     write_atomic(out_dir / f"ffpath_summary_{name}.txt", lab.summary() + "\n")
     return lab

@@ -178,6 +178,7 @@ class Signoff:
     sta: StaSignoff
     seconds: dict[str, float] = field(default_factory=dict)
     borrow: object | None = None
+    borrow_why: str | None = None     # why the lab could not run (borrow.LabCannotRun)
 
     def misses(self) -> list[str]:
         """Why the sign-off does not pass: a negative slack, the lab not run, or an arrival of
@@ -187,7 +188,7 @@ class Signoff:
             if not v[key] >= 0:
                 bad.append(f"OpenSTA: worst {what} slack {v[key]:.4f} ns")
         if self.borrow is None:
-            bad.append("the time-borrowing lab was not run")
+            bad.append("the time-borrowing lab was not run" + (f": {self.borrow_why}" if self.borrow_why else ""))
         else:
             bad += [f"borrow lab: {c.scenario} {c.key} from {c.launch.source}: OpenSTA {c.sta:.4f} ns, ngspice "
                     f"{c.spice:.4f} ns, {c.error_pct:+.2f} % (bound {gates.PATH_REL * 100:g} %)"
@@ -204,6 +205,8 @@ class Signoff:
                  "  time: " + ", ".join(f"{k} {s:.1f} s" for k, s in self.seconds.items())]
         if self.borrow is not None:
             lines.append(self.borrow.summary())
+        elif self.borrow_why:
+            lines.append(f"  the time-borrowing lab was not run: {self.borrow_why}")
         return "\n".join(lines)
 
 
@@ -231,7 +234,10 @@ def run(lib: str | os.PathLike, out_dir: str | os.PathLike, kit: kitmod.Kit | No
     s = sta(lib, netlist, p.spef, p.sdf, out_dir / "sta")
     secs["sta"], t = time.monotonic() - t, time.monotonic()
     res = Signoff(netlist, p, s, secs)
-    res.borrow = borrow.run(lib, out_dir / "borrow", kit, source)
+    try:
+        res.borrow = borrow.run(lib, out_dir / "borrow", kit, source)
+    except borrow.LabCannotRun as e:
+        res.borrow_why = str(e)        # the verdict names it: not a pass
     secs["borrow lab"] = time.monotonic() - t
     write_atomic(out_dir / "summary.txt", res.summary() + "\n")
     return res

@@ -368,11 +368,11 @@ def run_sta(lib: str | os.PathLike, ff_lib: str | os.PathLike | None, out_dir: s
             if not k.startswith("gate_") or k[len("gate_"):] in roles]
     need += [f"slack_gate_{r}_{e}" for r in roles for e in EDGES]
     missing = [k for k in need if k not in values]
-    if missing or not roles or "Startpoint:" not in text:
-        raise SignoffError(f"OpenSTA on {lib}: no {', '.join(missing) or 'GATE check or report'} in {log}")
+    if missing or "Startpoint:" not in text:
+        raise SignoffError(f"OpenSTA on {lib}: no {', '.join(missing) or 'report'} in {log}")
     # every GATE report with a path must end at a clock-gating check of icg, one per check and edge
     gate_reports = [b for b in text.split("\n== ")[1:] if b.startswith("en_ff -> icg/GATE")]
-    timed = [b for b in gate_reports if "Endpoint:" in b]
+    timed = [b for b in gate_reports if "Endpoint:" in b and "(Path is unconstrained)" not in b]
     plain = [b.splitlines()[0] for b in timed if _GATING_END not in b]
     if len(timed) != 2 * len(roles) or plain:
         raise SignoffError(f"OpenSTA on {lib}: icg/GATE is not timed as a clock-gating check "

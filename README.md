@@ -6,8 +6,8 @@ project's own ngspice runs on the process kit's transistor netlists; the
 kit's shipped Liberty is read only as a header (units, thresholds, derate,
 templates, grid points) and as the reference to compare against.
 
-This release holds four cells at `tt_025C_1v80` on sky130A, each from its
-layout to a signed-off Liberty: the *spine*, `sky130_fd_sc_hd__dlxtp_1`
+This release holds four cells at `tt_025C_1v80` on sky130A, each
+characterised from its layout: the *spine*, `sky130_fd_sc_hd__dlxtp_1`
 (the positive latch used for time borrowing), the first flip-flop, the
 scan flop `sky130_fd_sc_hd__sdfxtp_1` (see "The scan flip-flop" below), and
 the two integrated clock gates `sky130_fd_sc_hd__dlclkp_1` and
@@ -15,6 +15,27 @@ the two integrated clock gates `sky130_fd_sc_hd__dlclkp_1` and
 library of record is characterised on each cell's extraction from its
 layout (see "Which netlist each file comes from"); `samples/` holds all four
 (`make samples`). What is not met or not built yet is listed in `UNMET.md`.
+
+**Not met, plainly.** Against the kit's tables, error relative to the kit's
+value at each point, most setup and hold classes miss the statement's 10 %
+on the extraction: dlxtp_1's GATE->D setup 11.7 % and hold 14.4 %,
+sdfxtp_1's D setup 19.4 %, D hold 14.3 % and SCE hold 15.8 %, dlclkp_1's
+GATE setup 39.8 % and hold 15.5 %, sdlclkp_4's GATE setup 18.3 %, hold
+16.0 %, SCE setup 15.1 % and hold 11.2 %; the clock gates' CLK pulse
+widths miss by 85.4 % and 69.2 % at the one point the kit measured
+(`make samples`, each figure printed by `bulty char`). The tables carry the
+10 % CLK-to-Q pushout criterion, the one the kit's header names
+(`violation_delay_degrade_pct`); by bulty's other criterion, pass-fail
+(measured, in the report), two of these would read within 10 % (sdfxtp_1's
+D setup 6.9 %, SCE hold 8.9 %) and the others not (`UNMET.md` gives each,
+with the command). Each is left out of the library of record, so that library holds no latch setup
+check: OpenSTA borrows no time at dlxtp_1 and `bulty signoff` / `bulty
+borrow` cannot run their lab on it (they say so and fail); the flip-flop lab
+times no check at ff2/D, and the clock-gating lab no clock-gating check on
+either gate's GATE (they name each missing check and fail). Only sdfxtp_1's
+SCD setup and hold and SCE setup (9.5 %, 8.4 %, 9.8 %) are written. Each
+miss is a row of `UNMET.md` with its measured median, and the tests that
+need a left-out arc stay in as strict xfails named by their rows.
 
 ## Two commands
 
@@ -71,14 +92,39 @@ on stderr; `--quiet` silences them.
 
 | file | netlist | why |
 |---|---|---|
-| `make`'s `build/lib/<cell>__<corner>.lib`, `samples/*.lib` (the library of record), the labs and sign-off | the cell's extraction from its layout: Magic's `extract all` with `ext2spice cthresh 0` (every device's source and drain areas and perimeters, so its junction capacitance; every net's capacitance to substrate and to its neighbours), LVS-matched by netgen to the kit's netlist before use (`bulty/char/source.py`, `bulty/layout/pex.py`) | the kit's shipped tables were made on netlists of this kind: on the kit's plain subckt clock-to-Q runs about 30 % below them, on the extraction every timing class and the pin capacitances are within 10 % (the statement's bound for extracted netlists). Playback, the witness and the labs simulate the same extraction |
+| `make`'s `build/lib/<cell>__<corner>.lib`, `samples/*.lib` (the library of record), the labs and sign-off | the cell's extraction from its layout: Magic's `extract all` with `ext2spice cthresh 0` (every device's source and drain areas and perimeters, so its junction capacitance; every net's capacitance to substrate and to its neighbours), LVS-matched by netgen to the kit's netlist before use (`bulty/char/source.py`, `bulty/layout/pex.py`) | the kit's shipped tables were made on netlists of this kind: on the kit's plain subckt clock-to-Q runs about 30 % below them, on the extraction every delay, transition and pin-capacitance class is within 10 % (the statement's bound for extracted netlists). The setup and hold classes are not all: dlxtp_1's (11.7 %, 14.4 %), sdfxtp_1's D setup and hold and SCE hold (14.3-19.4 %) and every enable check of both clock gates (11.2-39.8 %) miss 10 %, as do the clock gates' CLK pulse widths (69 %, 85 %); those are left out of the library of record (table below, `UNMET.md`). Playback, the witness and the labs simulate the same extraction |
 | the plain library (CI: `bulty char --plain --grid-from` the shipped file) | the kit's plain `.subckt` (W and L only) | the statement's acceptance B compares plain netlists with the kit's tables (25 %); a class that misses is left out of that file and is a row of `UNMET.md` with its measured median and reason |
 | `bulty bench`, the accuracy budget (`tests/cases/accuracy/reference.json`) | the kit's plain subckt | they measure ngspice's cost and time-step error, the same on either netlist; the plain one is the kit's own text |
 
 Each written file's `comment` names its netlist. `bulty char` compares every
 arc class with the kit's shipped tables at the kit's points (`kit_check` in
 its report) and leaves out of the written file a class whose median error
-misses the bound for its netlist: a timing class takes its whole timing group
+misses the bound for its netlist. The error at a point is relative to the
+kit's value at that point, (written - kit) / |kit|, for every class
+(`bulty.gates.kit_relative_error`, `bulty/char/vskit.py`); a class's figure is
+the median of its points' |error|. Two rules set points apart, both measured:
+
+- a setup or hold value of the kit within one bisection step (1 ps) of zero
+  would be divided by that step: no kit table of the four cells holds one
+  (the smallest magnitude is 1.9 ps). A divisor floored far higher, at the
+  statement's 5 ps constraint tolerance over the bound (50 ps extracted,
+  20 ps plain), gives every setup and hold class the same verdict
+  (`tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict`;
+  medians move by at most 1.3 points). Dropping the kit's points under 20 ps
+  or under a tenth of their table's largest value instead (a choice of
+  points, not used) would flip four verdicts, each a class within 4 points
+  of its bound: sdlclkp_4's SCE hold on the extraction (11.2 % to 7.9 %),
+  sdfxtp_1's SCE setup (25.2 % to 24.3 %), dlclkp_1's GATE setup (25.2 % to
+  19.6 %) and sdlclkp_4's SCE hold (26.6 % to 21.6 %) on the plain netlist.
+- a min_pulse_width point where both files hold one full ramp (slew / 0.6:
+  bulty writes that floor where the cell's own limit lies below it, and the
+  kit's values at 0.5 and 1.5 ns are exactly it) is fixed by construction in
+  both and measures nothing about the cell: it is set aside (named in the
+  report's `kit_check`, `set_aside`), and the class is judged on the points
+  left, here the one at 0.01 ns (sdfxtp_1: one for each pulse). A class with
+  no point left would not pass.
+
+A class that misses leaves the file thus: a timing class takes its whole timing group
 with it (a timing group without its delay or slew tables times nothing right);
 `pin capacitance` the input pins' capacitances; `leakage` the `leakage_power`
 groups and `cell_leakage_power`. Leakage misses on both netlists (`UNMET.md`:
@@ -88,7 +134,10 @@ it in the report, and the witness checks it there. The medians per class
 (median |error| against the kit's tt tables at the kit's points; extracted:
 the samples, `make samples`; plain: `bulty char --plain --grid-from` the
 shipped tt file, as CI runs it; each printed by `bulty char` and recomputed
-by `tests/test_char_vs_kit.py`). "Out with its arc": within its bound, but its
+by `tests/test_char_vs_kit.py`; a checker's case, `shared/cases/c-1` (every
+constraint value 1.12 x the kit's: 12.0 %) and `c-4` (one pulse width +50 %
+at its measured point), runs through the same comparison in CI,
+`tests/test_vskit_points.py`). "Out with its arc": within its bound, but its
 timing group goes with a class that misses (a latch's D->Q goes with its
 enable arc GATE->Q, through which OpenSTA times it).
 
@@ -96,9 +145,9 @@ enable arc GATE->Q, through which OpenSTA times it).
 |---|---|---|---|---|
 | delay | D->Q 6.7 %, GATE->Q 4.2 % | CLK->Q 2.8 % | D->Q 20.3 % (out with its arc), GATE->Q 29.4 % (left out) | CLK->Q 33.7 % (left out) |
 | transition | D->Q 7.6 %, GATE->Q 8.1 % | CLK->Q 5.3 % | D->Q 12.6 % (out with its arc), GATE->Q 12.6 % (out with its arc) | CLK->Q 13.9 % (out with its arc) |
-| setup | GATE->D 5.1 % | CLK->D 6.6 %, CLK->SCD 5.9 %, CLK->SCE 5.5 % | GATE->D 5.9 % | CLK->D 9.7 %, CLK->SCD 7.9 %, CLK->SCE 12.8 % |
-| hold | GATE->D 6.7 % | CLK->D 6.0 %, CLK->SCD 2.9 %, CLK->SCE 5.5 % | GATE->D 11.1 % | CLK->D 10.4 %, CLK->SCD 10.3 %, CLK->SCE 12.1 % |
-| min_pulse_width | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| setup | GATE->D 11.7 % (left out) | CLK->D 19.4 % (left out), CLK->SCD 9.5 %, CLK->SCE 9.8 % | GATE->D 27.2 % (left out) | CLK->D 23.7 %, CLK->SCD 18.6 %, CLK->SCE 25.2 % (left out) |
+| hold | GATE->D 14.4 % (left out) | CLK->D 14.3 % (left out), CLK->SCD 8.4 %, CLK->SCE 15.8 % (left out) | GATE->D 37.8 % (left out) | CLK->D 29.7 % (left out), CLK->SCD 23.7 %, CLK->SCE 32.5 % (left out) |
+| min_pulse_width (at 0.01 ns; 0.5 and 1.5 ns set aside) | 3.1 % (171.9 ps, the kit 177.5 ps) | 5.6 % (high -9.1 %, low +2.1 %) | 35.0 % (left out) | 45.3 % (left out) |
 | pin capacitance | 6.6 % | 5.9 % | 27.4 % (left out) | 32.1 % (left out) |
 | leakage | 29.4 % (left out) | 68.3 % (left out) | 29.4 % (left out) | 71.5 % (left out) |
 
@@ -170,9 +219,11 @@ and with `-dont_use` of it the written sdlclkp_4 (SCE tied low); the flops
 are mapped onto the written sdfxtp_1 by a techmap
 (`bulty/signoff/sdfxtp_1_map.v`: `dfflibmap` never picks a scan flop), and
 the netlist reads back in Yosys and OpenSTA with no warning. On the library
-of record, sdlclkp_4's lab passes whole; dlclkp_1's has no GATE setup check
-(that class is out of its file, UNMET.md), so its tests that need one are
-strict xfails named by that row. Measured (`tests/test_signoff_icg.py`):
+of record neither gate holds a GATE check (every enable class misses the
+kit's tables, UNMET.md) and sdfxtp_1 no CLK->D setup: OpenSTA times no
+clock-gating check, the lab names each missing check as a FAIL, and the
+tests that need one are strict xfails named by those rows. Measured
+(`tests/test_signoff_icg.py`, on the arrivals, which still run):
 OpenSTA within 4.3 % of ngspice on every arrival of both gates; the
 independent deck `tests/witness/gated_path.sp` (SPICE written directly, no bulty code) within 0.05 % of the lab's
 deck (`tests/witness/PATHS.md`).
@@ -519,8 +570,9 @@ a small reader of Liberty's boolean functions, to sensitise each arc).
 - Table values are written to 0.1 ps (4 decimals of ns: a tenth of the
   bisections' 1 ps, a twentieth of the delay tolerance's 2 ps floor), not
   with the kit's 10 decimals, for both cells: the flop's grown tables then
-  keep its file well under 50 KB (33,199 bytes; with 10 decimals and a grid
-  shared per arc it was over 80 KB).
+  keep its file well under 50 KB (33,199 bytes with every class; the
+  library of record, without the classes that miss the kit, 24,100 bytes;
+  with 10 decimals and a grid shared per arc it was over 80 KB).
 
 ### The clock gates dlclkp_1 and sdlclkp_4
 
@@ -606,12 +658,14 @@ naming the cell (`tests/test_char_icg.py`).
   0). Both for a new 1 and a new 0, the wider written; never below one full
   ramp.
 - The grid rule on the enable checks and pulse widths, from the kit's points
-  (the samples, on the extraction, `make samples`; their short reports keep
-  the axes, rounds and worst misses):
+  (the samples' runs, on the extraction, `make samples`; their short reports
+  keep the axes, rounds and worst misses; every one of these tables is left
+  out of the library of record, as it misses the kit's, and lies in the
+  run's library with every class):
 
   | cell, arc | rise_constraint | fall_constraint |
   |---|---|---|
-  | dlclkp_1 GATE setup_rising (out of the library of record) | 10 x 9, 4, 1.50 ps | 8 x 8, 4, 1.50 ps |
+  | dlclkp_1 GATE setup_rising | 10 x 9, 4, 1.50 ps | 8 x 8, 4, 1.50 ps |
   | dlclkp_1 GATE hold_rising | 9 x 9, 4, 1.50 ps | 10 x 8, 4, 1.50 ps |
   | sdlclkp_4 GATE setup_rising | 11 x 9, 5, 1.50 ps | 9 x 7, 4, 1.50 ps |
   | sdlclkp_4 GATE hold_rising | 9 x 9, 4, 1.50 ps | 8 x 7, 3, 1.50 ps |
@@ -621,9 +675,9 @@ naming the cell (`tests/test_char_icg.py`).
   (points per axis, rounds, last round's worst midpoint.) The first round's
   midpoints missed by up to 16.9 ps. CLK's pulse-width axes: high pulse 8
   points on both cells (6 rounds), low pulse 11 (dlclkp_1, 8 rounds) and
-  10 (sdlclkp_4, 5 rounds). The files: 14,576 bytes (dlclkp_1) and 23,083
-  bytes (sdlclkp_4); `make samples` took 167 s and 331 s for them with
-  `JOBS=6`, beside other runs.
+  10 (sdlclkp_4, 5 rounds). The files of record, which leave those tables
+  out: 10,844 bytes (dlclkp_1) and 11,922 bytes (sdlclkp_4); `make samples`
+  took 59 s and 154 s for them with `JOBS=8`.
 
 **Against the kit's tables** (median |error| at the kit's points; extracted:
 the samples, `make samples`; plain: `bulty char --plain` as CI runs it,
@@ -634,17 +688,24 @@ dlclkp_1 with the grid rule, sdlclkp_4 at the kit's points; each printed by
 |---|---|---|---|---|
 | CLK->GCLK delay | 1.8 % | 3.2 % | 15.6 % | 12.2 % |
 | CLK->GCLK transition | 5.6 % | 4.0 % | 12.5 % | 15.7 % |
-| GATE setup | 19.1 % (left out) | 9.4 % | 12.2 % | 9.3 % |
-| GATE hold | 6.8 % | 7.3 % | 9.4 % | 10.1 % |
-| SCE setup | | 7.8 % | | 9.4 % |
-| SCE hold | | 6.4 % | | 9.7 % |
-| min_pulse_width | 0.0 % | 0.0 % | 0.0 % | 0.0 % |
+| GATE setup | 39.8 % (left out) | 18.3 % (left out) | 25.2 % (left out) | 18.7 % |
+| GATE hold | 15.5 % (left out) | 16.0 % (left out) | 31.2 % (left out) | 23.9 % |
+| SCE setup | | 15.1 % (left out) | | 17.4 % |
+| SCE hold | | 11.2 % (left out) | | 26.6 % (left out) |
+| min_pulse_width (the low pulse at 0.01 ns; 0.5 and 1.5 ns set aside) | 85.4 % (left out) | 69.2 % (left out) | 14.8 % | 2.9 % |
 | pin capacitance | 3.8 % | 3.4 % | 38.5 % (left out) | 33.3 % (left out) |
 | leakage | 29.1 % (left out) | 88.4 % (left out) | 27.8 % (left out) | 90.9 % (left out) |
 
-dlclkp_1's GATE setup misses the kit on its extraction (19.1 %) and is left
-out of the library of record (a row of `UNMET.md`); its plain file keeps it
-(12.2 %, within 25 %), and fault (a) is planted there. The miss has two
+Every enable check of both gates misses the kit on the extraction (11.2 % to
+39.8 %, each error relative to the kit's value at its point) and is left out
+of the library of record (rows of `UNMET.md`, each with its pass-fail figure:
+no criterion of bulty's meets the kit on any of them); dlclkp_1's GATE setup
+and hold miss on the plain netlist too (25.2 %, 31.2 %), so no written
+dlclkp_1 file holds them. The CLK pulse widths miss at the one point the kit
+measured, the low pulse at 0.01 ns: 246.2 ps (dlclkp_1) and 224.7 ps
+(sdlclkp_4) against the kit's 132.8 ps; bulty writes the wider of its two
+captures (a new 1 needs 147.5 ps and 148.5 ps, a new 0 the values written),
+and the kit's value lies below both. dlclkp_1's GATE setup miss has two
 measured parts: the enable side is judged by a pushout window of 10 % of a
 CLK->GCLK delay that grows with GCLK's load (above: at 0.05 pF the kit's
 value is met within 5 ps), and the disable side by the glitch rule, while
@@ -652,16 +713,18 @@ the kit's fall_constraint goes negative at slow clocks (-44 ps at a 1.5 ns
 CLK slew and 0.01 ns GATE slew) where on the extraction even pass-fail (no
 pulse reaching half VDD) needs +35 ps: the kit's criterion for a disable is
 looser than either of bulty's, and its Liberty does not say which it was.
-sdlclkp_4's four enable classes are within 10 % (its drive-4 output stage
-makes CLK->GCLK and its pushout window less sensitive to the load).
 
 **Fault (a)**, rise_constraint and fall_constraint swapped on dlclkp_1's
-GATE `setup_rising` in a written copy (the plain file, `tests/planted.py`,
-marked as a deliberate test fault): played back on the plain subckt at the
-centre of every grid cell, the copy fails on that arc and on no other,
-at every point where the swapped table's claim lies more than twice the
-5 ps tolerance from the measured value, while the unchanged file passes
-every check (`tests/test_char_icg.py`). Before it is planted, the test shows
+GATE `setup_rising` (`tests/planted.py`, marked as a deliberate test fault).
+No written dlclkp_1 file holds the arc (it misses the kit on both netlists),
+so the fault is planted on a copy of the plain run's library with every
+class (`unchecked.lib`, which `bulty char` keeps in its run folder: the
+tables of its own ngspice runs before the kit check left any out), and
+`UNMET.md` lists fault (a) as not met on a written file. Played back on the
+plain subckt at the centre of every grid cell, the copy fails on that arc
+and on no other, at every point where the swapped table's claim lies more
+than twice the 5 ps tolerance from the measured value, while the unchanged
+file passes every check (`tests/test_char_icg.py`). Before it is planted, the test shows
 that GATE setup's rise and fall differ by more than twice the tolerance at
 106 of the 112 points checked (the two tables cross near the others; the
 smallest gap is 2.1 ps). The witness decks (`tests/witness/`,
@@ -811,18 +874,19 @@ sample's short report (`bulty char --short-report`).
   below): CI checks dlclkp_1's and sdlclkp_4's committed samples as it does
   sdfxtp_1's: a fresh run on each extraction at the kit's grid points agrees
   with the sample within 0.1 ps; playback of each sample at the centre of
-  every grid cell of every table and two points inside every pulse-width
-  interval (dlclkp_1: 305 points, worst delay 61 % of its tolerance, hold
-  2.25 ps, pulse widths 1.50 ps; sdlclkp_4: 621 points, worst delay 62 %,
-  setup and hold 2.25 ps, pulse widths 2.69 ps; `bulty playback --cell C
-  --lib samples/C__tt_025C_1v80.lib --jobs 6`); the closing edge measured,
+  every grid cell of every table it holds (CLK->GCLK: its enable checks and
+  pulse widths are left out, UNMET.md; before they were, with them:
+  dlclkp_1 305 points, worst delay 61 % of its tolerance, hold 2.25 ps,
+  pulse widths 1.50 ps; sdlclkp_4 621 points, worst delay 62 %, setup and
+  hold 2.25 ps, pulse widths 2.69 ps; `bulty playback --cell C --lib
+  samples/C__tt_025C_1v80.lib --jobs 6`); the closing edge measured,
   and a description claiming the other edge stopped; the written groups
   (`clock_gating_integrated_cell`, the pin roles, `state_function`, M0 and
   the statetable) and nothing of the kit's cell group; both criteria of
   every enable check (the fresh dlclkp_1 run, at the kit's points); the
   leakage states; the measured reason of dlclkp_1's
   GATE setup row in UNMET.md (the load dependence); fault (a) on the plain
-  file; OpenSTA reading each written clock gate and the merge of all four
+  run's library with every class (no written file holds the arc); OpenSTA reading each written clock gate and the merge of all four
   samples with no warning.
 - The accuracy budget (above): the product's settings at every one of its
   51 points against the committed reference (`tests/test_accuracy.py`).
@@ -856,10 +920,15 @@ sample's short report (`bulty char --short-report`).
 - Against the kit's tt tables (`tests/test_char_vs_kit.py`; the tables in
   "Which netlist each file comes from" and "The clock gates"): the library
   of record (the fresh dlxtp_1 run on its extraction, the committed
-  sdfxtp_1, dlclkp_1 and sdlclkp_4 samples) has every timing class and the
-  pin capacitances within 10 % (an accuracy gate: CI fails when one misses),
-  every class written, but for dlclkp_1's GATE setup, which misses (19.1 %),
-  is out of the file and in UNMET.md with the median measured here; the plain run at the kit's
+  sdfxtp_1, dlclkp_1 and sdlclkp_4 samples, each compared through a fresh
+  run's library with every class) has every delay, transition and
+  pin-capacitance class within 10 % (an accuracy gate: CI fails when one
+  misses) and every class written, but for the setup, hold and pulse-width
+  classes that miss (each out of the file and in UNMET.md with the median
+  measured here; the error at each point relative to the kit's value there,
+  a pulse width's points on the one-full-ramp floor in both files set
+  aside); the checker's cases c-1 and c-4 give 12.0 % and +50.0 % through
+  the same comparison (`tests/test_vskit_points.py`); the plain run at the kit's
   points has each class within 25 % in its file and each that misses out of
   it and in UNMET.md with the median measured here (to half a point);
   leakage is in no file and in UNMET.md for both netlists. `bulty char`'s
@@ -902,15 +971,24 @@ sample's short report (`bulty char --short-report`).
   and limits (max_transition and max_capacitance: the largest slew and load
   the tables were measured at), the sign-off SDC against the table above,
   and the corner-to-RC pairing.
-- Time borrowing: OpenSTA reports "time borrowed from endpoint" on a
-  two-phase dlxtp_1 pipeline; ngspice of the same pipeline on the extraction
-  agrees with OpenSTA on all 12 arrivals (two scenarios, both edges of each
-  latch's Q, each from its launching edge) within 10 %, and copies with D->Q
-  `cell_rise`/`cell_fall` swapped or x2 fail (`tests/test_signoff.py`).
+- Time borrowing, **not met on the library of record**: the written
+  dlxtp_1 leaves its setup and hold out (they miss the kit's tables), so
+  OpenSTA borrows no time and `bulty signoff` / `bulty borrow` say the lab
+  cannot run and fail (`tests/test_signoff.py::test_the_lab_that_cannot_run_is_named_and_is_not_a_pass`).
+  The tests of the lab stay in as strict xfails named by dlxtp_1's setup row
+  of UNMET.md: on a file that holds the latch's checks, OpenSTA reports
+  "time borrowed from endpoint" on a two-phase dlxtp_1 pipeline, ngspice of
+  the same pipeline on the extraction agrees with OpenSTA on all 12 arrivals
+  (two scenarios, both edges of each latch's Q, each from its launching
+  edge) within 10 %, and copies with D->Q `cell_rise`/`cell_fall` swapped
+  or x2 fail; the last measured so was the library of record of the
+  previous release. Yosys, OpenROAD and OpenSTA's reading of the netlist,
+  SPEF and SDF still run and pass on it.
   The same pipelines written directly as SPICE (`tests/witness/borrow_path.sp`,
   `ffpath_path.sp`, described in `tests/witness/PATHS.md`, not rendered
-  from bulty's templates) agree with OpenSTA within 10 % on the good files
-  and fail the swapped and doubled copies (`tests/test_paths.py`).
+  from bulty's templates) agree with OpenSTA within 10 % on the flop's file
+  and fail its swapped and doubled copies; the latch's are strict xfails by
+  the same row (`tests/test_paths.py`).
 - Checks that cannot run fail: each tool (ngspice, magic, netgen, sta,
   yosys, openroad) taken off `PATH` stops its command with a `bulty:` error
   naming it (exit 2); ngspice output that exits non-zero, holds an error or
@@ -924,7 +1002,8 @@ sample's short report (`bulty char --short-report`).
   channel length doubled in the extraction (the PMOS of dlxtp_1's input
   switch, found there by its model, gate, bulk, size and source/drain nets;
   the kit models its NMOS partner, a special_nfet, only for L = 0.15-0.18
-  um), re-characterised and caught on D->Q and setup; `time_unit` off by 1000, caught by playback;
+  um), re-characterised and caught on D->Q (setup, left out of the library
+  of record, is not played back); `time_unit` off by 1000, caught by playback;
   `cell_rise`/`cell_fall` swapped on GATE->Q, caught on GATE->Q only.
 
 - **Witness decks** (`tests/witness/`, described deck by deck in
@@ -945,8 +1024,11 @@ sample's short report (`bulty char --short-report`).
   2 ps, setup, hold and min_pulse_width 5 ps, capacitance and leakage 10 %.
   They simulate the netlist the file was made on (`--netlist`: the
   extraction bulty ran, as a SPICE file) and take the leakage claims from
-  bulty's report (`--report`), since no written file holds leakage.
-  The fresh dlxtp_1 file passes every check. Each sabotaged copy fails on
+  bulty's report (`--report`), since no written file holds leakage. In CI
+  the latch's file under test is the fresh run's library with every class
+  (`unchecked.lib`, kept in its run folder: the library of record leaves
+  setup and hold out, and the witness checks bulty's measurement of every
+  entry, as it checks leakage from the report); it passes every check. Each sabotaged copy fails on
   the arc it touched, and every table it left alone still passes:
 
   | sabotage | caught by |
@@ -973,16 +1055,20 @@ sample's short report (`bulty char --short-report`).
   the table in "Which netlist each file comes from". Playback (every
   centre, 1160 points, on the extraction): delay and slew within 32 % of
   their tolerance, setup and hold within 4.5 ps, pulse widths within
-  2.25 ps (`bulty playback`, 2026-12-17). The
+  2.25 ps (`bulty playback`, 2026-12-17, on the sample before its D setup
+  and hold and SCE hold were left out; CI plays back what it now holds). The
   witness decks `ff_edge.sp`, `ff_setup.sp`, `ff_hold.sp`, `ff_mpw.sp`,
   `ff_pincap.sp`, `ff_leak.sp` (`tests/test_witness_ff.py`; described in
-  `tests/witness/README.md`) pass on every entry and catch every sabotaged
-  copy on its own arc. The flip-flop lab (`tests/test_signoff_ff.py`):
-  OpenSTA reads the file and its merge with dlxtp_1 without warning, times
-  CLK->Q, setup and hold exactly as the tables interpolate, and its arrival
-  at ff2 agrees with ngspice on the extraction within 10 % in each of its
-  three runs (se = 0, se = 1, se = 0 with 0.05 pF on n1); copies with CLK->Q
-  rise and fall swapped or x2 fail.
+  `tests/witness/README.md`) pass on every entry the sample holds and catch
+  every sabotaged copy on its own arc (SCD's setup taking the sabotages
+  planted on D's, whose tests are strict xfails by D's rows). The flip-flop
+  lab (`tests/test_signoff_ff.py`): OpenSTA reads the file and its merge
+  with dlxtp_1 without warning, times CLK->Q and the scan run's setup and
+  hold at ff2/SCD exactly as the tables interpolate, names the checks at
+  ff2/D the file leaves out as FAILs (`-unconstrained` reports still show
+  the path), and its arrival at ff2 agrees with ngspice on the extraction
+  within 10 % in each of its three runs (se = 0, se = 1, se = 0 with 0.05
+  pF on n1); copies with CLK->Q rise and fall swapped or x2 fail.
 
 Figures not yet met, and every item of the statement not built yet, are
 listed in `UNMET.md` (CI prints it at its end); `tests/test_unmet.py` holds it

@@ -8,21 +8,47 @@ Two kinds of row. A missed figure names, in its last column, the test or the com
 | `dlxtp_1` `pin capacitance` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 27.4 % (all four below the kit's) | As GATE->Q: without junction and wiring C the input pins load less. The extraction reads 6.6 % (tests/test_char_vs_kit.py::test_library_of_record_every_class_within_10pct_of_the_kit[dlxtp_1 extracted pin capacitance]). Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain pin capacitance] |
 | `dlxtp_1` `leakage` median error per `when` state against the kit's tt values, plain netlist | ≤ 25 % (acceptance B) | 29.4 % (the three states storing 0 read above the kit's, the three storing 1 below) | Not the netlist's parasitics: the extraction reads within 4 points of the plain netlist in every state (tests/test_char_vs_kit.py::test_leakage_miss_is_not_a_parasitic_effect[dlxtp_1]). bulty's leakage counts every supply pin, is settled within 1 % and converged in gmin (tests/test_char.py::test_leakage_counts_every_supply_and_is_settled, ::test_leakage_gmin_is_far_below_the_leakage_conductances), and the independent witness deck agrees with it within 10 % in every state (tests/test_witness.py). The kit's values are nearly flat across states; these models' are not: storing 0 reads high, storing 1 low (tests/test_char_vs_kit.py::test_dlxtp_1_leakage_reads_high_storing_0_and_low_storing_1). The kit's Liberty does not say how its leakage was taken. In no written library; measured per state in the report. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain leakage] |
 | `dlxtp_1` `leakage` median error per `when` state against the kit's tt values, extracted netlist | ≤ 10 % | 29.4 % | As the plain row: the extraction moves no state by 4 points. In no written library (the library of record leaves it out); measured per state in the report (`make samples`: samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.report.json). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 extracted leakage] |
+| `dlxtp_1` `GATE->D setup_falling` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 11.7 % (18 points: 14 below the kit's, 4 above; median 17.0 ps off, at most 59.9 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail the class reads 24.0 % (`bulty char --report F`, key `constraints`, at the kit's points). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. The library of record then holds no latch check at D: OpenSTA borrows no time at a latch and times no D->Q through an open one, so the time-borrowing lab and `bulty signoff` cannot run their lab on it; they say so and fail (tests/test_signoff.py::test_the_lab_that_cannot_run_is_named_and_is_not_a_pass). Their tests stay in as strict xfails named by this row: tests/test_signoff.py::test_sta_borrows_time_at_the_latches, ::test_signoff_passes_with_every_part_run, ::test_borrow_lab_sta_reports_the_borrow, ::test_borrow_lab_latch_borrows_in_ngspice_too, ::test_borrow_lab_times_each_arrival_from_its_launching_edge, ::test_borrow_lab_arrival_matches_ngspice (24), ::test_borrow_lab_fails_a_planted_d_to_q (2), ::test_cli_signoff_runs_every_part, ::test_borrow_lab_plain_simulates_the_kits_subckt; tests/test_paths.py::test_opensta_agrees_with_the_independent_deck[borrow], ::test_the_borrow_deck_times_both_edges_through_an_open_latch, ::test_the_product_lab_times_from_the_same_launching_edges, ::test_a_planted_d_to_q_fails_the_borrow_deck (2). Fault (d) is caught on D->Q alone (tests/test_faults.py::test_doubled_gate_length_caught_on_d_to_q_or_setup). The witness checks the measured tables in the run's library with every class (tests/test_witness.py). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 extracted GATE->D setup_falling] |
+| `dlxtp_1` `GATE->D hold_falling` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 14.4 % (18 points: 12 above the kit's, 6 below; median 20.2 ps off, at most 83.4 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail the class reads 12.4 % (`bulty char --report F`, key `constraints`, at the kit's points). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. Left out with the setup class (the row above). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 extracted GATE->D hold_falling] |
+| `dlxtp_1` `GATE->D setup_falling` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 27.2 % (18 points) | As the extracted row (11.7 %); the kit's plain subckt has no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain GATE->D setup_falling] |
+| `dlxtp_1` `GATE->D hold_falling` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 37.8 % (18 points; two kit values of 2.0 and 3.0 ps read 300-1100 %, without them 28.4 %) | As the extracted row (14.4 %); no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain GATE->D hold_falling] |
+| `dlxtp_1` `GATE->GATE min_pulse_width` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 35.0 % (1 measured point: 115.3 ps against the kit's 177.5 ps at 0.01 ns; 0.5 and 1.5 ns hold one full ramp in both files and are set aside) | Without junction and wiring C the latch's loop sets faster, so a narrower pulse captures; the extraction reads 171.9 ps, 3.1 % (within 10 %, written in the library of record). Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain GATE->GATE min_pulse_width] |
 | `sdfxtp_1` `CLK->Q rising_edge delay` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 33.7 % (the plain delays run below the kit's everywhere but at the largest loads) | As dlxtp_1's GATE->Q: no junction or wiring C in the kit's plain subckt. The extraction gives 2.8 % on this class (tests/test_char_vs_kit.py::test_parasitics_close_the_gap_to_the_kit_on_clock_to_q). Left out of the plain library with its timing group (CLK->Q's transition tables too); the library of record holds it. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 plain CLK->Q rising_edge delay] |
 | `sdfxtp_1` `pin capacitance` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 32.1 % (all eight below the kit's) | As dlxtp_1's: the extraction reads 5.9 % (tests/test_char_vs_kit.py::test_library_of_record_every_class_within_10pct_of_the_kit[sdfxtp_1 extracted pin capacitance]). Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 plain pin capacitance] |
 | `sdfxtp_1` `leakage` median error per `when` state against the kit's tt values, plain netlist | ≤ 25 % (acceptance B) | 71.5 % (32 states, all above the kit's) | As dlxtp_1's leakage: every supply pin counted, VPB carrying most, each state settled within 1 % (tests/test_char_ff.py::test_leakage_has_every_state_of_the_inputs_and_the_stored_value); the witness deck `ff_leak.sp` agrees within 10 % in every state (tests/test_witness_ff.py); the extraction moves no state by 4 points (tests/test_char_vs_kit.py::test_leakage_miss_is_not_a_parasitic_effect[sdfxtp_1]). In no written library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 plain leakage] |
 | `sdfxtp_1` `leakage` median error per `when` state against the kit's tt values, extracted netlist | ≤ 10 % | 68.3 % (all above the kit's) | As the plain row. In no written library; measured per state in the sample's report (samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.report.json, `make samples`). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 extracted leakage] |
-| `dlclkp_1` `CLK->GATE setup_rising` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 19.1 % (18 points: the enable rising reads above the kit's at every point, by up to 118 ps at a 1.5 ns CLK slew; the enable falling above it at every point, by up to 166 ps) | Two measured parts. The enable rising is judged by the statement's 10 % CLK->GCLK pushout at the smallest GCLK load of the delay tables, the strictest (a constraint table has no load axis); the window is 10 % of a delay that grows with the load: at the kit's (0.01, 0.01) ns point the setup reads 144.3 ps at the smallest load and 96.4 ps at 0.05 pF, where the kit gives 100.9 ps (tests/test_char_icg.py::test_gate_setup_enable_side_depends_on_the_gclk_load). The enable falling leaves no GCLK edge: it is judged by the glitch rule (GCLK under 10 % of VDD), and the kit's values go negative at slow clocks (-44.2 ps at a 1.5 ns CLK slew) where on the extraction even pass-fail (no pulse reaching half VDD) needs 34.9 ps (`bulty char --cell sky130_fd_sc_hd__dlclkp_1 --report F`, key `constraints`): the kit's criterion for a disable is looser than either of bulty's, and its Liberty does not say which. Left out of the library of record with its timing group; the plain file keeps it (12.2 %, within 25 %), and fault (a) is planted there. sdlclkp_4's GATE setup is within 10 % (9.4 %). Without the arc, the clock-gating lab on dlclkp_1's written file has no setup check on GATE: its tests that need one stay in as strict xfails on dlclkp_1 alone (tests/test_signoff_icg.py::test_written_gate_has_its_enable_check, ::test_gate_check_is_a_clock_gating_check_with_the_printed_times, ::test_opensta_value_is_the_written_table, ::test_table_gate_just_past_and_just_inside, ::test_cli_gating_passes_the_written_files, each in its dlclkp_1 setup parametrisations); on sdlclkp_4 every one passes. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlclkp_1 extracted CLK->GATE setup_rising] |
+| `sdfxtp_1` `CLK->D setup_rising` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 19.4 % (18 points, all above the kit's; median 34.8 ps off, at most 70.3 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail the class would read 6.9 % (`bulty char --cell sky130_fd_sc_hd__sdfxtp_1 --grid-from` the kit's tt Liberty `--report F` (both criteria at the kit's points)); the tables do not take a criterion per class to meet the kit. The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. Without it (and the hold row below) the flip-flop lab times no check at ff2/D in its functional runs: it names them and fails (tests/test_signoff_ff.py::test_the_lab_names_the_checks_the_file_leaves_out, ::test_cli_ffpath_fails_on_a_check_the_file_leaves_out), and the clock-gating lab's gated clock has no capture check at ff2/D. Strict xfails named by this row: tests/test_signoff_ff.py::test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin[0], ::test_opensta_value_is_the_written_table (the setup and hold values of se0 and se0_load, 8); tests/test_signoff_icg.py::test_gated_clock_reaches_the_flops_through_clk_to_gclk; tests/test_witness_ff.py (each test of the entry: good file, x2, swap, and for D the copied, re-edged and planted tables). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 extracted CLK->D setup_rising] |
+| `sdfxtp_1` `CLK->D hold_rising` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 14.3 % (18 points: 11 below the kit's, 7 above; median 23.3 ps off, at most 96.1 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail it reads 18.8 % (`bulty char --cell sky130_fd_sc_hd__sdfxtp_1 --grid-from` the kit's tt Liberty `--report F` (both criteria at the kit's points)). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. Left out with D's setup (the row above; the same tests). tests/test_witness_ff.py (each test of the entry: good file, x2, swap, and for D the copied, re-edged and planted tables). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 extracted CLK->D hold_rising] |
+| `sdfxtp_1` `CLK->SCE hold_rising` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 15.8 % (18 points: 13 above the kit's, 5 below; median 30.9 ps off, at most 101.8 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail the class would read 8.9 % (`bulty char --cell sky130_fd_sc_hd__sdfxtp_1 --grid-from` the kit's tt Liberty `--report F` (both criteria at the kit's points)); the tables do not take a criterion per class to meet the kit. The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. The SCE cases are checked on the fresh run's library with every class (tests/test_char_ff.py::test_sce_tables_carry_the_worse_of_its_two_cases). tests/test_witness_ff.py (each test of the entry: good file, x2, swap, and for D the copied, re-edged and planted tables). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 extracted CLK->SCE hold_rising] |
+| `sdfxtp_1` `CLK->D hold_rising` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 29.7 % (18 points) | As the extracted row (14.3 %); no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 plain CLK->D hold_rising] |
+| `sdfxtp_1` `CLK->SCE setup_rising` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 25.2 % (18 points) | Within 10 % on the extraction (9.8 %); without junction and wiring C the plain netlist misses by 0.2 points. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 plain CLK->SCE setup_rising] |
+| `sdfxtp_1` `CLK->SCE hold_rising` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 32.5 % (18 points) | As the extracted row (15.8 %); no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 plain CLK->SCE hold_rising] |
+| `sdfxtp_1` `CLK->CLK min_pulse_width` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 45.3 % (2 measured points at 0.01 ns: the high pulse 91.9 ps against the kit's 167.6 ps, the low 130.9 ps against 240.1 ps; the four at 0.5 and 1.5 ns hold one full ramp in both files and are set aside) | Without junction and wiring C the flop's latches set faster; the extraction reads 5.6 % (high -9.1 %, low +2.1 %: written in the library of record). Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 plain CLK->CLK min_pulse_width] |
 | `dlclkp_1` `pin capacitance` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 38.5 % (all four below the kit's) | As dlxtp_1's: no junction or wiring C in the kit's plain subckt. The extraction reads 3.8 % (tests/test_char_vs_kit.py::test_library_of_record_every_class_within_10pct_of_the_kit[dlclkp_1 extracted pin capacitance]). Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlclkp_1 plain pin capacitance] |
 | `dlclkp_1` `leakage` median error per `when` state against the kit's tt values, plain netlist | ≤ 25 % (acceptance B) | 27.8 % (6 states) | As dlxtp_1's leakage: every supply pin counted, each state settled, the extraction moves no state by 4 points (tests/test_char_vs_kit.py::test_leakage_miss_is_not_a_parasitic_effect[dlclkp_1]). In no written library; measured per state in the report. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlclkp_1 plain leakage] |
 | `dlclkp_1` `leakage` median error per `when` state against the kit's tt values, extracted netlist | ≤ 10 % | 29.1 % | As the plain row. In no written library; measured per state in the sample's report (samples/sky130_fd_sc_hd__dlclkp_1__tt_025C_1v80.report.json, `make samples`). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlclkp_1 extracted leakage] |
+| `dlclkp_1` `CLK->GATE setup_rising` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 39.8 % (18 points, all above the kit's; median 83.0 ps off, at most 166.2 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail it reads 32.4 % (`bulty char --cell sky130_fd_sc_hd__dlclkp_1 --grid-from` the kit's tt Liberty `--report F` (both criteria at the kit's points)). Two measured parts: the enable rising is judged by a pushout window of 10 % of a CLK->GCLK delay that grows with GCLK's load (bulty takes the smallest load of the delay tables, the strictest: at the kit's (0.01, 0.01) ns point the setup reads 144.3 ps there and 96.4 ps at 0.05 pF, where the kit gives 100.9 ps: tests/test_char_icg.py::test_gate_setup_enable_side_depends_on_the_gclk_load); the enable falling leaves no GCLK edge and is judged by the glitch rule, while the kit's values go negative at slow clocks (-44.2 ps at a 1.5 ns CLK slew) where even pass-fail needs 34.9 ps. The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. With the hold row below, the library of record holds no clock-gating check on GATE; tests that need one stay in as strict xfails named by these rows: tests/test_signoff_icg.py::test_written_gate_has_its_enable_check, ::test_gate_check_is_a_clock_gating_check_with_the_printed_times, ::test_opensta_value_is_the_written_table, ::test_table_gate_just_past_and_just_inside (each in the check's parametrisations of the gate), ::test_clockgate_selects_the_written_gate, ::test_clockgated_netlist_reads_back, ::test_cli_gating_passes_the_written_files, ::test_cli_gating_fails_a_gate_without_its_setup_check (on the gate), ::test_clockgate_on_a_library_of_both_gates_picks_dlclkp_1, ::test_clockgate_told_not_to_use_dlclkp_1_picks_sdlclkp_4 (no gate of the merge has a clock-gating check). The plain file misses too (its row below), so no written dlclkp_1 file holds this arc for fault (a): its row below. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlclkp_1 extracted CLK->GATE setup_rising] |
+| `dlclkp_1` `CLK->GATE hold_rising` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 15.5 % (18 points: 13 below the kit's, 5 above; median 27.9 ps off, at most 90.1 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail it reads 15.5 % too (`bulty char --cell sky130_fd_sc_hd__dlclkp_1 --grid-from` the kit's tt Liberty `--report F` (both criteria at the kit's points)). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. Left out with the setup class (the row above; the same tests). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlclkp_1 extracted CLK->GATE hold_rising] |
+| `dlclkp_1` `CLK->CLK min_pulse_width` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 85.4 % (1 measured point: the low pulse at 0.01 ns, 246.2 ps against the kit's 132.8 ps; 0.5 and 1.5 ns hold one full ramp in both files and are set aside) | The low pulse must let the enable latch take a new enable. bulty measures a new 1 and a new 0 and writes the wider: 147.5 ps for a new 1 and 246.2 ps for a new 0 at 0.01 ns (the sample's report, `pulse_width`); the kit's 132.8 ps lies below both, and its Liberty does not say which capture it times. Left out of the library of record (its CLK arc: the high pulse, which the kit does not give, goes with it); the witness checks the measured tables in the plain run's library with every class (tests/test_witness_icg.py). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlclkp_1 extracted CLK->CLK min_pulse_width] |
+| `dlclkp_1` `CLK->GATE setup_rising` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 25.2 % (18 points) | As the extracted row (39.8 %); no junction or wiring C as well. Left out of the plain library, so fault (a) has no written file to be planted on (its row below). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlclkp_1 plain CLK->GATE setup_rising] |
+| `dlclkp_1` `CLK->GATE hold_rising` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 31.2 % (18 points) | As the extracted row (15.5 %); no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlclkp_1 plain CLK->GATE hold_rising] |
 | `sdlclkp_4` `pin capacitance` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 33.3 % (all six below the kit's) | As dlxtp_1's: no junction or wiring C in the kit's plain subckt. The extraction reads 3.4 % (tests/test_char_vs_kit.py::test_library_of_record_every_class_within_10pct_of_the_kit[sdlclkp_4 extracted pin capacitance]). Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 plain pin capacitance] |
 | `sdlclkp_4` `leakage` median error per `when` state against the kit's tt values, plain netlist | ≤ 25 % (acceptance B) | 90.9 % (12 states) | As dlxtp_1's leakage: every supply pin counted, each state settled; the extraction moves no state by 4 points (tests/test_char_vs_kit.py::test_leakage_miss_is_not_a_parasitic_effect[sdlclkp_4]). In no written library; measured per state in the report. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 plain leakage] |
 | `sdlclkp_4` `leakage` median error per `when` state against the kit's tt values, extracted netlist | ≤ 10 % | 88.4 % | As the plain row. In no written library; measured per state in the sample's report (samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.report.json, `make samples`). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 extracted leakage] |
+| `sdlclkp_4` `CLK->GATE setup_rising` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 18.3 % (18 points, all above the kit's; median 49.8 ps off, at most 95.6 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail it reads 30.1 % (`bulty char --cell sky130_fd_sc_hd__sdlclkp_4 --grid-from` the kit's tt Liberty `--report F` (both criteria at the kit's points)). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. With the three rows below, the library of record holds no clock-gating check on GATE or SCE; tests that need one stay in as strict xfails named by these rows: tests/test_signoff_icg.py::test_written_gate_has_its_enable_check, ::test_gate_check_is_a_clock_gating_check_with_the_printed_times, ::test_opensta_value_is_the_written_table, ::test_table_gate_just_past_and_just_inside (each in the check's parametrisations of the gate), ::test_clockgate_selects_the_written_gate, ::test_clockgated_netlist_reads_back, ::test_cli_gating_passes_the_written_files, ::test_cli_gating_fails_a_gate_without_its_setup_check (on the gate), ::test_clockgate_on_a_library_of_both_gates_picks_dlclkp_1, ::test_clockgate_told_not_to_use_dlclkp_1_picks_sdlclkp_4 (no gate of the merge has a clock-gating check). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 extracted CLK->GATE setup_rising] |
+| `sdlclkp_4` `CLK->GATE hold_rising` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 16.0 % (18 points, all below the kit's; median 32.9 ps off, at most 81.4 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail it reads 17.9 % (`bulty char --cell sky130_fd_sc_hd__sdlclkp_4 --grid-from` the kit's tt Liberty `--report F` (both criteria at the kit's points)). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. As the setup row. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 extracted CLK->GATE hold_rising] |
+| `sdlclkp_4` `CLK->SCE setup_rising` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 15.1 % (18 points: 17 above the kit's; median 40.2 ps off, at most 108.1 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail it reads 31.7 % (`bulty char --cell sky130_fd_sc_hd__sdlclkp_4 --grid-from` the kit's tt Liberty `--report F` (both criteria at the kit's points)). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. Without it the sample has no SCE setup to sabotage: tests/test_witness_icg.py::test_sdlclkp_4_test_pin_sabotage_is_caught (2) stay in as strict xfails named by this row. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 extracted CLK->SCE setup_rising] |
+| `sdlclkp_4` `CLK->SCE hold_rising` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 11.2 % (18 points: 15 below the kit's; median 24.9 ps off, at most 91.8 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail it reads 18.2 % (`bulty char --cell sky130_fd_sc_hd__sdlclkp_4 --grid-from` the kit's tt Liberty `--report F` (both criteria at the kit's points)). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. Of every class here the one nearest its bound: dropping the kit's points under 20 ps (not done) would read 7.9 %. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 extracted CLK->SCE hold_rising] |
+| `sdlclkp_4` `CLK->CLK min_pulse_width` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 69.2 % (1 measured point: the low pulse at 0.01 ns, 224.7 ps against the kit's 132.8 ps; 0.5 and 1.5 ns set aside) | As dlclkp_1's: 148.5 ps for a new 1 and 224.7 ps for a new 0 at 0.01 ns (the sample's report); the kit's 132.8 ps lies below both. Left out of the library of record with its CLK arc. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 extracted CLK->CLK min_pulse_width] |
+| `sdlclkp_4` `CLK->SCE hold_rising` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 26.6 % (18 points) | As the extracted row (11.2 %); no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 plain CLK->SCE hold_rising] |
+| Latch D-to-Q through the open latch, setup and hold at the closing edge, so that students can show time borrowing in OpenSTA on the library of record (requirement 2) | the written dlxtp_1 holds D->Q and its setup and hold at the closing edge; OpenSTA borrows time, and the borrowing lab's arrivals agree with ngspice within 10 % (the CI check's timed paths) | the library of record holds D->Q (6.7 %) but no setup or hold: OpenSTA borrows no time, and `bulty borrow` and `bulty signoff` cannot run their lab on it (they say so and fail) | dlxtp_1's setup and hold miss the kit's tables on the extraction (11.7 % and 14.4 %: the rows above) and are left out. They are characterised (both criteria, the grid rule) and checked by the witness in the run's library with every class (tests/test_witness.py), and the lab runs on any file that holds them (tests/test_signoff.py::test_the_lab_that_cannot_run_is_named_and_is_not_a_pass). Strict xfails named by dlxtp_1's setup row: tests/test_signoff.py::test_sta_borrows_time_at_the_latches, ::test_signoff_passes_with_every_part_run, ::test_borrow_lab_sta_reports_the_borrow, ::test_borrow_lab_latch_borrows_in_ngspice_too, ::test_borrow_lab_times_each_arrival_from_its_launching_edge, ::test_borrow_lab_arrival_matches_ngspice (24), ::test_borrow_lab_fails_a_planted_d_to_q (2), ::test_cli_signoff_runs_every_part, ::test_borrow_lab_plain_simulates_the_kits_subckt; tests/test_paths.py::test_opensta_agrees_with_the_independent_deck[borrow], ::test_the_borrow_deck_times_both_edges_through_an_open_latch, ::test_the_product_lab_times_from_the_same_launching_edges, ::test_a_planted_d_to_q_fails_the_borrow_deck (2). | tests/test_signoff.py::test_signoff_passes_with_every_part_run |
+| `bulty ffpath` on the library of record: sdfxtp_1's setup and hold checks at ff2/D in the functional runs (the CI check: OpenSTA's checks equal to the written tables) | every check timed, each value the written table within 1e-5 ns | none timed at ff2/D (se0, se0_load): the path shows unconstrained, and the lab names both checks and fails; the scan runs' checks at ff2/SCD pass | sdfxtp_1's CLK->D setup and hold miss the kit's tables (19.4 %, 14.3 %: the rows above) and are left out. Strict xfails: tests/test_signoff_ff.py::test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin[0], ::test_opensta_value_is_the_written_table (the setup and hold values of se0 and se0_load, 8). | tests/test_signoff_ff.py::test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin[0] |
+| Clock-gate enable setup and hold: GATE against CLK, in the written libraries (requirement 2) | each written clock gate holds GATE's (and SCE's) setup_rising and hold_rising, timed by OpenSTA as clock-gating checks | no written dlclkp_1 or sdlclkp_4 file holds one: OpenSTA times no clock-gating check on either gate's GATE, and `bulty gating` names each missing check and fails | Every enable check of both gates misses the kit's tables on the extraction (11.2 % to 39.8 %: the rows above; dlclkp_1's also on the plain netlist). They are characterised with both criteria (the enable latch's closing edge measured first), played back against direct ngspice and witnessed on the plain dlclkp_1 run's library with every class (tests/test_char_icg.py::test_plain_file_passes_its_own_playback, tests/test_witness_icg.py). Strict xfails named by the gates' rows: tests/test_signoff_icg.py::test_written_gate_has_its_enable_check, ::test_gate_check_is_a_clock_gating_check_with_the_printed_times, ::test_opensta_value_is_the_written_table, ::test_table_gate_just_past_and_just_inside (each in the check's parametrisations of the gate), ::test_clockgate_selects_the_written_gate, ::test_clockgated_netlist_reads_back, ::test_cli_gating_passes_the_written_files, ::test_cli_gating_fails_a_gate_without_its_setup_check (on the gate), ::test_clockgate_on_a_library_of_both_gates_picks_dlclkp_1, ::test_clockgate_told_not_to_use_dlclkp_1_picks_sdlclkp_4 (no gate of the merge has a clock-gating check). | tests/test_signoff_icg.py::test_cli_gating_passes_the_written_files |
+| Planted fault (a), rise and fall tables swapped on dlclkp_1 GATE setup, planted on a written file (acceptance E) | caught on that arc alone in a written dlclkp_1 file | no written file holds the arc | dlclkp_1's GATE setup misses the kit on both netlists (39.8 % extracted, 25.2 % plain: the rows above), so no written dlclkp_1 file holds it. The fault is planted on the plain run's library with every class (the tables of its own ngspice runs that the kit check judged, `unchecked.lib` in its run folder) and caught on that arc alone by the playback (tests/test_char_icg.py::test_gate_setup_rise_fall_swap_caught_on_that_arc_alone) and by the witness (tests/test_witness_icg.py). | tests/test_char_icg.py::test_plain_file_holds_the_gate_setup_fault_a_is_planted_on |
 | sdfxtp_1 at tt, every arc with the grid rule, wall time on 8 cores | ≤ 5 min | 14.5 min on the plain subckt (868 s; `bulty bench --jobs 8 --skip parse`); 13.5 min on the extraction (807 s, `make samples`) | 38,593 transients at 172 ms of CPU each, cores 95.5 % busy: the transients themselves. Cheaper settings break the accuracy budget (reltol 3e-5 moves boundaries by up to 1.1 ps, 1e-4 by 3.5 ps; bound 0.3 ps), and the count is set by the grid rule's probes (12 tables of 7 x 6 to 13 x 11 points, a probe per interval per grid line each round) at 5.89 transients per bisection. | `bulty bench` (a figure, not a test) |
 | dlxtp_1 at tt, every arc with the grid rule, wall time on 8 cores | ≤ 30 s | 44.3 s on the plain subckt (`bulty bench --jobs 8 --skip parse`); 56 s on the extraction (`make samples`) | 5,701 transients at 51 ms of CPU each (291 s of ngspice CPU), cores 88.6 % busy; at full use the CPU alone is 36 s on 8 cores. | `bulty bench` (a figure, not a test) |
 | Against one ngspice process per simulation with the whole model library, on a delay table | ≥ 20x | 12.2x wall, 14.9x CPU on sdfxtp_1's CLK->Q 7 x 7 (`bulty bench --skip cells parse`); the setup table's ratio is in the README's Benchmark section | A delay point is one transient at the budget's reltol 1.5e-6, about 0.5 s of CPU for the flop, against the 5 s the whole library costs each baseline process: the load is all the baseline wastes there. | `bulty bench` (a figure, not a test) |
-| CI re-characterises every characterised cell in full | within 45 min on 2 cores | dlxtp_1 in full (and dlclkp_1's plain subckt, the file fault (a) is planted on); sdfxtp_1, and the extractions of dlclkp_1 and sdlclkp_4, only at the kit's grid points | sdfxtp_1's full run on its extraction (the library of record) took 807 s on 8 cores with 6,300 s of ngspice CPU (`make samples`): about 53 min on 2 cores alone; on the plain subckt 2861 s (47.7 min) on 2 cores (`bulty bench --jobs 2 --skip baseline parse`). The clock gates' full runs on their extractions took 85 s (dlclkp_1) and 198 s (sdlclkp_4) on 6 cores (`bulty char`, its cost line): about 4 and 10 minutes on 2 cores beside the rest. CI re-characterises the kit's grid points, which the full run measures first with the same transients, and plays each sample back (README, "What CI checks"; sdfxtp_1's constraint tables at the centres of 7 intervals per axis: with every centre, 1160 points, the suite took 57.8 of its 60 minutes on 2 cores, `ci-clean-clone` 3467 s). | tests/test_char_ff.py::test_fresh_run_at_the_kit_points_matches_the_committed_sample_within_0p1ps |
+| CI re-characterises every characterised cell in full | within 45 min on 2 cores | dlxtp_1 in full (and dlclkp_1's plain subckt, whose library with every class fault (a) is planted on); sdfxtp_1, and the extractions of dlclkp_1 and sdlclkp_4, only at the kit's grid points | sdfxtp_1's full run on its extraction (the library of record) took 807 s on 8 cores with 6,300 s of ngspice CPU (`make samples`): about 53 min on 2 cores alone; on the plain subckt 2861 s (47.7 min) on 2 cores (`bulty bench --jobs 2 --skip baseline parse`). The clock gates' full runs on their extractions took 85 s (dlclkp_1) and 198 s (sdlclkp_4) on 6 cores (`bulty char`, its cost line): about 4 and 10 minutes on 2 cores beside the rest. CI re-characterises the kit's grid points, which the full run measures first with the same transients, and plays each sample back (README, "What CI checks"; sdfxtp_1's constraint tables at the centres of 7 intervals per axis: with every centre, 1160 points, the suite took 57.8 of its 60 minutes on 2 cores, `ci-clean-clone` 3467 s). | tests/test_char_ff.py::test_fresh_run_at_the_kit_points_matches_the_committed_sample_within_0p1ps |
 | sky130_fd_sc_hd__dlxtn_2 characterised at tt (requirement 2: latch D-to-Q, setup and hold at the closing edge) | a written, signed-off Liberty | not built | Not characterised yet. | none yet |
 | sky130_fd_sc_hd__dlrtp_1 characterised at tt (requirement 2: latch arcs, reset) | a written, signed-off Liberty | not built | Not characterised yet. | none yet |
 | sky130_fd_sc_hd__sdfrtp_2 characterised at tt (requirement 2: scan SCE and SCD setup and hold, CLK-to-Q, reset) | a written, signed-off Liberty | not built | Not characterised yet. | none yet |

@@ -104,7 +104,9 @@ On every good file the deck and bulty's own lab decks agree within 0.1 % on each
 
 ## What it catches: `tests/test_paths.py`
 
-The test runs the runner on `char_lib` with `char_netlist` (dlxtp_1) and on `ff_lib` with
+The test runs the runner on `char_lib` with `char_netlist` (dlxtp_1: the library of record
+leaves its setup out, so OpenSTA borrows no time and the latch's tests are strict xfails named
+by that UNMET.md row) and on `ff_lib` with
 `ff_netlist` (sdfxtp_1; `$BULTY_PATHS_LIB` / `$BULTY_PATHS_NETLIST` and
 `$BULTY_PATHS_FF_LIB` / `$BULTY_PATHS_FF_NETLIST` stand in for them) and requires:
 

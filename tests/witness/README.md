@@ -141,8 +141,9 @@ with the trapezoidal rule the supply currents rang to hundreds of nW, of either 
 
 ## What it catches: `tests/test_witness.py`
 
-The test runs the witness on a fresh `bulty char` (fixture `char_lib`) with `--netlist` the
-subckt it was made on (fixture `char_netlist`) and `--report` its report (fixture
+The test runs the witness on a fresh `bulty char`'s library with every class (fixture
+`char_unchecked`: the `unchecked.lib` the run keeps before its kit check leaves setup and hold
+out of the library of record, `char_lib`) with `--netlist` the subckt it was made on (fixture `char_netlist`) and `--report` its report (fixture
 `char_report`, so leakage is checked whether or not the file holds it). `$BULTY_WITNESS_LIB`
 points it at another file, e.g. the sample, with `$BULTY_WITNESS_NETLIST` (unset: the kit's
 plain subckt) and `$BULTY_WITNESS_REPORT` (required); `$BULTY_WITNESS_JOBS` caps the
@@ -315,8 +316,9 @@ checked on its own.
 To run it alone: `witness.py --example-include DIR samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib
 --report samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.report.json`, then `cd DIR && ngspice
 -b icg_setup.sp | grep WITNESS` (the checked-in `icg_*.params` examples are made from that
-sample: it has every arc, the test pin's too; dlclkp_1's library of record leaves its GATE
-setup out).
+sample when it held every arc; the library of record now leaves every enable check and CLK's
+pulse widths out, as they miss the kit's tables, so the runner plans no icg_setup, icg_hold or
+icg_mpw deck from it).
 
 ### The runner on a clock gate
 
@@ -361,9 +363,10 @@ gear, 1 ms). On dlclkp_1's plain subckt, its six states: chgtol 1e-20 changes no
 
 ## What it catches: `tests/test_witness_icg.py`
 
-The clock gate's test runs the witness on the session fixture `icg_plain_lib` (conftest: a
-fresh `bulty char --plain` of dlclkp_1, the grid rule on every arc; its GATE setup arc is
-kept, which the library of record leaves out) with `--netlist` the subckt it was made on
+The clock gate's test runs the witness on the session fixture `icg_plain_unchecked` (conftest:
+a fresh `bulty char --plain` of dlclkp_1, the grid rule on every arc; its library with every
+class, as GATE's setup and hold miss the kit's tables on either netlist and no written file
+holds them) with `--netlist` the subckt it was made on
 (`runs/<cell>__<corner>/netlist.spice` beside it) and `--report` its report (`report.json`
 beside it: the leakage and the pin capacitances the plain file leaves out);
 `$BULTY_WITNESS_ICG_LIB` points it at another file, with `$BULTY_WITNESS_ICG_NETLIST` (unset:
@@ -376,7 +379,9 @@ judges, as for the latch and the flop; the pin-cap and leakage sabotages edit th
 copy too). Runs are cached by their text under `build/test/witness_icg/runs`. It also
 witnesses the committed samples, the library of record on each cell's extraction
 (`icg_lib` with `icg_netlist`, `sicg_lib` with `sicg_netlist`, each with its committed
-report): every check passes, and sdlclkp_4's test pin SCE is caught x2 and swapped.
+report): every check of what they hold passes (CLK->GCLK, pin caps, leakage); sdlclkp_4's
+test pin SCE caught x2 and swapped needs its setup in the sample, a strict xfail by its
+UNMET.md row.
 
 | sabotage | caught by | how |
 |---|---|---|
