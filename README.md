@@ -78,9 +78,9 @@ neither is committed.
 | `bulty merge --out O F...` / `make merge CORNER=.. CELLS=".." PERCELL=dir` | per-cell files of one corner into one library (headers must agree) | `build/merged/bulty__<corner>.lib` |
 | `bulty scale --factor X ...` | multiply chosen tables (for derating) | `--out` |
 | `bulty layout --cell C [--report F] [--no-lvs]` | Magic extraction, device table with border side, netgen LVS; exit 0 only when LVS ran and matched (`--no-lvs` exits 1: not a pass) | `reports/layout/C.md` |
-| `bulty signoff --lib F [--plain]` | Yosys maps a two-phase latch pipeline, OpenROAD places/routes it (SPEF, SDF), OpenSTA reads it all, then the borrow lab; exit 1 on a negative slack or any lab arrival off ngspice's by more than 10 % (every part runs: no option skips one) | `build/signoff/` |
-| `bulty borrow --lib F [--plain]` | the time-borrowing lab: OpenSTA vs ngspice on a dlxtp_1 pipeline (ngspice on the netlist F was made on: the extraction, or with `--plain` the kit's subckt) | `build/signoff/borrow/` |
-| `bulty ffpath --lib F [--plain]` | the flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice (netlist as `borrow`) | `build/signoff/ffpath/` |
+| `bulty signoff --lib F [--plain]` | Yosys maps a two-phase latch pipeline, OpenROAD places/routes it (SPEF, SDF), OpenSTA reads it all, then the borrow lab; exit 1 on a negative slack, any lab arrival off ngspice's by more than 10 %, or a lab that cannot run (a file without dlxtp_1's setup_falling: OpenSTA borrows no time; the library of record is such a file, UNMET.md) (every part runs: no option skips one) | `build/signoff/` |
+| `bulty borrow --lib F [--plain]` | the time-borrowing lab: OpenSTA vs ngspice on a dlxtp_1 pipeline (ngspice on the netlist F was made on: the extraction, or with `--plain` the kit's subckt); on a file without the latch's setup_falling it says why it cannot run and exits 1 | `build/signoff/borrow/` |
+| `bulty ffpath --lib F [--plain]` | the flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice (netlist as `borrow`); a setup or hold check at ff2's pin that the file leaves out is a FAIL line (exit 1), every other part still runs | `build/signoff/ffpath/` |
 | `bulty gating --lib F [--ff-lib G] [--cell C] [--plain]` | the clock-gating lab: OpenSTA's clock-gating checks on a gate's GATE and the gated clock's arrival at the flops it clocks, against the written tables and ngspice; Yosys `clockgate -liberty` on a small enable-flop design (see "Sign-off constraints") | `build/signoff/gating/` |
 | `bulty bench [--cells C...] [--jobs N...] [--skip cells baseline parse]` | what characterisation and Liberty parsing cost, in one run (see "Benchmark") | figures on stdout |
 | `python -m bulty.char.budget OUT` / `--check REF` | the accuracy budget: its points measured under the reference settings into OUT, or the product's settings judged against REF (see "Accuracy budget") | JSON / a line per point |
@@ -185,8 +185,11 @@ on n1 (`se0_load`: on the extraction CLK->Q rise and fall lie within 8 % of
 each other at 0.01 pF, about 1.37x apart at 0.05 pF, so a swap of the two
 shows); the other settings are defaults overridable as the borrow lab's. Each run prints (`BULTY` lines, at
 OpenSTA's 6 decimals) ff1's CLK->Q, the slew on n1, the arrival at ff2's pin
-and ff2's setup and hold; `tests/test_signoff_ff.py` (on `$BULTY_FF_LIB`, else
-the fresh sdfxtp_1 file) requires each to be the written table interpolated
+and ff2's setup and hold (where the file holds them: the library of record
+leaves CLK->D's out, so the functional runs time no check at ff2/D, the
+reports show the path unconstrained, and the lab prints each missing check
+as a FAIL); `tests/test_signoff_ff.py` (on `$BULTY_FF_LIB`, else
+the committed sdfxtp_1 file) requires each to be the written table interpolated
 at the design's point within 1e-5 ns (CLK->Q and slew at the clock transition
 and n1's load: ff2's D and SCD pin capacitances for that edge plus the
 `set_load`; setup and hold at the clock transition and that slew), and the
