@@ -69,38 +69,6 @@ library ("bulty_sky130_fd_sc_hd__dlclkp_1__tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
-    lu_table_template ("bulty_vio_10_9") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    }
-    lu_table_template ("bulty_vio_8_8") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8");
-    }
-    lu_table_template ("bulty_vio_9_9") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    }
-    lu_table_template ("bulty_vio_10_8") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8");
-    }
-    lu_table_template ("bulty_constraint_8") {
-        variable_1 : "related_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8");
-    }
-    lu_table_template ("bulty_constraint_11") {
-        variable_1 : "related_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
-    }
     library_features("report_delay_calculation");
     voltage_map("VSS", 0.0000000000);
     voltage_map("KAPWR", 1.8000000000);

@@ -69,30 +69,6 @@ library ("bulty_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
-    lu_table_template ("bulty_vio_8_9") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    }
-    lu_table_template ("bulty_vio_6_9") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    }
-    lu_table_template ("bulty_vio_8_10") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    }
-    lu_table_template ("bulty_vio_10_9") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    }
     lu_table_template ("bulty_constraint_8") {
         variable_1 : "related_pin_transition";
         index_1("1, 2, 3, 4, 5, 6, 7, 8");

@@ -69,30 +69,6 @@ library ("bulty_sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
-    lu_table_template ("bulty_vio_10_10") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    }
-    lu_table_template ("bulty_vio_9_7") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
-        index_2("1, 2, 3, 4, 5, 6, 7");
-    }
-    lu_table_template ("bulty_vio_8_9") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
-    }
-    lu_table_template ("bulty_vio_9_10") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
-    }
     lu_table_template ("bulty_vio_9_9") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
@@ -105,6 +81,12 @@ library ("bulty_sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80") {
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
         index_2("1, 2, 3, 4, 5, 6");
     }
+    lu_table_template ("bulty_vio_8_9") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
     lu_table_template ("bulty_vio_13_14") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
@@ -115,12 +97,6 @@ library ("bulty_sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
         index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15");
-        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
-    }
-    lu_table_template ("bulty_vio_11_13") {
-        variable_1 : "related_pin_transition";
-        variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13");
     }
     lu_table_template ("bulty_constraint_9") {

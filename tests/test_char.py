@@ -232,3 +232,16 @@ def test_leakage_gmin_is_far_below_the_leakage_conductances(kit, char_lib, tmp_p
         got = res.leakage["leakage"]
         bad = {w: (got[w], ours[w]) for w in ours if not check(got[w], ours[w])}
         assert not bad, (gmin, bad)
+
+
+@pytest.mark.parametrize("cell", ["dlxtp_1", "sdfxtp_1", "dlclkp_1", "sdlclkp_4"])
+def test_every_refined_template_written_is_used_by_a_written_table(cell):
+    """write.library adds a template per refined grid of the tables it writes: a class left
+    out of the file (the samples leave out the classes that miss the kit's tables) takes its
+    templates with it, and every bulty_ template of a committed sample names a table of it."""
+    from conftest import ROOT
+    from bulty.liberty.model import unquote
+    lib = read(ROOT / "samples" / f"sky130_fd_sc_hd__{cell}__{CORNER}.lib")
+    ours = {unquote(g.args[0]) for g in lib.groups("lu_table_template") if unquote(g.args[0]).startswith("bulty_")}
+    used = {unquote(g.args[0]) for t in lib.cells()[0].walk() if getattr(t, "type", "") == "timing" for g in t.groups()}
+    assert ours <= used, sorted(ours - used)

@@ -561,6 +561,25 @@ def test_written_max_capacitance_and_max_transition_are_the_largest_grid_values(
     assert float(q.value("max_transition")) == pytest.approx(1.5)
 
 
+@pytest.mark.parametrize("leave_out, written", [((), True), (("GATE->D setup_falling",), False),
+                                                 (("GATE->D hold_falling",), True)])
+def test_a_refined_template_goes_with_its_table(leave_out, written):
+    """write.library: the refined grid of setup_falling (bulty_vio_4_3) has its template in
+    the file when the table is written, and none when its class is left out (a header that
+    names templates no table uses misleads a reader); leaving out another class keeps it."""
+    from bulty.char.procedures import named_grid
+    from bulty.char.reference import read_reference
+    from bulty.char.write import library
+
+    shipped = Grid("vio_3_2", (0.01, 0.5, 1.5), (0.01, 1.5))
+    refined = named_grid(Grid("", (0.01, 0.07, 0.5, 1.5), (0.01, 0.12, 1.5)), shipped, "rise_constraint")
+    out = library(_latch_result({a: KIT_DELAY_GRID for a in ("D->Q combinational", "GATE->Q rising_edge")},
+                                refined), read_reference(KIT), 15.0, leave_out=leave_out)
+    names = {g.args[0].strip('"') for g in out.groups("lu_table_template")}
+    assert ("bulty_vio_4_3" in names) == written
+    assert "vio_3_2" in names                  # the header's own templates stay
+
+
 @pytest.mark.parametrize("layout", ["templates-together", "statement-between"])
 def test_written_new_template_goes_after_the_last_kit_template(tmp_path, layout):
     """write.library: a refined grid's template (bulty_vio_4_3, on the header's vio_3_2) is

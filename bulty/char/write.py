@@ -201,11 +201,15 @@ def library(res: CellResult, ref: Reference, area: float, leave_out: Iterable[st
     lib = Library(library_name(res.spec.name, res.corner),
                   children=[n.clone() for n in ref.lib if _header_statement(n)])
     # templates of refined grids: the header template's variables; as in the kit's
-    # templates, the points are placeholders (1, 2, ...): every table names its own
+    # templates, the points are placeholders (1, 2, ...): every table names its own. Only
+    # the tables written: a class left out takes its templates with it
     have = {unquote(g.args[0]) for g in lib.groups("lu_table_template")}
     last = max(i for i, n in enumerate(lib.children)
                if isinstance(n, Group) and n.type == "lu_table_template")
-    for tabs in res.tables.values():
+    dropped = dropped_arcs(res.spec, leave_out)
+    for arc, tabs in res.tables.items():
+        if arc in dropped:
+            continue
         for t in tabs:
             g = t.grid
             if g.template in have:
