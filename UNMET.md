@@ -11,7 +11,7 @@ Two kinds of row. A missed figure names, in its last column, the test or the com
 | `dlxtp_1` `GATE->D setup_falling` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 11.7 % (18 points: 14 below the kit's, 4 above; median 17.0 ps off, at most 59.9 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail the class reads 24.0 % (`bulty char --report F`, key `constraints`, at the kit's points). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. The library of record then holds no latch check at D: OpenSTA borrows no time at a latch and times no D->Q through an open one, so the time-borrowing lab and `bulty signoff` cannot run their lab on it; they say so and fail (tests/test_signoff.py::test_the_lab_that_cannot_run_is_named_and_is_not_a_pass). Their tests stay in as strict xfails named by this row: tests/test_signoff.py::test_sta_borrows_time_at_the_latches, ::test_signoff_passes_with_every_part_run, ::test_borrow_lab_sta_reports_the_borrow, ::test_borrow_lab_latch_borrows_in_ngspice_too, ::test_borrow_lab_times_each_arrival_from_its_launching_edge, ::test_borrow_lab_arrival_matches_ngspice (24), ::test_borrow_lab_fails_a_planted_d_to_q (2), ::test_cli_signoff_runs_every_part, ::test_borrow_lab_plain_simulates_the_kits_subckt; tests/test_paths.py::test_opensta_agrees_with_the_independent_deck[borrow], ::test_the_borrow_deck_times_both_edges_through_an_open_latch, ::test_the_product_lab_times_from_the_same_launching_edges, ::test_a_planted_d_to_q_fails_the_borrow_deck (2). Fault (d) is caught on D->Q alone (tests/test_faults.py::test_doubled_gate_length_caught_on_d_to_q_or_setup). The witness checks the measured tables in the run's library with every class (tests/test_witness.py). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 extracted GATE->D setup_falling] |
 | `dlxtp_1` `GATE->D hold_falling` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 14.4 % (18 points: 12 above the kit's, 6 below; median 20.2 ps off, at most 83.4 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail the class reads 12.4 % (`bulty char --report F`, key `constraints`, at the kit's points). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. Left out with the setup class (the row above). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 extracted GATE->D hold_falling] |
 | `dlxtp_1` `GATE->D setup_falling` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 27.2 % (18 points) | As the extracted row (11.7 %); the kit's plain subckt has no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain GATE->D setup_falling] |
-| `dlxtp_1` `GATE->D hold_falling` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 37.8 % (18 points; two kit values of 2.0 and 3.0 ps read 300-1100 %, without them 28.4 %) | As the extracted row (14.4 %); no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain GATE->D hold_falling] |
+| `dlxtp_1` `GATE->D hold_falling` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 37.8 % (18 points; at the two kit values within 3 ps of zero, 3.0 and 2.0 ps, the errors read +1412 % and -725 %; without the four kit points under 20 ps or a tenth of their table's largest, 28.4 %) | As the extracted row (14.4 %); no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain GATE->D hold_falling] |
 | `dlxtp_1` `GATE->GATE min_pulse_width` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 35.0 % (1 measured point: 115.3 ps against the kit's 177.5 ps at 0.01 ns; 0.5 and 1.5 ns hold one full ramp in both files and are set aside) | Without junction and wiring C the latch's loop sets faster, so a narrower pulse captures; the extraction reads 171.9 ps, 3.1 % (within 10 %, written in the library of record). Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain GATE->GATE min_pulse_width] |
 | `sdfxtp_1` `CLK->Q rising_edge delay` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 33.7 % (the plain delays run below the kit's everywhere but at the largest loads) | As dlxtp_1's GATE->Q: no junction or wiring C in the kit's plain subckt. The extraction gives 2.8 % on this class (tests/test_char_vs_kit.py::test_parasitics_close_the_gap_to_the_kit_on_clock_to_q). Left out of the plain library with its timing group (CLK->Q's transition tables too); the library of record holds it. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 plain CLK->Q rising_edge delay] |
 | `sdfxtp_1` `pin capacitance` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 32.1 % (all eight below the kit's) | As dlxtp_1's: the extraction reads 5.9 % (tests/test_char_vs_kit.py::test_library_of_record_every_class_within_10pct_of_the_kit[sdfxtp_1 extracted pin capacitance]). Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdfxtp_1 plain pin capacitance] |
