@@ -56,12 +56,17 @@ def test_case_c3_an_unknown_cell_and_a_missing_liberty(tmp_path):
     out = ROOT / cell_cmd[cell_cmd.index("--out") + 1]
     cell = cell_cmd[cell_cmd.index("--cell") + 1]
     lib = lib_cmd[lib_cmd.index("--lib") + 1]
-    before = {p.name for p in ROOT.iterdir()}
+    # what each would write, in the root's default folders (other tests may write elsewhere
+    # in the root meanwhile: only these are the commands' own)
+    char_runs = ROOT / "runs" / f"{cell}__tt_025C_1v80"
+    play_runs = ROOT / "runs" / "playback_sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80"
+    before = {p: p.exists() for p in (out, char_runs, play_runs)}
+    assert not before[out], f"{out} is there before the command"
     try:
         _bad_input(*_run([BULTY, *cell_cmd[1:]], ROOT)[::2], names=cell)
         assert not out.exists(), f"{out} was written"
         _bad_input(*_run([BULTY, *lib_cmd[1:]], ROOT)[::2], names=lib)
-        assert {p.name for p in ROOT.iterdir()} == before, "a command left files in the project's root"
+        assert {p: p.exists() for p in before} == before, "a command wrote its output or run folder"
     finally:
         out.unlink(missing_ok=True)
 

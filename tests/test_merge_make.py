@@ -31,8 +31,9 @@ def test_make_merge_written_and_subset_cells_read_by_opensta(kit, char_lib, tmp_
     merged = out_build / "merged" / f"bulty__{CORNER}.lib"
     lib = read(merged)
     assert sorted(c.name for c in lib.cells()) == sorted(cells)
-    # the written file's own template for its grown constraint grid
-    own = [g for g in read(char_lib).groups("lu_table_template") if g.args[0].startswith('"bulty_vio_')]
+    # the written file's own templates for its grown grids (the pulse width's axis: its setup
+    # and hold tables, grown too, are left out of the library of record with their templates)
+    own = [g for g in read(char_lib).groups("lu_table_template") if g.args[0].startswith('"bulty_')]
     assert own and all(lib.group("lu_table_template", g.args[0].strip('"')) is not None for g in own)
     for f in [*percell.iterdir()]:
         assert gates.file_size_ok(f), f"{f}: {f.stat().st_size} bytes, limit {gates.LIB_SIZE_LIMIT}"

@@ -32,8 +32,9 @@ with the command). Each is left out of the library of record, so that library ho
 check: OpenSTA borrows no time at dlxtp_1 and `bulty signoff` / `bulty
 borrow` cannot run their lab on it (they say so and fail); the flip-flop lab
 times no check at ff2/D, and the clock-gating lab no clock-gating check on
-either gate's GATE (they name each missing check and fail). Only sdfxtp_1's
-SCD setup and hold and SCE setup (9.5 %, 8.4 %, 9.8 %) are written. Each
+either gate's GATE (they name each missing check and fail). Of the setup and
+hold classes only sdfxtp_1's SCD setup and hold and SCE setup (9.5 %, 8.4 %,
+9.8 %) are written. Each
 miss is a row of `UNMET.md` with its measured median, and the tests that
 need a left-out arc stay in as strict xfails named by their rows.
 
