@@ -36,7 +36,7 @@ from bulty.char.vskit import LEAKAGE, PIN_CAP, compare, histogram_png, histogram
 from bulty.char.write import dropped_arcs
 from bulty.gates import MEDIAN_EXTRACTED, MEDIAN_PLAIN
 
-from conftest import BUILD, CELL, CORNER, FF, ICG, ROOT, SICG
+from conftest import BUILD, CELL, CORNER, FF, ICG, ROOT, SICG, unchecked_of
 
 BOUND = {"plain": MEDIAN_PLAIN, "extracted": MEDIAN_EXTRACTED}
 TIMING = "timing classes and pin capacitance"
@@ -111,13 +111,6 @@ def _report(lib: Path) -> dict:
     raise AssertionError(f"no report beside {lib}")
 
 
-def _unchecked(lib: Path, cell: str) -> Path:
-    """The library with every class, kept in a fresh run's folder by `bulty char`."""
-    p = lib.parent / "runs" / f"{cell}__{CORNER}" / "unchecked.lib"
-    assert p.exists(), f"{p}: `bulty char` kept no library with every class"
-    return p
-
-
 _CLASSES: dict[tuple[str, str], dict] = {}
 
 
@@ -130,7 +123,7 @@ def _classes(request, kit, cell: str, netlist: str):
     if (cell, netlist) not in _CLASSES:
         row = CELLS[cell]
         lib = request.getfixturevalue(row.get("measured", {}).get(netlist) or row["libs"][netlist])
-        src = _unchecked(lib, row["name"])
+        src = unchecked_of(lib, row["name"])
         got = compare(src, reference(kit, CORNER), spec(row["name"]), leakage=_report(lib)["leakage"])
         histograms(got, BUILD / "hist" / cell / netlist, BOUND[netlist])
         _CLASSES[(cell, netlist)] = got

@@ -71,6 +71,14 @@ class Reference:
                 out[(arc.name, n)] = self.table(spec, arc, n if n in have else have[0])[0]
         return out
 
+    def timing_types(self, cell: str, pin: str, related: str) -> set[str]:
+        """The timing_type of every timing group of ``cell``'s ``pin`` from ``related``: which
+        checks a file holds (a written library leaves out the arcs whose class misses the
+        kit's tables). Empty for a pin the cell lacks."""
+        p = self.cell(cell).group("pin", pin)
+        return {unquote(t.value("timing_type") or "combinational") for t in (p.groups("timing") if p else [])
+                if unquote(t.value("related_pin") or "") == related}
+
     def has_arc(self, spec: CellSpec, arc: Arc) -> bool:
         """Whether this file holds ``arc``'s timing group (a written library leaves out the
         arcs whose class misses the kit's tables)."""

@@ -117,10 +117,7 @@ def latch_checks_missing(lib: str | os.PathLike, cell: str = CELL) -> list[str]:
     setup_falling OpenSTA times no check at a latch's D, so it neither borrows time nor
     times D->Q through the open latch: every path of the lab is unconstrained."""
     from bulty.char.reference import read_reference
-    from bulty.liberty.model import unquote
-    d = read_reference(lib).cell(cell).group("pin", "D")
-    have = set() if d is None else {unquote(t.value("timing_type") or "") for t in d.groups("timing")
-                                    if unquote(t.value("related_pin") or "") == "GATE"}
+    have = read_reference(lib).timing_types(cell, "D", "GATE")
     return [k for k in LATCH_CHECKS if k not in have]
 
 

@@ -148,11 +148,9 @@ def checks_in(ref: Reference, pin: str, cell: str = CELL) -> tuple[str, ...]:
     """The checks of ``cell``'s data ``pin`` against CLK that the file holds (of CHECKS: its
     setup_rising and hold_rising timing groups); a class that misses the kit's tables is
     left out of the written library, and OpenSTA then times no such check."""
-    p = ref.cell(cell).group("pin", pin)
-    if p is None:
+    if ref.cell(cell).group("pin", pin) is None:
         raise BultyError(f"{ref.path}: {cell} has no pin {pin}")
-    types = [unquote(t.value("timing_type") or "") for t in p.groups("timing")
-             if unquote(t.value("related_pin") or "") == "CLK"]
+    types = ref.timing_types(cell, pin, "CLK")
     return tuple(k for k in CHECKS if f"{k}_rising" in types)
 
 

@@ -67,7 +67,6 @@ from bulty.char import source as netsource
 from bulty.char.reference import Reference, read_reference
 from bulty.errors import BultyError
 from bulty.fsutil import write_atomic
-from bulty.liberty.model import unquote
 from bulty.progress import say
 from bulty.signoff import borrow
 from bulty.signoff.borrow import STA, SignoffError, _need, cell_netlist, instance_nodes, problems
@@ -176,9 +175,7 @@ class Libs:
         file leaves out a class that misses the kit's tables, and its arc with it: OpenSTA
         then times no such check on the gate at all, which the lab reports as a failed check
         (it cannot be compared with anything), not as an error."""
-        p = self.icg.cell(self.cell).group("pin", "GATE")
-        have = {unquote(t.value("timing_type") or "") for t in (p.groups("timing") if p is not None else [])
-                if unquote(t.value("related_pin") or "") == "CLK"}
+        have = self.icg.timing_types(self.cell, "GATE", "CLK")
         return {k: k in have for k in GATE_CHECKS}
 
 
