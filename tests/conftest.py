@@ -69,7 +69,7 @@ def _jobs() -> int:
 def _char(folder: Path, *extra: str, cell: str = CELL) -> Path:
     """`bulty char` of ``cell`` at tt into ``folder`` (``extra``: more options; the default
     netlist is the extraction, the library of record), its report beside it (report.json);
-    the written Liberty. The subckt it ran on is ``folder``/runs/<cell>__<corner>/netlist.spice."""
+    the written Liberty. The subckt it ran on is :func:`netlist_of` it."""
     from bulty.cli import main
     out = folder / f"{cell}__{CORNER}.lib"
     rc = main(["char", "--quiet", *extra, "--cell", cell, "--corner", CORNER, "--jobs", str(_jobs()),
@@ -78,9 +78,18 @@ def _char(folder: Path, *extra: str, cell: str = CELL) -> Path:
     return out
 
 
+def run_folder_of(lib: Path, cell: str = CELL) -> Path:
+    """The run folder of a fixture's `bulty char` (one per netlist: ``<cell>__<corner>`` on the
+    extraction, ``..__plain`` on the plain subckt, bulty.char.source.run_name); a fixture's
+    folder holds one run of the cell."""
+    runs = sorted(p for p in (lib.parent / "runs").glob(f"{cell}__{CORNER}*") if p.is_dir())
+    assert len(runs) == 1, f"{lib.parent / 'runs'}: {len(runs)} run folders of {cell} at {CORNER}: {runs}"
+    return runs[0]
+
+
 def netlist_of(lib: Path, cell: str = CELL) -> Path:
     """The SPICE file of the subckt a fixture's `bulty char` ran on."""
-    return lib.parent / "runs" / f"{cell}__{CORNER}" / "netlist.spice"
+    return run_folder_of(lib, cell) / "netlist.spice"
 
 
 def _kit_points(kit) -> list[str]:
@@ -99,7 +108,7 @@ def char_lib(kit) -> Path:
 def unchecked_of(lib: Path, cell: str = CELL) -> Path:
     """The library with every class that `bulty char` keeps in its run folder beside a
     fixture's written file (``unchecked.lib``: before the kit check left any class out)."""
-    p = lib.parent / "runs" / f"{cell}__{CORNER}" / "unchecked.lib"
+    p = run_folder_of(lib, cell) / "unchecked.lib"
     assert p.is_file(), f"{p}: `bulty char` kept no library with every class"
     return p
 

@@ -218,20 +218,21 @@ def _result_of(path: Path):
 def test_kit_check_leaves_out_the_planted_class_by_the_netlist_bound(tmp_path, planted):
     """char.cli.kit_check (what ``bulty char`` writes and leaves out): ``planted`` at a
     median |error| of 15 %, every other class at 6 % or less: on an extracted netlist
-    (bound 10 %) it alone is left out; on a plain one (25 %) nothing is; on a netlist from
-    a file there is no bound against the kit and nothing is left out."""
+    (bound 10 %) it alone is left out; on a plain one (25 %) nothing is. A netlist given as
+    a file is one of the two kinds (bulty.char.source.kind_of): no kind skips the check."""
     from bulty.char.cli import kit_check
 
     plan = _plan(gates.MEDIAN_EXTRACTED, planted, 0.15, +1)
     res = _result_of(_written(tmp_path, plan))
-    for kind, want in (("extracted", [planted]), ("plain", []), ("a file", [])):
-        runs = tmp_path / kind.replace(" ", "_")
+    for kind, want in (("extracted", [planted]), ("plain", [])):
+        runs = tmp_path / kind
         runs.mkdir()
         got = kit_check(res, _kit(), 15.0, runs, kind)
         assert got["left_out"] == want, kind
-        if kind != "a file":
-            assert got["classes"][planted]["median_abs"] == pytest.approx(0.15, abs=1e-5)
-            assert [n for n, c in got["classes"].items() if not c["kept"]] == want
+        assert got["classes"][planted]["median_abs"] == pytest.approx(0.15, abs=1e-5)
+        assert [n for n, c in got["classes"].items() if not c["kept"]] == want
+    with pytest.raises(KeyError):
+        kit_check(res, _kit(), 15.0, tmp_path, "a file")
 
 
 # ======================================================================================

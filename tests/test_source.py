@@ -80,3 +80,58 @@ def test_a_relative_runs_folder_gives_decks_an_absolute_model_include(kit, tmp_p
     models = Path(seen[0].models)
     assert models.is_absolute() and models.is_file(), models
     assert models.is_relative_to(tmp_path / "runs")
+
+
+# -- a netlist given as a file: its kind (and so its kit check's bound) from what it holds --------
+def test_a_saved_extraction_reads_as_an_extraction_and_the_kits_subckt_as_plain(kit, char_netlist, tmp_path):
+    """A netlist given with --netlist is judged against the kit like the kind it is: the
+    extraction bulty saved beside its run (netlist.spice) is an extraction (10 %), whatever its
+    name or first comment; the kit's subckt saved to a file is plain (25 %); each kind's
+    changed copy keeps its kind."""
+    ext = source.from_file(char_netlist, CELL)
+    assert (ext.source, ext.file) == ("extracted", "netlist.spice")
+    assert "read as an extraction" in ext.description
+    renamed = tmp_path / "plain_looking_name.spice"
+    renamed.write_text("* the kit's plain subckt (a misleading comment)\n" + ext.subckt)
+    assert source.from_file(renamed, CELL).source == "extracted"
+    plain = tmp_path / "kit_subckt.spice"
+    plain.write_text("* Magic extraction with parasitic C (a misleading comment)\n" + kit.subckt(CELL))
+    got = source.from_file(plain, CELL)
+    assert got.source == "plain" and "read as a plain netlist" in got.description
+    # one part of an extraction is enough: its wiring C alone, or its junction areas alone
+    no_c = "\n".join(ln for ln in ext.subckt.splitlines() if not ln.startswith("C"))
+    assert source.kind_of(no_c) == "extracted"
+    only_c = kit.subckt(CELL).replace(".ends", "C0 D VGND 0.01886f\n.ends")
+    assert source.kind_of(only_c) == "extracted"
+    assert source.kind_of(kit.subckt(CELL)) == "plain"
+
+
+def test_each_netlist_runs_in_its_own_folder(tmp_path):
+    """A run on the plain subckt or on a file never lands in the extraction's run folder (the
+    record `make` leaves there: netlist.spice, unchecked.lib, decks)."""
+    net = tmp_path / "netlist.spice"
+    net.write_text("* x\n")
+    names = {source.run_name(_args(*a), CELL, "tt_025C_1v80") for a in ((), ("--plain",), ("--netlist", str(net)))}
+    assert names == {f"{CELL}__tt_025C_1v80", f"{CELL}__tt_025C_1v80__plain", f"{CELL}__tt_025C_1v80__netlist"}
+
+
+def test_the_kit_check_bound_follows_the_netlists_kind(monkeypatch, tmp_path):
+    """bulty char's kit check takes 10 % for an extraction, 25 % for a plain netlist, given as
+    a file or not; no kind passes unchecked."""
+    from bulty.char import cli
+    from bulty.gates import MEDIAN_EXTRACTED, MEDIAN_PLAIN
+    import bulty.char.vskit as vskit
+    import bulty.char.write as write
+    seen = []
+    monkeypatch.setattr(write, "write_liberty", lambda *a, **k: tmp_path / "u.lib")
+    monkeypatch.setattr(vskit, "compare", lambda *a, **k: {})
+    monkeypatch.setattr(vskit, "summary", lambda classes, bound: seen.append(bound) or {})
+    monkeypatch.setattr(vskit, "missing", lambda classes, bound: [])
+
+    class Res:
+        spec, leakage = None, {}
+    for kind, want in (("extracted", MEDIAN_EXTRACTED), ("plain", MEDIAN_PLAIN)):
+        assert cli.kit_check(Res(), None, 1.0, tmp_path, kind)["bound"] == want
+    assert seen == [MEDIAN_EXTRACTED, MEDIAN_PLAIN]
+    with pytest.raises(KeyError):
+        cli.kit_check(Res(), None, 1.0, tmp_path, "netlist.spice")

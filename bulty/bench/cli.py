@@ -5,7 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from bulty.args import described_cell
+from bulty.args import count, described_cell, output_folder
 from bulty.char.pool import default_jobs
 from bulty.kit import DEFAULT_CORNER, DEFAULT_KIT, load
 
@@ -17,9 +17,9 @@ def register(sub) -> None:
     p.add_argument("--kit", default=DEFAULT_KIT)
     p.add_argument("--corner", default=DEFAULT_CORNER)
     p.add_argument("--cells", nargs="+", default=list(CELLS), type=described_cell, help="cells characterised whole")
-    p.add_argument("--jobs", type=int, nargs="+", default=None,
+    p.add_argument("--jobs", type=count, nargs="+", default=None,
                    help="pool widths to characterise with (default: nproc and 2)")
-    p.add_argument("--runs", default="runs/bench", help="folder for run folders (emptied first)")
+    p.add_argument("--runs", type=output_folder, default="runs/bench", help="folder for run folders (emptied first)")
     p.add_argument("--skip", nargs="*", default=[], choices=("cells", "baseline", "parse"),
                    help="parts not to run")
     p.add_argument("--quiet", action="store_true", help="no progress lines on stderr")

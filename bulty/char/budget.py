@@ -323,17 +323,17 @@ def main(argv: list[str] | None = None) -> int:
     measured under ``REFERENCE``, written to OUT. ``--check REF``: the points of REF (a file
     this wrote) measured under ``PRODUCT`` and judged against it, a line per point and the
     worst error of each kind; exit 1 on a point outside the budget."""
-    import argparse
-    from bulty.args import input_file
+    from bulty.args import count, input_file, output_file, output_folder
+    from bulty.cli import Parser
     from bulty.char.pool import default_jobs
     from bulty.kit import load as load_kit
     from bulty.spice.accuracy import PRODUCT, REFERENCE
-    ap = argparse.ArgumentParser(prog="python -m bulty.char.budget")
+    ap = Parser(prog="python -m bulty.char.budget")
     what = ap.add_mutually_exclusive_group(required=True)
-    what.add_argument("out", nargs="?", help="write the reference here")
+    what.add_argument("out", nargs="?", type=output_file, help="write the reference here")
     what.add_argument("--check", metavar="REF", type=input_file, help="judge PRODUCT against this reference")
-    ap.add_argument("--jobs", type=int, default=default_jobs())
-    ap.add_argument("--runs", default="runs/budget")
+    ap.add_argument("--jobs", type=count, default=default_jobs())
+    ap.add_argument("--runs", type=output_folder, default="runs/budget")
     args = ap.parse_args(argv)
     kit = load_kit()
     if args.out:

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from bulty.args import described_cell, input_file
+from bulty.args import count, described_cell, input_file, output_file, output_folder
 from bulty.char import source
 from bulty.char.characterise import characterise
 from bulty.char.pool import Progress, default_jobs
@@ -27,11 +27,11 @@ def register(sub) -> None:
                    help="every table's points from LIB (the shipped Liberty, or one bulty wrote) instead "
                         "of the kit's grids with constraint axes grown by the grid rule: for comparing "
                         "two netlists point by point")
-    p.add_argument("--jobs", type=int, default=default_jobs(), help="ngspice processes at once")
-    p.add_argument("--runs", default="runs", help="folder for run folders (one per task)")
-    p.add_argument("--out", help="Liberty file to write (default build/lib/<cell>__<corner>.lib)")
-    p.add_argument("--report", help="JSON report of constraints (both criteria) and pin caps")
-    p.add_argument("--short-report", help="JSON report without the tables and the rule's midpoints "
+    p.add_argument("--jobs", type=count, default=default_jobs(), help="ngspice processes at once (at least 1)")
+    p.add_argument("--runs", type=output_folder, default="runs", help="folder for run folders (one per task)")
+    p.add_argument("--out", type=output_file, help="Liberty file to write (default build/lib/<cell>__<corner>.lib)")
+    p.add_argument("--report", type=output_file, help="JSON report of constraints (both criteria) and pin caps")
+    p.add_argument("--short-report", type=output_file, help="JSON report without the tables and the rule's midpoints "
                                           "(small enough to commit beside a sample)")
     p.add_argument("--criteria", nargs="+", choices=("pushout", "pass_fail"), default=["pushout", "pass_fail"],
                    help="constraint criteria to measure (the tables carry pushout; pass_fail goes to the report)")
@@ -43,13 +43,14 @@ def register(sub) -> None:
 
     q = sub.add_parser("playback", help="check a written Liberty against ngspice at off-grid points")
     q.add_argument("--kit", default=DEFAULT_KIT)
-    q.add_argument("--cell", default=DEFAULT_CELL, type=described_cell)
+    q.add_argument("--cell", default=None, type=described_cell,
+                   help="the cell to play back (default: the one described cell the file holds)")
     q.add_argument("--corner", default=DEFAULT_CORNER)
     source.add_arguments(q)
-    q.add_argument("--jobs", type=int, default=default_jobs())
-    q.add_argument("--runs", default="runs")
+    q.add_argument("--jobs", type=count, default=default_jobs(), help="ngspice processes at once (at least 1)")
+    q.add_argument("--runs", type=output_folder, default="runs", help="folder for run folders")
     q.add_argument("--lib", required=True, type=input_file, help="the Liberty file under test")
-    q.add_argument("--most", type=int, default=None,
+    q.add_argument("--most", type=count, default=None,
                    help="on each constraint table, the centres of at most N intervals per axis, evenly "
                         "spread (default: every grid cell)")
     q.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
@@ -60,7 +61,8 @@ def run_playback(args) -> int:
     """Direct ngspice at points off the grid; every table of every arc looked up there."""
     from bulty.char.playback import check, direct
     kit = load(args.kit)
-    runs = Path(args.runs) / f"playback_{args.cell}__{args.corner}"
+    args.cell = args.cell or held_cell(args.lib)
+    runs = Path(args.runs) / f"playback_{source.run_name(args, args.cell, args.corner)}"
     net = source.from_args(args, kit, args.cell, runs / "netlist")
     measured = direct(kit, args.cell, args.corner, args.lib, runs, jobs=args.jobs, most=args.most,
                       progress=progress(args, "bulty playback"), net=net)
@@ -74,6 +76,18 @@ def run_playback(args) -> int:
     print(f"bulty playback: {len(checks) - len(bad)}/{len(checks)} points within tolerance"
           + (f"; failing arcs: {', '.join(sorted({c.arc for c in bad}))}" if bad else ""))
     return 1 if bad else 0
+
+
+def held_cell(lib: str) -> str:
+    """The one cell of ``lib`` that bulty describes (what ``bulty playback`` plays back when
+    no --cell names one); a file holding none, or several, is a ``bulty:`` line naming them."""
+    from bulty.char.cells import CELLS
+    from bulty.liberty.parser import read
+    held = [c.name for c in read(lib).cells() if c.name in CELLS]
+    if len(held) != 1:
+        raise BultyError(f"{lib}: holds {'no cell bulty describes' if not held else ', '.join(held)}: "
+                         f"name the cell to play back with --cell")
+    return held[0]
 
 
 def progress(args, label: str) -> Progress | None:
@@ -113,7 +127,7 @@ def summary(checks) -> list[str]:
 
 def run(args) -> int:
     kit = load(args.kit)
-    runs = Path(args.runs) / f"{args.cell}__{args.corner}"
+    runs = Path(args.runs) / source.run_name(args, args.cell, args.corner)
     ref = reference(kit, args.corner)
     grids = None
     if args.grid_from:
@@ -160,15 +174,14 @@ def kit_check(res, ref, area: float, runs: Path, kind: str) -> dict:
     """Every arc class against the kit's shipped tables, at the kit's points: the median
     |error| per class, and the classes over the statement's bound for this kind of netlist
     (10 % extracted, 25 % plain), which the written library leaves out. The library with
-    every class is kept in the run folder (``unchecked.lib``) for the record. A netlist
-    from a file (a changed copy) has no bound against the kit: everything is written."""
+    every class is kept in the run folder (``unchecked.lib``) for the record. Every netlist
+    is checked, one given as a file too: its kind (:func:`bulty.char.source.kind_of`: a
+    saved extraction is an extraction) sets the bound."""
     from bulty.char.vskit import compare, missing, summary
     from bulty.char.write import write_liberty
     from bulty.gates import MEDIAN_EXTRACTED, MEDIAN_PLAIN
-    bound = {"extracted": MEDIAN_EXTRACTED, "plain": MEDIAN_PLAIN}.get(kind)
+    bound = {"extracted": MEDIAN_EXTRACTED, "plain": MEDIAN_PLAIN}[kind]
     unchecked = write_liberty(res, ref, area, runs / "unchecked.lib")
-    if bound is None:
-        return {"netlist": kind, "bound": None, "classes": {}, "left_out": []}
     classes = compare(unchecked, ref, res.spec, leakage=res.leakage or None)
     return {"netlist": kind, "bound": bound, "classes": summary(classes, bound),
             "left_out": missing(classes, bound)}

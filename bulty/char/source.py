@@ -13,6 +13,7 @@ The statement's acceptance B compares it with the kit's tables (25 %).
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,9 +29,10 @@ DESCRIPTION = {"extracted": "Magic extraction with parasitic C",
 
 @dataclass(frozen=True)
 class Netlist:
-    source: str          # "extracted", "plain", or a file's name
+    source: str          # its kind: "extracted" or "plain" (a file's is read from what it holds)
     subckt: str          # the .subckt text, in the kit's port order
     description: str     # what the Liberty's header comment says it was made on
+    file: str | None = None   # the SPICE file's name, for a netlist given as a file
 
     def write(self, path: str | Path) -> Path:
         """The subckt as a SPICE file (e.g. for an independent deck to .include)."""
@@ -53,10 +55,27 @@ def netlist(kit, cell: str, source: str, workdir: str | Path) -> Netlist:
     return Netlist("extracted", extracted_subckt(kit, cell, workdir / "pex"), DESCRIPTION["extracted"])
 
 
+_CAPACITOR = re.compile(r"^\s*C\S*\s", re.IGNORECASE | re.MULTILINE)
+_JUNCTION = re.compile(r"^\s*[XM]\S*\s.*\ba[sd]\s*=", re.IGNORECASE | re.MULTILINE)
+
+
+def kind_of(subckt: str) -> str:
+    """The kind of netlist a subckt is, read from what it holds: ``extracted`` when it carries
+    what an extraction adds to the transistors (a capacitor: wiring C; a device with source or
+    drain areas: junction C), else ``plain`` (transistors with W and L only, as the kit's
+    subckt). A changed copy keeps its kind: its kit check takes that kind's bound."""
+    return "extracted" if _CAPACITOR.search(subckt) or _JUNCTION.search(subckt) else "plain"
+
+
 def from_file(path: str | Path, cell: str) -> Netlist:
-    """``cell``'s subckt from a SPICE file (a changed copy, or a saved extraction)."""
+    """``cell``'s subckt from a SPICE file (a changed copy, or a saved extraction), with its
+    kind read from what it holds (:func:`kind_of`), never from the file's name or comments."""
     from bulty.char.netlist import subckt_from_file
-    return Netlist(Path(path).name, subckt_from_file(path, cell), f"the subckt in {Path(path).name}")
+    sub = subckt_from_file(path, cell)
+    kind = kind_of(sub)
+    what = {"extracted": "read as an extraction: parasitic C or junction areas",
+            "plain": "read as a plain netlist: transistors with W and L only"}[kind]
+    return Netlist(kind, sub, f"the subckt in {Path(path).name} ({what})", Path(path).name)
 
 
 def add_arguments(p) -> None:
@@ -70,6 +89,18 @@ def add_arguments(p) -> None:
     g.add_argument("--netlist", metavar="FILE", type=input_file,
                    help="a SPICE file holding the cell's subckt (a changed copy, a saved extraction)")
     p.set_defaults(source=DEFAULT, netlist=None)
+
+
+def run_name(args, cell: str, corner: str) -> str:
+    """The run folder's name for ``cell`` at ``corner`` on the netlist the options name: one
+    folder per netlist, so a run on one never overwrites another's record (its
+    ``netlist.spice``, ``unchecked.lib``, decks): ``<cell>__<corner>`` on the extraction (the
+    library of record), ``<cell>__<corner>__plain`` on the plain subckt,
+    ``<cell>__<corner>__<file's stem>`` on a SPICE file."""
+    base = f"{cell}__{corner}"
+    if args.netlist:
+        return f"{base}__{Path(args.netlist).stem}"
+    return base if args.source == DEFAULT else f"{base}__{args.source}"
 
 
 def from_args(args, kit, cell: str, workdir: str | Path) -> Netlist:

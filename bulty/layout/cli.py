@@ -8,6 +8,7 @@ from __future__ import annotations
 import argparse
 import sys
 
+from bulty.args import output_file, output_folder
 from bulty.kit import DEFAULT_CELL, DEFAULT_KIT
 
 
@@ -18,8 +19,8 @@ def register(subparsers) -> None:
                     "subckt, mark border devices and run netgen LVS.")
     p.add_argument("--cell", default=DEFAULT_CELL, help=f"cell name (default {DEFAULT_CELL})")
     p.add_argument("--kit", default=DEFAULT_KIT, help=f"process kit (default {DEFAULT_KIT})")
-    p.add_argument("--report", metavar="FILE", help="write the Markdown report to FILE too")
-    p.add_argument("--workdir", metavar="DIR",
+    p.add_argument("--report", metavar="FILE", type=output_file, help="write the Markdown report to FILE too")
+    p.add_argument("--workdir", metavar="DIR", type=output_folder,
                    help="run folder for Magic and netgen (default: a temporary folder)")
     p.add_argument("--no-lvs", action="store_true",
                    help="skip the netgen LVS: the device table only, and exit 1 (a verdict without "

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from bulty.args import input_file
+from bulty.args import factor, input_file, output_file, output_folder
 from bulty.errors import BultyError
 
 
@@ -80,25 +80,26 @@ def cmd_scale(args) -> int:
 
 def register(subparsers) -> None:
     p = subparsers.add_parser("roundtrip", help="parse Liberty files and write them back (byte for byte)")
-    p.add_argument("--out-dir", required=True)
+    p.add_argument("--out-dir", required=True, type=output_folder)
     p.add_argument("files", nargs="+", metavar="FILE", type=input_file)
     p.set_defaults(func=cmd_roundtrip)
 
     p = subparsers.add_parser("subset", help="one Liberty file per cell and corner: header + that cell")
     p.add_argument("--cells", nargs="+", required=True, metavar="CELL")
-    p.add_argument("--out-dir", required=True)
+    p.add_argument("--out-dir", required=True, type=output_folder)
     p.add_argument("--corner", help="corner name for the output (default: default_operating_conditions or file name)")
     p.add_argument("files", nargs="+", metavar="FILE", type=input_file)
     p.set_defaults(func=cmd_subset)
 
     p = subparsers.add_parser("merge", help="merge per-cell Liberty files of one corner into one library")
-    p.add_argument("--out", required=True)
+    p.add_argument("--out", required=True, type=output_file)
     p.add_argument("--name", help="library name (default bulty__<corner>)")
     p.add_argument("files", nargs="+", metavar="FILE", type=input_file)
     p.set_defaults(func=cmd_merge)
 
     p = subparsers.add_parser("scale", help="multiply chosen timing tables by a factor (derating)")
-    p.add_argument("--factor", type=float, required=True)
+    p.add_argument("--factor", type=factor, required=True,
+                   help="the derate: a finite number above zero")
     p.add_argument("--kinds", nargs="+", metavar="TABLE",
                    help="table groups to scale (default: cell_rise cell_fall rise_transition "
                         "fall_transition rise_constraint fall_constraint)")
@@ -106,6 +107,6 @@ def register(subparsers) -> None:
     p.add_argument("--pins", nargs="+", metavar="PIN", help="only timing groups of these pins")
     p.add_argument("--timing-types", nargs="+", metavar="TYPE", help="only these timing_type values")
     p.add_argument("--related-pins", nargs="+", metavar="PIN")
-    p.add_argument("--out", required=True)
+    p.add_argument("--out", required=True, type=output_file)
     p.add_argument("file", metavar="FILE", type=input_file)
     p.set_defaults(func=cmd_scale)

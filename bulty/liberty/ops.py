@@ -14,6 +14,7 @@ All return or edit models; nothing is written here (see writer.write).
 from __future__ import annotations
 
 import copy
+import math
 import re
 from pathlib import Path
 from typing import Iterable, Sequence
@@ -203,7 +204,13 @@ def scale(lib: Library, factor: float, kinds: Iterable[str] = TIMING_TABLES, *,
     """Multiply by ``factor`` the ``values`` of every table of a kind in ``kinds``
     inside a ``timing`` group, optionally only of some cells, pins (the pin
     owning the timing group), timing types (``combinational`` when unset) and
-    related pins. Returns the edited ``values`` attributes."""
+    related pins. Returns the edited ``values`` attributes.
+
+    ``factor`` is a derate: a finite number above zero (nan or inf would be written into
+    the tables and read by OpenSTA without a word; zero or below makes delays vanish or
+    go negative), else :class:`LibertyError` before any table is touched."""
+    if not (math.isfinite(factor) and factor > 0):
+        raise LibertyError(f"scale: factor {factor!r} is not a finite number above zero")
     kinds = set(kinds)
     cellset = set(cells) if cells is not None else None
     pinset = set(pins) if pins is not None else None

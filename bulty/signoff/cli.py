@@ -11,7 +11,7 @@ import argparse
 from pathlib import Path
 
 from bulty import gates
-from bulty.args import described_cell, input_file
+from bulty.args import described_cell, input_file, output_folder
 from bulty.char import source as netsource
 
 DEFAULT_OUT = Path("build") / "signoff"
@@ -134,7 +134,7 @@ def _gating(args: argparse.Namespace) -> int:
 def register(subparsers) -> None:
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--quiet", action="store_true", help="no progress lines on stderr")
-    common.add_argument("--out-dir", default=str(DEFAULT_OUT), help=f"run folder (default {DEFAULT_OUT})")
+    common.add_argument("--out-dir", type=output_folder, default=str(DEFAULT_OUT), help=f"run folder (default {DEFAULT_OUT})")
     common.add_argument("--plain", action="store_true",
                         help="the Liberty was made on the kit's plain subckt: the lab's ngspice runs on it "
                              "(default: on Magic's extraction of the layout with parasitic C)")

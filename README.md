@@ -46,7 +46,7 @@ make          # set up .venv (Python 3.11 + lark, liberty-parser, numpy, scipy, 
               # characterise dlxtp_1 at tt on sky130A, on its layout's extraction
               #   ->  build/lib/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib
               # (make CELL=sky130_fd_sc_hd__sdfxtp_1: the scan flop, about 14 min on 8 cores)
-make test     # every test (pytest -n $(nproc)); .ci/run calls this, then prints UNMET.md
+make test     # every test (pytest -n $(nproc)); .ci/run runs `make`, then this, then prints UNMET.md
 ```
 
 Needs `$PDK_ROOT` with sky130A (read in place, never copied), ngspice 45,
@@ -60,24 +60,36 @@ file that is not there (or is a folder, or cannot be read), an unknown
 option or a missing argument each print one `bulty: <cell or file>: <what>`
 line on stderr, no traceback, and exit 2 before anything is written (no
 output file, no run folder): every input-file and cell argument is checked
-as the command line is parsed (`bulty/args.py`). Exit 1 is kept for a model
-that misses (`bulty playback`, the labs), so a script can tell the two
-apart (`tests/test_cli_errors.py`, with the checker's case c-3).
+as the command line is parsed (`bulty/args.py`). So are the values: a count
+(`--jobs`, `--most`) is a whole number of at least 1, a derating factor
+(`--factor`) a finite number above zero (a Liberty of nan or inf tables is
+read by OpenSTA without a word; zero or below makes delays vanish or go
+negative), and a file or folder a command writes (`--out`, `--report`,
+`--short-report`, `--runs`, `--out-dir`, `--workdir`) a path whose folder
+exists or can be made; each bad one is one `bulty: <command>: argument
+<option>: <value>: <what>` line, exit 2, before any ngspice run. Exit 1 is
+kept for a model that misses (`bulty playback`, the labs), so a script can
+tell the two apart (`tests/test_cli_errors.py`, with the checker's cases c-3
+and c-7).
 `make samples` regenerates the committed samples (the four cells, every arc
 with the grid rule, on their extractions, with their short reports).
 Run folders go to `runs/` (one per ngspice task), build outputs to `build/`;
-neither is committed.
+neither is committed. Each netlist a cell runs on has its own folder of
+them, so a run on one never overwrites another's record:
+`runs/<cell>__<corner>/` on the extraction (what `make` leaves, with the
+subckt it ran on as `netlist.spice`), `runs/<cell>__<corner>__plain/` with
+`--plain`, `runs/<cell>__<corner>__<stem>/` with `--netlist <stem>.spice`.
 
 ## Commands (`bulty <subcommand> --help`)
 
 | command | what it does | output |
 |---|---|---|
-| `bulty char --cell C --corner K [--extracted \| --plain \| --netlist F] [--grid-from L] [--criteria ...] [--resume] [--report F] [--short-report F] [--jobs N] [--quiet]` | characterise C at K with ngspice: on Magic's extraction of the layout with parasitic C, LVS-matched to the kit's netlist (the default: the library of record), the kit's plain subckt (`--plain`), or a SPICE file's subckt; constraint grids grow by the grid rule, or every table takes the points of Liberty L (`--grid-from`, e.g. the shipped file: to compare two netlists point by point); `--criteria pushout` skips the pass-fail bisections (report only); then every arc class is compared with the kit's shipped tables at the kit's points and a class whose median error misses the statement's bound (10 % extracted, 25 % plain) is left out of the written file (a line per class says which); `--resume` reuses every run folder whose deck is byte-identical and whose log is complete and clean (ngspice's normal end last, every result line the deck always prints, each a number, no error line; a long run cut short goes on where it stopped); progress lines on stderr (tasks done of those submitted, transients, bisections and points, tasks still queued or running), a cost line at the end, none with `--quiet` | `build/lib/C__K.lib` (`--out`, its `comment` names the netlist), `--report` JSON of setup/hold by both criteria (and per case, where an arc has several), the grid rule's record, pin caps, pulse-width captures, leakage per state, the kit check (`kit_check`: each class's median, bound, kept or left out); `--short-report` the same without the tables and the rule's midpoints (small enough to commit beside a sample); in the runs folder, the subckt it ran on (`netlist.spice`) and the library with every class (`unchecked.lib`) |
+| `bulty char --cell C --corner K [--extracted \| --plain \| --netlist F] [--grid-from L] [--criteria ...] [--resume] [--report F] [--short-report F] [--jobs N] [--quiet]` | characterise C at K with ngspice: on Magic's extraction of the layout with parasitic C, LVS-matched to the kit's netlist (the default: the library of record), the kit's plain subckt (`--plain`), or a SPICE file's subckt (`--netlist F`: a changed copy, a saved extraction; its kind is read from what it holds: wiring capacitors or source/drain areas make it an extraction, W and L alone a plain netlist, and the kit check takes that kind's bound: the extraction `make` saves in its run folder is checked at 10 %, as `--extracted` is; no netlist skips the check); constraint grids grow by the grid rule, or every table takes the points of Liberty L (`--grid-from`, e.g. the shipped file: to compare two netlists point by point); `--criteria pushout` skips the pass-fail bisections (report only); then every arc class is compared with the kit's shipped tables at the kit's points and a class whose median error misses the statement's bound (10 % extracted, 25 % plain) is left out of the written file (a line per class says which); `--resume` reuses every run folder whose deck is byte-identical and whose log is complete and clean (ngspice's normal end last, every result line the deck always prints, each a number, no error line; a long run cut short goes on where it stopped); progress lines on stderr (tasks done of those submitted, transients, bisections and points, tasks still queued or running), a cost line at the end, none with `--quiet` | `build/lib/C__K.lib` (`--out`, its `comment` names the netlist), `--report` JSON of setup/hold by both criteria (and per case, where an arc has several), the grid rule's record, pin caps, pulse-width captures, leakage per state, the kit check (`kit_check`: each class's median, bound, kept or left out); `--short-report` the same without the tables and the rule's midpoints (small enough to commit beside a sample); in the runs folder, the subckt it ran on (`netlist.spice`) and the library with every class (`unchecked.lib`) |
 | `bulty playback --lib F [--extracted \| --plain \| --netlist N] [--most N] [--quiet]` | direct ngspice on the netlist F was made on (default the extraction) at the centre of every grid cell of every table of F (`--most`: of each constraint table, the centres of N intervals per axis, evenly spread); F's tables looked up there; each bisection starts around F's own value (it only narrows the bracket) | a line per point, exit 1 on any miss |
 | `bulty roundtrip --out-dir D F...` | parse and write back, byte for byte | `D/<name>` |
 | `bulty subset --cells C... --out-dir D F...` | one file per cell and corner: header + one cell, library `bulty_<cell>__<corner>` | `D/<cell>__<corner>.lib` |
 | `bulty merge --out O F...` / `make merge CORNER=.. CELLS=".." PERCELL=dir` | per-cell files of one corner into one library (headers must agree) | `build/merged/bulty__<corner>.lib` |
-| `bulty scale --factor X ...` | multiply chosen tables (for derating) | `--out` |
+| `bulty scale --factor X ...` | multiply chosen tables by X (for derating: a finite number above zero) | `--out` |
 | `bulty layout --cell C [--report F] [--no-lvs]` | Magic extraction, device table with border side, netgen LVS; exit 0 only when LVS ran and matched (`--no-lvs` exits 1: not a pass) | `reports/layout/C.md` |
 | `bulty signoff --lib F [--plain]` | Yosys maps a two-phase latch pipeline, OpenROAD places/routes it (SPEF, SDF), OpenSTA reads it all, then the borrow lab; exit 1 on a negative slack, any lab arrival off ngspice's by more than 10 %, or a lab that cannot run (a file without dlxtp_1's setup_falling: OpenSTA borrows no time; the library of record is such a file, UNMET.md) (every part runs: no option skips one) | `build/signoff/` |
 | `bulty borrow --lib F [--plain]` | the time-borrowing lab: OpenSTA vs ngspice on a dlxtp_1 pipeline (ngspice on the netlist F was made on: the extraction, or with `--plain` the kit's subckt); on a file without the latch's setup_falling it says why it cannot run and exits 1 | `build/signoff/borrow/` |
