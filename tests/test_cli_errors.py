@@ -332,3 +332,16 @@ def test_playback_of_a_file_of_two_cells_without_a_cell_is_one_bulty_line(tmp_pa
                             tmp_path)[::2], names=str(merged))
     assert "sky130_fd_sc_hd__dlclkp_1, sky130_fd_sc_hd__sdlclkp_4" in line and "--cell" in line, line
     assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("extra, names", [
+    (["--corner", "ss_nosuch"], "ss_nosuch"),
+    (["--cell", "sky130_fd_sc_hd__sdfxtp_1"], "sky130_fd_sc_hd__sdfxtp_1 holds none of its arcs"),
+], ids=["corner the kit lacks", "cell the file lacks"])
+def test_playback_checks_the_corner_and_the_files_arcs_before_any_tool_runs(tmp_path, extra, names):
+    """Magic, netgen and ngspice run only once the corner and the file's arcs are known good:
+    nothing is written (no extraction in a run folder) for a bad one."""
+    lib = ROOT / "samples" / "sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib"
+    runs = tmp_path / "runs"
+    _bad_input(*_run([BULTY, "playback", "--lib", str(lib), *extra, "--runs", str(runs)], tmp_path)[::2], names=names)
+    assert not runs.exists(), sorted(p.name for p in runs.rglob("*"))

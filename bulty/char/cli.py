@@ -59,9 +59,10 @@ def register(sub) -> None:
 
 def run_playback(args) -> int:
     """Direct ngspice at points off the grid; every table of every arc looked up there."""
-    from bulty.char.playback import check, direct
+    from bulty.char.playback import check, direct, plan
     kit = load(args.kit)
     args.cell = args.cell or held_cell(args.lib)
+    plan(kit, args.cell, args.corner, args.lib, args.most)     # the corner, the file's arcs: before any tool runs
     runs = Path(args.runs) / f"playback_{source.run_name(args, args.cell, args.corner)}"
     net = source.from_args(args, kit, args.cell, runs / "netlist")
     measured = direct(kit, args.cell, args.corner, args.lib, runs, jobs=args.jobs, most=args.most,

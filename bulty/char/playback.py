@@ -77,6 +77,21 @@ def predictor(model: Reference, spec: CellSpec, units: Reference):
     return predict
 
 
+def plan(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, most: int | None = None):
+    """What a playback of ``lib`` will run, found before any tool runs (so a corner the kit
+    lacks or a file without the cell's arcs stops with nothing written): the corner's
+    reference, the file's model, the cell's spec cut to the arcs the file holds (a written
+    library leaves out those whose class misses the kit), and the grids of points."""
+    ref = reference(kit, corner)
+    model = read_reference(lib)
+    whole = cell_spec(cell)
+    present = [a.name for a in whole.arcs if model.has_arc(whole, a)]
+    if not present:
+        raise BultyError(f"{lib}: {cell} holds none of its arcs")
+    spec = replace(whole, arcs=tuple(a for a in whole.arcs if a.name in present))
+    return ref, model, spec, playback_grids(model, spec, ref, most)
+
+
 def direct(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, run_root: str | os.PathLike,
            jobs: int | None = None, seed: bool = True, most: int | None = None,
            progress=None, net=None) -> CellResult:
@@ -85,15 +100,8 @@ def direct(kit: Kit, cell: str, corner: str, lib: str | os.PathLike, run_root: s
     (constraints by the pushout criterion, which the tables carry); ``seed``: each
     bisection starts around ``lib``'s own value there (:func:`predictor`); ``most``: see
     :func:`playback_grids`."""
-    ref = reference(kit, corner)
-    model = read_reference(lib)
-    whole = cell_spec(cell)
-    # the arcs the file holds (a written library leaves out those whose class misses the kit)
-    present = [a.name for a in whole.arcs if model.has_arc(whole, a)]
-    if not present:
-        raise BultyError(f"{lib}: {cell} holds none of its arcs")
-    spec = replace(whole, arcs=tuple(a for a in whole.arcs if a.name in present))
-    grids = playback_grids(model, spec, ref, most)
+    ref, model, spec, grids = plan(kit, cell, corner, lib, most)
+    present = [a.name for a in spec.arcs]
     return characterise(kit, cell, corner, run_root, jobs=jobs, ref=ref, grids=grids, criteria=("pushout",),
                         arcs=present,
                         subckt=None if net is None else net.subckt,
