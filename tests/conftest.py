@@ -336,3 +336,12 @@ def icg_plain_playback(kit, icg_plain_unchecked):
     def make(folder: Path):
         return direct(kit, ICG, CORNER, icg_plain_unchecked, folder / "runs", jobs=_jobs(), net=None)
     return _once("icg_plain_playback", make)
+
+
+# -- listed misses: a strict xfail fails only for the reason its UNMET.md row names --------
+#
+# Every xfail of the suite is tests/listed.py's (strict, raises=ListedMiss, its reason the
+# row); the hooks below refuse any other xfail mark at collection and turn into a failure an
+# xfail that ended in anything but a ListedMiss naming its own row (tests/listed.py).
+
+from listed import pytest_collection_modifyitems, pytest_runtest_makereport  # noqa: E402,F401

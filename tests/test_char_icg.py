@@ -25,10 +25,12 @@ from bulty.liberty.parser import read
 
 import planted as faults
 from conftest import BUILD, CORNER, GATES, ICG, SICG, sample_lib, sample_report
+from listed import arc_row, need_arc, xfail
 
 SETUP, HOLD = "CLK->GATE setup_rising", "CLK->GATE hold_rising"
-PLAIN_SETUP_MISS = ("UNMET.md: `dlclkp_1` `CLK->GATE setup_rising` median error against the kit's tt tables, "
-                    "plain netlist: left out of the plain library, so fault (a) has no written file to be planted on")
+# the plain file leaves dlclkp_1's GATE setup out: the test that needs it there is a strict xfail
+# by that row, raising a ListedMiss where it reads the file
+PLAIN_SETUP_ROW = arc_row(ICG, "GATE", "CLK", "setup_rising", "plain")
 MPW = "CLK->CLK min_pulse_width"
 SPECS = {"dlclkp_1": DLCLKP_1, "sdlclkp_4": SDLCLKP_4}
 
@@ -245,8 +247,9 @@ def _written_arcs(lib) -> list[str]:
     return [a.name for a in spec(ICG).arcs if ref.has_arc(spec(ICG), a)]
 
 
-@pytest.mark.xfail(strict=True, reason=PLAIN_SETUP_MISS)
+@xfail(PLAIN_SETUP_ROW)
 def test_plain_file_holds_the_gate_setup_fault_a_is_planted_on(icg_plain_lib):
+    need_arc(icg_plain_lib, ICG, "GATE", "CLK", "setup_rising", "plain")
     assert SETUP in _written_arcs(icg_plain_lib), "the plain file has no GATE setup to plant the fault on"
 
 

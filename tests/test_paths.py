@@ -29,13 +29,24 @@ import pytest
 from bulty import gates
 from bulty.liberty.parser import read
 from bulty.signoff import borrow
+from conftest import unchecked_of
+from listed import arc_xfail, need_arc
 from witness import paths
 from witness.sabotage import DELAY, swap_timing, x2_timing
 
 pytestmark = pytest.mark.xdist_group("paths")
-SETUP_MISS = ("UNMET.md: `dlxtp_1` `GATE->D setup_falling` median error against the kit's tt tables, extracted "
-              "netlist: left out of the library of record, so OpenSTA borrows no time at the latches")
-NO_BORROW = pytest.mark.xfail(not os.environ.get("BULTY_PATHS_LIB"), strict=True, reason=SETUP_MISS)
+# the latch's setup at D is left out of the library of record (UNMET.md; a file named by
+# $BULTY_PATHS_LIB is judged as it is): OpenSTA borrows no time at the latches there
+NO_BORROW = arc_xfail(borrow.CELL, "D", "GATE", "setup_falling", condition=not os.environ.get("BULTY_PATHS_LIB"))
+# the borrowing pipeline's tests run on the file under test (a strict xfail by that row) and
+# on the same run's library with every class, which holds the setup: there they pass
+LATCHES = [pytest.param("record", marks=NO_BORROW), "every class"]
+
+
+def _borrows(lib: Path) -> None:
+    """The borrowing pipeline needs the latch's setup at D: a ListedMiss by its row where the
+    file leaves it out."""
+    need_arc(lib, borrow.CELL, "D", "GATE", "setup_falling")
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "test" / "paths"
@@ -51,6 +62,11 @@ def _files(request, env_lib: str, env_net: str, lib_fixture: str, net_fixture: s
 
 @pytest.fixture(scope="module")
 def latch(request) -> tuple[Path, Path]:
+    """The latch's file under test and its netlist; parametrised indirectly by LATCHES, "every
+    class" is ``char_lib``'s run's library with every class, on ``char_netlist``."""
+    if getattr(request, "param", "record") == "every class":
+        return (unchecked_of(Path(request.getfixturevalue("char_lib"))),
+                Path(request.getfixturevalue("char_netlist")))
     return _files(request, "BULTY_PATHS_LIB", "BULTY_PATHS_NETLIST", "char_lib", "char_netlist")
 
 
@@ -68,13 +84,19 @@ class _Labs(dict):
         self.files = {"borrow": latch, "ffpath": flop}
 
     def __missing__(self, lab: str) -> list:
+        if lab == "borrow":
+            _borrows(self.files["borrow"][0])
         self[lab] = paths.run(lab, *self.files[lab], OUT)
         return self[lab]
 
 
+_GOOD: dict[tuple, _Labs] = {}
+
+
 @pytest.fixture(scope="module")
 def good(latch, flop) -> dict[str, list]:
-    return _Labs(latch, flop)
+    """Each lab's checks on the good files (one set per latch file)."""
+    return _GOOD.setdefault((latch, flop), _Labs(latch, flop))
 
 
 def _table(checks) -> str:
@@ -92,16 +114,17 @@ def _planted(lib: Path, name: str, edit) -> Path:
 
 # -- the good file ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("lab", [pytest.param("borrow", marks=NO_BORROW), "ffpath"])
-def test_opensta_agrees_with_the_independent_deck(good, lab):
+@pytest.mark.parametrize("lab, latch", [pytest.param("borrow", "record", marks=NO_BORROW),
+                                        ("borrow", "every class"), ("ffpath", "record")], indirect=["latch"])
+def test_opensta_agrees_with_the_independent_deck(good, lab, latch):
     checks = good[lab]
     assert len(checks) == {"borrow": 12, "ffpath": 6}[lab]
     assert all(c.ok for c in checks), (f"OpenSTA off the independent deck by more than "
                                        f"{gates.PATH_REL:.0%}:\n{_table(checks)}")
 
 
-@NO_BORROW
-def test_the_borrow_deck_times_both_edges_through_an_open_latch(good):
+@pytest.mark.parametrize("latch", LATCHES, indirect=True)
+def test_the_borrow_deck_times_both_edges_through_an_open_latch(good, latch):
     """The open scenario's data edges pass the open L1: both of its Q edges are D->Q from d's
     own edge; the borrowing scenario's L2 rises D->Q, launched at phi1."""
     by = {(c.scenario, c.arrival): c for c in good["borrow"]}
@@ -112,10 +135,11 @@ def test_the_borrow_deck_times_both_edges_through_an_open_latch(good):
     assert (c.source, c.through) == ("phi1", ("L1 GATE->Q", "L2 D->Q")), str(c)
 
 
-@NO_BORROW
+@pytest.mark.parametrize("latch", LATCHES, indirect=True)
 def test_the_product_lab_times_from_the_same_launching_edges(latch, tmp_path):
     """bulty's borrow lab reads OpenSTA's launches as the witness does (its own parser)."""
     lib, _ = latch
+    _borrows(lib)
     for scenario, overrides in paths.LABS["borrow"]["scenarios"].items():
         sta = paths.run_sta("borrow", lib, scenario, tmp_path)
         mine = paths.borrow_launches(sta)
@@ -138,12 +162,13 @@ FLOP_PLANTS = {
 }
 
 
-@NO_BORROW
+@pytest.mark.parametrize("latch", LATCHES, indirect=True)
 @pytest.mark.parametrize("name", sorted(LATCH_PLANTS))
 def test_a_planted_d_to_q_fails_the_borrow_deck(good, latch, name):
     lib, net = latch
     assert good["borrow"]            # the good file's runs come first
-    checks = paths.run("borrow", _planted(lib, name, LATCH_PLANTS[name]), net, OUT)
+    which = "every_class" if "unchecked" in lib.name else "record"
+    checks = paths.run("borrow", _planted(lib, f"{which}_{name}", LATCH_PLANTS[name]), net, OUT)
     failed = [c for c in checks if not c.ok]
     assert {("open", "L1_Q_rise"), ("open", "L1_Q_fall")} <= {(c.scenario, c.arrival) for c in failed}, \
         f"{name} not caught:\n{_table(checks)}"

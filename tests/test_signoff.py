@@ -24,6 +24,8 @@ import pytest
 from bulty import cli, gates
 from bulty.liberty.parser import read
 from bulty.signoff import borrow, flow
+from conftest import unchecked_of
+from listed import arc_row, need_arc, xfail
 from witness.sabotage import DELAY, swap_timing, x2_timing
 
 pytestmark = pytest.mark.xdist_group("signoff")
@@ -32,9 +34,28 @@ ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "signoff" / "pytest"
 CASE_WITH_CHECKS = ROOT / "tests" / "cases" / "single_item" / "dlxtp_1_kit.lib"   # made-up dlxtp_1, every arc
 _BAD_LINE = re.compile(r"^\s*\[?(warning|error)\b", re.IGNORECASE | re.MULTILINE)
-SETUP_MISS = ("UNMET.md: `dlxtp_1` `GATE->D setup_falling` median error against the kit's tt tables, extracted "
-              "netlist: left out of the library of record, so OpenSTA borrows no time at the latches")
-NO_BORROW = pytest.mark.xfail(not os.environ.get("BULTY_SIGNOFF_LIB"), strict=True, reason=SETUP_MISS)
+# the latch's setup at D, left out of the library of record (a file named by $BULTY_SIGNOFF_LIB
+# is judged as it is): without it OpenSTA borrows no time at the latches
+SETUP_ROW = arc_row(borrow.CELL, "D", "GATE", "setup_falling")
+NO_BORROW = xfail(SETUP_ROW, condition=not os.environ.get("BULTY_SIGNOFF_LIB"))
+# the lab's tests run on two files: the library of record (a strict xfail by that row: it
+# leaves the setup out) and the same run's library with every class (`unchecked.lib`, which
+# holds it: there they pass, so the lab's comparison runs under passing tests)
+FILES = [pytest.param("record", marks=NO_BORROW), "every class"]
+
+
+def _borrows(lib: Path) -> None:
+    """The test needs the latch's setup at D: a ListedMiss by its row where the file leaves it out."""
+    need_arc(lib, borrow.CELL, "D", "GATE", "setup_falling")
+
+
+def _lab(run: flow.Signoff, lib: Path):
+    """The sign-off's borrow lab. Where it did not run: a ListedMiss if the file leaves the
+    latch's setup out (the reason the lab gives), else a failure."""
+    if run.borrow is None:
+        _borrows(lib)
+        pytest.fail(f"the borrow lab did not run on {lib}, which holds the latch's setup: {run.borrow_why}")
+    return run.borrow
 
 
 @pytest.fixture(scope="module")
@@ -43,10 +64,33 @@ def lib(request) -> Path:
     return Path(env).resolve() if env else Path(request.getfixturevalue("char_lib"))
 
 
+_FLOWS: dict[Path, flow.Signoff] = {}
+
+
+def _flow(lib: Path, kit, name: str) -> flow.Signoff:
+    """One run of the whole flow per file (shared by the tests of this module's worker)."""
+    if lib not in _FLOWS:
+        shutil.rmtree(OUT / name, ignore_errors=True)
+        _FLOWS[lib] = flow.run(lib, OUT / name, kit)
+    return _FLOWS[lib]
+
+
 @pytest.fixture(scope="module")
 def signoff(lib, kit):
-    shutil.rmtree(OUT / "flow", ignore_errors=True)
-    return flow.run(lib, OUT / "flow", kit)
+    return _flow(lib, kit, "flow")
+
+
+@pytest.fixture(scope="module")
+def file(request, lib) -> Path:
+    """The file a lab test runs on (parametrised indirectly by FILES): the library of record
+    (``lib``), or the same run's library with every class."""
+    return lib if request.param == "record" else unchecked_of(Path(request.getfixturevalue("char_lib")))
+
+
+@pytest.fixture(scope="module")
+def run(file, kit) -> flow.Signoff:
+    """The whole flow on ``file``."""
+    return _flow(file, kit, "flow" if "unchecked" not in file.name else "flow_every_class")
 
 
 # -- Yosys ---------------------------------------------------------------------
@@ -93,9 +137,12 @@ def test_sta_reads_lib_netlist_spef_sdf_without_warning(signoff):
     assert signoff.sta.values["worst_slack_min"] >= 0
 
 
-@NO_BORROW
-def test_sta_borrows_time_at_the_latches(signoff):
-    assert "time borrowed from endpoint" in signoff.sta.log.read_text()
+@pytest.mark.parametrize("file", FILES, indirect=True)
+def test_sta_borrows_time_at_the_latches(run, file):
+    text = run.sta.log.read_text()
+    if "time borrowed from endpoint" not in text:
+        _borrows(file)
+    assert "time borrowed from endpoint" in text
 
 
 def test_problem_filter_sees_warnings_and_errors():
@@ -106,10 +153,10 @@ def test_problem_filter_sees_warnings_and_errors():
 
 
 # -- the verdict ---------------------------------------------------------------
-@NO_BORROW
-def test_signoff_passes_with_every_part_run(signoff):
-    assert signoff.borrow is not None and signoff.borrow.source == "extracted"
-    assert signoff.misses() == [], "\n".join(signoff.misses())
+@pytest.mark.parametrize("file", FILES, indirect=True)
+def test_signoff_passes_with_every_part_run(run, file):
+    assert _lab(run, file).source == "extracted"
+    assert run.misses() == [], "\n".join(run.misses())
 
 
 def test_a_signoff_without_its_lab_is_not_a_pass(signoff):
@@ -147,9 +194,9 @@ def test_a_negative_slack_is_not_a_pass(signoff):
 
 
 # -- the borrow lab ------------------------------------------------------------
-@NO_BORROW
-def test_borrow_lab_sta_reports_the_borrow(signoff):
-    sta = signoff.borrow.sta
+@pytest.mark.parametrize("file", FILES, indirect=True)
+def test_borrow_lab_sta_reports_the_borrow(run, file):
+    sta = _lab(run, file).sta
     assert "time borrowed from endpoint" in sta.report and "time given to startpoint" in sta.report
     p, arr = sta.params, sta.arrivals
     # L2 opens at phi2's edge; its D arrives later: the difference is borrowed
@@ -160,21 +207,21 @@ def test_borrow_lab_sta_reports_the_borrow(signoff):
     assert _BAD_LINE.findall(sta.report) == []
 
 
-@NO_BORROW
-def test_borrow_lab_latch_borrows_in_ngspice_too(signoff):
-    lab = signoff.borrow
+@pytest.mark.parametrize("file", FILES, indirect=True)
+def test_borrow_lab_latch_borrows_in_ngspice_too(run, file):
+    lab = _lab(run, file)
     # the transistors' L1/Q also reaches L2 after phi2 opened, and L2/Q follows it
     assert lab.spice_borrowed > 0.02
     s = lab.spice
     assert s.times["L2_Q_rise"] > s.times["L1_Q_rise"]
 
 
-@NO_BORROW
-def test_borrow_lab_times_each_arrival_from_its_launching_edge(signoff):
+@pytest.mark.parametrize("file", FILES, indirect=True)
+def test_borrow_lab_times_each_arrival_from_its_launching_edge(run, file):
     """A GATE->Q edge from its latch's clock edge, a D->Q edge from where its D was launched:
     the borrowing L2's rising Q from phi1 (over L1's GATE->Q), and in the open scenario both
     of L1's edges from d's own edge (D->Q), as OpenSTA's reports say."""
-    runs = signoff.borrow.runs
+    runs = _lab(run, file).runs
     assert set(runs) == set(borrow.SCENARIOS)
     b = runs["borrow"].sta
     assert b.launches["L2_Q_rise"].through == ("L1 GATE->Q", "L2 D->Q")
@@ -187,22 +234,55 @@ def test_borrow_lab_times_each_arrival_from_its_launching_edge(signoff):
         la = o.launches[f"L1_Q_{e}"]
         assert (la.source, la.through) == ("d", ("L1 D->Q",))
         assert la.delay == pytest.approx(o.arrivals[f"L1_Q_{e}"] - d_edge, abs=2e-6)
-    for run in runs.values():
-        for key, la in run.sta.launches.items():
+    for sc in runs.values():
+        for key, la in sc.sta.launches.items():
             if la.through[-1].endswith("GATE->Q"):
-                edge = run.sta.params[f"{la.source}_rise"]
-                assert la.delay == pytest.approx(run.sta.arrivals[key] - edge, abs=2e-6), key
-            assert 0 < run.spice.from_edge(key, la.source) < run.sta.params["period"], key
+                edge = sc.sta.params[f"{la.source}_rise"]
+                assert la.delay == pytest.approx(sc.sta.arrivals[key] - edge, abs=2e-6), key
+            assert 0 < sc.spice.from_edge(key, la.source) < sc.sta.params["period"], key
 
 
-@NO_BORROW
+def arrival_misses(lab) -> list[str]:
+    """The arrivals of a borrow lab off ngspice's by more than the path gate, each from its
+    launching edge (what test_borrow_lab_arrival_matches_ngspice asserts, arrival by arrival)."""
+    return [f"{c.scenario} {c.key} from {c.launch.source}: OpenSTA {c.sta:.4f} ns, ngspice {c.spice:.4f} ns, "
+            f"{c.error_pct:+.2f} % (bound {gates.PATH_REL:.0%})" for c in lab.checks()
+            if not gates.path_ok(c.spice, c.sta)]
+
+
+@pytest.mark.parametrize("file", FILES, indirect=True)
 @pytest.mark.parametrize("scenario", sorted(borrow.SCENARIOS))
 @pytest.mark.parametrize("key", borrow.ARRIVALS)
-def test_borrow_lab_arrival_matches_ngspice(signoff, scenario, key):
-    c = signoff.borrow.runs[scenario].check(key)
+def test_borrow_lab_arrival_matches_ngspice(run, file, scenario, key):
+    lab = _lab(run, file)
+    c = lab.runs[scenario].check(key)
     assert gates.path_ok(c.spice, c.sta), (
         f"{scenario} {key} from {c.launch.source}: OpenSTA {c.sta:.4f} ns, ngspice {c.spice:.4f} ns, "
-        f"{c.error_pct:+.2f} % (bound {gates.PATH_REL:.0%})\n{signoff.borrow.summary()}")
+        f"{c.error_pct:+.2f} % (bound {gates.PATH_REL:.0%})\n{lab.summary()}")
+
+
+OTHER_EDGE_BUG = ("        return Check(self.name, key, la, la.delay, self.spice.from_edge(key, la.source))",
+                  "        other = key.replace('_rise', '_RISE').replace('_fall', '_rise').replace('_RISE', '_fall')\n"
+                  "        return Check(self.name, key, la, la.delay, self.spice.from_edge(other, la.source))")
+
+
+def test_a_lab_comparing_the_other_edge_is_caught(char_lib, kit, tmp_path):
+    """A deliberate test bug in a copy of the lab's comparison (bulty/signoff/borrow.py's
+    ScenarioRun.check comparing each OpenSTA arrival of a latch's Q with ngspice's arrival
+    of the other edge), fed the same OpenSTA and ngspice runs as the lab on the run's library
+    with every class: the unchanged lab passes every arrival, the copy misses some, and the
+    suite's judgement of each arrival (test_borrow_lab_arrival_matches_ngspice) fails them."""
+    from planted_labs import patched_module
+
+    every = unchecked_of(char_lib)
+    good = _lab(_flow(every, kit, "flow_every_class"), every)
+    assert arrival_misses(good) == [], good.summary()
+    bad_mod = patched_module(borrow, *OTHER_EDGE_BUG, "each Q arrival compared with ngspice's other edge",
+                             tmp_path)
+    bad = bad_mod.BorrowLab({n: bad_mod.ScenarioRun(n, r.sta, r.spice) for n, r in good.runs.items()}, good.source)
+    missed = arrival_misses(bad)
+    assert missed, f"the deliberate bug was not caught:\n{bad.summary()}"
+    assert any(c.key.endswith("_rise") for c in bad.misses()) and any(c.key.endswith("_fall") for c in bad.misses())
 
 
 def test_borrow_ramps_have_the_sta_transition():
@@ -223,29 +303,37 @@ PLANTED = {
 }
 
 
-@NO_BORROW
+@pytest.mark.parametrize("file", FILES, indirect=True)
 @pytest.mark.parametrize("name", sorted(PLANTED))
-def test_borrow_lab_fails_a_planted_d_to_q(lib, name, tmp_path, capsys):
+def test_borrow_lab_fails_a_planted_d_to_q(file, name, tmp_path, capsys):
     """`bulty borrow` on a copy with D->Q's rise and fall swapped, or D->Q doubled, is a FAIL:
-    both edges of the open L1 are timed D->Q from d's own edge."""
+    both edges of the open L1 are timed D->Q from d's own edge. (A file without the latch's
+    setup FAILs too, for that reason alone: the planted fault is not what failed it.)"""
     copy = tmp_path / f"{name}.lib"
-    planted = read(lib)
+    planted = read(file)
     PLANTED[name](planted.cells()[0])
-    copy.write_text(planted.render())
+    copy.write_text("/* DELIBERATE TEST FAULT (tests/test_signoff.py): " + name + ". Not a real library. */\n"
+                    + planted.render())
     assert cli.main(["borrow", "--quiet", "--lib", str(copy), "--out-dir", str(tmp_path / "out")]) == 1
     out = capsys.readouterr().out
+    if "borrow: FAIL (the lab was not run)" in out:
+        _borrows(copy)
     fails = re.findall(r"^FAIL (\S+ \S+):", out, re.MULTILINE)
     assert {"open L1_Q_rise", "open L1_Q_fall"} <= set(fails), out
     assert "borrow: FAIL" in out
 
 
 # -- command line ---------------------------------------------------------------
-@NO_BORROW
-def test_cli_signoff_runs_every_part(lib, capsys):
-    out_dir = OUT / "cli"
+@pytest.mark.parametrize("file", FILES, indirect=True)
+def test_cli_signoff_runs_every_part(file, capsys):
+    out_dir = OUT / ("cli" if "unchecked" not in file.name else "cli_every_class")
     shutil.rmtree(out_dir, ignore_errors=True)
-    assert cli.main(["signoff", "--quiet", "--lib", str(lib), "--out-dir", str(out_dir)]) == 0
+    rc = cli.main(["signoff", "--quiet", "--lib", str(file), "--out-dir", str(out_dir)])
     out = capsys.readouterr().out
+    assert "Traceback" not in out
+    if "FAIL the time-borrowing lab was not run" in out:
+        _borrows(file)
+    assert rc == 0, out
     assert "OpenSTA: no warnings" in out and "6 x sky130_fd_sc_hd__dlxtp_1" in out
     assert "borrow lab (extracted netlist)" in out and "signoff: PASS" in out
     assert (out_dir / "pnr" / "latch_pipe2.spef").exists() and (out_dir / "summary.txt").exists()
@@ -263,18 +351,23 @@ def test_cli_has_no_option_to_skip_the_lab_or_widen_the_gate(lib, argv, tmp_path
     assert not (tmp_path / "synth").exists() and not (tmp_path / "borrow").exists()
 
 
-@NO_BORROW
-def test_borrow_lab_plain_simulates_the_kits_subckt(lib, kit, signoff):
+@pytest.mark.parametrize("file", FILES, indirect=True)
+def test_borrow_lab_plain_simulates_the_kits_subckt(file, kit, run):
     """source "plain": the lab's ngspice runs on the kit's plain subckt; there every arrival
     comes sooner than on the extraction (no junction or wiring capacitance)."""
-    out_dir = OUT / "plain"
+    out_dir = OUT / ("plain" if "unchecked" not in file.name else "plain_every_class")
     shutil.rmtree(out_dir, ignore_errors=True)
-    lab = borrow.run(lib, out_dir, kit, source="plain")
+    try:
+        lab = borrow.run(file, out_dir, kit, source="plain")
+    except borrow.LabCannotRun:
+        _borrows(file)
+        raise
+    extracted = _lab(run, file)
     plain = kit.subckt(borrow.CELL).strip()
     assert lab.source == "plain" and plain in (out_dir / f"{borrow.CELL}.plain.sp").read_text()
     assert all(plain in r.spice.deck.read_text() for r in lab.runs.values())
-    assert not any(plain in r.spice.deck.read_text() for r in signoff.borrow.runs.values())
-    for c in signoff.borrow.checks():
+    assert not any(plain in r.spice.deck.read_text() for r in extracted.runs.values())
+    for c in extracted.checks():
         p = lab.runs[c.scenario].check(c.key)
         assert p.launch == c.launch and p.spice < c.spice, (c.scenario, c.key, p.spice, c.spice)
 

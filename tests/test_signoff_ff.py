@@ -28,6 +28,7 @@ from bulty import cli, gates
 from bulty.char.reference import read_reference
 from bulty.liberty.parser import read
 from bulty.signoff import borrow, ffpath
+from listed import arc_row, need_arc, xfail
 from witness.sabotage import DELAY, swap_timing, x2_timing
 
 pytestmark = pytest.mark.xdist_group("signoff_ff")
@@ -37,14 +38,23 @@ OUT = ROOT / "build" / "signoff" / "pytest_ff"
 DLXTP_SAMPLE = ROOT / "samples" / "sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib"
 # the checks at ff2/D: left out of the library of record (a file named by $BULTY_FF_LIB is
 # judged as it is)
-D_CHECKS_MISS = ("UNMET.md: `sdfxtp_1` `CLK->D setup_rising` and `CLK->D hold_rising` median error against "
-                 "the kit's tt tables, extracted netlist: left out of the library of record")
-NO_D_CHECKS = pytest.mark.xfail(not os.environ.get("BULTY_FF_LIB"), strict=True, reason=D_CHECKS_MISS)
+D_ROWS = {k: arc_row(ffpath.CELL, "D", "CLK", f"{k}_rising") for k in ffpath.CHECKS}
+STAND_IN = bool(os.environ.get("BULTY_FF_LIB"))
+NO_D_CHECKS = xfail(*D_ROWS.values(), condition=not STAND_IN)
 
 
-def _needs_d_checks(run: str, *more):
-    """A parametrisation on the lab run ``run``: a functional run (checks at ff2/D) is a strict xfail."""
-    return pytest.param(run, *more, marks=[NO_D_CHECKS] if ffpath.RUNS[run][0] == 0 else [])
+def _needs_d_checks(run: str, value: str, *more):
+    """A parametrisation on the lab run ``run`` and a check ``value`` (setup, hold): on a
+    functional run (checks at ff2/D) a strict xfail by that check's row."""
+    marks = [xfail(D_ROWS[value], condition=not STAND_IN)] if ffpath.RUNS[run][0] == 0 else []
+    return pytest.param(run, value, *more, marks=marks)
+
+
+def _checked_at(lib: Path, pin: str, *kinds: str) -> None:
+    """The test needs ff2's ``kinds`` checks on ``pin``: a ListedMiss by the row of the first
+    the file leaves out."""
+    for k in kinds:
+        need_arc(lib, ffpath.CELL, pin, "CLK", f"{k}_rising")
 _BAD_LINE = re.compile(r"^\s*\[?(warning|error)\b", re.IGNORECASE | re.MULTILINE)
 
 
@@ -100,9 +110,10 @@ def test_merge_with_dlxtp_1_is_read_without_warning(lib, tmp_path):
 
 # -- 2. the lab's report ------------------------------------------------------------------------
 @pytest.mark.parametrize("sce", [pytest.param(0, marks=NO_D_CHECKS), 1])
-def test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin(labs, ref, sce):
+def test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin(labs, lib, ref, sce):
     sta = labs[sce].sta
     text, pin, p = sta.report, sta.pin, sta.params
+    _checked_at(lib, pin, *ffpath.CHECKS)
     assert _BAD_LINE.findall(text) == []
     assert p["sce"] == sce and p["clock_tran"] > 0
     for e, arrow in (("rise", "^"), ("fall", "v")):
@@ -134,9 +145,11 @@ def test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin(labs, ref, sce):
 @pytest.mark.parametrize("run, value", [(r, v) for r in sorted(ffpath.RUNS) for v in ("clk_to_q", "slew_ff1_Q")]
                          + [_needs_d_checks(r, v) for r in sorted(ffpath.RUNS) for v in ffpath.CHECKS])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_opensta_value_is_the_written_table(runs, run, value, edge):
+def test_opensta_value_is_the_written_table(runs, lib, run, value, edge):
     lab = runs[run]
     key = f"{value}_{edge}"
+    if value in ffpath.CHECKS:
+        _checked_at(lib, lab.sta.pin, value)
     got, want = lab.sta.values[key], lab.table[key]
     assert abs(got - want) <= ffpath.TABLE_ABS, (
         f"{key} ({run}): OpenSTA {got:.6f} ns, the written table {want:.6f} ns at the design's point\n"

@@ -39,6 +39,7 @@ from bulty import cli, gates
 from bulty.liberty.model import unquote
 from bulty.liberty.parser import read
 from bulty.signoff import borrow, gated
+from listed import arc_row, need_arc, xfail
 from witness import paths
 from witness.sabotage import DELAY, scale, swap_timing, timing, x2_timing
 
@@ -56,21 +57,17 @@ GCLK_ARRIVALS = ("ff1_CLK", "ff2_CLK", "ff2_D")      # the arrivals whose paths 
 # hold_rising (their medians against the kit's tables miss 10 %), and sdfxtp_1's its CLK->D
 # setup_rising, the check at ff2/D the gated clock's capture path is reported to (a stand-in
 # file given by $BULTY_ICG_LIB, $BULTY_SICG_LIB or $BULTY_ICG_FF_LIB is judged as it is)
-def _row(cell: str, arc: str) -> str:
-    return (f"UNMET.md: `{cell}` `{arc}` median error against the kit's tt tables, extracted netlist: "
-            f"left out of the library of record")
-
-
-MISSES = {(c, k): _row(SHORT[c], f"CLK->GATE {k}_rising") for c in (DL, S4) for k in ("setup", "hold")}
-FLOP_SETUP_MISS = _row("sdfxtp_1", "CLK->D setup_rising")
+MISSES = {(c, k): arc_row(c, "GATE", "CLK", f"{k}_rising") for c in (DL, S4) for k in ("setup", "hold")}
+FLOP_SETUP_MISS = arc_row(gated.FF, "D", "CLK", "setup_rising")
 
 
 def on(cell: str, *more, setup: bool = False, hold: bool = False, check: bool = False,
        flop_setup: bool = False):
     """A parametrisation on the gate ``cell`` (and ``more`` arguments), in the gate's xdist group.
-    A strict xfail named by its UNMET.md row where the test needs what the library of record
-    leaves out: ``setup`` / ``hold``, GATE's setup_rising / hold_rising arc; ``check``, a
-    clock-gating check of either kind on GATE; ``flop_setup``, sdfxtp_1's CLK->D setup."""
+    A strict xfail named by its UNMET.md row(s) where the test needs what the library of record
+    leaves out (the test raises a ListedMiss by that row where it meets the missing arc):
+    ``setup`` / ``hold``, GATE's setup_rising / hold_rising arc; ``check``, a clock-gating
+    check of either kind on GATE; ``flop_setup``, sdfxtp_1's CLK->D setup."""
     marks = [pytest.mark.xdist_group(f"signoff_icg_{SHORT[cell]}")]
     reasons = []
     if not os.environ.get(STAND_IN[cell]):
@@ -81,7 +78,7 @@ def on(cell: str, *more, setup: bool = False, hold: bool = False, check: bool = 
     if flop_setup and not os.environ.get("BULTY_ICG_FF_LIB"):
         reasons.append(FLOP_SETUP_MISS)
     if reasons:
-        marks.append(pytest.mark.xfail(strict=True, reason="; ".join(dict.fromkeys(reasons))))
+        marks.append(xfail(*dict.fromkeys(reasons)))
     return pytest.param(cell, *more, marks=marks, id="-".join([SHORT[cell], *map(str, more)]))
 
 
@@ -184,11 +181,17 @@ def test_opensta_reads_the_gate_and_the_flop_without_warning(gate_lib, flop_lib,
 
 def _has(libs, kind: str) -> None:
     """The gate's file holds GATE's ``kind`` check: else OpenSTA times no such clock-gating
-    check on the gate, and a test of it cannot run (it fails, naming why)."""
-    assert libs.gate_checks()[kind], (
-        f"{libs.icg.path}: {libs.cell} has no GATE {kind} arc (a class left out of the written file "
-        f"takes its arc; see its report's kit_check): OpenSTA times no clock-gating "
-        f"{gated.GATE_CHECKS[kind]} check on the gate, so there is nothing to check")
+    check on the gate, and a test of it cannot run: a ListedMiss by the arc's UNMET.md row
+    (read from the file)."""
+    need_arc(libs.icg.path, libs.cell, "GATE", "CLK", kind)
+
+
+def _has_a_check(lib: Path, cell: str) -> None:
+    """``lib`` holds a clock-gating check of either kind on ``cell``'s GATE (OpenSTA then sees
+    the gate as a clock-gating check end-point): else a ListedMiss by the first one's row."""
+    from bulty.char.reference import read_reference
+    if not set(gated.GATE_CHECKS) & read_reference(lib).timing_types(cell, "GATE", "CLK"):
+        need_arc(lib, cell, "GATE", "CLK", next(iter(gated.GATE_CHECKS)))
 
 
 @pytest.mark.parametrize("cell", BOTH, indirect=True)
@@ -291,7 +294,9 @@ ON_RUNS = [on(c, r) for c in gated.GATES for r in RUN_NAMES]
                          indirect=["cell"])
 def test_gated_clock_reaches_the_flops_through_clk_to_gclk(runs, libs, run):
     """The expanded clock path of ff1 -> ff2: clk at 0 with the clock's transition, icg/GCLK
-    CLK->GCLK later at gclk's load, ff1/CLK and ff2/CLK at that same time (no wires)."""
+    CLK->GCLK later at gclk's load, ff1/CLK and ff2/CLK at that same time (no wires). The path
+    is reported to ff2/D's setup check: the flop's file must hold it."""
+    need_arc(libs.ff.path, gated.FF, "D", "CLK", "setup_rising")
     sta = runs[run].sta
     text, p = sta.report, sta.params
     block = text.split("== ff1 -> ff2/D on the gated clock ==", 1)[1]
@@ -502,7 +507,9 @@ def clockgated(gate_lib, flop_lib, cell, out) -> gated.ClockGateResult:
 
 
 @pytest.mark.parametrize("cell", NEED_A_CHECK, indirect=True)
-def test_clockgate_selects_the_written_gate(clockgated, cell):
+def test_clockgate_selects_the_written_gate(clockgated, gate_lib, cell):
+    if clockgated.misses():
+        _has_a_check(gate_lib, cell)
     assert clockgated.misses() == [], (clockgated.misses(), clockgated.summary())
     assert (clockgated.selected, clockgated.edge, clockgated.dont_use) == (cell, "rising", ())
 
@@ -543,12 +550,12 @@ def _read_back_ok(res: gated.ClockGateResult, cell: str) -> None:
 
 
 @pytest.mark.parametrize("cell", NEED_A_CHECK, indirect=True)
-def test_clockgated_netlist_reads_back(clockgated, cell):
+def test_clockgated_netlist_reads_back(clockgated, gate_lib, cell):
+    _has_a_check(gate_lib, cell)
     _read_back_ok(clockgated, cell)
 
 
-READ_BACK_MISS = pytest.mark.xfail(not (os.environ.get(STAND_IN[DL]) and os.environ.get(STAND_IN[S4])), strict=True,
-                                   reason="; ".join(MISSES.values()))
+READ_BACK_MISS = xfail(*MISSES.values(), condition=not (os.environ.get(STAND_IN[DL]) and os.environ.get(STAND_IN[S4])))
 
 
 @READ_BACK_MISS
@@ -556,6 +563,7 @@ def test_clockgate_on_a_library_of_both_gates_picks_dlclkp_1(merged_gates, tmp_p
     """The merged written library of dlclkp_1, sdlclkp_4 and sdfxtp_1: left to itself clockgate
     picks the gate with the fewest test pins, dlclkp_1, and its netlist reads back; asked for
     sdlclkp_4 without -dont_use it still picks dlclkp_1 (a miss, named)."""
+    _has_a_check(merged_gates, DL)
     res = gated.clockgate(merged_gates, None, tmp_path / "own", DL, dont_use=())
     assert res.misses() == [] and res.selected == DL, (res.misses(), res.summary())
     _read_back_ok(res, DL)
@@ -569,6 +577,7 @@ def test_clockgate_told_not_to_use_dlclkp_1_picks_sdlclkp_4(merged_gates, tmp_pa
     """The same library with -dont_use dlclkp_1 (what the lab passes when it signs off
     sdlclkp_4 from a file of both): clockgate picks sdlclkp_4, ties its test pin SCE low, and
     the netlist reads back into Yosys and OpenSTA with no warning."""
+    _has_a_check(merged_gates, S4)
     res = gated.clockgate(merged_gates, None, tmp_path, S4)
     assert res.dont_use == (DL,)
     assert res.misses() == [] and (res.selected, res.edge, res.test_tie) == (S4, "rising", "1'b0"), \
@@ -596,6 +605,7 @@ def test_cli_gating_passes_the_written_files(gate_lib, flop_lib, libs, cell, tmp
     the command FAILs: test_cli_gating_fails_a_gate_without_its_setup_check), so that is
     checked first."""
     _has(libs, "setup_rising")
+    _has(libs, "hold_rising")
     assert cli.main(["gating", "--quiet", "--lib", str(gate_lib), "--ff-lib", str(flop_lib), "--cell", cell,
                      "--out-dir", str(tmp_path)]) == 0, capsys.readouterr().out
     out = capsys.readouterr().out
@@ -699,11 +709,13 @@ def test_cli_gating_names_a_broken_liberty(flop_lib, cell, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("cell", [on(c, hold=True) for c in gated.GATES], indirect=True)
-def test_cli_gating_fails_a_gate_without_its_setup_check(gate_lib, flop_lib, cell, tmp_path, capsys):
+def test_cli_gating_fails_a_gate_without_its_setup_check(gate_lib, flop_lib, libs, cell, tmp_path, capsys):
     """A file without GATE's setup_rising group (as a class left out of a written file takes
     its arc: dlclkp_1's library of record is such a file, and the copy is the file itself):
     OpenSTA times no clock-gating setup check on the gate, so `bulty gating` FAILs on it in
-    every run, while every other check still runs and is printed."""
+    every run, while every other check still runs and is printed. The copy must keep GATE's
+    hold (the file's own), so that a clock-gating check is timed."""
+    _has(libs, "hold_rising")
     def edit(c):
         pin = c.group("pin", "GATE")
         for t in [t for t in pin.groups("timing") if (t.value("timing_type") or "").strip('"') == "setup_rising"]:

@@ -29,12 +29,14 @@ their rows; the same sabotages of a kind are also planted on SCD's setup, which 
 from __future__ import annotations
 
 import os
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
 from conftest import _jobs, _once
+from listed import arc_row, need_arc, xfail
 from witness.sabotage import (CAP_BOUND, CONS_BOUND, DELAY_BOUND, LEAK_BOUND, PULSE_BOUND, wjobs,
                               CAPS, CONS, DELAY, UnderTest, all_pass, caught, claim_caught, copy_timing,
                               fails_alone, file_tables, file_values, planted_shifts, retype, runs_made,
@@ -42,6 +44,7 @@ from witness.sabotage import (CAP_BOUND, CONS_BOUND, DELAY_BOUND, LEAK_BOUND, PU
                               swap_timing, under_test, x2_caps, x2_leakage, x2_timing)
 from witness.witness import run as witness_run
 
+FF_CELL = "sky130_fd_sc_hd__sdfxtp_1"
 DATA = ("D", "SCD", "SCE")
 EDGE = "CLK->Q rising_edge"
 SETUP = {p: f"CLK->{p} setup_rising" for p in DATA}
@@ -56,16 +59,32 @@ LEAK = "leakage"
 LEFT_OUT = {SETUP["D"]: "CLK->D setup_rising", HOLD["D"]: "CLK->D hold_rising", HOLD["SCE"]: "CLK->SCE hold_rising"}
 
 
+_ARC = re.compile(r"^(\w+)->(\w+) (\w+)$")
+
+
+def _arc(entry: str) -> tuple[str, str, str]:
+    """An entry "CLK->D setup_rising" as (pin, related pin, timing_type)."""
+    rel, pin, ttype = _ARC.match(entry).groups()
+    return pin, rel, ttype
+
+
 def _row(entry: str) -> str:
-    return (f"UNMET.md: `sdfxtp_1` `{LEFT_OUT[entry]}` median error against the kit's tt tables, extracted "
-            f"netlist: left out of the library of record, so the sample holds no {entry} to witness")
+    return arc_row(FF_CELL, *_arc(entry))
 
 
 def _on(entry: str | None, *row, id: str | None = None):
-    """A parametrisation touching ``entry``: a strict xfail where the sample leaves it out."""
-    marks = ([pytest.mark.xfail(strict=True, reason=_row(entry))]
-             if entry in LEFT_OUT and not os.environ.get("BULTY_WITNESS_FF_LIB") else [])
+    """A parametrisation touching ``entry``: a strict xfail by its row where the sample leaves it
+    out (the test raises a ListedMiss by that row where it meets the entry: :func:`_needs`)."""
+    marks = ([xfail(_row(entry))] if entry in LEFT_OUT and not os.environ.get("BULTY_WITNESS_FF_LIB") else [])
     return pytest.param(*row, marks=marks, id=id)
+
+
+def _needs(under: UnderTest, *entries: str) -> None:
+    """The test needs these timing entries in the file under test: a ListedMiss by the row of
+    the first one the file leaves out (read from the file)."""
+    for e in entries:
+        if _ARC.match(e):
+            need_arc(under.lib, FF_CELL, *_arc(e))
 
 
 def _written(entry: str) -> bool:
@@ -116,8 +135,9 @@ ENTRIES = ([(EDGE, DELAY, DELAY_BOUND)]
 
 
 @pytest.mark.parametrize("entry, tables, bound", [_on(e, e, t, b, id=f"{e} within {b}") for e, t, b in ENTRIES])
-def test_good_file_agrees_with_witness(good, entry, tables, bound):
+def test_good_file_agrees_with_witness(good, under, entry, tables, bound):
     """Every table of the entry is checked at off-grid points and agrees within the bound."""
+    _needs(under, entry)
     mine = [c for c in good if c.entry == entry]
     for t in tables:
         assert any(c.table.split("[")[0] == t for c in mine), f"{entry}: no {t} checked"
@@ -173,6 +193,7 @@ X2 = ([("x2_edge", x2_timing("Q", "rising_edge", DELAY), [(EDGE, t) for t in DEL
 def test_values_times_two_are_caught(good, under, name, edit, touched, bound):
     """Every doubled table fails wherever doubling moves it by more than the tolerance
     (plus the good file's own error there), and at one point at least."""
+    _needs(under, *(e for e, _ in touched))
     caught(good, _sabotaged(good, under, name, edit), touched, bound, "x2")
 
 
@@ -198,6 +219,7 @@ def test_rise_fall_swap_is_caught(good, under, name, edit, entry, pairs, bound, 
     ``differ``: the witness does see such a point (pin capacitance: it does not; its rise
     and fall of each pin lie within the 10 % tolerance plus the good file's own error on
     the other value, so a swap is harmless: asserted)."""
+    _needs(under, *([entry] if entry else []))
     sab = _sabotaged(good, under, name, edit)
     swap_caught(good, sab, [entry] if entry else list(PINS), pairs, bound, differ, entry or "pins")
 
@@ -231,6 +253,7 @@ COPY = [
 def test_wrong_table_values_are_caught(good, under, name, edit, touched, bound):
     """A table given another table's values fails wherever the witness of the two
     differs by more than the tolerance (the good file's error added), at one point at least."""
+    _needs(under, *(e for e, _ in touched))
     caught(good, _sabotaged(good, under, name, edit), touched, bound, "another table's values",
            good_file=file_values(under.lib))
 
@@ -255,6 +278,7 @@ def test_wrong_claim_is_caught(good, under, name, edit, entry, tables, was):
     """The witness stimulates what the copy claims: the flop captures on CLK's rising edge,
     not its falling one, so every table of the arc fails at every point (no Q edge after
     the falling edge; no offset in the window passes); the other arcs still pass."""
+    _needs(under, entry)
     claim_caught(_sabotaged(good, under, name, edit), entry, tables, was)
 
 
@@ -271,6 +295,7 @@ def test_smaller_case_is_caught(good, under, entry, tables):
     the witness's smaller minus larger case) fails wherever the two cases differ by more than
     the tolerance plus the good file's own error, at one point at least (the witness sees such
     a point); every untouched table still passes; the copy costs no ngspice."""
+    _needs(under, entry)
     edit = smaller_case(good, file_tables(under.lib), entry, tables)
     name = "smaller_case_" + entry.split()[1].split("_")[0] + "_SCE"
     sab = _sabotaged(good, under, name, edit, no_new_runs=True)
@@ -287,6 +312,7 @@ def test_one_table_just_past_its_tolerance_fails_alone(good, under, entry, table
     """A setup rise_constraint (CLK->D's; CLK->SCD's) moved by its tolerance less the good
     file's own error at the checked points, plus 2 % of the tolerance: every check of that
     table fails, every other check of the file passes; the copy costs no ngspice."""
+    _needs(under, entry)
     past, _ = planted_shifts(good, entry, table)
     sab = _sabotaged(good, under, f"planted_past_{entry.split()[0][5:]}", shifted(entry, table, past),
                      no_new_runs=True)
@@ -297,6 +323,7 @@ def test_one_table_just_past_its_tolerance_fails_alone(good, under, entry, table
 def test_one_table_just_inside_its_tolerance_passes(good, under, entry, table):
     """The same table moved by a bit less (2 % of the tolerance) than its tolerance less the
     good file's own error: every check passes; the copy costs no ngspice."""
+    _needs(under, entry)
     _, inside = planted_shifts(good, entry, table)
     all_pass(good, _sabotaged(good, under, f"planted_inside_{entry.split()[0][5:]}", shifted(entry, table, inside),
                               no_new_runs=True))

@@ -40,6 +40,7 @@ from pathlib import Path
 import pytest
 
 from conftest import _jobs, _once, netlist_of
+from listed import arc_row, need_arc, xfail
 from witness.sabotage import (CAP_BOUND, CONS_BOUND, DELAY_BOUND, LEAK_BOUND, PULSE_BOUND, wjobs,
                               CAPS, CONS, DELAY, UnderTest, all_pass, caught, claim_caught, copy_timing,
                               fails_alone, file_values, planted_shifts, retype, runs_made, sabotaged_copy,
@@ -337,8 +338,10 @@ SAMPLE_ENTRIES = {
     "dlclkp_1": [COMB, *PINS, LEAK],
     "sdlclkp_4": [COMB, *PINS, "pin SCE", LEAK],
 }
-SCE_SETUP_MISS = ("UNMET.md: `sdlclkp_4` `CLK->SCE setup_rising` median error against the kit's tt tables, "
-                  "extracted netlist: left out of the library of record, so no SCE setup to sabotage")
+SICG = "sky130_fd_sc_hd__sdlclkp_4"
+# left out of the library of record: no SCE setup to sabotage (the test raises a ListedMiss by
+# its row where it reads the file)
+SCE_SETUP_ROW = arc_row(SICG, "SCE", "CLK", "setup_rising")
 
 
 @pytest.mark.parametrize("which", sorted(SAMPLES), ids=[f"{w} sample: every check passes" for w in sorted(SAMPLES)])
@@ -361,7 +364,7 @@ SCE_SAB = [
 ]
 
 
-@pytest.mark.xfail(strict=True, reason=SCE_SETUP_MISS)
+@xfail(SCE_SETUP_ROW)
 @pytest.mark.parametrize("name, edit, how", SCE_SAB, ids=[f"sdlclkp_4 {SCE_SETUP} {h}: caught on that arc alone"
                                                          for _, _, h in SCE_SAB])
 def test_sdlclkp_4_test_pin_sabotage_is_caught(request, name, edit, how):
@@ -370,6 +373,7 @@ def test_sdlclkp_4_test_pin_sabotage_is_caught(request, name, edit, how):
     sample's own error; for the swap where the witness's rise and fall differ so: it sees such
     a point), and every other table of the sample still passes."""
     ut, good_s = _sample(request, "sdlclkp_4")
+    need_arc(ut.lib, SICG, "SCE", "CLK", "setup_rising")
 
     def make(folder: Path):
         lib, report = sabotaged_copy(ut, edit, folder, name)

@@ -30,6 +30,7 @@ crossings.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -110,6 +111,27 @@ class LabCannotRun(SignoffError):
 
 # the latch's checks at its closing edge: OpenSTA borrows time only at a D with a setup arc
 LATCH_CHECKS = ("setup_falling", "hold_falling")
+# the delay arcs every path of the lab crosses: (pin, related pin, timing_type)
+LATCH_DELAYS = (("Q", "GATE", "rising_edge"), ("Q", "D", "combinational"))
+
+# OpenSTA's "infinite" time: what it gives for a slack or an arrival where it timed no path
+# (1e30, or about 1e39 once it went through a 32-bit float). No time of these designs comes
+# near it: such a value is a check that could not run, never a result.
+NO_PATH = 1e29
+
+
+def untimed(values: dict[str, float]) -> list[str]:
+    """The keys of OpenSTA's ``values`` that are not a time it computed: not finite, or at its
+    infinite (no path timed)."""
+    return [k for k, v in values.items() if not math.isfinite(v) or abs(v) >= NO_PATH]
+
+
+def delays_missing(lib: str | os.PathLike, cell: str = CELL) -> list[str]:
+    """The delay arcs of ``cell`` every path of the lab crosses (LATCH_DELAYS) that ``lib``
+    leaves out, as "GATE->Q rising_edge": without them OpenSTA times no path at all."""
+    from bulty.char.reference import read_reference
+    ref = read_reference(lib)
+    return [f"{rel}->{pin} {ttype}" for pin, rel, ttype in LATCH_DELAYS if ttype not in ref.timing_types(cell, pin, rel)]
 
 
 def latch_checks_missing(lib: str | os.PathLike, cell: str = CELL) -> list[str]:
@@ -119,6 +141,23 @@ def latch_checks_missing(lib: str | os.PathLike, cell: str = CELL) -> list[str]:
     from bulty.char.reference import read_reference
     have = read_reference(lib).timing_types(cell, "D", "GATE")
     return [k for k in LATCH_CHECKS if k not in have]
+
+
+def cannot_run(lib: str | os.PathLike) -> str | None:
+    """Why the lab cannot run on ``lib`` (None: it can): the latch's setup_falling on D, or a
+    delay arc every path crosses, left out of the file. The message names each check the
+    file leaves out."""
+    lacks, delays = latch_checks_missing(lib), delays_missing(lib)
+    if "setup_falling" not in lacks and not delays:
+        return None
+    why = []
+    if "setup_falling" in lacks:
+        why.append(f"{CELL} has no {' or '.join(lacks)} arc on D from GATE, so OpenSTA times no check at a "
+                   f"latch's D: it neither borrows time nor times D->Q through the open latch")
+    if delays:
+        why.append(f"{CELL} has no {', no '.join(delays)} arc, so OpenSTA times no path through the latch")
+    return (f"{lib}: {'; '.join(why)} (a class that misses the kit's tables is left out of the written "
+            f"library: UNMET.md)")
 
 
 def problems(text: str) -> list[str]:
@@ -226,7 +265,7 @@ def launches(text: str, params: dict[str, float], log: Path) -> dict[str, Launch
 def run_sta(lib: str | os.PathLike, out_dir: str | os.PathLike,
             overrides: dict[str, float] | None = None, log_name: str = "borrow_sta.log") -> StaResult:
     """Run ``sta/borrow_lab.tcl`` on ``lib``; fail on any Warning/Error line."""
-    out_dir = Path(out_dir)
+    out_dir = Path(out_dir).resolve()          # the tools run in it: every path they get is absolute
     if not Path(lib).is_file():
         raise SignoffError(f"{lib}: no such Liberty file")
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -246,6 +285,10 @@ def run_sta(lib: str | os.PathLike, out_dir: str | os.PathLike,
         raise SignoffError(f"OpenSTA on {lib}: unreadable value in {log}: {e}") from None
     params = {k[len("param_"):]: v for k, v in vals.items() if k.startswith("param_")}
     arrivals = {k[len("arrival_"):]: v for k, v in vals.items() if k.startswith("arrival_")}
+    gone = untimed(arrivals)
+    if gone:
+        raise LabCannotRun(f"OpenSTA on {lib}: timed no path to {', '.join(gone)} (its value is OpenSTA's "
+                           f"infinite: a check that could not run) (log {log})")
     # the first report is L1 -> L2: its "time borrowed from endpoint" is L2's borrow
     first = text.split("== L2 -> L3", 1)[0]
     m, a = _BORROW.search(first), _ACTUAL.search(first)
@@ -344,6 +387,7 @@ def build_deck(params: dict[str, float], subckt: str, kit: kitmod.Kit, corner: s
 
 def run_spice(params: dict[str, float], out_dir: str | os.PathLike, subckt: str, kit: kitmod.Kit | None = None,
               corner: str = kitmod.DEFAULT_CORNER, name: str = "borrow_pipe.sp") -> SpiceResult:
+    out_dir = Path(out_dir).resolve()          # ngspice runs in it
     kit = kit or kitmod.load()
     deck, edges = build_deck(params, subckt, kit, corner)
     say("bulty borrow", "running ngspice on the lab's deck")
@@ -440,7 +484,7 @@ def run(lib: str | os.PathLike, out_dir: str | os.PathLike, kit: kitmod.Kit | No
         source: str = netsource.DEFAULT, scenarios: dict[str, dict[str, float]] | None = None) -> BorrowLab:
     """OpenSTA then ngspice on each scenario of the lab; results and logs in ``out_dir``.
     ``source``: the netlist the Liberty was made from (``extracted`` or ``plain``)."""
-    out_dir = Path(out_dir)
+    out_dir = Path(out_dir).resolve()          # the tools run in it: every path they get is absolute
     if not Path(lib).is_file():
         raise SignoffError(f"{lib}: no such Liberty file")
     preflight(source)
@@ -448,12 +492,9 @@ def run(lib: str | os.PathLike, out_dir: str | os.PathLike, kit: kitmod.Kit | No
     scenarios = SCENARIOS if scenarios is None else scenarios
     if "borrow" not in scenarios:
         raise BultyError("borrow lab: the scenarios must hold 'borrow' (the Tcl's defaults)")
-    lacks = latch_checks_missing(lib)
-    if "setup_falling" in lacks:
-        raise LabCannotRun(f"{lib}: {CELL} has no {' or '.join(lacks)} arc on D from GATE, so OpenSTA times "
-                           f"no check at a latch's D: it neither borrows time nor times D->Q through the "
-                           f"open latch (a class that misses the kit's tables is left out of the written "
-                           f"library: UNMET.md)")
+    why = cannot_run(lib)
+    if why:
+        raise LabCannotRun(why)
     sta = {name: run_sta(lib, out_dir, ov, f"borrow_sta_{name}.log") for name, ov in scenarios.items()}
     nl = cell_netlist(kit, source, out_dir)
     runs = {name: ScenarioRun(name, s, run_spice(s.params, out_dir, nl.subckt, kit, name=f"borrow_pipe_{name}.sp"))

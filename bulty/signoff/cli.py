@@ -32,8 +32,9 @@ def _signoff(args: argparse.Namespace) -> int:
     bad = res.misses()
     for m in bad:
         print(f"FAIL {m}")
+    # the netlist named is the one the lab was to simulate, whether or not it could run
     print(f"signoff: {'FAIL' if bad else 'PASS'} (slacks at least 0; the borrow lab's arrivals within "
-          f"{BOUND} of ngspice, {res.borrow.source} netlist)")
+          f"{BOUND} of ngspice, {_source(args)} netlist)")
     return 1 if bad else 0
 
 
@@ -43,7 +44,7 @@ def _borrow(args: argparse.Namespace) -> int:
     try:
         lab = borrow.run(args.lib, Path(args.out_dir) / "borrow", source=_source(args))
     except borrow.LabCannotRun as e:
-        print(f"borrow: {e}")
+        print(f"FAIL the time-borrowing lab was not run: {e}")
         return _verdict(None)
     print(lab.summary())
     return _verdict(lab)
@@ -84,7 +85,12 @@ def _ffpath(args: argparse.Namespace) -> int:
     nl = borrow.cell_netlist(kit, source, out, ffpath.CELL)
     bad = []
     for name, (sce, overrides) in ffpath.RUNS.items():
-        lab = ffpath.run(args.lib, out, sce, kit, overrides, source=source, netlist=nl, name=name)
+        try:
+            lab = ffpath.run(args.lib, out, sce, kit, overrides, source=source, netlist=nl, name=name)
+        except borrow.LabCannotRun as e:        # a check that could not run: named, not a pass
+            print(f"ffpath lab {name}: not run: {e}")
+            bad.append(f"{name}: the lab was not run: {e}")
+            continue
         print(lab.summary())
         bad += [f"{name}: {m}" for m in lab.table_misses() + lab.missing_checks()]
         bad += [f"{name}: arrival {e} off ngspice by {lab.error_pct(e):+.2f} %"
@@ -104,7 +110,7 @@ def _gating(args: argparse.Namespace) -> int:
     ngspice's by more than the path gate, or clockgate does not select the written gate
     and read back: every check that can run runs and is printed."""
     from bulty import kit as kitmod
-    from bulty.signoff import gated
+    from bulty.signoff import borrow, gated
 
     source = _source(args)
     # the files first: missing, broken, without the flop, or without exactly one clock gate (--cell)
@@ -115,7 +121,13 @@ def _gating(args: argparse.Namespace) -> int:
     nets = gated.netlists(kit, source, out, libs.cell)
     bad = []
     for name, overrides in gated.RUNS[libs.cell].items():
-        lab = gated.run(args.lib, args.ff_lib, out, kit, overrides, name, source=source, nets=nets, cell=libs.cell)
+        try:
+            lab = gated.run(args.lib, args.ff_lib, out, kit, overrides, name, source=source, nets=nets,
+                            cell=libs.cell)
+        except borrow.LabCannotRun as e:        # a check that could not run: named, not a pass
+            print(f"gated lab {name}: not run: {e}")
+            bad.append(f"{name}: the lab was not run: {e}")
+            continue
         print(lab.summary())
         bad += [f"{name}: {m}" for m in lab.table_misses() + lab.missing_checks()]
         bad += [f"{name}: arrival {c.key} off ngspice by {c.error_pct:+.2f} % (OpenSTA {c.sta:.4f} ns, "

@@ -43,8 +43,8 @@ from bulty.char.reference import Reference, read_reference
 from bulty.errors import BultyError
 from bulty.fsutil import write_atomic
 from bulty.liberty.model import unquote
-from bulty.signoff.borrow import (STA, SignoffError, _need, cell_netlist, instance_nodes, preflight,
-                                 problems)
+from bulty.signoff.borrow import (STA, LabCannotRun, SignoffError, _need, cell_netlist, instance_nodes,
+                                 preflight, problems, untimed)
 from bulty.spice import pwl
 from bulty.progress import say
 from bulty.spice.run import parse_results, run_ngspice
@@ -101,7 +101,7 @@ def run_sta(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0,
     (a check the file leaves out has none: the report shows the path unconstrained)."""
     if sce not in MODES:
         raise SignoffError(f"ffpath lab: se is held at 0 or 1, not {sce!r}")
-    out_dir = Path(out_dir)
+    out_dir = Path(out_dir).resolve()          # the tools run in it: every path they get is absolute
     if not Path(lib).is_file():
         raise SignoffError(f"{lib}: no such Liberty file")
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -121,6 +121,10 @@ def run_sta(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0,
         raise SignoffError(f"OpenSTA on {lib}: unreadable value in {log}: {e}") from None
     params = {k[len("param_"):]: v for k, v in vals.items() if k.startswith("param_")}
     values = {k: v for k, v in vals.items() if not k.startswith("param_")}
+    gone = untimed(values)
+    if gone:
+        raise LabCannotRun(f"OpenSTA on {lib}: timed no path for {', '.join(gone)} (its value is OpenSTA's "
+                           f"infinite: a check that could not run) (log {log})")
     pin = MODES[sce]
     need = [f"{k}_{e}" for k in ("clk_to_q", *checks, "slew_ff1_Q", f"arrival_ff2_{pin}") for e in EDGES]
     missing = [k for k in need if k not in values]
@@ -282,6 +286,7 @@ def build_deck(params: dict[str, float], sce: int, ref: Reference, kit: kitmod.K
 
 def run_spice(params: dict[str, float], sce: int, ref: Reference, out_dir: str | os.PathLike,
               subckt: str, kit: kitmod.Kit | None = None, tag: str | None = None) -> SpiceResult:
+    out_dir = Path(out_dir).resolve()          # ngspice runs in it
     kit = kit or kitmod.load()
     deck, what = build_deck(params, sce, ref, kit, subckt)
     name = f"scan_pipe_{tag or f'se{sce}'}.sp"
@@ -348,6 +353,16 @@ class FfLab:
         return "\n".join(lines)
 
 
+# the delay arc every path of the lab crosses: ff1's CLK->Q (pin, related pin, timing_type)
+DELAYS = (("Q", "CLK", "rising_edge"),)
+
+
+def delays_missing(ref: Reference) -> list[str]:
+    """The delay arcs of the flop every path of the lab crosses (DELAYS) that the file leaves
+    out, as "CLK->Q rising_edge": without them OpenSTA times no path at all."""
+    return [f"{rel}->{pin} {ttype}" for pin, rel, ttype in DELAYS if ttype not in ref.timing_types(CELL, pin, rel)]
+
+
 def read_lib(lib: str | os.PathLike) -> Reference:
     """The Liberty file under test, read; a missing file, a file that does not parse or one
     without the flop stops here, named."""
@@ -366,10 +381,15 @@ def run(lib: str | os.PathLike, out_dir: str | os.PathLike, sce: int = 0, kit: k
     that netlist already made (:func:`bulty.signoff.borrow.cell_netlist`); ``name``: the run's
     name in its files' names (default ``se<sce>``)."""
     ref = read_lib(lib)
-    out_dir = Path(out_dir)
+    out_dir = Path(out_dir).resolve()          # the tools run in it: every path they get is absolute
     preflight(source if netlist is None else "plain")    # a netlist given: nothing to extract
     kit = kit or kitmod.load()
     name = name or f"se{sce}"
+    lacks = delays_missing(ref)
+    if lacks:
+        raise LabCannotRun(f"{lib}: {CELL} has no {', no '.join(lacks)} arc, so OpenSTA times no path of the "
+                           f"lab (a class that misses the kit's tables is left out of the written library: "
+                           f"UNMET.md)")
     checks = checks_in(ref, MODES[sce])
     sta = run_sta(lib, out_dir, sce, overrides, name, checks)
     nl = netlist or cell_netlist(kit, source, out_dir, CELL)

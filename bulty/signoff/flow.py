@@ -29,7 +29,7 @@ from bulty.char import source as netsource
 from bulty.fsutil import write_atomic
 from bulty.progress import say
 from bulty.signoff import rc
-from bulty.signoff.borrow import REPO, SignoffError, _need, problems
+from bulty.signoff.borrow import REPO, SignoffError, _need, delays_missing, latch_checks_missing, problems, untimed
 from bulty.spice.run import NGSPICE
 
 HERE = Path(__file__).resolve().parent
@@ -50,6 +50,13 @@ OPENROAD_BENIGN = (
     r"IFP-0028",              # core origin snapped to the site grid
 )
 _RESULT = re.compile(r"^BULTY[ \t]+(\S+)[ \t]+(\S+)[ \t]*$", re.MULTILINE)
+SLACKS = (("worst_slack_max", "setup"), ("worst_slack_min", "hold"))
+
+
+def left_out(lib: str | os.PathLike) -> list[str]:
+    """The arcs of CELL the design's paths and checks cross that ``lib`` leaves out (its delay
+    arcs, then D's checks against GATE), as "GATE->Q rising_edge", "GATE->D setup_falling"."""
+    return delays_missing(lib, CELL) + [f"GATE->D {k}" for k in latch_checks_missing(lib, CELL)]
 
 
 def orfs_platform() -> Path:
@@ -93,7 +100,9 @@ def _run(cmd: list[str], cwd: Path, env: dict, log_name: str, what: str) -> str:
 
 
 def synth(lib: Path, out_dir: Path, design: Path = DESIGN, top: str = TOP) -> Path:
-    """Yosys: ``design`` mapped onto ``CELL`` only; returns the gate netlist."""
+    """Yosys: ``design`` mapped onto ``CELL`` only; returns the gate netlist. Yosys runs in
+    ``out_dir``: every path it is given is absolute."""
+    out_dir, lib, design = Path(out_dir).resolve(), Path(lib).resolve(), Path(design).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist = out_dir / f"{top}.v"
     env = dict(os.environ, TMPDIR=tempfile.gettempdir(), BULTY_DESIGN=str(design), BULTY_TOP=top,
@@ -119,7 +128,8 @@ def pnr(lib: Path, netlist: Path, out_dir: Path, kit: kitmod.Kit, top: str = TOP
     """OpenROAD: floorplan, tapcells, rails, place, route, extract; SPEF and SDF.
 
     ``rcx``: the OpenRCX rules; by default the kit's rules paired with ``lib``'s corner."""
-    rcx = rcx or rc.rules_for(kit, lib)
+    out_dir, lib, netlist = Path(out_dir).resolve(), Path(lib).resolve(), Path(netlist).resolve()
+    rcx = Path(rcx or rc.rules_for(kit, lib)).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     plat = orfs_platform()
     env = dict(os.environ, TMPDIR=tempfile.gettempdir(), BULTY_TECH_LEF=str(kit.techlef), BULTY_CELL_LEF=str(kit.lef),
@@ -150,6 +160,7 @@ class StaSignoff:
 
 def sta(lib: Path, netlist: Path, spef: Path, sdf: Path, out_dir: Path, top: str = TOP) -> StaSignoff:
     """OpenSTA on the Liberty, netlist, SPEF and SDF; any Warning/Error line fails."""
+    out_dir, lib, netlist, spef, sdf = (Path(p).resolve() for p in (out_dir, lib, netlist, spef, sdf))
     out_dir.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, BULTY_LIB=str(lib), BULTY_NETLIST=str(netlist), BULTY_TOP=top,
                BULTY_SPEF=str(spef), BULTY_SDF=str(sdf))
@@ -179,13 +190,27 @@ class Signoff:
     seconds: dict[str, float] = field(default_factory=dict)
     borrow: object | None = None
     borrow_why: str | None = None     # why the lab could not run (borrow.LabCannotRun)
+    left_out: list[str] = field(default_factory=list)   # CELL's delay arcs and D checks the file lacks
+
+    def untimed(self) -> list[str]:
+        """The worst slacks ("setup", "hold") where OpenSTA timed no path: its value is OpenSTA's
+        infinite (:data:`bulty.signoff.borrow.NO_PATH`), a check that could not run."""
+        v = self.sta.values
+        return [what for key, what in SLACKS if untimed({key: v[key]})]
 
     def misses(self) -> list[str]:
-        """Why the sign-off does not pass: a negative slack, the lab not run, or an arrival of
-        the lab off ngspice's by more than the path gate. Empty: it passes."""
+        """Why the sign-off does not pass: a slack OpenSTA could not time (no path: the checks
+        the file leaves out named), a negative slack, the lab not run, or an arrival of the lab
+        off ngspice's by more than the path gate. Empty: it passes."""
         v, bad = self.sta.values, []
-        for key, what in (("worst_slack_max", "setup"), ("worst_slack_min", "hold")):
-            if not v[key] >= 0:
+        gone = self.untimed()
+        lacks = self.left_out
+        for key, what in SLACKS:
+            if what in gone:
+                bad.append(f"OpenSTA timed no {what} path, so there is no worst {what} slack to judge (a check "
+                           f"that could not run)" + (f": the file has no {', no '.join(lacks)} arc of {CELL}"
+                                                    if lacks else ""))
+            elif not v[key] >= 0:
                 bad.append(f"OpenSTA: worst {what} slack {v[key]:.4f} ns")
         if self.borrow is None:
             bad.append("the time-borrowing lab was not run" + (f": {self.borrow_why}" if self.borrow_why else ""))
@@ -196,11 +221,12 @@ class Signoff:
         return bad
 
     def summary(self) -> str:
-        v = self.sta.values
+        v, gone = self.sta.values, self.untimed()
+        slack = ", ".join(f"no {what} path timed (no worst {what} slack)" if what in gone
+                          else f"worst {what} slack {v[key]:.4f} ns" for key, what in SLACKS)
         lines = [f"sign-off of {TOP} ({int(v.get('instances', 0))} x {CELL}):",
                  f"  netlist {self.netlist}", f"  SPEF {self.pnr.spef}", f"  SDF  {self.pnr.sdf}",
-                 f"  OpenSTA: no warnings, worst setup slack {v['worst_slack_max']:.4f} ns, "
-                 f"worst hold slack {v['worst_slack_min']:.4f} ns, unannotated SDF arcs "
+                 f"  OpenSTA: no warnings, {slack}, unannotated SDF arcs "
                  f"{self.sta.unannotated['delay']} delay / {self.sta.unannotated['check']} check",
                  "  time: " + ", ".join(f"{k} {s:.1f} s" for k, s in self.seconds.items())]
         if self.borrow is not None:
@@ -233,7 +259,7 @@ def run(lib: str | os.PathLike, out_dir: str | os.PathLike, kit: kitmod.Kit | No
     secs["openroad"], t = time.monotonic() - t, time.monotonic()
     s = sta(lib, netlist, p.spef, p.sdf, out_dir / "sta")
     secs["sta"], t = time.monotonic() - t, time.monotonic()
-    res = Signoff(netlist, p, s, secs)
+    res = Signoff(netlist, p, s, secs, left_out=left_out(lib))
     try:
         res.borrow = borrow.run(lib, out_dir / "borrow", kit, source)
     except borrow.LabCannotRun as e:

@@ -69,7 +69,8 @@ from bulty.errors import BultyError
 from bulty.fsutil import write_atomic
 from bulty.progress import say
 from bulty.signoff import borrow
-from bulty.signoff.borrow import STA, SignoffError, _need, cell_netlist, instance_nodes, problems
+from bulty.signoff.borrow import (STA, LabCannotRun, SignoffError, _need, cell_netlist, instance_nodes, problems,
+                                 untimed)
 from bulty.signoff import ffpath
 from bulty.signoff.ffpath import wave
 from bulty.spice import pwl
@@ -170,6 +171,15 @@ class Libs:
         clockgate is told not to use them, so that it must pick the gate under test."""
         return [c for c in held_gates(self.icg) if c != self.cell]
 
+    def delays_missing(self) -> list[str]:
+        """The delay arcs every path of the lab crosses (the gate's CLK->GCLK, the flop's CLK->Q)
+        that the files leave out, as "<cell> CLK->GCLK combinational": without them OpenSTA
+        times no path of the lab (a written file leaves out a class that misses the kit's
+        tables, and its arc with it)."""
+        return [f"{cell} {rel}->{pin} {ttype}" for ref, cell, pin, rel, ttype in
+                ((self.icg, self.cell, "GCLK", "CLK", "combinational"), (self.ff, FF, "Q", "CLK", "rising_edge"))
+                if ttype not in ref.timing_types(cell, pin, rel)]
+
     def gate_checks(self) -> dict[str, bool]:
         """Which of GATE's checks (setup_rising, hold_rising) the gate's file holds. A written
         file leaves out a class that misses the kit's tables, and its arc with it: OpenSTA
@@ -225,8 +235,11 @@ def read_libs(lib: str | os.PathLike, ff_lib: str | os.PathLike | None = None, c
     ff = refs[paths[FF].resolve()]
     ff.cell(FF)
     libs = Libs(icg, ff, gate)
-    # every arc and table the lab reads (a GATE check may be absent: see Libs.gate_checks)
+    # every arc and table the lab reads (a GATE check may be absent: see Libs.gate_checks; a
+    # delay arc left out of a written file is a lab that cannot run: Libs.delays_missing, run)
     for ref, cell, pin, ttype, tables in lab_arcs(libs):
+        if ttype not in ref.timing_types(cell, pin, "CLK"):
+            continue
         t = _timing(ref, cell, pin, ttype)
         missing = [n for n in tables if t.group(n) is None]
         if missing:
@@ -340,7 +353,7 @@ def run_sta(lib: str | os.PathLike, ff_lib: str | os.PathLike | None, out_dir: s
         if not Path(p).is_file():
             raise SignoffError(f"{p}: no such Liberty file")
     gate = GATES[pick_gate(read_reference(lib), cell)]
-    out_dir = Path(out_dir)
+    out_dir = Path(out_dir).resolve()          # the tools run in it: every path they get is absolute
     out_dir.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, **_lib_env(lib, ff_lib), BULTY_ICG=gate.cell, BULTY_NETLIST=str(gate.netlist))
     for k, v in (overrides or {}).items():
@@ -359,6 +372,10 @@ def run_sta(lib: str | os.PathLike, ff_lib: str | os.PathLike | None, out_dir: s
         raise SignoffError(f"OpenSTA on {lib}: unreadable value in {log}: {e}") from None
     params = {k[len("param_"):]: v for k, v in vals.items() if k.startswith("param_")}
     values = {k: v for k, v in vals.items() if not k.startswith("param_")}
+    gone = untimed(values)
+    if gone:
+        raise LabCannotRun(f"OpenSTA on {lib}: timed no path for {', '.join(gone)} (its value is OpenSTA's "
+                           f"infinite: a check that could not run) (log {log})")
     # the GATE checks OpenSTA has (a file may leave one out: the lab reports that as a failed check)
     roles = [r for r in GATE_CHECKS.values() if f"gate_{r}_rise" in values or f"gate_{r}_fall" in values]
     need = [f"{k}_{e}" for k in TABLE_VALUES for e in EDGES
@@ -478,6 +495,7 @@ def run_spice(params: dict[str, float], libs: Libs, out_dir: str | os.PathLike, 
     """ngspice on the lab's deck; each arrival from its launching edge (ns). The deck must show
     the gate at work (every launch from a settled node, GCLK blocked at the disabled edges, ff2
     left holding n1's 1): otherwise what it timed is not the lab's path, and that is an error."""
+    out_dir = Path(out_dir).resolve()          # ngspice runs in it
     kit = kit or kitmod.load()
     deck, what = build_deck(params, libs, kit, subckts, Path(out_dir) / "models")
     name = f"gated_pipe_{tag}.sp"
@@ -614,7 +632,12 @@ def run(lib: str | os.PathLike, ff_lib: str | os.PathLike | None, out_dir: str |
     both cells' netlists already made (:func:`netlists`); ``cell``: the clock gate under
     test (None: the one of GATES ``lib`` holds)."""
     libs = read_libs(lib, ff_lib, cell)
-    out_dir = Path(out_dir)
+    lacks = libs.delays_missing()
+    if lacks:
+        raise LabCannotRun(f"{', '.join(dict.fromkeys(map(str, libs.paths)))}: no {', no '.join(lacks)} arc, so "
+                           f"OpenSTA times no path of the lab (a class that misses the kit's tables is left out "
+                           f"of the written library: UNMET.md)")
+    out_dir = Path(out_dir).resolve()          # the tools run in it: every path they get is absolute
     borrow.preflight(source if nets is None else "plain")     # netlists given: nothing to extract
     kit = kit or kitmod.load()
     sta = run_sta(*libs.paths, out_dir, overrides, name, libs.cell)
@@ -728,7 +751,7 @@ def clockgate(lib: str | os.PathLike, ff_lib: str | os.PathLike | None, out_dir:
     icg = pick_gate(ref, icg)
     dont_use = tuple(c for c in held_gates(ref) if c != icg) if dont_use is None else tuple(dont_use)
     design, top = RTL, RTL_TOP
-    out_dir = Path(out_dir)
+    out_dir = Path(out_dir).resolve()          # the tools run in it: every path they get is absolute
     out_dir.mkdir(parents=True, exist_ok=True)
     netlist = out_dir / f"{top}_gated.v"
     netlist.unlink(missing_ok=True)
@@ -762,6 +785,10 @@ def clockgate(lib: str | os.PathLike, ff_lib: str | os.PathLike | None, out_dir:
         res.errors.append(f"OpenSTA read-back: exit code {proc.returncode} (log {res.sta_log})")
     res.counts.update({k: float(v) for k, v in _RESULT.findall(proc.stdout)})
     if _GATING_END not in proc.stdout and not res.errors:
-        res.errors.append(f"OpenSTA read-back: the gate's enable is not a clock-gating check end-point "
+        # a file without GATE's checks gives OpenSTA none to time there: the miss names them
+        lacks = [k for k in GATE_CHECKS if k not in ref.timing_types(icg, "GATE", "CLK")]
+        why = (f": the file has no {' and no '.join(lacks)} arc on GATE from CLK, so OpenSTA times no "
+               f"clock-gating check on the gate" if lacks else "")
+        res.errors.append(f"OpenSTA read-back: the gate's enable is not a clock-gating check end-point{why} "
                           f"(log {res.sta_log})")
     return res
