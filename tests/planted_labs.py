@@ -16,7 +16,7 @@ import os
 from pathlib import Path
 from types import ModuleType
 
-HEADER = '"""DELIBERATE TEST BUG (tests/planted_labs.py): {what}. Not the product."""\n'
+HEADER = "# DELIBERATE TEST BUG (tests/planted_labs.py): {what}. Not the product.\n"
 
 
 def patched_module(module: ModuleType, old: str, new: str, what: str, folder: str | os.PathLike) -> ModuleType:

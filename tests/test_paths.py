@@ -114,8 +114,9 @@ def _planted(lib: Path, name: str, edit) -> Path:
 
 # -- the good file ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("lab, latch", [pytest.param("borrow", "record", marks=NO_BORROW),
-                                        ("borrow", "every class"), ("ffpath", "record")], indirect=["latch"])
+@pytest.mark.parametrize("lab, latch", [pytest.param("borrow", "record", marks=NO_BORROW, id="borrow"),
+                                        pytest.param("borrow", "every class", id="borrow on every class"),
+                                        pytest.param("ffpath", "record", id="ffpath")], indirect=["latch"])
 def test_opensta_agrees_with_the_independent_deck(good, lab, latch):
     checks = good[lab]
     assert len(checks) == {"borrow": 12, "ffpath": 6}[lab]

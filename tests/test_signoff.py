@@ -111,6 +111,14 @@ def test_synth_refuses_a_design_with_logic(lib, tmp_path):
         flow.synth(Path(lib), tmp_path / "synth", design=bad, top="gated")
 
 
+def test_the_flow_runs_in_a_relative_folder(lib, tmp_path, monkeypatch):
+    """Yosys runs in the folder it writes to: a folder given relative to the working directory
+    (as the default build/signoff is) still gets its netlist."""
+    monkeypatch.chdir(tmp_path)
+    netlist = flow.synth(Path(lib), Path("build") / "signoff" / "synth")
+    assert netlist == tmp_path / "build" / "signoff" / "synth" / "latch_pipe2.v" and netlist.is_file()
+
+
 # -- OpenROAD ------------------------------------------------------------------
 def test_pnr_routes_and_extracts_every_net(signoff):
     log = signoff.pnr.log
@@ -191,6 +199,35 @@ def test_the_lab_that_cannot_run_is_named_and_is_not_a_pass(lib, signoff, tmp_pa
 def test_a_negative_slack_is_not_a_pass(signoff):
     sta = dataclasses.replace(signoff.sta, values={**signoff.sta.values, "worst_slack_min": -0.001})
     assert any("hold slack" in m for m in dataclasses.replace(signoff, sta=sta).misses())
+
+
+@pytest.mark.parametrize("inf", [1e30, 1.0000000433e39, float("inf")])
+def test_a_slack_where_opensta_timed_no_path_is_a_check_that_could_not_run(signoff, inf):
+    """OpenSTA gives its infinite as the worst slack when it timed no path (a file without the
+    cell's delay arcs): no slack to judge, a FAIL naming the arcs the file leaves out, and the
+    summary shows no number for it."""
+    sta = dataclasses.replace(signoff.sta, values={**signoff.sta.values, "worst_slack_max": inf})
+    res = dataclasses.replace(signoff, sta=sta, left_out=["GATE->Q rising_edge"])
+    assert res.untimed() == ["setup"]
+    bad = [m for m in res.misses() if "setup" in m and "slack" in m]
+    assert bad == ["OpenSTA timed no setup path, so there is no worst setup slack to judge (a check that could not "
+                   "run): the file has no GATE->Q rising_edge arc of sky130_fd_sc_hd__dlxtp_1"], res.misses()
+    text = res.summary()
+    assert "no setup path timed (no worst setup slack)" in text and not re.search(r"\d{20,}|inf ns", text), text
+
+
+def test_cli_borrow_names_the_delay_arcs_a_file_leaves_out(tmp_path, capsys):
+    """A file without dlxtp_1's GATE->Q: the lab cannot time any path; `bulty borrow` prints a
+    FAIL line naming it and exits 1, no traceback."""
+    both = read(CASE_WITH_CHECKS)
+    q = both.cells()[0].group("pin", "Q")
+    q.remove(next(t for t in q.groups("timing") if t.value("timing_type").strip('"') == "rising_edge"))
+    (tmp_path / "no_gate_q.lib").write_text(both.render())
+    assert borrow.delays_missing(tmp_path / "no_gate_q.lib") == ["GATE->Q rising_edge"]
+    assert cli.main(["borrow", "--quiet", "--lib", str(tmp_path / "no_gate_q.lib"), "--out-dir", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    fails = re.findall(r"^FAIL (.*)$", out, re.MULTILINE)
+    assert len(fails) == 1 and "has no GATE->Q rising_edge arc" in fails[0], out
 
 
 # -- the borrow lab ------------------------------------------------------------

@@ -193,6 +193,21 @@ def test_cli_ffpath_fails_on_a_check_the_file_leaves_out(lib, tmp_path, capsys):
     assert "arrival at ff2/SCD" in out and "arrival at ff2/D" in out
 
 
+def test_cli_ffpath_names_a_left_out_clk_to_q(lib, tmp_path, capsys):
+    """A file without CLK->Q (a class left out takes its arc): OpenSTA would time no path of
+    the lab; `bulty ffpath` prints a FAIL line for each run naming it, exits 1, no traceback."""
+    copy = tmp_path / "no_clk_to_q.lib"
+    planted = read(lib)
+    q = planted.cells()[0].group("pin", "Q")
+    q.remove(next(t for t in q.groups("timing") if t.value("timing_type").strip('"') == "rising_edge"))
+    copy.write_text(planted.render())
+    assert ffpath.delays_missing(read_reference(copy)) == ["CLK->Q rising_edge"]
+    rc = cli.main(["ffpath", "--quiet", "--lib", str(copy), "--out-dir", str(tmp_path / "out")])
+    out = capsys.readouterr().out
+    fails = re.findall(r"^FAIL (\S+): the lab was not run: .*has no CLK->Q rising_edge arc", out, re.MULTILINE)
+    assert rc == 1 and fails == list(ffpath.RUNS), out
+
+
 def test_table_lookup_is_bilinear_at_the_design_point(ref):
     """The lookup the lab compares with is the tables' own: at a grid point it is the
     written value, between points the straight line (a check on the comparison itself)."""
@@ -325,3 +340,77 @@ def test_cli_ffpath_passes_the_netlist_kind_to_the_lab(lib, argv, source, tmp_pa
     monkeypatch.setattr(borrow, "cell_netlist", stop)
     assert cli.main([*argv, "--lib", str(lib), "--out-dir", str(tmp_path)]) == 2
     assert seen == [source] and "bulty: stopped here" in capsys.readouterr().err
+
+
+# -- 6. the checks at ff2/D on a file that holds them -----------------------------------------------
+#
+# The library of record leaves CLK->D's setup and hold out, so its functional runs cannot
+# compare them (the strict xfails above). The lab's comparison of those checks runs here under
+# passing tests, on the fresh run's library with every class (`unchecked.lib`, which `bulty
+# char` keeps in its run folder: the fixture ff_fresh's), on the extraction.
+
+FUNCTIONAL = [r for r, (sce, _) in ffpath.RUNS.items() if sce == 0]
+
+
+@pytest.fixture(scope="module")
+def every_class(request) -> Path:
+    """ff_fresh's run's library with every class (CLK->D's setup and hold among them)."""
+    from conftest import FF, unchecked_of
+    lib = unchecked_of(Path(request.getfixturevalue("ff_fresh")), FF)
+    assert ffpath.checks_in(read_reference(lib), "D") == ffpath.CHECKS
+    return lib
+
+
+@pytest.fixture(scope="module")
+def every_runs(every_class, kit) -> dict[str, ffpath.FfLab]:
+    """The functional runs of the lab on ``every_class``, on the extraction."""
+    out = OUT / "every_class"
+    shutil.rmtree(out, ignore_errors=True)
+    nl = borrow.cell_netlist(kit, "extracted", out, ffpath.CELL)
+    return {name: ffpath.run(every_class, out, ffpath.RUNS[name][0], kit, ffpath.RUNS[name][1], netlist=nl,
+                             name=name) for name in FUNCTIONAL}
+
+
+@pytest.mark.parametrize("run", FUNCTIONAL)
+@pytest.mark.parametrize("value", ffpath.CHECKS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_every_class_file_check_at_ff2_d_is_the_written_table(every_runs, run, value, edge):
+    """OpenSTA's setup and hold at ff2/D on a file that holds them are the written tables."""
+    lab = every_runs[run]
+    assert lab.missing_checks() == [] and lab.sta.checks == ffpath.CHECKS
+    key = f"{value}_{edge}"
+    got, want = lab.sta.values[key], lab.table[key]
+    assert abs(got - want) <= ffpath.TABLE_ABS, f"{key} ({run}): OpenSTA {got:.6f} ns, table {want:.6f} ns"
+    assert f"slack_{value}_{edge}" in lab.sta.values
+
+
+@pytest.mark.parametrize("run", FUNCTIONAL)
+def test_every_class_file_passes_the_lab(every_runs, run):
+    """Every check the lab makes passes on that file: the tables, the checks at ff2/D, and the
+    arrivals against ngspice."""
+    lab = every_runs[run]
+    assert lab.table_misses() == [] and lab.missing_checks() == [], lab.summary()
+    assert all(lab.path_ok(e) for e in ffpath.EDGES), lab.summary()
+
+
+OTHER_EDGE_CHECK_BUG = ('            out[f"{kind}_{e}"] = table_at(ref, pin, f"{kind}_rising", f"{e}_constraint", at)',
+                        '            other = "fall" if e == "rise" else "rise"\n'
+                        '            out[f"{kind}_{e}"] = table_at(ref, pin, f"{kind}_rising", f"{other}_constraint", at)')
+
+
+def test_a_lab_reading_the_other_edges_check_table_is_caught(every_runs, every_class):
+    """A deliberate test bug in a copy of the lab's comparison (bulty/signoff/ffpath.py's
+    expected() reading each check at ff2 from the other edge's constraint table), given the
+    same OpenSTA runs on the file with every class: the copy's tables miss OpenSTA's values
+    on the checks at ff2/D, which the suite's judgement
+    (test_every_class_file_check_at_ff2_d_is_the_written_table) fails."""
+    from planted_labs import patched_module
+    bad_mod = patched_module(ffpath, *OTHER_EDGE_CHECK_BUG, "each check read from the other edge's table",
+                             OUT / "planted_lab")
+    ref = read_reference(every_class)
+    for name, lab in every_runs.items():
+        table = bad_mod.expected(ref, lab.sta.params, lab.sta.sce, lab.sta.checks)
+        bad = bad_mod.FfLab(lab.sta, table, lab.spice, lab.source)
+        missed = {m.split(":")[0] for m in bad.table_misses()}
+        assert missed and missed <= {f"{k}_{e}" for k in ffpath.CHECKS for e in ffpath.EDGES}, (name, missed)
+        assert lab.table_misses() == []

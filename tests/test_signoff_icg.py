@@ -896,3 +896,101 @@ def test_independent_deck_misses_a_planted_clk_to_gclk(gate_lib, flop_lib, cell,
         want = {(sc, f"{p}_{e}") for sc in WITNESS_GATES[cell][1] for p in GCLK_ARRIVALS for e in ("rise", "fall")}
     assert want <= failed, _table(arr)
     assert not any(k.startswith("icg_GATE") for _, k in failed), _table(arr)
+
+
+# -- 9. GATE's checks on a file that holds them ------------------------------------------------------
+#
+# Neither gate's library of record holds GATE's setup or hold, so there the lab cannot compare
+# them (the strict xfails above). The lab's comparison of those checks runs here under passing
+# tests, on each gate's fresh run's library with every class (`unchecked.lib` in the run folder
+# of the fixture icg_fresh or sicg_fresh, on the extraction), with the written flop.
+
+FRESH = {DL: "icg_fresh", S4: "sicg_fresh"}
+
+
+@pytest.fixture(scope="module")
+def every_class(request, cell) -> Path:
+    """The gate's fresh run's library with every class (GATE's setup and hold among them)."""
+    from conftest import unchecked_of
+    lib = unchecked_of(Path(request.getfixturevalue(FRESH[cell])), cell)
+    assert gated.read_libs(lib, request.getfixturevalue("flop_lib"), cell).gate_checks() == \
+        dict.fromkeys(gated.GATE_CHECKS, True), f"{lib}: no GATE setup and hold"
+    return lib
+
+
+@pytest.fixture(scope="module")
+def every_runs(every_class, flop_lib, kit, nets, cell, out) -> dict[str, gated.GatedLab]:
+    """Every run of the lab on ``every_class`` and the written flop, on the extractions."""
+    return {name: gated.run(every_class, flop_lib, out / "every_class", kit, ov, name, nets=nets, cell=cell)
+            for name, ov in gated.RUNS[cell].items()}
+
+
+@pytest.mark.parametrize("cell,run", ON_RUNS, indirect=["cell"])
+@pytest.mark.parametrize("kind", sorted(gated.GATE_CHECKS))
+def test_every_class_gate_check_is_the_written_table(every_runs, cell, run, kind):
+    """On a file that holds them, OpenSTA times GATE's setup and hold as clock-gating checks,
+    each edge the written table at the design's point."""
+    lab = every_runs[run]
+    assert lab.missing_checks() == []
+    role = gated.GATE_CHECKS[kind]
+    for e in ("rise", "fall"):
+        key = f"gate_{role}_{e}"
+        got, want = lab.sta.values[key], lab.table[key]
+        assert abs(got - want) <= gated.TABLE_ABS, f"{key} ({run}): OpenSTA {got:.6f} ns, table {want:.6f} ns"
+        assert f"slack_gate_{role}_{e}" in lab.sta.values
+
+
+@pytest.mark.parametrize("cell,run", ON_RUNS, indirect=["cell"])
+def test_every_class_file_passes_the_lab(every_runs, cell, run):
+    """Every check the lab makes passes on that file: the tables (GATE's checks among them) and
+    the arrivals against ngspice."""
+    lab = every_runs[run]
+    assert lab.table_misses() == [] and lab.missing_checks() == [] and lab.path_misses() == [], lab.summary()
+
+
+@pytest.mark.parametrize("cell", BOTH, indirect=True)
+def test_every_class_file_clockgated_netlist_reads_back(every_class, flop_lib, cell, out):
+    """clockgate onto the file with GATE's checks: OpenSTA reads the netlist back with the gate
+    a clock-gating check end-point, and nothing is missed."""
+    res = gated.clockgate(every_class, flop_lib, out / "every_class_clockgate", cell)
+    assert res.misses() == [], (res.misses(), res.summary())
+    _read_back_ok(res, cell)
+
+
+OTHER_EDGE_GATE_BUG = ('''                out[f"gate_{GATE_CHECKS[ttype]}_{e}"] = table_at(libs.icg, libs.cell, "GATE", ttype,
+                                                                 f"{e}_constraint", at)''',
+                       '''                other = "fall" if e == "rise" else "rise"
+                out[f"gate_{GATE_CHECKS[ttype]}_{e}"] = table_at(libs.icg, libs.cell, "GATE", ttype,
+                                                                 f"{other}_constraint", at)''')
+
+
+@pytest.mark.parametrize("cell", BOTH, indirect=True)
+def test_a_lab_reading_the_other_edges_gate_table_is_caught(every_runs, every_class, flop_lib, cell, out):
+    """A deliberate test bug in a copy of the lab's comparison (bulty/signoff/gated.py's
+    expected() reading each GATE check from the other edge's constraint table), given the same
+    OpenSTA and ngspice runs on the file with every class: the copy's tables miss OpenSTA's
+    values on GATE's checks, which the suite's judgement
+    (test_every_class_gate_check_is_the_written_table) fails."""
+    from planted_labs import patched_module
+    bad_mod = patched_module(gated, *OTHER_EDGE_GATE_BUG, "each GATE check read from the other edge's table",
+                             out / "planted_lab")
+    libs = bad_mod.read_libs(every_class, flop_lib, cell)
+    for name, lab in every_runs.items():
+        bad = bad_mod.GatedLab(name, lab.sta, bad_mod.expected(libs, lab.sta.params), lab.spice, lab.source,
+                               libs.gate_checks(), cell)
+        missed = {m.split(":")[0] for m in bad.table_misses()}
+        assert missed and missed <= {f"gate_{r}_{e}" for r in gated.GATE_CHECKS.values() for e in ("rise", "fall")}, \
+            (name, missed)
+        assert lab.table_misses() == []
+
+
+@pytest.mark.parametrize("cell", BOTH, indirect=True)
+def test_clockgate_writes_into_a_relative_folder(gate_lib, flop_lib, cell, tmp_path, monkeypatch):
+    """Yosys runs in the folder it writes to: given a folder relative to the working directory
+    (as `bulty gating`'s default build/signoff is), every path it is handed must still name
+    the right place, so the netlist is written and read back there."""
+    monkeypatch.chdir(tmp_path)
+    res = gated.clockgate(gate_lib, flop_lib, Path("build") / "signoff" / "gating" / "clockgate", cell)
+    assert not any("Can't open output file" in m for m in res.errors), res.errors
+    assert res.netlist == tmp_path / "build" / "signoff" / "gating" / "clockgate" / "enable_reg_gated.v"
+    assert res.netlist.is_file() and (res.counts["mapped_icg"], res.counts["readback_ff"]) == (1, 4), res.summary()

@@ -36,7 +36,14 @@ either gate's GATE (they name each missing check and fail). Of the setup and
 hold classes only sdfxtp_1's SCD setup and hold and SCE setup (9.5 %, 8.4 %,
 9.8 %) are written. Each
 miss is a row of `UNMET.md` with its measured median, and the tests that
-need a left-out arc stay in as strict xfails named by their rows.
+need a left-out arc stay in as strict xfails named by their rows. Such an
+xfail stands only for its row: the test raises a `ListedMiss` by that row
+where it reads the file and finds the arc missing, and any other failure
+(a traceback, a tool's error, a wrong number) fails it (`tests/listed.py`,
+its hooks in `tests/conftest.py`, `tests/test_listed_miss.py`). The labs'
+comparisons of those checks also run under passing tests, on each fresh
+run's library with every class (`unchecked.lib`, which `bulty char` keeps
+in its run folder).
 
 ## Two commands
 
@@ -62,7 +69,11 @@ line on stderr, no traceback, and exit 2 before anything is written (no
 output file, no run folder): every input-file and cell argument is checked
 as the command line is parsed (`bulty/args.py`). Exit 1 is kept for a model
 that misses (`bulty playback`, the labs), so a script can tell the two
-apart (`tests/test_cli_errors.py`, with the checker's case c-3).
+apart (`tests/test_cli_errors.py`, with the checker's case c-3). A lab that
+cannot run a check on a file (an arc the file leaves out, a path OpenSTA
+timed none of) prints a FAIL line naming what the file leaves out and exits
+1, never a traceback (`tests/test_case_c6.py`, the checker's case c-6, run
+from the project's root with the default output folder).
 `make samples` regenerates the committed samples (the four cells, every arc
 with the grid rule, on their extractions, with their short reports).
 Run folders go to `runs/` (one per ngspice task), build outputs to `build/`;
@@ -79,10 +90,10 @@ neither is committed.
 | `bulty merge --out O F...` / `make merge CORNER=.. CELLS=".." PERCELL=dir` | per-cell files of one corner into one library (headers must agree) | `build/merged/bulty__<corner>.lib` |
 | `bulty scale --factor X ...` | multiply chosen tables (for derating) | `--out` |
 | `bulty layout --cell C [--report F] [--no-lvs]` | Magic extraction, device table with border side, netgen LVS; exit 0 only when LVS ran and matched (`--no-lvs` exits 1: not a pass) | `reports/layout/C.md` |
-| `bulty signoff --lib F [--plain]` | Yosys maps a two-phase latch pipeline, OpenROAD places/routes it (SPEF, SDF), OpenSTA reads it all, then the borrow lab; exit 1 on a negative slack, any lab arrival off ngspice's by more than 10 %, or a lab that cannot run (a file without dlxtp_1's setup_falling: OpenSTA borrows no time; the library of record is such a file, UNMET.md) (every part runs: no option skips one) | `build/signoff/` |
+| `bulty signoff --lib F [--plain]` | Yosys maps a two-phase latch pipeline, OpenROAD places/routes it (SPEF, SDF), OpenSTA reads it all, then the borrow lab; exit 1 on a negative slack, any lab arrival off ngspice's by more than 10 %, or a lab that cannot run (a file without dlxtp_1's setup_falling: OpenSTA borrows no time; the library of record is such a file, UNMET.md); where OpenSTA timed no path (its slack at OpenSTA's infinite: a file without dlxtp_1's delay arcs) there is no slack to give, and that is a FAIL naming the arcs the file leaves out (every part runs: no option skips one) | `build/signoff/` |
 | `bulty borrow --lib F [--plain]` | the time-borrowing lab: OpenSTA vs ngspice on a dlxtp_1 pipeline (ngspice on the netlist F was made on: the extraction, or with `--plain` the kit's subckt); on a file without the latch's setup_falling it says why it cannot run and exits 1 | `build/signoff/borrow/` |
-| `bulty ffpath --lib F [--plain]` | the flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice (netlist as `borrow`); a setup or hold check at ff2's pin that the file leaves out is a FAIL line (exit 1), every other part still runs | `build/signoff/ffpath/` |
-| `bulty gating --lib F [--ff-lib G] [--cell C] [--plain]` | the clock-gating lab: OpenSTA's clock-gating checks on a gate's GATE and the gated clock's arrival at the flops it clocks, against the written tables and ngspice; Yosys `clockgate -liberty` on a small enable-flop design (see "Sign-off constraints") | `build/signoff/gating/` |
+| `bulty ffpath --lib F [--plain]` | the flip-flop lab: OpenSTA on two sdfxtp_1 against the written tables and ngspice (netlist as `borrow`); a setup or hold check at ff2's pin that the file leaves out is a FAIL line (exit 1), every other part still runs; a file without CLK->Q (OpenSTA times no path) is a FAIL naming it | `build/signoff/ffpath/` |
+| `bulty gating --lib F [--ff-lib G] [--cell C] [--plain]` | the clock-gating lab: OpenSTA's clock-gating checks on a gate's GATE and the gated clock's arrival at the flops it clocks, against the written tables and ngspice; Yosys `clockgate -liberty` on a small enable-flop design (see "Sign-off constraints"); each GATE check the file leaves out is a FAIL line (exit 1), and so is a left-out CLK->GCLK or CLK->Q (OpenSTA times no path), every other part still runs | `build/signoff/gating/` |
 | `bulty bench [--cells C...] [--jobs N...] [--skip cells baseline parse]` | what characterisation and Liberty parsing cost, in one run (see "Benchmark") | figures on stdout |
 | `python -m bulty.char.budget OUT` / `--check REF` | the accuracy budget: its points measured under the reference settings into OUT, or the product's settings judged against REF (see "Accuracy budget") | JSON / a line per point |
 
@@ -980,19 +991,25 @@ sample's short report (`bulty char --short-report`).
   OpenSTA borrows no time and `bulty signoff` / `bulty borrow` say the lab
   cannot run and fail (`tests/test_signoff.py::test_the_lab_that_cannot_run_is_named_and_is_not_a_pass`).
   The tests of the lab stay in as strict xfails named by dlxtp_1's setup row
-  of UNMET.md: on a file that holds the latch's checks, OpenSTA reports
-  "time borrowed from endpoint" on a two-phase dlxtp_1 pipeline, ngspice of
-  the same pipeline on the extraction agrees with OpenSTA on all 12 arrivals
-  (two scenarios, both edges of each latch's Q, each from its launching
-  edge) within 10 %, and copies with D->Q `cell_rise`/`cell_fall` swapped
-  or x2 fail; the last measured so was the library of record of the
-  previous release. Yosys, OpenROAD and OpenSTA's reading of the netlist,
-  SPEF and SDF still run and pass on it.
+  of UNMET.md on the library of record, and run, and pass, on the CI run's
+  library with every class (`unchecked.lib` of the fresh dlxtp_1 run, which
+  holds the latch's checks): there OpenSTA reports "time borrowed from
+  endpoint" on a two-phase dlxtp_1 pipeline, ngspice of the same pipeline on
+  the extraction agrees with OpenSTA on all 12 arrivals (two scenarios, both
+  edges of each latch's Q, each from its launching edge) within 10 %, the
+  whole sign-off passes, and copies with D->Q `cell_rise`/`cell_fall`
+  swapped or x2 fail. A copy of the lab whose comparison takes ngspice's
+  other edge for each of OpenSTA's arrivals (a deliberate test bug,
+  `tests/planted_labs.py`) is caught
+  (`tests/test_signoff.py::test_a_lab_comparing_the_other_edge_is_caught`).
+  Yosys, OpenROAD and OpenSTA's reading of the netlist, SPEF and SDF run and
+  pass on the library of record.
   The same pipelines written directly as SPICE (`tests/witness/borrow_path.sp`,
   `ffpath_path.sp`, described in `tests/witness/PATHS.md`, not rendered
   from bulty's templates) agree with OpenSTA within 10 % on the flop's file
   and fail its swapped and doubled copies; the latch's are strict xfails by
-  the same row (`tests/test_paths.py`).
+  the same row on the library of record and pass on the run's library with
+  every class (`tests/test_paths.py`).
 - Checks that cannot run fail: each tool (ngspice, magic, netgen, sta,
   yosys, openroad) taken off `PATH` stops its command with a `bulty:` error
   naming it (exit 2); ngspice output that exits non-zero, holds an error or

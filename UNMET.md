@@ -8,7 +8,7 @@ Two kinds of row. A missed figure names, in its last column, the test or the com
 | `dlxtp_1` `pin capacitance` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 27.4 % (all four below the kit's) | As GATE->Q: without junction and wiring C the input pins load less. The extraction reads 6.6 % (tests/test_char_vs_kit.py::test_library_of_record_every_class_within_10pct_of_the_kit[dlxtp_1 extracted pin capacitance]). Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain pin capacitance] |
 | `dlxtp_1` `leakage` median error per `when` state against the kit's tt values, plain netlist | ≤ 25 % (acceptance B) | 29.4 % (the three states storing 0 read above the kit's, the three storing 1 below) | Not the netlist's parasitics: the extraction reads within 4 points of the plain netlist in every state (tests/test_char_vs_kit.py::test_leakage_miss_is_not_a_parasitic_effect[dlxtp_1]). bulty's leakage counts every supply pin, is settled within 1 % and converged in gmin (tests/test_char.py::test_leakage_counts_every_supply_and_is_settled, ::test_leakage_gmin_is_far_below_the_leakage_conductances), and the independent witness deck agrees with it within 10 % in every state (tests/test_witness.py). The kit's values are nearly flat across states; these models' are not: storing 0 reads high, storing 1 low (tests/test_char_vs_kit.py::test_dlxtp_1_leakage_reads_high_storing_0_and_low_storing_1). The kit's Liberty does not say how its leakage was taken. In no written library; measured per state in the report. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain leakage] |
 | `dlxtp_1` `leakage` median error per `when` state against the kit's tt values, extracted netlist | ≤ 10 % | 29.4 % | As the plain row: the extraction moves no state by 4 points. In no written library (the library of record leaves it out); measured per state in the report (`make samples`: samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.report.json). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 extracted leakage] |
-| `dlxtp_1` `GATE->D setup_falling` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 11.7 % (18 points: 14 below the kit's, 4 above; median 17.0 ps off, at most 59.9 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail the class reads 24.0 % (`bulty char --report F`, key `constraints`, at the kit's points). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. The library of record then holds no latch check at D: OpenSTA borrows no time at a latch and times no D->Q through an open one, so the time-borrowing lab and `bulty signoff` cannot run their lab on it; they say so and fail (tests/test_signoff.py::test_the_lab_that_cannot_run_is_named_and_is_not_a_pass). Their tests stay in as strict xfails named by this row: tests/test_signoff.py::test_sta_borrows_time_at_the_latches, ::test_signoff_passes_with_every_part_run, ::test_borrow_lab_sta_reports_the_borrow, ::test_borrow_lab_latch_borrows_in_ngspice_too, ::test_borrow_lab_times_each_arrival_from_its_launching_edge, ::test_borrow_lab_arrival_matches_ngspice (24), ::test_borrow_lab_fails_a_planted_d_to_q (2), ::test_cli_signoff_runs_every_part, ::test_borrow_lab_plain_simulates_the_kits_subckt; tests/test_paths.py::test_opensta_agrees_with_the_independent_deck[borrow], ::test_the_borrow_deck_times_both_edges_through_an_open_latch, ::test_the_product_lab_times_from_the_same_launching_edges, ::test_a_planted_d_to_q_fails_the_borrow_deck (2). Fault (d) is caught on D->Q alone (tests/test_faults.py::test_doubled_gate_length_caught_on_d_to_q_or_setup). The witness checks the measured tables in the run's library with every class (tests/test_witness.py). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 extracted GATE->D setup_falling] |
+| `dlxtp_1` `GATE->D setup_falling` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 11.7 % (18 points: 14 below the kit's, 4 above; median 17.0 ps off, at most 59.9 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail the class reads 24.0 % (`bulty char --report F`, key `constraints`, at the kit's points). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. The library of record then holds no latch check at D: OpenSTA borrows no time at a latch and times no D->Q through an open one, so the time-borrowing lab and `bulty signoff` cannot run their lab on it; they say so and fail (tests/test_signoff.py::test_the_lab_that_cannot_run_is_named_and_is_not_a_pass). Their tests stay in as strict xfails named by this row: tests/test_signoff.py::test_sta_borrows_time_at_the_latches, ::test_signoff_passes_with_every_part_run, ::test_borrow_lab_sta_reports_the_borrow, ::test_borrow_lab_latch_borrows_in_ngspice_too, ::test_borrow_lab_times_each_arrival_from_its_launching_edge, ::test_borrow_lab_arrival_matches_ngspice (24), ::test_borrow_lab_fails_a_planted_d_to_q (2), ::test_cli_signoff_runs_every_part, ::test_borrow_lab_plain_simulates_the_kits_subckt; tests/test_paths.py::test_opensta_agrees_with_the_independent_deck[borrow], ::test_the_borrow_deck_times_both_edges_through_an_open_latch, ::test_the_product_lab_times_from_the_same_launching_edges, ::test_a_planted_d_to_q_fails_the_borrow_deck (2). Each of these is its `record` parametrisation (test_paths.py's `[borrow]`), and raises a ListedMiss by this row only where it reads the file and finds no setup_falling (tests/listed.py); its other parametrisation runs on the run's library with every class, which holds the setup, and passes, and a copy of the lab comparing each arrival with ngspice's other edge is caught there (tests/test_signoff.py::test_a_lab_comparing_the_other_edge_is_caught). Fault (d) is caught on D->Q alone (tests/test_faults.py::test_doubled_gate_length_caught_on_d_to_q_or_setup). The witness checks the measured tables in the run's library with every class (tests/test_witness.py). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 extracted GATE->D setup_falling] |
 | `dlxtp_1` `GATE->D hold_falling` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 14.4 % (18 points: 12 above the kit's, 6 below; median 20.2 ps off, at most 83.4 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail the class reads 12.4 % (`bulty char --report F`, key `constraints`, at the kit's points). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. Left out with the setup class (the row above). | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 extracted GATE->D hold_falling] |
 | `dlxtp_1` `GATE->D setup_falling` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 27.2 % (18 points) | As the extracted row (11.7 %); the kit's plain subckt has no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain GATE->D setup_falling] |
 | `dlxtp_1` `GATE->D hold_falling` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 37.8 % (18 points; at the two kit values within 3 ps of zero, 3.0 and 2.0 ps, the errors read +1412 % and -725 %; without the four kit points under 20 ps or a tenth of their table's largest, 28.4 %) | As the extracted row (14.4 %); no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[dlxtp_1 plain GATE->D hold_falling] |
@@ -41,9 +41,9 @@ Two kinds of row. A missed figure names, in its last column, the test or the com
 | `sdlclkp_4` `CLK->SCE hold_rising` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 11.2 % (18 points: 15 below the kit's; median 24.9 ps off, at most 91.8 ps) | Measured on the cell's extraction, the kind of netlist the kit's tables were made on (every delay, transition and pin-capacitance class of the cell is within 10 %). bulty bisects to 1 ps by both of the statement's criteria and its tables carry the 10 % CLK-to-Q pushout, the criterion the kit's header names (violation_delay_degrade_pct 10); by pass-fail it reads 18.2 % (`bulty char --cell sky130_fd_sc_hd__sdlclkp_4 --grid-from` the kit's tt Liberty `--report F` (both criteria at the kit's points)). The kit's Liberty does not say how its values were found. The error at each point is relative to the kit's value there; no kit value lies within 1 ps of zero, and a divisor floored at 5 ps over the bound gives the same verdict (tests/test_char_vs_kit.py::test_the_near_zero_rule_sets_no_verdict). Left out of the library of record with its timing group. Of every class here the one nearest its bound: dropping the kit's points under 20 ps (not done) would read 7.9 %. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 extracted CLK->SCE hold_rising] |
 | `sdlclkp_4` `CLK->CLK min_pulse_width` median error against the kit's tt tables, extracted netlist | ≤ 10 % (the CI check) | 69.2 % (1 measured point: the low pulse at 0.01 ns, 224.7 ps against the kit's 132.8 ps; 0.5 and 1.5 ns set aside) | As dlclkp_1's: 148.5 ps for a new 1 and 224.7 ps for a new 0 at 0.01 ns (the sample's report); the kit's 132.8 ps lies below both. Left out of the library of record with its CLK arc. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 extracted CLK->CLK min_pulse_width] |
 | `sdlclkp_4` `CLK->SCE hold_rising` median error against the kit's tt tables, plain netlist | ≤ 25 % (acceptance B) | 26.6 % (18 points) | As the extracted row (11.2 %); no junction or wiring C as well. Left out of the plain library. | tests/test_char_vs_kit.py::test_each_class_is_written_if_within_its_bound_else_left_out_and_listed[sdlclkp_4 plain CLK->SCE hold_rising] |
-| Latch D-to-Q through the open latch, setup and hold at the closing edge, so that students can show time borrowing in OpenSTA on the library of record (requirement 2) | the written dlxtp_1 holds D->Q and its setup and hold at the closing edge; OpenSTA borrows time, and the borrowing lab's arrivals agree with ngspice within 10 % (the CI check's timed paths) | the library of record holds D->Q (6.7 %) but no setup or hold: OpenSTA borrows no time, and `bulty borrow` and `bulty signoff` cannot run their lab on it (they say so and fail) | dlxtp_1's setup and hold miss the kit's tables on the extraction (11.7 % and 14.4 %: the rows above) and are left out. They are characterised (both criteria, the grid rule) and checked by the witness in the run's library with every class (tests/test_witness.py), and the lab runs on any file that holds them (tests/test_signoff.py::test_the_lab_that_cannot_run_is_named_and_is_not_a_pass). Strict xfails named by dlxtp_1's setup row: tests/test_signoff.py::test_sta_borrows_time_at_the_latches, ::test_signoff_passes_with_every_part_run, ::test_borrow_lab_sta_reports_the_borrow, ::test_borrow_lab_latch_borrows_in_ngspice_too, ::test_borrow_lab_times_each_arrival_from_its_launching_edge, ::test_borrow_lab_arrival_matches_ngspice (24), ::test_borrow_lab_fails_a_planted_d_to_q (2), ::test_cli_signoff_runs_every_part, ::test_borrow_lab_plain_simulates_the_kits_subckt; tests/test_paths.py::test_opensta_agrees_with_the_independent_deck[borrow], ::test_the_borrow_deck_times_both_edges_through_an_open_latch, ::test_the_product_lab_times_from_the_same_launching_edges, ::test_a_planted_d_to_q_fails_the_borrow_deck (2). | tests/test_signoff.py::test_signoff_passes_with_every_part_run |
-| `bulty ffpath` on the library of record: sdfxtp_1's setup and hold checks at ff2/D in the functional runs (the CI check: OpenSTA's checks equal to the written tables) | every check timed, each value the written table within 1e-5 ns | none timed at ff2/D (se0, se0_load): the path shows unconstrained, and the lab names both checks and fails; the scan runs' checks at ff2/SCD pass | sdfxtp_1's CLK->D setup and hold miss the kit's tables (19.4 %, 14.3 %: the rows above) and are left out. Strict xfails: tests/test_signoff_ff.py::test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin[0], ::test_opensta_value_is_the_written_table (the setup and hold values of se0 and se0_load, 8). | tests/test_signoff_ff.py::test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin[0] |
-| Clock-gate enable setup and hold: GATE against CLK, in the written libraries (requirement 2) | each written clock gate holds GATE's (and SCE's) setup_rising and hold_rising, timed by OpenSTA as clock-gating checks | no written dlclkp_1 or sdlclkp_4 file holds one: OpenSTA times no clock-gating check on either gate's GATE, and `bulty gating` names each missing check and fails | Every enable check of both gates misses the kit's tables on the extraction (11.2 % to 39.8 %: the rows above; dlclkp_1's also on the plain netlist). They are characterised with both criteria (the enable latch's closing edge measured first), played back against direct ngspice and witnessed on the plain dlclkp_1 run's library with every class (tests/test_char_icg.py::test_plain_file_passes_its_own_playback, tests/test_witness_icg.py). Strict xfails named by the gates' rows: tests/test_signoff_icg.py::test_written_gate_has_its_enable_check, ::test_gate_check_is_a_clock_gating_check_with_the_printed_times, ::test_opensta_value_is_the_written_table, ::test_table_gate_just_past_and_just_inside (each in the check's parametrisations of the gate), ::test_clockgate_selects_the_written_gate, ::test_clockgated_netlist_reads_back, ::test_cli_gating_passes_the_written_files, ::test_cli_gating_fails_a_gate_without_its_setup_check (on the gate), ::test_clockgate_on_a_library_of_both_gates_picks_dlclkp_1, ::test_clockgate_told_not_to_use_dlclkp_1_picks_sdlclkp_4 (no gate of the merge has a clock-gating check). | tests/test_signoff_icg.py::test_cli_gating_passes_the_written_files |
+| Latch D-to-Q through the open latch, setup and hold at the closing edge, so that students can show time borrowing in OpenSTA on the library of record (requirement 2) | the written dlxtp_1 holds D->Q and its setup and hold at the closing edge; OpenSTA borrows time, and the borrowing lab's arrivals agree with ngspice within 10 % (the CI check's timed paths) | the library of record holds D->Q (6.7 %) but no setup or hold: OpenSTA borrows no time, and `bulty borrow` and `bulty signoff` cannot run their lab on it (they say so and fail) | dlxtp_1's setup and hold miss the kit's tables on the extraction (11.7 % and 14.4 %: the rows above) and are left out. They are characterised (both criteria, the grid rule) and checked by the witness in the run's library with every class (tests/test_witness.py), and the lab runs on any file that holds them (tests/test_signoff.py::test_the_lab_that_cannot_run_is_named_and_is_not_a_pass). Strict xfails named by dlxtp_1's setup row: tests/test_signoff.py::test_sta_borrows_time_at_the_latches, ::test_signoff_passes_with_every_part_run, ::test_borrow_lab_sta_reports_the_borrow, ::test_borrow_lab_latch_borrows_in_ngspice_too, ::test_borrow_lab_times_each_arrival_from_its_launching_edge, ::test_borrow_lab_arrival_matches_ngspice (24), ::test_borrow_lab_fails_a_planted_d_to_q (2), ::test_cli_signoff_runs_every_part, ::test_borrow_lab_plain_simulates_the_kits_subckt; tests/test_paths.py::test_opensta_agrees_with_the_independent_deck[borrow], ::test_the_borrow_deck_times_both_edges_through_an_open_latch, ::test_the_product_lab_times_from_the_same_launching_edges, ::test_a_planted_d_to_q_fails_the_borrow_deck (2), each in its `record` parametrisation; on the run's library with every class the same tests pass. | tests/test_signoff.py::test_signoff_passes_with_every_part_run |
+| `bulty ffpath` on the library of record: sdfxtp_1's setup and hold checks at ff2/D in the functional runs (the CI check: OpenSTA's checks equal to the written tables) | every check timed, each value the written table within 1e-5 ns | none timed at ff2/D (se0, se0_load): the path shows unconstrained, and the lab names both checks and fails; the scan runs' checks at ff2/SCD pass | sdfxtp_1's CLK->D setup and hold miss the kit's tables (19.4 %, 14.3 %: the rows above) and are left out. Strict xfails: tests/test_signoff_ff.py::test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin[0], ::test_opensta_value_is_the_written_table (the setup and hold values of se0 and se0_load, 8). On the fresh run's library with every class (`unchecked.lib`) the lab times both checks at ff2/D exactly as written and passes (tests/test_signoff_ff.py::test_every_class_file_check_at_ff2_d_is_the_written_table, ::test_every_class_file_passes_the_lab). | tests/test_signoff_ff.py::test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin[0] |
+| Clock-gate enable setup and hold: GATE against CLK, in the written libraries (requirement 2) | each written clock gate holds GATE's (and SCE's) setup_rising and hold_rising, timed by OpenSTA as clock-gating checks | no written dlclkp_1 or sdlclkp_4 file holds one: OpenSTA times no clock-gating check on either gate's GATE, and `bulty gating` names each missing check and fails | Every enable check of both gates misses the kit's tables on the extraction (11.2 % to 39.8 %: the rows above; dlclkp_1's also on the plain netlist). They are characterised with both criteria (the enable latch's closing edge measured first), played back against direct ngspice and witnessed on the plain dlclkp_1 run's library with every class (tests/test_char_icg.py::test_plain_file_passes_its_own_playback, tests/test_witness_icg.py). Strict xfails named by the gates' rows: tests/test_signoff_icg.py::test_written_gate_has_its_enable_check, ::test_gate_check_is_a_clock_gating_check_with_the_printed_times, ::test_opensta_value_is_the_written_table, ::test_table_gate_just_past_and_just_inside (each in the check's parametrisations of the gate), ::test_clockgate_selects_the_written_gate, ::test_clockgated_netlist_reads_back, ::test_cli_gating_passes_the_written_files, ::test_cli_gating_fails_a_gate_without_its_setup_check (on the gate), ::test_clockgate_on_a_library_of_both_gates_picks_dlclkp_1, ::test_clockgate_told_not_to_use_dlclkp_1_picks_sdlclkp_4 (no gate of the merge has a clock-gating check). On each gate's fresh run's library with every class (`unchecked.lib`) the lab times GATE's setup and hold exactly as written and passes, and the clock-gated netlist reads back (tests/test_signoff_icg.py::test_every_class_gate_check_is_the_written_table, ::test_every_class_file_passes_the_lab, ::test_every_class_file_clockgated_netlist_reads_back). | tests/test_signoff_icg.py::test_cli_gating_passes_the_written_files |
 | Planted fault (a), rise and fall tables swapped on dlclkp_1 GATE setup, planted on a written file (acceptance E) | caught on that arc alone in a written dlclkp_1 file | no written file holds the arc | dlclkp_1's GATE setup misses the kit on both netlists (39.8 % extracted, 25.2 % plain: the rows above), so no written dlclkp_1 file holds it. The fault is planted on the plain run's library with every class (the tables of its own ngspice runs that the kit check judged, `unchecked.lib` in its run folder) and caught on that arc alone by the playback (tests/test_char_icg.py::test_gate_setup_rise_fall_swap_caught_on_that_arc_alone) and by the witness (tests/test_witness_icg.py). | tests/test_char_icg.py::test_plain_file_holds_the_gate_setup_fault_a_is_planted_on |
 | sdfxtp_1 at tt, every arc with the grid rule, wall time on 8 cores | ≤ 5 min | 14.5 min on the plain subckt (868 s; `bulty bench --jobs 8 --skip parse`); 13.5 min on the extraction (807 s, `make samples`) | 38,593 transients at 172 ms of CPU each, cores 95.5 % busy: the transients themselves. Cheaper settings break the accuracy budget (reltol 3e-5 moves boundaries by up to 1.1 ps, 1e-4 by 3.5 ps; bound 0.3 ps), and the count is set by the grid rule's probes (12 tables of 7 x 6 to 13 x 11 points, a probe per interval per grid line each round) at 5.89 transients per bisection. | `bulty bench` (a figure, not a test) |
 | dlxtp_1 at tt, every arc with the grid rule, wall time on 8 cores | ≤ 30 s | 44.3 s on the plain subckt (`bulty bench --jobs 8 --skip parse`); 56 s on the extraction (`make samples`) | 5,701 transients at 51 ms of CPU each (291 s of ngspice CPU), cores 88.6 % busy; at full use the CPU alone is 36 s on 8 cores. | `bulty bench` (a figure, not a test) |
