@@ -10,9 +10,11 @@ the bug: a fault in a lab's comparison must fail a passing test, not slip by.
 """
 from __future__ import annotations
 
+import hashlib
 import importlib.util
 import inspect
 import os
+import sys
 from pathlib import Path
 from types import ModuleType
 
@@ -26,11 +28,13 @@ def patched_module(module: ModuleType, old: str, new: str, what: str, folder: st
     text = inspect.getsource(module)
     if text.count(old) != 1:
         raise AssertionError(f"{module.__name__}: the text to patch occurs {text.count(old)} times, not once")
-    name = f"planted_{module.__name__.replace('.', '_')}"
+    tag = hashlib.sha1((old + new).encode()).hexdigest()[:8]
+    name = f"planted_{module.__name__.replace('.', '_')}_{tag}"
     path = Path(folder) / f"{name}.py"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(HEADER.format(what=what) + text.replace(old, new))
     spec = importlib.util.spec_from_file_location(name, path)
     mod = importlib.util.module_from_spec(spec)
+    sys.modules[name] = mod            # its dataclasses look their module up while it runs
     spec.loader.exec_module(mod)
     return mod

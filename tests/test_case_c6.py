@@ -52,7 +52,7 @@ def _arg(cmd: list[str], opt: str) -> str:
 class Ran:
     def __init__(self, cmd: list[str]):
         r = subprocess.run([BULTY, *cmd[1:]], cwd=ROOT, capture_output=True, text=True,
-                           stdin=subprocess.DEVNULL, env=dict(os.environ, TMPDIR="/tmp"))
+                           stdin=subprocess.DEVNULL)
         self.cmd, self.rc, self.out, self.err = cmd, r.returncode, r.stdout, r.stderr
         self.fails = re.findall(r"^FAIL (.*)$", r.stdout, re.MULTILINE)
         self.netlist = CLOCKGATE_NETLIST.read_text() if cmd[1] == "gating" and CLOCKGATE_NETLIST.exists() else None

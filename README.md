@@ -237,7 +237,11 @@ the netlist reads back in Yosys and OpenSTA with no warning. On the library
 of record neither gate holds a GATE check (every enable class misses the
 kit's tables, UNMET.md) and sdfxtp_1 no CLK->D setup: OpenSTA times no
 clock-gating check, the lab names each missing check as a FAIL, and the
-tests that need one are strict xfails named by those rows. Measured
+tests that need one are strict xfails named by those rows; on each gate's
+fresh run's library with every class (which holds them) the same checks run
+and pass. Yosys runs in the folder it writes to, and is handed absolute
+paths, so the default `build/signoff` folder serves as any other (the
+checker's case c-6, `tests/test_case_c6.py`). Measured
 (`tests/test_signoff_icg.py`, on the arrivals, which still run):
 OpenSTA within 4.3 % of ngspice on every arrival of both gates; the
 independent deck `tests/witness/gated_path.sp` (SPICE written directly, no bulty code) within 0.05 % of the lab's
@@ -1089,7 +1093,16 @@ sample's short report (`bulty char --short-report`).
   ff2/D the file leaves out as FAILs (`-unconstrained` reports still show
   the path), and its arrival at ff2 agrees with ngspice on the extraction
   within 10 % in each of its three runs (se = 0, se = 1, se = 0 with 0.05
-  pF on n1); copies with CLK->Q rise and fall swapped or x2 fail.
+  pF on n1); copies with CLK->Q rise and fall swapped or x2 fail. On the
+  fresh run's library with every class (`unchecked.lib`) it times the
+  setup and hold at ff2/D exactly as that file's tables interpolate, and
+  passes; a copy of the lab reading each check from the other edge's table
+  (a deliberate test bug, `tests/planted_labs.py`) is caught. The
+  clock-gating lab likewise times GATE's setup and hold on each gate's fresh
+  run's library with every class exactly as written, passes, and its
+  clock-gated netlist reads back with the gate a clock-gating check
+  end-point (`tests/test_signoff_icg.py`, "GATE's checks on a file that
+  holds them").
 
 Figures not yet met, and every item of the statement not built yet, are
 listed in `UNMET.md` (CI prints it at its end); `tests/test_unmet.py` holds it
