@@ -9,8 +9,9 @@ that arc, while every other arrival still passes.
 
 The library of record leaves out dlxtp_1's setup and hold (UNMET.md): OpenSTA borrows no time
 at the latches and times no D->Q through an open one, so on ``char_lib`` the borrowing
-pipeline's tests stay in as strict xfails named by that row; the flop's path times ff1's
-CLK->Q whatever checks ff2 has, and passes.
+pipeline's tests stay in as strict xfails named by that row (a ListedMiss where the file is read
+and found without the setup), and run, and pass, on the same run's library with every class; the
+flop's path times ff1's CLK->Q whatever checks ff2 has, and passes.
 
 The files: ``char_lib`` on ``char_netlist`` (dlxtp_1), ``ff_lib`` on ``ff_netlist``
 (sdfxtp_1); $BULTY_PATHS_LIB with $BULTY_PATHS_NETLIST, $BULTY_PATHS_FF_LIB with

@@ -9,8 +9,12 @@ and hold (their medians against the kit's tables miss 10 %, UNMET.md): OpenSTA t
 check at a latch's D, borrows no time and times no D->Q through an open latch, so the
 borrowing lab cannot run (the sign-off names that and fails:
 test_the_lab_that_cannot_run_is_named_and_is_not_a_pass). The tests that need the
-borrowing stay in as strict xfails named by that row. One run of the whole flow (``signoff`` fixture,
-about 15 s) serves the tests that read its results; they share one xdist worker."""
+borrowing stay in as strict xfails named by that row (each raises a ListedMiss by it where it reads
+the file and finds no setup_falling: tests/listed.py), and run, and pass, on the same run's library
+with every class (``unchecked.lib``, which holds the setup): there the lab's comparison with ngspice
+runs under passing tests, catches copies with D->Q swapped or doubled, and a deliberate bug in a
+copy of the comparison is caught. One run of the whole flow per file (about 15 s) serves the tests
+that read its results; they share one xdist worker."""
 from __future__ import annotations
 
 import dataclasses

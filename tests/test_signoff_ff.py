@@ -7,8 +7,10 @@ The library of record leaves sdfxtp_1's CLK->D setup_rising and hold_rising out 
 misses of UNMET.md: their medians against the kit's tables are over 10 %), so OpenSTA times
 no check at ff2/D in the functional runs (se0, se0_load): the lab names the two checks it
 lacks and fails (test_the_lab_names_the_checks_the_file_leaves_out), and the tests that
-need them stay in as strict xfails on those runs. The scan runs' checks at ff2/SCD are
-written and pass.
+need them stay in as strict xfails on those runs (each raises a ListedMiss by its row where it
+reads the file and finds the check missing). On the fresh run's library with every class
+(``unchecked.lib``, which holds them) the functional runs' checks at ff2/D run and pass. The scan
+runs' checks at ff2/SCD are written and pass.
 
 The Liberty under test is $BULTY_FF_LIB if set (a library made on the extraction), else
 the session fixture ``ff_lib`` (bulty's own sdfxtp_1 at tt). One lab run per run of

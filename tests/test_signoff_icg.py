@@ -17,7 +17,9 @@ indirectly). Neither gate's library of record holds GATE's setup_rising or hold_
 and sdfxtp_1's holds no CLK->D setup_rising (listed misses of UNMET.md: their medians against
 the kit's tables miss 10 %): OpenSTA times no clock-gating check on GATE, and the gated
 clock's path to ff2/D has no capture check. The tests that need those arcs stay in as strict
-xfails named by their rows (``on``); the rest passes on both gates, and the lab names each
+xfails named by their rows (``on``; each raises a ListedMiss by its row where it reads the file
+and finds the arc missing), and GATE's checks run and pass on each gate's fresh run's library with
+every class (``unchecked.lib``); the rest passes on both gates, and the lab names each
 check the file lacks as a FAIL (test_cli_gating_fails_a_planted_clk_to_gclk). One lab run
 per run of gated.RUNS[cell] (OpenSTA, then one ngspice deck) serves the tests of that run
 and gate; a planted copy whose OpenSTA settings are the good file's is judged against the
