@@ -364,6 +364,24 @@ def test_borrow_lab_fails_a_planted_d_to_q(file, name, tmp_path, capsys):
     assert "borrow: FAIL" in out
 
 
+@pytest.mark.parametrize("name", sorted(PLANTED))
+def test_signoff_fails_a_planted_d_to_q_on_the_file_with_every_class(char_lib, kit, name, tmp_path):
+    """The whole sign-off on a copy of the run's library with every class (which passes it)
+    with D->Q's rise and fall swapped, or D->Q doubled: Yosys, OpenROAD and OpenSTA still run,
+    and the verdict FAILs on the lab's arrivals through the open L1 (a doubled D->Q may also
+    cost slack), never on a check that could not run."""
+    copy = tmp_path / f"{name}.lib"
+    planted = read(unchecked_of(char_lib))
+    PLANTED[name](planted.cells()[0])
+    copy.write_text("/* DELIBERATE TEST FAULT (tests/test_signoff.py): " + name + ". Not a real library. */\n"
+                    + planted.render())
+    res = flow.run(copy, tmp_path / "flow", kit)
+    assert res.borrow is not None, res.borrow_why
+    misses = res.misses()
+    assert all(m.startswith(("borrow lab: ", "OpenSTA: worst ")) for m in misses), misses
+    assert {"open L1_Q_rise", "open L1_Q_fall"} <= {" ".join(m.split()[2:4]) for m in misses}, misses
+
+
 # -- command line ---------------------------------------------------------------
 @pytest.mark.parametrize("file", FILES, indirect=True)
 def test_cli_signoff_runs_every_part(file, capsys):

@@ -278,7 +278,7 @@ def test_wrong_claim_is_caught(good, under, name, edit, entry, tables, was):
     """The witness stimulates what the copy claims: the flop captures on CLK's rising edge,
     not its falling one, so every table of the arc fails at every point (no Q edge after
     the falling edge; no offset in the window passes); the other arcs still pass."""
-    _needs(under, entry)
+    _needs(under, was)
     claim_caught(_sabotaged(good, under, name, edit), entry, tables, was)
 
 
