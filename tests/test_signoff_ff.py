@@ -7,8 +7,10 @@ The library of record leaves sdfxtp_1's CLK->D setup_rising and hold_rising out 
 misses of UNMET.md: their medians against the kit's tables are over 10 %), so OpenSTA times
 no check at ff2/D in the functional runs (se0, se0_load): the lab names the two checks it
 lacks and fails (test_the_lab_names_the_checks_the_file_leaves_out), and the tests that
-need them stay in as strict xfails on those runs. The scan runs' checks at ff2/SCD are
-written and pass.
+need them stay in as strict xfails on those runs (each raises a ListedMiss by its row where it
+reads the file and finds the check missing). On the fresh run's library with every class
+(``unchecked.lib``, which holds them) the functional runs' checks at ff2/D run and pass. The scan
+runs' checks at ff2/SCD are written and pass.
 
 The Liberty under test is $BULTY_FF_LIB if set (a library made on the extraction), else
 the session fixture ``ff_lib`` (bulty's own sdfxtp_1 at tt). One lab run per run of
@@ -28,6 +30,7 @@ from bulty import cli, gates
 from bulty.char.reference import read_reference
 from bulty.liberty.parser import read
 from bulty.signoff import borrow, ffpath
+from listed import arc_row, need_arc, xfail
 from witness.sabotage import DELAY, swap_timing, x2_timing
 
 pytestmark = pytest.mark.xdist_group("signoff_ff")
@@ -37,14 +40,23 @@ OUT = ROOT / "build" / "signoff" / "pytest_ff"
 DLXTP_SAMPLE = ROOT / "samples" / "sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib"
 # the checks at ff2/D: left out of the library of record (a file named by $BULTY_FF_LIB is
 # judged as it is)
-D_CHECKS_MISS = ("UNMET.md: `sdfxtp_1` `CLK->D setup_rising` and `CLK->D hold_rising` median error against "
-                 "the kit's tt tables, extracted netlist: left out of the library of record")
-NO_D_CHECKS = pytest.mark.xfail(not os.environ.get("BULTY_FF_LIB"), strict=True, reason=D_CHECKS_MISS)
+D_ROWS = {k: arc_row(ffpath.CELL, "D", "CLK", f"{k}_rising") for k in ffpath.CHECKS}
+STAND_IN = bool(os.environ.get("BULTY_FF_LIB"))
+NO_D_CHECKS = xfail(*D_ROWS.values(), condition=not STAND_IN)
 
 
-def _needs_d_checks(run: str, *more):
-    """A parametrisation on the lab run ``run``: a functional run (checks at ff2/D) is a strict xfail."""
-    return pytest.param(run, *more, marks=[NO_D_CHECKS] if ffpath.RUNS[run][0] == 0 else [])
+def _needs_d_checks(run: str, value: str, *more):
+    """A parametrisation on the lab run ``run`` and a check ``value`` (setup, hold): on a
+    functional run (checks at ff2/D) a strict xfail by that check's row."""
+    marks = [xfail(D_ROWS[value], condition=not STAND_IN)] if ffpath.RUNS[run][0] == 0 else []
+    return pytest.param(run, value, *more, marks=marks)
+
+
+def _checked_at(lib: Path, pin: str, *kinds: str) -> None:
+    """The test needs ff2's ``kinds`` checks on ``pin``: a ListedMiss by the row of the first
+    the file leaves out."""
+    for k in kinds:
+        need_arc(lib, ffpath.CELL, pin, "CLK", f"{k}_rising")
 _BAD_LINE = re.compile(r"^\s*\[?(warning|error)\b", re.IGNORECASE | re.MULTILINE)
 
 
@@ -100,9 +112,10 @@ def test_merge_with_dlxtp_1_is_read_without_warning(lib, tmp_path):
 
 # -- 2. the lab's report ------------------------------------------------------------------------
 @pytest.mark.parametrize("sce", [pytest.param(0, marks=NO_D_CHECKS), 1])
-def test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin(labs, ref, sce):
+def test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin(labs, lib, ref, sce):
     sta = labs[sce].sta
     text, pin, p = sta.report, sta.pin, sta.params
+    _checked_at(lib, pin, *ffpath.CHECKS)
     assert _BAD_LINE.findall(text) == []
     assert p["sce"] == sce and p["clock_tran"] > 0
     for e, arrow in (("rise", "^"), ("fall", "v")):
@@ -134,9 +147,11 @@ def test_report_shows_clk_to_q_and_the_checks_on_the_modes_pin(labs, ref, sce):
 @pytest.mark.parametrize("run, value", [(r, v) for r in sorted(ffpath.RUNS) for v in ("clk_to_q", "slew_ff1_Q")]
                          + [_needs_d_checks(r, v) for r in sorted(ffpath.RUNS) for v in ffpath.CHECKS])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_opensta_value_is_the_written_table(runs, run, value, edge):
+def test_opensta_value_is_the_written_table(runs, lib, run, value, edge):
     lab = runs[run]
     key = f"{value}_{edge}"
+    if value in ffpath.CHECKS:
+        _checked_at(lib, lab.sta.pin, value)
     got, want = lab.sta.values[key], lab.table[key]
     assert abs(got - want) <= ffpath.TABLE_ABS, (
         f"{key} ({run}): OpenSTA {got:.6f} ns, the written table {want:.6f} ns at the design's point\n"
@@ -178,6 +193,21 @@ def test_cli_ffpath_fails_on_a_check_the_file_leaves_out(lib, tmp_path, capsys):
             assert f"FAIL {run}: ff2/D {k}: the file has no {k}_rising arc from CLK" in out, out
     assert rc == (1 if lacks else 0), out
     assert "arrival at ff2/SCD" in out and "arrival at ff2/D" in out
+
+
+def test_cli_ffpath_names_a_left_out_clk_to_q(lib, tmp_path, capsys):
+    """A file without CLK->Q (a class left out takes its arc): OpenSTA would time no path of
+    the lab; `bulty ffpath` prints a FAIL line for each run naming it, exits 1, no traceback."""
+    copy = tmp_path / "no_clk_to_q.lib"
+    planted = read(lib)
+    q = planted.cells()[0].group("pin", "Q")
+    q.remove(next(t for t in q.groups("timing") if t.value("timing_type").strip('"') == "rising_edge"))
+    copy.write_text(planted.render())
+    assert ffpath.delays_missing(read_reference(copy)) == ["CLK->Q rising_edge"]
+    rc = cli.main(["ffpath", "--quiet", "--lib", str(copy), "--out-dir", str(tmp_path / "out")])
+    out = capsys.readouterr().out
+    fails = re.findall(r"^FAIL (\S+): the lab was not run: .*has no CLK->Q rising_edge arc", out, re.MULTILINE)
+    assert rc == 1 and fails == list(ffpath.RUNS), out
 
 
 def test_table_lookup_is_bilinear_at_the_design_point(ref):
@@ -312,3 +342,77 @@ def test_cli_ffpath_passes_the_netlist_kind_to_the_lab(lib, argv, source, tmp_pa
     monkeypatch.setattr(borrow, "cell_netlist", stop)
     assert cli.main([*argv, "--lib", str(lib), "--out-dir", str(tmp_path)]) == 2
     assert seen == [source] and "bulty: stopped here" in capsys.readouterr().err
+
+
+# -- 6. the checks at ff2/D on a file that holds them -----------------------------------------------
+#
+# The library of record leaves CLK->D's setup and hold out, so its functional runs cannot
+# compare them (the strict xfails above). The lab's comparison of those checks runs here under
+# passing tests, on the fresh run's library with every class (`unchecked.lib`, which `bulty
+# char` keeps in its run folder: the fixture ff_fresh's), on the extraction.
+
+FUNCTIONAL = [r for r, (sce, _) in ffpath.RUNS.items() if sce == 0]
+
+
+@pytest.fixture(scope="module")
+def every_class(request) -> Path:
+    """ff_fresh's run's library with every class (CLK->D's setup and hold among them)."""
+    from conftest import FF, unchecked_of
+    lib = unchecked_of(Path(request.getfixturevalue("ff_fresh")), FF)
+    assert ffpath.checks_in(read_reference(lib), "D") == ffpath.CHECKS
+    return lib
+
+
+@pytest.fixture(scope="module")
+def every_runs(every_class, kit) -> dict[str, ffpath.FfLab]:
+    """The functional runs of the lab on ``every_class``, on the extraction."""
+    out = OUT / "every_class"
+    shutil.rmtree(out, ignore_errors=True)
+    nl = borrow.cell_netlist(kit, "extracted", out, ffpath.CELL)
+    return {name: ffpath.run(every_class, out, ffpath.RUNS[name][0], kit, ffpath.RUNS[name][1], netlist=nl,
+                             name=name) for name in FUNCTIONAL}
+
+
+@pytest.mark.parametrize("run", FUNCTIONAL)
+@pytest.mark.parametrize("value", ffpath.CHECKS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_every_class_file_check_at_ff2_d_is_the_written_table(every_runs, run, value, edge):
+    """OpenSTA's setup and hold at ff2/D on a file that holds them are the written tables."""
+    lab = every_runs[run]
+    assert lab.missing_checks() == [] and lab.sta.checks == ffpath.CHECKS
+    key = f"{value}_{edge}"
+    got, want = lab.sta.values[key], lab.table[key]
+    assert abs(got - want) <= ffpath.TABLE_ABS, f"{key} ({run}): OpenSTA {got:.6f} ns, table {want:.6f} ns"
+    assert f"slack_{value}_{edge}" in lab.sta.values
+
+
+@pytest.mark.parametrize("run", FUNCTIONAL)
+def test_every_class_file_passes_the_lab(every_runs, run):
+    """Every check the lab makes passes on that file: the tables, the checks at ff2/D, and the
+    arrivals against ngspice."""
+    lab = every_runs[run]
+    assert lab.table_misses() == [] and lab.missing_checks() == [], lab.summary()
+    assert all(lab.path_ok(e) for e in ffpath.EDGES), lab.summary()
+
+
+OTHER_EDGE_CHECK_BUG = ('            out[f"{kind}_{e}"] = table_at(ref, pin, f"{kind}_rising", f"{e}_constraint", at)',
+                        '            other = "fall" if e == "rise" else "rise"\n'
+                        '            out[f"{kind}_{e}"] = table_at(ref, pin, f"{kind}_rising", f"{other}_constraint", at)')
+
+
+def test_a_lab_reading_the_other_edges_check_table_is_caught(every_runs, every_class):
+    """A deliberate test bug in a copy of the lab's comparison (bulty/signoff/ffpath.py's
+    expected() reading each check at ff2 from the other edge's constraint table), given the
+    same OpenSTA runs on the file with every class: the copy's tables miss OpenSTA's values
+    on the checks at ff2/D, which the suite's judgement
+    (test_every_class_file_check_at_ff2_d_is_the_written_table) fails."""
+    from planted_labs import patched_module
+    bad_mod = patched_module(ffpath, *OTHER_EDGE_CHECK_BUG, "each check read from the other edge's table",
+                             OUT / "planted_lab")
+    ref = read_reference(every_class)
+    for name, lab in every_runs.items():
+        table = bad_mod.expected(ref, lab.sta.params, lab.sta.sce, lab.sta.checks)
+        bad = bad_mod.FfLab(lab.sta, table, lab.spice, lab.source)
+        missed = {m.split(":")[0] for m in bad.table_misses()}
+        assert missed and missed <= {f"{k}_{e}" for k in ffpath.CHECKS for e in ffpath.EDGES}, (name, missed)
+        assert lab.table_misses() == []

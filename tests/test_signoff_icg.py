@@ -17,7 +17,9 @@ indirectly). Neither gate's library of record holds GATE's setup_rising or hold_
 and sdfxtp_1's holds no CLK->D setup_rising (listed misses of UNMET.md: their medians against
 the kit's tables miss 10 %): OpenSTA times no clock-gating check on GATE, and the gated
 clock's path to ff2/D has no capture check. The tests that need those arcs stay in as strict
-xfails named by their rows (``on``); the rest passes on both gates, and the lab names each
+xfails named by their rows (``on``; each raises a ListedMiss by its row where it reads the file
+and finds the arc missing), and GATE's checks run and pass on each gate's fresh run's library with
+every class (``unchecked.lib``); the rest passes on both gates, and the lab names each
 check the file lacks as a FAIL (test_cli_gating_fails_a_planted_clk_to_gclk). One lab run
 per run of gated.RUNS[cell] (OpenSTA, then one ngspice deck) serves the tests of that run
 and gate; a planted copy whose OpenSTA settings are the good file's is judged against the
@@ -39,6 +41,7 @@ from bulty import cli, gates
 from bulty.liberty.model import unquote
 from bulty.liberty.parser import read
 from bulty.signoff import borrow, gated
+from listed import arc_row, need_arc, xfail
 from witness import paths
 from witness.sabotage import DELAY, scale, swap_timing, timing, x2_timing
 
@@ -56,21 +59,17 @@ GCLK_ARRIVALS = ("ff1_CLK", "ff2_CLK", "ff2_D")      # the arrivals whose paths 
 # hold_rising (their medians against the kit's tables miss 10 %), and sdfxtp_1's its CLK->D
 # setup_rising, the check at ff2/D the gated clock's capture path is reported to (a stand-in
 # file given by $BULTY_ICG_LIB, $BULTY_SICG_LIB or $BULTY_ICG_FF_LIB is judged as it is)
-def _row(cell: str, arc: str) -> str:
-    return (f"UNMET.md: `{cell}` `{arc}` median error against the kit's tt tables, extracted netlist: "
-            f"left out of the library of record")
-
-
-MISSES = {(c, k): _row(SHORT[c], f"CLK->GATE {k}_rising") for c in (DL, S4) for k in ("setup", "hold")}
-FLOP_SETUP_MISS = _row("sdfxtp_1", "CLK->D setup_rising")
+MISSES = {(c, k): arc_row(c, "GATE", "CLK", f"{k}_rising") for c in (DL, S4) for k in ("setup", "hold")}
+FLOP_SETUP_MISS = arc_row(gated.FF, "D", "CLK", "setup_rising")
 
 
 def on(cell: str, *more, setup: bool = False, hold: bool = False, check: bool = False,
        flop_setup: bool = False):
     """A parametrisation on the gate ``cell`` (and ``more`` arguments), in the gate's xdist group.
-    A strict xfail named by its UNMET.md row where the test needs what the library of record
-    leaves out: ``setup`` / ``hold``, GATE's setup_rising / hold_rising arc; ``check``, a
-    clock-gating check of either kind on GATE; ``flop_setup``, sdfxtp_1's CLK->D setup."""
+    A strict xfail named by its UNMET.md row(s) where the test needs what the library of record
+    leaves out (the test raises a ListedMiss by that row where it meets the missing arc):
+    ``setup`` / ``hold``, GATE's setup_rising / hold_rising arc; ``check``, a clock-gating
+    check of either kind on GATE; ``flop_setup``, sdfxtp_1's CLK->D setup."""
     marks = [pytest.mark.xdist_group(f"signoff_icg_{SHORT[cell]}")]
     reasons = []
     if not os.environ.get(STAND_IN[cell]):
@@ -81,7 +80,7 @@ def on(cell: str, *more, setup: bool = False, hold: bool = False, check: bool = 
     if flop_setup and not os.environ.get("BULTY_ICG_FF_LIB"):
         reasons.append(FLOP_SETUP_MISS)
     if reasons:
-        marks.append(pytest.mark.xfail(strict=True, reason="; ".join(dict.fromkeys(reasons))))
+        marks.append(xfail(*dict.fromkeys(reasons)))
     return pytest.param(cell, *more, marks=marks, id="-".join([SHORT[cell], *map(str, more)]))
 
 
@@ -184,11 +183,17 @@ def test_opensta_reads_the_gate_and_the_flop_without_warning(gate_lib, flop_lib,
 
 def _has(libs, kind: str) -> None:
     """The gate's file holds GATE's ``kind`` check: else OpenSTA times no such clock-gating
-    check on the gate, and a test of it cannot run (it fails, naming why)."""
-    assert libs.gate_checks()[kind], (
-        f"{libs.icg.path}: {libs.cell} has no GATE {kind} arc (a class left out of the written file "
-        f"takes its arc; see its report's kit_check): OpenSTA times no clock-gating "
-        f"{gated.GATE_CHECKS[kind]} check on the gate, so there is nothing to check")
+    check on the gate, and a test of it cannot run: a ListedMiss by the arc's UNMET.md row
+    (read from the file)."""
+    need_arc(libs.icg.path, libs.cell, "GATE", "CLK", kind)
+
+
+def _has_a_check(lib: Path, cell: str) -> None:
+    """``lib`` holds a clock-gating check of either kind on ``cell``'s GATE (OpenSTA then sees
+    the gate as a clock-gating check end-point): else a ListedMiss by the first one's row."""
+    from bulty.char.reference import read_reference
+    if not set(gated.GATE_CHECKS) & read_reference(lib).timing_types(cell, "GATE", "CLK"):
+        need_arc(lib, cell, "GATE", "CLK", next(iter(gated.GATE_CHECKS)))
 
 
 @pytest.mark.parametrize("cell", BOTH, indirect=True)
@@ -291,7 +296,9 @@ ON_RUNS = [on(c, r) for c in gated.GATES for r in RUN_NAMES]
                          indirect=["cell"])
 def test_gated_clock_reaches_the_flops_through_clk_to_gclk(runs, libs, run):
     """The expanded clock path of ff1 -> ff2: clk at 0 with the clock's transition, icg/GCLK
-    CLK->GCLK later at gclk's load, ff1/CLK and ff2/CLK at that same time (no wires)."""
+    CLK->GCLK later at gclk's load, ff1/CLK and ff2/CLK at that same time (no wires). The path
+    is reported to ff2/D's setup check: the flop's file must hold it."""
+    need_arc(libs.ff.path, gated.FF, "D", "CLK", "setup_rising")
     sta = runs[run].sta
     text, p = sta.report, sta.params
     block = text.split("== ff1 -> ff2/D on the gated clock ==", 1)[1]
@@ -502,7 +509,9 @@ def clockgated(gate_lib, flop_lib, cell, out) -> gated.ClockGateResult:
 
 
 @pytest.mark.parametrize("cell", NEED_A_CHECK, indirect=True)
-def test_clockgate_selects_the_written_gate(clockgated, cell):
+def test_clockgate_selects_the_written_gate(clockgated, gate_lib, cell):
+    if clockgated.misses():
+        _has_a_check(gate_lib, cell)
     assert clockgated.misses() == [], (clockgated.misses(), clockgated.summary())
     assert (clockgated.selected, clockgated.edge, clockgated.dont_use) == (cell, "rising", ())
 
@@ -543,12 +552,12 @@ def _read_back_ok(res: gated.ClockGateResult, cell: str) -> None:
 
 
 @pytest.mark.parametrize("cell", NEED_A_CHECK, indirect=True)
-def test_clockgated_netlist_reads_back(clockgated, cell):
+def test_clockgated_netlist_reads_back(clockgated, gate_lib, cell):
+    _has_a_check(gate_lib, cell)
     _read_back_ok(clockgated, cell)
 
 
-READ_BACK_MISS = pytest.mark.xfail(not (os.environ.get(STAND_IN[DL]) and os.environ.get(STAND_IN[S4])), strict=True,
-                                   reason="; ".join(MISSES.values()))
+READ_BACK_MISS = xfail(*MISSES.values(), condition=not (os.environ.get(STAND_IN[DL]) and os.environ.get(STAND_IN[S4])))
 
 
 @READ_BACK_MISS
@@ -556,6 +565,7 @@ def test_clockgate_on_a_library_of_both_gates_picks_dlclkp_1(merged_gates, tmp_p
     """The merged written library of dlclkp_1, sdlclkp_4 and sdfxtp_1: left to itself clockgate
     picks the gate with the fewest test pins, dlclkp_1, and its netlist reads back; asked for
     sdlclkp_4 without -dont_use it still picks dlclkp_1 (a miss, named)."""
+    _has_a_check(merged_gates, DL)
     res = gated.clockgate(merged_gates, None, tmp_path / "own", DL, dont_use=())
     assert res.misses() == [] and res.selected == DL, (res.misses(), res.summary())
     _read_back_ok(res, DL)
@@ -569,6 +579,7 @@ def test_clockgate_told_not_to_use_dlclkp_1_picks_sdlclkp_4(merged_gates, tmp_pa
     """The same library with -dont_use dlclkp_1 (what the lab passes when it signs off
     sdlclkp_4 from a file of both): clockgate picks sdlclkp_4, ties its test pin SCE low, and
     the netlist reads back into Yosys and OpenSTA with no warning."""
+    _has_a_check(merged_gates, S4)
     res = gated.clockgate(merged_gates, None, tmp_path, S4)
     assert res.dont_use == (DL,)
     assert res.misses() == [] and (res.selected, res.edge, res.test_tie) == (S4, "rising", "1'b0"), \
@@ -596,6 +607,7 @@ def test_cli_gating_passes_the_written_files(gate_lib, flop_lib, libs, cell, tmp
     the command FAILs: test_cli_gating_fails_a_gate_without_its_setup_check), so that is
     checked first."""
     _has(libs, "setup_rising")
+    _has(libs, "hold_rising")
     assert cli.main(["gating", "--quiet", "--lib", str(gate_lib), "--ff-lib", str(flop_lib), "--cell", cell,
                      "--out-dir", str(tmp_path)]) == 0, capsys.readouterr().out
     out = capsys.readouterr().out
@@ -699,11 +711,13 @@ def test_cli_gating_names_a_broken_liberty(flop_lib, cell, tmp_path, capsys):
 
 
 @pytest.mark.parametrize("cell", [on(c, hold=True) for c in gated.GATES], indirect=True)
-def test_cli_gating_fails_a_gate_without_its_setup_check(gate_lib, flop_lib, cell, tmp_path, capsys):
+def test_cli_gating_fails_a_gate_without_its_setup_check(gate_lib, flop_lib, libs, cell, tmp_path, capsys):
     """A file without GATE's setup_rising group (as a class left out of a written file takes
     its arc: dlclkp_1's library of record is such a file, and the copy is the file itself):
     OpenSTA times no clock-gating setup check on the gate, so `bulty gating` FAILs on it in
-    every run, while every other check still runs and is printed."""
+    every run, while every other check still runs and is printed. The copy must keep GATE's
+    hold (the file's own), so that a clock-gating check is timed."""
+    _has(libs, "hold_rising")
     def edit(c):
         pin = c.group("pin", "GATE")
         for t in [t for t in pin.groups("timing") if (t.value("timing_type") or "").strip('"') == "setup_rising"]:
@@ -884,3 +898,101 @@ def test_independent_deck_misses_a_planted_clk_to_gclk(gate_lib, flop_lib, cell,
         want = {(sc, f"{p}_{e}") for sc in WITNESS_GATES[cell][1] for p in GCLK_ARRIVALS for e in ("rise", "fall")}
     assert want <= failed, _table(arr)
     assert not any(k.startswith("icg_GATE") for _, k in failed), _table(arr)
+
+
+# -- 9. GATE's checks on a file that holds them ------------------------------------------------------
+#
+# Neither gate's library of record holds GATE's setup or hold, so there the lab cannot compare
+# them (the strict xfails above). The lab's comparison of those checks runs here under passing
+# tests, on each gate's fresh run's library with every class (`unchecked.lib` in the run folder
+# of the fixture icg_fresh or sicg_fresh, on the extraction), with the written flop.
+
+FRESH = {DL: "icg_fresh", S4: "sicg_fresh"}
+
+
+@pytest.fixture(scope="module")
+def every_class(request, cell) -> Path:
+    """The gate's fresh run's library with every class (GATE's setup and hold among them)."""
+    from conftest import unchecked_of
+    lib = unchecked_of(Path(request.getfixturevalue(FRESH[cell])), cell)
+    assert gated.read_libs(lib, request.getfixturevalue("flop_lib"), cell).gate_checks() == \
+        dict.fromkeys(gated.GATE_CHECKS, True), f"{lib}: no GATE setup and hold"
+    return lib
+
+
+@pytest.fixture(scope="module")
+def every_runs(every_class, flop_lib, kit, nets, cell, out) -> dict[str, gated.GatedLab]:
+    """Every run of the lab on ``every_class`` and the written flop, on the extractions."""
+    return {name: gated.run(every_class, flop_lib, out / "every_class", kit, ov, name, nets=nets, cell=cell)
+            for name, ov in gated.RUNS[cell].items()}
+
+
+@pytest.mark.parametrize("cell,run", ON_RUNS, indirect=["cell"])
+@pytest.mark.parametrize("kind", sorted(gated.GATE_CHECKS))
+def test_every_class_gate_check_is_the_written_table(every_runs, cell, run, kind):
+    """On a file that holds them, OpenSTA times GATE's setup and hold as clock-gating checks,
+    each edge the written table at the design's point."""
+    lab = every_runs[run]
+    assert lab.missing_checks() == []
+    role = gated.GATE_CHECKS[kind]
+    for e in ("rise", "fall"):
+        key = f"gate_{role}_{e}"
+        got, want = lab.sta.values[key], lab.table[key]
+        assert abs(got - want) <= gated.TABLE_ABS, f"{key} ({run}): OpenSTA {got:.6f} ns, table {want:.6f} ns"
+        assert f"slack_gate_{role}_{e}" in lab.sta.values
+
+
+@pytest.mark.parametrize("cell,run", ON_RUNS, indirect=["cell"])
+def test_every_class_file_passes_the_lab(every_runs, cell, run):
+    """Every check the lab makes passes on that file: the tables (GATE's checks among them) and
+    the arrivals against ngspice."""
+    lab = every_runs[run]
+    assert lab.table_misses() == [] and lab.missing_checks() == [] and lab.path_misses() == [], lab.summary()
+
+
+@pytest.mark.parametrize("cell", BOTH, indirect=True)
+def test_every_class_file_clockgated_netlist_reads_back(every_class, flop_lib, cell, out):
+    """clockgate onto the file with GATE's checks: OpenSTA reads the netlist back with the gate
+    a clock-gating check end-point, and nothing is missed."""
+    res = gated.clockgate(every_class, flop_lib, out / "every_class_clockgate", cell)
+    assert res.misses() == [], (res.misses(), res.summary())
+    _read_back_ok(res, cell)
+
+
+OTHER_EDGE_GATE_BUG = ('''                out[f"gate_{GATE_CHECKS[ttype]}_{e}"] = table_at(libs.icg, libs.cell, "GATE", ttype,
+                                                                 f"{e}_constraint", at)''',
+                       '''                other = "fall" if e == "rise" else "rise"
+                out[f"gate_{GATE_CHECKS[ttype]}_{e}"] = table_at(libs.icg, libs.cell, "GATE", ttype,
+                                                                 f"{other}_constraint", at)''')
+
+
+@pytest.mark.parametrize("cell", BOTH, indirect=True)
+def test_a_lab_reading_the_other_edges_gate_table_is_caught(every_runs, every_class, flop_lib, cell, out):
+    """A deliberate test bug in a copy of the lab's comparison (bulty/signoff/gated.py's
+    expected() reading each GATE check from the other edge's constraint table), given the same
+    OpenSTA and ngspice runs on the file with every class: the copy's tables miss OpenSTA's
+    values on GATE's checks, which the suite's judgement
+    (test_every_class_gate_check_is_the_written_table) fails."""
+    from planted_labs import patched_module
+    bad_mod = patched_module(gated, *OTHER_EDGE_GATE_BUG, "each GATE check read from the other edge's table",
+                             out / "planted_lab")
+    libs = bad_mod.read_libs(every_class, flop_lib, cell)
+    for name, lab in every_runs.items():
+        bad = bad_mod.GatedLab(name, lab.sta, bad_mod.expected(libs, lab.sta.params), lab.spice, lab.source,
+                               libs.gate_checks(), cell)
+        missed = {m.split(":")[0] for m in bad.table_misses()}
+        assert missed and missed <= {f"gate_{r}_{e}" for r in gated.GATE_CHECKS.values() for e in ("rise", "fall")}, \
+            (name, missed)
+        assert lab.table_misses() == []
+
+
+@pytest.mark.parametrize("cell", BOTH, indirect=True)
+def test_clockgate_writes_into_a_relative_folder(gate_lib, flop_lib, cell, tmp_path, monkeypatch):
+    """Yosys runs in the folder it writes to: given a folder relative to the working directory
+    (as `bulty gating`'s default build/signoff is), every path it is handed must still name
+    the right place, so the netlist is written and read back there."""
+    monkeypatch.chdir(tmp_path)
+    res = gated.clockgate(gate_lib, flop_lib, Path("build") / "signoff" / "gating" / "clockgate", cell)
+    assert not any("Can't open output file" in m for m in res.errors), res.errors
+    assert res.netlist == tmp_path / "build" / "signoff" / "gating" / "clockgate" / "enable_reg_gated.v"
+    assert res.netlist.is_file() and (res.counts["mapped_icg"], res.counts["readback_ff"]) == (1, 4), res.summary()
