@@ -8,7 +8,11 @@
 *   cell_fall, fall_transition   the same for edge 2, Q falling
 * A Q edge that does not come between its D edge and the next is printed "none".
 *
-* To run it alone:  cd tests/witness && ngspice -b comb.sp
+* To run it alone, from the project's root (kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/comb.sp tests/witness/comb.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b comb.sp | grep WITNESS
 * (kit.inc: the kit and the cell; comb.params: the file's header, its claims, the points)
 .include kit.inc
 .include comb.params

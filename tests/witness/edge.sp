@@ -10,7 +10,11 @@
 * transitions Q's slew_lower -> slew_upper time times the derate. A Q edge that
 * does not come after its claimed edge (and before the next half) prints "none".
 *
-* To run it alone:  cd tests/witness && ngspice -b edge.sp
+* To run it alone, from the project's root (kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/edge.sp tests/witness/edge.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b edge.sp | grep WITNESS
 .include kit.inc
 .include edge.params
 

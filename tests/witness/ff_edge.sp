@@ -15,7 +15,11 @@
 * A Q edge that does not come between its claimed edge and the clock's next edge
 * is printed "none".
 *
-* To run it alone:  cd tests/witness && ngspice -b ff_edge.sp
+* To run it alone, from the project's root (ff_kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/ff_edge.sp tests/witness/ff_edge.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b ff_edge.sp | grep WITNESS
 * (ff_kit.inc: the kit and the cell; ff_edge.params: the file's header, its claims, the points)
 .include ff_kit.inc
 .include ff_edge.params

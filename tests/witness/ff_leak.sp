@@ -13,7 +13,11 @@
 * gmin: ngspice's default (1e-12 S) is of the order of the leakage conductances and
 * inflates the result several times; this deck sets it far below them (as leak.sp).
 *
-* To run it alone:  cd tests/witness && ngspice -b ff_leak.sp
+* To run it alone, from the project's root (ff_kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/ff_leak.sp tests/witness/ff_leak.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b ff_leak.sp | grep WITNESS
 .include ff_kit.inc
 .include ff_leak.params
 

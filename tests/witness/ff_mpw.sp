@@ -20,7 +20,11 @@
 * Q new = 0). If wmin passes, the value is wmin (the ramp limit). Printed "above"
 * if wmin + wwin still fails.
 *
-* To run it alone:  cd tests/witness && ngspice -b ff_mpw.sp
+* To run it alone, from the project's root (ff_kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/ff_mpw.sp tests/witness/ff_mpw.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b ff_mpw.sp | grep WITNESS
 .include ff_kit.inc
 .include ff_mpw.params
 

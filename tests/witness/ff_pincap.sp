@@ -9,7 +9,11 @@
 * capacitance. 2 ns between ramps let the cell settle.
 * Order: d, scd, sce, clk (each rises, then falls).
 *
-* To run it alone:  cd tests/witness && ngspice -b ff_pincap.sp
+* To run it alone, from the project's root (ff_kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/ff_pincap.sp tests/witness/ff_pincap.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b ff_pincap.sp | grep WITNESS
 .include ff_kit.inc
 .include ff_pincap.params
 

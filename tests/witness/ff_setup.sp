@@ -16,7 +16,11 @@
 * bisection to xres between xlo (must fail) and xhi (must pass). Printed "below" if
 * xlo passes already, "above" if xhi fails, "none" if the early reference fails.
 *
-* To run it alone:  cd tests/witness && ngspice -b ff_setup.sp
+* To run it alone, from the project's root (ff_kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/ff_setup.sp tests/witness/ff_setup.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b ff_setup.sp | grep WITNESS
 .include ff_kit.inc
 .include ff_setup.params
 

@@ -11,7 +11,11 @@
 * x, by bisection to xres between xlo (must fail) and xhi (must pass). Printed
 * "below" if xlo passes already, "above" if xhi fails.
 *
-* To run it alone:  cd tests/witness && ngspice -b hold.sp
+* To run it alone, from the project's root (kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/hold.sp tests/witness/hold.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b hold.sp | grep WITNESS
 .include kit.inc
 .include hold.params
 

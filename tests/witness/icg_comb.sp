@@ -11,7 +11,11 @@
 *   cell_fall, fall_transition   the same for edge 2, GCLK falling
 * A GCLK edge that does not come between its clock edge and the next is printed "none".
 *
-* To run it alone:  cd tests/witness && ngspice -b icg_comb.sp
+* To run it alone, from the project's root (icg_kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib
+*   $ cp tests/witness/icg_comb.sp tests/witness/icg_comb.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b icg_comb.sp | grep WITNESS
 * (icg_kit.inc: the kit and the cell; icg_comb.params: the file's header, its claims, the points)
 .include icg_kit.inc
 .include icg_comb.params

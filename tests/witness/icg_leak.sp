@@ -15,7 +15,11 @@
 * gmin: ngspice's default (1e-12 S) is of the order of the leakage conductances and
 * inflates the result several times; this deck sets it far below them (as leak.sp).
 *
-* To run it alone:  cd tests/witness && ngspice -b icg_leak.sp
+* To run it alone, from the project's root (icg_kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib
+*   $ cp tests/witness/icg_leak.sp tests/witness/icg_leak.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b icg_leak.sp | grep WITNESS
 .include icg_kit.inc
 .include icg_leak.params
 

@@ -29,7 +29,11 @@
 * (qn = 1 and qn = 0). If wmin passes, the value is wmin (the ramp limit). Printed
 * "above" if wmin + wwin still fails.
 *
-* To run it alone:  cd tests/witness && ngspice -b icg_mpw.sp
+* To run it alone, from the project's root (icg_kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib
+*   $ cp tests/witness/icg_mpw.sp tests/witness/icg_mpw.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b icg_mpw.sp | grep WITNESS
 .include icg_kit.inc
 .include icg_mpw.params
 

@@ -11,7 +11,11 @@
 * without a test pin) is driven all the same; the runner reads only the pins the file
 * has.
 *
-* To run it alone:  cd tests/witness && ngspice -b icg_pincap.sp
+* To run it alone, from the project's root (icg_kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib
+*   $ cp tests/witness/icg_pincap.sp tests/witness/icg_pincap.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b icg_pincap.sp | grep WITNESS
 .include icg_kit.inc
 .include icg_pincap.params
 

@@ -23,7 +23,11 @@
 * and xhi (must pass). Printed "below" if xlo passes already, "above" if xhi fails,
 * "none" if the early reference fails.
 *
-* To run it alone:  cd tests/witness && ngspice -b icg_setup.sp
+* To run it alone, from the project's root (icg_kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib
+*   $ cp tests/witness/icg_setup.sp tests/witness/icg_setup.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b icg_setup.sp | grep WITNESS
 .include icg_kit.inc
 .include icg_setup.params
 

@@ -10,7 +10,11 @@
 * gmin: ngspice's default (1e-12 S) is of the order of the leakage conductances and
 * inflates the result 3-6x; this deck sets it far below them.
 *
-* To run it alone:  cd tests/witness && ngspice -b leak.sp
+* To run it alone, from the project's root (kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/leak.sp tests/witness/leak.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b leak.sp | grep WITNESS
 .include kit.inc
 .include leak.params
 

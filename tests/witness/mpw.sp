@@ -13,7 +13,11 @@
 * D new = 0). If wmin passes, the value is wmin (the ramp limit). Printed "above"
 * if wmin + wwin still fails.
 *
-* To run it alone:  cd tests/witness && ngspice -b mpw.sp
+* To run it alone, from the project's root (kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/mpw.sp tests/witness/mpw.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b mpw.sp | grep WITNESS
 .include kit.inc
 .include mpw.params
 

@@ -6,7 +6,11 @@
 * the pin), divided by vdd, is its rise (fall) capacitance. 2 ns between ramps let the
 * cell settle. Order: d rises, d falls, gate rises, gate falls.
 *
-* To run it alone:  cd tests/witness && ngspice -b pincap.sp
+* To run it alone, from the project's root (kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/pincap.sp tests/witness/pincap.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b pincap.sp | grep WITNESS
 .include kit.inc
 .include pincap.params
 

@@ -12,7 +12,11 @@
 * between xlo (must fail) and xhi (must pass). Printed "below" if xlo passes already,
 * "above" if xhi fails, "none" if the early reference gives no Q edge.
 *
-* To run it alone:  cd tests/witness && ngspice -b setup.sp
+* To run it alone, from the project's root (kit.inc, the models and the cell's netlist
+* read from $PDK_ROOT, is not committed: witness.py writes it; tests/witness/README.md):
+*   $ .venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+*   $ cp tests/witness/setup.sp tests/witness/setup.params build/witness-decks/
+*   $ cd build/witness-decks && ngspice -b setup.sp | grep WITNESS
 .include kit.inc
 .include setup.params
 

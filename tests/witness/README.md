@@ -44,18 +44,30 @@ Each deck `.include`s `kit.inc` (the models, the cell's netlist and a wrapper `d
 decks' node names d, gate, q, vpwr, vpb, vgnd, vnb; the flop's decks `ff_kit.inc`, the
 clock gate's `icg_kit.inc`) and its
 params file (`<deck>.params`: the file's header, its claims as levels, the points as
-`.control` lists). The checked-in params files are examples made from the committed samples
-(`samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib` and the sdfxtp_1 one). `kit.inc` and
-`ff_kit.inc` name the kit where it is on your machine, so they are not committed: the runner
-writes them, beside a copy of every deck and its example params, into a folder of your
-choice (from `$PDK_ROOT`; from the samples, or from `LIB` with its `--netlist` and `--report`
-when given):
+`.control` lists). The checked-in params files are examples, each written by the runner
+from a sample that held the deck's entry: `comb`, `edge`, `mpw`, `pincap`, `ff_edge`,
+`ff_mpw`, `ff_pincap`, `icg_comb` and `icg_pincap` are what it writes from the committed
+samples today; `setup`, `hold`, `ff_setup` and `ff_hold` (D's checks), `icg_setup`,
+`icg_hold` and `icg_mpw` come from the samples before those classes were left out of the
+library of record (it plans no such deck from them now: `ff_setup` and `ff_hold` it writes
+for SCD), and `leak`, `ff_leak`, `icg_leak` from the samples' reports' leakage. `kit.inc`,
+`ff_kit.inc` and `icg_kit.inc` name the kit where it is on your machine, so they are not
+committed: the runner writes them (from `$PDK_ROOT`, the kit's plain subckt, or the
+`--netlist` given), beside a copy of every deck it plans and its example params, into a
+folder of your choice: from the committed latch and flop samples, or from `LIB` with its
+`--netlist` and `--report` when given (`icg_kit.inc` only from a clock gate's file given as
+`LIB`). Each deck's first lines give the commands to run it alone, from the project's root;
+for `comb.sp`:
 
 ```
-.venv/bin/python tests/witness/witness.py --example-include build/witness-decks [LIB]
-cd build/witness-decks
-ngspice -b comb.sp | grep WITNESS
+.venv/bin/python tests/witness/witness.py --example-include build/witness-decks
+cp tests/witness/comb.sp tests/witness/comb.params build/witness-decks/
+cd build/witness-decks && ngspice -b comb.sp | grep WITNESS
 ```
+
+(the copy brings the checked-in example params, also for a deck the runner plans no longer;
+`tests/test_witness_alone.py` follows `comb.sp`'s lines as written in a copy of the
+project, and checks that every deck's lines leave every file it `.include`s in the folder.)
 
 Each deck prints one `WITNESS key=value ...` line per point (times in s, capacitances in F,
 power in W). `none` means the cell did not produce the measurement (no Q edge in the claimed
@@ -212,9 +224,12 @@ constraint decks print one `WITNESS item=k ...` line per point and case (`ff_set
 lists them); the runner takes the larger of a point's cases (and keeps each in the check:
 `Check.cases`).
 
-To run it alone: `witness.py --example-include DIR` as above, then `cd DIR && ngspice -b ff_setup.sp |
-grep WITNESS` (`ff_kit.inc` and the `ff_*.params` examples are made from the committed sample
-`samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib`).
+To run it alone: the commands in the deck's first lines (`witness.py --example-include DIR` as
+above, which writes `ff_kit.inc` from the committed sample
+`samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib`, then the deck and its checked-in
+params copied beside it, then `cd DIR && ngspice -b ff_setup.sp | grep WITNESS`).
+`ff_setup.params` and `ff_hold.params` are examples of D's checks, made from the sample
+before they were left out of it.
 
 ### Flip-flop leakage: converged
 
@@ -313,12 +328,14 @@ capacitance out of the file made on the plain netlist: it misses the kit's by mo
 report of the file's cell and corner), its lines saying `report`; a file that claims them is
 checked on its own.
 
-To run it alone: `witness.py --example-include DIR samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib
---report samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.report.json`, then `cd DIR && ngspice
--b icg_setup.sp | grep WITNESS` (the checked-in `icg_*.params` examples are made from that
-sample when it held every arc; the library of record now leaves every enable check and CLK's
-pulse widths out, as they miss the kit's tables, so the runner plans no icg_setup, icg_hold or
-icg_mpw deck from it).
+To run it alone: the commands in the deck's first lines: `witness.py --example-include DIR
+samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib` (which writes `icg_kit.inc`), then the
+deck and its checked-in params copied beside it (`cp tests/witness/icg_setup.sp
+tests/witness/icg_setup.params DIR/`), then `cd DIR && ngspice -b icg_setup.sp | grep
+WITNESS`. The checked-in `icg_*.params` examples are made from that sample when it held every
+arc; the library of record now leaves every enable check and CLK's pulse widths out, as they
+miss the kit's tables, so the runner plans no icg_setup, icg_hold or icg_mpw deck from it,
+and the copy brings the example.
 
 ### The runner on a clock gate
 
