@@ -41,7 +41,7 @@ need a left-out arc stay in as strict xfails named by their rows.
 ## Two commands
 
 ```
-make          # set up .venv (Python 3.11 + lark, liberty-parser, numpy, scipy, jinja2,
+make          # set up .venv (Python 3.11 + lark, liberty-parser, numpy, jinja2,
               # matplotlib, pytest), pip install -e ., then the main job:
               # characterise dlxtp_1 at tt on sky130A, on its layout's extraction
               #   ->  build/lib/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib
@@ -73,7 +73,7 @@ neither is committed.
 | command | what it does | output |
 |---|---|---|
 | `bulty char --cell C --corner K [--extracted \| --plain \| --netlist F] [--grid-from L] [--criteria ...] [--resume] [--report F] [--short-report F] [--jobs N] [--quiet]` | characterise C at K with ngspice: on Magic's extraction of the layout with parasitic C, LVS-matched to the kit's netlist (the default: the library of record), the kit's plain subckt (`--plain`), or a SPICE file's subckt; constraint grids grow by the grid rule, or every table takes the points of Liberty L (`--grid-from`, e.g. the shipped file: to compare two netlists point by point); `--criteria pushout` skips the pass-fail bisections (report only); then every arc class is compared with the kit's shipped tables at the kit's points and a class whose median error misses the statement's bound (10 % extracted, 25 % plain) is left out of the written file (a line per class says which); `--resume` reuses every run folder whose deck is byte-identical and whose log is complete and clean (ngspice's normal end last, every result line the deck always prints, each a number, no error line; a long run cut short goes on where it stopped); progress lines on stderr (tasks done of those submitted, transients, bisections and points, tasks still queued or running), a cost line at the end, none with `--quiet` | `build/lib/C__K.lib` (`--out`, its `comment` names the netlist), `--report` JSON of setup/hold by both criteria (and per case, where an arc has several), the grid rule's record, pin caps, pulse-width captures, leakage per state, the kit check (`kit_check`: each class's median, bound, kept or left out); `--short-report` the same without the tables and the rule's midpoints (small enough to commit beside a sample); in the runs folder, the subckt it ran on (`netlist.spice`) and the library with every class (`unchecked.lib`) |
-| `bulty playback --lib F [--extracted \| --plain \| --netlist N] [--most N] [--quiet]` | direct ngspice on the netlist F was made on (default the extraction) at the centre of every grid cell of every table of F (`--most`: of each constraint table, the centres of N intervals per axis, evenly spread); F's tables looked up there; each bisection starts around F's own value (it only narrows the bracket) | a line per point, exit 1 on any miss |
+| `bulty playback --cell C --lib F [--extracted \| --plain \| --netlist N] [--most N] [--jobs N] [--quiet]` | direct ngspice on cell C's netlist that F was made on (default the extraction) at the centre of every grid cell of every table F holds for C, two points inside every interval of a one-axis (pulse-width) table (`--most N`: of each two-axis constraint table only the centres of N intervals per axis, evenly spread, both ends kept; delay and pulse-width tables always in full); F's tables looked up there; each bisection starts around F's own value (it only narrows the bracket). `--cell` defaults to dlxtp_1: on a file that does not hold that cell, give `--cell` (without it the command stops with `bulty: F: sky130_fd_sc_hd__dlxtp_1 holds none of its arcs`, exit 2) | a line per point, a line per table (points, points outside, worst error), a count; exit 1 on any miss |
 | `bulty roundtrip --out-dir D F...` | parse and write back, byte for byte | `D/<name>` |
 | `bulty subset --cells C... --out-dir D F...` | one file per cell and corner: header + one cell, library `bulty_<cell>__<corner>` | `D/<cell>__<corner>.lib` |
 | `bulty merge --out O F...` / `make merge CORNER=.. CELLS=".." PERCELL=dir` | per-cell files of one corner into one library (headers must agree) | `build/merged/bulty__<corner>.lib` |
@@ -413,8 +413,10 @@ place, `bulty/signoff/rc.py`. The ss and ff pairs come with those corners
   The kit's 3 x 3 grid (0.01, 0.5, 1.5) left up to 13.5 ps between its points
   (the rule's first round); bulty's earlier 5 x 5, up to 11 ps.
 - Delay tables keep the kit's 7 x 7 grid: at the centre of each of its 36
-  cells the written tables are within 44 % of their tolerance (5 % or
-  2 ps) of direct ngspice, so no delay axis needs more points.
+  cells the written tables are within 33 % of their tolerance (5 % or
+  2 ps) of direct ngspice (the sample's playback,
+  `samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.playback.txt`,
+  2026-12-18), so no delay axis needs more points.
 - Pin capacitance: the charge the ramp source delivers while it ramps / VDD
   (other inputs low, the middle slew of the delay grid, 0.1233 ns, the
   smallest load; 2 ns between the rising and the falling ramp). The window is
@@ -535,8 +537,9 @@ a small reader of Liberty's boolean functions, to sensitise each arc).
   `templates/search.sp.j2`; `tests/test_search.py` plants a criterion with
   one and with two windows of failures above a first boundary). The report
   counts the searches verified and the failures found
-  (`bulty char --report`, key `verified`): in the sample's run, 2,476
-  setup searches verified, no failure found above any result. An earlier
+  (`bulty char --report`, key `verified`): in the sample's run, 2,994
+  setup searches verified, no failure found above any result (the
+  committed short report, `verified`). An earlier
   version of this README described CLK->Q running 25 % above its early-data
   value with SCE 0.2-1 ns early at 1.5 / 0.79 ns, so that the criterion
   passed, failed and passed again; with the current stimulus (the master
@@ -574,9 +577,12 @@ a small reader of Liberty's boolean functions, to sensitise each arc).
 - Table values are written to 0.1 ps (4 decimals of ns: a tenth of the
   bisections' 1 ps, a twentieth of the delay tolerance's 2 ps floor), not
   with the kit's 10 decimals, for both cells: the flop's grown tables then
-  keep its file well under 50 KB (33,199 bytes with every class; the
-  library of record, without the classes that miss the kit, 24,100 bytes;
-  with 10 decimals and a grid shared per arc it was over 80 KB).
+  keep its file well under 50 KB (the library of record, without the
+  classes that miss the kit: 23,113 bytes, `wc -c
+  samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib`, 2026-12-18; with
+  every class, the run's `unchecked.lib`, not committed: 33,199 bytes in
+  `make samples` of 2026-12-17; with 10 decimals and a grid shared per arc,
+  in a release before, it was over 80 KB).
 
 ### The clock gates dlclkp_1 and sdlclkp_4
 
@@ -680,8 +686,11 @@ naming the cell (`tests/test_char_icg.py`).
   midpoints missed by up to 16.9 ps. CLK's pulse-width axes: high pulse 8
   points on both cells (6 rounds), low pulse 11 (dlclkp_1, 8 rounds) and
   10 (sdlclkp_4, 5 rounds). The files of record, which leave those tables
-  out: 10,844 bytes (dlclkp_1) and 11,922 bytes (sdlclkp_4); `make samples`
-  took 59 s and 154 s for them with `JOBS=8`.
+  out: 9,593 bytes (dlclkp_1, `wc -c
+  samples/sky130_fd_sc_hd__dlclkp_1__tt_025C_1v80.lib`) and 9,992 bytes
+  (sdlclkp_4, `wc -c samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.lib`),
+  2026-12-18; `make samples` took 59 s and 154 s for them with `JOBS=8`
+  (2026-12-17).
 
 **Against the kit's tables** (median |error| at the kit's points; extracted:
 the samples, `make samples`; plain: `bulty char --plain` as CI runs it,
@@ -744,18 +753,20 @@ reference points simulated with tight settings (`bulty/char/budget.py`,
   tables) at the smallest, the middle and the largest (slew, load) of the
   kit's grid (24); for every setup, hold and min_pulse_width table of both
   cells the grid point where the sample's table bends most (its largest
-  change of slope along either axis; 18); and for every setup table its
+  change of slope along either axis; 19); and for every setup table its
   fastest corner, where the pushed-out CLK->Q resolves from near the storage
-  loop's balance point (9). They were chosen from the samples of the
+  loop's balance point (8): 51 points, each with how it was chosen
+  (`tests/cases/accuracy/reference.json`, key `why`). They were chosen from the samples of the
   previous release and are fixed: `tests/cases/accuracy/reference.json`
   holds them with their values under the reference settings, reltol 1e-6
   and a 0.999 ps maximum step (written by `python -m bulty.char.budget
   tests/cases/accuracy/reference.json`; every bisection to 0.02 ps, around
   the sample's value: a 1 ps bisection quantises, so two settings whose
   boundaries differ by 0.01 ps could land a step apart). The points lie on
-  the kit's plain subckt; they were measured again (7 min with `--jobs 8`)
-  when the latch's constraint runs began from a held state and the flop's
-  setup from a wide clock phase, since a reference belongs to its decks.
+  the kit's plain subckt; they were measured again (7 min with `--jobs 8`,
+  2026-12-17) when the latch's constraint runs began from a held state and
+  the flop's setup from a wide clock phase, since a reference belongs to
+  its decks.
 - the bound: constraints and pulse widths within 0.3 ps, delays and slews
   within 0.2 % of the reference (`bulty.gates.BUDGET_CONSTRAINT_ABS`,
   `BUDGET_DELAY_REL`); `tests/test_accuracy.py` measures the product's
@@ -763,7 +774,9 @@ reference points simulated with tight settings (`bulty/char/budget.py`,
   just inside and just past each bound on both sides, with one failing
   point among passing ones and with a point missing or not a number.
 - what it chose (each candidate measured at every point with
-  `bulty.char.budget.measure` and judged against the reference): the
+  `bulty.char.budget.measure` and judged against the reference of then,
+  when the settings were chosen, 2026-12-17, before the reference was
+  measured again): the
   fastest output edges (10-15 ps transitions at the smallest slew and load)
   came out 0.3-1.2 % long at reltol 1e-5 whatever
   the maximum step, and only reltol 1.5e-6 or tighter kept them within
@@ -772,10 +785,12 @@ reference points simulated with tight settings (`bulty/char/budget.py`,
   (delay and transition tables, pin capacitance, leakage: a few per cent of
   a cell's transients) run reltol 1.5e-6, and bisection decks reltol 1e-5,
   both with a 100 ps maximum step. Measured against the committed reference
-  (`python -m bulty.char.budget --check tests/cases/accuracy/reference.json`):
-  51 of 51 points within the budget, worst constraint 0.235 ps (dlxtp_1
-  setup rise_constraint at 0.115 / 0.0707 ns), worst delay or slew 0.072 %
-  (sdfxtp_1 CLK->Q rise_transition at 1.5 ns, 0.163 pF).
+  (`python -m bulty.char.budget --check tests/cases/accuracy/reference.json`,
+  2026-12-18, 76 s with `--jobs 3`; its output is
+  `tests/cases/accuracy/check.txt`): 51 of 51 points within the budget,
+  worst constraint 0.178 ps (dlxtp_1 hold rise_constraint at 0.1153 /
+  0.0707 ns), worst delay or slew 0.072 % (sdfxtp_1 CLK->Q rise_transition
+  at 1.5 ns, 0.163 pF).
 
 ## Benchmark
 
@@ -847,8 +862,8 @@ for the statement's acceptance B, on the kit's plain subckt at the kit's
 points. dlxtp_1's extraction is characterised whole in CI (every arc, the
 grid rule) and must agree with its committed sample within 0.1 ps.
 sdfxtp_1's full characterisation on its extraction (the grid rule on twelve
-constraint tables: 44,690 transients) took 807 s on 8 cores (`make samples`),
-about 53 minutes on 2 cores (6,300 s of ngspice CPU): with the rest of the suite that does not
+constraint tables: 44,690 transients) took 807 s on 8 cores (`make samples`,
+2026-12-17), about 53 minutes on 2 cores (6,300 s of ngspice CPU): with the rest of the suite that does not
 fit CI's time on 2 cores, so CI checks the committed sample and
 re-characterises a **fixed sample of points**:
 the kit's grid points (7 x 7 delay, 3 x 3 per constraint table, 3 per pulse
@@ -858,18 +873,22 @@ run, so the two runs simulate the same transients there. That fresh run
 agrees with `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib` within
 0.1 ps at every one of them (`bulty.char.sample.point_differences`; every
 other statement of the cell the same text). The full playback of the
-sample, at the centre of every grid cell of every table and the two quarter
-points of every pulse-width interval (`bulty playback` without `--most`):
-1160 points, all within tolerance (delay
-and slew within 32 % of their tolerance, setup and hold within 4.5 ps (SCE
-setup rise_constraint; every other table within 3 ps), pulse widths within
-2.25 ps; 3 min 44 s with `--jobs 8`; summary in
-`samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.playback.txt`). CI, with
-the two clock gates beside it, plays it back at the centres of at most 7
-intervals per axis of each constraint table (evenly spread, both ends kept:
-`--most 7`), every centre of the delay tables and two points in every
-pulse-width interval: the full playback in CI took the suite to 57.8 minutes
-of its 60 on 2 cores (`ci-clean-clone`, 3467 s). The
+sample, at the centre of every grid cell of every table it holds and the two
+quarter points of every pulse-width interval (`bulty playback --cell
+sky130_fd_sc_hd__sdfxtp_1 --lib
+samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib`, without `--most`; its
+record is `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.playback.txt`,
+2026-12-18): 719 points, all within tolerance (delay and slew within 32 % of
+their tolerance, setup and hold within 4.5 ps (SCE setup rise_constraint;
+every other table within 3 ps), pulse widths within 2.25 ps; 10 min 16 s
+with `--jobs 3` on 3 cores). CI, with the two clock gates beside it, plays
+the sdfxtp_1 sample back at the centres of at most 7 intervals per axis of
+each constraint table (evenly spread, both ends kept: `--most 7`), every
+centre of the delay tables and two points in every pulse-width interval:
+454 points (`tests/test_playback.py`). With every centre of the sample as it
+was on 2026-12-17, which still held D's setup and hold and SCE's hold (1160
+points then), the suite took 57.8 minutes of its 60 on 2 cores
+(`ci-clean-clone`, 3467 s, 2026-12-17). The
 witness, the kit comparison and sign-off read the committed file;
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.report.json` is the
 sample's short report (`bulty char --short-report`).
@@ -878,12 +897,18 @@ sample's short report (`bulty char --short-report`).
   below): CI checks dlclkp_1's and sdlclkp_4's committed samples as it does
   sdfxtp_1's: a fresh run on each extraction at the kit's grid points agrees
   with the sample within 0.1 ps; playback of each sample at the centre of
-  every grid cell of every table it holds (CLK->GCLK: its enable checks and
-  pulse widths are left out, UNMET.md; before they were, with them:
-  dlclkp_1 305 points, worst delay 61 % of its tolerance, hold 2.25 ps,
-  pulse widths 1.50 ps; sdlclkp_4 621 points, worst delay 62 %, setup and
-  hold 2.25 ps, pulse widths 2.69 ps; `bulty playback --cell C --lib
-  samples/C__tt_025C_1v80.lib --jobs 6`); the closing edge measured,
+  every grid cell of every table it holds, CLK->GCLK alone (its enable
+  checks and pulse widths are left out, UNMET.md): dlclkp_1 144 points,
+  sdlclkp_4 144 points (`tests/test_playback.py`), all within tolerance on
+  the committed samples, worst delay or slew 61 % and 62 % of its tolerance
+  (`bulty playback --cell C --lib samples/C__tt_025C_1v80.lib`, 2026-12-18;
+  the records `samples/sky130_fd_sc_hd__dlclkp_1__tt_025C_1v80.playback.txt`
+  and `samples/sky130_fd_sc_hd__sdlclkp_4__tt_025C_1v80.playback.txt`).
+  Before those classes were left out, the samples of 2026-12-17, with them,
+  played back at dlclkp_1 305 points (worst delay 61 % of its tolerance,
+  hold 2.25 ps, pulse widths 1.50 ps) and sdlclkp_4 621 points (worst delay
+  62 %, setup and hold 2.25 ps, pulse widths 2.69 ps; `bulty playback`,
+  `--jobs 6`, 2026-12-17). CI checks besides: the closing edge measured,
   and a description claiming the other edge stopped; the written groups
   (`clock_gating_integrated_cell`, the pin roles, `state_function`, M0 and
   the statetable) and nothing of the kit's cell group; both criteria of
@@ -943,14 +968,20 @@ sample's short report (`bulty char --short-report`).
   per `when` state). The extraction's clock-to-Q error is less than half the
   plain netlist's (the measured reason of the plain rows), and its leakage
   within 4 points of the plain one in every state.
-- Playback of dlxtp_1 at the centre of every grid cell of every written
-  table, on its extraction (36 (slew, load) points per 7 x 7 delay table,
-  40 to 72 slew pairs per constraint table; on the 8-point pulse-width axis
-  two points inside each interval, 14 in all; 533 points), simulated
-  directly and never a run of the grid rule: delay and slew within 5 % or
-  2 ps at each point (worst: 33 % of its tolerance), setup and hold within
-  5 ps at each point (worst: 2.25 ps), min_pulse_width within 5 ps (worst:
-  1.45 ps) (`make test`, 2026-12-17). Each direct bisection starts
+- Playback of dlxtp_1 at the centre of every grid cell of every table the
+  written file holds, on its extraction (`tests/test_playback.py`, on the
+  fresh run's file: 36 (slew, load) points per 7 x 7 delay table, eight of
+  them; on the 8-point pulse-width axis two points inside each interval,
+  14 in all; 302 points; no setup or hold point, as the file leaves them
+  out, UNMET.md), simulated directly and never a run of the grid rule:
+  delay and slew within 5 % or 2 ps at each point, min_pulse_width within
+  5 ps. On the committed sample, whose grids and values the fresh run
+  repeats within 0.1 ps: 302 points, all within tolerance, delay and slew
+  within 33 % of their tolerance, pulse widths within 1.45 ps
+  (`samples/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.playback.txt`,
+  2026-12-18). The file of 2026-12-17, before its setup and hold were left
+  out, held 231 setup and hold centres more, each within 2.25 ps (`make
+  test`, 2026-12-17). Each direct bisection starts
   around the written table's own value there (it only narrows the bracket:
   the result is still a simulated pass 1 ps above a simulated fail).
 - dlxtp_1's min_pulse_width: the kit's points kept, the rule met with points
@@ -1056,11 +1087,16 @@ sample's short report (`bulty char --short-report`).
   ramp; 32 leakage states, VPB carrying most, each settled; the fixed-sample
   run within 0.1 ps of the sample. A sensitisation that leaves Q undecided
   is a `bulty:` error naming the arc before ngspice runs. Against the kit:
-  the table in "Which netlist each file comes from". Playback (every
-  centre, 1160 points, on the extraction): delay and slew within 32 % of
-  their tolerance, setup and hold within 4.5 ps, pulse widths within
-  2.25 ps (`bulty playback`, 2026-12-17, on the sample before its D setup
-  and hold and SCE hold were left out; CI plays back what it now holds). The
+  the table in "Which netlist each file comes from". Playback, on the
+  extraction: CI plays the sdfxtp_1 sample back at 454 points
+  (`tests/test_playback.py`: every centre of the delay tables, the centres
+  of 7 intervals per axis of each constraint table the sample holds, two
+  points in every pulse-width interval). The full playback of every table
+  the sample holds, at every centre: 719 points, delay and slew within 32 %
+  of their tolerance, setup and hold within 4.5 ps, pulse widths within
+  2.25 ps, all within tolerance
+  (`samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.playback.txt`,
+  2026-12-18). The
   witness decks `ff_edge.sp`, `ff_setup.sp`, `ff_hold.sp`, `ff_mpw.sp`,
   `ff_pincap.sp`, `ff_leak.sp` (`tests/test_witness_ff.py`; described in
   `tests/witness/README.md`) pass on every entry the sample holds and catch
@@ -1081,6 +1117,19 @@ leaves only when its item is built and its tests pass.
 
 ## Packages
 
-Everything named in the statement of work is served by PyPI and used as
-named (lark, liberty-parser, numpy, scipy, jinja2, matplotlib, pytest;
-pytest-xdist for the parallel test run).
+The statement of work names lark, liberty-parser, numpy, scipy, jinja2,
+matplotlib and pytest. All but scipy are imported by the project and are
+its dependencies (`pyproject.toml`, installed by `make setup`, with
+pytest-xdist, the plugin behind `pytest -n` for the parallel test run).
+scipy is not: the statement names it, but
+no module of bulty or of its tests needs it yet. The work it would do is
+done with numpy and the project's own code: every constraint and pulse
+width is bisected inside ngspice by the project's own search
+(`templates/search.sp.j2`, `bulty/char/search.py`), a table is read by the
+project's own bilinear interpolation (`bulty/char/compare.py`; the witness
+runner has its own, `tests/witness/witness.py`), the grid rule's
+midpoints are the project's own arithmetic (`bulty/char/grid.py`), and
+medians and array arithmetic are numpy's. So scipy is not a dependency
+and is not installed; a module that comes to need it adds it to
+`pyproject.toml` (`tests/test_readme_figures.py` holds every dependency
+to an import of bulty or its tests).
