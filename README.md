@@ -45,7 +45,8 @@ make          # set up .venv (Python 3.11 + lark, liberty-parser, numpy, jinja2,
               # matplotlib, pytest), pip install -e ., then the main job:
               # characterise dlxtp_1 at tt on sky130A, on its layout's extraction
               #   ->  build/lib/sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80.lib
-              # (make CELL=sky130_fd_sc_hd__sdfxtp_1: the scan flop, about 14 min on 8 cores)
+              # (make CELL=sky130_fd_sc_hd__sdfxtp_1: the scan flop, 807 s on 8 cores in
+              #  `make samples`, 2026-12-17)
 make test     # every test (pytest -n $(nproc)); .ci/run calls this, then prints UNMET.md
 ```
 
@@ -134,8 +135,10 @@ per state, sky130A's models differ from the kit's values by a ratio of up to
 it in the report, and the witness checks it there. The medians per class
 (median |error| against the kit's tt tables at the kit's points; extracted:
 the samples, `make samples`; plain: `bulty char --plain --grid-from` the
-shipped tt file, as CI runs it; each printed by `bulty char` and recomputed
-by `tests/test_char_vs_kit.py`; a checker's case, `shared/cases/c-1` (every
+shipped tt file, as CI runs it, with `--criteria pushout`, every figure the
+same when measured again on 2026-12-18; the extracted ones are the committed
+short reports' `kit_check`, `tests/test_readme_figures.py`; each printed by
+`bulty char` and recomputed by `tests/test_char_vs_kit.py`; a checker's case, `shared/cases/c-1` (every
 constraint value 1.12 x the kit's: 12.0 %) and `c-4` (one pulse width +50 %
 at its measured point), runs through the same comparison in CI,
 `tests/test_vskit_points.py`). "Out with its arc": within its bound, but its
@@ -694,8 +697,11 @@ naming the cell (`tests/test_char_icg.py`).
 
 **Against the kit's tables** (median |error| at the kit's points; extracted:
 the samples, `make samples`; plain: `bulty char --plain` as CI runs it,
-dlclkp_1 with the grid rule, sdlclkp_4 at the kit's points; each printed by
-`bulty char` and recomputed by `tests/test_char_vs_kit.py`):
+dlclkp_1 with the grid rule, sdlclkp_4 at the kit's points, with `--criteria
+pushout`, every figure the same when measured again on 2026-12-18; the
+extracted ones are the committed short reports' `kit_check`,
+`tests/test_readme_figures.py`; each printed by `bulty char` and recomputed
+by `tests/test_char_vs_kit.py`):
 
 | class | dlclkp_1, extracted (10 %) | sdlclkp_4, extracted (10 %) | dlclkp_1, plain (25 %) | sdlclkp_4, plain (25 %) |
 |---|---|---|---|---|
