@@ -220,15 +220,16 @@ def read_record(text: str) -> tuple[str, dict[tuple[str, str], int], int]:
 
 
 def command_points(command: str) -> tuple[Path, int] | None:
-    """What `bulty playback --cell C --lib samples/F [--most N]` plays back on a committed F."""
+    """What `bulty playback --cell C --lib samples/F [--most N]` plays back on a committed F
+    (None: no committed F, or no `--cell`: the cell it plays back without one is the
+    option's default, which need not be the file's, so a record or a figure names it)."""
     lib = re.search(r"--lib (samples/\S+?\.lib)\b", command)
-    if not lib or not (ROOT / lib.group(1)).is_file():
+    cell = re.search(r"--cell (\S+)", command)
+    if not lib or not cell or not (ROOT / lib.group(1)).is_file():
         return None
     path = ROOT / lib.group(1)
-    cell = re.search(r"--cell (\S+)", command)
-    cell = cell.group(1)[len(KIT):] if cell else "dlxtp_1"     # the option's default
     most = re.search(r"--most (\d+)", command)
-    return path, sum(table_points(path, cell, int(most.group(1)) if most else None).values())
+    return path, sum(table_points(path, cell.group(1)[len(KIT):], int(most.group(1)) if most else None).values())
 
 
 def point_problems(text: str, ci: dict[str, int], records: dict[str, int]) -> list[str]:
@@ -260,6 +261,9 @@ def point_problems(text: str, ci: dict[str, int], records: dict[str, int]) -> li
                     continue
             elif command and (got := command_points(command.group(1))):
                 want, source = got[1], f"`{command.group(1)}`"
+            elif command and "--lib samples/" in command.group(1) and "--cell" not in command.group(1):
+                bad.append(f"README: {s!r}: {m.group(0)}: `{command.group(1)}` names no --cell")
+                continue
             else:
                 continue
             if n != want:
@@ -322,9 +326,8 @@ def record_problems(record: Path, text: str) -> list[str]:
     got = command_points(command)
     lib = record.with_name(record.name.replace(".playback.txt", ".lib"))
     if got is None or got[0] != lib:
-        return [f"{record.name}: its first line `{command}` does not play back {lib.name}"]
-    cell = re.search(r"--cell (\S+)", command)
-    cell = cell.group(1)[len(KIT):] if cell else "dlxtp_1"
+        return [f"{record.name}: its first line `{command}` does not play back {lib.name} (with --cell)"]
+    cell = re.search(r"--cell (\S+)", command).group(1)[len(KIT):]
     most = re.search(r"--most (\d+)", command)
     want = table_points(lib, cell, int(most.group(1)) if most else None)
     bad = [f"{record.name}: lists {a} {t}, which {lib.name} does not hold" for a, t in tables if (a, t) not in want]
@@ -350,8 +353,8 @@ def test_a_committed_playback_record_lists_the_tables_its_liberty_holds(record):
 
 
 def test_a_record_of_tables_the_liberty_no_longer_holds_fails():
-    """A deliberate test fault: a table added to a copy of the record (CLK->D setup of the
-    flop's earlier sample), then one taken out."""
+    """Deliberate test faults, each in a copy of the record: a table added (CLK->D setup of
+    the flop's earlier sample), one taken out, and the first line's --cell taken away."""
     rec = SAMPLES / f"{KIT}sdfxtp_1__tt_025C_1v80.playback.txt"
     text = rec.read_text()
     lines = text.splitlines(keepends=True)
@@ -362,6 +365,10 @@ def test_a_record_of_tables_the_liberty_no_longer_holds_fails():
     gone = "".join(lines[:at] + lines[at + 1:])
     a, t = RECORD_LINE.match(lines[at]).group(1, 2)
     assert any(f"does not list {a} {t}" in b for b in record_problems(rec, gone))
+    # the first line's command without --cell (the command's default cell need not be the file's)
+    nocell = re.sub(r"--cell \S+ ", "", text, count=1)
+    assert nocell != text
+    assert any("does not play back" in b for b in record_problems(rec, nocell))
 
 
 def report_problems(lib: Path, report: dict) -> list[str]:
