@@ -254,9 +254,12 @@ each setup/hold table, its points times its cases; each pulse table; the pin cap
 leakage states in runs of 8). Points off the grid as for the latch (3 per 2-D table, up to 3
 per 1-D). A timing group the ff decks do not know (another `timing_type`, a constraint on a
 pin that is not in `next_state`, a `clear`/`preset`) is an error, not skipped. The whole
-sdfxtp_1 witness (99 checks: 12 delay/slew, 36 setup/hold, 6 pulse width, 12 pin caps, 33
-leakage) takes about 3.5 minutes with `--jobs 2` on this machine (setup and hold: 48
-bisections, one per point and case, of about 15 transients each, most of the time).
+sdfxtp_1 witness of the committed sample on its extraction, with its report (81 checks: 12
+delay/slew, 18 setup/hold of the six setup and hold tables it holds, 6 pulse width, 12 pin
+caps, 33 leakage), took 166 s with `--jobs 3` on this machine (2026-12-18; setup and hold
+bisections, one per point and case, of about 15 transients each, most of the time). Before
+the sample left D's setup and hold and SCE's hold out it held twelve such tables: 99 checks,
+36 of them setup/hold, about 3.5 minutes with `--jobs 2` (2026-12-17).
 
 ## What it catches: `tests/test_witness_ff.py`
 
@@ -282,7 +285,7 @@ As for the latch, the leakage sabotages edit the report's copy too.
 | (d) setup of D given hold's tables (min for max; bulty's hold grids differ from its setup grids, so the copied axes move the checked points: the good file's value there is interpolated from the file) | `ff_setup` | |
 | (e) `rising_edge` -> `falling_edge` (CLK->Q) | `ff_edge` | the flop takes nothing at CLK's falling edge: no Q edge after it (inf) |
 | (e) `setup_rising` -> `setup_falling`, `hold_rising` -> `hold_falling` (D) | `ff_setup`, `ff_hold` | the falling edge captures nothing: Q never takes the new value (setup) / never leaves the opposite value for the held one (hold): no passing offset (inf) |
-| (g) SCE's setup (both tables; a second copy: its hold) claiming the SMALLER of its two cases | `ff_setup`, `ff_hold` | the witness measures both sensitizations at each point and judges by the larger, as bulty writes it. The copy is made from the witness's own per-case values (`Check.cases` of the good run): each table moved, at the points the witness checks, by its smaller case minus its larger one there (the least change of the grid, in the sum of squares, that moves the looked-up values so; the lookup is linear in the values). So the copy claims there what a file written from the smaller case would, the good file's own error aside; bulty's per-case values are not used (the committed short report keeps only their largest spread, `cases_spread_ps`: up to 127 ps). It fails wherever the two cases differ by more than the tolerance plus the good file's own error, at one point at least (asserted: the witness sees such a point); every other table passes; no ngspice |
+| (g) SCE's setup (both tables; a second copy: its hold) claiming the SMALLER of its two cases | `ff_setup`, `ff_hold` | the witness measures both sensitizations at each point and judges by the larger, as bulty writes it. The copy is made from the witness's own per-case values (`Check.cases` of the good run): each table moved, at the points the witness checks, by its smaller case minus its larger one there (the least change of the grid, in the sum of squares, that moves the looked-up values so; the lookup is linear in the values). So the copy claims there what a file written from the smaller case would, the good file's own error aside; bulty's per-case values are not used (the committed short report keeps only their largest spread, `cases_spread_ps`: up to 132 ps on setup, 162 ps on hold). It fails wherever the two cases differ by more than the tolerance plus the good file's own error, at one point at least (asserted: the witness sees such a point); every other table passes; no ngspice |
 | (h) one table (CLK->D setup `rise_constraint`) just past its tolerance, and just inside it | `ff_setup` | as the latch's (h): past, that table fails at every checked point and nothing else fails; inside, everything passes; no ngspice |
 
 ## Clock gates: the `icg_*` decks
@@ -347,21 +350,29 @@ runs of 8). Points off the grid as for the latch. A timing group the icg decks d
 latch open at one clock level and holding at the other, a GCLK function of more than the clock
 and the latch) is an error, not skipped. On this machine with `--jobs 2` (two cores, shared):
 dlclkp_1 on the plain subckt with the grid rule's tables (43 checks: 12 delay/slew, 12
-setup/hold, 6 pulse width, 6 pin caps from the report, 7 leakage) in 40-95 s; its library of
-record on the extraction (37 checks, no GATE setup) 40-45 s; sdlclkp_4's sample on its
-extraction (64 checks: GATE's and SCE's setup and hold, 24 bisections) 2-3.5 minutes.
+setup/hold, 6 pulse width, 6 pin caps from the report, 7 leakage) in 40-95 s (80 s with
+`--jobs 3`, the run's library with every class, 2026-12-18). On the committed samples, which
+hold CLK->GCLK alone of the timing arcs, with their reports, on their extractions (`--jobs
+3`, 2026-12-18): dlclkp_1 25 checks (12 delay/slew, 6 pin caps, 7 leakage) in 13 s,
+sdlclkp_4 34 checks (12 delay/slew, 9 pin caps, 13 leakage) in 27 s. Before the samples
+left their enable checks and pulse widths out (2026-12-17): dlclkp_1's 37 checks in 40-45 s,
+sdlclkp_4's 64 (GATE's and SCE's setup and hold, 24 bisections) in 2-3.5 minutes.
 
 Witness minus file on this machine, the largest over the checked points (and its share of
-the tolerance):
+the tolerance). Measured again on 2026-12-18 (`witness.py ... --jobs 3`: the first column on
+a fresh `bulty char --plain --criteria pushout` run's library with every class and its
+report, the samples with their reports on their extractions), every figure the same; the
+samples' setup, hold and pulse-width figures (marked 2026-12-17) are of the samples of that
+day, which still held those tables:
 
 | entry | dlclkp_1, plain subckt, grid rule (the test's file) | dlclkp_1 sample, extraction | sdlclkp_4 sample, extraction |
 |---|---|---|---|
 | CLK->GCLK cell_rise / cell_fall | 2.1 ps (35 %) / 2.8 ps (37 %) | 2.0 ps (26 %) / 5.9 ps (29 %) | 4.8 ps (24 %) / 6.9 ps (32 %) |
 | CLK->GCLK rise / fall_transition | 0.3 ps (2 %) / 0.25 ps (7 %) | 0.25 ps (11 %) / 0.7 ps (34 %) | 0.3 ps (15 %) / 2.3 ps (38 %) |
-| GATE setup rise / fall | 0.5 ps / 0.5 ps | (left out of the file) | 0.3 ps / 1.7 ps |
-| GATE hold rise / fall | 1.0 ps / 1.0 ps | 0.7 ps / 1.4 ps | 0.5 ps / 2.5 ps |
-| SCE setup rise / fall, hold rise / fall | | | 1.1 / 1.0 ps, 0.6 / 0.6 ps |
-| min_pulse_width HIGH / LOW | 0.9 ps / 0.5 ps | 0.4 ps / 1.3 ps | 0.8 ps / 1.0 ps |
+| GATE setup rise / fall | 0.5 ps / 0.5 ps | (left out of the file) | 0.3 ps / 1.7 ps (2026-12-17) |
+| GATE hold rise / fall | 1.0 ps / 1.0 ps | 0.7 ps / 1.4 ps (2026-12-17) | 0.5 ps / 2.5 ps (2026-12-17) |
+| SCE setup rise / fall, hold rise / fall | | | 1.1 / 1.0 ps, 0.6 / 0.6 ps (2026-12-17) |
+| min_pulse_width HIGH / LOW | 0.9 ps / 0.5 ps | 0.4 ps / 1.3 ps (2026-12-17) | 0.8 ps / 1.0 ps (2026-12-17) |
 | pin capacitance | 1.1 % (the report's) | 0.9 % | 1.0 % |
 | leakage per state / cell_leakage_power | 0.35 % / 0.26 % (the report's) | 0.6 % / 0.4 % | 0.4 % / 0.3 % |
 
