@@ -74,8 +74,8 @@ def committed() -> set[str]:
 # ======================================================================================
 
 def sentences(text: str) -> list[str]:
-    """README's prose as sentences: blocks between blank lines, a bullet its own block,
-    tables and code left out, line breaks folded."""
+    """README's prose as sentences: blocks between blank lines, a bullet its own block, line
+    breaks folded; a table row is one sentence; code blocks are left out."""
     out = []
     in_code = False
     block: list[str] = []
@@ -92,6 +92,8 @@ def sentences(text: str) -> list[str]:
             continue
         if in_code or line.startswith("|"):
             flush()
+            if line.startswith("|") and not in_code:
+                out.append(line)
             continue
         if not line.strip() or re.match(r"\s*[-*] ", line) or line.startswith("#"):
             flush()
