@@ -583,9 +583,12 @@ a small reader of Liberty's boolean functions, to sensitise each arc).
   keep its file well under 50 KB (the library of record, without the
   classes that miss the kit: 23,113 bytes, `wc -c
   samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.lib`, 2026-12-18; with
-  every class, the run's `unchecked.lib`, not committed: 33,199 bytes in
-  `make samples` of 2026-12-17; with 10 decimals and a grid shared per arc,
-  in a release before, it was over 80 KB).
+  every class, the run's `unchecked.lib`, not committed: 36,810 bytes in
+  the run folder of `bulty char --cell sky130_fd_sc_hd__sdfxtp_1` on
+  2026-12-18, a run whose written file is the committed one byte for byte
+  and whose short report holds the committed one's values (keys in another
+  order); with 10 decimals and a grid shared per arc, in a
+  release before, it was over 80 KB).
 
 ### The clock gates dlclkp_1 and sdlclkp_4
 
