@@ -33,6 +33,7 @@ def build_dir() -> Path:
 # such run goes at a time (a file lock); its result is stored under build/test
 # with the run's id, and every worker of the same run reuses it.
 
+import contextlib
 import fcntl
 import pickle
 import uuid
@@ -42,38 +43,47 @@ CORNER = "tt_025C_1v80"
 RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or uuid.uuid4().hex
 
 
+@contextlib.contextmanager
+def ngspice_lock():
+    """The lock every heavy fixture below runs under: held, no fixture's ngspice run (nor the
+    main job's, which writes in the root's runs/) goes on meanwhile."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    with open(BUILD / "ngspice.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            yield
+        finally:
+            fcntl.flock(lock, fcntl.LOCK_UN)
+
+
 def _once(name: str, make):
     """``make(folder)`` once per test run (under a lock shared by all workers); its pickled value."""
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     done = folder / "done.pickle"
-    with open(BUILD / "ngspice.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        try:
-            if done.exists():
-                run_id, value = pickle.loads(done.read_bytes())
-                if run_id == RUN_ID:
-                    return value
-                done.unlink()
-            value = make(folder)
-            done.write_bytes(pickle.dumps((RUN_ID, value)))
-            return value
-        finally:
-            fcntl.flock(lock, fcntl.LOCK_UN)
+    with ngspice_lock():
+        if done.exists():
+            run_id, value = pickle.loads(done.read_bytes())
+            if run_id == RUN_ID:
+                return value
+            done.unlink()
+        value = make(folder)
+        done.write_bytes(pickle.dumps((RUN_ID, value)))
+        return value
 
 
 def _jobs() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def _char(folder: Path, *extra: str, cell: str = CELL) -> Path:
+def _char(folder: Path, *extra: str, cell: str = CELL, runs: Path | None = None) -> Path:
     """`bulty char` of ``cell`` at tt into ``folder`` (``extra``: more options; the default
     netlist is the extraction, the library of record), its report beside it (report.json);
     the written Liberty. The subckt it ran on is :func:`netlist_of` it."""
     from bulty.cli import main
     out = folder / f"{cell}__{CORNER}.lib"
     rc = main(["char", "--quiet", *extra, "--cell", cell, "--corner", CORNER, "--jobs", str(_jobs()),
-               "--runs", str(folder / "runs"), "--out", str(out), "--report", str(folder / "report.json")])
+               "--runs", str(runs or folder / "runs"), "--out", str(out), "--report", str(folder / "report.json")])
     assert rc == 0, f"bulty char {' '.join(extra)} failed"
     return out
 
@@ -98,11 +108,29 @@ def _kit_points(kit) -> list[str]:
     return ["--grid-from", str(kit.liberty(CORNER)), "--criteria", "pushout"]
 
 
+MAIN_RUNS = ROOT / "runs"          # where `make`'s main job runs (bulty char's default --runs)
+
+
+def _main_job(folder: Path) -> Path:
+    """`make`'s main job (`bulty char` of dlxtp_1 at tt on its extraction, run folders in the
+    root's runs/) again, with --resume: after `make` (.ci/run runs it first) every deck is
+    byte-identical to one `make` ran and its clean result is read back, so the file is what
+    this tree's ngspice runs give, without running them twice; without `make` it runs them
+    all. Its run folder is linked into ``folder``/runs, as every fixture's is."""
+    lib = _char(folder, "--resume", runs=MAIN_RUNS)
+    link = folder / "runs" / f"{CELL}__{CORNER}"
+    link.parent.mkdir(parents=True, exist_ok=True)
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(MAIN_RUNS / link.name, target_is_directory=True)
+    return lib
+
+
 @pytest.fixture(scope="session")
 def char_lib(kit) -> Path:
-    """A fresh `bulty char` of dlxtp_1 at tt on its extraction (the library of record):
-    the written Liberty."""
-    return _once("char", lambda folder: _char(folder))
+    """dlxtp_1 at tt on its extraction (the library of record): the written Liberty of
+    `make`'s main job, run again (:func:`_main_job`)."""
+    return _once("char", _main_job)
 
 
 def unchecked_of(lib: Path, cell: str = CELL) -> Path:

@@ -20,7 +20,7 @@ import pytest
 from bulty.args import count, described_cell, factor, input_file, output_file, output_folder
 from bulty.cli import build_parser
 
-from conftest import ROOT
+from conftest import ROOT, ngspice_lock
 
 BULTY = str(Path(sys.executable).with_name("bulty"))
 C3 = ROOT.parent / "shared" / "cases" / "c-3"
@@ -209,14 +209,15 @@ def test_case_c7_bad_values_on_the_command_line(tmp_path):
     Liberty file; the cell's run folder as it was, or still not there)."""
     cmds = _c7_commands()
     run_folder = ROOT / "runs" / "sky130_fd_sc_hd__dlxtp_1__tt_025C_1v80"
-    before = _tree(run_folder)
     outs = [ROOT / c[c.index("--out") + 1] for c in cmds]
     assert not any(o.exists() for o in outs), [o for o in outs if o.exists()]
     for argv in cmds:
         opt, value = next((o, argv[argv.index(o) + 1]) for o in ("--jobs", "--factor", "--out") if o in argv)
-        line = _bad_input(*_run([BULTY, *argv], ROOT)[::2], names=f"argument {opt}: {value}")
+        with ngspice_lock():       # the main job's fixture writes in that run folder: not meanwhile
+            before = _tree(run_folder)
+            line = _bad_input(*_run([BULTY, *argv], ROOT)[::2], names=f"argument {opt}: {value}")
+            assert _tree(run_folder) == before, f"{' '.join(argv)}: the run folder {run_folder} changed"
         assert not any(o.exists() for o in outs), f"{' '.join(argv)}: {[o for o in outs if o.exists()]} written"
-        assert _tree(run_folder) == before, f"{' '.join(argv)}: the run folder {run_folder} changed"
         assert "ngspice" not in line
 
 

@@ -896,7 +896,11 @@ more memory (met).
 Every cell is characterised on its extraction (the library of record) and,
 for the statement's acceptance B, on the kit's plain subckt at the kit's
 points. dlxtp_1's extraction is characterised whole in CI (every arc, the
-grid rule) and must agree with its committed sample within 0.1 ps.
+grid rule) and must agree with its committed sample within 0.1 ps: `.ci/run`
+runs `make` first, whose main job is that run (in the root's `runs/`), and
+the tests take its file by running the same command again with `--resume`,
+which reads back every byte-identical deck's clean result instead of
+simulating it twice (without `make`, the tests run it all).
 sdfxtp_1's full characterisation on its extraction (the grid rule on twelve
 constraint tables: 44,690 transients) took 807 s on 8 cores (`make samples`,
 2026-12-17), about 53 minutes on 2 cores (6,300 s of ngspice CPU): with the rest of the suite that does not
