@@ -928,7 +928,11 @@ centre of the delay tables and two points in every pulse-width interval:
 454 points (`tests/test_playback.py`). With every centre of the sample as it
 was on 2026-12-17, which still held D's setup and hold and SCE's hold (1160
 points then), the suite took 57.8 minutes of its 60 on 2 cores
-(`ci-clean-clone`, 3467 s, 2026-12-17). The
+(`ci-clean-clone`, 3467 s, 2026-12-17). Today's `.ci/run` (`make`, then
+`make test`, with the checker's cases c-6 to c-8 and the labs' checks on the
+runs' libraries with every class) took 69.9 minutes on a fresh clone pinned
+to 2 cores (4194 s, 2026-12-18): over the statement's 60, a row of UNMET.md.
+The
 witness, the kit comparison and sign-off read the committed file;
 `samples/sky130_fd_sc_hd__sdfxtp_1__tt_025C_1v80.report.json` is the
 sample's short report (`bulty char --short-report`).

@@ -49,6 +49,7 @@ Two kinds of row. A missed figure names, in its last column, the test or the com
 | dlxtp_1 at tt, every arc with the grid rule, wall time on 8 cores | ≤ 30 s | 44.3 s on the plain subckt (`bulty bench --jobs 8 --skip parse`); 56 s on the extraction (`make samples`) | 5,701 transients at 51 ms of CPU each (291 s of ngspice CPU), cores 88.6 % busy; at full use the CPU alone is 36 s on 8 cores. | `bulty bench` (a figure, not a test) |
 | Against one ngspice process per simulation with the whole model library, on a delay table | ≥ 20x | 12.2x wall, 14.9x CPU on sdfxtp_1's CLK->Q 7 x 7 (`bulty bench --skip cells parse`); the setup table's ratio is in the README's Benchmark section | A delay point is one transient at the budget's reltol 1.5e-6, about 0.5 s of CPU for the flop, against the 5 s the whole library costs each baseline process: the load is all the baseline wastes there. | `bulty bench` (a figure, not a test) |
 | CI re-characterises every characterised cell in full | within 45 min on 2 cores | dlxtp_1 in full (and dlclkp_1's plain subckt, whose library with every class fault (a) is planted on); sdfxtp_1, and the extractions of dlclkp_1 and sdlclkp_4, only at the kit's grid points | sdfxtp_1's full run on its extraction (the library of record) took 807 s on 8 cores with 6,300 s of ngspice CPU (`make samples`): about 53 min on 2 cores alone; on the plain subckt 2861 s (47.7 min) on 2 cores (`bulty bench --jobs 2 --skip baseline parse`). The clock gates' full runs on their extractions took 85 s (dlclkp_1) and 198 s (sdlclkp_4) on 6 cores (`bulty char`, its cost line): about 4 and 10 minutes on 2 cores beside the rest. CI re-characterises the kit's grid points, which the full run measures first with the same transients, and plays each sample back (README, "What CI checks"; sdfxtp_1's constraint tables at the centres of 7 intervals per axis: with every centre of the sample of 2026-12-17, which still held D's setup and hold and SCE's hold, 1160 points, the suite took 57.8 of its 60 minutes on 2 cores, `ci-clean-clone` 3467 s that day). | tests/test_char_ff.py::test_fresh_run_at_the_kit_points_matches_the_committed_sample_within_0p1ps |
+| CI (`.ci/run`: `make`, then `make test`) ends within 60 minutes on 2 cores | ≤ 60 min (Statement of work, the CI check: "ends within 60 minutes") | 69.9 min on a fresh clone pinned to 2 cores, 2026-12-18: set-up and `make`'s main job 409 s (the dlxtp_1 run, 336 s), the tests 3786 s (1769 passed, 99 xfailed); on 8 cores the tests took 1527 s (`pytest -n 8`) | The suite's ngspice work does not fit 2 cores: the fresh runs of sdfxtp_1, dlclkp_1 and sdlclkp_4 at the kit's grid points and of the plain subckts, the four samples' playbacks (sdfxtp_1's constraint tables at 7 intervals per axis), the witness decks of every entry and planted copy, and the labs; this release adds the checker's cases c-6 to c-8 (a plain dlxtp_1 run at the kit's points, two sign-offs, two clock-gating labs, a dlxtp_1 run on the saved extraction) and the labs' checks on the runs' libraries with every class, while the tests take dlxtp_1's whole characterisation from `make`'s main job (`--resume`) instead of running it twice. No check was dropped or thinned to fit. | `make test` |
 | sky130_fd_sc_hd__dlxtn_2 characterised at tt (requirement 2: latch D-to-Q, setup and hold at the closing edge) | a written, signed-off Liberty | not built | Not characterised yet. | none yet |
 | sky130_fd_sc_hd__dlrtp_1 characterised at tt (requirement 2: latch arcs, reset) | a written, signed-off Liberty | not built | Not characterised yet. | none yet |
 | sky130_fd_sc_hd__sdfrtp_2 characterised at tt (requirement 2: scan SCE and SCD setup and hold, CLK-to-Q, reset) | a written, signed-off Liberty | not built | Not characterised yet. | none yet |
